@@ -1,0 +1,781 @@
+#!/usr/bin/env python3
+"""KOMRIX lane bench: the whole transistor lane carrying PRBS7Q through the channel.
+
+Run by signoff as command bench `lane` (every block in `cell`):
+
+    python3 bench/lane.py
+
+It reads $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the
+seven cells), works in $SIGNOFF_DIR, and prints `name = number` figures. While designing,
+`python3 bench/lane.py --standalone CORNER --dir DIR [--behavioural]` writes its own header
+from signoff/komrix.limits.toml and, with --behavioural, takes analog/behavioural/ in place of
+the cells (the lane was closed on those first), but for the blocks that --transistor names.
+
+How the codes and the sampling phase are chosen (the logic and the model replace this in the
+next issue), again at every corner:
+
+1. Boost. An ac run of the front end (driver, channel, pad, rx_term, rx_bias, rx_ctle, rx_vga,
+   with the thirteen slicers as 1 fF a side and the lane's wire and route loads) gives H_b(f) = v(vop,von) / v(open-circuit differential drive) for each of the 16
+   boost codes at gain code 8. Each H_b times the spectrum of one 62.5 ps symbol with 15 ps edges,
+   inverse-transformed, is the pulse response p_b(t) from the driver's symbol start. PRBS7Q
+   through p_b (linear superposition) gives the three eyes at every instant on a 1/64 UI grid;
+   the boost code and instant tau* with the largest smallest eye, relative to the main cursor,
+   win (ties to the larger cursor).
+2. Gain. The same ac run over the 16 gain codes at that boost; the code whose outer level at
+   tau* lies nearest 150 mV (architecture, "Margin plan") wins.
+3. Thresholds. The linear model's four level means at tau*; data thresholds at the midpoints,
+   the error slicer at the top level. Codes m = round(|thr - offset| / LSB) with the sign s,
+   where a one-slicer transient bench (bisection on the input) measures this corner's
+   systematic offset and LSB, and a second bisection (on the time of an input step) measures
+   the aperture delay t_ap after the clk pin's 50% rising crossing.
+4. Phase. A 2.5 ns pre-run of the whole lane measures the clock buffers' insertion delay t_ins
+   (ck 50% to p 50%, rising, mean of the four phases). The phase code is
+   round(((tau* - edge/2 - t_ins - t_ap) mod UI) / (UI/64)), so each slicer samples at tau* of
+   its symbol (edge/2: the bench clock's 50% point after the start of its 15 ps edge).
+
+Then the main run: PRBS7Q from the named seed `komrix-lane`, settling symbols and then at least
+508 counted symbols (four periods, review R9), one ngspice, one thread. From it:
+- eye_height_mv: v(vop,von) sampled at each slicer's instant (its clk pin's rising 50% crossing
+  plus t_ap), the four phases pooled per eye; per eye, the lowest sample of the upper level
+  minus the highest of the lower; the worst of the three eyes.
+- eye_width_ui: per pooled eye, the span of offsets on a 1/64 UI grid around the instant over
+  which the eye stays open (contiguous, containing the instant); the worst eye.
+- errors and symbols: d0..d25 sampled at clk2g's rising edges, decoded (thermometer of the three
+  data slicers of each phase; d[2i] the earlier and d[2i+1] the later symbol), aligned to the
+  sent symbols by correlation; counted symbols that differ are errors.
+- energy_pj_per_bit: the supply's charge over a whole number of 250 ps clock periods times vdd
+  (rx_bias's 100 uA reference included: it flows from vdd), over the bits sent in that time.
+- kickback_mv: two 3 ns runs with the driver held at the top level, one with the clocks
+  running and one with them held low; the largest difference of v(vop,von) at the next phase's
+  sampling instants (62.5 ps after each edge, plus t_ap), over the last nanosecond.
+- cpu_s_per_bit: ngspice's CPU time of the main run over the bits it simulated.
+Not yet measured here (later issues): model_error_pct and eye_centre_offset_steps, which need
+the model; they are on signoff/pending.
+
+The script exits non-zero with a message on a missing file, an unknown corner, an ngspice
+error or abort (read from the log, since ngspice exits 0 when ASAP7 steps collapse), or a
+measurement that found nothing. It writes no cache: every run starts from nothing.
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import prbs  # noqa: E402  (the bench driver's pattern source)
+
+UI = 62.5e-12
+TCK = 4 * UI
+EDGE = 15e-12
+AMP = 0.25            # open-circuit outer level of one driver leg: 0.5 Vppd into a matched load
+SEED = "komrix-lane"
+SETTLE_SYMBOLS = 40
+COUNT_SYMBOLS = 512   # >= 508: four PRBS7Q periods (review R9)
+BLOCKS = ["rx_term", "rx_bias", "rx_ctle", "rx_vga", "rx_slicer", "rx_clkbuf", "rx_demux"]
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+
+
+class BenchError(Exception):
+    pass
+
+
+LAST_CPU = [0.0]   # CPU seconds of the last ngspice run (user + system, from rusage)
+LINES = {}         # the bias lines at the operating point of the front end (ac runs)
+IC = [""]          # .ic cards of the front end's operating point at the chosen codes
+# BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances. (KLU
+# solves the lane's transient about 11% faster than Sparse 1.3, but its operating points fail
+# on the thermal nodes and it cannot take the transients' .ic cards, so it is not used.)
+OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
+OPTIONS_TRAN = OPTIONS
+
+
+# ----------------------------------------------------------------------------------------
+# set-up
+# ----------------------------------------------------------------------------------------
+
+def corners_from_limits():
+    """Corner table of the locked limits file (standalone runs only)."""
+    import tomllib
+    with open(ROOT / "signoff" / "komrix.limits.toml", "rb") as f:
+        data = tomllib.load(f)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def setup(args):
+    """Returns (run folder, header path, list of netlist paths, corner dict)."""
+    if args.standalone:
+        corners = corners_from_limits()
+        if args.standalone not in corners:
+            raise BenchError(f"unknown corner {args.standalone!r}")
+        c = corners[args.standalone]
+        run = pathlib.Path(args.dir or f"build/lane/{c['name']}").resolve()
+        run.mkdir(parents=True, exist_ok=True)
+        p = c["params"]
+        header = run / "header.spice"
+        model = {"tt": "TT", "ss": "SS", "ff": "FF"}[c["process"]]
+        header.write_text(
+            f"* {c['name']}\n.include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{model}.pm\n"
+            f".option seed=1 reltol=1e-3\n.temp {c['temp']}\n.param vdd={c['vdd']}\n"
+            f".param rspread={p['rspread']}\n.param cspread={p['cspread']}\n.param cwire={p['cwire']}\n")
+        # --behavioural: every block's behavioural view, but those named in --transistor
+        # (the lane was closed on behavioural views, then each block swapped in turn)
+        keep = set(filter(None, (args.transistor or "").split(",")))
+        nets = [ROOT / "analog" / ("" if (not args.behavioural or b in keep) else "behavioural") / f"{b}.sp"
+                for b in BLOCKS]
+        corner = {"name": c["name"], "vdd": c["vdd"], "temp": c["temp"]}
+    else:
+        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+        miss = [n for n in need if not os.environ.get(n)]
+        if miss:
+            raise BenchError("not run by signoff and no --standalone corner: missing " + ", ".join(miss))
+        run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        nets = [pathlib.Path(os.environ["SIGNOFF_NETLIST"])]
+        corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                  "temp": float(os.environ.get("SIGNOFF_TEMP", "25"))}
+    for f in [header, *nets, ROOT / "analog" / "rx_lane.sp", ROOT / "bench" / "channel.sp"]:
+        if not pathlib.Path(f).is_file():
+            raise BenchError(f"missing file {f}")
+    (run / ".spiceinit").write_text(f"osdi {os.path.expandvars(OSDI)}\nset num_threads=1\n")
+    return run, header, nets, corner
+
+
+def includes(header, nets):
+    out = [f".include {header}"]
+    out += [f".include {n}" for n in nets]
+    out += [f".include {ROOT / 'analog' / 'rx_lane.sp'}", f".include {ROOT / 'bench' / 'channel.sp'}"]
+    return "\n".join(out)
+
+
+def run_ngspice(run, name, deck):
+    """Runs one deck in batch mode; returns the log text; raises on any failure."""
+    path = run / f"{name}.sp"
+    path.write_text(deck)
+    log = run / f"{name}.log"
+    for stale in run.glob(f"{name}.*.dat"):
+        stale.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as f:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    LAST_CPU[0] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    bad = [pat for pat in ("Timestep too small", "aborted", "Error:", "ERROR", "fatal",
+                           "doAnalyses: ", "no such vector", "simulation(s) aborted")
+           if pat.lower() in text.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {log} (exit {proc.returncode}; {', '.join(bad) or 'no message'})")
+    return text
+
+
+def read_table(path, names, min_rows=2):
+    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < min_rows or data.shape[1] != len(names) + 1:
+        raise BenchError(f"{path.name}: expected {len(names) + 1} columns, got {data.shape}")
+    return data[:, 0], {n: data[:, i + 1] for i, n in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------------------
+# the lane instance and its sources
+# ----------------------------------------------------------------------------------------
+
+def bits(value, n):
+    return [(value >> i) & 1 for i in range(n)]
+
+
+def lane_instance(codes):
+    """The rx_lane instance line and the DC sources of every code.
+
+    The supply node is `vsup`, not `vdd`: ngspice 45 substitutes a .param's value for a node
+    token of the same name on a long instance line (seen with rx_lane's 150 ports), which
+    left the lane unpowered (doc/failures.md)."""
+    b, g = codes["boost"], codes["gain"]
+    ports = ["pin", "nin", "vcm", "ibias", "en"]
+    src = ["Ven en 0 {vdd}", "Ibias ibias 0 100u", "Vzero zero 0 0"]
+    for i, v in enumerate(bits(b, 4)):
+        ports.append(f"b{i}")
+        src.append(f"Vb{i} b{i} 0 {{{v}*vdd}}")
+    for i, v in enumerate(bits(g, 4)):
+        ports.append(f"g{i}")
+        src.append(f"Vg{i} g{i} 0 {{{v}*vdd}}")
+    ports.append("zero")
+    for i in range(13):
+        s, m = codes["slicers"][i]
+        ports.append(f"s{i}")
+        src.append(f"Vs{i} s{i} 0 {{{s}*vdd}}")
+        for j, v in enumerate(bits(m, 7)):
+            ports.append(f"m{i}_{j}")
+            src.append(f"Vm{i}_{j} m{i}_{j} 0 {{{v}*vdd}}")
+    ports += ["ck0", "ck90", "ck180", "ck270"]
+    ports += [f"d{i}" for i in range(26)] + ["clk2g", "vsup", "0"]
+    lines = ["Xl"]
+    for i in range(0, len(ports), 16):
+        lines.append("+ " + " ".join(ports[i:i + 16]))
+    lines.append("+ rx_lane")
+    loads = [f"Cd{i} d{i} 0 1f" for i in range(26)] + ["Cclk2g clk2g 0 1f"]
+    return "\n".join(lines) + "\n" + "\n".join(src) + "\n" + "\n".join(loads)
+
+
+def clock_sources(delay, running=True):
+    out = []
+    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        if running:
+            d = delay + k * UI
+            out.append(f"V{name} {name} 0 PULSE(0 {{vdd}} {d:.6e} {EDGE:.3e} {EDGE:.3e} "
+                       f"{TCK / 2 - EDGE:.6e} {TCK:.6e})")
+        else:
+            out.append(f"V{name} {name} 0 0")
+    return "\n".join(out)
+
+
+def front(drive_p, drive_n):
+    """Supply, driver (following vcm through an ideal buffer), channel and pad load."""
+    return "\n".join([
+        "Vdd vsup 0 {vdd}",
+        "Evcmb vcmb 0 vcm 0 1",
+        f"Vdp dp vcmb {drive_p}",
+        f"Vdn dn vcmb {drive_n}",
+        "Rsp dp cip 50",
+        "Rsn dn cin 50",
+        "Xch cip cin pin nin 0 channel len=1",
+        "Xpad pin nin 0 pad_esd",
+    ])
+
+
+def pwl_text(points):
+    body = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+    out, line = [], "PWL("
+    for tok in body.split(" "):
+        if len(line) > 200:
+            out.append(line)
+            line = "+ "
+        line += tok + " "
+    out.append(line + ")")
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------------------
+# step 1-3: codes from ac runs and the linear model
+# ----------------------------------------------------------------------------------------
+
+NF = 256
+DF = 1 / (64 * UI)  # 250 MHz: a 4 ns window
+
+
+SLICER_CIN = 1.0e-15   # a slicer input, per side: 0.35 fF precharged, 1.05 fF evaluating (tb_slicer)
+
+
+def frontend(codes):
+    """The analog front end alone (term, bias, CTLE, VGA) with the slicers as their input
+    capacitance, the lane's wire loads on the nets between blocks, and the route estimate on
+    vop/von. ngspice finds the whole lane's operating point only with difficulty (the
+    latches and dividers), and this part of it is all that the ac runs need."""
+    b, g = codes["boost"], codes["gain"]
+    out = ["Ven en 0 {vdd}", "Ibias ibias 0 100u", "Vzero zero 0 0",
+           "Xt pin nin vcm 0 rx_term", "Xb ibias en vcm nbc nbv vr vsup 0 rx_bias",
+           "Xc pin nin cp cn " + " ".join(f"b{i}" for i in range(4)) + " nbc en vsup 0 rx_ctle",
+           "Xv cp cn vop von " + " ".join(f"g{i}" for i in range(4)) + " zero nbv en vsup 0 rx_vga"]
+    out += [f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(b, 4))]
+    out += [f"Vg{i} g{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(g, 4))]
+    for n in ["cp", "cn"]:
+        out.append(f"Cw_{n} {n} 0 {{cwire}}")
+    for n in ["vop", "von"]:
+        out.append(f"Cl_{n} {n} 0 {{13*{SLICER_CIN} + cwire + cwire*2e-15/0.15e-15}}")
+    return "\n".join(out)
+
+
+def ac_sweep(run, inc, corner, which, fixed):
+    """ac runs of the front end for the 16 codes of `which` ('boost' or 'gain')."""
+    blocks = []
+    for code in range(16):
+        codes = {"boost": fixed if which == "gain" else code,
+                 "gain": fixed if which == "boost" else code,
+                 "slicers": [(0, 0)] * 13}
+        name = f"ac_{which}{code}"
+        deck = "\n".join([
+            f"* KOMRIX lane ac, {which} code {code}", inc,
+            front("DC 0 AC 0.5", "DC 0 AC -0.5"),
+            frontend(codes), OPTIONS,
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            f"ac lin {NF} {DF:.6e} {NF * DF:.6e}",
+            "let hre = real(v(vop) - v(von))", "let him = imag(v(vop) - v(von))",
+            f"wrdata {name}.h.dat hre him",
+            "ac lin 1 1 1",
+            "let dre = real(v(vop) - v(von))", "let dim = imag(v(vop) - v(von))",
+            f"wrdata {name}.dc.dat dre dim",
+            "op", "print v(vcm) v(nbc) v(nbv) v(vr) v(vop) v(von)", ".endc", ".end", ""])
+        blocks.append((code, name, deck))
+    resp = {}
+    for code, name, deck in blocks:
+        text = run_ngspice(run, name, deck)
+        for node in ("vcm", "nbc", "nbv", "vr"):
+            m = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)
+            if not m:
+                raise BenchError(f"{name}: no operating point for {node}")
+            LINES[node] = float(m.group(1))
+        f, cols = read_table(run / f"{name}.h.dat", ["hre", "him"])
+        _, dc = read_table(run / f"{name}.dc.dat", ["dre", "dim"], min_rows=1)
+        resp[code] = (f, cols["hre"] + 1j * cols["him"], float(dc["dre"][0]))
+    return resp
+
+
+def frontend_op(run, inc, codes):
+    """The front end's operating point at the chosen codes, as .ic cards for the whole lane.
+
+    Every node of rx_term, rx_bias, rx_ctle and rx_vga (and of the driver and channel) gets its
+    operating-point voltage, so that the lane's transient starts settled; the slicers, clock
+    buffers and demux start from zero and settle within the settling symbols."""
+    deck = "\n".join([
+        "* KOMRIX front-end operating point", inc, front("DC 0", "DC 0"), frontend(codes), OPTIONS,
+        ".control", "op", "print all", ".endc", ".end", ""])
+    text = run_ngspice(run, "frontend_op", deck)
+    rename = {"nbc": "xl.nb_ctle", "nbv": "xl.nb_vga", "vr": "xl.vr", "cp": "xl.cp", "cn": "xl.cn",
+              "vop": "xl.vop", "von": "xl.von"}
+    prefix = {"xt.": "xl.xterm.", "xb.": "xl.xbias.", "xc.": "xl.xctle.", "xv.": "xl.xvga."}
+    cards = []
+    for m in re.finditer(r"^(?:v\()?([a-z0-9_.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        name, val = m.group(1), float(m.group(2))
+        if "#" in name or name.startswith(("b", "g", "zero", "en")) and "." not in name:
+            continue
+        for a, b in prefix.items():
+            if name.startswith(a):
+                name = b + name[len(a):]
+                break
+        name = rename.get(name, name)
+        cards.append(f"v({name})={val:.6g}")
+    if not any(c.startswith("v(xl.nb_ctle)") for c in cards):
+        raise BenchError("front-end operating point: no bias lines found")
+    out = []
+    for i in range(0, len(cards), 8):
+        out.append(".ic " + " ".join(cards[i:i + 8]))
+    return "\n".join(out)
+
+
+def pulse_from_h(f, h, h_dc):
+    """Pulse response (V a volt of open-circuit symbol) on a UI/64 grid over 4 ns."""
+    # symbol of one UI with 15 ps linear edges: a rectangle of UI convolved with a 15 ps box
+    w = 2 * np.pi * f
+    rect = UI * np.sinc(f * UI) * np.exp(-1j * w * UI / 2)
+    ramp = np.sinc(f * EDGE) * np.exp(-1j * w * EDGE / 2)
+    spec = h * rect * ramp
+    # DC from the 1 Hz ac point; bins above 64 GHz are zero, and the inverse transform is
+    # taken on 64 points a UI (n = 4096 over the 4 ns window)
+    full = np.concatenate([[h_dc * UI], spec])             # bins 0..NF
+    n = 64 * 64
+    p = np.fft.irfft(full, n=n) * n * DF                    # samples at dt = 1/(n*DF) = UI/64
+    dt = 1 / (n * DF)
+    return dt, p
+
+
+def linear_eyes(dt, p, levels, tau):
+    """Sampled outputs of PRBS7Q through pulse p at instant tau of each symbol."""
+    step = int(round(UI / dt))
+    # h_k = p(tau + k UI) for k = 0 .. len-1 (causal pulse from the symbol start)
+    idx = int(round(tau / dt))
+    ks = np.arange(0, (len(p) - idx) // step)
+    hk = p[idx + ks * step]
+    a = (np.array(levels) - 1.5) / 1.5 * 2 * AMP            # open-circuit differential level
+    y = np.convolve(a, hk)[len(hk):len(a)]
+    lv = np.array(levels)[len(hk):len(a)]
+    return y, lv
+
+
+def eye_stats(y, lv):
+    heights, means = [], []
+    for j in range(4):
+        means.append(float(np.mean(y[lv == j])) if np.any(lv == j) else float("nan"))
+    for j in range(3):
+        heights.append(float(np.min(y[lv == j + 1]) - np.max(y[lv == j])))
+    return heights, means
+
+
+def choose_codes(run, inc, corner, levels):
+    resp_b = ac_sweep(run, inc, corner, "boost", 8)
+    best = None
+    for b, (f, h, h_dc) in resp_b.items():
+        dt, p = pulse_from_h(f, h, h_dc)
+        ipk = int(np.argmax(p))
+        grid = [ipk + off for off in range(-64, 65) if ipk + off >= 0]
+        opening = []
+        for i in grid:
+            y, lv = linear_eyes(dt, p, levels, i * dt)
+            hts, means = eye_stats(y, lv)
+            opening.append((min(hts), means[3]))
+        peak = max(o[0] for o in opening)
+        if peak <= 0:
+            continue
+        # the instant: the middle of the span over which the smallest eye keeps half its best
+        # height, so that the choice sits in the eye's horizontal centre
+        good = [i for i, o in zip(grid, opening) if o[0] >= 0.5 * peak]
+        mid = good[len(good) // 2]
+        hmin, cursor = opening[grid.index(mid)]
+        score = (hmin / cursor, cursor)
+        if best is None or score > best[0]:
+            best = (score, b, mid * dt)
+    if best is None:
+        raise BenchError("the linear model finds no open eye at any boost code")
+    _, boost, tau = best
+    resp_g = ac_sweep(run, inc, corner, "gain", boost)
+    gbest = None
+    for g, (f, h, h_dc) in resp_g.items():
+        dt, p = pulse_from_h(f, h, h_dc)
+        y, lv = linear_eyes(dt, p, levels, tau)
+        hts, means = eye_stats(y, lv)
+        err = abs(means[3] - 0.150)
+        if gbest is None or err < gbest[0]:
+            gbest = (err, g, hts, means)
+    _, gain, hts, means = gbest
+    return boost, gain, tau, hts, means
+
+
+# ----------------------------------------------------------------------------------------
+# step 3: one slicer's offset, LSB and aperture delay
+# ----------------------------------------------------------------------------------------
+
+def slicer_deck(inc_cells, title, s, m, body):
+    mb = bits(m, 7)
+    return "\n".join([
+        f"* {title}", inc_cells,
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u",
+        "Xb ibias en vcm nbc nbv vr vdd 0 rx_bias",
+        f"Xs inp inn ck vr s " + " ".join(f"m{j}" for j in range(7)) + " q qb vdd 0 rx_slicer",
+        f"Vs s 0 {{{s}*vdd}}",
+        *[f"Vm{j} m{j} 0 {{{v}*vdd}}" for j, v in enumerate(mb)],
+        "Cq q 0 1f", "Cqb qb 0 1f", OPTIONS,
+        f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})",
+        body, ".end", ""])
+
+
+def slicer_threshold(run, inc_cells, s, m, tag, vdd):
+    """Input difference at which the slicer flips (bisection, one ngspice run)."""
+    lo, hi = (-0.45, 0.45)
+    body = "\n".join([
+        ".param vin=0",
+        "Bip inp 0 V = v(vcm) + vin/2", "Bin inn 0 V = v(vcm) - vin/2",
+        ".control",
+        f"let lo = {lo}", f"let hi = {hi}", "let k = 0",
+        "while k < 16",
+        "  let mid = (lo + hi)/2",
+        "  alterparam vin = $&mid",
+        "  reset",
+        "  tran 1p 420p",
+        "  meas tran qv find v(q) at=400p",
+        f"  if qv > {0.5 * vdd}",
+        "    let hi = mid",
+        "  else",
+        "    let lo = mid",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "let thr = (lo + hi)/2",
+        "echo \"threshold_v $&thr\"",
+        ".endc"])
+    deck = slicer_deck(inc_cells, f"slicer threshold s={s} m={m}", s, m, body)
+    text = run_ngspice(run, f"slicer_{tag}", deck)
+    mt = re.search(r"threshold_v\s+(\S+)", text)
+    if not mt:
+        raise BenchError(f"slicer threshold not found (s={s} m={m})")
+    thr = float(mt.group(1))
+    if abs(thr) > 0.44:
+        raise BenchError(f"slicer threshold out of the searched range (s={s} m={m}: {thr})")
+    return thr
+
+
+def slicer_aperture(run, inc_cells, vdd):
+    """Time after the clk pin's 50% rising crossing at which an input step is decided."""
+    body = "\n".join([
+        ".param tx=100p",
+        "Vip inp vcm PWL(0 -10m {tx} -10m {tx+2p} 10m)",
+        "Vin inn vcm 0",
+        ".control",
+        "let lo = 40e-12", "let hi = 180e-12", "let k = 0",
+        "while k < 14",
+        "  let mid = (lo + hi)/2",
+        "  alterparam tx = $&mid",
+        "  reset",
+        "  tran 0.5p 330p",
+        "  meas tran qv find v(q) at=320p",
+        f"  if qv > {0.5 * vdd}",
+        "    let lo = mid",
+        "  else",
+        "    let hi = mid",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "let tap = (lo + hi)/2 + 1e-12 - 100e-12 - 7.5e-12",
+        "echo \"aperture_s $&tap\"",
+        ".endc"])
+    # the step's midpoint is tx + 1 ps; the clk's 50% crossing is at 100 ps + 7.5 ps
+    deck = slicer_deck(inc_cells, "slicer aperture", 0, 0, body)
+    text = run_ngspice(run, "slicer_aperture", deck)
+    mt = re.search(r"aperture_s\s+(\S+)", text)
+    if not mt:
+        raise BenchError("slicer aperture not found")
+    return float(mt.group(1))
+
+
+# ----------------------------------------------------------------------------------------
+# transient runs of the whole lane
+# ----------------------------------------------------------------------------------------
+
+SAVE = ["xl.vop", "xl.von", "xl.p0", "xl.p1", "xl.p2", "xl.p3", "clk2g"] + [f"d{i}" for i in range(26)]
+
+
+def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, save=SAVE):
+    dp, dn = drive
+    vecs = " ".join(f"v({n})" for n in save) + " i(vdd)"
+    # The whole lane's operating point is not found reliably (latches, dividers), so the
+    # transient starts (uic) from the front end's operating point at the chosen codes (IC,
+    # from frontend_op): its bias lines sit on large decoupling capacitors and would otherwise
+    # take hundreds of ns; the rest starts from zero and settles within the settling symbols.
+    ic = IC[0]
+    deck = "\n".join([
+        f"* KOMRIX lane transient {name}", inc,
+        front(dp, dn), lane_instance(codes), clock_sources(phase_delay, running=clocks),
+        ic, OPTIONS_TRAN,
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        f"save {vecs}",
+        f"tran 1p {tstop:.6e} 0 2p uic",
+        f"wrdata {name}.w.dat {vecs}",
+        ".endc", ".end", ""])
+    text = run_ngspice(run, name, deck)
+    t, cols = read_table(run / f"{name}.w.dat", save + ["ivdd"])
+    return t, cols, LAST_CPU[0]
+
+
+def rising_crossings(t, v, level):
+    above = v > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def insertion_delay(run, inc, codes, vdd):
+    t, cols, _ = lane_tran(run, inc, "prerun", codes, 0.0, ("0", "0"), 2.5e-9,
+                           save=["xl.p0", "xl.p1", "xl.p2", "xl.p3"])
+    delays = []
+    for k in range(4):
+        edges = rising_crossings(t, cols[f"xl.p{k}"], vdd / 2)
+        edges = edges[edges > 1.2e-9]
+        if len(edges) == 0:
+            raise BenchError(f"no rising edge on p{k} in the pre-run")
+        ck = k * UI + EDGE / 2
+        delays.append(float(np.mean((edges - ck) % TCK)))
+    return float(np.mean(delays))
+
+
+# ----------------------------------------------------------------------------------------
+# main
+# ----------------------------------------------------------------------------------------
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--standalone", metavar="CORNER")
+    ap.add_argument("--dir")
+    ap.add_argument("--behavioural", action="store_true")
+    ap.add_argument("--transistor", metavar="BLOCKS", help="with --behavioural: blocks taken as transistors")
+    ap.add_argument("--symbols", type=int, default=COUNT_SYMBOLS)
+    ap.add_argument("--no-kick", action="store_true", help="while designing: skip the kickback runs")
+    args = ap.parse_args()
+
+    run, header, nets, corner = setup(args)
+    vdd = corner["vdd"]
+    inc = includes(header, nets)
+    inc_cells = "\n".join([f".include {header}"] + [f".include {n}" for n in nets])
+
+    total = SETTLE_SYMBOLS + args.symbols
+    sent = prbs.symbols("prbs7q", total + 64, SEED)
+
+    # 1-2: boost and gain from ac runs and the linear model
+    boost, gain, tau, lin_heights, lin_means = choose_codes(run, inc, corner, sent[:1024])
+    # 3: slicer offset, LSB, aperture
+    off = slicer_threshold(run, inc_cells, 0, 0, "m0", vdd)
+    tp = slicer_threshold(run, inc_cells, 0, 40, "p40", vdd)
+    tn = slicer_threshold(run, inc_cells, 1, 40, "n40", vdd)
+    lsb = (tp - tn) / 80
+    if not (lsb > 0):
+        raise BenchError(f"slicer LSB not positive: {lsb}")
+    t_ap = slicer_aperture(run, inc_cells, vdd)
+    thr = [(lin_means[0] + lin_means[1]) / 2, (lin_means[1] + lin_means[2]) / 2,
+           (lin_means[2] + lin_means[3]) / 2]
+    err_thr = lin_means[3]
+
+    def code_for(v):
+        m = int(round(abs(v - off) / lsb))
+        if m > 127:
+            raise BenchError(f"threshold {v * 1e3:.1f} mV needs code {m} > 127")
+        return (0 if v - off >= 0 else 1, m)
+
+    slicers = []
+    for k in range(4):
+        slicers += [code_for(thr[0]), code_for(thr[1]), code_for(thr[2])]
+    slicers.append(code_for(err_thr))
+    codes = {"boost": boost, "gain": gain, "slicers": slicers}
+    IC[0] = frontend_op(run, inc, codes)
+    # 4: phase
+    t_ins = insertion_delay(run, inc, codes, vdd)
+    step = UI / 64
+    # the ck edge's 50% point is EDGE/2 after its start
+    phase_code = int(round(((tau - EDGE / 2 - t_ins - t_ap) % UI) / step)) % 256
+    delay = phase_code * step
+
+    # main run
+    pts = prbs.pwl(sent[:total], UI, EDGE, AMP, 0.0)
+    drive_p = pwl_text(pts)
+    drive_n = pwl_text([(t, -v) for t, v in pts])
+    tstop = total * UI + 1.5e-9    # the demux's latency (about 24 symbols) past the last symbol
+    t, cols, cpu = lane_tran(run, inc, "main", codes, delay, (drive_p, drive_n), tstop)
+    vd = cols["xl.vop"] - cols["xl.von"]
+
+    # sampling instants: every rising edge of every phase, plus t_ap
+    inst = []
+    for k in range(4):
+        e = rising_crossings(t, cols[f"xl.p{k}"], vdd / 2)
+        inst += list(e + t_ap)
+    inst = np.sort(np.array(inst))
+    inst = inst[(inst > SETTLE_SYMBOLS * UI) & (inst < t[-1] - 2 * UI)]
+    if len(inst) < args.symbols:
+        raise BenchError(f"only {len(inst)} sampling instants in the counted window")
+    # align samples with the sent symbols: symbol index n is sampled at the instant nearest
+    # n*UI + tau (the linear model's instant), checked by correlation over +-8 symbols
+    samples = np.interp(inst, t, vd)
+    sym_idx0 = np.round((inst - tau) / UI).astype(int)
+    lv_all = np.array(sent)
+    best = None
+    for shift in range(-8, 9):
+        idx = sym_idx0 + shift
+        ok = (idx >= 0) & (idx < total)
+        c = np.corrcoef(samples[ok], lv_all[idx[ok]])[0, 1]
+        if best is None or c > best[0]:
+            best = (c, shift)
+    shift = best[1]
+    idx = sym_idx0 + shift
+    ok = (idx >= SETTLE_SYMBOLS) & (idx < total)
+    inst, idx = inst[ok], idx[ok]
+    lv = lv_all[idx]
+    offsets = np.arange(-32, 33) * step
+    opening = np.zeros((3, len(offsets)))
+    for j, o in enumerate(offsets):
+        y = np.interp(inst + o, t, vd)
+        for e in range(3):
+            opening[e, j] = np.min(y[lv == e + 1]) - np.max(y[lv == e])
+    heights = opening[:, 32]
+    widths = []
+    for e in range(3):
+        if opening[e, 32] <= 0:
+            widths.append(0.0)
+            continue
+        lo = 32
+        while lo > 0 and opening[e, lo - 1] > 0:
+            lo -= 1
+        hi = 32
+        while hi < 64 and opening[e, hi + 1] > 0:
+            hi += 1
+        widths.append((hi - lo) / 64)
+    # eye traces for bench/plot_eye.py: v(vop,von) from -1 UI to +1 UI about every counted
+    # sampling instant, on a UI/32 grid (kept in the run folder, never committed)
+    grid = np.arange(-32, 33) * (UI / 32)
+    traces = np.interp(inst[:, None] + grid[None, :], t, vd)
+    np.savez_compressed(run / "eye_traces.npz", grid=grid, traces=traces, levels=lv,
+                        corner=corner["name"], thresholds=np.array(thr))
+
+    # errors from the 2 GHz outputs
+    ck2 = rising_crossings(t, cols["clk2g"], vdd / 2)
+    rx = []
+    for tc in ck2:
+        dv = [np.interp(tc, t, cols[f"d{i}"]) > vdd / 2 for i in range(26)]
+        for half in (0, 1):
+            for k in range(4):
+                therm = [dv[2 * (3 * k + r) + half] for r in range(3)]
+                rx.append((sum(therm), tc))
+    rx_lv = np.array([r[0] for r in rx])
+    rx_t = np.array([r[1] for r in rx])
+    if len(rx_lv) < args.symbols:
+        raise BenchError(f"only {len(rx_lv)} symbols came out of the demux")
+    best = None
+    for lat in range(0, 129):
+        a = rx_lv[lat:]
+        n = min(len(a), total)
+        if n < args.symbols:
+            break
+        # the mismatch rate over the counted symbols (the settling ones carry start-up noise)
+        rate = float(np.mean(a[SETTLE_SYMBOLS:n] != lv_all[SETTLE_SYMBOLS:n]))
+        if best is None or rate < best[0]:
+            best = (rate, lat)
+    lat = best[1]
+    a = rx_lv[lat:]
+    n = min(len(a), total)
+    counted = np.arange(n) >= SETTLE_SYMBOLS
+    errors = int(np.sum((a[:n] != lv_all[:n]) & counted))
+    symbols = int(np.sum(counted))
+
+    # energy: supply charge over whole clock periods inside the counted window
+    t0 = SETTLE_SYMBOLS * UI
+    nper = int((t[-1] - t0 - 1e-9) // TCK)
+    t1 = t0 + nper * TCK
+    sel = (t >= t0) & (t <= t1)
+    charge = -np.trapezoid(cols["ivdd"][sel], t[sel])
+    energy = charge * vdd / (nper * 8) * 1e12        # 4 symbols, 8 bits a clock period
+
+    # kickback: top level held, clocks running against clocks held low
+    kick_codes = codes
+    if args.no_kick:
+        return report(corner, boost, gain, phase_code, lsb, off, t_ap, t_ins, shift, lat, tau,
+                      lin_heights, lin_means, thr, heights, widths, errors, symbols, energy, None,
+                      cpu, total)
+    tk, ck_on, _ = lane_tran(run, inc, "kick_on", kick_codes, delay, (f"DC {AMP}", f"DC {-AMP}"),
+                             3.0e-9)
+    tq, ck_off, _ = lane_tran(run, inc, "kick_off", kick_codes, delay, (f"DC {AMP}", f"DC {-AMP}"),
+                              3.0e-9, clocks=False)
+    v_on = ck_on["xl.vop"] - ck_on["xl.von"]
+    v_off = np.interp(tk, tq, ck_off["xl.vop"] - ck_off["xl.von"])
+    kick = []
+    for k in range(4):
+        e = rising_crossings(tk, ck_on[f"xl.p{k}"], vdd / 2)
+        e = e[(e > 2.0e-9) & (e < 2.9e-9 - UI)]
+        kick += list(np.abs(np.interp(e + UI + t_ap, tk, v_on) - np.interp(e + UI + t_ap, tk, v_off)))
+    if not kick:
+        raise BenchError("no clock edge in the kickback window")
+    return report(corner, boost, gain, phase_code, lsb, off, t_ap, t_ins, shift, lat, tau,
+                  lin_heights, lin_means, thr, heights, widths, errors, symbols, energy, max(kick),
+                  cpu, total)
+
+
+def report(corner, boost, gain, phase_code, lsb, off, t_ap, t_ins, shift, lat, tau, lin_heights,
+           lin_means, thr, heights, widths, errors, symbols, energy, kick, cpu, total):
+    sim_bits = 2 * total
+    print(f"# corner {corner['name']}: boost {boost}, gain {gain}, phase code {phase_code}, "
+          f"lsb {lsb * 1e3:.3f} mV, offset {off * 1e3:.2f} mV, t_ap {t_ap * 1e12:.1f} ps, "
+          f"t_ins {t_ins * 1e12:.1f} ps, latency shift {shift}, demux latency {lat}")
+    print(f"# linear-model instant {tau * 1e12:.1f} ps, eyes {[round(h * 1e3, 1) for h in lin_heights]} mV, "
+          f"levels {[round(m * 1e3, 1) for m in lin_means]} mV, thresholds "
+          f"{[round(x * 1e3, 1) for x in thr]} mV, eye heights {[round(h * 1e3, 1) for h in heights]} mV")
+    print(f"eye_height_mv = {min(heights) * 1e3:.3f}")
+    print(f"eye_width_ui = {min(widths):.4f}")
+    print(f"errors = {errors}")
+    print(f"symbols = {symbols}")
+    print(f"energy_pj_per_bit = {energy:.4f}")
+    if kick is not None:
+        print(f"kickback_mv = {kick * 1e3:.3f}")
+    print(f"cpu_s_per_bit = {cpu / sim_bits:.4f}")
+    print(f"boost_code = {boost}")
+    print(f"gain_code = {gain}")
+    print(f"phase_code = {phase_code}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as e:
+        print(f"lane bench failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,95 @@
+# KOMRIX design failures
+
+Each design failure met while building the lane: what failed, its cause, its fix. Newest
+blocks last.
+
+## Channel (bench/channel.sp)
+
+- **Dielectric fit off by up to 36% below 300 MHz.** Cause: the non-negative least-squares fit
+  of G ~ f dropped poles, and the top pole (100 GHz, then 1 THz) was badly placed, leaving one
+  21 fF / 7.5 ohm branch holding half of each section's C. Fix: six poles from 200 MHz to
+  200 GHz, 0.6 decade apart; within 1.1%, near-equal branch capacitors.
+- **Loss curve bent by 0.7 dB below 16 GHz.** Cause: a quarter of the delay in 20 sections put
+  all the skin inductance and dielectric dispersion in a short ladder whose R was comparable to
+  its small wL. Fix: half the delay in 40 sections of 2.5 ps, L0 and C0 corrected at 8 GHz;
+  within 0.3 dB below 16 GHz.
+- **Two ac points in one run gave one data row** (ngspice 45, `ac lin 2 1 8e9`), so nothing was
+  printed. Fix: separate ac runs for DC and 8 GHz.
+
+## rx_bias
+
+- **Five-transistor OTA on the nb line missed by 7.9% at ss 125 C, rspread 0.85.** Cause: the
+  line (0.36 V) sat within 0.06-0.08 V of the OTA's tail node, its output PMOS left saturation,
+  gain fell to about 2. Fix: a symmetrical OTA (output swings 0.1 V to vdd - 0.1 V) and the sense
+  point raised to 0.2 V by splitting the replica resistor.
+- **+2.6% unit-current error at ss 125 C after that.** Cause: the replica drain sat at 0.139 V
+  against the units' 0.15 V; a unit's current moves about 1% per 10 mV of drain. Fix: the lower
+  replica resistor from 1.25k to 1.1k, which moves only the drain.
+- **The vcm ladder took 1.1 us to settle.** Cause: a 2 uA ladder is a 70 kohm source behind
+  rx_term's 4 pF. Fix: 6.25 uA (23 kohm), with a 48-fin PMOS switch so the vcm error stays under
+  1.2 mV.
+
+## rx_ctle
+
+- **Gain expansion (-5.9%) at ss -40 C.** Cause: with an lvt pair of 320 fins the source node
+  sat at 0.154 V and fell to about 0.05 V at the -125 mV input peak, pushing the tail units into
+  triode. Fix: an slvt pair at 5 uA a fin, which lifts the sources to 0.18-0.24 V.
+- **Compression of 6-9% at ss 125 C the other way.** Cause: sources raised too far (slvt, 320
+  fins, about 0.28 V) left the input pair about 40 mV of drain-source at the +125 mV peak. Fix:
+  160 fins; the source node has a window of about +-20 mV between the two failures.
+- **Code-15 peaking stalled near 9.0 dB at ss 125 C.** Cause: boost capacitors scaled up but not
+  their switches, whose resistance sat in series. Fix: switch fins scale with each capacitor, and
+  Rs from 700 to 800 ohm (9.5 to 10.2 dB).
+- **Operating point failed at ss -40 C with 16 instances.** Cause: BSIM-CMG thermal nodes
+  (shmod=0) flagged singular, and the placeholder bias's steep loop. Fix: `.options pivtol=1e-20
+  pivrel=1e-5` in the bench.
+
+## rx_slicer
+
+- **NAND SR latch straight on the StrongARM outputs gave an 8.7 mV offset** that depended on the
+  previous decision. Cause: the NAND's input load on each output changes with the latch's
+  state. Fix: inverter buffers, then a NOR latch (offset -0.2 mV, no memory).
+- **Idle threshold bits switched onto the integrating node every cycle gave +-12.5 mV** that
+  flipped sign with s. Cause: the drain swing coupled through Cgd lifted each idle source's gate,
+  held only by a 1-fin pull-down. Fix: idle bits stay disconnected from the node.
+- **Per-bit clocked gates switched on after the integration had ended**, and the bit weights were
+  not binary. Fix: one shared switch pair driven from the buffered clock.
+- **Threshold by current injection reached only +-20 to 45 mV with an LSB of 1-2 mV, and was
+  not monotonic.** Cause: a 5 uA-a-unit current acting against input-pair currents of hundreds of
+  uA during an integration of about 10 ps, compressed at large codes by the shared switch. Fix:
+  a side pair that shares the StrongARM's clocked tail, so that the threshold is a ratio of
+  currents taken from one tail during the same integration (second attempt).
+
+## rx_clkbuf
+
+- **Edges of 22 ps at ss 125 C.** Cause: the final stage (20/22 fins) was too small, and the PMOS
+  is weakest hot, so ss 125 C is this block's slow corner, not -40 C. Fix: final stage 44/56 fins
+  (edges <= 10.2 ps).
+- **Duty 49.5%.** Cause: rise delay along the chain exceeded fall delay by about 1.2 ps. Fix: the
+  first inverter's p/n raised to 16/10 (49.7-49.9%).
+- **Mismatch skew up to 1.75 ps.** Cause: 2-fin devices in the front end dominated the skew.
+  Fix: front end widened (NAND 4/4, INV1 10/16, INV2 24/30); the worst of 16 draws at tt is
+  0.98 ps.
+- **Failed measures printed values** (`vector(n)` starts as 0..n-1). Fix: every measure starts
+  from a sentinel and a figure is printed only when its measures are valid.
+
+## The lane bench and the behavioural views
+
+- **The lane was unpowered on a long instance line.** Cause: ngspice 45 substitutes a .param's
+  value for a node token of the same name on a long instance line (rx_lane has about 150 ports):
+  the node `vdd` became `{vdd}`, a floating net. Fix: the lane bench names its supply node
+  `vsup`.
+- **The first lane sampled 24 ps away from the eye.** Causes: the boost search scored instants by
+  eye height relative to the cursor, which favours late instants where the cursor falls faster
+  than the ISI, on a 7.8 ps grid; and the phase code left out the bench clock's half edge. Fix:
+  the instant is the middle of the span where the smallest eye keeps half its best height, on a
+  UI/64 grid, and the phase code subtracts the half edge.
+- **The behavioural slicer's outer thresholds never fired.** Cause: its slave hold capacitor was
+  switched straight onto the master's, so the held decision was the average of the new and the
+  old. Fix: an ideal buffer between master and slave (slicer and demux flip-flops).
+- **The behavioural bias's loops collapsed ngspice's time step** (a tanh loop around a replica
+  transistor). Fix: the behavioural view gives the lines at their typical values; the contract
+  is the transistor block's.
+- **The demux latency search missed the right answer.** Cause: the first 2 ns of clk2g edges
+  were dropped, which made the true latency negative, and the search compared mismatch counts
+  over different lengths. Fix: every edge kept, and the mismatch rate over the counted symbols.
