@@ -28,15 +28,19 @@
 *     5 dB: len=0.7149   6 dB: 0.8581   7 dB: 1.000
 *
 * Bench equipment off the die: ideal R, L, C, no rspread/cspread/cwire/dvt.
+* vic: the T line's initial voltage for a transient with uic (the link is AC-coupled and settled
+* at the termination's common mode; a T line starts at 0 V otherwise and, at time zero, pulls
+* rx_term's vcm down by about 120 mV, which its 23 kohm source takes some 90 ns to restore).
+* It has no effect on an operating point or an ac analysis.
 * pad_esd is on the die: 150 fF a leg to vss, spread with cspread.
 
-.subckt channel inp inn outp outn vss params: len=1
-Xp inp outp vss channel_leg len={len}   $ p leg: 50 ohm, 200 ps and 7.0 dB at 8 GHz for len=1
-Xn inn outn vss channel_leg len={len}   $ n leg, identical and uncoupled (no crosstalk modelled)
+.subckt channel inp inn outp outn vss params: len=1 vic=0
+Xp inp outp vss channel_leg len={len} vic={vic}   $ p leg: 50 ohm, 200 ps and 7.0 dB at 8 GHz for len=1
+Xn inn outn vss channel_leg len={len} vic={vic}   $ n leg, identical and uncoupled (no crosstalk modelled)
 .ends channel
 
 * One leg: 40 RLGC sections (the loss, 100 ps) then a lossless T line (100 ps).
-.subckt channel_leg a b vss params: len=1
+.subckt channel_leg a b vss params: len=1 vic=0
 X1  a   s1  vss channel_sec len={len}   $ 40 x 2.5 ps keeps every section far below cut-off
 X2  s1  s2  vss channel_sec len={len}
 X3  s2  s3  vss channel_sec len={len}
@@ -77,7 +81,7 @@ X37 s36 s37 vss channel_sec len={len}
 X38 s37 s38 vss channel_sec len={len}
 X39 s38 s39 vss channel_sec len={len}
 X40 s39 s40 vss channel_sec len={len}
-T1 s40 vss b vss z0=50 td={100p*len} rel=10   $ the other 100 ps of the 200 ps trace, lossless
+T1 s40 vss b vss z0=50 td={100p*len} rel=10 ic={vic},0,{vic},0   $ the other 100 ps of the 200 ps trace, lossless
 .ends channel_leg
 
 * One section: 1/40 of the loss and 2.5 ps of the delay (len=1).

@@ -28,8 +28,8 @@ next issue), again at every corner:
    where a one-slicer transient bench (bisection on the input) measures this corner's
    systematic offset and LSB, and a second bisection (on the time of an input step) measures
    the aperture delay t_ap after the clk pin's 50% rising crossing.
-4. Phase. A 2.5 ns pre-run of the whole lane measures the clock buffers' insertion delay t_ins
-   (ck 50% to p 50%, rising, mean of the four phases). The phase code is
+4. Phase. The kickback run with clocks on (below) measures the clock buffers' insertion delay
+   t_ins (ck 50% to p 50%, rising, mean of the four phases over its last nanosecond). The phase code is
    round(((tau* - edge/2 - t_ins - t_ap) mod UI) / (UI/64)), so each slicer samples at tau* of
    its symbol (edge/2: the bench clock's 50% point after the start of its 15 ps edge).
 
@@ -45,9 +45,9 @@ Then the main run: PRBS7Q from the named seed `komrix-lane`, settling symbols an
   sent symbols by correlation; counted symbols that differ are errors.
 - energy_pj_per_bit: the supply's charge over a whole number of 250 ps clock periods times vdd
   (rx_bias's 100 uA reference included: it flows from vdd), over the bits sent in that time.
-- kickback_mv: two 3 ns runs with the driver held at the top level, one with the clocks
+- kickback_mv: two 2 ns runs with the driver held at the top level, one with the clocks
   running and one with them held low; the largest difference of v(vop,von) at the next phase's
-  sampling instants (62.5 ps after each edge, plus t_ap), over the last nanosecond.
+  sampling instants (62.5 ps after each edge, plus t_ap), over the last 0.9 ns.
 - cpu_s_per_bit: ngspice's CPU time of the main run over the bits it simulated.
 Not yet measured here (later issues): model_error_pct and eye_centre_offset_steps, which need
 the model; they are on signoff/pending.
@@ -76,7 +76,7 @@ TCK = 4 * UI
 EDGE = 15e-12
 AMP = 0.25            # open-circuit outer level of one driver leg: 0.5 Vppd into a matched load
 SEED = "komrix-lane"
-SETTLE_SYMBOLS = 40
+SETTLE_SYMBOLS = 24
 COUNT_SYMBOLS = 512   # >= 508: four PRBS7Q periods (review R9)
 BLOCKS = ["rx_term", "rx_bias", "rx_ctle", "rx_vga", "rx_slicer", "rx_clkbuf", "rx_demux"]
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
@@ -93,7 +93,9 @@ IC = [""]          # .ic cards of the front end's operating point at the chosen 
 # solves the lane's transient about 11% faster than Sparse 1.3, but its operating points fail
 # on the thermal nodes and it cannot take the transients' .ic cards, so it is not used.)
 OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
-OPTIONS_TRAN = OPTIONS
+# Gear integration: a 7.75 ns lane run with the trapezoidal rule once collapsed its step at a
+# clock edge (3.68 ns, tt) where a 4 ns run of the same deck did not; Gear ran it through.
+OPTIONS_TRAN = OPTIONS + " method=gear"
 
 
 # ----------------------------------------------------------------------------------------
@@ -247,7 +249,7 @@ def front(drive_p, drive_n):
         f"Vdn dn vcmb {drive_n}",
         "Rsp dp cip 50",
         "Rsn dn cin 50",
-        "Xch cip cin pin nin 0 channel len=1",
+        f"Xch cip cin pin nin 0 channel len=1 vic={LINES.get('vcm', 0.0):.6f}",
         "Xpad pin nin 0 pad_esd",
     ])
 
@@ -352,6 +354,8 @@ def frontend_op(run, inc, codes):
                 name = b + name[len(a):]
                 break
         name = rename.get(name, name)
+        if name == "vcm":
+            LINES["vcm"] = val
         cards.append(f"v({name})={val:.6g}")
     if not any(c.startswith("v(xl.nb_ctle)") for c in cards):
         raise BenchError("front-end operating point: no bias lines found")
@@ -548,9 +552,16 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
         f"tran 1p {tstop:.6e} 0 2p uic",
         f"wrdata {name}.w.dat {vecs}",
         ".endc", ".end", ""])
-    text = run_ngspice(run, name, deck)
+    try:
+        run_ngspice(run, name, deck)
+        cpu = LAST_CPU[0]
+    except BenchError as first:
+        # one retry with the largest step halved, written to the log; a second failure stands
+        print(f"# {name}: {first}; retried with a 1 ps largest step", file=sys.stderr)
+        run_ngspice(run, name, deck.replace(f"tran 1p {tstop:.6e} 0 2p uic", f"tran 0.5p {tstop:.6e} 0 1p uic"))
+        cpu = LAST_CPU[0]
     t, cols = read_table(run / f"{name}.w.dat", save + ["ivdd"])
-    return t, cols, LAST_CPU[0]
+    return t, cols, cpu
 
 
 def rising_crossings(t, v, level):
@@ -559,18 +570,23 @@ def rising_crossings(t, v, level):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def insertion_delay(run, inc, codes, vdd):
-    t, cols, _ = lane_tran(run, inc, "prerun", codes, 0.0, ("0", "0"), 2.5e-9,
-                           save=["xl.p0", "xl.p1", "xl.p2", "xl.p3"])
+KICK_STOP = 2.0e-9
+
+
+def kick_on_run(run, inc, codes, vdd):
+    """The top level held, clocks running from phase code 0: the clock buffers' insertion delay
+    (ck 50% to p 50%, rising, mean of the four phases over the last nanosecond) and the
+    waveform that the kickback is measured on."""
+    t, cols, _ = lane_tran(run, inc, "kick_on", codes, 0.0, (f"DC {AMP}", f"DC {-AMP}"), KICK_STOP)
     delays = []
     for k in range(4):
         edges = rising_crossings(t, cols[f"xl.p{k}"], vdd / 2)
-        edges = edges[edges > 1.2e-9]
+        edges = edges[edges > KICK_STOP - 1.0e-9]
         if len(edges) == 0:
-            raise BenchError(f"no rising edge on p{k} in the pre-run")
+            raise BenchError(f"no rising edge on p{k} in the kickback run")
         ck = k * UI + EDGE / 2
         delays.append(float(np.mean((edges - ck) % TCK)))
-    return float(np.mean(delays))
+    return float(np.mean(delays)), t, cols
 
 
 # ----------------------------------------------------------------------------------------
@@ -584,7 +600,7 @@ def main():
     ap.add_argument("--behavioural", action="store_true")
     ap.add_argument("--transistor", metavar="BLOCKS", help="with --behavioural: blocks taken as transistors")
     ap.add_argument("--symbols", type=int, default=COUNT_SYMBOLS)
-    ap.add_argument("--no-kick", action="store_true", help="while designing: skip the kickback runs")
+    ap.add_argument("--no-kick", action="store_true", help="while designing: skip the clocks-off kickback run")
     args = ap.parse_args()
 
     run, header, nets, corner = setup(args)
@@ -621,8 +637,8 @@ def main():
     slicers.append(code_for(err_thr))
     codes = {"boost": boost, "gain": gain, "slicers": slicers}
     IC[0] = frontend_op(run, inc, codes)
-    # 4: phase
-    t_ins = insertion_delay(run, inc, codes, vdd)
+    # 4: phase, from the insertion delay measured in the kickback run with clocks on
+    t_ins, tk, ck_on = kick_on_run(run, inc, codes, vdd)
     step = UI / 64
     # the ck edge's 50% point is EDGE/2 after its start
     phase_code = int(round(((tau - EDGE / 2 - t_ins - t_ap) % UI) / step)) % 256
@@ -726,22 +742,19 @@ def main():
     charge = -np.trapezoid(cols["ivdd"][sel], t[sel])
     energy = charge * vdd / (nper * 8) * 1e12        # 4 symbols, 8 bits a clock period
 
-    # kickback: top level held, clocks running against clocks held low
-    kick_codes = codes
+    # kickback: top level held, clocks running (kick_on, above) against clocks held low
     if args.no_kick:
         return report(corner, boost, gain, phase_code, lsb, off, t_ap, t_ins, shift, lat, tau,
                       lin_heights, lin_means, thr, heights, widths, errors, symbols, energy, None,
                       cpu, total)
-    tk, ck_on, _ = lane_tran(run, inc, "kick_on", kick_codes, delay, (f"DC {AMP}", f"DC {-AMP}"),
-                             3.0e-9)
-    tq, ck_off, _ = lane_tran(run, inc, "kick_off", kick_codes, delay, (f"DC {AMP}", f"DC {-AMP}"),
-                              3.0e-9, clocks=False)
+    tq, ck_off, _ = lane_tran(run, inc, "kick_off", codes, 0.0, (f"DC {AMP}", f"DC {-AMP}"),
+                              KICK_STOP, clocks=False)
     v_on = ck_on["xl.vop"] - ck_on["xl.von"]
     v_off = np.interp(tk, tq, ck_off["xl.vop"] - ck_off["xl.von"])
     kick = []
     for k in range(4):
         e = rising_crossings(tk, ck_on[f"xl.p{k}"], vdd / 2)
-        e = e[(e > 2.0e-9) & (e < 2.9e-9 - UI)]
+        e = e[(e > KICK_STOP - 0.9e-9) & (e < KICK_STOP - 2 * UI - t_ap)]
         kick += list(np.abs(np.interp(e + UI + t_ap, tk, v_on) - np.interp(e + UI + t_ap, tk, v_off)))
     if not kick:
         raise BenchError("no clock edge in the kickback window")

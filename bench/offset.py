@@ -6,8 +6,9 @@ Run by signoff as command bench `offset` (cell rx_slicer and rx_bias):
     python3 bench/offset.py
 
 For each of four named mismatch draws (seed names below, the same at every corner, so a corner
-sees the same dice), one deck holds rx_bias and thirteen rx_slicer instances with
-`.param mismatch=1` and `.option seed=N`, N derived from the seed's name. Every slicer has its
+sees the same dice), one deck holds thirteen rx_slicer instances with `.param mismatch=1` and
+the seed N, derived from the seed's name, in its header's .option line (ngspice takes the
+first seed of a deck); rx_bias under the same draw gives vcm and vr. Every slicer has its
 own differential input about vcm, and a bisection in ngspice's control language (12 halvings,
 each a 240 ps transient from zero; the slicers see vcm and vr at rx_bias's operating point under
 the same draw) finds each slicer's threshold, all thirteen at once, for one set of codes:
@@ -51,7 +52,7 @@ def bias_lines(run, inc_cells, seed):
     """vcm and vr of rx_bias under the draw (its own operating point)."""
     text = lane.run_ngspice(run, f"off_{seed}_bias", "\n".join([
         f"* KOMRIX offset bench, rx_bias under draw {seed}", inc_cells,
-        ".param mismatch=1", f".option seed={seed_number(seed)}", lane.OPTIONS,
+        ".param mismatch=1", lane.OPTIONS,
         "Vdd vsup 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u",
         "Xb ibias en vcm nbc nbv vr vsup 0 rx_bias",
         ".control", "op", "print v(vcm) v(vr)", ".endc", ".end", ""]))
@@ -71,7 +72,7 @@ def deck(inc_cells, seed, codes, span, vdd, lines_op):
     sources, so that each halving is a short transient from zero, uic, with no operating
     point: the slicers precharge for 60 ps, decide at 67.5 ps, and q is read at 230 ps)."""
     lines = [f"* KOMRIX offset bench, draw {seed}", inc_cells,
-             ".param mismatch=1", f".option seed={seed_number(seed)}",
+             ".param mismatch=1",
              "Vdd vsup 0 {vdd}", f"Vcm vcm 0 {lines_op['vcm']:.6f}", f"Vvr vr 0 {lines_op['vr']:.6f}",
              f"Vck ck 0 PULSE(0 {{vdd}} 60p {lane.EDGE} {lane.EDGE} {lane.TCK / 2 - lane.EDGE} {lane.TCK})",
              lane.OPTIONS]
@@ -115,8 +116,23 @@ def thresholds(run, inc_cells, seed, codes, span, vdd, tag, lines_op):
     return np.array(out)
 
 
-def one_draw(run, inc_cells, seed, vdd):
+def draw_includes(run, header, nets, seed):
+    """The header with this draw's seed in its .option line, then the cells.
+
+    ngspice takes the first `.option seed=` of a deck, and signoff's header carries one, so
+    the draw's seed is written into a copy of the header (one copy a draw)."""
+    text = pathlib.Path(header).read_text()
+    if not re.search(r"seed=\d+", text):
+        text += "\n.option seed=1\n"
+    text = re.sub(r"seed=\d+", f"seed={seed_number(seed)}", text)
+    own = run / f"header_{seed}.spice"
+    own.write_text(text)
+    return "\n".join([f".include {own}"] + [f".include {n}" for n in nets])
+
+
+def one_draw(run, header, nets, seed, vdd):
     """Every threshold of one draw: raw, LSB, carry step, trimmed and at the operating codes."""
+    inc_cells = draw_includes(run, header, nets, seed)
     lo = bias_lines(run, inc_cells, seed)
     off = thresholds(run, inc_cells, seed, [(0, 0)] * N, 0.08, vdd, "m0", lo)
     tp = thresholds(run, inc_cells, seed, [(0, 40)] * N, 0.45, vdd, "p40", lo)
@@ -153,11 +169,10 @@ def main():
         args.dir = sys.argv[3] if len(sys.argv) > 3 else None
     run, header, nets, corner = lane.setup(args)
     vdd = corner["vdd"]
-    inc_cells = "\n".join([f".include {header}"] + [f".include {n}" for n in nets])
     raw, trimmed, steps, errs, match = [], [], [], [], []
     # two draws at a time: at most two ngspice at once, one thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda seed: one_draw(run, inc_cells, seed, vdd), SEEDS))
+        results = list(pool.map(lambda seed: one_draw(run, header, nets, seed, vdd), SEEDS))
     for seed, (off, lsb, t63, t64, tz, tup, tdn) in zip(SEEDS, results):
         raw += list(np.abs(off))
         trimmed += list(np.abs(tz))

@@ -106,8 +106,8 @@ ports = [f"q{i}" for i in range(13)] + ["p0", "p1", "p2", "p3", "en"] + [f"d{i}"
 comment("--- Clock domains. Every phase pin sees one identical 2/2-fin inverter (equal pin load) ---")
 comment("P3: p3 rising, samples the phase-0 slicers (0, 1, 2, 12), T_k + 187.5 ps")
 p3p, p3n = clock_buffer("ka", "p3", 2, None, "4 flops (~1.2 fF a line)")
-comment("P0: p0 rising, samples the phase-1 and phase-2 slicers (3..8), the divider, and (falling) the en synchroniser")
-p0p, p0n = clock_buffer("kb", "p0", 3, None, "8 flops (~2 fF a line)")
+comment("P0: p0 rising, samples the phase-1 slicers (3..5), the divider, and (falling) the en synchroniser")
+p0p, p0n = clock_buffer("kb", "p0", 3, None, "5 flops (~1.3 fF a line)")
 comment("R: p2 rising (= p0 falling), retimes all 13 slicers onto one 4 GHz edge (r), and delays r by one cycle (s)")
 rp, rn_ = clock_buffer("kc", "p2", 8, None, "26 flops (~7 fF a line)")
 comment("p1: no flop needs it; a dummy of the same pin inverter and second stage keeps its pin load equal to the others")
@@ -144,7 +144,7 @@ for i in range(13):
         a = f"a{i}"
         local(a)
         dff(f"fa{i}", qn, p3p, p3n, a)
-    elif k in (1, 2):
+    elif k == 1:
         a = f"a{i}"
         local(a)
         dff(f"fa{i}", qn, p0p, p0n, a)

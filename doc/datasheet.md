@@ -41,7 +41,20 @@ then the levels from the kept codes, and only then sets the status (case 3).
 
 ## Blocks
 
-BLOCKS_TABLE
+Figures from each block's bench, `signoff sim signoff/komrix.toml tb_NAME --corner C`, as its
+designer ran it while building the block (the whole sign-off run's figures are in the README's
+table). tt | ss_0v665_125c | ss_0v665_m40c | ff_0v735_m40c.
+
+| Block | Circuit | Figures (tt / ss hot / ss cold / ff) |
+|---|---|---|
+| rx_term | 2 x 50 ohm {rspread} to vcm, 4 pF on vcm; no transistor | 50 / 57.5 / 57.5 / 42.5 ohm a leg |
+| rx_bias | vcm ladder (5/7 vdd, 6.25 uA); two replica loops (symmetrical OTAs) for nb_ctle and nb_vga, a 5-transistor OTA loop for vr, 2 pF on each line | unit-current error -0.2 / +1.3 / -0.6 / -0.8 %; vr unit -0.4 / +0.5 / +0.3 / -1.1 %; vcm error under 1 mV; 0.177 mW at tt; lines settle in 280-550 ns after en |
+| rx_ctle | slvt pair 160 fins a side, two tails of 40 units, Rs 800 ohm, boost caps 40/80/160/320 fF a side with scaled switches, loads 240 ohm | peaking code 0: -0.10 / -0.10 / -0.16 / -0.04 dB; code 15: 11.6 / 10.2 / 12.0 / 12.1 dB; bandwidth 42 / 36 / 36 / 50 GHz; compression 0.6 / 1.5 / 3.5 / 1.2 %; 1.20 mW at tt; output common mode within 7.4 mV over rspread 0.85-1.15 |
+| rx_vga | five current-steered gm segments (20 + 2/4/8/16 units a side), load 200 ohm {rspread}; zero steers every segment to its quad and shorts the outputs | gain -1.0 to +7.0 dB at tt in 16 steps of at most 0.83 dB; bandwidth 33 / 29 / 29 / 39 GHz; compression 4.7 / 7.1 / 4.8 / 3.7 %; 1.38 mW at tt; input 13.5 fF a side at tt (up to 16.4 at ff) |
+| rx_slicer | StrongARM (input pair 18 fins, tail 16), NOR SR latch behind inverter buffers, 14 fF integration caps; threshold: seven binary-weighted side devices on vr with their own clocked tails, switched in the drain, steered by s, with a dummy path | LSB 3.10 / 4.49 / 3.36 / 1.99 mV; range 229 / 328 / 280 / 152 mV; monotonic; resolve 111 / 150 / 154 / 79 ps; kickback 0.15 / 0.13 / 0.13 / 0.25 mV; 31 fJ a decision at tt; aperture 32 / 41 / 43 / 24 ps; clk-to-q 93 / 126 / 122 / 67 ps |
+| rx_clkbuf | four chains: NAND(ck, en) 4/4, inverters 10/16, 24/30, 44/56 fins; 2 fF dummy on p1..p3 for the error slicer's pin on p0 | phase error 0 / 0.09 / 0.08 / 0.05 ps; duty 49.7-49.9 %; edges 6.7 / 10.2 / 7.9 / 4.9 ps; insertion delay 22.9 / 29.2 / 26.0 / 18.7 ps; 0.23 mW at tt |
+| rx_demux | static master-slave flip-flops: phase 0 and 1 first sampled at p3 and p0, all retimed at p2, one cycle delay, 26 output flops on clk2g's falling edge; divider with an en synchroniser | valid window 486 / 479 / 483 / 490 ps; no mapping error; clk2g stops with en; 0.11 mW at tt (figures from the design before phase 2 moved to stage r, see doc/failures.md) |
+
 
 ## How the margins move when wire loads double
 

@@ -93,3 +93,43 @@ blocks last.
 - **The demux latency search missed the right answer.** Cause: the first 2 ns of clk2g edges
   were dropped, which made the true latency negative, and the search compared mismatch counts
   over different lengths. Fix: every edge kept, and the mismatch rate over the counted symbols.
+
+## rx_vga
+
+- **The code loop in the bench failed to converge** (alter, op and ac over the codes) at random
+  codes. Cause: the placeholder bias's steep loops. Fix: 16 instances, one a code, with the
+  compression and zero instances, solved by one op, one dc sweep and one ac.
+- **Compression 7.1% at ss 125 C (against 5%).** Three fixes tried, none enough: split-tail
+  degeneration (7.3%, and 2.4 dB of gain lost), slvt inputs (15%, leakage through the idle
+  quads), 4 fins a unit (7.4%, input 18.9 fF). Still open (signoff/pending).
+- **Output common mode 31 mV off at the ss corners with rspread 0.85.** Cause: the pair's source
+  falls to 0.08-0.10 V, so the tail units run below their 0.15 V reference drain. Still open.
+
+## rx_demux
+
+- **TSPC flip-flops found no operating point at ss_0v665_m40c** (high-impedance stacked nodes on
+  cold slow devices). Fix: static master-slave flip-flops, which also hold their state with the
+  clocks stopped.
+- **The static flip-flops still found no operating point at ss_0v665_m40c** (64 bistable
+  latches with almost no leakage cold). Fix: the benches start from zero (`uic`).
+- **The stop check read the asynchronous clear's 55 ps as a failure.** Fix: the check starts
+  200 ps after en falls.
+- **Phase 2 sampled 125 ps after its decision failed once the slicer's clock-to-q reached 93 to
+  126 ps.** Fix: phase 2, like phase 3, goes straight to the common retiming edge (p2 rising,
+  250 ps after its decision); the bench tests clock-to-q of 20, 80 and 130 ps.
+
+## The lane bench, with transistors
+
+- **The lane's operating point was not found** (gmin and source stepping fail, with the demux's
+  and slicers' latches in). Fix: the ac runs use the front end alone (term, bias, CTLE, VGA,
+  the slicers as capacitance), and the transients start from zero (`uic`) with every front-end
+  node at that operating point (.ic).
+- **vcm fell from 0.48 V to 0.36 V in the first 100 ps and stayed there.** Cause: under `uic`
+  the channel's ideal T line starts at 0 V and pulled the pads, and through rx_term the 4 pF vcm
+  node, down; rx_bias's 23 kohm ladder restores it in about 90 ns. Fix: the T line starts at vcm
+  (its `ic`), a parameter of the channel.
+- **KLU could not take the transients' .ic cards** and failed the operating points on the
+  BSIM-CMG thermal nodes. Fix: Sparse 1.3 (KLU was 11% faster).
+- **The offset bench's four draws were identical.** Cause: ngspice takes the first `.option
+  seed=` of a deck, and signoff's header carries one. Fix: each draw writes its seed into its own
+  copy of the header.

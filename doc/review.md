@@ -15,7 +15,7 @@ holds it is not built yet.
 | R6 | A code's millivolts differed between slicers and drifted | slicer bench: LSB drift; offset bench: LSB matching; the drift row | part shown: tb_slicer's lsb_drift_pct and offset's lsb_match_pct rows run at every corner (state in the results table and signoff/pending); the drift row waits for the model |
 | R7 | Six magnitude bits could not give both range and resolution | offset bench: step_mv, range, each slicer's threshold error at its operating codes | run: rx_slicer has seven magnitude bits; tb_slicer prints lsb_mv and range_mv, offset prints step_mv and thr_err_mv at every corner (state in the results table and signoff/pending) |
 | R8 | Kickback budgeted for one slicer while three or four fire | lane: kickback_mv (<= 2 mV, row lane_kickback); tb_slicer: kickback_mv (<= 0.5 mV a slicer) | run at every corner (state in the results table) |
-| R9 | Two PRBS7Q periods show each phase only half the pattern | lane: symbols >= 508 and the pooled eye | shown: the lane counts 512 symbols after 40 settling ones, and pools the four phases per eye, each at its own slicer's instant (bench/lane.py) |
+| R9 | Two PRBS7Q periods show each phase only half the pattern | lane: symbols >= 508 and the pooled eye | shown: the lane counts 512 symbols after 24 settling ones, and pools the four phases per eye, each at its own slicer's instant (bench/lane.py) |
 | R10 | Height and width budgets spent the same eye | model: the opening at the worst instant for each jitter point | waits: the model (next issue) |
 | R11 | A fixed bias current with a 15% resistor spread moves every output common mode | CTLE and VGA benches print the output common mode at every corner and at rspread 0.85 and 1.15 | shown: rows ctle_outcm and vga_outcm carry `at = {rspread = [0.85, 1.0, 1.15]}` and run at all four corners; rx_bias's tails scale as V/R through a replica resistor |
 
