@@ -137,6 +137,8 @@ def setup(args):
         miss = [n for n in need if not os.environ.get(n)]
         if miss:
             raise BenchError("not run by signoff and no --standalone corner: missing " + ", ".join(miss))
+        if os.environ["SIGNOFF_CORNER"] not in corners_from_limits():
+            raise BenchError(f"unknown corner {os.environ['SIGNOFF_CORNER']!r}")
         run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         nets = [pathlib.Path(os.environ["SIGNOFF_NETLIST"])]
@@ -502,8 +504,8 @@ def slicer_aperture(run, inc_cells, vdd):
         "Vip inp vcm PWL(0 -10m {tx} -10m {tx+2p} 10m)",
         "Vin inn vcm 0",
         ".control",
-        "let lo = 40e-12", "let hi = 180e-12", "let k = 0",
-        "while k < 14",
+        "let lo = 40e-12", "let hi = 230e-12", "let k = 0",
+        "while k < 15",
         "  let mid = (lo + hi)/2",
         "  alterparam tx = $&mid",
         "  reset",
@@ -525,7 +527,12 @@ def slicer_aperture(run, inc_cells, vdd):
     mt = re.search(r"aperture_s\s+(\S+)", text)
     if not mt:
         raise BenchError("slicer aperture not found")
-    return float(mt.group(1))
+    t_ap = float(mt.group(1))
+    # the step is searched from 40 to 230 ps (the clk falls at 232.5 ps): a result at either
+    # end is a search that never bracketed the instant
+    if not (40e-12 - 100e-12 - 6.5e-12 + 2e-12 < t_ap < 230e-12 - 100e-12 - 6.5e-12 - 2e-12):
+        raise BenchError(f"slicer aperture not bracketed ({t_ap * 1e12:.1f} ps)")
+    return t_ap
 
 
 # ----------------------------------------------------------------------------------------

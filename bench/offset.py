@@ -9,7 +9,7 @@ For each of four named mismatch draws (seed names below, the same at every corne
 sees the same dice), one deck holds thirteen rx_slicer instances with `.param mismatch=1` and
 the seed N, derived from the seed's name, in its header's .option line (ngspice takes the
 first seed of a deck); rx_bias under the same draw gives vcm and vr. Every slicer has its
-own differential input about vcm, and a bisection in ngspice's control language (12 halvings,
+own differential input about vcm, and a bisection in ngspice's control language (10 halvings,
 each a 240 ps transient from zero; the slicers see vcm and vr at rx_bias's operating point under
 the same draw) finds each slicer's threshold, all thirteen at once, for one set of codes:
 
@@ -41,7 +41,7 @@ import lane  # noqa: E402  (set-up, ngspice runner and errors shared with the la
 
 SEEDS = ["alder", "birch", "cedar", "dogwood"]
 N = 13
-HALVINGS = 12
+HALVINGS = 10
 
 
 def seed_number(name):
@@ -170,8 +170,9 @@ def main():
     run, header, nets, corner = lane.setup(args)
     vdd = corner["vdd"]
     raw, trimmed, steps, errs, match = [], [], [], [], []
-    # two draws at a time: at most two ngspice at once, one thread each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # one draw at a time: signoff runs the four corners side by side with the lane bench, whose
+    # main run is the longest of the sign-off, so this bench keeps to one ngspice
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         results = list(pool.map(lambda seed: one_draw(run, header, nets, seed, vdd), SEEDS))
     for seed, (off, lsb, t63, t64, tz, tup, tdn) in zip(SEEDS, results):
         raw += list(np.abs(off))

@@ -133,3 +133,8 @@ blocks last.
 - **The offset bench's four draws were identical.** Cause: ngspice takes the first `.option
   seed=` of a deck, and signoff's header carries one. Fix: each draw writes its seed into its own
   copy of the header.
+- **The slicer's aperture at ss_0v665_m40c read 73.5 ps, the end of its search.** Cause: the
+  input step was searched only up to 180 ps, 72.5 ps after the clk edge, and a result at the
+  end of the range was taken as found; the phase code at that corner then aimed at the wrong
+  instant (CI run of commit 39767ec). Fix: the search runs to 230 ps, and a result at either
+  end fails the bench.
