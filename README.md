@@ -35,7 +35,34 @@ specification asks for are not built yet; they are on `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `bash .ci/run` (that is, `make test`, which runs
+`signoff run signoff/komrix.toml`) on a clean clone of commit 40b437f, on 8 cores, at all four
+corners of the lock. That run had not finished when this page was written, so its verdict is
+not given here; every failing item known from it is on `signoff/pending`, and the design is
+**not** signed off.
+
+The transistor lane (bench/lane.py, 512 counted PRBS7Q symbols after 24 settling ones, codes
+and phase chosen by the method in the script's header):
+
+| Corner | eye_height_mv | eye_width_ui | errors | symbols | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
+|---|---|---|---|---|---|---|---|
+| tt_0v70_25c | not finished when this page was written | | | | | | |
+| ss_0v665_125c | not finished when this page was written | | | | | | |
+| ss_0v665_m40c | no figures: the bench stopped, the slicer's aperture search did not bracket (slicer resolve 154 ps > the 125 ps clk-high half; signoff/pending) | | | | | | |
+| ff_0v735_m40c | 72.8 | 0.750 | 0 | 512 | 0.178 | 0.45 | 2.59 |
+
+Limits (specification): eye height >= 40 mV, eye width >= 0.30 UI, zero errors in >= 508
+symbols, energy <= 0.5 pJ/bit at tt; kickback <= 2 mV (review R8).
+
+The lane's cost is 2.6 (ff_0v735_m40c) CPU seconds of ngspice a simulated bit (cpu_s_per_bit, printed by
+the lane bench of the same run), against the 1.5 that the first issue asks for; it is on
+signoff/pending.
+
+The block benches' figures, as their designers ran them, are in doc/datasheet.md; the whole
+run's table (signoff's spec/table.md) was not complete when this page was written.
+
+Plots: doc/channel_loss.png (`python3 bench/plot_channel.py`, the channel deck at tt),
+doc/eye_tt.png (`python3 bench/plot_eye.py` on the tt run folder of the run above).
 
 ## The two commands
 

@@ -138,3 +138,9 @@ blocks last.
   end of the range was taken as found; the phase code at that corner then aimed at the wrong
   instant (CI run of commit 39767ec). Fix: the search runs to 230 ps, and a result at either
   end fails the bench.
+- **At ss_0v665_m40c the aperture search still found no instant, up to 230 ps** (signoff run of
+  commit 40b437f): a 10 mV step moved the decision even when it came 123 ps after the clk edge.
+  Cause: the slicer resolves small inputs in about 154 ps at that corner, longer than the clk's
+  125 ps high half, so its decision is not complete when precharge starts (row slicer_resolve).
+  Not fixed: the slicer's regeneration is the next work on it; the lane bench fails at that
+  corner rather than print figures from a guessed instant.
