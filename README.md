@@ -46,15 +46,18 @@ and phase chosen by the method in the script's header):
 
 | Corner | eye_height_mv | eye_width_ui | errors | symbols | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|
-| tt_0v70_25c | not finished when this page was written | | | | | | |
+| tt_0v70_25c | 68.8 | 0.719 | 44 | 512 | 0.144 | 0.20 | 3.28 |
 | ss_0v665_125c | not finished when this page was written | | | | | | |
 | ss_0v665_m40c | no figures: the bench stopped, the slicer's aperture search did not bracket (slicer resolve 154 ps > the 125 ps clk-high half; signoff/pending) | | | | | | |
 | ff_0v735_m40c | 72.8 | 0.750 | 0 | 512 | 0.178 | 0.45 | 2.59 |
 
 Limits (specification): eye height >= 40 mV, eye width >= 0.30 UI, zero errors in >= 508
-symbols, energy <= 0.5 pJ/bit at tt; kickback <= 2 mV (review R8).
+symbols, energy <= 0.5 pJ/bit at tt; kickback <= 2 mV (review R8). At tt the eye measured at the
+instants the bench assumes is open, yet the slicers make 44 errors in 512 symbols: their
+decisions do not follow the signal at that instant, which is the next thing to find
+(signoff/pending, row lane_errors).
 
-The lane's cost is 2.6 (ff_0v735_m40c) CPU seconds of ngspice a simulated bit (cpu_s_per_bit, printed by
+The lane's cost is 3.28 (tt_0v70_25c) and 2.59 (ff_0v735_m40c) CPU seconds of ngspice a simulated bit (cpu_s_per_bit, printed by
 the lane bench of the same run), against the 1.5 that the first issue asks for; it is on
 signoff/pending.
 
