@@ -53,7 +53,7 @@ table). tt | ss_0v665_125c | ss_0v665_m40c | ff_0v735_m40c.
 | rx_vga | five current-steered gm segments (20 + 2/4/8/16 units a side), load 200 ohm {rspread}; zero steers every segment to its quad and shorts the outputs | gain -1.0 to +7.0 dB at tt in 16 steps of at most 0.83 dB; bandwidth 33 / 29 / 29 / 39 GHz; compression 4.7 / 7.1 / 4.8 / 3.7 %; 1.38 mW at tt; input 13.5 fF a side at tt (up to 16.4 at ff) |
 | rx_slicer | StrongARM (input pair 18 fins, tail 16), NOR SR latch behind inverter buffers, 14 fF integration caps; threshold: seven binary-weighted side devices on vr with their own clocked tails, switched in the drain, steered by s, with a dummy path | LSB 3.10 / 4.49 / 3.36 / 1.99 mV; range 229 / 328 / 280 / 152 mV; monotonic; resolve 111 / 150 / 154 / 79 ps; kickback 0.15 / 0.13 / 0.13 / 0.25 mV; 31 fJ a decision at tt; aperture 32 / 41 / 43 / 24 ps; clk-to-q 93 / 126 / 122 / 67 ps |
 | rx_clkbuf | four chains: NAND(ck, en) 4/4, inverters 10/16, 24/30, 44/56 fins; 2 fF dummy on p1..p3 for the error slicer's pin on p0 | phase error 0 / 0.09 / 0.08 / 0.05 ps; duty 49.7-49.9 %; edges 6.7 / 10.2 / 7.9 / 4.9 ps; insertion delay 22.9 / 29.2 / 26.0 / 18.7 ps; 0.23 mW at tt |
-| rx_demux | static master-slave flip-flops: phase 0 and 1 first sampled at p3 and p0, all retimed at p2, one cycle delay, 26 output flops on clk2g's falling edge; divider with an en synchroniser | valid window 486 / 479 / 483 / 490 ps; no mapping error; clk2g stops with en; 0.11 mW at tt (figures from the design before phase 2 moved to stage r, see doc/failures.md) |
+| rx_demux | static master-slave flip-flops: phase 0 and 1 first sampled at p3 and p0, phases 2 and 3 taken straight by the common retiming edge (p2), one cycle delay, 26 output flops on clk2g's falling edge; divider with an en synchroniser | valid window 486 / 480 / 484 / 489 ps; no mapping error over clock-to-q of 20, 80 and 130 ps; clk2g stops with en (tb_demux in `signoff run signoff/komrix.toml` on a clean clone of 40b437f, all four corners); 0.11 mW at tt (its designer's run) |
 
 
 ## How the margins move when wire loads double
