@@ -11,8 +11,8 @@
 //              the time-out, codes held afterwards, no X
 //   dead       one slicer's decisions alternate within each word, so its vote is always
 //              zero: fail by the time-out (2048 words), not earlier, and stop
-// Prints "tb_rx_trim: PASS" or "tb_rx_trim: FAIL ..." and ends with $finish; the failure
-// count is also the exit status under Verilator ($fatal).
+// Prints "tb_rx_trim: PASS" and ends with $finish, or "tb_rx_trim: FAIL ..." and ends through
+// $fatal (a non-zero exit).
 
 `timescale 1ns / 1ps
 
@@ -27,14 +27,23 @@ module tb_rx_trim;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic start = 1'b0;
-  logic [103:0] raw = '0;
+  logic [103:0] raw = '0;        // slicer i's eight decisions at [8i+7:8i]
+  logic [95:0] therm;
+  logic [7:0] err;
+  always_comb begin
+    for (int n = 0; n < 8; n++) begin
+      for (int k = 0; k < 4; k++)
+        for (int t = 0; t < 3; t++) therm[3*(4*n+k) + t] = raw[8*(3*k+t) + n];
+      err[n] = raw[8*12 + n];
+    end
+  end
   logic busy, done, fail;
   logic [12:0] sat;
   logic [103:0] code;
   logic [207:0] trim;
 
   rx_trim dut (
-    .clk_i(clk), .rst_ni(rst_n), .start_i(start), .raw_i(raw),
+    .clk_i(clk), .rst_ni(rst_n), .start_i(start), .therm_i(therm), .err_i(err),
     .busy_o(busy), .done_o(done), .fail_o(fail), .sat_o(sat), .code_o(code), .trim_o(trim)
   );
 
@@ -138,7 +147,8 @@ module tb_rx_trim;
     held = code;
     repeat (50) @(negedge clk);
     check(!busy && (code == held) && fail, $sformatf("%s: did not stay stopped", name));
-    check(!$isunknown({busy, done, fail, sat, code, trim}), $sformatf("%s: X on an output", name));
+    check((^{busy, done, fail, sat, code, trim} !== 1'bx),
+          $sformatf("%s: X on an output: %b %b %b %b %h %h", name, busy, done, fail, sat, code, trim));
   endtask
 
   initial begin
@@ -149,7 +159,7 @@ module tb_rx_trim;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (2) @(negedge clk);
-    check(!$isunknown({busy, done, fail, sat, code, trim}),
+    check((^{busy, done, fail, sat, code, trim} !== 1'bx),
           $sformatf("X after reset: %b %b %b %b %h %h", busy, done, fail, sat, code, trim));
     case_converge("trim-converge", NOISE_STEPS);
     case_converge("trim-noiseless", 0.0);
@@ -157,9 +167,11 @@ module tb_rx_trim;
     case_fail("trim-past-range-negative", 12, -47.5, 1'b0, 40);
     case_fail("trim-dead-slicer", 7, 0.0, 1'b1, TIMEOUT_WORDS - 1);
     case_converge("trim-converge-again", NOISE_STEPS);
-    if (failures == 0) $display("tb_rx_trim: PASS");
-    else $display("tb_rx_trim: FAIL %0d checks", failures);
-    $finish;
+    if (failures == 0) begin
+      $display("tb_rx_trim: PASS");
+      $finish;
+    end
+    $fatal(1, "tb_rx_trim: FAIL %0d checks", failures);
   end
 
 endmodule
