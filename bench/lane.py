@@ -61,7 +61,7 @@ import math
 import os
 import pathlib
 import re
-import resource
+import concurrent.futures
 import subprocess
 import sys
 
@@ -87,6 +87,7 @@ class BenchError(Exception):
 
 
 LAST_CPU = [0.0]   # CPU seconds of the last ngspice run (user + system, from rusage)
+CPU = {}           # CPU seconds of each ngspice run, by its name
 LINES = {}         # the bias lines at the operating point of the front end (ac runs)
 IC = [""]          # .ic cards of the front end's operating point at the chosen codes
 # BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances. (KLU
@@ -159,17 +160,21 @@ def includes(header, nets):
 
 
 def run_ngspice(run, name, deck):
-    """Runs one deck in batch mode; returns the log text; raises on any failure."""
+    """Runs one deck in batch mode; returns the log text; raises on any failure.
+
+    The run's own CPU time (user + system, from the child's rusage) is kept in CPU[name] and
+    LAST_CPU, so that two runs side by side each know their own cost."""
     path = run / f"{name}.sp"
     path.write_text(deck)
     log = run / f"{name}.log"
     for stale in run.glob(f"{name}.*.dat"):
         stale.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as f:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    LAST_CPU[0] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    CPU[name] = usage.ru_utime + usage.ru_stime
+    LAST_CPU[0] = CPU[name]
     text = log.read_text(errors="replace")
     bad = [pat for pat in ("Timestep too small", "aborted", "Error:", "ERROR", "fatal",
                            "doAnalyses: ", "no such vector", "simulation(s) aborted")
@@ -561,12 +566,12 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
         ".endc", ".end", ""])
     try:
         run_ngspice(run, name, deck)
-        cpu = LAST_CPU[0]
+        cpu = CPU[name]
     except BenchError as first:
         # one retry with the largest step halved, written to the log; a second failure stands
         print(f"# {name}: {first}; retried with a 1 ps largest step", file=sys.stderr)
         run_ngspice(run, name, deck.replace(f"tran 1p {tstop:.6e} 0 2p uic", f"tran 0.5p {tstop:.6e} 0 1p uic"))
-        cpu = LAST_CPU[0]
+        cpu = CPU[name]
     t, cols = read_table(run / f"{name}.w.dat", save + ["ivdd"])
     return t, cols, cpu
 
@@ -600,23 +605,137 @@ def kick_on_run(run, inc, codes, vdd):
 # main
 # ----------------------------------------------------------------------------------------
 
+def count_devices(paths, top="rx_lane"):
+    """Transistors in the lane deck: each subcircuit's own transistor lines (an N or M line on an
+    nmos_/pmos_ model), times its instances, expanded from `top` (P3: every device counted)."""
+    subs, cur = {}, None
+    for path in paths:
+        for raw in pathlib.Path(path).read_text(errors="replace").splitlines():
+            line = raw.split("$")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            tok = line.split()
+            if tok[0] == ".subckt":
+                cur = subs.setdefault(tok[1], {"fets": 0, "inst": []})
+            elif tok[0] == ".ends":
+                cur = None
+            elif cur is not None and tok[0][0] in "nm" and re.search(r"\b[np]mos_\w+", line):
+                cur["fets"] += 1
+            elif cur is not None and tok[0][0] == "x":
+                names = [t for t in tok[1:] if "=" not in t]
+                if names:
+                    cur["inst"].append(names[-1])
+
+    def total(name, depth=0):
+        if name not in subs or depth > 20:
+            return 0
+        return subs[name]["fets"] + sum(total(c, depth + 1) for c in subs[name]["inst"])
+    if top not in subs:
+        raise BenchError(f"device count: no subcircuit {top}")
+    return total(top)
+
+
+# The counted symbols run as two transients side by side (P2): run A simulates symbols
+# 0 .. SETTLE+RUN-1 and counts SETTLE .. SETTLE+RUN-1; run B continues the pattern at symbol
+# RUN (a multiple of 4, so each phase keeps its symbols) with its own settling on
+# RUN .. RUN+SETTLE-1 and counts RUN+SETTLE .. 2*RUN+SETTLE-1. The counted symbols are then
+# 2*RUN consecutive ones, and each phase sees 2*RUN/4 = 128 consecutive symbols of its own,
+# which cover all 127 PRBS7Q positions.
+RUN_SYMBOLS = COUNT_SYMBOLS // 2
+
+
+def analyse_run(t, cols, start, settle, count, sent, tau, t_ap, vdd):
+    """One lane run whose time 0 is the start of symbol `start`: the slicer-input samples at
+    each slicer's instant (on a 1/64 UI grid about it), and the decisions from the 2 GHz
+    outputs, for the counted symbols start+settle .. start+settle+count-1 (global indices)."""
+    step = UI / 64
+    vd = cols["xl.vop"] - cols["xl.von"]
+    n_run = settle + count
+    lv_run = np.array(sent[start:start + n_run])
+    # sampling instants: every rising edge of every phase, plus t_ap
+    inst = []
+    for k in range(4):
+        inst += list(rising_crossings(t, cols[f"xl.p{k}"], vdd / 2) + t_ap)
+    inst = np.sort(np.array(inst))
+    inst = inst[(inst > UI) & (inst < t[-1] - UI)]
+    # symbol n of the run is sampled at the instant nearest n*UI + tau (the linear model's
+    # instant), checked by correlation over +-8 symbols
+    samples = np.interp(inst, t, vd)
+    idx0 = np.round((inst - tau) / UI).astype(int)
+    best = None
+    for shift in range(-8, 9):
+        idx = idx0 + shift
+        ok = (idx >= 0) & (idx < n_run)
+        if np.sum(ok) < count // 2:
+            continue
+        c = np.corrcoef(samples[ok], lv_run[idx[ok]])[0, 1]
+        if best is None or c > best[0]:
+            best = (c, shift)
+    if best is None:
+        raise BenchError("no sampling instants to align with the sent symbols")
+    shift = best[1]
+    idx = idx0 + shift
+    ok = (idx >= settle) & (idx < n_run)
+    inst, idx = inst[ok], idx[ok]
+    offsets = np.arange(-32, 33) * step
+    grid = np.interp(inst[:, None] + offsets[None, :], t, vd)      # samples x offsets
+    # decisions from the 2 GHz outputs: d0..d25 at clk2g's rising edges, each word two cycles
+    # of the four phases (d[2i] earlier, d[2i+1] later), three data slicers a phase
+    ck2 = rising_crossings(t, cols["clk2g"], vdd / 2)
+    rx, therm_all = [], []
+    for tc in ck2:
+        dv = [np.interp(tc, t, cols[f"d{i}"]) > vdd / 2 for i in range(26)]
+        for half in (0, 1):
+            for k in range(4):
+                therm = [dv[2 * (3 * k + r) + half] for r in range(3)]
+                rx.append(sum(therm))
+                therm_all.append(therm)
+    rx = np.array(rx)
+    therm_all = np.array(therm_all, dtype=bool)
+    if len(rx) < count:
+        raise BenchError(f"only {len(rx)} symbols came out of the demux")
+    best = None
+    for lat in range(0, 129):
+        n = min(len(rx) - lat, n_run)
+        if n < n_run - 8:
+            break
+        rate = float(np.mean(rx[lat + settle:lat + n] != lv_run[settle:n]))
+        if best is None or rate < best[0]:
+            best = (rate, lat)
+    if best is None:
+        raise BenchError("the demux outputs are too short to align with the sent symbols")
+    lat = best[1]
+    n = min(len(rx) - lat, n_run)
+    if n < n_run:
+        raise BenchError(f"the demux gave {n - settle} of the {count} counted symbols")
+    got = rx[lat + settle:lat + n_run]
+    got_therm = therm_all[lat + settle:lat + n_run]
+    return {"shift": shift, "lat": lat, "idx": idx + start, "grid": grid, "inst": inst,
+            "got": got, "got_therm": got_therm, "sym": np.arange(start + settle, start + n_run)}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standalone", metavar="CORNER")
     ap.add_argument("--dir")
     ap.add_argument("--behavioural", action="store_true")
     ap.add_argument("--transistor", metavar="BLOCKS", help="with --behavioural: blocks taken as transistors")
-    ap.add_argument("--symbols", type=int, default=COUNT_SYMBOLS)
+    ap.add_argument("--symbols", type=int, default=RUN_SYMBOLS,
+                    help="counted symbols a run (two runs; a multiple of 4)")
     ap.add_argument("--no-kick", action="store_true", help="while designing: skip the clocks-off kickback run")
     args = ap.parse_args()
+    if args.symbols % 4 or args.symbols < 4:
+        raise BenchError("--symbols must be a positive multiple of 4 (each run keeps the phases)")
 
     run, header, nets, corner = setup(args)
     vdd = corner["vdd"]
     inc = includes(header, nets)
     inc_cells = "\n".join([f".include {header}"] + [f".include {n}" for n in nets])
+    devices = count_devices([*nets, ROOT / "analog" / "rx_lane.sp"])
 
-    total = SETTLE_SYMBOLS + args.symbols
-    sent = prbs.symbols("prbs7q", total + 64, SEED)
+    per_run = args.symbols
+    n_run = SETTLE_SYMBOLS + per_run
+    sent = prbs.symbols("prbs7q", 2 * per_run + SETTLE_SYMBOLS + 64, SEED)
 
     # 1-2: boost and gain from ac runs and the linear model
     boost, gain, tau, lin_heights, lin_means = choose_codes(run, inc, corner, sent[:1024])
@@ -651,46 +770,33 @@ def main():
     phase_code = int(round(((tau - EDGE / 2 - t_ins - t_ap) % UI) / step)) % 256
     delay = phase_code * step
 
-    # main run
-    pts = prbs.pwl(sent[:total], UI, EDGE, AMP, 0.0)
-    drive_p = pwl_text(pts)
-    drive_n = pwl_text([(t, -v) for t, v in pts])
-    tstop = total * UI + 1.5e-9    # the demux's latency (about 24 symbols) past the last symbol
-    t, cols, cpu = lane_tran(run, inc, "main", codes, delay, (drive_p, drive_n), tstop)
-    vd = cols["xl.vop"] - cols["xl.von"]
+    # the two counted runs, side by side (P2)
+    tstop = n_run * UI + 1.5e-9    # the demux's latency (about 24 symbols) past the last symbol
+    starts = {"main_a": 0, "main_b": per_run}
 
-    # sampling instants: every rising edge of every phase, plus t_ap
-    inst = []
-    for k in range(4):
-        e = rising_crossings(t, cols[f"xl.p{k}"], vdd / 2)
-        inst += list(e + t_ap)
-    inst = np.sort(np.array(inst))
-    inst = inst[(inst > SETTLE_SYMBOLS * UI) & (inst < t[-1] - 2 * UI)]
-    if len(inst) < args.symbols:
-        raise BenchError(f"only {len(inst)} sampling instants in the counted window")
-    # align samples with the sent symbols: symbol index n is sampled at the instant nearest
-    # n*UI + tau (the linear model's instant), checked by correlation over +-8 symbols
-    samples = np.interp(inst, t, vd)
-    sym_idx0 = np.round((inst - tau) / UI).astype(int)
-    lv_all = np.array(sent)
-    best = None
-    for shift in range(-8, 9):
-        idx = sym_idx0 + shift
-        ok = (idx >= 0) & (idx < total)
-        c = np.corrcoef(samples[ok], lv_all[idx[ok]])[0, 1]
-        if best is None or c > best[0]:
-            best = (c, shift)
-    shift = best[1]
-    idx = sym_idx0 + shift
-    ok = (idx >= SETTLE_SYMBOLS) & (idx < total)
-    inst, idx = inst[ok], idx[ok]
-    lv = lv_all[idx]
-    offsets = np.arange(-32, 33) * step
-    opening = np.zeros((3, len(offsets)))
-    for j, o in enumerate(offsets):
-        y = np.interp(inst + o, t, vd)
-        for e in range(3):
-            opening[e, j] = np.min(y[lv == e + 1]) - np.max(y[lv == e])
+    def one(name):
+        w = sent[starts[name]:starts[name] + n_run]
+        pts = prbs.pwl(w, UI, EDGE, AMP, 0.0)
+        return lane_tran(run, inc, name, codes, delay,
+                         (pwl_text(pts), pwl_text([(t, -v) for t, v in pts])), tstop)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {name: pool.submit(one, name) for name in starts}
+        results = {name: f.result() for name, f in futs.items()}
+    cpu = sum(r[2] for r in results.values())
+    runs = {name: analyse_run(*results[name][:2], starts[name], SETTLE_SYMBOLS, per_run, sent, tau,
+                              t_ap, vdd) for name in starts}
+
+    # P2: each phase must have seen every PRBS7Q position among the counted symbols
+    sym = np.concatenate([r["sym"] for r in runs.values()])
+    positions = [len(set(int(n) % 127 for n in sym if n % 4 == k)) for k in range(4)]
+    print(f"# positions of the 127 that each phase saw (phases 0-3): {positions}")
+
+    # pooled eyes: every counted sample of both runs, each at its own slicer's instant
+    lv = np.concatenate([np.array(sent)[r["idx"]] for r in runs.values()])
+    grid = np.concatenate([r["grid"] for r in runs.values()])
+    opening = np.zeros((3, grid.shape[1]))
+    for e in range(3):
+        opening[e] = np.min(grid[lv == e + 1], axis=0) - np.max(grid[lv == e], axis=0)
     heights = opening[:, 32]
     widths = []
     for e in range(3):
@@ -704,44 +810,45 @@ def main():
         while hi < 64 and opening[e, hi + 1] > 0:
             hi += 1
         widths.append((hi - lo) / 64)
+    # where each pooled eye is widest open, in 1/64 UI steps from the instant sampled
+    centre = [int(np.argmax(opening[e])) - 32 for e in range(3)]
     # eye traces for bench/plot_eye.py: v(vop,von) from -1 UI to +1 UI about every counted
     # sampling instant, on a UI/32 grid (kept in the run folder, never committed)
-    grid = np.arange(-32, 33) * (UI / 32)
-    traces = np.interp(inst[:, None] + grid[None, :], t, vd)
-    np.savez_compressed(run / "eye_traces.npz", grid=grid, traces=traces, levels=lv,
+    tgrid = np.arange(-32, 33) * (UI / 32)
+    traces = np.concatenate([np.interp(r["inst"][:, None] + tgrid[None, :], results[n][0],
+                                       results[n][1]["xl.vop"] - results[n][1]["xl.von"])
+                             for n, r in runs.items()])
+    np.savez_compressed(run / "eye_traces.npz", grid=tgrid, traces=traces, levels=lv,
                         corner=corner["name"], thresholds=np.array(thr))
 
-    # errors from the 2 GHz outputs
-    ck2 = rising_crossings(t, cols["clk2g"], vdd / 2)
-    rx = []
-    for tc in ck2:
-        dv = [np.interp(tc, t, cols[f"d{i}"]) > vdd / 2 for i in range(26)]
-        for half in (0, 1):
-            for k in range(4):
-                therm = [dv[2 * (3 * k + r) + half] for r in range(3)]
-                rx.append((sum(therm), tc))
-    rx_lv = np.array([r[0] for r in rx])
-    rx_t = np.array([r[1] for r in rx])
-    if len(rx_lv) < args.symbols:
-        raise BenchError(f"only {len(rx_lv)} symbols came out of the demux")
-    best = None
-    for lat in range(0, 129):
-        a = rx_lv[lat:]
-        n = min(len(a), total)
-        if n < args.symbols:
-            break
-        # the mismatch rate over the counted symbols (the settling ones carry start-up noise)
-        rate = float(np.mean(a[SETTLE_SYMBOLS:n] != lv_all[SETTLE_SYMBOLS:n]))
-        if best is None or rate < best[0]:
-            best = (rate, lat)
-    lat = best[1]
-    a = rx_lv[lat:]
-    n = min(len(a), total)
-    counted = np.arange(n) >= SETTLE_SYMBOLS
-    errors = int(np.sum((a[:n] != lv_all[:n]) & counted))
-    symbols = int(np.sum(counted))
+    # errors from the 2 GHz outputs, and where they come from (L3): by slicer and by the
+    # symbol before
+    errors, symbols = 0, 0
+    by_slicer = np.zeros(12, dtype=int)
+    by_pair = np.zeros((4, 4), dtype=int)
+    sent_arr = np.array(sent)
+    for r in runs.values():
+        want = sent_arr[r["sym"]]
+        prev = sent_arr[r["sym"] - 1]
+        wrong = r["got"] != want
+        errors += int(np.sum(wrong))
+        symbols += len(want)
+        for j in np.nonzero(wrong)[0]:
+            by_pair[prev[j], want[j]] += 1
+        for j in range(len(want)):
+            k = int(r["sym"][j]) % 4
+            for b in range(3):
+                if bool(r["got_therm"][j, b]) != (want[j] > b):
+                    by_slicer[3 * k + b] += 1
+    print("# wrong decisions by slicer (0-11; 3k+0 low, 3k+1 mid, 3k+2 high of phase k): "
+          + " ".join(f"s{i}:{by_slicer[i]}" for i in range(12)))
+    print("# errors by (symbol before -> symbol): "
+          + " ".join(f"{a}->{b}:{by_pair[a, b]}" for a in range(4) for b in range(4) if by_pair[a, b]))
+    if min(positions) < 127:
+        raise BenchError(f"a phase saw only {min(positions)} of the 127 PRBS7Q positions (P2)")
 
-    # energy: supply charge over whole clock periods inside the counted window
+    # energy: supply charge over whole clock periods inside run A's counted window
+    t, cols = results["main_a"][0], results["main_a"][1]
     t0 = SETTLE_SYMBOLS * UI
     nper = int((t[-1] - t0 - 1e-9) // TCK)
     t1 = t0 + nper * TCK
@@ -749,11 +856,14 @@ def main():
     charge = -np.trapezoid(cols["ivdd"][sel], t[sel])
     energy = charge * vdd / (nper * 8) * 1e12        # 4 symbols, 8 bits a clock period
 
+    info = dict(corner=corner, boost=boost, gain=gain, phase_code=phase_code, lsb=lsb, off=off,
+                t_ap=t_ap, t_ins=t_ins, tau=tau, lin_heights=lin_heights, lin_means=lin_means,
+                thr=thr, heights=heights, widths=widths, centre=centre, errors=errors,
+                symbols=symbols, energy=energy, cpu=cpu, sim_bits=2 * 2 * n_run,
+                devices=devices, runs={n: (r["shift"], r["lat"]) for n, r in runs.items()})
     # kickback: top level held, clocks running (kick_on, above) against clocks held low
     if args.no_kick:
-        return report(corner, boost, gain, phase_code, lsb, off, t_ap, t_ins, shift, lat, tau,
-                      lin_heights, lin_means, thr, heights, widths, errors, symbols, energy, None,
-                      cpu, total)
+        return report(info, None)
     tq, ck_off, _ = lane_tran(run, inc, "kick_off", codes, 0.0, (f"DC {AMP}", f"DC {-AMP}"),
                               KICK_STOP, clocks=False)
     v_on = ck_on["xl.vop"] - ck_on["xl.von"]
@@ -765,31 +875,35 @@ def main():
         kick += list(np.abs(np.interp(e + UI + t_ap, tk, v_on) - np.interp(e + UI + t_ap, tk, v_off)))
     if not kick:
         raise BenchError("no clock edge in the kickback window")
-    return report(corner, boost, gain, phase_code, lsb, off, t_ap, t_ins, shift, lat, tau,
-                  lin_heights, lin_means, thr, heights, widths, errors, symbols, energy, max(kick),
-                  cpu, total)
+    return report(info, max(kick))
 
 
-def report(corner, boost, gain, phase_code, lsb, off, t_ap, t_ins, shift, lat, tau, lin_heights,
-           lin_means, thr, heights, widths, errors, symbols, energy, kick, cpu, total):
-    sim_bits = 2 * total
-    print(f"# corner {corner['name']}: boost {boost}, gain {gain}, phase code {phase_code}, "
-          f"lsb {lsb * 1e3:.3f} mV, offset {off * 1e3:.2f} mV, t_ap {t_ap * 1e12:.1f} ps, "
-          f"t_ins {t_ins * 1e12:.1f} ps, latency shift {shift}, demux latency {lat}")
-    print(f"# linear-model instant {tau * 1e12:.1f} ps, eyes {[round(h * 1e3, 1) for h in lin_heights]} mV, "
-          f"levels {[round(m * 1e3, 1) for m in lin_means]} mV, thresholds "
-          f"{[round(x * 1e3, 1) for x in thr]} mV, eye heights {[round(h * 1e3, 1) for h in heights]} mV")
-    print(f"eye_height_mv = {min(heights) * 1e3:.3f}")
-    print(f"eye_width_ui = {min(widths):.4f}")
-    print(f"errors = {errors}")
-    print(f"symbols = {symbols}")
-    print(f"energy_pj_per_bit = {energy:.4f}")
+def report(i, kick):
+    print(f"# corner {i['corner']['name']}: boost {i['boost']}, gain {i['gain']}, phase code "
+          f"{i['phase_code']}, lsb {i['lsb'] * 1e3:.3f} mV, offset {i['off'] * 1e3:.2f} mV, "
+          f"t_ap {i['t_ap'] * 1e12:.1f} ps, t_ins {i['t_ins'] * 1e12:.1f} ps, "
+          f"(instant shift, demux latency) by run {i['runs']}")
+    print(f"# linear-model instant {i['tau'] * 1e12:.1f} ps, eyes "
+          f"{[round(h * 1e3, 1) for h in i['lin_heights']]} mV, levels "
+          f"{[round(m * 1e3, 1) for m in i['lin_means']]} mV, thresholds "
+          f"{[round(x * 1e3, 1) for x in i['thr']]} mV")
+    print(f"# pooled eyes at the slicers' instants: heights {[round(h * 1e3, 1) for h in i['heights']]} mV, "
+          f"widths {[round(w, 3) for w in i['widths']]} UI, widest opening at "
+          f"{i['centre']} steps of UI/64 from the instant sampled")
+    print(f"# the lane deck holds {i['devices']} transistors; two runs of {i['sim_bits'] // 4} "
+          f"symbols each took {i['cpu']:.0f} CPU s together")
+    print(f"eye_height_mv = {min(i['heights']) * 1e3:.3f}")
+    print(f"eye_width_ui = {min(i['widths']):.4f}")
+    print(f"errors = {i['errors']}")
+    print(f"symbols = {i['symbols']}")
+    print(f"energy_pj_per_bit = {i['energy']:.4f}")
     if kick is not None:
         print(f"kickback_mv = {kick * 1e3:.3f}")
-    print(f"cpu_s_per_bit = {cpu / sim_bits:.4f}")
-    print(f"boost_code = {boost}")
-    print(f"gain_code = {gain}")
-    print(f"phase_code = {phase_code}")
+    print(f"cpu_s_per_bit = {i['cpu'] / i['sim_bits']:.4f}")
+    print(f"devices = {i['devices']}")
+    print(f"boost_code = {i['boost']}")
+    print(f"gain_code = {i['gain']}")
+    print(f"phase_code = {i['phase_code']}")
     return 0
 
 
