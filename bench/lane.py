@@ -33,8 +33,13 @@ next issue), again at every corner:
    round(((tau* - edge/2 - t_ins - t_ap) mod UI) / (UI/64)), so each slicer samples at tau* of
    its symbol (edge/2: the bench clock's 50% point after the start of its 15 ps edge).
 
-Then the main run: PRBS7Q from the named seed `komrix-lane`, settling symbols and then at least
-508 counted symbols (four periods, review R9), one ngspice, one thread. From it:
+Then the counted runs (review P2): PRBS7Q from the named seed `komrix-lane` as two transient
+runs side by side, one ngspice and one thread each. Run A simulates symbols 0..279 and counts
+24..279; run B continues the pattern at symbol 256 (a multiple of 4, so each phase keeps its
+symbols), settles on 256..279 and counts 280..535. The 512 counted symbols (four PRBS7Q periods,
+review R9) are consecutive, so each phase sees 128 consecutive symbols of its own and all 127
+positions of the pattern; the bench prints the positions each phase saw and fails below 127.
+From the two runs, pooled:
 - eye_height_mv: v(vop,von) sampled at each slicer's instant (its clk pin's rising 50% crossing
   plus t_ap), the four phases pooled per eye; per eye, the lowest sample of the upper level
   minus the highest of the lower; the worst of the three eyes.
@@ -48,7 +53,10 @@ Then the main run: PRBS7Q from the named seed `komrix-lane`, settling symbols an
 - kickback_mv: two 2 ns runs with the driver held at the top level, one with the clocks
   running and one with them held low; the largest difference of v(vop,von) at the next phase's
   sampling instants (62.5 ps after each edge, plus t_ap), over the last 0.9 ns.
-- cpu_s_per_bit: ngspice's CPU time of the main run over the bits it simulated.
+- the wrong decisions by slicer (which of the twelve data slicers disagreed with the sent
+  symbol) and the errors by the symbol before, printed as comment lines (review L3).
+- cpu_s_per_bit: the two counted runs' CPU time over the bits they simulated (settling
+  included); devices: the transistors of the lane deck, every one counted (review P3).
 Not yet measured here (later issues): model_error_pct and eye_centre_offset_steps, which need
 the model; they are on signoff/pending.
 
