@@ -15,6 +15,8 @@
 //   - the bubble count equals the bubbles sent, and clear_i zeroes it;
 //   - a reset in the middle drops wrst_no at once and the outputs return to their reset values.
 // Prints PASS or FAIL with the count of mismatches; exits through $fatal on a failure.
+// X and Z are found by the xor of all output bits (=== 1'bx): Icarus 13's $isunknown reads a
+// concatenation that holds two 1-bit nets as unknown.
 `timescale 1ps / 1ps
 module tb_rx_deser;
   localparam int unsigned NSym      = 4096;   // symbols in the case file
@@ -133,7 +135,7 @@ module tb_rx_deser;
     end
     last_rise = $time;
     if (wrst_n === 1'b1 && checking) begin
-      if ($isunknown({sym, lvl, therm, err, therm_prev, lvl_prev, bubble, bubble_cnt, wrst_n})) begin
+      if ((^{sym, lvl, therm, err, therm_prev, lvl_prev, bubble, bubble_cnt, wrst_n}) === 1'bx) begin
         $display("FAIL X or Z on an output at %0t: %h %h %h %h %h %h %h %h", $time, sym, lvl, therm, err, therm_prev, lvl_prev, bubble, bubble_cnt);
         fails++;
       end
@@ -175,7 +177,7 @@ module tb_rx_deser;
   initial begin
     $readmemh("tests/cases/prbs13q_komrix.txt", levels);
     for (int unsigned s = 0; s < NSym; s++) begin
-      if ($isunknown(levels[s])) $fatal(1, "FAIL case file unread at symbol %0d", s);
+      if (((^levels[s]) === 1'bx)) $fatal(1, "FAIL case file unread at symbol %0d", s);
     end
     #100 rst_n = 1'b0;
     #(10 * Half2g) rst_n = 1'b1;

@@ -15,6 +15,8 @@
 //   4. a copy with 8-bit counters saturates both counts at 255;
 //   5. no X or Z on an output at any clock after reset.
 // Prints PASS or FAIL with the count of mismatches; exits through $fatal on a failure.
+// X and Z are found by the xor of all output bits (=== 1'bx): Icarus 13's $isunknown reads a
+// concatenation that holds two 1-bit nets as unknown.
 `timescale 1ps / 1ps
 module tb_rx_prbs;
   localparam int unsigned Half     = 1000;    // ps: wclk at 500 MHz
@@ -58,7 +60,7 @@ module tb_rx_prbs;
   int unsigned fails = 0;
   logic        after_reset = 1'b0;
   always @(negedge clk) begin
-    if (after_reset && $isunknown({gen, locked, lost, werr, syms, errs, gen8, locked8, lost8, werr8, syms8, errs8})) begin
+    if (after_reset && (^{gen, locked, lost, werr, syms, errs, gen8, locked8, lost8, werr8, syms8, errs8}) === 1'bx) begin
       $display("FAIL X or Z on an output at %0t", $time);
       fails++;
     end
@@ -188,9 +190,9 @@ module tb_rx_prbs;
     $readmemh("tests/cases/prbs7q_komrix.txt", ref7);
     $readmemh("tests/cases/prbs13q_komrix.txt", ref13);
     $readmemh("tests/cases/stress.txt", refst);
-    for (int unsigned s = 0; s < N7; s++) if ($isunknown(ref7[s])) $fatal(1, "FAIL prbs7q case unread at %0d", s);
-    for (int unsigned s = 0; s < N13; s++) if ($isunknown(ref13[s])) $fatal(1, "FAIL prbs13q case unread at %0d", s);
-    for (int unsigned s = 0; s < NStress; s++) if ($isunknown(refst[s])) $fatal(1, "FAIL stress case unread at %0d", s);
+    for (int unsigned s = 0; s < N7; s++) if (((^ref7[s]) === 1'bx)) $fatal(1, "FAIL prbs7q case unread at %0d", s);
+    for (int unsigned s = 0; s < N13; s++) if (((^ref13[s]) === 1'bx)) $fatal(1, "FAIL prbs13q case unread at %0d", s);
+    for (int unsigned s = 0; s < NStress; s++) if (((^refst[s]) === 1'bx)) $fatal(1, "FAIL stress case unread at %0d", s);
     #100 rst_n = 1'b0;
     #(3 * Half) rst_n = 1'b1;
     after_reset = 1'b1;
