@@ -1,13 +1,19 @@
-* rx_vga, behavioural view: gain 0 dB at code 0 rising 0.5 dB a code, one pole at fp,
-* tanh compression; zero=1 makes the output difference zero. Output common mode 5/7 vdd.
+* rx_vga, behavioural view: the transistor block's gain law at tt, one pole at fp, tanh
+* compression; zero=1 makes the output difference zero. Output common mode 23/35 vdd
+* (vcm - 40 mV), as the transistor block's common-mode loop holds it.
+* Gain law (rx_vga's header): A(code) = A15 / (1 + X*(15 - code)/15), A15 = +6.3 dB, X = 1.25
+* (bench/tb_vga.sp at tt: -0.8 to +6.3 dB). The shunt codes lower the load, so the output at
+* which the gain compresses falls with them: ysat = ysat15 / (1 + X*(15 - code)/15).
 .include ../komrix_common.inc
 .subckt rx_vga inp inn outp outn g0 g1 g2 g3 zero nb en vdd vss
-.param fp=25e9 ysat=0.5
+.param fp=25e9 a15=2.06 xsh=1.25 ysat15=0.8
 Bcode code vss V = (v(g0,vss)>0.5*v(vdd,vss)?1:0) + 2*(v(g1,vss)>0.5*v(vdd,vss)?1:0) + 4*(v(g2,vss)>0.5*v(vdd,vss)?1:0) + 8*(v(g3,vss)>0.5*v(vdd,vss)?1:0)
-Bk k vss V = (v(en,vss) > 0.5*v(vdd,vss) ? 1 : 0) * (v(zero,vss) > 0.5*v(vdd,vss) ? 0 : 1) * pow(10, 0.5*v(code,vss)/20)
+Bden den vss V = 1 + xsh*(15 - v(code,vss))/15
+Bk k vss V = (v(en,vss) > 0.5*v(vdd,vss) ? 1 : 0) * (v(zero,vss) > 0.5*v(vdd,vss) ? 0 : 1) * a15/v(den,vss)
+Bys ys vss V = ysat15/v(den,vss)
 Bsum sum vss V = v(k,vss)*v(inp,inn)
 Rlp sum lp 1k
 Clp lp vss {1/(6.2832*fp*1k)}
-Bop outp vss V = v(vdd,vss)*5/7 + 0.5*ysat*tanh(v(lp,vss)/ysat)
-Bon2 outn vss V = v(vdd,vss)*5/7 - 0.5*ysat*tanh(v(lp,vss)/ysat)
+Bop outp vss V = v(vdd,vss)*23/35 + 0.5*v(ys,vss)*tanh(v(lp,vss)/v(ys,vss))
+Bon2 outn vss V = v(vdd,vss)*23/35 - 0.5*v(ys,vss)*tanh(v(lp,vss)/v(ys,vss))
 .ends rx_vga
