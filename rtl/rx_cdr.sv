@@ -1,0 +1,168 @@
+// rx_cdr: baud-rate Mueller-Muller CDR filter; drives the bench clock's phase code.
+//
+// Architecture, "Logic" (rx_cdr), "Margin plan" (phase code) and design review R1, R3.
+// Detector, on phase-0 symbols only (the error slicer's): for symbol n = 4m decided at the level
+// under test k, with e_n the error slicer's decision against Lk (1: above),
+//   z_n = sign(e_n) * (d_(n-1) - d_(n+1))
+// with d the neighbours' levels 0..3 (d_(-1) is the previous word's symbol 31). A late sample
+// sees the symbol before (d_(n-1)) more and the symbol after less, so z < 0: the phase code
+// (a larger code samples later) moves down. S, the word's vote sum, is -24..24; only words whose
+// error bits were decided at Lk itself (rx_levels' tag) vote.
+// Filter, per word, in Q8.8 steps of 1/64 UI:
+//   integ <- integ + Ki * S                  (Q8.12; carries a frequency offset: 100 ppm is
+//                                             0.205 steps a word; clamped at +-IntegMax)
+//   delta = clamp(Kp * S + integ, +-Slew)    (proportional path linear in S, R1)
+//   phase <- phase + delta                   (wraps over 256 steps: 250 ps, one quarter-rate
+//                                             period)
+// phase_o is the phase's whole steps. Latency (R1): the vote is combinational from rx_deser's
+// word (at most 1.25 words after the decision) into the phase register, so the code moves on
+// the edge that presents the word: under two words from decision to applied code.
+// Nothing moves the phase code faster than Slew a word (R3): the override (ovr_en_i) slews the
+// phase toward ovr_phase_i by the shorter way round at most Slew a word, and reset holds it:
+// the phase register has no reset. At power-up it is loaded with PhaseHome during the first
+// words, while a fill register (no reset either) shifts in ones; once it is full, nothing but
+// the loop or the override moves the phase, rst_ni included.
+// Lock: over each LockWords words, lock_o = the votes were many (sum |S| >= LockMinAbs) and
+// balanced (|sum S| * LockRatio <= sum |S|).
+
+module rx_cdr (
+  input  logic         clk_i,          // wclk
+  input  logic         rst_ni,         // wclk-domain reset (the phase register ignores it)
+  input  logic         en_i,           // the loop moves the phase
+  input  logic         acq_i,          // acquisition gains
+  input  logic [63:0]  lvl_i,          // rx_deser: levels 0..3, symbol j at [2j+1:2j]
+  input  logic [1:0]   lvl_prev_i,     // rx_deser: the previous word's symbol 31
+  input  logic [7:0]   err_i,          // rx_deser: error slicer on symbols 0, 4, ..., 28
+  input  logic [1:0]   tag_lvl_i,      // rx_levels: the level under test of these error bits
+  input  logic         tag_at_lvl_i,   // rx_levels: these error bits were decided at Lk
+  input  logic         ovr_en_i,       // rx_regs: slew the phase to ovr_phase_i
+  input  logic [7:0]   ovr_phase_i,
+  output logic [7:0]   phase_o,        // to the bench: 1/64 UI a step
+  output logic         lock_o,
+  output logic signed [5:0] vote_o     // S of this word, for benches
+);
+
+  localparam int unsigned FracW = 8;                 // Q8.8 steps
+  localparam int unsigned PhW = 16;                  // 8 bits of steps + 8 of fraction
+  // proportional gain, steps per vote unit (Q8.8): 1/4 in acquisition; 3/64 tracking, which
+  // keeps the wander at 0.05 UI p-p in tb_rx_cdr's stand-in lane (0.06 UI allowed, R1)
+  localparam logic signed [15:0] KpAcq = 16'sd64;
+  localparam logic signed [15:0] KpTrack = 16'sd12;
+  // integral gain, steps a word per vote unit, in 1/4096 (IntFracW): the integrator's finer
+  // fraction lets the tracking gain stay small enough for a damped loop while it still holds
+  // 100 ppm (0.205 steps a word, 839/4096)
+  localparam int unsigned IntFracW = 12;
+  localparam logic signed [19:0] KiAcq = 20'sd16;     // 1/256
+  localparam logic signed [19:0] KiTrack = 20'sd1;    // 1/4096
+  // the integral path carries up to one step a word: 100 ppm plus the mask's low-frequency
+  // jitter slope (6.0e6 UI/s: 0.77 steps a word)
+  localparam logic signed [19:0] IntegMax = 20'sd4096;
+  // slew: 2 steps a word, at least the 1.2 that tracking needs (architecture rx_cdr)
+  localparam logic signed [15:0] Slew = 16'sd512;
+  localparam logic [PhW-1:0] PhaseHome = '0;
+  localparam logic [7:0] LockWords = 8'd127;        // 128 words a lock window
+  localparam logic [11:0] LockMinAbs = 12'd64;      // at least half a vote unit a word
+  localparam int unsigned LockRatio = 4;            // net vote under a quarter of all votes
+
+  // ---- detector ------------------------------------------------------------------------------
+  logic [1:0] d_before [8];    // level of symbol 4m - 1
+  logic [1:0] d_after [8];     // level of symbol 4m + 1
+  logic signed [5:0] vote;
+
+  always_comb begin
+    vote = 6'sd0;
+    for (int m = 0; m < 8; m++) begin
+      d_before[m] = (m == 0) ? lvl_prev_i : lvl_i[2*(4*m-1) +: 2];
+      d_after[m] = lvl_i[2*(4*m+1) +: 2];
+      if (tag_at_lvl_i && (lvl_i[8*m +: 2] == tag_lvl_i)) begin
+        if (err_i[m]) vote = vote + $signed({4'd0, d_before[m]}) - $signed({4'd0, d_after[m]});
+        else vote = vote + $signed({4'd0, d_after[m]}) - $signed({4'd0, d_before[m]});
+      end
+    end
+  end
+
+  // ---- filter --------------------------------------------------------------------------------
+  logic [PhW-1:0] phase_q, phase_d;
+  logic [2:0] fill_q;
+  logic signed [19:0] integ_q, integ_d, integ_next;
+  logic signed [19:0] prop, sum, delta;
+  logic signed [PhW-1:0] to_target;
+  logic signed [15:0] kp;
+  logic signed [19:0] ki;
+
+  always_comb begin
+    kp = acq_i ? KpAcq : KpTrack;
+    ki = acq_i ? KiAcq : KiTrack;
+    prop = 20'(vote) * 20'(kp);
+    integ_next = integ_q + 20'(vote) * ki;
+    if (integ_next > IntegMax) integ_next = IntegMax;
+    if (integ_next < -IntegMax) integ_next = -IntegMax;
+    sum = prop + (integ_q >>> (IntFracW - FracW));
+    // the shorter way round to the override's target
+    to_target = $signed({ovr_phase_i, {FracW{1'b0}}} - phase_q);
+    if (ovr_en_i) sum = 20'(to_target);
+    delta = sum;
+    if (delta > 20'(Slew)) delta = 20'(Slew);
+    if (delta < -20'(Slew)) delta = -20'(Slew);
+    integ_d = integ_q;
+    phase_d = phase_q;
+    if (ovr_en_i) begin
+      phase_d = phase_q + delta[PhW-1:0];
+    end else if (en_i) begin
+      integ_d = integ_next;
+      phase_d = phase_q + delta[PhW-1:0];
+    end
+  end
+
+  // the phase: no reset (R3); loaded with PhaseHome until the fill register is full
+  always_ff @(posedge clk_i) begin
+    fill_q <= {fill_q[1:0], 1'b1};
+    if (fill_q[2]) phase_q <= phase_d;
+    else phase_q <= PhaseHome;
+  end
+
+  // ---- lock ----------------------------------------------------------------------------------
+  logic [7:0] win_q, win_d;
+  logic signed [11:0] net_q, net_d;
+  logic [11:0] abs_q, abs_d;
+  logic lock_q, lock_d;
+  logic [11:0] net_abs;
+  logic [5:0] vote_abs;
+
+  always_comb begin
+    win_d = win_q + 8'd1;
+    net_d = net_q + 12'(vote);
+    vote_abs = vote[5] ? 6'(-vote) : 6'(vote);
+    abs_d = abs_q + {6'd0, vote_abs};
+    lock_d = lock_q;
+    net_abs = net_d[11] ? 12'(-net_d) : 12'(net_d);
+    if (win_q == LockWords) begin
+      lock_d = (abs_d >= LockMinAbs) && ((net_abs * 12'(LockRatio)) <= abs_d);
+      win_d = 8'd0;
+      net_d = 12'sd0;
+      abs_d = 12'd0;
+    end
+    if (!en_i || ovr_en_i) lock_d = 1'b0;
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      integ_q <= 20'sd0;
+      win_q <= 8'd0;
+      net_q <= 12'sd0;
+      abs_q <= 12'd0;
+      lock_q <= 1'b0;
+    end else begin
+      integ_q <= integ_d;
+      win_q <= win_d;
+      net_q <= net_d;
+      abs_q <= abs_d;
+      lock_q <= lock_d;
+    end
+  end
+
+  assign phase_o = phase_q[PhW-1:FracW];
+  assign lock_o = lock_q;
+  assign vote_o = vote;
+
+endmodule

@@ -1,0 +1,256 @@
+// rx_levels: the four PAM4 level estimates and the thirteen slicer codes.
+//
+// Architecture, "Logic" (rx_levels) and design review P5. The error slicer (slicer 12, phase 0)
+// visits slots: its threshold at L0, L1, L2, L3 in turn, DwellWords words each; with score_i
+// each level also gets a slot at Lk - margin and one at Lk + margin (the boost search's score,
+// below). A slot's word is used only if its code was set at least GuardWords words after the
+// slot began and GuardWords words before it ends, so a latency of TagLat +- GuardWords words
+// from code to decision (architecture R1: up to three, demux and deser counted) never mixes
+// two thresholds; the tag of each code travels TagLat words to meet its decisions.
+//
+// Levels: signed Q8.8 in code steps, seeded at +-SeedOuter, +-SeedInner. Sign-sign updates
+// from the slot's phase-0 symbols, e the error slicer's decision (1: above the threshold):
+//   mode 1, acquisition (from the seeds, any gain): quantiles that need no level decision
+//     but the mid slicer's: among symbols decided >= 2, L3 goes to the 75th percentile
+//     (+3 if e, -1 if not) and L2 to the 25th (+1, -3); among those decided <= 1, L1 to the
+//     75th and L0 to the 25th. With equiprobable levels these are the cluster medians, and
+//     they hold whatever the seeds' scale.
+//   mode 2, settle, and mode 3, tracking: decision-directed, symbols decided k move Lk by
+//     +1 if e, -1 if not: the median of level k's cluster. Mode 3's step is eight times
+//     smaller, so a code dithers by less than one step.
+//   mode 0: the levels hold.
+// Thresholds, each rounded once (P5): data slicer 3p+j (phase p; j = 0 low, 1 mid, 2 high) at
+// round((L_j + L_(j+1)) / 2 + trim); the error slicer at round(Lk [+- margin] + trim_12).
+// While trim_busy_i the slicers take rx_trim's codes; with ovr_i the register block's.
+// Codes saturate at +-CodeMax. s = 1 for a negative threshold, m its magnitude (interfaces).
+// Score, for the boost search: margin = (L3 - L0) / 2^ScoreShift (3/16 of a level spacing);
+// in the slot at Lk - margin, a symbol decided k with e = 0 lies outside the band, and in
+// the slot at Lk + margin one with e = 1 does: sc_out_o counts them, sc_tot_o all symbols
+// decided k in those slots, for the word. Fewer outside means tighter clusters: a more open
+// eye, whatever the gain.
+
+module rx_levels (
+  input  logic         clk_i,         // wclk
+  input  logic         rst_ni,        // wclk-domain reset
+  input  logic [1:0]   mode_i,        // 0 hold, 1 acquisition, 2 settle, 3 tracking
+  input  logic         seed_i,        // pulse: levels to their seeds
+  input  logic         score_i,       // add the score slots
+  input  logic         trim_busy_i,   // rx_trim drives the codes
+  input  logic [103:0] trim_code_i,   // rx_trim's applied codes, signed, 8 bits a slicer
+  input  logic [207:0] trim_i,        // rx_trim's trims, signed Q8.8, 16 bits a slicer
+  input  logic         ovr_i,         // rx_regs: the slicer codes from ovr_s_i, ovr_m_i
+  input  logic [12:0]  ovr_s_i,
+  input  logic [90:0]  ovr_m_i,
+  input  logic [63:0]  lvl_i,         // rx_deser: levels 0..3, symbol j at [2j+1:2j]
+  input  logic [7:0]   err_i,         // rx_deser: error slicer on symbols 0, 4, ..., 28
+  output logic [12:0]  s_o,           // to the lane, registered
+  output logic [90:0]  m_o,           // slicer i's magnitude at [7i+6:7i]
+  output logic [1:0]   tag_lvl_o,     // the level whose slot this word's error bits belong to
+  output logic         tag_at_lvl_o,  // this word's error bits were decided at Lk itself
+  output logic         sc_valid_o,    // this word carries score counts
+  output logic [3:0]   sc_out_o,      // symbols decided k outside the band, this word
+  output logic [3:0]   sc_tot_o,      // symbols decided k in the score slots, this word
+  output logic [63:0]  lev_o,         // L0..L3, Q8.8, L0 in [15:0]
+  output logic [8:0]   span_o,        // L3 - L0 in whole code steps (0 when not ordered)
+  output logic         ordered_o      // L0 < L1 < L2 < L3, each gap at least MinGap steps
+);
+
+  localparam int unsigned NSlicers = 13;
+  localparam int unsigned FracW = 8;                 // Q8.8 throughout
+  localparam int unsigned AccW = 16;
+  // seeds: the margin plan's outer levels, +-150 mV at the slicers, at about 3 mV a step
+  localparam logic signed [AccW-1:0] SeedOuter = 16'sd12288;   // 48 steps
+  localparam logic signed [AccW-1:0] SeedInner = 16'sd4096;    // 16 steps
+  // steps a vote unit (Q8.8): acquisition and settle 1/16 step, tracking 1/128 step (with
+  // about three votes a word in a level's slot, tracking moves a level by well under a step
+  // in a slot, so its rounded codes dither by less than one step)
+  localparam logic signed [AccW-1:0] MuAcq = 16'sd16;
+  localparam logic signed [AccW-1:0] MuTrack = 16'sd2;
+  localparam logic signed [AccW-1:0] LevelMax = 16'sd30720;    // +-120 steps
+  localparam logic signed [8:0] CodeMax = 9'sd127;             // seven magnitude bits
+  localparam logic [4:0] DwellWords = 5'd16;        // words a slot
+  localparam logic [4:0] GuardWords = 5'd2;         // latency uncertainty either side
+  localparam int unsigned TagLat = 2;               // words from code to the word it decides
+  localparam int unsigned ScoreShift = 4;           // margin = (L3 - L0) / 16
+  localparam logic signed [AccW-1:0] MinGap = 16'sd512;        // 2 steps between levels
+
+  // ---- slots ---------------------------------------------------------------------------------
+  logic [4:0] dwell_q, dwell_d;
+  logic [1:0] slot_lvl_q, slot_lvl_d;     // level under test
+  logic [1:0] slot_t_q, slot_t_d;         // 0 at Lk, 1 at Lk - margin, 2 at Lk + margin
+  logic [1:0] tag_lvl_q [TagLat];
+  logic [1:0] tag_t_q [TagLat];
+  logic       tag_ok_q [TagLat];
+
+  always_comb begin
+    dwell_d = dwell_q + 5'd1;
+    slot_lvl_d = slot_lvl_q;
+    slot_t_d = slot_t_q;
+    if (dwell_q == DwellWords - 5'd1) begin
+      dwell_d = 5'd0;
+      if (score_i && (slot_t_q != 2'd2)) begin
+        slot_t_d = slot_t_q + 2'd1;
+      end else begin
+        slot_t_d = 2'd0;
+        slot_lvl_d = slot_lvl_q + 2'd1;
+      end
+    end
+  end
+
+  // ---- levels --------------------------------------------------------------------------------
+  logic signed [AccW-1:0] lev_q [4];
+  logic signed [AccW-1:0] lev_d [4];
+  logic [1:0]  k;          // the tagged level of this word
+  logic [1:0]  t;          // the tagged slot kind of this word
+  logic        ok;         // the tag is inside its slot's guard
+  logic signed [5:0] vote; // this word's vote on Lk, -24..24
+  logic [3:0]  n_out, n_tot;
+
+  assign k = tag_lvl_q[TagLat-1];
+  assign t = tag_t_q[TagLat-1];
+  assign ok = tag_ok_q[TagLat-1];
+
+  logic [1:0] dec [8];     // phase-0 symbol 4n's level
+  always_comb begin
+    for (int n = 0; n < 8; n++) dec[n] = lvl_i[8*n +: 2];
+  end
+
+  always_comb begin
+    vote = 6'sd0;
+    n_out = 4'd0;
+    n_tot = 4'd0;
+    for (int n = 0; n < 8; n++) begin
+      if (mode_i == 2'd1) begin
+        // quantiles: the upper pair among dec >= 2, the lower pair among dec <= 1; the lower
+        // level of a pair at its 25th percentile, the upper at its 75th
+        if (dec[n][1] == k[1]) begin
+          if (!k[0]) vote = vote + (err_i[n] ? 6'sd1 : -6'sd3);
+          else vote = vote + (err_i[n] ? 6'sd3 : -6'sd1);
+        end
+      end else begin
+        if (dec[n] == k) vote = vote + (err_i[n] ? 6'sd1 : -6'sd1);
+      end
+      if (dec[n] == k) begin
+        n_tot = n_tot + 4'd1;
+        if (((t == 2'd1) && !err_i[n]) || ((t == 2'd2) && err_i[n])) n_out = n_out + 4'd1;
+      end
+    end
+  end
+
+  logic signed [AccW+1:0] lev_next;
+  always_comb begin
+    lev_next = {{2{lev_q[k][AccW-1]}}, lev_q[k]} +
+               $signed({{(AccW-4){vote[5]}}, vote}) *
+               ((mode_i == 2'd3) ? (AccW+2)'(MuTrack) : (AccW+2)'(MuAcq));
+    for (int l = 0; l < 4; l++) lev_d[l] = lev_q[l];
+    if (ok && (t == 2'd0) && (mode_i != 2'd0)) begin
+      if (lev_next > $signed({{2{LevelMax[AccW-1]}}, LevelMax})) lev_d[k] = LevelMax;
+      else if (lev_next < -$signed({{2{LevelMax[AccW-1]}}, LevelMax})) lev_d[k] = -LevelMax;
+      else lev_d[k] = lev_next[AccW-1:0];
+    end
+    if (seed_i) begin
+      lev_d[0] = -SeedOuter;
+      lev_d[1] = -SeedInner;
+      lev_d[2] = SeedInner;
+      lev_d[3] = SeedOuter;
+    end
+  end
+
+  // ---- codes ---------------------------------------------------------------------------------
+  logic signed [AccW-1:0] trim_w [NSlicers];
+  logic signed [AccW-1:0] margin;
+  logic signed [8:0] code_w [NSlicers];
+  logic [12:0] s_d;
+  logic [90:0] m_d;
+
+  // round a Q8.8 value (given with one extra integer bit) to a code, saturating
+  function automatic logic signed [8:0] sat_round(input logic signed [AccW+1:0] v);
+    logic signed [AccW+1:0] r;
+    r = (v + 18'sd128) >>> FracW;
+    if (r > 18'sd127) return CodeMax;
+    if (r < -18'sd127) return -CodeMax;
+    return r[8:0];
+  endfunction
+
+  logic signed [AccW+1:0] twice [12];   // (L_j + L_(j+1)) + 2 trim: the threshold in Q8.9
+  logic signed [AccW+1:0] err_thr;      // the error slicer's threshold in Q8.8
+  logic signed [8:0] pick [NSlicers];   // the code each slicer gets
+
+  always_comb begin
+    for (int i = 0; i < NSlicers; i++) trim_w[i] = trim_i[16*i +: 16];
+    margin = (lev_q[3] - lev_q[0]) >>> ScoreShift;
+    for (int p = 0; p < 4; p++) begin
+      for (int j = 0; j < 3; j++) begin
+        twice[3*p+j] = {{2{lev_q[j][AccW-1]}}, lev_q[j]} +
+                       {{2{lev_q[j+1][AccW-1]}}, lev_q[j+1]} +
+                       ({{2{trim_w[3*p+j][AccW-1]}}, trim_w[3*p+j]} <<< 1);
+        code_w[3*p+j] = sat_round(twice[3*p+j] >>> 1);
+      end
+    end
+    err_thr = {{2{lev_q[slot_lvl_d][AccW-1]}}, lev_q[slot_lvl_d]} +
+              {{2{trim_w[12][AccW-1]}}, trim_w[12]};
+    if (slot_t_d == 2'd1) err_thr = err_thr - {{2{margin[AccW-1]}}, margin};
+    if (slot_t_d == 2'd2) err_thr = err_thr + {{2{margin[AccW-1]}}, margin};
+    code_w[12] = sat_round(err_thr);
+    for (int i = 0; i < NSlicers; i++) begin
+      pick[i] = trim_busy_i ? {trim_code_i[8*i+7], trim_code_i[8*i +: 8]} : code_w[i];
+      s_d[i] = pick[i][8];
+      m_d[7*i +: 7] = pick[i][8] ? 7'(-pick[i]) : pick[i][6:0];
+    end
+    if (ovr_i && !trim_busy_i) begin
+      s_d = ovr_s_i;
+      m_d = ovr_m_i;
+    end
+  end
+
+  // ---- registers -----------------------------------------------------------------------------
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      dwell_q <= 5'd0;
+      slot_lvl_q <= 2'd0;
+      slot_t_q <= 2'd0;
+      for (int l = 0; l < TagLat; l++) begin
+        tag_lvl_q[l] <= 2'd0;
+        tag_t_q[l] <= 2'd0;
+        tag_ok_q[l] <= 1'b0;
+      end
+      lev_q[0] <= -SeedOuter;
+      lev_q[1] <= -SeedInner;
+      lev_q[2] <= SeedInner;
+      lev_q[3] <= SeedOuter;
+      s_o <= '0;
+      m_o <= '0;
+    end else begin
+      dwell_q <= dwell_d;
+      slot_lvl_q <= slot_lvl_d;
+      slot_t_q <= slot_t_d;
+      // the tag of the code that s_o, m_o take at this edge
+      tag_lvl_q[0] <= slot_lvl_d;
+      tag_t_q[0] <= slot_t_d;
+      tag_ok_q[0] <= (dwell_d >= GuardWords) && (dwell_d < DwellWords - GuardWords) &&
+                     !trim_busy_i && !ovr_i;
+      for (int l = 1; l < TagLat; l++) begin
+        tag_lvl_q[l] <= tag_lvl_q[l-1];
+        tag_t_q[l] <= tag_t_q[l-1];
+        tag_ok_q[l] <= tag_ok_q[l-1];
+      end
+      for (int l = 0; l < 4; l++) lev_q[l] <= lev_d[l];
+      s_o <= s_d;
+      m_o <= m_d;
+    end
+  end
+
+  // ---- outputs -------------------------------------------------------------------------------
+  always_comb begin
+    tag_lvl_o = k;
+    tag_at_lvl_o = ok && (t == 2'd0);
+    sc_valid_o = ok && (t != 2'd0);
+    sc_out_o = n_out;
+    sc_tot_o = n_tot;
+    for (int l = 0; l < 4; l++) lev_o[16*l +: 16] = lev_q[l];
+    ordered_o = ((lev_q[1] - lev_q[0]) >= MinGap) && ((lev_q[2] - lev_q[1]) >= MinGap) &&
+                ((lev_q[3] - lev_q[2]) >= MinGap);
+    span_o = ordered_o ? 9'((lev_q[3] - lev_q[0]) >>> FracW) : 9'd0;
+  end
+
+endmodule
