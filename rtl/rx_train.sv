@@ -1,0 +1,409 @@
+// rx_train: the training sequencer, on wclk.
+//
+// Architecture, "Logic" (rx_train), design review R2 and the second review's cases 2 and 3.
+// Full training (from reset, or on request: full_i) searches boost and gain; ordinary
+// retraining (train_i) keeps them, since they are register settings once trained (case 2):
+//   Bias    wait BiasWords for the bias lines (from reset only: a request finds them up)
+//   Trim    zero=1, ZeroWords for the VGA's output to settle, then rx_trim; its done ends the
+//           state, its failure or TrimTimeout fails it
+//   Acq     boost and gain at mid codes (full training), levels from their seeds: quantile
+//           acquisition for AcqQuantWords, then decision-directed; CDR at acquisition gains;
+//           ends on lock (CDR lock and ordered levels) after AcqMinWords
+//   Boost   (full training) every boost code from 0 to 15 with CDR and levels running: settle
+//           BoostSettleWords, then the error slicer's score over ScoreSamples symbols (fewest
+//           outside the band is best, rx_levels); the boost is the middle of the best codes
+//   Gain    (full training) steps the gain toward SpanTarget (L3 - L0) after GainSettleWords
+//           a step, and keeps the code nearer the target of the two about the crossing
+//   Settle  levels and CDR re-settle; ends on lock after SettleMinWords
+//   Track   CDR and levels at tracking gains; status trained
+// Leaving idle (wake_i, case 3): WakeBias (the bias lines, BiasWords), WakeCdr (CDR at
+// acquisition gains, the levels held at their kept values, until lock), WakeLev (the levels
+// settle from the kept values, until lock), then Track and only then the trained status.
+// Boost, gain, trims and levels are kept through idle. A wake before any training has ended
+// restarts the full training. While idle_i the sequencer holds (clocks stop soon after).
+// Every state with an exit condition has a time-out (R2); a time-out or a trim failure stops
+// the sequencer in that state with the fail bit set, loops held, until a request.
+// status_o = {fail, trained, 2'b00, state}, state as the St* codes below.
+
+module rx_train (
+  input  logic        clk_i,         // wclk
+  input  logic        rst_ni,        // wclk-domain reset
+  // requests, from rx_regs (wclk pulses and levels)
+  input  logic        idle_i,        // level: the lane is in idle mode
+  input  logic        wake_i,        // pulse: the lane has left idle
+  input  logic        train_i,       // pulse: ordinary retraining, boost and gain kept
+  input  logic        full_i,        // pulse: full training, boost and gain searched
+  input  logic        ovr_b_en_i,    // boost from ovr_b_i, no boost search
+  input  logic [3:0]  ovr_b_i,
+  input  logic        ovr_g_en_i,    // gain from ovr_g_i, no gain search
+  input  logic [3:0]  ovr_g_i,
+  // rx_trim
+  output logic        trim_start_o,
+  input  logic        trim_busy_i,
+  input  logic        trim_done_i,
+  input  logic        trim_fail_i,
+  // rx_cdr
+  output logic        cdr_en_o,
+  output logic        cdr_acq_o,
+  input  logic        cdr_lock_i,
+  // rx_levels
+  output logic [1:0]  lev_mode_o,    // 0 hold, 1 acquisition, 2 settle, 3 tracking
+  output logic        lev_seed_o,
+  output logic        score_o,
+  input  logic        lev_ordered_i,
+  input  logic [8:0]  lev_span_i,    // L3 - L0 in code steps
+  input  logic        sc_valid_i,
+  input  logic [3:0]  sc_out_i,
+  input  logic [3:0]  sc_tot_i,
+  // to the lane
+  output logic        zero_o,
+  output logic [3:0]  b_o,
+  output logic [3:0]  g_o,
+  output logic [7:0]  status_o
+);
+
+  typedef enum logic [3:0] {
+    StIdle     = 4'd0,
+    StBias     = 4'd1,
+    StTrim     = 4'd2,
+    StAcq      = 4'd3,
+    StBoost    = 4'd4,
+    StGain     = 4'd5,
+    StSettle   = 4'd6,
+    StTrack    = 4'd7,
+    StWakeBias = 4'd8,
+    StWakeCdr  = 4'd9,
+    StWakeLev  = 4'd10
+  } state_e;
+
+  // word counts (one word 2 ns)
+  // bias lines settle 280-550 ns after en (datasheet, rx_bias): 1.0 us
+  localparam logic [15:0] BiasWords = 16'd512;
+  // the VGA's output settles in well under 100 ps (bandwidth >= 16 GHz); 16 words leave room
+  // for the code path and the demux
+  localparam logic [15:0] ZeroWords = 16'd16;
+  // rx_trim's own time-out is 2048 words and ends the trim first; this one catches a trim
+  // that never reports
+  localparam logic [15:0] TrimTimeout = 16'd2600;
+  // quantile acquisition from the seeds takes about 600 words in tb_rx_cdr; then
+  // decision-directed; lock needs two 128-word CDR windows
+  localparam logic [15:0] AcqQuantWords = 16'd768;
+  localparam logic [15:0] AcqMinWords = 16'd1024;
+  localparam logic [15:0] AcqTimeout = 16'd8192;
+  // boost search: a code's change moves the levels by about 10%: 256 words at the settle
+  // step; 512 scored symbols give the outside fraction to 1/512
+  localparam logic [15:0] BoostSettleWords = 16'd256;
+  localparam logic [15:0] ScoreSamples = 16'd512;
+  localparam logic [15:0] BoostCodeTimeout = 16'd2048;   // a code's settle and score
+  localparam logic [15:0] GainSettleWords = 16'd384;
+  localparam logic [15:0] GainStepTimeout = 16'd1024;
+  localparam logic [15:0] SettleMinWords = 16'd512;
+  localparam logic [15:0] SettleTimeout = 16'd8192;
+  localparam logic [15:0] WakeMinWords = 16'd256;
+  localparam logic [15:0] WakeTimeout = 16'd8192;
+  // L3 - L0: the margin plan's outer levels, +-150 mV at the slicers, about 3 mV a step
+  localparam logic [8:0] SpanTarget = 9'd100;
+  localparam logic [3:0] MidCode = 4'd8;       // "mid boost and gain" (architecture rx_train)
+  localparam logic [3:0] LastCode = 4'd15;
+
+  state_e state_q, state_d;
+  logic [15:0] timer_q, timer_d;        // words in the state (or in the boost code or gain step)
+  logic fail_q, fail_d;
+  logic search_q, search_d;             // this training searches boost and gain
+  logic kept_q, kept_d;                 // a training has ended: codes worth keeping
+  logic [3:0] b_q, b_d, g_q, g_d;
+  logic started_q, started_d;           // trim started in this Trim state
+  logic scoring_q, scoring_d;           // boost: scoring (else settling)
+  logic [15:0] sc_out_q, sc_out_d, sc_tot_q, sc_tot_d;
+  logic [15:0] best_q, best_d;          // the best score so far
+  logic [3:0] best_lo_q, best_lo_d, best_hi_q, best_hi_d;
+  logic gain_dir_q, gain_dir_d;         // 1: stepping up
+  logic gain_first_q, gain_first_d;
+  logic [8:0] prev_span_q, prev_span_d;
+  logic locked;
+
+  assign locked = cdr_lock_i && lev_ordered_i;
+
+  function automatic logic [8:0] span_dist(input logic [8:0] a, input logic [8:0] b);
+    return (a > b) ? (a - b) : (b - a);
+  endfunction
+
+  always_comb begin
+    state_d = state_q;
+    timer_d = timer_q + 16'd1;
+    fail_d = fail_q;
+    search_d = search_q;
+    kept_d = kept_q;
+    b_d = b_q;
+    g_d = g_q;
+    started_d = started_q;
+    scoring_d = scoring_q;
+    sc_out_d = sc_out_q;
+    sc_tot_d = sc_tot_q;
+    best_d = best_q;
+    best_lo_d = best_lo_q;
+    best_hi_d = best_hi_q;
+    gain_dir_d = gain_dir_q;
+    gain_first_d = gain_first_q;
+    prev_span_d = prev_span_q;
+    trim_start_o = 1'b0;
+    lev_seed_o = 1'b0;
+
+    if (timer_q == 16'hffff) timer_d = timer_q;   // saturates (Track, Idle, a failure)
+
+    if (!fail_q) begin
+      unique case (state_q)
+        StIdle: begin
+          timer_d = timer_q;
+        end
+        StBias: begin
+          if (timer_q >= BiasWords) begin
+            state_d = StTrim;
+            timer_d = 16'd0;
+            started_d = 1'b0;
+          end
+        end
+        StTrim: begin
+          if (!started_q && (timer_q == ZeroWords)) begin
+            trim_start_o = 1'b1;
+            started_d = 1'b1;
+          end
+          if (started_q && !trim_busy_i && trim_done_i) begin
+            state_d = StAcq;
+            timer_d = 16'd0;
+            lev_seed_o = 1'b1;
+            if (search_q) begin
+              b_d = MidCode;
+              g_d = MidCode;
+            end
+          end else if ((started_q && !trim_busy_i && trim_fail_i) || (timer_q >= TrimTimeout)) begin
+            fail_d = 1'b1;
+          end
+        end
+        StAcq: begin
+          if ((timer_q >= AcqMinWords) && locked) begin
+            timer_d = 16'd0;
+            if (search_q && !ovr_b_en_i) begin
+              state_d = StBoost;
+              b_d = 4'd0;
+              scoring_d = 1'b0;
+              best_d = 16'hffff;
+              best_lo_d = 4'd0;
+              best_hi_d = 4'd0;
+            end else if (search_q && !ovr_g_en_i) begin
+              state_d = StGain;
+              gain_first_d = 1'b1;
+            end else begin
+              state_d = StSettle;
+            end
+          end else if (timer_q >= AcqTimeout) begin
+            fail_d = 1'b1;
+          end
+        end
+        StBoost: begin
+          if (!scoring_q) begin
+            if (timer_q >= BoostSettleWords) begin
+              scoring_d = 1'b1;
+              sc_out_d = 16'd0;
+              sc_tot_d = 16'd0;
+            end
+          end else begin
+            if (sc_valid_i) begin
+              sc_out_d = sc_out_q + {12'd0, sc_out_i};
+              sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
+            end
+            if (sc_tot_q >= ScoreSamples) begin
+              // the code's score; equal scores on neighbouring codes widen the best run
+              if (sc_out_q < best_q) begin
+                best_d = sc_out_q;
+                best_lo_d = b_q;
+                best_hi_d = b_q;
+              end else if ((sc_out_q == best_q) && (b_q == best_hi_q + 4'd1)) begin
+                best_hi_d = b_q;
+              end
+              scoring_d = 1'b0;
+              timer_d = 16'd0;
+              if (b_q == LastCode) begin
+                state_d = ovr_g_en_i ? StSettle : StGain;
+                gain_first_d = 1'b1;
+                b_d = 4'((5'(best_lo_d) + 5'(best_hi_d)) >> 1);
+              end else begin
+                b_d = b_q + 4'd1;
+              end
+            end
+          end
+          if (timer_q >= BoostCodeTimeout) fail_d = 1'b1;
+        end
+        StGain: begin
+          if (timer_q >= GainSettleWords) begin
+            timer_d = 16'd0;
+            prev_span_d = lev_span_i;
+            if (gain_first_q) begin
+              gain_first_d = 1'b0;
+              gain_dir_d = (lev_span_i < SpanTarget);
+              if ((lev_span_i < SpanTarget) && (g_q != LastCode)) g_d = g_q + 4'd1;
+              else if ((lev_span_i > SpanTarget) && (g_q != 4'd0)) g_d = g_q - 4'd1;
+              else state_d = StSettle;
+            end else if (gain_dir_q && (lev_span_i < SpanTarget) && (g_q != LastCode)) begin
+              g_d = g_q + 4'd1;
+            end else if (!gain_dir_q && (lev_span_i > SpanTarget) && (g_q != 4'd0)) begin
+              g_d = g_q - 4'd1;
+            end else begin
+              // crossed the target (or reached the end): keep the nearer of the last two
+              state_d = StSettle;
+              if ((lev_span_i != SpanTarget) &&
+                  (span_dist(prev_span_q, SpanTarget) < span_dist(lev_span_i, SpanTarget))) begin
+                g_d = gain_dir_q ? (g_q - 4'd1) : (g_q + 4'd1);
+              end
+            end
+          end else if (timer_q >= GainStepTimeout) begin
+            fail_d = 1'b1;
+          end
+        end
+        StSettle: begin
+          if ((timer_q >= SettleMinWords) && locked) begin
+            state_d = StTrack;
+            timer_d = 16'd0;
+            kept_d = 1'b1;
+          end else if (timer_q >= SettleTimeout) begin
+            fail_d = 1'b1;
+          end
+        end
+        StTrack: begin
+          // stays; requests below
+        end
+        StWakeBias: begin
+          if (timer_q >= BiasWords) begin
+            state_d = StWakeCdr;
+            timer_d = 16'd0;
+          end
+        end
+        StWakeCdr: begin
+          if ((timer_q >= WakeMinWords) && cdr_lock_i) begin
+            state_d = StWakeLev;
+            timer_d = 16'd0;
+          end else if (timer_q >= WakeTimeout) begin
+            fail_d = 1'b1;
+          end
+        end
+        StWakeLev: begin
+          if ((timer_q >= WakeMinWords) && locked) begin
+            state_d = StTrack;
+            timer_d = 16'd0;
+          end else if (timer_q >= WakeTimeout) begin
+            fail_d = 1'b1;
+          end
+        end
+        default: begin
+          state_d = StBias;
+          timer_d = 16'd0;
+        end
+      endcase
+    end
+
+    // requests: a training request restarts at Trim (the bias is up)
+    if (full_i || train_i) begin
+      search_d = full_i;
+      if (state_q != StIdle && state_q != StBias && state_q != StWakeBias) begin
+        state_d = StTrim;
+        timer_d = 16'd0;
+        started_d = 1'b0;
+        fail_d = 1'b0;
+      end
+    end
+    // idle and its end (case 3)
+    if (idle_i) begin
+      state_d = StIdle;
+      timer_d = 16'd0;
+      fail_d = 1'b0;
+    end else if (wake_i) begin
+      state_d = kept_q ? StWakeBias : StBias;
+      timer_d = 16'd0;
+      fail_d = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q <= StBias;      // training from reset: full
+      timer_q <= 16'd0;
+      fail_q <= 1'b0;
+      search_q <= 1'b1;
+      kept_q <= 1'b0;
+      b_q <= MidCode;
+      g_q <= MidCode;
+      started_q <= 1'b0;
+      scoring_q <= 1'b0;
+      sc_out_q <= 16'd0;
+      sc_tot_q <= 16'd0;
+      best_q <= 16'hffff;
+      best_lo_q <= 4'd0;
+      best_hi_q <= 4'd0;
+      gain_dir_q <= 1'b0;
+      gain_first_q <= 1'b0;
+      prev_span_q <= 9'd0;
+    end else begin
+      state_q <= state_d;
+      timer_q <= timer_d;
+      fail_q <= fail_d;
+      search_q <= search_d;
+      kept_q <= kept_d;
+      b_q <= b_d;
+      g_q <= g_d;
+      started_q <= started_d;
+      scoring_q <= scoring_d;
+      sc_out_q <= sc_out_d;
+      sc_tot_q <= sc_tot_d;
+      best_q <= best_d;
+      best_lo_q <= best_lo_d;
+      best_hi_q <= best_hi_d;
+      gain_dir_q <= gain_dir_d;
+      gain_first_q <= gain_first_d;
+      prev_span_q <= prev_span_d;
+    end
+  end
+
+  // loop controls by state
+  always_comb begin
+    zero_o = 1'b0;
+    cdr_en_o = 1'b0;
+    cdr_acq_o = 1'b1;
+    lev_mode_o = 2'd0;
+    score_o = 1'b0;
+    if (!fail_q) begin
+      unique case (state_q)
+        StTrim: zero_o = 1'b1;
+        StAcq: begin
+          cdr_en_o = 1'b1;
+          lev_mode_o = (timer_q < AcqQuantWords) ? 2'd1 : 2'd2;
+        end
+        StBoost: begin
+          cdr_en_o = 1'b1;
+          lev_mode_o = 2'd2;
+          score_o = scoring_q;
+        end
+        StGain: begin
+          cdr_en_o = 1'b1;
+          lev_mode_o = 2'd2;
+        end
+        StSettle, StWakeLev: begin
+          cdr_en_o = 1'b1;
+          cdr_acq_o = 1'b0;
+          lev_mode_o = 2'd2;
+        end
+        StWakeCdr: cdr_en_o = 1'b1;
+        StTrack: begin
+          cdr_en_o = 1'b1;
+          cdr_acq_o = 1'b0;
+          lev_mode_o = 2'd3;
+        end
+        default: begin
+        end
+      endcase
+    end
+    b_o = ovr_b_en_i ? ovr_b_i : b_q;
+    g_o = ovr_g_en_i ? ovr_g_i : g_q;
+    status_o = {fail_q, (state_q == StTrack) && !fail_q, 2'b00, state_q};
+  end
+
+endmodule
