@@ -40,7 +40,8 @@ module rx_deser (
   input  logic         clear_i,       // wclk pulse: clear the bubble count
   output logic [31:0]  bubble_cnt_o   // bubbles since reset or clear, saturating
 );
-  localparam int unsigned DBits     = 26;   // demux bits a clk2g cycle (interfaces, "The lane's pins")
+  // demux bits a clk2g cycle (interfaces, "The lane's pins")
+  localparam int unsigned DBits     = 26;
   localparam int unsigned Cycles    = 4;    // clk2g cycles a word: wclk = clk2g / 4
   localparam int unsigned Phases    = 4;    // quarter rate: phase k samples symbols 4n + k
   localparam int unsigned SymCycle  = 8;    // symbols a clk2g cycle: 2 cycles of each phase

@@ -36,15 +36,15 @@
 //           or more errors lose the lock (lost_o, sticky until clear_i) and return to seek.
 // chk_en_i low, or a change of pattern, returns to seek; counts hold until clear_i.
 module rx_prbs #(
-  parameter int unsigned CountW = 48           // counter width (a bench narrows it to test saturation)
+  parameter int unsigned CountW = 48           // counter width (a bench narrows it for saturation)
 ) (
   input  logic              clk_i,             // wclk
   input  logic              rst_ni,            // wclk-domain reset (rx_deser's wrst_no)
   input  logic [1:0]        pattern_i,         // 0 PRBS7Q, 1 PRBS13Q, 2 stress, 3 reserved (PRBS7Q)
-  input  logic              gen_en_i,          // generator runs (restarts at its seed when it rises)
+  input  logic              gen_en_i,          // generator runs (from its seed when it rises)
   input  logic              chk_en_i,          // checker runs (seeks lock when it rises)
   input  logic              clear_i,           // pulse: counters and the lost flag to zero
-  input  logic [63:0]       rx_sym_i,          // received word, Gray-coded, symbol 0 oldest in [1:0]
+  input  logic [63:0]       rx_sym_i,          // received word, Gray-coded, symbol 0 in [1:0]
   output logic [63:0]       gen_sym_o,         // generated word, the same format
   output logic              locked_o,          // checker locked
   output logic              lost_o,            // lock was lost since reset or clear (sticky)
@@ -60,7 +60,8 @@ module rx_prbs #(
   localparam logic [1:0]  PatStress = 2'd2;
   // LFSR history h[i] = y[k-1-i]; y[k] = ^(h & taps)
   localparam logic [HistW-1:0] Taps7   = 13'b0_0000_0110_0000;  // y[k-7] ^ y[k-6]
-  localparam logic [HistW-1:0] Taps13  = 13'b1_1000_0000_0011;  // y[k-13] ^ y[k-12] ^ y[k-2] ^ y[k-1]
+  // y[k-13] ^ y[k-12] ^ y[k-2] ^ y[k-1]
+  localparam logic [HistW-1:0] Taps13  = 13'b1_1000_0000_0011;
   localparam logic [HistW-1:0] Mask7   = 13'h007f;              // PRBS7's state bits
   localparam logic [HistW-1:0] Mask13  = 13'h1fff;
   // start states: bench/prbs.py seed_state(pattern, name) read with y[-1] as bit 0
@@ -125,7 +126,8 @@ module rx_prbs #(
     return e;
   endfunction
   // stress word idx of the period, the body LFSR at lfsr
-  function automatic logic [Bits-1:0] stress_word(input logic [5:0] idx, input logic [HistW-1:0] lfsr);
+  function automatic logic [Bits-1:0] stress_word(input logic [5:0] idx,
+                                                  input logic [HistW-1:0] lfsr);
     logic [Bits-1:0] w;
     if (idx == 6'd0)      w = StressW0;
     else if (idx == 6'd1) w = StressW1;
@@ -214,7 +216,7 @@ module rx_prbs #(
   logic [1:0]        chk_pat_q;
   logic [HistW-1:0]  hist_q, hist_d;          // expected LFSR history / stress body LFSR
   logic [5:0]        idx_q, idx_d;            // stress: the period's word after cur_q
-  logic [Bits-1:0]   cur_q, cur_d;            // stress: the period's word the received one starts in
+  logic [Bits-1:0]   cur_q, cur_d;            // stress: the period's word the received starts in
   logic [4:0]        off_q, off_d;            // stress: symbol offset of the received word in cur_q
   logic [1:0]        clean_q, clean_d;
   logic [2:0]        bad_q, bad_d;

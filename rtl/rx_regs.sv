@@ -15,15 +15,19 @@
 // Pulse echoes: wclk returns each pulse toggle in the snapshot two wclk cycles after the pulse,
 // so a snapshot that shows the echo shows what the pulse did (a consumer must act within two
 // wclk cycles: rx_prbs clears at once; rx_train must change its status within one cycle of
-// wake_w_o). STATUS.busy is 1 until every write and pulse has landed and echoed.
+// wake_w_o). A pulse is sent only once the last one of its kind has echoed (two toggles in
+// flight could cancel in the synchroniser): a request made meanwhile waits and is sent after it,
+// and several such requests make one pulse. STATUS.busy is 1 until every write and pulse has
+// landed and echoed.
 //
 // Modes: PAM4 (en = 1, the lane runs) and IDLE (en = 0: the lane's bias off, clk2g and wclk
 // stopped). Entering idle clears the trained status at once on refclk (case 3), raises idle_w_o
 // and drops en once wclk has echoed idle, or after DrainCycles refclk cycles if wclk is not
-// running. Leaving idle raises en at once and sends the wake pulse, which lands when wclk runs
-// again; rx_train then waits for the bias, reacquires the CDR, then the levels from the kept
-// codes, then sets its status. status_o reads 8'h00 (StatusCleared) from the idle write until a
-// snapshot taken after the wake shows rx_train's own status.
+// running. Leaving idle raises en on the next refclk cycle and sends the wake pulse, which lands
+// when wclk runs again (an idle and exit made before an earlier wake has echoed send a second
+// wake after the first); rx_train then waits for the bias, reacquires the CDR, then the levels
+// from the kept codes, then sets its status. status_o reads 8'h00 (StatusCleared) from the idle
+// write until a snapshot taken after the wake shows rx_train's own status.
 // Training: after reset rx_train trains in full by itself. CTRL.TRAIN retrains keeping boost and
 // gain (case 2); CTRL.FULL trains in full, searching boost and gain again.
 //
@@ -61,7 +65,7 @@
 module rx_regs (
   // refclk domain
   input  logic         clk_i,            // refclk, 500 MHz, free-running
-  input  logic         rst_ni,           // asynchronous, active low; released in step with refclk here
+  input  logic         rst_ni,           // asynchronous, active low; released on refclk here
   input  logic         reg_we_i,
   input  logic         reg_re_i,
   input  logic [7:0]   reg_addr_i,       // byte address, registers on 4-byte steps
@@ -74,7 +78,7 @@ module rx_regs (
   input  logic         clk_w_i,          // wclk (stops in idle)
   input  logic         rst_w_ni,         // wclk-domain reset (rx_deser's wrst_no)
   output logic         idle_w_o,         // level: mode is idle (lands before en drops)
-  output logic         wake_w_o,         // pulse: the lane has left idle (lands when wclk runs again)
+  output logic         wake_w_o,         // pulse: the lane has left idle (lands once wclk runs)
   output logic         train_w_o,        // pulse: ordinary retraining, boost and gain kept
   output logic         full_w_o,         // pulse: full training, boost and gain searched
   output logic         clear_w_o,        // pulse: clear the counters and the lost flag
@@ -143,7 +147,8 @@ module rx_regs (
   //  boost}, gen_en, chk_en, pattern}
   localparam int unsigned CfgW = Slicers * 8 + 8 + 4 + 4 + 4 + 1 + 1 + 2;
   // reset: no override, checker on (PRBS7Q), generator off
-  localparam logic [CfgW-1:0] CfgReset = {{(Slicers*8){1'b0}}, 8'd0, 4'd0, 4'd0, 4'd0, 1'b0, 1'b1, 2'd0};
+  localparam logic [CfgW-1:0] CfgReset = {{(Slicers*8){1'b0}}, 8'd0, 4'd0, 4'd0, 4'd0, 1'b0, 1'b1,
+                                          2'd0};
 
   // ---- the snapshot carried to refclk -------------------------------------------------------
   // {echo {wake, clear, full, train}, status, b, g, zero, s, m, phase, locked, lost, syms, errs,
@@ -240,8 +245,10 @@ module rx_regs (
   assign wr_ovr_en    = reg_we_i && reg_addr_i == AddrOvrEn;
   assign wr_ovr_bg    = reg_we_i && reg_addr_i == AddrOvrBg;
   assign wr_ovr_phase = reg_we_i && reg_addr_i == AddrOvrPhase;
-  assign wr_ovr_sm    = {reg_we_i && reg_addr_i == AddrOvrSm3, reg_we_i && reg_addr_i == AddrOvrSm2,
-                         reg_we_i && reg_addr_i == AddrOvrSm1, reg_we_i && reg_addr_i == AddrOvrSm0};
+  assign wr_ovr_sm    = {reg_we_i && reg_addr_i == AddrOvrSm3,
+                         reg_we_i && reg_addr_i == AddrOvrSm2,
+                         reg_we_i && reg_addr_i == AddrOvrSm1,
+                         reg_we_i && reg_addr_i == AddrOvrSm0};
   logic [Tgls-1:0] ctrl_req;                // pulses requested by this cycle's CTRL write
   assign ctrl_req = wr_ctrl ? {1'b0, reg_wdata_i[CtrlClear], reg_wdata_i[CtrlFull],
                                reg_wdata_i[CtrlTrain]} : '0;

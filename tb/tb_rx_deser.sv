@@ -172,6 +172,12 @@ module tb_rx_deser;
     end
   end
 
+  // a bench that hangs fails
+  initial begin
+    #1_000_000;
+    $fatal(1, "FAIL tb_rx_deser: time-out at %0t", $time);
+  end
+
   // ---- sequence -----------------------------------------------------------------------------
   int unsigned wclk_edges;
   initial begin

@@ -185,6 +185,12 @@ module tb_rx_prbs;
     check(!lost && syms == 0 && errs == 0, $sformatf("pattern %0d: clear left lost %b, %0d symbols, %0d errors", p, lost, syms, errs));
   endtask
 
+  // a bench that hangs fails
+  initial begin
+    #20_000_000;
+    $fatal(1, "FAIL tb_rx_prbs: time-out at %0t", $time);
+  end
+
   // ---- sequence ------------------------------------------------------------------------------
   initial begin
     $readmemh("tests/cases/prbs7q_komrix.txt", ref7);
