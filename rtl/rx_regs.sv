@@ -12,10 +12,13 @@
 //   words to refclk    status, codes and counters: a snapshot on wclk, taken on request by the
 //                      same handshake the other way, copied into refclk once acknowledged; the
 //                      refclk side asks again at once, so the copy follows within a few cycles
-// Pulse echoes: wclk returns each pulse toggle in the snapshot two wclk cycles after the pulse,
-// so a snapshot that shows the echo shows what the pulse did (a consumer must act within two
-// wclk cycles: rx_prbs clears at once; rx_train must change its status within one cycle of
-// wake_w_o). A pulse is sent only once the last one of its kind has echoed (two toggles in
+// The wake pulse leaves one wclk cycle after the toggle is seen, so idle_w_o (two flip-flops)
+// has fallen before it, also when wclk restarts with both changes waiting in their
+// synchronisers; a consumer that holds on idle_w_o never misses the wake.
+// Pulse echoes: wclk returns each pulse toggle in the snapshot three wclk cycles after it sees
+// the toggle, so a snapshot that shows the echo shows what the pulse did (a consumer must act
+// within one wclk cycle of its pulse: rx_prbs clears at once; rx_train must change its status
+// within one cycle of wake_w_o). A pulse is sent only once the last one of its kind has echoed (two toggles in
 // flight could cancel in the synchroniser): a request made meanwhile waits and is sent after it,
 // and several such requests make one pulse. STATUS.busy is 1 until every write and pulse has
 // landed and echoed.
@@ -199,7 +202,8 @@ module rx_regs (
 
   // synchronisers into refclk (from wclk-domain flip-flops)
   logic [1:0] cfg_ack_sync_q, snap_ack_sync_q, idle_ack_sync_q;
-  logic       cfg_ack_w_q, snap_ack_w_q, idle_w_q;
+  logic       cfg_ack_w_q, snap_ack_w_q;
+  logic [1:0] idle_sync_q;               // wclk side: idle, two flip-flops
   logic [SnapW-1:0] snap_w_q;
   always_ff @(posedge clk_i or negedge rrst_n) begin
     if (!rrst_n) begin
@@ -209,7 +213,7 @@ module rx_regs (
     end else begin
       cfg_ack_sync_q  <= {cfg_ack_sync_q[0], cfg_ack_w_q};
       snap_ack_sync_q <= {snap_ack_sync_q[0], snap_ack_w_q};
-      idle_ack_sync_q <= {idle_ack_sync_q[0], idle_w_q};
+      idle_ack_sync_q <= {idle_ack_sync_q[0], idle_sync_q[1]};
     end
   end
   logic cfg_ack, snap_ack, idle_ack;
@@ -465,9 +469,10 @@ module rx_regs (
                                                                           : c_status;
 
   // ============================================================================== wclk domain
-  logic [1:0]      cfg_req_sync_q, snap_req_sync_q, idle_sync_q;
+  logic [1:0]      cfg_req_sync_q, snap_req_sync_q;
   logic [1:0]      tgl_sync_q [Tgls];
-  logic [Tgls-1:0] tgl_seen_q, echo1_q, echo2_q;
+  logic [Tgls-1:0] tgl_seen_q, echo1_q, echo2_q, echo3_q;
+  logic            wake_q;               // the wake pulse, one wclk cycle after it is seen
   logic [CfgW-1:0]  cfg_w_q, cfg_w_d;
   logic [SnapW-1:0] snap_w_d;
   logic            cfg_ack_w_d, snap_ack_w_d;
@@ -476,6 +481,8 @@ module rx_regs (
   always_comb begin
     for (int unsigned t = 0; t < Tgls; t++) tgl_now[t] = tgl_sync_q[t][1];
   end
+  logic [Tgls-1:0] pulse;                // a toggle's change, for one wclk cycle
+  assign pulse = tgl_now ^ tgl_seen_q;
 
   always_comb begin
     cfg_w_d      = cfg_w_q;
@@ -488,7 +495,7 @@ module rx_regs (
     end
     if (snap_req_sync_q[1] != snap_ack_w_q) begin
       // fields in declaration order
-      snap_w_d = {echo2_q, status_w_i, b_w_i, g_w_i, zero_w_i, s_w_i, m_w_i, phase_w_i,
+      snap_w_d = {echo3_q, status_w_i, b_w_i, g_w_i, zero_w_i, s_w_i, m_w_i, phase_w_i,
                   locked_w_i, lost_w_i, sym_cnt_w_i, err_cnt_w_i, bubble_cnt_w_i};
       snap_ack_w_d = snap_req_sync_q[1];
     end
@@ -503,11 +510,12 @@ module rx_regs (
       tgl_seen_q      <= '0;
       echo1_q         <= '0;
       echo2_q         <= '0;
+      echo3_q         <= '0;
+      wake_q          <= 1'b0;
       cfg_w_q         <= CfgReset;
       cfg_ack_w_q     <= 1'b0;
       snap_w_q        <= '0;
       snap_ack_w_q    <= 1'b0;
-      idle_w_q        <= 1'b0;
     end else begin
       cfg_req_sync_q  <= {cfg_req_sync_q[0], cfg_req_q};
       snap_req_sync_q <= {snap_req_sync_q[0], snap_req_q};
@@ -516,19 +524,18 @@ module rx_regs (
       tgl_seen_q      <= tgl_now;
       echo1_q         <= tgl_seen_q;
       echo2_q         <= echo1_q;
+      echo3_q         <= echo2_q;
+      wake_q          <= pulse[TglWake];
       cfg_w_q         <= cfg_w_d;
       cfg_ack_w_q     <= cfg_ack_w_d;
       snap_w_q        <= snap_w_d;
       snap_ack_w_q    <= snap_ack_w_d;
-      idle_w_q        <= idle_sync_q[1];
     end
   end
 
-  logic [Tgls-1:0] pulse;
-  assign pulse = tgl_now ^ tgl_seen_q;
 
-  assign idle_w_o         = idle_w_q;
-  assign wake_w_o         = pulse[TglWake];
+  assign idle_w_o         = idle_sync_q[1];
+  assign wake_w_o         = wake_q;
   assign train_w_o        = pulse[TglTrain];
   assign full_w_o         = pulse[TglFull];
   assign clear_w_o        = pulse[TglClear];

@@ -3,7 +3,8 @@
 // refclk runs at 2000 ps, wclk at 2100 ps (so the two drift through every phase) and stops as
 // the lane's clk2g does: a few ns after en falls, and again some 60 ns after en rises (the bias).
 // A stand-in for rx_train sets the status: 8'hA5 when trained before idle; on wake_w_o it shows
-// 8'h11 (reacquiring) within one wclk cycle and 8'hA6 (trained again) 30 wclk cycles later.
+// 8'h11 (reacquiring) within one wclk cycle and 8'hA6 (trained again) 30 wclk cycles later. A
+// wake while idle_w_o is still high fails (rx_train holds in idle and would miss it).
 // Stand-ins for rx_prbs and rx_deser hold counts, which clear_w_o zeroes.
 // Checks:
 //   1. every register's reset value, and the wclk outputs' reset values;
@@ -112,6 +113,7 @@ module tb_rx_regs;
   always @(posedge wclk) begin
     if (rst_w_n) begin
       if (wake_w) begin
+        check(!idle_w, "wake_w_o while idle_w_o is still high (a trainer holding on idle misses it)");
         n_wake++;
         status_w   <= 8'h11;
         trained_in = 30;
