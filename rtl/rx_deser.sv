@@ -22,8 +22,9 @@
 // Latency: a decision's clk2g cycle to the wclk edge that presents its word is 2 to 5 clk2g
 // cycles (1.0 to 2.5 ns, at most 1.25 words).
 //
-// Resets: rst_ni asserts at once in both domains and is released through two flip-flops on
-// clk2g (the divider) and two on wclk (wrst_no, the reset of every wclk-domain module).
+// Resets: rst_ni asserts at once in both domains. It is released through two flip-flops on
+// clk2g (the divider), then wrst_no (the reset of every wclk-domain module) on the clk2g edge on
+// which wclk falls: synchronous to wclk, 1 ns before its next rising edge.
 module rx_deser (
   input  logic         clk2g_i,       // 2 GHz from the lane's demux; stops while en = 0
   input  logic         rst_ni,        // asynchronous, active low (refclk domain)
@@ -141,13 +142,17 @@ module rx_deser (
   assign therm_prev_o = prev_q;
   assign lvl_prev_o   = level_of(prev_q);
 
-  // ---- wclk domain: reset release and the bubble count --------------------------------------
-  logic [1:0] wrst_q;
-  always_ff @(posedge wclk_o or negedge rst_ni) begin
-    if (!rst_ni) wrst_q <= 2'b00;
-    else         wrst_q <= {wrst_q[0], 1'b1};
+  // ---- wclk-domain reset: asserted with rst2g_n, released on the clk2g edge on which wclk
+  // falls, two clk2g cycles before wclk's next rising edge. It needs no wclk edge while reset is
+  // held (the divider is stopped then).
+  logic wrst_q;
+  always_ff @(posedge clk2g_i or negedge rst2g_n) begin
+    if (!rst2g_n)                wrst_q <= 1'b0;
+    else if (cnt_q == LastCycle) wrst_q <= 1'b1;
   end
-  assign wrst_no = wrst_q[1];
+  assign wrst_no = wrst_q;
+
+  // ---- wclk domain: the bubble count ---------------------------------------------------------
 
   localparam logic [31:0] BubbleMax = '1;   // saturates here
   logic [31:0] bubble_cnt_q, bubble_cnt_d;

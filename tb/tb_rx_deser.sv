@@ -13,6 +13,7 @@
 //   - wclk's period is four clk2g periods (2000 ps);
 //   - while clk2g is held, wclk does not move, and the stream continues after it restarts;
 //   - the bubble count equals the bubbles sent, and clear_i zeroes it;
+//   - reset low from time 0 (a power-on reset: no edge) resets both domains;
 //   - a reset in the middle drops wrst_no at once and the outputs return to their reset values.
 // Prints PASS or FAIL with the count of mismatches; exits through $fatal on a failure.
 // X and Z are found by the xor of all output bits (=== 1'bx): Icarus 13's $isunknown reads a
@@ -26,7 +27,7 @@ module tb_rx_deser;
 
   logic [1:0] levels [NSym];
   logic        clk2g = 1'b0;
-  logic        rst_n = 1'b1;   // dropped at 100 ps: a reset edge, as a power-on reset gives
+  logic        rst_n = 1'b0;   // low from time 0: a power-on reset, with no edge
   logic [25:0] d     = '0;
   logic        clear = 1'b0;
   logic        run2g = 1'b1;
@@ -185,7 +186,6 @@ module tb_rx_deser;
     for (int unsigned s = 0; s < NSym; s++) begin
       if (((^levels[s]) === 1'bx)) $fatal(1, "FAIL case file unread at symbol %0d", s);
     end
-    #100 rst_n = 1'b0;
     #(10 * Half2g) rst_n = 1'b1;
     @(posedge wrst_n);
     checking = 1'b1;
