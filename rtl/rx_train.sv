@@ -224,7 +224,8 @@ module rx_train (
               scoring_d = 1'b0;
               timer_d = 16'd0;
               if (b_q == LastCode) begin
-                state_d = ovr_g_en_i ? StSettle : StGain;
+                if (ovr_g_en_i) state_d = StSettle;
+                else state_d = StGain;
                 gain_first_d = 1'b1;
                 b_d = 4'((5'(best_lo_d) + 5'(best_hi_d)) >> 1);
               end else begin
@@ -317,7 +318,8 @@ module rx_train (
       timer_d = 16'd0;
       fail_d = 1'b0;
     end else if (wake_i) begin
-      state_d = kept_q ? StWakeBias : StBias;
+      if (kept_q) state_d = StWakeBias;
+      else state_d = StBias;
       timer_d = 16'd0;
       fail_d = 1'b0;
     end
