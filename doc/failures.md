@@ -117,6 +117,12 @@ blocks last.
 - **Phase 2 sampled 125 ps after its decision failed once the slicer's clock-to-q reached 93 to
   126 ps.** Fix: phase 2, like phase 3, goes straight to the common retiming edge (p2 rising,
   250 ps after its decision); the bench tests clock-to-q of 20, 80 and 130 ps.
+- **The second cut's bench stalled at 0.67 ns ("Timestep too small", on en's source).** Cause:
+  the q sources were seeded random values (trrandom) through a comparator, which step between
+  time points. Fix: each q is a continuous 10 ps ramp between hashed bits, a function of time.
+- **Gates with two switching inputs in series (NAND2, NOR3, C2MOS) stalled ngspice at steps of
+  3 to 10 ps** (a NAND2 alone, both inputs clocked, at 10 ps; a NOR3 pulse gate at 3 and 10 ps),
+  not at 2 ps or less. Fix: tb_demux holds its step to 2 ps, as the lane bench does.
 
 ## The lane bench, with transistors
 
