@@ -104,6 +104,27 @@ blocks last.
   quads), 4 fins a unit (7.4%, input 18.9 fF). Still open (signoff/pending).
 - **Output common mode 31 mV off at the ss corners with rspread 0.85.** Cause: the pair's source
   falls to 0.08-0.10 V, so the tail units run below their 0.15 V reference drain. Still open.
+- **Second cut, a PMOS bleed for load headroom (under common-mode feedback) compressed 14% at
+  tt.** Cause: with the outputs at vcm the bleed has only 0.1-0.3 V across it; an slvt PMOS at
+  Vsg 0.28 V lost 20% of its current at 0.1 V and its drain conductance varied 1.1-2.3 mS against
+  the load's 4 mS. Fix: no bleed; the loads drop 1.2 (vdd - vcm) with the output common mode
+  40 mV below vcm.
+- **An slvt pair compressed 8-14% whatever its degeneration.** Cause: at the peaks its gate sits
+  0.15-0.2 V above its drain, near its threshold, so the pair nears triode; lvt 5-6%, with ideal
+  tails too. Fix: an rvt pair (4.2% at ss hot, then 3.7% with the loop).
+- **Common-mode sinks at the outputs cost 1.3% of compression and 0.5 dB of gain at ss hot.**
+  Cause: in weak inversion their drain current rises exponentially with the output swing
+  (DIBL). Fix: the loop's tails sit on the pair's sources, beside the main tails.
+- **A quad of input devices on an idle tail (the zero path) shunted the outputs at large
+  inputs.** Cause: its floating source let two of its devices conduct from the higher output to
+  the lower. Fix: two dump devices with their gates on zero, from each output to its side's
+  source, which also turn the pair off for zero=1.
+- **en=0 left 1.6 mA, then 108 uA.** Cause: the loop's OTA, its inputs at vdd, fed the sinks'
+  gate through its pair from its own mirror. Fix: the gate to vss, the mirror's gate to vdd, and
+  the reference divider's switch at its top, so the reference falls to vss (0.05 uA at tt).
+- **Open at ss_0v665_m40c (rspread 1.15): code 0 swings only 395 mVppd at +-0.5 V in** (the
+  shunt codes lower the load, so the lowest code needs more current steered for the same
+  output); compression at code 0 is 15-27% at the other corners.
 
 ## rx_demux
 
@@ -150,3 +171,28 @@ blocks last.
   125 ps high half, so its decision is not complete when precharge starts (row slicer_resolve).
   Not fixed: the slicer's regeneration is the next work on it; the lane bench fails at that
   corner rather than print figures from a guessed instant.
+
+## Logic: rx_deser, rx_prbs, rx_regs
+
+- **The unit benches' X checks failed on outputs that were known.** Cause: Icarus 13's
+  `$isunknown` returns 1 for a concatenation that holds two 1-bit nets (`$isunknown({en, en})`),
+  while each alone reads 0. Fix: the benches test the xor of all output bits against 1'bx.
+- **tb_rx_regs' wclk-side flip-flops stayed X after reset.** Cause: the bench's stand-in wclk
+  reset synchroniser started at 0, so its output made no edge and no asynchronous reset fired.
+  Fix: the stand-in starts at 1, so the reset at 100 ps makes an edge.
+- **tb_rx_regs hung.** Cause: it waited for the rising edge of the wclk reset, which had already
+  passed. Fix: it waits on the level, and a watchdog fails the bench at 2 us of simulated time.
+- **After idle, the wake could reach wclk while idle_w_o was still high**, and rx_train, which
+  holds on idle, would have dropped it and stayed idle. Cause: when wclk restarts, both changes
+  wait in their synchronisers; the wake left after two flip-flops, idle after three. Fix: idle
+  leaves after two, the wake one cycle after its toggle is seen; tb_rx_regs fails on any wake
+  while idle_w_o is high.
+- **The top's reset test (tb_rx_logic_reset, reset held from time 0) read X from the wclk
+  domain** (BUBBLES and the counts). Cause: rx_deser released wclk's reset through two
+  flip-flops clocked by wclk, which does not run while reset holds the divider; with no reset
+  edge the wclk-domain flip-flops were never cleared. Fix: wrst_no is a clk2g flip-flop, cleared
+  with the clk2g reset and released on the clk2g edge on which wclk falls; tb_rx_deser now holds
+  reset from time 0.
+- **rx_regs passed `verilator --lint-only -Wall` but Icarus refused it** (a signal used above its
+  declaration), and a loop that ran the bench after a failed build ran the stale build. Fix:
+  declared before use; the bench commands chain the build and the run with `&&`.
