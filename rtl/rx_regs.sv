@@ -35,7 +35,9 @@
 // gain (case 2); CTRL.FULL trains in full, searching boost and gain again.
 //
 // Register map (byte addresses, 32-bit registers; reads answer on the cycle after reg_re_i;
-// unlisted addresses read 0 and ignore writes):
+// unlisted addresses read 0 and ignore writes; the RO copies from wclk (STATUS [7:0], [11],
+// [12], CODE_*, SYM_*, ERR_*, BUBBLES) read 0 after reset and follow wclk within about ten
+// refclk cycles, holding their last values while wclk is stopped):
 //   0x00 ID         RO  32'h4B4D_5258 ("KMRX")
 //   0x04 MODE       RW  [1:0] mode: 0 IDLE, 1 PAM4; reset 1 (PAM4). Other values are ignored.
 //   0x08 CTRL       WO  write 1 to start: [0] TRAIN (retrain, boost and gain kept),
