@@ -9,34 +9,37 @@
 *   the slicers' floor (vcm - 60 mV) 20 mV of margin, so the loads drop 1.2 (vdd - vcm) and
 *   0.4 Vppd out steers 42% of a side's current, not 50%. More drop does not pay: the pair's
 *   drain, which the same 0.2 V per side of swing pulls toward triode, is what compresses at the
-*   slow corners (doc/failures.md, rx_vga). The pair is rvt so that its gate may rise 0.15 to
+*   slow corners (design failures, rx_vga). The pair is rvt so that its gate may rise 0.15 to
 *   0.2 V above its drain and stay saturated.
 * - Output common mode (review R11): the tails alone scale as V/R but their drains sit 0.09 to
 *   0.17 V over the corners, off the units' 0.15 V reference, which moves their current by up to
 *   15%. So an OTA (N20-N24) compares the outputs' mean (Rcp/Rcn) with 23/35 vdd from a
-*   resistor divider and drives two small sinks N18/N19 from the outputs, which carry the last
-*   5 units or so a side. The loads then carry 1.2 (vdd - vcm)/RL at every code, corner and
-*   rspread; the sinks sit at the outputs' 0.36-0.56 V, far from triode, and carry a tenth of
-*   the current, so they add neither distortion nor capacitance to speak of.
+*   resistor divider and drives two small common-mode tails N18/N19 beside the main tails,
+*   which carry the last 10 units or so a side. The loads then carry 1.2 (vdd - vcm)/RL at
+*   every code, corner and rspread; the swing still scales as V/R. The loop's residue is the
+*   OTA's systematic offset (2-7 mV) and, with zero=1, the tails' excess current at their
+*   higher drain, which the loop can only take back to zero extra units.
 * - Gain: four differential shunts between outp and outn, each two resistors with a PMOS switch
 *   at its middle (a virtual ground for the signal, at the output common mode, so the switch
 *   sees Vsg near 0.46 V and its capacitance stays behind its resistors). Bit gK = 0 closes
 *   shunt K, whose conductance is 2^K units; every switch is about 1/5 of its branch's
 *   resistance (fins scale with the bit), so the shunt conductance is linear in (15 - code) and
-*   A(code) = A15 / (1 + X*(15 - code)/15), X = 2*RL*G_shunt(code 0), about 1.3 at tt:
+*   A(code) = A15 / (1 + X*(15 - code)/15), X = 2*RL*G_shunt(code 0), 1.25 at tt:
 *   range 20*log10(1 + X), largest step 20*log10(1 + X/15) (code 14 to 15), monotonic by
 *   construction. The shunt carries no common-mode current. Only resistor ratios set X
 *   (rspread cancels) and the switches' share of their branches, which grows where the PMOS is
 *   weak (ss cold) and so narrows the range there.
 * - A15 = gm*RL/(1 + gm*Rs/2), about +6 dB at tt. A shunt lowers the load, so at a low code the
 *   same output needs more steering: the largest output at code 0 is about 2 x 1.2 (vdd - vcm)
-*   / (1 + X) differential, fully steered (the datasheet gives the compression at code 0).
+*   / (1 + X) differential, fully steered (bench figure swing_c0_mvppd).
 * - zero=1: two dump devices N7/N8 tie each output to its side's source: the pair turns off,
 *   the tails' current flows from outp and outn alike, the input drives no current, and N11
 *   shorts outp to outn. Tails, loop and loads run as with zero=0.
 * - en=0: every tail gate to vss (pair, common-mode tails, OTA; the OTA's mirror held off),
 *   the divider opened: no current but leakage; the outputs rise to vdd.
-* Measured (bench/tb_vga.sp): see the datasheet, "rx_vga".
+* Measured (bench/tb_vga.sp, `signoff sim signoff/komrix.toml tb_vga --corner tt_0v70_25c`):
+* gain -0.76 to +6.28 dB, steps <= 0.70 dB, bandwidth >= 21.2 GHz, compression 2.2% at code 15,
+* output common mode 455 mV (vcm - 44 mV), 1.39 mW, input 18.1 fF a side; 27 transistors.
 .include komrix_common.inc
 .subckt rx_vga inp inn outp outn g0 g1 g2 g3 zero nb en vdd vss
 * ---- loads: 48 units a side drop 1.2 (vdd - vcm): 250 ohm = 1.2 x 10k / 48; with the
@@ -96,14 +99,16 @@ Rd2 cref vss {69k*rspread}
 * OTA pair: lvt at 1.25 uA a fin (weak inversion), inputs near 0.46 V; 8 fins each for its offset
 N20 oa cmo ot vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
 N21 ca cref ot vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
-* mirror: the diode on the sense side, so that a high common mode raises ca and the sinks' current
+* mirror: the diode on the sense side, so that a high common mode raises ca and with it the
+* common-mode tails' current
 N22 oa oa vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 N23 ca oa vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 * tail: one contract unit on nbe (on with en, also while zero=1)
 N24 ot nbe vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 * loop compensation: the dominant pole at ca
 Cca ca vss {100f*cspread}
-* en=0: ca to vss and the mirror's gate to vdd, so that no current reaches the sinks' gate
+* en=0: ca to vss and the mirror's gate to vdd, so that no current reaches the common-mode
+* tails' gate
 N25 ca enb vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 N36 oa en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 *

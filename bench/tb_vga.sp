@@ -20,7 +20,9 @@ tb_vga: rx_vga over its 16 gain codes - gain, steps, range, bandwidth, compressi
 *   compression_pct  code 15, DC sweep: the inputs at which v(outp,outn) reaches +-0.2 V
 *                  (0.4 Vppd out) against those the small-signal gain would need:
 *                  100*(1 - 0.4/(G0*(A+ - A-)))
-*   compression_c0_pct  the same at code 0 (a shunt code: the same output steers more current)
+*   compression_c0_pct  the same at code 0 (a shunt code: the same output steers more current);
+*                  not printed where code 0 cannot reach 0.4 Vppd within +-0.5 V in
+*   swing_c0_mvppd the differential output of code 0 at +-0.5 V in, peak to peak
 *   zero_residual_mv zero=1, +-100 mV in: worst |v(outp,outn)|
 *   power_mw       one rx_vga's own supply (code 15; the current is the same at every code)
 *   off_ua         supply current of one rx_vga with en=0 (the bias itself on)
@@ -353,6 +355,8 @@ if ap > 0
     echo "compression_c0_pct = $&comp0"
   end
 end
+let sw0 = (vo[np-1] - vo[0])*1000
+echo "swing_c0_mvppd = $&sw0"
 
 * small signal: gain, bandwidth and input capacitance of every code
 ac dec 20 1e6 100e9
