@@ -25,7 +25,9 @@
 // Resets: rst_ni asserts at once in both domains. It is released through two flip-flops on
 // clk2g (the divider), then wrst_no (the reset of every wclk-domain module) on the clk2g edge on
 // which wclk falls: synchronous to wclk, 1 ns before its next rising edge.
-module rx_deser (
+module rx_deser #(
+  parameter int unsigned BubbleW = 32   // bubble count width (a bench narrows it for saturation)
+) (
   input  logic         clk2g_i,       // 2 GHz from the lane's demux; stops while en = 0
   input  logic         rst_ni,        // asynchronous, active low (refclk domain)
   input  logic [25:0]  d_i,           // bit 2i: slicer i's earlier cycle, 2i+1: its later
@@ -39,7 +41,7 @@ module rx_deser (
   output logic [1:0]   lvl_prev_o,    // level of the previous word's symbol 31
   output logic [5:0]   bubble_o,      // bubbles (non-thermometer codes) in this word, 0..32
   input  logic         clear_i,       // wclk pulse: clear the bubble count
-  output logic [31:0]  bubble_cnt_o   // bubbles since reset or clear, saturating
+  output logic [BubbleW-1:0] bubble_cnt_o  // bubbles since reset or clear, saturating
 );
   // demux bits a clk2g cycle (interfaces, "The lane's pins")
   localparam int unsigned DBits     = 26;
@@ -154,12 +156,12 @@ module rx_deser (
 
   // ---- wclk domain: the bubble count ---------------------------------------------------------
 
-  localparam logic [31:0] BubbleMax = '1;   // saturates here
-  logic [31:0] bubble_cnt_q, bubble_cnt_d;
+  localparam logic [BubbleW-1:0] BubbleMax = '1;   // saturates here
+  logic [BubbleW-1:0] bubble_cnt_q, bubble_cnt_d;
   always_comb begin
     if (clear_i)                                      bubble_cnt_d = '0;
-    else if (bubble_cnt_q > BubbleMax - 32'(bubbles)) bubble_cnt_d = BubbleMax;
-    else                                              bubble_cnt_d = bubble_cnt_q + 32'(bubbles);
+    else if (bubble_cnt_q > BubbleMax - BubbleW'(bubbles)) bubble_cnt_d = BubbleMax;
+    else bubble_cnt_d = bubble_cnt_q + BubbleW'(bubbles);
   end
   always_ff @(posedge wclk_o or negedge wrst_no) begin
     if (!wrst_no) bubble_cnt_q <= '0;

@@ -12,7 +12,8 @@
 //   - no X or Z on any output;
 //   - wclk's period is four clk2g periods (2000 ps);
 //   - while clk2g is held, wclk does not move, and the stream continues after it restarts;
-//   - the bubble count equals the bubbles sent, and clear_i zeroes it;
+//   - the bubble count equals the bubbles sent, a 6-bit copy saturates at 63, and clear_i
+//     zeroes both;
 //   - reset low from time 0 (a power-on reset: no edge) resets both domains;
 //   - a reset in the middle drops wrst_no at once and the outputs return to their reset values.
 // Prints PASS or FAIL with the count of mismatches; exits through $fatal on a failure.
@@ -40,11 +41,17 @@ module tb_rx_deser;
   logic [1:0]  lvl_prev;
   logic [5:0]  bubble;
   logic [31:0] bubble_cnt;
+  logic [5:0]  bubble_cnt6;     // a copy with a 6-bit bubble count, to see it saturate
 
   rx_deser dut (
     .clk2g_i(clk2g), .rst_ni(rst_n), .d_i(d), .wclk_o(wclk), .wrst_no(wrst_n),
     .sym_o(sym), .lvl_o(lvl), .therm_o(therm), .err_o(err), .therm_prev_o(therm_prev),
     .lvl_prev_o(lvl_prev), .bubble_o(bubble), .clear_i(clear), .bubble_cnt_o(bubble_cnt)
+  );
+  rx_deser #(.BubbleW(6)) dut6 (
+    .clk2g_i(clk2g), .rst_ni(rst_n), .d_i(d), .wclk_o(), .wrst_no(), .sym_o(), .lvl_o(),
+    .therm_o(), .err_o(), .therm_prev_o(), .lvl_prev_o(), .bubble_o(), .clear_i(clear),
+    .bubble_cnt_o(bubble_cnt6)
   );
 
   int unsigned fails = 0;
@@ -136,7 +143,7 @@ module tb_rx_deser;
     end
     last_rise = $time;
     if (wrst_n === 1'b1 && checking) begin
-      if ((^{sym, lvl, therm, err, therm_prev, lvl_prev, bubble, bubble_cnt, wrst_n}) === 1'bx) begin
+      if ((^{sym, lvl, therm, err, therm_prev, lvl_prev, bubble, bubble_cnt, bubble_cnt6, wrst_n}) === 1'bx) begin
         $display("FAIL X or Z on an output at %0t: %h %h %h %h %h %h %h %h", $time, sym, lvl, therm, err, therm_prev, lvl_prev, bubble, bubble_cnt);
         fails++;
       end
@@ -216,11 +223,15 @@ module tb_rx_deser;
       $display("FAIL bubble count %0d, sent %0d", bubble_cnt, bubbles_sent);
       fails++;
     end
+    if (bubbles_sent < 64 || bubble_cnt6 !== 6'd63) begin
+      $display("FAIL 6-bit bubble count %0d after %0d bubbles (want 63, saturated)", bubble_cnt6, bubbles_sent);
+      fails++;
+    end
     clear = 1'b1;
     @(posedge wclk);
     #1 clear = 1'b0;
-    if (bubble_cnt !== 32'd0) begin
-      $display("FAIL bubble count %0d after clear", bubble_cnt);
+    if (bubble_cnt !== 32'd0 || bubble_cnt6 !== 6'd0) begin
+      $display("FAIL bubble count %0d (6-bit: %0d) after clear", bubble_cnt, bubble_cnt6);
       fails++;
     end
     if (bubbles_sent < 10) begin
