@@ -68,8 +68,8 @@ N19 sn ca vss vss nmos_lvt l=20n nfin=64 delvtrand={dvt(64)}
 * so they stay off under any swing. slvt 128 fins: about 0.1 V across them at the tails' current
 N7 outp zero sp vss nmos_slvt l=20n nfin=256 delvtrand={dvt(256)}
 N8 outn zero sn vss nmos_slvt l=20n nfin=256 delvtrand={dvt(256)}
-* output short: PMOS (Vsg about 0.46 V; an NMOS would see 0.24 V), about 0.5 kohm
-N11 outp zb outn vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+* output short: PMOS (Vsg about 0.46 V; an NMOS would see 0.24 V), about 0.14 kohm
+N11 outp zb outn vdd pmos_lvt l=20n nfin=96 delvtrand={dvt(96)}
 *
 * ---- gain shunts: branch K is 2 x RhK with a PMOS switch at its middle, on while gK = 0.
 * Branch conductance 2^K / (6.2k*rspread) at tt; switch fins scale as 2^K (about 13 kohm a
