@@ -1,0 +1,599 @@
+#!/usr/bin/env python3
+"""KOMRIX model fit: measures the lane's blocks in ngspice and writes the fit file that
+model/rx_lane_model.sv reads at run time (architecture, "Model").
+
+    python3 model/fit.py -o FIT                       under signoff ($SIGNOFF_HEADER, _NETLIST, _DIR)
+    python3 model/fit.py --standalone CORNER --dir DIR -o FIT   while designing (header from the limits)
+
+Method, in the order it runs. Every deck is built on the corner's header (models, corner
+parameters) with its .temp and vdd replaced by the fit point's; the fit points are -40, 25 and
+125 C by 0.665, 0.700 and 0.735 V (the specification's span, review P4) at the corner's process
+and passive spread. Numbers come from these benches (the fit file names each record's bench):
+
+1. channel (one ngspice, 7 ac runs): driver (50 ohm a leg), bench/channel.sp at len for 1..7 dB
+   (its header's table), pad_esd, and the front end (rx_term, rx_bias, rx_ctle at boost 8,
+   rx_vga at gain 8, slicer inputs and wire loads) at the corner's own temperature and supply.
+   H_ch(f) = v(pin,nin) / (open-circuit differential drive); times the spectrum of one 62.5 ps
+   symbol with 15 ps edges and inverse-transformed on a UI/64 grid, it is the channel's pulse
+   at the CTLE input from the driver's symbol start (its whole delay kept).
+2. front end (one ngspice a fit point: one op, one ac, one dc sweep): 32 chains rx_ctle ->
+   rx_vga on one rx_bias, driven from one ideal differential source at vcm: boost 0..15 at
+   gain 8, and gain 0..15 at boost 8. The CTLE's input is a gate, so v(vop,von)/v(in) does not
+   depend on the channel in front of it. h_fe(b) is the inverse transform of v(vop,von)/v(in)
+   (the chain's impulse response on the UI/64 grid, its delay kept); the gain code enters as
+   the ratio of the gain chains' DC gains to gain 8's (the fit prints how far that ratio
+   departs from the measured ratio up to 16 GHz). Compression: a dc sweep of the input over
+   +-0.3 V, each gain chain fitted by y = Y_sat tanh(G x / Y_sat) (least squares).
+3. slicer, run A (one ngspice a fit point, bisections inside .control): one rx_slicer on
+   rx_bias, inputs driven stiffly at vcm +- v/2, clock 4 GHz with 15 ps edges. Thresholds at
+   (s, m) = (0, 40) and (1, 40): offset = their mean, LSB = their difference / 80. Aperture
+   t_ap: the instant (after the clk pin's 50% rising point) at which a 20 mV step about the
+   offset is decided (a small input near the threshold, review L5).
+4. slicer, run B: the window (review L3): a 300 mV step (-150 to +150 mV, and back) against
+   the code nearest a 100 mV threshold. The rising step is decided high while the weight before
+   it is below (150 - thr)/300, the falling step while it is above (150 + thr)/300, so the two
+   flip instants are two quantiles of the decision's weighting; a Gaussian through them gives
+   sigma, and the 10-90% width 2.563 sigma.
+5. clock buffers (one ngspice a fit point): rx_clkbuf with thirteen rx_slicer clock pins (4
+   on p0, 3 on p1..p3, inputs at vcm), each phase also with one demux pin inverter load
+   replaced by its 0.3 fF and the route estimate; t_clk,k is the delay from ck_k's 50% rising
+   point to p_k's, mean over the last nanosecond.
+
+The mismatch draw (per-slicer offsets and LSBs, the vop/von offset, per-phase skews) is not
+measured here yet: its records are written as zero (no draw), and named as such.
+
+Cost: the script prints fit_cpu_s (ngspice CPU seconds, all runs) and the count of runs.
+It exits non-zero on a missing file, an ngspice error or abort (read from the log, since
+ngspice exits 0 when ASAP7 steps collapse), a search that did not bracket, or a fit that
+failed. It writes no cache.
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import lane  # noqa: E402  (run_ngspice, read_table, pulse_from_h, bits: read-only helpers)
+from lane import BenchError, bits, read_table  # noqa: E402
+
+UI = lane.UI
+EDGE = lane.EDGE
+TCK = 4 * UI
+DT = UI / 64
+NF, DF = lane.NF, lane.DF
+TEMPS = (-40.0, 25.0, 125.0)
+VDDS = (0.665, 0.700, 0.735)
+# bench/channel.sp's header: len for each whole dB of loss at 8 GHz
+LEN_FOR_DB = {1: 0.1454, 2: 0.2917, 3: 0.4330, 4: 0.5728, 5: 0.7149, 6: 0.8581, 7: 1.000}
+CH_KEEP = 48 * 64      # channel pulse kept from its start: 48 UI
+FE_KEEP = 32 * 64      # front-end impulse kept: its whole 2 ns window (32 UI)
+FE_PRE = 2 * 64        # ... from 2 UI before its zero time
+SLICER_CIN = lane.SLICER_CIN
+BLOCKS = ["rx_term", "rx_bias", "rx_ctle", "rx_vga", "rx_slicer", "rx_clkbuf"]
+RUNS = {"count": 0, "cpu": 0.0}
+
+
+def ngspice(run, name, deck):
+    text = lane.run_ngspice(run, name, deck)
+    RUNS["count"] += 1
+    RUNS["cpu"] += lane.LAST_CPU[0]
+    print(f"# run {name}: {lane.LAST_CPU[0]:.1f} CPU s", file=sys.stderr)
+    return text
+
+
+# ----------------------------------------------------------------------------------------
+# set-up: header and cells
+# ----------------------------------------------------------------------------------------
+
+def setup(args):
+    if args.standalone:
+        corners = lane.corners_from_limits()
+        if args.standalone not in corners:
+            raise BenchError(f"unknown corner {args.standalone!r}")
+        c = corners[args.standalone]
+        run = pathlib.Path(args.dir or f"build/model/{c['name']}").resolve()
+        run.mkdir(parents=True, exist_ok=True)
+        p = c["params"]
+        model = {"tt": "TT", "ss": "SS", "ff": "FF"}[c["process"]]
+        base = (f"* {c['name']}\n.include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{model}.pm\n"
+                f".option seed=1 reltol=1e-3\n.temp {c['temp']}\n.param vdd={c['vdd']}\n"
+                f".param rspread={p['rspread']}\n.param cspread={p['cspread']}\n.param cwire={p['cwire']}\n")
+        cells = pathlib.Path(args.cells).resolve() if args.cells else ROOT / "analog"
+        nets = [cells / f"{b}.sp" for b in BLOCKS]
+        corner = {"name": c["name"], "vdd": c["vdd"], "temp": c["temp"], "process": c["process"]}
+    else:
+        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+        miss = [n for n in need if not os.environ.get(n)]
+        if miss:
+            raise BenchError("not run by signoff and no --standalone corner: missing " + ", ".join(miss))
+        corners = lane.corners_from_limits()
+        name = os.environ["SIGNOFF_CORNER"]
+        if name not in corners:
+            raise BenchError(f"unknown corner {name!r}")
+        run = pathlib.Path(args.dir or os.environ["SIGNOFF_DIR"]).resolve()
+        run.mkdir(parents=True, exist_ok=True)
+        hpath = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        if not hpath.is_file():
+            raise BenchError(f"missing file {hpath}")
+        base = hpath.read_text()
+        nets = [pathlib.Path(os.environ["SIGNOFF_NETLIST"])]
+        corner = {"name": name, "vdd": float(os.environ["SIGNOFF_VDD"]),
+                  "temp": float(os.environ.get("SIGNOFF_TEMP", corners[name]["temp"])),
+                  "process": corners[name]["process"]}
+    for f in [*nets, ROOT / "bench" / "channel.sp"]:
+        if not pathlib.Path(f).is_file():
+            raise BenchError(f"missing file {f}")
+    (run / ".spiceinit").write_text(f"osdi {os.path.expandvars(lane.OSDI)}\nset num_threads=1\n")
+    return run, base, nets, corner
+
+
+def header_at(run, base, temp, vdd):
+    """The corner's header with its temperature and supply replaced by the fit point's."""
+    out = []
+    for line in base.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".temp"):
+            continue
+        if low.startswith(".param") and re.search(r"\bvdd\s*=", low):
+            rest = re.sub(r"\bvdd\s*=\s*\S+", "", line, flags=re.I).strip()
+            if rest.lower() != ".param":
+                out.append(rest)
+            continue
+        out.append(line)
+    out += [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    name = f"header_{temp:g}C_{vdd * 1000:g}mV.spice".replace("-", "m")
+    (run / name).write_text("\n".join(out) + "\n")
+    return run / name
+
+
+def includes(header, nets, channel=False):
+    out = [f".include {header}"] + [f".include {n}" for n in nets]
+    if channel:
+        out.append(f".include {ROOT / 'bench' / 'channel.sp'}")
+    return "\n".join(out)
+
+
+def code_sources(prefix, b, g):
+    out = [f"V{prefix}b{i} {prefix}b{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(b, 4))]
+    out += [f"V{prefix}g{i} {prefix}g{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(g, 4))]
+    return out
+
+
+def chain(prefix, inp, inn, b, g):
+    """rx_ctle -> rx_vga with the lane's loads: cwire on cp/cn, on vop/von cwire, the route
+    estimate and thirteen slicer inputs (lane.SLICER_CIN a side each)."""
+    cp, cn, op, on = f"{prefix}cp", f"{prefix}cn", f"{prefix}op", f"{prefix}on"
+    out = [f"X{prefix}c {inp} {inn} {cp} {cn} " + " ".join(f"{prefix}b{i}" for i in range(4)) + " nbc en vsup 0 rx_ctle",
+           f"X{prefix}v {cp} {cn} {op} {on} " + " ".join(f"{prefix}g{i}" for i in range(4)) + " zero nbv en vsup 0 rx_vga"]
+    out += code_sources(prefix, b, g)
+    for n in (cp, cn):
+        out.append(f"Cw_{n} {n} 0 {{cwire}}")
+    for n in (op, on):
+        out.append(f"Cw_{n} {n} 0 {{cwire}}")
+        out.append(f"Cr_{n} {n} 0 {{cwire*2e-15/0.15e-15}}")
+        out.append(f"Cs_{n} {n} 0 {13 * SLICER_CIN:.4g}")
+    return out
+
+
+BIAS = ["Vdd vsup 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u", "Vzero zero 0 0",
+        "Xb ibias en vcm nbc nbv vr vsup 0 rx_bias",
+        "Cw_vcm vcm 0 {cwire}", "Cr_vcm vcm 0 {cwire*2e-15/0.15e-15}",
+        "Cw_nbc nbc 0 {cwire}", "Cr_nbc nbc 0 {cwire*2e-15/0.15e-15}",
+        "Cw_nbv nbv 0 {cwire}", "Cr_nbv nbv 0 {cwire*2e-15/0.15e-15}",
+        "Cw_vr vr 0 {cwire}", "Cr_vr vr 0 {cwire*2e-15/0.15e-15}"]
+
+
+# ----------------------------------------------------------------------------------------
+# 1. channel
+# ----------------------------------------------------------------------------------------
+
+def fit_channel(run, base, corner, cin):
+    """Linear: the driver, the trace, pad_esd, rx_term's 50 ohm legs to an ideal vcm, and the
+    CTLE's input as its measured capacitance a side (cin, fit step 2 at the corner's point)."""
+    hdr = header_at(run, base, corner["temp"], corner["vdd"])
+    deck = [f"* KOMRIX model fit: channel pulses at 1..7 dB, {corner['name']}",
+            f".include {hdr}", f".include {ROOT / 'bench' / 'channel.sp'}", ".param chlen=1",
+            "Vcm vcm 0 0.5", "Vdp dp vcm DC 0 AC 0.5", "Vdn dn vcm DC 0 AC -0.5",
+            "Rsp dp cip 50", "Rsn dn cin 50",
+            "Xch cip cin pin nin 0 channel len={chlen}", "Xpad pin nin 0 pad_esd",
+            "Rtp pin vcm {50*rspread}", "Rtn nin vcm {50*rspread}",
+            f"Cip pin 0 {cin:.5g}", f"Cin nin 0 {cin:.5g}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for db, ln in LEN_FOR_DB.items():
+        deck += [f"alterparam chlen={ln}", "reset",
+                 f"ac lin {NF + 1} 0 {NF * DF:.6e}",
+                 "let hre = real(v(pin) - v(nin))", "let him = imag(v(pin) - v(nin))",
+                 f"wrdata ch{db}.h.dat hre him"]
+    deck += [".endc", ".end", ""]
+    ngspice(run, "fit_channel", "\n".join(deck))
+    pulses, starts = {}, {}
+    for db in LEN_FOR_DB:
+        f, c = read_table(run / f"ch{db}.h.dat", ["hre", "him"])
+        if len(f) != NF + 1 or f[0] != 0.0:
+            raise BenchError(f"channel {db} dB: {len(f)} ac points, expected DC and {NF}")
+        h = c["hre"] + 1j * c["him"]
+        _, p = lane.pulse_from_h(f[1:], h[1:], float(h[0].real))
+        peak = float(np.max(np.abs(p)))
+        # start one UI before the first sample above 0.1% of the peak (the channel's delay)
+        i0 = max(0, int(np.argmax(np.abs(p) > 1e-3 * peak)) - 64)
+        kept = p[i0:i0 + CH_KEEP]
+        lost = float(np.sum(np.abs(p[i0 + CH_KEEP:])) / np.sum(np.abs(p)))
+        pulses[db], starts[db] = kept, i0 * DT
+        print(f"# channel {db} dB: peak {peak * 1e3:.2f} mV/V at {np.argmax(p) * DT * 1e12:.1f} ps, "
+              f"DC {float(h[0].real):.4f}, kept {CH_KEEP // 64} UI from {i0 * DT * 1e12:.1f} ps "
+              f"(|p| left out {lost * 100:.3f}%)")
+    return pulses, starts
+
+
+# ----------------------------------------------------------------------------------------
+# 2. front end
+# ----------------------------------------------------------------------------------------
+
+FE_NF = 128          # front-end ac: DC and 128 points at 500 MHz to 64 GHz (a 2 ns window)
+FE_DF = 2 * DF
+G_CODES = (0, 4, 8, 12, 15)   # gain chains measured; the codes between are interpolated
+
+
+def taper(f):
+    """Raised-cosine roll-off from 32 to 64 GHz on the front end's response, so that its impulse
+    response on the UI/64 grid ends within FE_KEEP (the symbol's spectrum in the channel pulse is
+    below -25 dB there; the fit prints the composite's departure from the untapered product)."""
+    x = np.clip((f - 32e9) / 32e9, 0.0, 1.0)
+    return 0.5 * (1 + np.cos(np.pi * x))
+
+
+def tanh_fit(x, y, g0, tag):
+    """Y_sat of y = Y_sat tanh(g0 x / Y_sat), least squares on a log grid."""
+    best = None
+    for ys in np.geomspace(0.05, 20.0, 600):
+        err = float(np.sum((ys * np.tanh(g0 * x / ys) - y) ** 2))
+        if best is None or err < best[0]:
+            best = (err, ys)
+    if best[1] >= 19.9 or best[1] <= 0.051:
+        raise BenchError(f"front end {tag}: compression fit at the search's end ({best[1]:.3g} V)")
+    return best[1]
+
+
+def fe_deck(hdr, nets, title, chains, ac=True, sweep=False, probe=None):
+    """Chains (prefix, boost, gain) on one rx_bias from one ideal differential source at vcm."""
+    deck = [f"* KOMRIX model fit: {title}", includes(hdr, nets), *BIAS,
+            "Vd vd 0 DC 0 AC 1", "Eip fip vcm vd 0 0.5", "Ein fin vcm vd 0 -0.5"]
+    for pre, b, g in chains:
+        if pre == probe:
+            deck.append(f"Vprobe fip {pre}ip 0")     # the CTLE's input current, this chain's p side
+            deck += chain(pre, f"{pre}ip", "fin", b, g)
+        else:
+            deck += chain(pre, "fip", "fin", b, g)
+    deck += [lane.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    if ac:
+        lets = []
+        for pre, _, _ in chains:
+            lets += [f"let re_{pre} = real(v({pre}op) - v({pre}on))", f"let im_{pre} = imag(v({pre}op) - v({pre}on))"]
+        vecs = " ".join(f"re_{pre} im_{pre}" for pre, _, _ in chains)
+        if probe:
+            lets += ["let re_y = real(i(Vprobe))", "let im_y = imag(i(Vprobe))"]
+            vecs += " re_y im_y"
+        deck += [f"ac lin {FE_NF + 1} 0 {FE_NF * FE_DF:.6e}", *lets, "wrdata %s.h.dat " + vecs]
+    if sweep:
+        deck += ["dc Vd -0.3 0.3 0.075",
+                 *[f"let y_{pre} = v({pre}op) - v({pre}on)" for pre, _, _ in chains],
+                 "wrdata %s.sw.dat " + " ".join(f"y_{pre}" for pre, _, _ in chains)]
+    deck += [".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def run_fe(run, name, deck, chains, ac=True, sweep=False, probe=False):
+    ngspice(run, name, deck.replace("%s", name))
+    out = {}
+    if ac:
+        cols = [f"{p}_{pre}" for pre, _, _ in chains for p in ("re", "im")] + (["re_y", "im_y"] if probe else [])
+        f, c = read_table(run / f"{name}.h.dat", cols)
+        if len(f) != FE_NF + 1 or f[0] != 0.0:
+            raise BenchError(f"{name}: {len(f)} ac points, expected DC and {FE_NF}")
+        out["f"] = f
+        for pre, _, _ in chains:
+            out[pre] = c[f"re_{pre}"] + 1j * c[f"im_{pre}"]
+        if probe:
+            out["y"] = (c["re_y"] + 1j * c["im_y"]) / 0.5       # a side's admittance: 0.5 V a side
+    if sweep:
+        x, sw = read_table(run / f"{name}.sw.dat", [f"y_{pre}" for pre, _, _ in chains])
+        if len(x) != 9:
+            raise BenchError(f"{name}: {len(x)} dc points, expected 9")
+        out["x"] = x
+        for pre, _, _ in chains:
+            out["sw_" + pre] = sw[f"y_{pre}"] - sw[f"y_{pre}"][4]
+    return out
+
+
+def fit_fe_own(run, base, nets, temp, vdd, tag):
+    """The corner's own point: 16 boost chains (ac), 5 gain chains (ac and dc sweep)."""
+    hdr = header_at(run, base, temp, vdd)
+    chains = [(f"b{b}_", b, 8) for b in range(16)]
+    a = run_fe(run, f"fit_fe_{tag}", fe_deck(hdr, nets, f"boost chains, {tag}", chains, probe="b8_"),
+               chains, probe=True)
+    f = a["f"]
+    i8 = int(np.argmin(np.abs(f - 8e9)))
+    cin = float(a["y"][i8].imag / (2 * np.pi * f[i8]))
+    gch = [(f"g{g}_", 8, g) for g in G_CODES]
+    bg = run_fe(run, f"fit_fg_{tag}", fe_deck(hdr, nets, f"gain chains, {tag}", gch, sweep=True), gch, sweep=True)
+    band = f <= 16e9
+    h8 = bg["g8_"]
+    dev = max(float(np.max(np.abs(bg[f"g{g}_"][band] / h8[band] / (bg[f"g{g}_"][0].real / h8[0].real) - 1)))
+              for g in G_CODES)
+    gains = [bg[f"g{g}_"][0].real for g in G_CODES]
+    ysats = [tanh_fit(bg["x"], bg[f"sw_g{g}_"], bg[f"g{g}_"][0].real, tag) for g in G_CODES]
+    codes = np.arange(16)
+    ratio = np.interp(codes, G_CODES, gains) / gains[G_CODES.index(8)]
+    ysat = np.interp(codes, G_CODES, ysats)
+    print(f"# front end {tag} (own point): DC gain {a['b8_'][0].real:.3f} (boost 8, gain 8), gain ratios "
+          f"{ratio[0]:.3f}..{ratio[15]:.3f}, the ratio's departure up to 16 GHz {dev * 100:.2f}%, Y_sat "
+          f"{ysat.min():.3f}..{ysat.max():.3f} V, CTLE input {cin * 1e15:.1f} fF a side")
+    return {"f": f, "h": {b: a[f"b{b}_"] for b in range(16)}, "ratio": ratio, "ysat": ysat,
+            "ysat8": ysats[G_CODES.index(8)], "gain8": max(abs(g) for g in gains), "cin": cin}
+
+
+def fit_fe_point(run, base, nets, temp, vdd, tag):
+    """Another point: the boost 8, gain 8 chain alone (ac and dc sweep)."""
+    hdr = header_at(run, base, temp, vdd)
+    ch = [("k_", 8, 8)]
+    r = run_fe(run, f"fit_fk_{tag}", fe_deck(hdr, nets, f"chain b8 g8, {tag}", ch, sweep=True), ch, sweep=True)
+    return {"h8": r["k_"], "ysat8": tanh_fit(r["x"], r["sw_k_"], r["k_"][0].real, tag)}
+
+
+def fe_records(own, pt):
+    """Impulse responses at a point: H_b(point) = H_b(own) * H_8,8(point) / H_8,8(own)."""
+    f = own["f"]
+    n = 32 * 64
+    scale = pt["h8"] / own["h"][8] if pt is not None else np.ones_like(f)
+    imp = {}
+    for b in range(16):
+        # the band-limited response rings before its start too: that part wraps to the window's
+        # end, so the record starts FE_PRE samples early (fe_t0 = -FE_PRE dt)
+        imp[b] = np.roll(np.fft.irfft(own["h"][b] * scale * taper(f), n=n), FE_PRE)[:FE_KEEP]
+    ysat = own["ysat"] * (pt["ysat8"] / own["ysat8"] if pt is not None else 1.0)
+    return imp, own["ratio"], ysat
+
+
+def bias_lines(run, base, nets, temp, vdd, tag):
+    """vcm and vr at a point: rx_bias alone, one op."""
+    hdr = header_at(run, base, temp, vdd)
+    deck = [f"* KOMRIX model fit: bias lines, {tag}", includes(hdr, nets), *BIAS, lane.OPTIONS,
+            ".control", "op", "print v(vcm) v(vr)", ".endc", ".end", ""]
+    text = ngspice(run, f"fit_bias_{tag}", "\n".join(deck))
+    lines = {}
+    for node in ("vcm", "vr"):
+        m = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)
+        if not m:
+            raise BenchError(f"bias {tag}: no operating point for {node}")
+        lines[node] = float(m.group(1))
+    return lines
+
+
+# ----------------------------------------------------------------------------------------
+# 3-4. slicer
+# ----------------------------------------------------------------------------------------
+
+def slicer_deck(lines, nets, hdr, title, s, m, body):
+    """One slicer, its vcm and vr lines as ideal sources at the front end's operating point
+    (the same fit point), so that each trial's operating point is the slicer's alone."""
+    return "\n".join([
+        f"* {title}", includes(hdr, [n for n in nets if "rx_slicer" in n.name] if len(nets) > 1 else nets),
+        "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
+        "Xs inp inn ck vr s " + " ".join(f"m{j}" for j in range(7)) + " q qb vdd 0 rx_slicer",
+        f"Vs s 0 {{{s}*vdd}}",
+        *[f"Vm{j} m{j} 0 {{{v}*vdd}}" for j, v in enumerate(bits(m, 7))],
+        "Cq q 0 1.5f", "Cqb qb 0 1.5f", lane.OPTIONS,
+        f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})",
+        body, ".end", ""])
+
+
+def bisect(var, lo, hi, steps, tran, high_means, tag):
+    """ngspice control lines: bisection on param `var`; q high -> `high_means` ('lo' or 'hi')
+    takes the midpoint. The result is echoed as `tag value`."""
+    other = "hi" if high_means == "lo" else "lo"
+    return [f"let lo = {lo}", f"let hi = {hi}", "let k = 0",
+            f"while k < {steps}", "  let mid = (lo + hi)/2", f"  alterparam {var} = $&mid", "  reset",
+            f"  tran {tran}", "  meas tran qv find v(q) at=320p",
+            "  if qv > vdd_half", f"    let {high_means} = mid", "  else", f"    let {other} = mid", "  end",
+            "  let k = k + 1", "end", "let res = (lo + hi)/2", f"echo \"{tag} $&res\""]
+
+
+TX_LO, TX_HI, TX_STEPS = 80e-12, 230e-12, 8     # step instants searched: 0.6 ps resolution
+T50 = 100e-12 + EDGE / 2                         # the clk pin's 50% rising point in these decks
+
+
+def flip_time(run, hdr, nets, lines, vdd, name, s, m, va, vb):
+    """Bisection on the time of an input step va -> vb (differential, about vcm): returns the
+    step's midpoint, after the clk pin's 50% point, at which the decision flips."""
+    high = "lo" if vb > va else "hi"      # a rising step decided high: the flip is later
+    body = "\n".join([
+        ".param tx=100p", f"Vip inp vcm PWL(0 {va:.6f} {{tx}} {va:.6f} {{tx+2p}} {vb:.6f})", "Vin inn vcm 0",
+        ".control", f"let vdd_half = {vdd / 2}",
+        *bisect("tx", TX_LO, TX_HI, TX_STEPS, "1p 330p 0 1p", high, "flip_s"), ".endc"])
+    text = ngspice(run, name, slicer_deck(lines, nets, hdr, name, s, m, body))
+    mt = re.search(r"flip_s\s+(\S+)", text)
+    if not mt:
+        raise BenchError(f"{name}: no result")
+    t = float(mt.group(1))
+    res = (TX_HI - TX_LO) / 2 ** TX_STEPS
+    if not (TX_LO + 1.5 * res < t < TX_HI - 1.5 * res):
+        raise BenchError(f"{name}: the step's instant was not bracketed ({t * 1e12:.1f} ps)")
+    return t + 1e-12 - T50                 # the step's midpoint is tx + 1 ps
+
+
+def fit_slicer(run, base, nets, temp, vdd, tag, lines, window):
+    hdr = header_at(run, base, temp, vdd)
+    # thresholds at (s, m) = (0, 40) and (1, 40): one deck each, bisection on the input
+    res = {}
+    for s, lo, hi in ((0, 0.03, 0.27), (1, -0.27, -0.03)):
+        body = "\n".join([".param vin=0", "Bip inp 0 V = v(vcm) + vin/2", "Bin inn 0 V = v(vcm) - vin/2",
+                          ".control", f"let vdd_half = {vdd / 2}",
+                          *bisect("vin", lo, hi, 9, "1p 330p 0 5p", "hi", "threshold_v"), ".endc"])
+        text = ngspice(run, f"fit_slc_{tag}_s{s}", slicer_deck(lines, nets, hdr, f"slicer threshold s={s} m=40", s, 40, body))
+        mt = re.search(r"threshold_v\s+(\S+)", text)
+        if not mt:
+            raise BenchError(f"slicer {tag}: threshold not found (s={s})")
+        res[s] = float(mt.group(1))
+        if not (lo + 0.001 < res[s] < hi - 0.001):
+            raise BenchError(f"slicer {tag}: threshold at the search's end (s={s}: {res[s]})")
+    off, lsb = (res[0] + res[1]) / 2, (res[0] - res[1]) / 80
+    if not lsb > 0:
+        raise BenchError(f"slicer {tag}: LSB not positive ({lsb})")
+    # aperture for a small input near the threshold: a 20 mV step about the offset, code 0
+    t_ap = flip_time(run, hdr, nets, lines, vdd, f"fit_slc_{tag}_ap", 0, 0, off - 0.010, off + 0.010)
+    sigma = None
+    if window:
+        # the window: 300 mV steps against the code nearest +100 mV (review L3)
+        m100 = int(round((0.100 - off) / lsb))
+        thr = off + m100 * lsb
+        t_r = flip_time(run, hdr, nets, lines, vdd, f"fit_slc_{tag}_rise", 0, m100, -0.150, 0.150)
+        t_f = flip_time(run, hdr, nets, lines, vdd, f"fit_slc_{tag}_fall", 0, m100, 0.150, -0.150)
+        from statistics import NormalDist
+        q_r = (0.150 - thr) / 0.300           # weight before a rising step's flip instant
+        q_f = (0.150 + thr) / 0.300           # weight before a falling step's flip instant
+        if not (0.02 < q_r < q_f < 0.98):
+            raise BenchError(f"slicer {tag}: window quantiles out of range ({q_r:.3f}, {q_f:.3f})")
+        z_r, z_f = NormalDist().inv_cdf(q_r), NormalDist().inv_cdf(q_f)
+        sigma = (t_f - t_r) / (z_f - z_r)
+        if not sigma > 0:
+            raise BenchError(f"slicer {tag}: window width not positive ({sigma * 1e12:.2f} ps)")
+        print(f"# slicer {tag}: window 10-90% {2.563 * sigma * 1e12:.1f} ps (300 mV steps against "
+              f"{thr * 1e3:.1f} mV; their centre {(t_r - z_r * sigma) * 1e12:.1f} ps after the clk edge)")
+    print(f"# slicer {tag}: offset {off * 1e3:.2f} mV, LSB {lsb * 1e3:.3f} mV, t_ap {t_ap * 1e12:.1f} ps")
+    return off, lsb, t_ap, sigma
+
+
+# ----------------------------------------------------------------------------------------
+# 5. clock buffers
+# ----------------------------------------------------------------------------------------
+
+def fit_clock(run, base, nets, temp, vdd, tag, lines):
+    hdr = header_at(run, base, temp, vdd)
+    deck = [f"* KOMRIX model fit: clock buffers, {temp:g} C {vdd:g} V", includes(hdr, nets),
+            "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+            f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
+            "Xk ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd 0 rx_clkbuf", "Vz z 0 0",
+            # the slicers' inputs 50 mV apart: each decides at once (at zero they sit metastable)
+            "Vsp sp vcm 0.025", "Vsn sn vcm -0.025"]
+    phase_of = [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3, 0]
+    for i, k in enumerate(phase_of):
+        deck.append(f"Xs{i} sp sn p{k} vr z z z z z z z z q{i} qb{i} vdd 0 rx_slicer")
+        deck += [f"Cq{i} q{i} 0 1.5f", f"Cqb{i} qb{i} 0 1.5f"]
+    for k in range(4):
+        deck += [f"Cd_p{k} p{k} 0 0.3f", f"Cw_p{k} p{k} 0 {{cwire}}", f"Cr_p{k} p{k} 0 {{cwire*2e-15/0.15e-15}}"]
+    deck += [lane.clock_sources(0.0), lane.OPTIONS_TRAN,
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "tran 1p 1.0n 0 2p", "wrdata clk_%s.dat v(p0) v(p1) v(p2) v(p3)" % tag, ".endc", ".end", ""]
+    ngspice(run, f"fit_clk_{tag}", "\n".join(deck))
+    t, cols = read_table(run / f"clk_{tag}.dat", ["p0", "p1", "p2", "p3"])
+    out = []
+    for k in range(4):
+        e = lane.rising_crossings(t, cols[f"p{k}"], vdd / 2)
+        e = e[e > t[-1] - 0.5e-9]
+        if len(e) == 0:
+            raise BenchError(f"clock {tag}: no rising edge on p{k}")
+        out.append(float(np.mean((e - (k * UI + EDGE / 2)) % TCK)))
+    print(f"# clock {tag}: t_clk {', '.join(f'{d * 1e12:.2f}' for d in out)} ps")
+    return out
+
+
+# ----------------------------------------------------------------------------------------
+# the fit file
+# ----------------------------------------------------------------------------------------
+
+def rec(out, key, values, fmt="{:.7g}"):
+    vals = list(values)
+    out.append(f"{key} {len(vals)} " + " ".join(fmt.format(float(v)) for v in vals))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--standalone", metavar="CORNER")
+    ap.add_argument("--dir")
+    ap.add_argument("--cells", help="with --standalone: the folder of the cells' files (default analog/)")
+    ap.add_argument("--points", choices=("all", "own"), default="all",
+                    help="all: the 3 x 3 temperature and supply points (model bench); own: the corner's own point (lane bench)")
+    ap.add_argument("-o", "--output", required=True, help="the fit file to write")
+    args = ap.parse_args()
+    run, base, nets, corner = setup(args)
+
+    if args.points == "own":
+        temps, vdds = (corner["temp"],), (corner["vdd"],)
+    else:
+        temps, vdds = TEMPS, VDDS
+    own_tag = f"{corner['temp']:g}C_{corner['vdd'] * 1000:g}mV".replace("-", "m")
+    own = fit_fe_own(run, base, nets, corner["temp"], corner["vdd"], own_tag)
+    pulses, starts = fit_channel(run, base, corner, own["cin"])
+    own_lines = bias_lines(run, base, nets, corner["temp"], corner["vdd"], own_tag)
+    own_slc = fit_slicer(run, base, nets, corner["temp"], corner["vdd"], own_tag, own_lines, window=True)
+    fe, slc, clk = [], [], []
+    for t in temps:
+        for v in vdds:
+            tag = f"{t:g}C_{v * 1000:g}mV".replace("-", "m")
+            is_own = abs(t - corner["temp"]) < 1e-9 and abs(v - corner["vdd"]) < 1e-9
+            pt = None if is_own else fit_fe_point(run, base, nets, t, v, tag)
+            fe.append(fe_records(own, pt))
+            lines = own_lines if is_own else bias_lines(run, base, nets, t, v, tag)
+            sl = own_slc if is_own else fit_slicer(run, base, nets, t, v, tag, lines, window=False)
+            slc.append((sl[0], sl[1], sl[2], own_slc[3]))
+            clk.append(fit_clock(run, base, nets, t, v, tag, lines))
+    out = ["# KOMRIX model fit file, written by model/fit.py; read by model/rx_lane_model.sv.",
+           f"# corner {corner['name']} (process {corner['process']}), {RUNS['count']} ngspice runs.",
+           "# Records: key, count, values. Units: seconds, volts. Fit points: index i*3 + j for",
+           "# temperature i (temps) and supply j (vdds)."]
+    rec(out, "version", [1])
+    rec(out, "ui", [UI])
+    rec(out, "dt", [DT])
+    rec(out, "edge_half", [EDGE / 2])          # the bench clock's 50% point after its start (bench)
+    rec(out, "temps", temps)
+    rec(out, "vdds", vdds)
+    out.append("# channel: pulse at the CTLE input, V a volt of open-circuit differential drive, from")
+    out.append("# the driver's symbol start; chan_t0 is each pulse's first sample (bench: fit step 1)")
+    rec(out, "chan_n", [CH_KEEP])
+    rec(out, "chan_t0", [starts[db] for db in sorted(pulses)])
+    for db in sorted(pulses):
+        rec(out, f"chan{db}", pulses[db])
+    out.append("# front end: impulse response of rx_ctle -> rx_vga on the UI/64 grid from fe_t0, boost b at gain 8,")
+    out.append("# at fit point c (bench: fit step 2, ac); gain ratios to gain 8 at DC; Y_sat per gain code")
+    out.append("# (dc sweep, +-0.3 V in); fe_ymax: |y| at vop that the compression fit spans (linear, +-0.3 V in)")
+    rec(out, "fe_n", [FE_KEEP])
+    rec(out, "fe_t0", [-FE_PRE * DT])
+    for c, (imp, ratio, ysat) in enumerate(fe):
+        for b in range(16):
+            rec(out, f"fe_b{b}_c{c}", imp[b], "{:.6g}")
+        rec(out, f"gratio_c{c}", ratio)
+        rec(out, f"ysat_c{c}", ysat)
+    rec(out, "fe_ymax", [own["gain8"] * 0.3])
+    out.append("# slicer (bench: fit steps 3-4): offset and LSB from thresholds at (0,40), (1,40); t_ap")
+    out.append("# after the clk pin's 50% point for a 20 mV step about the offset; window sigma from")
+    out.append("# 300 mV steps against 100 mV (10-90% width = 2.563 sigma)")
+    rec(out, "slc_off", [s[0] for s in slc])
+    rec(out, "slc_lsb", [s[1] for s in slc])
+    rec(out, "slc_tap", [s[2] for s in slc])
+    rec(out, "slc_sigma", [s[3] for s in slc])
+    out.append("# clock buffers (bench: fit step 5): ck_k 50% rising to p_k 50% rising")
+    for k in range(4):
+        rec(out, f"clk_t{k}", [c[k] for c in clk])
+    out.append("# the mismatch draw: not measured by this fit (no draw): zero")
+    rec(out, "draw_off", [0.0] * 13)
+    rec(out, "draw_lsb", [1.0] * 13)
+    rec(out, "draw_skew", [0.0] * 4)
+    rec(out, "draw_vos", [0.0])
+    rec(out, "end", [0])
+    pathlib.Path(args.output).write_text("\n".join(out) + "\n")
+    print(f"fit_runs = {RUNS['count']}")
+    print(f"fit_cpu_s = {RUNS['cpu']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as e:
+        print(f"model fit failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,694 @@
+// rx_lane_model: real-number model of the KOMRIX lane (architecture, "Model").
+//
+// The lane's pins (interfaces, "The lane's pins"): codes in, clk2g and d[25:0] out. The
+// bench's conditions come from plusargs; every fitted number comes from the fit file that
+// model/fit.py writes (+fit=FILE), read at time zero. Nothing fitted is typed in here.
+//
+// Time runs in seconds inside the model (reals); the simulator's unit is 1 ps.
+//
+// Plusargs (the bench's conditions; defaults in brackets):
+//   +fit=FILE            the fit file (required)
+//   +loss=N              channel loss index, 1..7 dB [7]
+//   +temp=C  +vdd=V      temperature and supply at time zero [the first fit point's middle]
+//   +temp_end=C +temp_ramp_us=U     a linear temperature ramp from time zero [none]
+//   +vdd_end=V +vdd_step_us=U +vdd_step_ns=N  a supply step starting at U us, N ns long [none]
+//   +ppm=P               transmitter frequency offset, parts per million [100]
+//   +sj_ui=A +sj_mhz=F   sinusoidal jitter on the transmitter, UI peak and MHz [0]
+//   +rj_ui=R             random jitter rms at the sampling instants, UI [0]
+//   +noise_mv=N          Gaussian noise rms at the slicer inputs, mV [0]
+//   +seed=NAME           the named seed of the pattern, noise and jitter [komrix-model]
+//   +pattern=NAME        PRBS7Q or PRBS13Q [PRBS7Q]
+//
+// The pattern's start state is 1 + (FNV-1a 64 of the seed name) mod (2^n - 1); bench/prbs.py
+// hashes with SHA-256, so one name gives different phases of the same pattern in the two.
+`timescale 1ps / 1fs
+module rx_lane_model (
+  input  logic [3:0]  b_i,
+  input  logic [3:0]  g_i,
+  input  logic        zero_i,
+  input  logic        en_i,
+  input  logic [12:0] s_i,
+  input  logic [90:0] m_i,
+  input  logic [7:0]  phase_i,
+  output logic        clk2g_o,
+  output logic [25:0] d_o
+);
+
+  // ---- sizes of the fit file's records (model/fit.py)
+  localparam int NPTS   = 9;      // fit points: 3 temperatures x 3 supplies at most
+  localparam int NLOSS  = 7;      // channel pulses, 1..7 dB
+  localparam int NCH    = 3072;   // channel pulse samples (48 UI on the UI/64 grid)
+  localparam int NFE    = 2048;   // front-end impulse samples (32 UI)
+  localparam int NP     = NCH + NFE - 1;
+  localparam longint NSYM = 4096;   // transmitted symbols kept (a ring, a power of two)
+  localparam longint MASK = NSYM - 1;
+  localparam int NWIN   = 5;      // points of the slicer's window (quantiles 0.1 .. 0.9)
+  localparam real PS    = 1.0e-12;
+  localparam real TailCut = 0.002;  // the share of |p| that the pulse's tail may leave out
+
+  // ---- fitted numbers (from the fit file)
+  real ui, dt, edge_half;
+  real temps[3], vdds[3];
+  int  n_t, n_v;
+  real chan[NCH];                  // the chosen loss's pulse at the CTLE input
+  real chan_t0;                    // its first sample's time after the symbol start
+  real fe[NPTS][16][NFE];          // front-end impulse responses, per fit point and boost
+  real gratio[NPTS][16], ysat[NPTS][16];
+  real fe_ymax;
+  real fe_t0;                      // time of fe[..][0] after the front end's input instant
+  real slc_off[NPTS], slc_lsb[NPTS], slc_tap[NPTS], slc_sigma[NPTS];
+  real clk_t[NPTS][4];
+  real draw_off[13], draw_lsb[13], draw_skew[4], draw_vos;
+
+  // ---- conditions (plusargs)
+  string fit_path, seed_name, pattern;
+  int    loss;
+  real   temp0, temp1, temp_ramp, vdd0, vdd1, vdd_step_at, vdd_step_len;
+  real   ppm, sj_ui, sj_hz, rj_ui, noise_v;
+
+  // ---- state
+  real pc[NPTS][NP];               // channel * front end at the current boost, per fit point
+  real p[NP];                      // the pulse at the current codes and conditions
+  real dp[NP];                     // p[i + 1] - p[i], for interpolation
+  real inv_dt, xmax;               // 1 / dt; the last usable grid position
+  int  np_used;                    // samples of p kept
+  real tail_cut;                   // the share of |p| left out
+  real p_t0;                       // time of p[0] after the symbol start
+  real ys_now;                     // Y_sat at the current codes and conditions
+  real off_now, lsb_now, tap_now, sig_now, tclk_now[4];
+  int  b_done, g_done;             // codes the pulse was built for (-1: none)
+  real t_done, v_done;             // conditions the pulse was built for
+  real a_tx[NSYM], t_tx[NSYM];     // transmitted levels (V, open-circuit differential), times
+  longint n_tx;                    // symbols generated so far
+  logic [12:0] lfsr;
+  int  prbs_n;
+  longint unsigned rng;
+  real gauss_spare;
+  bit  gauss_have;
+  real uphase;                     // unwrapped phase code, steps
+  int  phase_last;
+  real t_last;                     // the last sampling instant (assertion: in order)
+  longint frames;                  // frames decided (8 symbols each)
+  longint word_first;              // cursor index of the first symbol of the word on d_o
+  logic [25:0] word_next;
+  longint word_next_first;
+  bit  ready;                      // fit read and conditions set
+
+  // window quantile points z_q (standard normal) at q = 0.1, 0.3, 0.5, 0.7, 0.9
+  real zq[NWIN];
+
+  // ------------------------------------------------------------------------------------
+  // random numbers: splitmix64, and Gaussian by Box-Muller
+  // ------------------------------------------------------------------------------------
+  function automatic longint unsigned fnv1a(input string s);
+    longint unsigned h = 64'hcbf29ce484222325;
+    for (int i = 0; i < s.len(); i++) begin
+      h = h ^ longint'(s.getc(i));
+      h = h * 64'h100000001b3;
+    end
+    return h;
+  endfunction
+
+  function automatic real urand();
+    longint unsigned z;
+    rng = rng + 64'h9e3779b97f4a7c15;
+    z = rng;
+    z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
+    z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
+    z = z ^ (z >> 31);
+    // u in (0, 1): 53 bits, offset by half a count
+    return (real'(z >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss();
+    real r, th;
+    if (gauss_have) begin
+      gauss_have = 1'b0;
+      return gauss_spare;
+    end
+    r  = $sqrt(-2.0 * $ln(urand()));
+    th = 6.283185307179586 * urand();
+    gauss_spare = r * $sin(th);
+    gauss_have  = 1'b1;
+    return r * $cos(th);
+  endfunction
+
+  // ------------------------------------------------------------------------------------
+  // the fit file
+  // ------------------------------------------------------------------------------------
+  function automatic void fit_fail(input string what);
+    $fatal(1, "rx_lane_model: fit file %s: %s", fit_path, what);
+  endfunction
+
+  // the decimal number in s from position i on (-1 when there is none)
+  function automatic int digits_at(input string s, input int i);
+    int v = -1;
+    for (int k = i; k < s.len(); k++) begin
+      if (s.getc(k) < "0" || s.getc(k) > "9") break;
+      v = ((v < 0) ? 0 : 10 * v) + int'(s.getc(k) - "0");
+    end
+    return v;
+  endfunction
+
+  task automatic read_fit();
+    int fd, n, r, got_end, c, b;
+    string key, rest;
+    real v;
+    real buf_v[];
+    got_end = 0;
+    n_t = 0;
+    n_v = 0;
+    fd = $fopen(fit_path, "r");
+    if (fd == 0) fit_fail("cannot be opened");
+    while (!$feof(fd) && got_end == 0) begin
+      r = $fscanf(fd, "%s", key);
+      if (r != 1) break;
+      if (key.getc(0) == "#") begin
+        r = $fgets(rest, fd);
+        continue;
+      end
+      r = $fscanf(fd, "%d", n);
+      if (r != 1 || n < 1) fit_fail({"no count after ", key});
+      buf_v = new[n];
+      for (int i = 0; i < n; i++) begin
+        r = $fscanf(fd, "%f", v);
+        if (r != 1) fit_fail({"short record ", key});
+        buf_v[i] = v;
+      end
+      if (key == "version") begin
+        if (buf_v[0] != 1.0) fit_fail("version is not 1");
+      end else if (key == "ui") ui = buf_v[0];
+      else if (key == "dt") dt = buf_v[0];
+      else if (key == "edge_half") edge_half = buf_v[0];
+      else if (key == "temps") begin
+        if (n > 3) fit_fail("more than 3 temperatures");
+        n_t = n;
+        for (int i = 0; i < n; i++) temps[i] = buf_v[i];
+      end else if (key == "vdds") begin
+        if (n > 3) fit_fail("more than 3 supplies");
+        n_v = n;
+        for (int i = 0; i < n; i++) vdds[i] = buf_v[i];
+      end else if (key == "chan_n") begin
+        if (int'(buf_v[0]) != NCH) fit_fail("chan_n differs from the model's NCH");
+      end else if (key == "chan_t0") begin
+        if (n != NLOSS) fit_fail("chan_t0 needs 7 values");
+        chan_t0 = buf_v[loss - 1];
+      end else if (key == $sformatf("chan%0d", loss)) begin
+        if (n != NCH) fit_fail("channel pulse length");
+        for (int i = 0; i < NCH; i++) chan[i] = buf_v[i];
+      end else if (key == "fe_n") begin
+        if (int'(buf_v[0]) != NFE) fit_fail("fe_n differs from the model's NFE");
+      end else if (key == "fe_ymax") fe_ymax = buf_v[0];
+      else if (key == "fe_t0") fe_t0 = buf_v[0];
+      else if (key == "slc_off")   for (int i = 0; i < n && i < NPTS; i++) slc_off[i] = buf_v[i];
+      else if (key == "slc_lsb")   for (int i = 0; i < n && i < NPTS; i++) slc_lsb[i] = buf_v[i];
+      else if (key == "slc_tap")   for (int i = 0; i < n && i < NPTS; i++) slc_tap[i] = buf_v[i];
+      else if (key == "slc_sigma") for (int i = 0; i < n && i < NPTS; i++) slc_sigma[i] = buf_v[i];
+      else if (key == "draw_off")  for (int i = 0; i < 13; i++) draw_off[i] = buf_v[i];
+      else if (key == "draw_lsb")  for (int i = 0; i < 13; i++) draw_lsb[i] = buf_v[i];
+      else if (key == "draw_skew") for (int i = 0; i < 4; i++) draw_skew[i] = buf_v[i];
+      else if (key == "draw_vos")  draw_vos = buf_v[0];
+      else if (key == "end") got_end = 1;
+      else begin
+        c = -1;
+        // per-point records: fe_b<b>_c<c>, gratio_c<c>, ysat_c<c>, clk_t<k> (all points)
+        if (key.substr(0, 3) == "fe_b") begin
+          b = digits_at(key, 4);
+          c = digits_at(key, 7 + ((b > 9) ? 1 : 0));
+          if (key.substr(5 + ((b > 9) ? 1 : 0), 5 + ((b > 9) ? 1 : 0)) != "_" || b < 0 || b > 15 || c < 0 || c >= NPTS || n != NFE) fit_fail({"bad record ", key});
+          for (int i = 0; i < NFE; i++) fe[c][b][i] = buf_v[i];
+        end else if (key.substr(0, 7) == "gratio_c") begin
+          c = digits_at(key, 8);
+          if ( c < 0 || c >= NPTS || n != 16) fit_fail({"bad record ", key});
+          for (int i = 0; i < 16; i++) gratio[c][i] = buf_v[i];
+        end else if (key.substr(0, 5) == "ysat_c") begin
+          c = digits_at(key, 6);
+          if ( c < 0 || c >= NPTS || n != 16) fit_fail({"bad record ", key});
+          for (int i = 0; i < 16; i++) ysat[c][i] = buf_v[i];
+        end else if (key.substr(0, 4) == "clk_t") begin
+          b = digits_at(key, 5);
+          if ( b < 0 || b > 3) fit_fail({"bad record ", key});
+          for (int i = 0; i < n && i < NPTS; i++) clk_t[i][b] = buf_v[i];
+        end else if (key.substr(0, 3) != "chan") begin
+          fit_fail({"unknown record ", key});
+        end
+      end
+    end
+    $fclose(fd);
+    if (got_end == 0) fit_fail("no end record (truncated)");
+    if (n_t < 1 || n_v < 1 || ui <= 0.0 || dt <= 0.0) fit_fail("grid or fit points missing");
+  endtask
+
+  // ------------------------------------------------------------------------------------
+  // interpolation over the fit points (bilinear in temperature and supply)
+  // ------------------------------------------------------------------------------------
+  // weights w[c] of the fit points for (T, V); the span is asserted
+  function automatic void point_weights(input real t, input real v, output real w[NPTS]);
+    int it, iv;
+    real ft, fv;
+    real tol = 1.0e-6;
+    for (int c = 0; c < NPTS; c++) w[c] = 0.0;
+    // assertion: temperature and supply inside the fitted span (architecture, "Model")
+    if (t < temps[0] - tol || t > temps[n_t - 1] + tol)
+      $fatal(1, "rx_lane_model: temperature %f C outside the fitted span %f..%f", t, temps[0], temps[n_t - 1]);
+    if (v < vdds[0] - tol || v > vdds[n_v - 1] + tol)
+      $fatal(1, "rx_lane_model: supply %f V outside the fitted span %f..%f", v, vdds[0], vdds[n_v - 1]);
+    it = 0;
+    ft = 0.0;
+    if (n_t > 1) begin
+      it = (t > temps[1]) ? 1 : 0;
+      if (it >= n_t - 1) it = n_t - 2;
+      ft = (t - temps[it]) / (temps[it + 1] - temps[it]);
+      if (ft < 0.0) ft = 0.0;
+      if (ft > 1.0) ft = 1.0;
+    end
+    iv = 0;
+    fv = 0.0;
+    if (n_v > 1) begin
+      iv = (v > vdds[1]) ? 1 : 0;
+      if (iv >= n_v - 1) iv = n_v - 2;
+      fv = (v - vdds[iv]) / (vdds[iv + 1] - vdds[iv]);
+      if (fv < 0.0) fv = 0.0;
+      if (fv > 1.0) fv = 1.0;
+    end
+    // point index c = i_T * n_v + i_V (model/fit.py writes temperature-major)
+    w[it * n_v + iv] += (1.0 - ft) * (1.0 - fv);
+    if (n_v > 1) w[it * n_v + iv + 1] += (1.0 - ft) * fv;
+    if (n_t > 1) w[(it + 1) * n_v + iv] += ft * (1.0 - fv);
+    if (n_t > 1 && n_v > 1) w[(it + 1) * n_v + iv + 1] += ft * fv;
+  endfunction
+
+  // ------------------------------------------------------------------------------------
+  // the pulse: p = channel(loss) * CTLE(b) * VGA(g), each keeping its delay
+  // ------------------------------------------------------------------------------------
+  // pc_c = chan (*) fe_c(b), for every fit point c: when the boost code changes
+  task automatic compose_boost(input int b);
+    for (int c = 0; c < n_t * n_v; c++) begin
+      for (int k = 0; k < NP; k++) pc[c][k] = 0.0;
+      // pc_c[i + k] += chan[i] * fe_c,b[k]
+      for (int i = 0; i < NCH; i++) begin
+        real ci = chan[i];
+        for (int k = 0; k < NFE; k++) pc[c][i + k] += ci * fe[c][b][k];
+      end
+    end
+    b_done = b;
+  endtask
+
+  // p = gratio(g, T, V) * sum_c w_c pc_c, and every fitted number at (T, V)
+  task automatic update(input int b, input int g, input real t, input real v);
+    real w[NPTS];
+    real pk, gr;
+    if (b != b_done) compose_boost(b);
+    point_weights(t, v, w);
+    gr = 0.0;
+    ys_now = 0.0;
+    off_now = 0.0;
+    lsb_now = 0.0;
+    tap_now = 0.0;
+    sig_now = 0.0;
+    for (int k = 0; k < 4; k++) tclk_now[k] = 0.0;
+    for (int c = 0; c < n_t * n_v; c++) begin
+      gr      += w[c] * gratio[c][g];
+      ys_now  += w[c] * ysat[c][g];
+      off_now += w[c] * slc_off[c];
+      lsb_now += w[c] * slc_lsb[c];
+      tap_now += w[c] * slc_tap[c];
+      sig_now += w[c] * slc_sigma[c];
+      for (int k = 0; k < 4; k++) tclk_now[k] += w[c] * clk_t[c][k];
+    end
+    pk = 0.0;
+    for (int i = 0; i < NP; i++) begin
+      real acc = 0.0;
+      for (int c = 0; c < n_t * n_v; c++) if (w[c] != 0.0) acc += w[c] * pc[c][i];
+      // p(t) = g_ratio * sum_c w_c (chan (*) fe_c,b)(t)
+      p[i] = gr * acc;
+      if ((p[i] > pk) || (-p[i] > pk)) pk = (p[i] > 0.0) ? p[i] : -p[i];
+    end
+    // the tail cut where the left-out |p| reaches 0.2% of the whole (the model prints it)
+    begin
+      real tot = 0.0;
+      real cut = 0.0;
+      for (int i = 0; i < NP; i++) tot += (p[i] > 0.0) ? p[i] : -p[i];
+      np_used = NP;
+      while (np_used > 64 && cut + ((p[np_used - 1] > 0.0) ? p[np_used - 1] : -p[np_used - 1]) < TailCut * tot) begin
+        cut += (p[np_used - 1] > 0.0) ? p[np_used - 1] : -p[np_used - 1];
+        np_used--;
+      end
+      tail_cut = cut / tot;
+    end
+    for (int i = 0; i < np_used - 1; i++) dp[i] = p[i + 1] - p[i];
+    dp[np_used - 1] = 0.0;
+    inv_dt = 1.0 / dt;
+    xmax = real'(np_used - 1);
+    p_t0 = chan_t0 + fe_t0;
+    g_done = g;
+    t_done = t;
+    v_done = v;
+  endtask
+
+  // ------------------------------------------------------------------------------------
+  // the transmitter: PRBSxxQ, Gray-coded, with frequency offset and SJ
+  // ------------------------------------------------------------------------------------
+  function automatic logic prbs_bit();
+    logic nb;
+    // PRBS7: y[k] = y[k-7] ^ y[k-6];  PRBS13: y[k] = y[k-13] ^ y[k-12] ^ y[k-2] ^ y[k-1]
+    if (prbs_n == 7) nb = lfsr[6] ^ lfsr[5];
+    else nb = lfsr[12] ^ lfsr[11] ^ lfsr[1] ^ lfsr[0];
+    lfsr = {lfsr[11:0], nb};
+    return nb;
+  endfunction
+
+  function automatic void tx_next();
+    logic msb, lsb;
+    logic [1:0] lv;
+    real tn;
+    longint slot;
+    msb = prbs_bit();
+    lsb = prbs_bit();
+    // Gray: 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3 (bench/prbs.py)
+    lv = (!msb && !lsb) ? 2'd0 : (!msb && lsb) ? 2'd1 : (msb && lsb) ? 2'd2 : 2'd3;
+    // T_n = n UI_tx + A_sj UI sin(2 pi f_sj n UI),  UI_tx = UI / (1 + ppm 1e-6)
+    tn = real'(n_tx) * ui / (1.0 + ppm * 1.0e-6)
+         + sj_ui * ui * $sin(6.283185307179586 * sj_hz * real'(n_tx) * ui);
+    slot = n_tx & MASK;
+    // a_n: the open-circuit differential level, 0.5 Vppd: (2 lv - 3) / 3 * 0.25 V * 2
+    a_tx[slot] = (2.0 * real'(lv) - 3.0) / 3.0 * 0.5;
+    t_tx[slot] = tn;
+    n_tx++;
+  endfunction
+
+  function automatic int level_of(input longint n);
+    real a = a_tx[n & MASK];
+    return (a < -0.3) ? 0 : (a < 0.0) ? 1 : (a < 0.3) ? 2 : 3;
+  endfunction
+
+  // ------------------------------------------------------------------------------------
+  // the signal at the slicers
+  // ------------------------------------------------------------------------------------
+  // y_lin(t) = sum_n a_n p(t - T_n)          (architecture, "Model")
+  function automatic real y_lin(input real t);
+    real acc = 0.0;
+    real x;
+    int i;
+    longint slot;
+    longint n;
+    // every symbol whose pulse has begun by t must exist
+    while (t_tx[(n_tx - 1) & MASK] + p_t0 <= t) tx_next();
+    n = n_tx - 1;
+    for (longint j = n; j >= 0 && j > n - NSYM + 1; j--) begin
+      slot = j & MASK;
+      // x = (t - T_n - t_p0) / dt: the pulse's grid position
+      x = (t - t_tx[slot] - p_t0) * inv_dt;
+      if (x >= xmax) break;
+      if (x >= 0.0) begin
+        i = $rtoi(x);
+        acc += a_tx[slot] * (p[i] + (x - real'(i)) * dp[i]);
+      end
+    end
+    return acc;
+  endfunction
+
+  // y = Y_sat tanh(y_lin / Y_sat), then the window: y_w = (1/5) sum_q y(t + z_q sigma)
+  function automatic real y_window(input real t);
+    real acc = 0.0;
+    real yl;
+    for (int q = 0; q < NWIN; q++) begin
+      yl = y_lin(t + zq[q] * sig_now);
+      // assertion: the input inside the fitted range of the compression
+      if (yl > 1.5 * fe_ymax || -yl > 1.5 * fe_ymax)
+        $fatal(1, "rx_lane_model: |y| = %f V outside the compression fit's range %f V", yl, fe_ymax);
+      acc += ys_now * $tanh(yl / ys_now);
+    end
+    return acc / real'(NWIN);
+  endfunction
+
+  // cursor: the symbol whose main peak lies nearest the instant t
+  function automatic longint cursor_of(input real t, input real peak);
+    return longint'($floor((t - p_t0 - peak) / (ui / (1.0 + ppm * 1.0e-6)) + 0.5));
+  endfunction
+
+  // ------------------------------------------------------------------------------------
+  // conditions over time
+  // ------------------------------------------------------------------------------------
+  function automatic real temp_at(input real t);
+    real f;
+    if (temp_ramp <= 0.0) return temp0;
+    f = t / temp_ramp;
+    if (f > 1.0) f = 1.0;
+    return temp0 + (temp1 - temp0) * f;
+  endfunction
+
+  function automatic real vdd_at(input real t);
+    real f;
+    if (vdd_step_at < 0.0 || t < vdd_step_at) return vdd0;
+    if (vdd_step_len <= 0.0) return vdd1;
+    f = (t - vdd_step_at) / vdd_step_len;
+    if (f > 1.0) f = 1.0;
+    return vdd0 + (vdd1 - vdd0) * f;
+  endfunction
+
+  // ------------------------------------------------------------------------------------
+  // a frame: two 4 GHz cycles, 13 slicers
+  // ------------------------------------------------------------------------------------
+  real peak_t;   // time of p's largest sample after p_t0
+
+  task automatic find_peak();
+    real pk = 0.0;
+    for (int i = 0; i < np_used; i++) if (p[i] > pk) begin
+      pk = p[i];
+      peak_t = real'(i) * dt;
+    end
+  endtask
+
+  task automatic decide_frame(input real base, output logic [25:0] word, output longint first);
+    real tk, y, thr, yv;
+    int m;
+    for (int c = 0; c < 2; c++) begin
+      for (int k = 0; k < 4; k++) begin
+        // t = code UI/64 + edge/2 + t_clk,k(T,V) + skew_k + t_ap(T,V) + RJ   (review R5)
+        tk = base + real'(c) * 4.0 * ui + real'(k) * ui + tclk_now[k] + draw_skew[k] + tap_now;
+        if (rj_ui > 0.0) tk += rj_ui * ui * gauss();
+        // assertion: sampling instants in order
+        if (tk <= t_last)
+          $fatal(1, "rx_lane_model: sampling instant %e s not after the last %e s", tk, t_last);
+        t_last = tk;
+        if (c == 0 && k == 0) first = cursor_of(tk, peak_t);
+        y = zero_i ? 0.0 : y_window(tk) + draw_vos;
+        for (int r = 0; r < 4; r++) begin
+          int i;
+          if (r == 3 && k != 0) break;
+          i = (r == 3) ? 12 : 3 * k + r;
+          m = int'(m_i[7 * i +: 7]);
+          // threshold = (-1)^s m LSB_i(T,V) + V_os,i(T,V)
+          thr = (s_i[i] ? -1.0 : 1.0) * real'(m) * lsb_now * draw_lsb[i] + off_now + draw_off[i];
+          yv = y;
+          if (noise_v > 0.0) yv += noise_v * gauss();
+          // q = 1 when the input is above its threshold
+          word[2 * i + c] = (yv > thr);
+        end
+      end
+    end
+  endtask
+
+  // ------------------------------------------------------------------------------------
+  // eye scan for the bench (noiseless, no jitter): the pooled eye at phase codes 0..63
+  // ------------------------------------------------------------------------------------
+  real scan_open[64];       // smallest of the three eyes at each code, V
+  real scan_mean[4][64];    // the four level means at each code, V
+  real scan_eye[3][64];
+
+  localparam int JPRE = 2;          // the scan's taps start two symbols after the sampled one
+  localparam int NTAP = NP / 64 + 4;
+  real scan_h[NWIN][NTAP];
+
+  task automatic scan(input int b, input int g, input int nsym);
+    real y, yl, base, x;
+    real lo[4], hi[4], sum[4];
+    int cnt[4], lv, ntap, ix;
+    longint curs;
+    update(b, g, temp_at(0.0), vdd_at(0.0));
+    find_peak();
+    ntap = np_used / 64 + 4;
+    for (int code = 0; code < 64; code++) begin
+      // the instant after symbol n's start, less the pulse's start: code UI/64 + edge/2 + t_clk,0 + t_ap - t_p0
+      base = real'(code) * ui / 64.0 + edge_half + tclk_now[0] + tap_now - p_t0;
+      // taps h_q[j] = p(base + z_q sigma + (j - JPRE) UI): symbol n - j + JPRE's share at symbol n's instant
+      for (int q = 0; q < NWIN; q++)
+        for (int j = 0; j < ntap; j++) begin
+          x = (base + zq[q] * sig_now + real'(j - JPRE) * ui) * inv_dt;
+          if (x < 0.0 || x >= xmax) scan_h[q][j] = 0.0;
+          else begin
+            ix = $rtoi(x);
+            scan_h[q][j] = p[ix] + (x - real'(ix)) * dp[ix];
+          end
+        end
+      curs = longint'($floor((base - peak_t) / ui + 0.5));
+      for (int l = 0; l < 4; l++) begin
+        lo[l] = 1.0e9;
+        hi[l] = -1.0e9;
+        sum[l] = 0.0;
+        cnt[l] = 0;
+      end
+      for (int k = 0; k < nsym; k++) begin
+        longint n = longint'(k) + 128;
+        y = 0.0;
+        for (int q = 0; q < NWIN; q++) begin
+          yl = 0.0;
+          // y_lin = sum_j a_(n - j + JPRE) h_q[j]
+          for (int j = 0; j < ntap; j++) yl += scan_levels[(n - longint'(j) + JPRE) & MASK] * scan_h[q][j];
+          // y = Y_sat tanh(y_lin / Y_sat)
+          y += ys_now * $tanh(yl / ys_now);
+        end
+        y = y / real'(NWIN) + draw_vos;
+        lv = scan_level(n + curs);
+        if (y < lo[lv]) lo[lv] = y;
+        if (y > hi[lv]) hi[lv] = y;
+        sum[lv] += y;
+        cnt[lv]++;
+      end
+      scan_open[code] = 1.0e9;
+      for (int e = 0; e < 3; e++) begin
+        scan_eye[e][code] = lo[e + 1] - hi[e];
+        if (scan_eye[e][code] < scan_open[code]) scan_open[code] = scan_eye[e][code];
+      end
+      for (int l = 0; l < 4; l++) scan_mean[l][code] = (cnt[l] > 0) ? sum[l] / real'(cnt[l]) : 0.0;
+    end
+  endtask
+
+  // the scan's own pattern: the same PRBS from the same start state, no jitter
+  logic [12:0] scan_lfsr0;
+  real scan_levels[NSYM];
+  function automatic real scan_a(input longint n);
+    return scan_levels[n & MASK];
+  endfunction
+  function automatic int scan_level(input longint n);
+    real a = scan_levels[n & MASK];
+    return (a < -0.3) ? 0 : (a < 0.0) ? 1 : (a < 0.3) ? 2 : 3;
+  endfunction
+
+  // ------------------------------------------------------------------------------------
+  // time zero: conditions, fit, pattern
+  // ------------------------------------------------------------------------------------
+  longint unsigned seed_hash;
+
+  initial begin
+    real x;
+    zq[0] = -1.2815515655446004;
+    zq[1] = -0.5244005127080407;
+    zq[2] = 0.0;
+    zq[3] = 0.5244005127080407;
+    zq[4] = 1.2815515655446004;
+    ready = 1'b0;
+    clk2g_o = 1'b0;
+    d_o = '0;
+    if (!$value$plusargs("fit=%s", fit_path)) $fatal(1, "rx_lane_model: no +fit=FILE");
+    if (!$value$plusargs("loss=%d", loss)) loss = 7;
+    // assertion: the loss index inside the fitted set, 1..7 dB
+    if (loss < 1 || loss > NLOSS) $fatal(1, "rx_lane_model: loss %0d dB outside 1..7", loss);
+    if (!$value$plusargs("seed=%s", seed_name)) seed_name = "komrix-model";
+    if (!$value$plusargs("pattern=%s", pattern)) pattern = "PRBS7Q";
+    if (!$value$plusargs("ppm=%f", ppm)) ppm = 100.0;
+    if (!$value$plusargs("sj_ui=%f", sj_ui)) sj_ui = 0.0;
+    if (!$value$plusargs("sj_mhz=%f", x)) x = 0.0;
+    sj_hz = x * 1.0e6;
+    if (!$value$plusargs("rj_ui=%f", rj_ui)) rj_ui = 0.0;
+    if (!$value$plusargs("noise_mv=%f", x)) x = 0.0;
+    noise_v = x * 1.0e-3;
+    read_fit();
+    if (!$value$plusargs("temp=%f", temp0)) temp0 = temps[(n_t - 1) / 2];
+    if (!$value$plusargs("temp_end=%f", temp1)) temp1 = temp0;
+    if (!$value$plusargs("temp_ramp_us=%f", x)) x = 0.0;
+    temp_ramp = x * 1.0e-6;
+    if (!$value$plusargs("vdd=%f", vdd0)) vdd0 = vdds[(n_v - 1) / 2];
+    if (!$value$plusargs("vdd_end=%f", vdd1)) vdd1 = vdd0;
+    if (!$value$plusargs("vdd_step_us=%f", x)) x = -1.0;
+    vdd_step_at = (x < 0.0) ? -1.0 : x * 1.0e-6;
+    if (!$value$plusargs("vdd_step_ns=%f", x)) x = 0.0;
+    vdd_step_len = x * 1.0e-9;
+    if (pattern == "PRBS7Q") prbs_n = 7;
+    else if (pattern == "PRBS13Q") prbs_n = 13;
+    else $fatal(1, "rx_lane_model: pattern %s: PRBS7Q or PRBS13Q (the stress pattern is rx_prbs's, not modelled yet)", pattern);
+    // start state: 1 + FNV-1a(seed) mod (2^n - 1), never all zero
+    seed_hash = fnv1a(seed_name);
+    lfsr = 13'(64'd1 + (seed_hash % ((64'd1 << prbs_n) - 64'd1)));
+    scan_lfsr0 = lfsr;
+    rng = fnv1a({seed_name, "/noise"});
+    gauss_have = 1'b0;
+    // the scan's pattern: NSYM symbols of the same stream, no jitter
+    n_tx = 0;
+    for (int i = 0; i < NSYM; i++) begin
+      tx_next();
+      scan_levels[i] = a_tx[i];
+    end
+    lfsr = scan_lfsr0;
+    n_tx = 0;
+    tx_next();
+    b_done = -1;
+    g_done = -1;
+    t_done = -1.0e9;
+    v_done = -1.0e9;
+    uphase = 0.0;
+    phase_last = 0;
+    t_last = -1.0;
+    frames = 0;
+    word_first = 0;
+    ready = 1'b1;
+  end
+
+  // ------------------------------------------------------------------------------------
+  // the clocks: frames on the bench's 4 GHz grid, moved by the phase code
+  // ------------------------------------------------------------------------------------
+  // The demux (analog/rx_demux.sp): clk2g rises on the p0 edge that starts a frame; the
+  // frame's 26 decisions are on d from its next falling edge (frame start + 750 ps) and are
+  // sampled at the rising edge after (+1000 ps). clk2g stops (low) while en = 0.
+  initial begin
+    longint j;
+    real base, t_rise, now;
+    int dph;
+    logic [25:0] w;
+    longint first;
+    wait (ready);
+    j = 0;
+    forever begin
+      // the phase code, unwrapped: it moves the bench clocks by code * UI/64, wrapping at 256
+      dph = int'(phase_i) - phase_last;
+      if (dph > 127) dph -= 256;
+      if (dph < -128) dph += 256;
+      uphase += real'(dph);
+      phase_last = int'(phase_i);
+      // base_j = j * 2 TCK + uphase UI/64 + edge/2: the p0 edge of frame j at the bench clock
+      base = real'(j) * 8.0 * ui + uphase * ui / 64.0 + edge_half;
+      t_rise = base + tclk_now[0] + draw_skew[0];
+      now = $realtime * PS;
+      if (t_rise <= now) begin
+        j++;
+        continue;
+      end
+      #((t_rise - now) / PS);
+      now = $realtime * PS;
+      if (en_i) begin
+        // fitted numbers at the codes and conditions of this frame
+        if (int'(b_i) != b_done || int'(g_i) != g_done
+            || temp_at(now) - t_done > 0.05 || t_done - temp_at(now) > 0.05
+            || vdd_at(now) - v_done > 1.0e-4 || v_done - vdd_at(now) > 1.0e-4) begin
+          update(int'(b_i), int'(g_i), temp_at(now), vdd_at(now));
+          find_peak();
+        end
+        clk2g_o = 1'b1;
+        decide_frame(base, w, first);
+        frames++;
+        #(4.0 * ui / PS);
+        clk2g_o = 1'b0;
+        // the previous frame's word, now on d
+        d_o = word_next;
+        word_first = word_next_first;
+        word_next = w;
+        word_next_first = first;
+      end else begin
+        clk2g_o = 1'b0;
+      end
+      j++;
+    end
+  end
+
+endmodule
