@@ -1,136 +1,179 @@
-* rx_slicer: StrongARM latch with a binary-weighted side pair on clocked side tails, inverter
-* buffers and a NOR SR latch (KOMRIX lane).
+* rx_slicer: StrongARM comparator with a side pair on a resistor DAC, and an SR latch
+* (KOMRIX lane).
 *
 * Decision: q = 1 when v(inp) - v(inn) > (-1)^s * m * LSB + offset, m = m6..m0 (m0 LSB).
-* Precharge while clk is low, evaluate on clk's rising edge; the SR latch holds q/qb for the
+* Precharge while clk is low, evaluate on clk's rising edge; the latch holds q/qb for the
 * whole 250 ps cycle.
 *
-* Threshold: the side pair. Bit i is one nmos_lvt of 2^i units (5 fins a unit) with its gate
-* on vr (the contract's reference line, ~0.30 V, so a side fin carries far less than an input
-* fin at vcm) and its source on its own clocked tail (gate cki, 2 fin(s) a unit): it conducts
-* only while clk is high and starts with the StrongARM's own tail. Its drain reaches node cr
-* through a static switch on m_i (1 fin(s) a unit). Every bit's tail and switch scale with it,
-* so each sees the same drop and the weights stay binary; nothing carries the sum of the bits
-* except the steering switch. s steers cr statically to dn (s=0: the current adds to the inn
-* side, so the threshold moves up) or to dp (s=1). A dummy node cd carries the bit switches'
-* drain load as off devices and is steered to the other integrating node, so dp and dn see
-* equal capacitance for either s. The threshold is a ratio of currents integrated over the same
-* window, LSB ~ I_unit/gm_in. Integration capacitors on dp/dn stretch that window to ~20 ps:
-* without them the pair discharged dp/dn in ~5 ps, before the side tails had pulled their
-* sources down, and the side pair moved the threshold by only ~0.03 mV a code. Bits 0-3 share
-* one tail node: on separate small nodes the fixed wire load slowed the low bits (m=1 gave 0.7 of
-* an LSB). Sources on the StrongARM's own tail node (tried first) sat at ~0.5 V in precharge and
-* fell only as the decision was made, so a side fin at vr never turned on.
+* Threshold (architecture, "Leaf blocks", rx_slicer; review L1): a side pair equal to the
+* input pair shares its tail. The input pair puts inp's current on dp and inn's on dn; the
+* side pair puts gn's current on dp and gp's on dn. The currents balance when
+* f(inp) + f(gn) = f(inn) + f(gp); with gp and gn centred on the input common mode that holds
+* at v(inp) - v(inn) = v(gp) - v(gn) whatever the devices' law f, so the threshold is the
+* DAC's output, and a device's threshold offset enters only as a code-independent offset.
+* DAC: two R-2R ladders of 7 bits, 2R = 1 Mohm. The P ladder's legs hang on the code lines
+* m_i themselves (rail levels), the N ladder's legs on local inverters of m_i, so the two
+* ladders are complementary: P_raw = vdd * m/128, N_raw = vdd * (127 - m)/128. Each ladder's
+* output (Thevenin R = 500 kohm) is pulled by resistors so that
+*   uP = (2/7) P_raw + (5/7) vdd          (200k to vdd)
+*   uN = (2/7) N_raw + (193/448) vdd      (331.6k to vdd, 503.9k to vss)
+*   uP - uN = (2/7) vdd * m/64,  (uP + uN)/2 = 5/7 vdd = vcm
+* so LSB = (2/7) vdd/64 = (vdd - vcm)/64 (3.125 mV at 0.70 V, range +-397 mV), a ratio of
+* ideal resistors (no mismatch; their 15% spread cancels) times the reference that tracks the
+* signal swing (R6); the common mode equals rx_bias's vcm = 5/7 vdd, where the VGA drives the
+* inputs. Every leg sees the same switch resistance (a 1-fin inverter or the code line's
+* driver, a few kohm against 1 Mohm).
+* Sign: four transmission gates connect (uP, uN) to (gp, gn) for s=0 and crossed for s=1.
+* Code changes (second review, case 1): gp and gn each carry 175 fF, so the DAC's output
+* settles with tau = 143 kohm * 175 fF = 25 ns (18 ns at rspread = cspread = 0.85): 200 ps of a
+* wrong code 64 LSB away moves the threshold by 0.5 LSB (0.7 at 0.85). The same capacitors
+* hold the side gates against the latch's kickback.
+* vr: not used by this slicer (the DAC takes its reference from vdd through resistor ratios);
+* the port stays for the lane's wiring.
 *
+* Devices: 45 transistors (StrongARM 13, output inverters 4, latch 4, DAC inverters 14,
+* sign 8 + its inverter 2). The clock pin drives the tail and the four precharge devices.
 .include komrix_common.inc
 .subckt rx_slicer inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdd vss
 
-* ---- clock: the pin drives one inverter; the tail and the precharge hang on cki
-Nc1p ckb clk vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}    $ the pin's only load; drives Nc2 (56 fins)
-Nc1n ckb clk vss vss nmos_lvt l=20n nfin=6 delvtrand={dvt(6)}
-Nc2p cki ckb vdd vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32)}  $ drives the tail (16), precharge (12) and the side tails (254)
-Nc2n cki ckb vss vss nmos_lvt l=20n nfin=24 delvtrand={dvt(24)}
-Nsip sb s vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ s buffers: both steering gates driven alike and held firm against
-Nsin sb s vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}       $ the integrating nodes' swing (a 1-fin sb drooped: s=0 came out weaker)
-Nsjp sp sb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-Nsjn sp sb vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
+* ---- StrongARM (xo falls when the input wins against the threshold)
+Ntl tl clk vss vss nmos_lvt l=20n nfin=12 delvtrand={dvt(12)}     $ tail switch: the pin's main load; pairs' sources near vss
+N1 dp ap tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}       $ input pair: slvt for speed at ss cold; 20 fins: pair sigma 6.7 mV
+N2 dn an tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}
+Nsp dn gp tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}      $ side pair: equal to the input pair (L1), same tail, drains crossed
+Nsn dp gn tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}
+N3 xo yo dp vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8)}         $ latch nmos: regeneration speed at ss cold
+N4 yo xo dn vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8)}
+N5 xo yo vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}         $ latch pmos: restore the losing output
+N6 yo xo vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+Npx xo clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}       $ precharge of the outputs: 125 ps is ample
+Npy yo clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
+Npp dp clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}       $ precharge of the internal nodes: equal start, no memory
+Npn dn clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
 
-* ---- StrongARM core (xo falls when inp wins)
-Ntl tl cki vss vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}    $ tail switch: strong, so tl stays near vss and gm_in follows vcm
-N1 dp inp tl vss nmos_lvt l=20n nfin=18 delvtrand={dvt(18)}      $ input pair: gm ~1.7 mS; pair sigma 15*sqrt(2/18)*sqrt(2) = 7 mV
-N2 dn inn tl vss nmos_lvt l=20n nfin=18 delvtrand={dvt(18)}
-N3 xo yo dp vss nmos_lvt l=20n nfin=6 delvtrand={dvt(6)}        $ latch nmos: regeneration; its offset is divided by the integration gain
-N4 yo xo dn vss nmos_lvt l=20n nfin=6 delvtrand={dvt(6)}
-N5 xo yo vdd vdd pmos_lvt l=20n nfin=6 delvtrand={dvt(6)}       $ latch pmos: restores the losing output to vdd
-N6 yo xo vdd vdd pmos_lvt l=20n nfin=6 delvtrand={dvt(6)}
-Npx xo cki vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}      $ precharge of the outputs: 125 ps is ample
-Npy yo cki vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
-Npp dp cki vdd vdd pmos_lvt l=20n nfin=6 delvtrand={dvt(6)}      $ precharge of the integrating nodes: equal start, no memory
-Npn dn cki vdd vdd pmos_lvt l=20n nfin=6 delvtrand={dvt(6)}
-Cip dp vss {14f*cspread}   $ integration capacitors: stretch the integration so that the side tails act over all of it
-Cin dn vss {14f*cspread}
+* ---- input coupling: the pair's gates sit at vb = 5/7 vdd, the side pair's common mode,
+* whatever common mode the VGA drives (at unequal common modes the pairs share the tail
+* unequally: 60 mV lower at the inputs moved the LSB by +53%)
+Cca inp ap {150f*cspread}                                         $ 150 fF against ~2 fF of gate: 1.5% attenuation
+Ccn inn an {150f*cspread}
+Rba ap vb {2000k*rspread}                                          $ tau 0.34 us: corner 0.5 MHz, below PRBS13Q's 2 MHz period
+Rbn an vb {2000k*rspread}
+Rv1 vdd vb {400k*rspread}                                          $ vb = 5/7 vdd; no DC load (gate leakage, pA)
+Rv2 vb vss {1000k*rspread}
 
-* ---- output buffers and SR latch (NOR pair). The inverters give xo and yo equal loads
-* whatever q holds (a NAND latch on xo/yo loaded them by its state: 8.7 mV of memory).
-Nxip xs xo vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}     $ xs rises when inp won
-Nxin xs xo vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-Nyip ys yo vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
-Nyin ys yo vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-* qb = NOR(xs, q), q = NOR(ys, qb): xs high sets q; both low (precharge) holds
-Nb1p qbi xs vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}    $ series pmos: q/qb drive the demux input and route (~1.5 fF)
-Nb2p qb q qbi vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-Nb1n qb xs vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-Nb2n qb q vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-Nq1p qi ys vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-Nq2p q qb qi vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-Nq1n q ys vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-Nq2n q qb vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
+* ---- output inverters: equal loads on xo/yo whatever q holds; switch low (weak pmos),
+* so the common-mode dip of both outputs does not reach the latch
+Nxip xs xo vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}      $ xs rises when the input won
+Nxin xs xo vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
+Nyip ys yo vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
+Nyin ys yo vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
 
-* ---- side pair: static steering of cr (real bank) and cd (dummy bank)
-Nscn dn sb cr vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}   $ s=0: side current into dn; sized so the full-scale current drops < 100 mV
-Nscp dp sp cr vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}    $ s=1: into dp
-Nsdp dp sb cd vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}   $ dummy bank to the other node: equal capacitance on dp and dn
-Nsdn dn sp cd vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
-Npr cr cki vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}      $ precharge cr and cd to vdd as dp/dn are: through the nmos steering
-Npd cd cki vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}      $ switches alone they settled at unequal levels (+5 mV offset, s-dependent)
-* bit 0: 1 unit(s) of 5 fin(s)
-Nr0 e0 vr tsl vss nmos_lvt l=20n nfin=5 delvtrand={dvt(5)}   $ side device: 1 unit(s) of 5 fins, gate on vr
-Nm0 cr m0 e0 vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}   $ static bit switch, 1 fin(s) a unit: the same drop for every bit
-Nd0 cd vss vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}   $ dummy: the bit switch's drain load on the other node, off
-Cw_e0 e0 vss {cwire}
-* bit 1: 2 unit(s) of 5 fin(s)
-Nr1 e1 vr tsl vss nmos_lvt l=20n nfin=10 delvtrand={dvt(10)}   $ side device: 2 unit(s) of 5 fins, gate on vr
-Nm1 cr m1 e1 vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}   $ static bit switch, 1 fin(s) a unit: the same drop for every bit
-Nd1 cd vss vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}   $ dummy: the bit switch's drain load on the other node, off
-Cw_e1 e1 vss {cwire}
-* bit 2: 4 unit(s) of 5 fin(s)
-Nr2 e2 vr tsl vss nmos_lvt l=20n nfin=20 delvtrand={dvt(20)}   $ side device: 4 unit(s) of 5 fins, gate on vr
-Nm2 cr m2 e2 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}   $ static bit switch, 1 fin(s) a unit: the same drop for every bit
-Nd2 cd vss vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}   $ dummy: the bit switch's drain load on the other node, off
-Cw_e2 e2 vss {cwire}
-* bit 3: 8 unit(s) of 5 fin(s)
-Nr3 e3 vr tsl vss nmos_lvt l=20n nfin=40 delvtrand={dvt(40)}   $ side device: 8 unit(s) of 5 fins, gate on vr
-Nkl tsl cki vss vss nmos_lvt l=20n nfin=30 delvtrand={dvt(30)}   $ bits 0-3 share one clocked tail (2 fin(s) a unit): the wire load of small nodes no longer weakens the low bits
-Cw_tsl tsl vss {cwire}
-Nm3 cr m3 e3 vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}   $ static bit switch, 1 fin(s) a unit: the same drop for every bit
-Nd3 cd vss vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}   $ dummy: the bit switch's drain load on the other node, off
-Cw_e3 e3 vss {cwire}
-* bit 4: 16 unit(s) of 5 fin(s)
-Nr4 e4 vr ts4 vss nmos_lvt l=20n nfin=80 delvtrand={dvt(80)}   $ side device: 16 unit(s) of 5 fins, gate on vr
-Nk4 ts4 cki vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}   $ its own clocked tail, 2 fin(s) a unit: the same drop for every bit
-Nm4 cr m4 e4 vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}   $ static bit switch, 1 fin(s) a unit: the same drop for every bit
-Nd4 cd vss vss vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}   $ dummy: the bit switch's drain load on the other node, off
-Cw_e4 e4 vss {cwire}
-Cw_ts4 ts4 vss {cwire}
-* bit 5: 32 unit(s) of 5 fin(s)
-Nr5 e5 vr ts5 vss nmos_lvt l=20n nfin=160 delvtrand={dvt(160)}   $ side device: 32 unit(s) of 5 fins, gate on vr
-Nk5 ts5 cki vss vss nmos_lvt l=20n nfin=64 delvtrand={dvt(64)}   $ its own clocked tail, 2 fin(s) a unit: the same drop for every bit
-Nm5 cr m5 e5 vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}   $ static bit switch, 1 fin(s) a unit: the same drop for every bit
-Nd5 cd vss vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}   $ dummy: the bit switch's drain load on the other node, off
-Cw_e5 e5 vss {cwire}
-Cw_ts5 ts5 vss {cwire}
-* bit 6: 64 unit(s) of 5 fin(s)
-Nr6 e6 vr ts6 vss nmos_lvt l=20n nfin=320 delvtrand={dvt(320)}   $ side device: 64 unit(s) of 5 fins, gate on vr
-Nk6 ts6 cki vss vss nmos_lvt l=20n nfin=128 delvtrand={dvt(128)}   $ its own clocked tail, 2 fin(s) a unit: the same drop for every bit
-Nm6 cr m6 e6 vss nmos_lvt l=20n nfin=64 delvtrand={dvt(64)}   $ static bit switch, 1 fin(s) a unit: the same drop for every bit
-Nd6 cd vss vss vss nmos_lvt l=20n nfin=64 delvtrand={dvt(64)}   $ dummy: the bit switch's drain load on the other node, off
-Cw_e6 e6 vss {cwire}
-Cw_ts6 ts6 vss {cwire}
+* ---- SR latch: xs pulls qb low (q=1), ys pulls q low (q=0); cross-coupled pmos restore
+* the other output and hold the high one; the low one holds on its own node for the cycle
+Nrq q ys vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}         $ reset: overpowers the 1-fin pmos
+Nsq qb xs vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}        $ set
+Nhq q qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}         $ hold q high while qb is low
+Nhb qb q vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+
+* ---- DAC: local inverters of the code lines drive the N ladder's legs
+Ni0p n0 m0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}       $ 1-fin switches: a few kohm against a 1 Mohm leg
+Ni0n n0 m0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni1p n1 m1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni1n n1 m1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni2p n2 m2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni2n n2 m2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni3p n3 m3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni3n n3 m3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni4p n4 m4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni4n n4 m4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni5p n5 m5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni5n n5 m5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni6p n6 m6 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ni6n n6 m6 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+
+* P ladder (legs on m_i): node pa6 is uP
+Rpl0 m0 pa0 {1000k*rspread}
+Rpl1 m1 pa1 {1000k*rspread}
+Rpl2 m2 pa2 {1000k*rspread}
+Rpl3 m3 pa3 {1000k*rspread}
+Rpl4 m4 pa4 {1000k*rspread}
+Rpl5 m5 pa5 {1000k*rspread}
+Rpl6 m6 pa6 {1000k*rspread}
+Rpt pa0 vss {1000k*rspread}                                        $ termination 2R
+Rps0 pa0 pa1 {500k*rspread}
+Rps1 pa1 pa2 {500k*rspread}
+Rps2 pa2 pa3 {500k*rspread}
+Rps3 pa3 pa4 {500k*rspread}
+Rps4 pa4 pa5 {500k*rspread}
+Rps5 pa5 pa6 {500k*rspread}
+Rpu pa6 vdd {186.667k*rspread}                                     $ uP = (4/15) P_raw + (5/7) vdd
+Rpd pa6 vss {7000k*rspread}
+* N ladder (legs on the inverted code): node na6 is uN
+Rnl0 n0 na0 {1000k*rspread}
+Rnl1 n1 na1 {1000k*rspread}
+Rnl2 n2 na2 {1000k*rspread}
+Rnl3 n3 na3 {1000k*rspread}
+Rnl4 n4 na4 {1000k*rspread}
+Rnl5 n5 na5 {1000k*rspread}
+Rnl6 n6 na6 {1000k*rspread}
+Rnt na0 vss {1000k*rspread}
+Rns0 na0 na1 {500k*rspread}
+Rns1 na1 na2 {500k*rspread}
+Rns2 na2 na3 {500k*rspread}
+Rns3 na3 na4 {500k*rspread}
+Rns4 na4 na5 {500k*rspread}
+Rns5 na5 na6 {500k*rspread}
+Rnu na6 vdd {296.487k*rspread}                                     $ uN = (4/15) N_raw + 0.4497 vdd: common mode 5/7 vdd
+Rnd na6 vss {470.107k*rspread}                                     $ and the m=0 threshold at zero
+
+* ---- sign: s=0 connects uP to gp and uN to gn; s=1 crosses them
+Nsbp sb s vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Nsbn sb s vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Nta1 pa6 sb gp vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}       $ transmission gates: no DC current, 1 fin each
+Nta2 pa6 s gp vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ntb1 na6 sb gn vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ntb2 na6 s gn vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ntc1 pa6 s gn vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ntc2 pa6 sb gn vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ntd1 na6 s gp vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Ntd2 na6 sb gp vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+Cgd gp gn {94f*cspread}                                            $ code filter: differential tau 28 ns with the DAC's 133 kohm
+Cgp gp vss {20f*cspread}                                           $ common mode: tau 2.7 ns, follows vdd with vb
+Cgn gn vss {20f*cspread}
 
 * ---- wire loads of the local nets
-Cw_ckb ckb vss {cwire}
-Cw_cki cki vss {cwire}
-Cw_sb sb vss {cwire}
-Cw_sp sp vss {cwire}
 Cw_tl tl vss {cwire}
+Cw_ap ap vss {cwire}
+Cw_an an vss {cwire}
+Cw_vb vb vss {cwire}
 Cw_dp dp vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_xo xo vss {cwire}
 Cw_yo yo vss {cwire}
 Cw_xs xs vss {cwire}
 Cw_ys ys vss {cwire}
-Cw_qi qi vss {cwire}
-Cw_qbi qbi vss {cwire}
-Cw_cr cr vss {cwire}
-Cw_cd cd vss {cwire}
+Cw_gp gp vss {cwire}
+Cw_gn gn vss {cwire}
+Cw_sb sb vss {cwire}
+Cw_n0 n0 vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_n3 n3 vss {cwire}
+Cw_n4 n4 vss {cwire}
+Cw_n5 n5 vss {cwire}
+Cw_n6 n6 vss {cwire}
+Cw_pa0 pa0 vss {cwire}
+Cw_pa1 pa1 vss {cwire}
+Cw_pa2 pa2 vss {cwire}
+Cw_pa3 pa3 vss {cwire}
+Cw_pa4 pa4 vss {cwire}
+Cw_pa5 pa5 vss {cwire}
+Cw_pa6 pa6 vss {cwire}
+Cw_na0 na0 vss {cwire}
+Cw_na1 na1 vss {cwire}
+Cw_na2 na2 vss {cwire}
+Cw_na3 na3 vss {cwire}
+Cw_na4 na4 vss {cwire}
+Cw_na5 na5 vss {cwire}
+Cw_na6 na6 vss {cwire}
 .ends rx_slicer

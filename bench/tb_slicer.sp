@@ -1,36 +1,58 @@
 * tb_slicer: rx_slicer block bench (KOMRIX lane)
 *
-* The slicer with vr from the transistor rx_bias (the bench sinks 100 uA from ibias), an ideal
-* 4 GHz clock with 15 ps edges, and inputs from ideal sources at rx_bias's vcm, each through
-* 150 ohm with 22 fF to vss (the VGA's output network). q/qb carry 1.5 fF (demux input and
-* route). The slicer has its own supply source (Vsl), so the energy figure is the slicer's alone.
+* One slicer, an ideal 4 GHz clock with 15 ps edges (first rising edge 20 to 35 ps, 50% at
+* 27.5 ps), inputs from ideal sources about rx_bias's vcm (the transistor rx_bias, the bench
+* sinking 100 uA from ibias), each through 150 ohm with 22 fF to vss (the VGA's output
+* network). q/qb carry 1.5 fF (demux input and route). The slicer has its own supply source
+* (Vsl), so the energy figure is the slicer's alone. No mismatch (the offset bench draws it).
 *
-* Figures (each printed once; a figure whose search or measure failed is not printed at all):
-*   offset_mv      threshold at m=0, s=0, no mismatch
-*   lsb_mv         least-squares slope of the threshold against the signed code over the working
-*                  range, m = 0, 1, 2, 4, 8, 16 for both signs
-*   range_mv       the smaller |threshold| of s=0 and s=1 at m=127
-*   monotonic      1 when the threshold at m = 0, 1, 2, 4, 8, 16, 32, 64, 127 rises strictly
-*                  with the signed code for each sign (s=0 upward, s=1 downward)
-*   lsb_drift_pct  largest move of the LSB (from the m=16 thresholds of both signs) over -40 and
-*                  125 C at the corner's supply and over vdd 0.665 and 0.735 V at the corner's
-*                  temperature, against its value at the corner
-*   resolve_ps     clk 50% to q 50% (q rising) or qb 50% (q falling) at 1 mV past the m=0
-*                  threshold, after a decision of the other sign; the worse of the two
-*   tq_ps          the same at 50 mV overdrive
-*   kickback_mv    |change of v(inp)-v(inn)| from before the edge to 62.5 ps after it,
-*                  worst of +-50 mV at m=0 and +100 mV at m=33
-*   energy_fj      slicer supply energy a decision, m=33, s=0, data toggling at 4 GHz
-*   hold_ok        1 when q/qb stay within 10% of their rails through every whole cycle
-*                  of a 1,0,1,0,1,1,0,0 run (toggling and repeated data)
-*   aperture_ps    instant after the clk 50% point at which a 1 ps input step flips the
-*                  decision (inputs driven stiffly for this one)
+* Figures (each printed once; a group whose search or measure failed prints nothing, and the
+* deck then ends with "tb_slicer: FAILED", which the sign-off reads as a missing figure):
+*   offset_mv        threshold at m=0, s=0
+*   lsb_mv           least-squares slope of the threshold against the signed code,
+*                    m = 0, 1, 2, 4, 8, 16 of both signs
+*   range_mv         the smaller |threshold| of s=0 and s=1 at m=127
+*   monotonic        1 when the thresholds at m = 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127 rise
+*                    strictly with the signed code, for each sign
+*   carry_step_mv    the larger of the 31->32 and 63->64 steps (s=0), no mismatch
+*   lsb_drift_pct    largest move of the LSB (m=16 of both signs) over -40 and 125 C at the
+*                    corner's supply, and over vdd 0.665 and 0.735 V at the corner's
+*                    temperature counted against vdd - vcm (the reference that the
+*                    architecture's rx_slicer line names, R6); lsb_supply_raw_pct is the
+*                    supply points' move in mV, printed beside it
+*   offset_drift_mv  largest move of the m=0 threshold over the same four points
+*   lsb_cm60_pct     move of the LSB with the input common mode 60 mV below vcm
+*   resolve_ps       clk 50% to q 50% (q rising) or qb 50% (q falling) at 1 mV past the m=0
+*                    threshold, after a decision of the other sign; the worst of both signs,
+*                    at vcm and at vcm - 60 mV
+*   tq_ps            the same at 50 mV overdrive, at vcm
+*   kickback_mv      |change of v(inp)-v(inn)| from before the second edge to 62.5 ps after
+*                    it, worst of +-50 mV at m=0 and +100 mV at m=32
+*   energy_fj        slicer supply energy a decision, m=33, s=0, data toggling at 4 GHz
+*   hold_ok          1 when q/qb stay within 10% of their rails through every whole cycle
+*                    of a 1,0,1,0,1,1,0,0 run (toggling and repeated data), read from 100 ps
+*                    after each edge
+*   aperture_ps      instant after the clk 50% point at which a 10 mV step about the m=32
+*                    threshold flips the decision: the small-signal sampling instant, the
+*                    model's t_ap (L5). The aperture searches drive the inputs stiffly (1 ohm,
+*                    the 22 fF kept), against the m=32 threshold found again that way
+*   aperture_width_ps / aperture_width_ui
+*                    10-90% width of the decision's weight against time, from 300 mV steps
+*                    against the m=32 threshold (L3): a rising step from T - 270 mV to
+*                    T + 30 mV is decided high only when at least 90% of the weight lies
+*                    after it, one from T - 30 to T + 270 mV when at least 10% does; the flip
+*                    instants are the 10% and 90% points of the weight. Falling steps give
+*                    the same points from the other side; the figure is the wider of the two
+*                    directions
+*   clk_pin_ff       charge the clock pin draws on its rising edge over vdd
+*   cin_ff           input capacitance of inp at 8 GHz, clk low (precharge) and high, the larger
 *
-* Threshold search: one clock edge a trial (the deck starts in precharge with q=0); bisection
-* on the differential input inside .control; the decision is the sign of the StrongARM's
-* outputs, v(yo)-v(xo), 100 ps after the edge (q itself lags for overdrives under ~1 mV and
-* biased the search by +1.6 mV when it was read). Every value is copied out of its plot before the plot is destroyed, and every
-* measure starts from a sentinel, so a failed one is seen and never reused.
+* Threshold search: one clock edge a trial (the deck starts in precharge); bisection on the
+* differential input inside .control, 6 trials from a +-2 mV bracket about the DAC's ideal
+* value (m * vdd/240), widened when the bracket misses. The decision is the sign of the
+* StrongARM's outputs, v(yo)-v(xo), 100 ps after the edge. Every value is copied out of its
+* plot before the plot is destroyed, and every measure starts from a sentinel, so a failed
+* one is seen and never reused.
 
 .include ../analog/rx_bias.sp
 .include ../analog/rx_slicer.sp
@@ -41,18 +63,24 @@ Ib ibias 0 100u
 Ben en 0 V = v(vdd)
 Xbias ibias en vcm nbc nbv vr vdd 0 rx_bias
 
-* clock: 0/1 pattern scaled by the supply; first rising edge 20 to 35 ps (50% at 27.5 ps)
+* clock: 0/1 pattern scaled by the supply
 Vck ck01 0 PULSE(0 1 20p 15p 15p 110p 250p)
 Bclk clk 0 V = v(vdd)*v(ck01)
 
-* differential input: vd = lev + pre*w1 (w1 = 1 in the first cycle only) + stp
+* differential input: vd = w0*(lev + pre*w1 + stp) (w1 = 1 in the first cycle only);
+* common mode vcm - dcm. The slicer's inputs are AC-coupled, so a level reaches its pair
+* as a step from the operating point: w0 rises from 0 to 1 in the first 2 ps, long before
+* the first edge, and the coupling's 0.34 us time constant holds it through the run.
 Vlev lev 0 0
 Vpre pre 0 0
+Vw0 w0 0 PWL(0 0 2p 1)
 Vw1 w1 0 PWL(0 1 170p 1 180p 0)
 Vstp stp 0 0
-Bip ipd 0 V = v(vcm) + (v(lev) + v(pre)*v(w1) + v(stp))/2
-Bin ind 0 V = v(vcm) - (v(lev) + v(pre)*v(w1) + v(stp))/2
-Rip ipd inp 150
+Vdcm dcm 0 0
+Bip ipd 0 V = v(vcm) - v(dcm) + v(w0)*(v(lev) + v(pre)*v(w1) + v(stp))/2
+Bin ind 0 V = v(vcm) - v(dcm) - v(w0)*(v(lev) + v(pre)*v(w1) + v(stp))/2
+Vip ipd ipx DC 0 AC 0
+Rip ipx inp 150
 Rin ind inn 150
 Cip inp 0 22f
 Cin inn 0 22f
@@ -89,25 +117,26 @@ set temp0 = $temp
 * one flag a group of figures: a group that fails prints nothing
 let ok_th = 1
 let ok_dr = 1
+let ok_cm = 1
 let ok_tm = 1
 let ok_kb = 1
 let ok_en = 1
 let ok_ap = 1
+let ok_cap = 1
 
 * ---------------- threshold search at the corner ----------------
-* codes in order of |m|, so that each prediction extrapolates from the last of its sign
-let nc = 18
-let cm = vector(18)
-let cs = vector(18)
-let thv = vector(18)
-compose cm values 0 0 1 1 2 2 4 4 8 8 16 16 32 32 64 64 127 127
-compose cs values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+let nc = 26
+let cm = vector(26)
+let cs = vector(26)
+let thv = vector(26)
+compose cm values 0 0 1 1 2 2 4 4 8 8 16 16 31 31 32 32 63 63 64 64 127 127 16 16 0 0
+compose cs values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0
+* codes 22..25 are searched at other conditions (drift, common mode) below: the loop here
+* runs over the first 22
 let thv = cm*0
-let lsbp = 0.003
-let lsbn = 0.003
-let off0 = 0
+let lsbi = vdd0/240
 let ci = 0
-while ci lt nc
+while ci lt 22
   let mm = cm[ci]
   let csv = cs[ci]
   let sg = 1 - 2*cs[ci]
@@ -119,14 +148,13 @@ while ci lt nc
   alter vm4 dc = floor(mm/16) - 2*floor(mm/32)
   alter vm5 dc = floor(mm/32) - 2*floor(mm/64)
   alter vm6 dc = floor(mm/64) - 2*floor(mm/128)
-  let lsbe = lsbp
-  if cs[ci] gt 0
-    let lsbe = lsbn
+  let pred = sg*mm*lsbi
+  if ci gt 0
+    let pred = thv[0] + sg*mm*lsbi
   end
-  let pred = off0 + sg*mm*lsbe
-  let hw = 0.002 + 0.05*mm*lsbe
+  let hw = 0.002
   if ci lt 1
-    let hw = 0.03
+    let hw = 0.01
   end
   let lo = pred - hw
   let hi = pred + hw
@@ -147,9 +175,9 @@ while ci lt nc
     let dhi = $dqs
     let good = (dlo lt 0) & (dhi gt 0)
     if good lt 1
-      let lo = lo - 2*hw
-      let hi = hi + 2*hw
-      let hw = 3*hw
+      let hw = 4*hw
+      let lo = pred - hw
+      let hi = pred + hw
       let nexp = nexp + 1
       if nexp gt 3
         echo "threshold search: no bracket at m = $&mm, s = $&csv"
@@ -158,11 +186,9 @@ while ci lt nc
       end
     end
   end
-  * bisection to 1/64 of the bracket (better than 0.1 mV in the working range); the first
-  * code (the offset, bracket +-30 mV) to 1/1024
   let nbm = 6
   if ci lt 1
-    let nbm = 10
+    let nbm = 8
   end
   let nb = 0
   while nb lt nbm
@@ -182,16 +208,6 @@ while ci lt nc
   end
   let th = (lo + hi)/2
   let thv[ci] = th
-  if ci lt 1
-    let off0 = th
-  end
-  if mm gt 0
-    if cs[ci] gt 0
-      let lsbn = (off0 - th)/mm
-    else
-      let lsbp = (th - off0)/mm
-    end
-  end
   echo "threshold m $&mm s $&csv : $&th V"
   let ci = ci + 1
 end
@@ -209,17 +225,16 @@ let scm = mean(sc)
 let stm = mean(st)
 let lsb = mean((sc - scm)*(st - stm))/mean((sc - scm)*(sc - scm))
 let offset = thv[0]
-let rpos = abs(thv[16])
-let rneg = abs(thv[17])
+let rpos = abs(thv[20])
+let rneg = abs(thv[21])
+let rng = rpos
 if rneg lt rpos
   let rng = rneg
-else
-  let rng = rpos
 end
 * monotonic: for s=0 the even indices rise, for s=1 the odd indices fall
 let mono = 1
 let k = 0
-while k lt 8
+while k lt 10
   if thv[2*k+2] le thv[2*k]
     let mono = 0
   end
@@ -228,14 +243,24 @@ while k lt 8
   end
   let k = k + 1
 end
+let st31 = thv[14] - thv[12]
+let st63 = thv[18] - thv[16]
+let cstep = st31
+if st63 gt st31
+  let cstep = st63
+end
 
-* ---------------- LSB drift over temperature and supply ----------------
-* LSB from the m=16 thresholds of both signs, at -40 C and 125 C (corner supply), then at
-* 0.665 V and 0.735 V (corner temperature)
+* ---------------- drift over temperature and supply, and the low common mode ----------------
+* points: -40 C, 125 C (corner supply); 0.665 V, 0.735 V (corner temperature); at each the
+* m=16 thresholds of both signs and the m=0 threshold; then the corner with the input common
+* mode 60 mV low (m=16 of both signs)
 let lsb16 = (thv[10] - thv[11])/32
 let dmax = 0
+let draw = 0
+let omax = 0
+let lsbcm = 0
 let di = 0
-while di lt 4
+while di lt 5
   if di = 0
     option temp=-40
   end
@@ -251,19 +276,32 @@ while di lt 4
     alter vsup dc = 0.735
     alter vsl dc = 0.735
   end
-  let thd = vector(2)
+  if di = 4
+    alter vsup dc = vdd0
+    alter vsl dc = vdd0
+    alter vdcm dc = 0.06
+  end
+  let vnow = @vsl[dc]
+  let thd = vector(3)
   let j = 0
-  while j lt 2
-    alter vs0 dc = j
+  let nj = 3
+  if di = 4
+    let nj = 2
+  end
+  while j lt nj
+    * j = 0: m=16 s=0; j = 1: m=16 s=1; j = 2: m=0
+    let jm = 16*(j lt 2)
+    let js = j eq 1
+    alter vs0 dc = js
     alter vm0 dc = 0
     alter vm1 dc = 0
     alter vm2 dc = 0
     alter vm3 dc = 0
-    alter vm4 dc = 1
+    alter vm4 dc = (j lt 2)
     alter vm5 dc = 0
     alter vm6 dc = 0
-    let pred = thv[10 + j]
-    let hw = 0.004 + 0.1*abs(pred)
+    let pred = offset + (1 - 2*js)*jm*vnow/240
+    let hw = 0.003
     let lo = pred - hw
     let hi = pred + hw
     let nexp = 0
@@ -283,19 +321,19 @@ while di lt 4
       let dhi = $dqs
       let good = (dlo lt 0) & (dhi gt 0)
       if good lt 1
-        let lo = lo - 2*hw
-        let hi = hi + 2*hw
-        let hw = 3*hw
+        let hw = 4*hw
+        let lo = pred - hw
+        let hi = pred + hw
         let nexp = nexp + 1
         if nexp gt 3
-          echo "drift search: no bracket at point $&di"
+          echo "drift search: no bracket at point $&di, search $&j"
           let ok_dr = 0
           let good = 1
         end
       end
     end
     let nb = 0
-    while nb lt 6
+    while nb lt 7
       let mid = (lo + hi)/2
       alter vlev dc = mid
       tran 1p 130p
@@ -314,10 +352,27 @@ while di lt 4
     let j = j + 1
   end
   let lsbd = (thd[0] - thd[1])/32
-  let dev = abs(lsbd/lsb16 - 1)
-  echo "lsb at drift point $&di : $&lsbd V"
-  if dev gt dmax
-    let dmax = dev
+  echo "lsb at drift point $&di : $&lsbd V (supply $&vnow V)"
+  if di lt 4
+    * against the reference vdd - vcm, which moves with the supply (R6)
+    let dev = abs(lsbd/lsb16*vdd0/vnow - 1)
+    if dev gt dmax
+      let dmax = dev
+    end
+    let devr = abs(lsbd/lsb16 - 1)
+    if di gt 1
+      if devr gt draw
+        let draw = devr
+      end
+    end
+    let odev = abs(thd[2] - offset)
+    let th0d = thd[2]
+    echo "offset at drift point $&di : $&th0d V"
+    if odev gt omax
+      let omax = odev
+    end
+  else
+    let lsbcm = abs(lsbd/lsb16 - 1)
   end
   let di = di + 1
 end
@@ -325,6 +380,7 @@ end
 option temp=$temp0
 alter vsup dc = vdd0
 alter vsl dc = vdd0
+alter vdcm dc = 0
 
 * ---------------- resolve time and t_q (two edges: set, then test) ----------------
 alter vs0 dc = 0
@@ -337,9 +393,21 @@ alter vm5 dc = 0
 alter vm6 dc = 0
 let tres = 0
 let tqm = 0
-* second edge 50% at 277.5 ps
-foreach od 0.001 -0.001 0.05 -0.05
-  let odv = $od
+let ri = 0
+while ri lt 6
+  * 1 mV both signs at vcm, 1 mV both signs at vcm - 60 mV, 50 mV both signs at vcm
+  let odv = 0.001
+  if (ri eq 1) | (ri eq 3)
+    let odv = -0.001
+  end
+  if ri = 4
+    let odv = 0.05
+  end
+  if ri = 5
+    let odv = -0.05
+  end
+  let dcmv = 0.06*((ri eq 2) | (ri eq 3))
+  alter vdcm dc = dcmv
   alter vlev dc = offset + odv
   let prev = -2*odv - 0.1*((odv gt 0) - (odv lt 0))
   alter vpre dc = prev
@@ -357,10 +425,11 @@ foreach od 0.001 -0.001 0.05 -0.05
   destroy all
   let tdv = $tds
   if (tdv lt 0) | (tdv gt 220e-12)
-    echo "clk-to-q: no crossing at overdrive $od"
+    echo "clk-to-q: no crossing in run $&ri"
     let ok_tm = 0
   end
-  if abs(odv) lt 0.01
+  echo "clk-to-q run $&ri : $&tdv s"
+  if ri lt 4
     if tdv gt tres
       let tres = tdv
     end
@@ -369,8 +438,10 @@ foreach od 0.001 -0.001 0.05 -0.05
       let tqm = tdv
     end
   end
+  let ri = ri + 1
 end
 alter vpre dc = 0
+alter vdcm dc = 0
 
 * ---------------- kickback: v(inp) and v(inn) measured separately ----------------
 let kick = 0
@@ -384,18 +455,18 @@ while kc lt 3
   end
   if kc = 2
     alter vlev dc = 0.1
-    alter vm0 dc = 1
     alter vm5 dc = 1
   end
-  tran 1p 130p
+  * the second edge (50% at 277.5 ps): the inputs have long settled from their step
+  tran 1p 345p
   let pa = -9
   let na = -9
   let pb = -9
   let nbk = -9
-  meas tran pa find v(inp) at=18p
-  meas tran na find v(inn) at=18p
-  meas tran pb find v(inp) at=90p
-  meas tran nbk find v(inn) at=90p
+  meas tran pa find v(inp) at=268p
+  meas tran na find v(inn) at=268p
+  meas tran pb find v(inp) at=340p
+  meas tran nbk find v(inn) at=340p
   let kk = abs((pb - nbk) - (pa - na))
   let kval = -2*((pa lt -1) | (na lt -1) | (pb lt -1) | (nbk lt -1))
   set kks = "$&kk"
@@ -412,6 +483,7 @@ while kc lt 3
   end
   let kc = kc + 1
 end
+alter vm5 dc = 0
 
 * ---------------- energy and hold: m=33, s=0, data 1,0,1,0,1,1,0,0 ----------------
 * levels 50 mV either side of the m=33 threshold; the data change at each clock fall
@@ -425,6 +497,10 @@ tran 1p 2020p
 let qsl = 1
 meas tran qsl integ i(vsl) from=270p to=1270p
 let efj = -qsl*vdd0/4*1e15
+* clock pin: charge on the second rising edge (265 to 300 ps) over vdd
+let qck = 1
+meas tran qck integ i(bclk) from=265p to=300p
+let cpin = abs(qck)/vdd0*1e15
 let hold = 1
 let vh = 0.9*vdd0
 let vl = 0.1*vdd0
@@ -463,81 +539,226 @@ set efs = "$&efj"
 set hos = "$&hold"
 set qss = "$&qsl"
 set ams = "$&amin"
+set cps = "$&cpin"
+set qcs = "$&qck"
 destroy all
 let efj = $efs
 let hold = $hos
 let qsl = $qss
 let amin = $ams
+let cpin = $cps
+let qck = $qcs
 if qsl ge 0
   let ok_en = 0
+end
+if qck eq 1
+  let ok_cap = 0
 end
 let ok_ho = amin gt -1
 alter @vstp[pwl] = [ 0 0 1n 0 ]
 alter vm0 dc = 0
-alter vm5 dc = 0
 
-* ---------------- aperture: a 1 ps step of +-50 mV about the offset, moved in time ----
-* inputs stiff (the 22 fF stays); the step's 50% point at ts + 0.5 ps
+* ---------------- aperture: steps moved through the edge, code m=32 ----------------
+* inputs stiff (the 22 fF stays); a step of 1 ps, its 50% point at ts + 0.5 ps. Five
+* searches: the small step (T - 5 mV to T + 5 mV), then the rising 300 mV steps for the 10%
+* and 90% points, then the falling ones. Each search bisects ts over -27.5 to +80 ps about the
+* clk 50% point, after checking that the two ends decide differently.
 alter rip = 1
 alter rin = 1
-alter vlev dc = offset - 0.05
-* check the ends first: a step at 0 ps must give 1, at 70 ps 0
-let tlo = 0
-let thi = 70e-12
+alter vm5 dc = 1
+* the m=32 threshold with stiff inputs: 4 to 5% below the one behind 150 ohm, where the
+* inputs' own kickback weakens them (tt: 88.9 against 92.8 mV)
+let pred = thv[14]*0.95
+let hw = 0.004
+let lo = pred - hw
+let hi = pred + hw
+let nexp = 0
+let good = 0
+while good lt 1
+  alter vlev dc = lo
+  tran 1p 130p
+  let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
+  set dqs = "$&dq"
+  destroy all
+  let dlo = $dqs
+  alter vlev dc = hi
+  tran 1p 130p
+  let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
+  set dqs = "$&dq"
+  destroy all
+  let dhi = $dqs
+  let good = (dlo lt 0) & (dhi gt 0)
+  if good lt 1
+    let hw = 4*hw
+    let lo = pred - hw
+    let hi = pred + hw
+    let nexp = nexp + 1
+    if nexp gt 3
+      echo "aperture: no bracket for the stiff-input threshold"
+      let ok_ap = 0
+      let good = 1
+    end
+  end
+end
 let nb = 0
-while nb lt 11
-  let ts = (tlo + thi)/2
-  if nb = 9
-    let ts = 0
-  end
-  if nb = 10
-    let ts = 70e-12
-  end
-  let ts2 = ts + 1e-12
-  alter @vstp[pwl] = [ 0 0 $&ts 0 $&ts2 0.1 1n 0.1 ]
+while nb lt 7
+  let mid = (lo + hi)/2
+  alter vlev dc = mid
   tran 1p 130p
   let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
   set dqs = "$&dq"
   destroy all
   let dmid = $dqs
-  if nb lt 9
-    if dmid gt 0
-      let tlo = ts
-    else
-      let thi = ts
-    end
-  end
-  if nb = 9
-    if dmid le 0
-      let ok_ap = 0
-    end
-  end
-  if nb = 10
-    if dmid gt 0
-      let ok_ap = 0
-    end
+  if dmid gt 0
+    let hi = mid
+  else
+    let lo = mid
   end
   let nb = nb + 1
 end
-let tap = (tlo + thi)/2 + 0.5e-12 - 27.5e-12
+let th32 = (lo + hi)/2
+echo "m=32 threshold with stiff inputs : $&th32 V"
+let apt = vector(5)
+let ai = 0
+while ai lt 5
+  * before-level and step (a step changes the input from va to va + dv)
+  if ai = 0
+    let va = th32 - 0.005
+    let dv = 0.01
+  end
+  if ai = 1
+    let va = th32 - 0.27
+    let dv = 0.3
+  end
+  if ai = 2
+    let va = th32 - 0.03
+    let dv = 0.3
+  end
+  if ai = 3
+    let va = th32 + 0.27
+    let dv = -0.3
+  end
+  if ai = 4
+    let va = th32 + 0.03
+    let dv = -0.3
+  end
+  alter vlev dc = va
+  * absolute times: the edge's 50% point is at 27.5 ps; ts runs from 0 (before the edge
+  * starts) to 107.5 ps (80 ps after it)
+  let tlo = 0
+  let thi = 107.5e-12
+  let nb = 0
+  while nb lt 10
+    let ts = (tlo + thi)/2
+    if nb = 1
+      let ts = thi
+    end
+    let ts2 = ts + 1e-12
+    if nb = 0
+      alter @vstp[pwl] = [ 0 $&dv 1n $&dv ]
+    else
+      alter @vstp[pwl] = [ 0 0 $&ts 0 $&ts2 $&dv 1n $&dv ]
+    end
+    tran 0.5p 130p
+    let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
+    set dqs = "$&dq"
+    destroy all
+    let dmid = $dqs
+    * the decision a step at ts gives; an early step gives the after-level's decision
+    let early = (dv gt 0)
+    let got = (dmid gt 0)
+    if nb = 0
+      if got ne early
+        echo "aperture search $&ai: an early step does not decide as its after-level"
+        let ok_ap = 0
+      end
+    end
+    if nb = 1
+      if got eq early
+        echo "aperture search $&ai: a late step still moves the decision"
+        let ok_ap = 0
+      end
+    end
+    if nb gt 1
+      if got eq early
+        let tlo = ts
+      else
+        let thi = ts
+      end
+    end
+    let nb = nb + 1
+  end
+  let apt[ai] = (tlo + thi)/2 + 0.5e-12 - 27.5e-12
+  let apv = apt[ai]
+  echo "aperture search $&ai : $&apv s after the clk 50% point"
+  let ai = ai + 1
+end
+let ap_small = apt[0]
+* rising: the 10% point (90% of the weight after the step) is search 1, the 90% point search 2
+let wr = apt[2] - apt[1]
+let wf = apt[4] - apt[3]
+let wap = wr
+if wf gt wr
+  let wap = wf
+end
+alter vm5 dc = 0
+alter rip = 150
+alter rin = 150
+
+* ---------------- input capacitance at 8 GHz, clk low and clk high ----------------
+alter @vip[acmag] = 1
+let cinm = 0
+let kc = 0
+while kc lt 2
+  if kc = 1
+    alter @vck[pulse] = [ 1 1 0 15p 15p 110p 250p ]
+  end
+  ac lin 1 8e9 8e9
+  let yin = i(vip)/v(inp)
+  let cx = abs(imag(yin))/(2*3.14159265*8e9) - 22e-15
+  let cxv = cx
+  set cxs = "$&cxv"
+  destroy all
+  let cxv = $cxs
+  echo "input capacitance (clk $&kc) : $&cxv F"
+  if cxv gt cinm
+    let cinm = cxv
+  end
+  let kc = kc + 1
+end
+if cinm le 0
+  let ok_cap = 0
+end
 
 * ---------------- figures ----------------
 let offset_mv = offset*1000
 let lsb_mv = lsb*1000
 let range_mv = rng*1000
+let carry_mv = cstep*1000
 let drift_pct = dmax*100
+let draw_pct = draw*100
+let odrift_mv = omax*1000
+let cm60_pct = lsbcm*100
 let resolve_ps = tres*1e12
 let tq_ps = tqm*1e12
 let kick_mv = kick*1000
-let ap_ps = tap*1e12
+let ap_ps = ap_small*1e12
+let apw_ps = wap*1e12
+let apw_ui = wap/62.5e-12
+let cin_ff = cinm*1e15
+let okall = ok_th & ok_dr & ok_tm & ok_kb & ok_en & ok_ho & ok_ap & ok_cap
 if ok_th gt 0
   echo "offset_mv = $&offset_mv"
   echo "lsb_mv = $&lsb_mv"
   echo "range_mv = $&range_mv"
   echo "monotonic = $&mono"
+  echo "carry_step_mv = $&carry_mv"
 end
 if (ok_th gt 0) & (ok_dr gt 0)
   echo "lsb_drift_pct = $&drift_pct"
+  echo "lsb_supply_raw_pct = $&draw_pct"
+  echo "offset_drift_mv = $&odrift_mv"
+  echo "lsb_cm60_pct = $&cm60_pct"
 end
 if ok_tm gt 0
   echo "resolve_ps = $&resolve_ps"
@@ -554,6 +775,15 @@ if ok_ho gt 0
 end
 if ok_ap gt 0
   echo "aperture_ps = $&ap_ps"
+  echo "aperture_width_ps = $&apw_ps"
+  echo "aperture_width_ui = $&apw_ui"
+end
+if ok_cap gt 0
+  echo "clk_pin_ff = $&cpin"
+  echo "cin_ff = $&cin_ff"
+end
+if okall lt 1
+  echo "tb_slicer: FAILED"
 end
 .endc
 .end
