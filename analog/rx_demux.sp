@@ -1,5 +1,6 @@
 * rx_demux: 1:2 retiming demultiplexer of the 13 slicer outputs to a 26-bit word at 2 GHz
-* (KOMRIX lane), ASAP7 lvt FinFETs, l=20n, dynamic C2MOS latches clocked by short pulses.
+* (KOMRIX lane), ASAP7 lvt FinFETs, l=20n: dynamic latches (transmission gates, C2MOS) clocked
+* by short pulses, 351 transistors.
 *
 * Ports: q0..q12 (slicer outputs), p0..p3 (4 GHz phases), en, d0..d25, clk2g, vdd, vss.
 * Contract (architecture, "Leaf blocks", rx_demux): slicer i (phase k = i div 3, slicer 12 on
@@ -16,10 +17,10 @@
 * neighbouring phases), gated to every other cycle by the divider: it opens on p_(a+1)'s
 * rising edge and closes on p_a's falling edge, so a pulse lies wholly inside one stable
 * span of its input and the latch's output holds for the 500 ps until its next pulse.
-*   stage E  earlier decisions: slicer i (phase k) through its input inverter into latch e_i,
+*   stage E  earlier decisions: slicer i (phase k) through a transmission gate onto node e_i,
 *            pulse [125, 187.5] + 62.5k (lines e0..e3): 57 ps after q is stable at the
 *            latest, 82 ps before it changes at the earliest. e_i holds [~150, 625] + 62.5k.
-*   stage L  the phase-0 later decisions (slicers 0, 1, 2, 12) into latch l_i, pulse
+*   stage L  the phase-0 later decisions (slicers 0, 1, 2, 12) onto node l_i the same way, pulse
 *            [375, 437.5] (line l0), held to 875: taken directly they would change d
 *            187.5 ps before the phase-3 bits and leave a 312 ps window.
 *   stage O  26 output latches, each driving its d through an inverter:
@@ -53,7 +54,8 @@
 * While en=0, rn=0 sets every output latch's node, so every d is low and no output stage draws
 * current from a floating node. The first two words after a restart are not meaningful.
 * Pin loads: each p_k sees one 3/3-fin inverter, the same on all four pins; each q_i sees one
-* 1/1-fin inverter, and for the later decisions of phases 1 to 3 one output latch's data pair.
+* 1-fin transmission gate (two on phase 0, E and L) and, on phases 1 to 3, one output latch's
+* 1/1-fin data pair.
 * Every local net carries {cwire}; ports carry none (analog/rx_lane.sp adds those).
 
 .include komrix_common.inc
@@ -103,11 +105,12 @@ Cw_s2 s2 vss {cwire}
 Cw_x x vss {cwire}
 .ends rx_demux_pls
 
-* --- input inverter: isolates the slicer's SR latch from the latches' clock coupling
-.subckt rx_demux_inv a y vdd vss
-N1 y a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ 1 fin: drives one or two latches' data pairs (~0.2 fF), ~0.1 fF on the slicer's q
-N2 y a vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ 1 fin
-.ends rx_demux_inv
+* --- transmission-gate latch, non-inverting: q follows d while clk is high (clkb low) and
+* holds on q's own capacitance (the next latch's data pair, ~0.3 fF) for the rest of the word
+.subckt rx_demux_tg d q clk clkb vdd vss
+N1 q clk d vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ pass n: 1 fin charges q (~0.3 fF) in ~5 ps inside the 62.5 ps pulse; least load on q and on the pulse line
+N2 q clkb d vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ pass p: 1 fin, passes a full 1 where the n alone would stop a threshold short
+.ends rx_demux_tg
 
 .subckt rx_demux q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 p0 p1 p2 p3 en
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25
@@ -170,39 +173,25 @@ Xpfe mb pb3 pb0 ck_fe cb_fe vdd vss rx_demux_pls
 Xpfl mb pb3 pb0 ck_fl cb_fl vdd vss rx_demux_pls
 Xpf3 s pb0 pb1 ck_f3 cb_f3 vdd vss rx_demux_pls
 
-* --- input inverters qn_i = NOT q_i (the earlier path, and the phase-0 later path)
-Xi0 q0 qn0 vdd vss rx_demux_inv
-Xi1 q1 qn1 vdd vss rx_demux_inv
-Xi2 q2 qn2 vdd vss rx_demux_inv
-Xi3 q3 qn3 vdd vss rx_demux_inv
-Xi4 q4 qn4 vdd vss rx_demux_inv
-Xi5 q5 qn5 vdd vss rx_demux_inv
-Xi6 q6 qn6 vdd vss rx_demux_inv
-Xi7 q7 qn7 vdd vss rx_demux_inv
-Xi8 q8 qn8 vdd vss rx_demux_inv
-Xi9 q9 qn9 vdd vss rx_demux_inv
-Xi10 q10 qn10 vdd vss rx_demux_inv
-Xi11 q11 qn11 vdd vss rx_demux_inv
-Xi12 q12 qn12 vdd vss rx_demux_inv
 * --- stage E: earlier decisions, e_i = q_i held to the output pulse
-Xe0 qn0 e0 ck_e0 cb_e0 vdd vss rx_demux_lat
-Xe1 qn1 e1 ck_e0 cb_e0 vdd vss rx_demux_lat
-Xe2 qn2 e2 ck_e0 cb_e0 vdd vss rx_demux_lat
-Xe12 qn12 e12 ck_e0 cb_e0 vdd vss rx_demux_lat
-Xe3 qn3 e3 ck_e1 cb_e1 vdd vss rx_demux_lat
-Xe4 qn4 e4 ck_e1 cb_e1 vdd vss rx_demux_lat
-Xe5 qn5 e5 ck_e1 cb_e1 vdd vss rx_demux_lat
-Xe6 qn6 e6 ck_e2 cb_e2 vdd vss rx_demux_lat
-Xe7 qn7 e7 ck_e2 cb_e2 vdd vss rx_demux_lat
-Xe8 qn8 e8 ck_e2 cb_e2 vdd vss rx_demux_lat
-Xe9 qn9 e9 ck_e3 cb_e3 vdd vss rx_demux_lat
-Xe10 qn10 e10 ck_e3 cb_e3 vdd vss rx_demux_lat
-Xe11 qn11 e11 ck_e3 cb_e3 vdd vss rx_demux_lat
+Xe0 q0 e0 ck_e0 cb_e0 vdd vss rx_demux_tg
+Xe1 q1 e1 ck_e0 cb_e0 vdd vss rx_demux_tg
+Xe2 q2 e2 ck_e0 cb_e0 vdd vss rx_demux_tg
+Xe12 q12 e12 ck_e0 cb_e0 vdd vss rx_demux_tg
+Xe3 q3 e3 ck_e1 cb_e1 vdd vss rx_demux_tg
+Xe4 q4 e4 ck_e1 cb_e1 vdd vss rx_demux_tg
+Xe5 q5 e5 ck_e1 cb_e1 vdd vss rx_demux_tg
+Xe6 q6 e6 ck_e2 cb_e2 vdd vss rx_demux_tg
+Xe7 q7 e7 ck_e2 cb_e2 vdd vss rx_demux_tg
+Xe8 q8 e8 ck_e2 cb_e2 vdd vss rx_demux_tg
+Xe9 q9 e9 ck_e3 cb_e3 vdd vss rx_demux_tg
+Xe10 q10 e10 ck_e3 cb_e3 vdd vss rx_demux_tg
+Xe11 q11 e11 ck_e3 cb_e3 vdd vss rx_demux_tg
 * --- stage L: phase-0 later decisions, l_i = q_i
-Xl0 qn0 l0 ck_l0 cb_l0 vdd vss rx_demux_lat
-Xl1 qn1 l1 ck_l0 cb_l0 vdd vss rx_demux_lat
-Xl2 qn2 l2 ck_l0 cb_l0 vdd vss rx_demux_lat
-Xl12 qn12 l12 ck_l0 cb_l0 vdd vss rx_demux_lat
+Xl0 q0 l0 ck_l0 cb_l0 vdd vss rx_demux_tg
+Xl1 q1 l1 ck_l0 cb_l0 vdd vss rx_demux_tg
+Xl2 q2 l2 ck_l0 cb_l0 vdd vss rx_demux_tg
+Xl12 q12 l12 ck_l0 cb_l0 vdd vss rx_demux_tg
 * --- stage O: earlier bits d[2i] from e_i
 Xo0 e0 d0 ck_fe cb_fe rn vdd vss rx_demux_olat
 Xo2 e1 d2 ck_fe cb_fe rn vdd vss rx_demux_olat
@@ -271,19 +260,6 @@ Cw_ck_fl ck_fl vss {cwire}
 Cw_cb_fl cb_fl vss {cwire}
 Cw_ck_f3 ck_f3 vss {cwire}
 Cw_cb_f3 cb_f3 vss {cwire}
-Cw_qn0 qn0 vss {cwire}
-Cw_qn1 qn1 vss {cwire}
-Cw_qn2 qn2 vss {cwire}
-Cw_qn3 qn3 vss {cwire}
-Cw_qn4 qn4 vss {cwire}
-Cw_qn5 qn5 vss {cwire}
-Cw_qn6 qn6 vss {cwire}
-Cw_qn7 qn7 vss {cwire}
-Cw_qn8 qn8 vss {cwire}
-Cw_qn9 qn9 vss {cwire}
-Cw_qn10 qn10 vss {cwire}
-Cw_qn11 qn11 vss {cwire}
-Cw_qn12 qn12 vss {cwire}
 Cw_e0 e0 vss {cwire}
 Cw_e1 e1 vss {cwire}
 Cw_e2 e2 vss {cwire}
