@@ -42,9 +42,10 @@ module rx_lane_model (
   localparam int NP     = NCH + NFE - 1;
   localparam longint NSYM = 4096;   // transmitted symbols kept (a ring, a power of two)
   localparam longint MASK = NSYM - 1;
-  localparam int NWIN   = 5;      // points of the slicer's window (quantiles 0.1 .. 0.9)
+  localparam int NWIN   = 3;      // points of the slicer's window (Gauss-Hermite, 3 points)
+  localparam int JMAX   = NP / 64 + 2;  // taps a pulse can hold, in symbols
   localparam real PS    = 1.0e-12;
-  localparam real TailCut = 0.002;  // the share of |p| that the pulse's tail may leave out
+  localparam real TailCut = 0.005;  // the share of |p| that the pulse's tail may leave out
 
   // ---- fitted numbers (from the fit file)
   real ui, dt, edge_half;
@@ -71,6 +72,11 @@ module rx_lane_model (
   real p[NP];                      // the pulse at the current codes and conditions
   real dp[NP];                     // p[i + 1] - p[i], for interpolation
   real inv_dt, xmax;               // 1 / dt; the last usable grid position
+  real inv_uitx;                   // 1 / UI_tx
+  int  jn;                         // near taps: symbols up to 8 UI after p's peak
+  int  jt;                         // all taps: the kept pulse, in symbols
+  real hn[64][NWIN][JMAX];         // near taps at sub-position s and window point q
+  real hf[64][JMAX];               // far taps at sub-position s
   int  np_used;                    // samples of p kept
   real tail_cut;                   // the share of |p| left out
   real p_t0;                       // time of p[0] after the symbol start
@@ -78,7 +84,7 @@ module rx_lane_model (
   real off_now, lsb_now, tap_now, sig_now, tclk_now[4];
   int  b_done, g_done;             // codes the pulse was built for (-1: none)
   real t_done, v_done;             // conditions the pulse was built for
-  real a_tx[NSYM], t_tx[NSYM];     // transmitted levels (V, open-circuit differential), times
+  real a_tx[NSYM];                 // transmitted levels (V, open-circuit differential)
   longint n_tx;                    // symbols generated so far
   logic [12:0] lfsr;
   int  prbs_n;
@@ -94,8 +100,9 @@ module rx_lane_model (
   longint word_next_first;
   bit  ready;                      // fit read and conditions set
 
-  // window quantile points z_q (standard normal) at q = 0.1, 0.3, 0.5, 0.7, 0.9
-  real zq[NWIN];
+  // the window's points z_q (in sigma) and weights w_q: 3-point Gauss-Hermite, exact for a
+  // Gaussian weighting of any polynomial in t up to degree 5
+  real zq[NWIN], wq[NWIN];
 
   // ------------------------------------------------------------------------------------
   // random numbers: splitmix64, and Gaussian by Box-Muller
@@ -339,7 +346,29 @@ module rx_lane_model (
     for (int i = 0; i < np_used - 1; i++) dp[i] = p[i + 1] - p[i];
     dp[np_used - 1] = 0.0;
     inv_dt = 1.0 / dt;
+    inv_uitx = (1.0 + ppm * 1.0e-6) / ui;
     xmax = real'(np_used - 1);
+    // Tap tables. Symbol n_0 - j sits at grid position x = s + 64 j at an instant whose
+    // sub-position on the symbol grid is s/64 UI (s = 0..63); j = -1 is the symbol after n_0,
+    // whose pulse the window's later points may reach. Near taps (to 8 UI after p's peak) at
+    // the window's points: h_n[s][q][j + 1] = p(s + 64 j + z_q sigma / dt); far taps at the
+    // instant alone: h_f[s][j - jn] = p(s + 64 j). p(x) is linear between grid points.
+    begin
+      int ipk = 0;
+      real x;
+      for (int i = 0; i < np_used; i++) if (p[i] > p[ipk]) ipk = i;
+      jn = (ipk + 8 * 64) / 64 + 1;
+      jt = np_used / 64 + 1;
+      if (jn > jt) jn = jt;
+      for (int sp = 0; sp < 64; sp++) begin
+        for (int q = 0; q < NWIN; q++)
+          for (int j = -1; j < jn; j++) begin
+            x = real'(sp + 64 * j) + zq[q] * sig_now / dt;
+            hn[sp][q][j + 1] = p_at(x);
+          end
+        for (int j = jn; j < jt; j++) hf[sp][j - jn] = p_at(real'(sp + 64 * j));
+      end
+    end
     p_t0 = chan_t0 + fe_t0;
     g_done = g;
     t_done = t;
@@ -361,19 +390,12 @@ module rx_lane_model (
   function automatic void tx_next();
     logic msb, lsb;
     logic [1:0] lv;
-    real tn;
-    longint slot;
     msb = prbs_bit();
     lsb = prbs_bit();
     // Gray: 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3 (bench/prbs.py)
     lv = (!msb && !lsb) ? 2'd0 : (!msb && lsb) ? 2'd1 : (msb && lsb) ? 2'd2 : 2'd3;
-    // T_n = n UI_tx + A_sj UI sin(2 pi f_sj n UI),  UI_tx = UI / (1 + ppm 1e-6)
-    tn = real'(n_tx) * ui / (1.0 + ppm * 1.0e-6)
-         + sj_ui * ui * $sin(6.283185307179586 * sj_hz * real'(n_tx) * ui);
-    slot = n_tx & MASK;
     // a_n: the open-circuit differential level, 0.5 Vppd: (2 lv - 3) / 3 * 0.25 V * 2
-    a_tx[slot] = (2.0 * real'(lv) - 3.0) / 3.0 * 0.5;
-    t_tx[slot] = tn;
+    a_tx[n_tx & MASK] = (2.0 * real'(lv) - 3.0) / 3.0 * 0.5;
     n_tx++;
   endfunction
 
@@ -385,46 +407,69 @@ module rx_lane_model (
   // ------------------------------------------------------------------------------------
   // the signal at the slicers
   // ------------------------------------------------------------------------------------
-  // y_lin(t) = sum_n a_n p(t - T_n)          (architecture, "Model")
-  function automatic real y_lin(input real t);
-    real acc = 0.0;
-    real x;
+  // p(x) on the grid, linearly interpolated; zero outside [0, xmax)
+  function automatic real p_at(input real x);
     int i;
-    longint slot;
-    longint n;
-    // every symbol whose pulse has begun by t must exist
-    while (t_tx[(n_tx - 1) & MASK] + p_t0 <= t) tx_next();
-    n = n_tx - 1;
-    for (longint j = n; j >= 0 && j > n - NSYM + 1; j--) begin
-      slot = j & MASK;
-      // x = (t - T_n - t_p0) / dt: the pulse's grid position
-      x = (t - t_tx[slot] - p_t0) * inv_dt;
-      if (x >= xmax) break;
-      if (x >= 0.0) begin
-        i = $rtoi(x);
-        acc += a_tx[slot] * (p[i] + (x - real'(i)) * dp[i]);
-      end
-    end
-    return acc;
+    if (x < 0.0 || x >= xmax) return 0.0;
+    i = $rtoi(x);
+    return p[i] + (x - real'(i)) * dp[i];
   endfunction
 
-  // y = Y_sat tanh(y_lin / Y_sat), then the window: y_w = (1/5) sum_q y(t + z_q sigma)
+  // Symbol n sits at T_n = n UI_tx, UI_tx = UI / (1 + ppm 1e-6); sinusoidal jitter moves the
+  // data by sj(t) = A_sj UI sin(2 pi f_sj t), which the model applies to the instant (the data
+  // moves as a whole over the pulse's span, 44 UI, against the slowest SJ period, 160 UI at
+  // 100 MHz). u = (t - sj(t) - t_p0) / UI_tx: the newest symbol whose pulse has begun is
+  // n_0 = floor(u), and the instant's sub-position s = round(64 (u - n_0)).
+  function automatic real t_data(input real t);
+    if (sj_ui == 0.0) return t;
+    return t - sj_ui * ui * $sin(6.283185307179586 * sj_hz * t);
+  endfunction
+
+  // The decision's input at instant t, through the slicer's window:
+  //   y_lin(t) = sum_n a_n p(t - T_n)                       (architecture, "Model")
+  //   y(t)     = Y_sat tanh(y_lin(t) / Y_sat)                (the fitted compression)
+  //   y_w(t)   = sum_q w_q y(t + z_q sigma)                 (review L3: a Gaussian window of the
+  //                                                           measured sigma, 3-point Gauss-Hermite)
+  // with p on the UI/64 grid (the instant taken to its nearest grid point, <= 0.49 ps). Symbols
+  // whose pulse at t lies beyond 8 UI after its peak change little across the window: their
+  // share is taken once, at t, and added at every window point.
   function automatic real y_window(input real t);
-    real acc = 0.0;
-    real yl;
-    for (int q = 0; q < NWIN; q++) begin
-      yl = y_lin(t + zq[q] * sig_now);
-      // assertion: the input inside the fitted range of the compression
-      if (yl > 1.5 * fe_ymax || -yl > 1.5 * fe_ymax)
-        $fatal(1, "rx_lane_model: |y| = %f V outside the compression fit's range %f V", yl, fe_ymax);
-      acc += ys_now * $tanh(yl / ys_now);
+    real acc[NWIN];
+    real u, far, a, y, ys;
+    longint n0;
+    int sp;
+    u = (t_data(t) - p_t0) * inv_uitx;
+    n0 = longint'($floor(u));
+    sp = $rtoi((u - real'(n0)) * 64.0 + 0.5);
+    if (sp > 63) begin
+      sp = 0;
+      n0++;
     end
-    return acc / real'(NWIN);
+    // every symbol up to n_0 + 1 must exist
+    while (n_tx <= n0 + 1) tx_next();
+    for (int q = 0; q < NWIN; q++) acc[q] = 0.0;
+    far = 0.0;
+    // y_q = sum_j a_(n_0 - j) h_n[s][q][j + 1], j = -1 .. jn - 1
+    for (int j = -1; j < jn; j++) begin
+      a = a_tx[(n0 - longint'(j)) & MASK];
+      for (int q = 0; q < NWIN; q++) acc[q] += a * hn[sp][q][j + 1];
+    end
+    // far = sum_j a_(n_0 - j) h_f[s][j - jn], j = jn .. jt - 1
+    for (int j = jn; j < jt; j++) far += a_tx[(n0 - longint'(j)) & MASK] * hf[sp][j - jn];
+    y = 0.0;
+    ys = ys_now;
+    for (int q = 0; q < NWIN; q++) begin
+      // assertion: the input inside the fitted range of the compression
+      if (acc[q] + far > 1.5 * fe_ymax || -(acc[q] + far) > 1.5 * fe_ymax)
+        $fatal(1, "rx_lane_model: |y| = %f V outside the compression fit's range %f V", acc[q] + far, fe_ymax);
+      y += wq[q] * ys * $tanh((acc[q] + far) / ys);
+    end
+    return y;
   endfunction
 
   // cursor: the symbol whose main peak lies nearest the instant t
   function automatic longint cursor_of(input real t, input real peak);
-    return longint'($floor((t - p_t0 - peak) / (ui / (1.0 + ppm * 1.0e-6)) + 0.5));
+    return longint'($floor((t_data(t) - p_t0 - peak) * inv_uitx + 0.5));
   endfunction
 
   // ------------------------------------------------------------------------------------
@@ -460,9 +505,16 @@ module rx_lane_model (
     end
   endtask
 
+  real thr_now[13];
+
   task automatic decide_frame(input real base, output logic [25:0] word, output longint first);
-    real tk, y, thr, yv;
+    real tk, y;
     int m;
+    for (int i = 0; i < 13; i++) begin
+      m = int'(m_i[7 * i +: 7]);
+      // threshold_i = (-1)^s_i m_i LSB_i(T,V) + V_os,i(T,V)
+      thr_now[i] = (s_i[i] ? -1.0 : 1.0) * real'(m) * lsb_now * draw_lsb[i] + off_now + draw_off[i];
+    end
     for (int c = 0; c < 2; c++) begin
       for (int k = 0; k < 4; k++) begin
         // t = code UI/64 + edge/2 + t_clk,k(T,V) + skew_k + t_ap(T,V) + RJ   (review R5)
@@ -473,19 +525,13 @@ module rx_lane_model (
           $fatal(1, "rx_lane_model: sampling instant %e s not after the last %e s", tk, t_last);
         t_last = tk;
         if (c == 0 && k == 0) first = cursor_of(tk, peak_t);
+        // y_n = y_w(t) + v_n, v_n Gaussian at the slicer inputs (architecture, "Model")
         y = zero_i ? 0.0 : y_window(tk) + draw_vos;
-        for (int r = 0; r < 4; r++) begin
-          int i;
-          if (r == 3 && k != 0) break;
-          i = (r == 3) ? 12 : 3 * k + r;
-          m = int'(m_i[7 * i +: 7]);
-          // threshold = (-1)^s m LSB_i(T,V) + V_os,i(T,V)
-          thr = (s_i[i] ? -1.0 : 1.0) * real'(m) * lsb_now * draw_lsb[i] + off_now + draw_off[i];
-          yv = y;
-          if (noise_v > 0.0) yv += noise_v * gauss();
-          // q = 1 when the input is above its threshold
-          word[2 * i + c] = (yv > thr);
-        end
+        if (noise_v > 0.0) y += noise_v * gauss();
+        // q_i = 1 when the input is above slicer i's threshold: the phase's three data
+        // slicers, and on phase 0 the error slicer
+        for (int r = 0; r < 3; r++) word[2 * (3 * k + r) + c] = (y > thr_now[3 * k + r]);
+        if (k == 0) word[2 * 12 + c] = (y > thr_now[12]);
       end
     end
   endtask
@@ -536,10 +582,10 @@ module rx_lane_model (
           yl = 0.0;
           // y_lin = sum_j a_(n - j + JPRE) h_q[j]
           for (int j = 0; j < ntap; j++) yl += scan_levels[(n - longint'(j) + JPRE) & MASK] * scan_h[q][j];
-          // y = Y_sat tanh(y_lin / Y_sat)
-          y += ys_now * $tanh(yl / ys_now);
+          // y_w = sum_q w_q Y_sat tanh(y_lin,q / Y_sat)
+          y += wq[q] * ys_now * $tanh(yl / ys_now);
         end
-        y = y / real'(NWIN) + draw_vos;
+        y = y + draw_vos;
         lv = scan_level(n + curs);
         if (y < lo[lv]) lo[lv] = y;
         if (y > hi[lv]) hi[lv] = y;
@@ -573,11 +619,12 @@ module rx_lane_model (
 
   initial begin
     real x;
-    zq[0] = -1.2815515655446004;
-    zq[1] = -0.5244005127080407;
-    zq[2] = 0.0;
-    zq[3] = 0.5244005127080407;
-    zq[4] = 1.2815515655446004;
+    zq[0] = -1.7320508075688772;
+    zq[1] = 0.0;
+    zq[2] = 1.7320508075688772;
+    wq[0] = 1.0 / 6.0;
+    wq[1] = 2.0 / 3.0;
+    wq[2] = 1.0 / 6.0;
     ready = 1'b0;
     clk2g_o = 1'b0;
     d_o = '0;
@@ -641,12 +688,14 @@ module rx_lane_model (
   // The demux (analog/rx_demux.sp): clk2g rises on the p0 edge that starts a frame; the
   // frame's 26 decisions are on d from its next falling edge (frame start + 750 ps) and are
   // sampled at the rising edge after (+1000 ps). clk2g stops (low) while en = 0.
+  real frame_base;              // the frame's p0 edge at the bench clock (base_j, below)
+  logic [25:0] word_new;
+  longint word_new_first;
+
   initial begin
     longint j;
     real base, t_rise, now;
     int dph;
-    logic [25:0] w;
-    longint first;
     wait (ready);
     j = 0;
     forever begin
@@ -665,30 +714,40 @@ module rx_lane_model (
         continue;
       end
       #((t_rise - now) / PS);
-      now = $realtime * PS;
       if (en_i) begin
-        // fitted numbers at the codes and conditions of this frame
-        if (int'(b_i) != b_done || int'(g_i) != g_done
-            || temp_at(now) - t_done > 0.05 || t_done - temp_at(now) > 0.05
-            || vdd_at(now) - v_done > 1.0e-4 || v_done - vdd_at(now) > 1.0e-4) begin
-          update(int'(b_i), int'(g_i), temp_at(now), vdd_at(now));
-          find_peak();
-        end
+        frame_base = base;
         clk2g_o = 1'b1;
-        decide_frame(base, w, first);
-        frames++;
         #(4.0 * ui / PS);
         clk2g_o = 1'b0;
-        // the previous frame's word, now on d
-        d_o = word_next;
-        word_first = word_next_first;
-        word_next = w;
-        word_next_first = first;
       end else begin
         clk2g_o = 1'b0;
       end
       j++;
     end
+  end
+
+  // The frame's decisions, taken when clk2g rises (a process without delays, so that the
+  // arithmetic runs outside the clock's coroutine).
+  always @(posedge clk2g_o) begin
+    real now;
+    now = $realtime * PS;
+    // fitted numbers at the codes and conditions of this frame
+    if (int'(b_i) != b_done || int'(g_i) != g_done
+        || temp_at(now) - t_done > 0.05 || t_done - temp_at(now) > 0.05
+        || vdd_at(now) - v_done > 1.0e-4 || v_done - vdd_at(now) > 1.0e-4) begin
+      update(int'(b_i), int'(g_i), temp_at(now), vdd_at(now));
+      find_peak();
+    end
+    decide_frame(frame_base, word_new, word_new_first);
+    frames++;
+  end
+
+  // The previous frame's word goes to d when clk2g falls (analog/rx_demux.sp's stage d).
+  always @(negedge clk2g_o) begin
+    d_o = word_next;
+    word_first = word_next_first;
+    word_next = word_new;
+    word_next_first = word_new_first;
   end
 
 endmodule

@@ -106,7 +106,7 @@ module tb_model;
   longint n_target, counted, errors, words, frames0;
   int     shift, bb, gg, cc;
   longint miss[5];
-  bit     counting, settling;
+  bit     counting, settling, settled, done;
   real    cpu0, cpu1, cpu_start;
 
   initial begin
@@ -121,6 +121,8 @@ module tb_model;
     reg_wdata = 32'd0;
     counting = 1'b0;
     settling = 1'b0;
+    settled = 1'b0;
+    done = 1'b0;
     repeat (4) @(posedge refclk);
     rst_n = 1'b1;
     wait (u_lane.ready);
@@ -169,6 +171,8 @@ module tb_model;
              bb, gg, cc, 1e3 * u_lane.scan_mean[0][cc], 1e3 * u_lane.scan_mean[1][cc],
              1e3 * u_lane.scan_mean[2][cc], 1e3 * u_lane.scan_mean[3][cc],
              1e3 * u_lane.scan_eye[0][cc], 1e3 * u_lane.scan_eye[1][cc], 1e3 * u_lane.scan_eye[2][cc]);
+    $display("# pulse: %0d UI kept (%.2f%% of |p| left out), near taps %0d symbols",
+             u_lane.np_used / 64, 100.0 * u_lane.tail_cut, u_lane.jn);
 `else
     // rx_logic trains from reset: wait for its status (the model bench's training rows)
     wait (status != 8'd0);
@@ -178,7 +182,7 @@ module tb_model;
     words = 0;
     for (int i = 0; i < 5; i++) miss[i] = 0;
     settling = 1'b1;
-    wait (words >= SettleWords);
+    @(posedge settled);
     settling = 1'b0;
     shift = 0;
     for (int i = 1; i < 5; i++) if (miss[i] < miss[shift]) shift = i;
@@ -188,7 +192,7 @@ module tb_model;
     cpu0 = model_cpu_seconds();
     frames0 = u_lane.frames;
     counting = 1'b1;
-    wait (counted >= n_target);
+    @(posedge done);
     counting = 1'b0;
     cpu1 = model_cpu_seconds();
     report();
@@ -207,6 +211,7 @@ module tb_model;
             if (rx_level(half, k) != u_lane.level_of(u_lane.word_first + longint'(4 * half + k + sh)))
               miss[sh + 2]++;
       words++;
+      if (words >= SettleWords) settled = 1'b1;
     end else if (counting) begin
       for (int half = 0; half < 2; half++)
         for (int k = 0; k < 4; k++)
@@ -215,6 +220,7 @@ module tb_model;
               errors++;
             counted++;
           end
+      if (counted >= n_target) done = 1'b1;
     end
   end
 
