@@ -44,10 +44,10 @@ module rx_cdr (
 
   localparam int unsigned FracW = 8;                 // Q8.8 steps
   localparam int unsigned PhW = 16;                  // 8 bits of steps + 8 of fraction
-  // proportional gain, steps per vote unit (Q8.8): 1/4 in acquisition; 3/64 tracking, which
+  // proportional gain, steps per vote unit (Q8.8): 1/4 in acquisition; 5/128 tracking, which
   // keeps the wander at 0.05 UI p-p in tb_rx_cdr's stand-in lane (0.06 UI allowed, R1)
   localparam logic signed [15:0] KpAcq = 16'sd64;
-  localparam logic signed [15:0] KpTrack = 16'sd12;
+  localparam logic signed [15:0] KpTrack = 16'sd10;
   // integral gain, steps a word per vote unit, in 1/4096 (IntFracW): the integrator's finer
   // fraction lets the tracking gain stay small enough for a damped loop while it still holds
   // 100 ppm (0.205 steps a word, 839/4096)
@@ -62,7 +62,7 @@ module rx_cdr (
   localparam logic [PhW-1:0] PhaseHome = '0;
   localparam logic [7:0] LockWords = 8'd127;        // 128 words a lock window
   localparam logic [11:0] LockMinAbs = 12'd64;      // at least half a vote unit a word
-  localparam int unsigned LockRatio = 4;            // net vote under a quarter of all votes
+  localparam int unsigned LockRatio = 2;            // net vote under half of all votes
 
   // ---- detector ------------------------------------------------------------------------------
   logic [1:0] d_before [8];    // level of symbol 4m - 1

@@ -9,9 +9,10 @@
 //   Acq     boost and gain at mid codes (full training), levels from their seeds: quantile
 //           acquisition for AcqQuantWords, then decision-directed; CDR at acquisition gains;
 //           ends on lock (CDR lock and ordered levels) after AcqMinWords
-//   Boost   (full training) every boost code from 0 to 15 with CDR and levels running: settle
-//           BoostSettleWords, then the error slicer's score over ScoreSamples symbols (fewest
-//           outside the band is best, rx_levels); the boost is the middle of the best codes
+//   Boost   (full training) boost codes 0, 3, .., 15, then the best one's two neighbours,
+//           with CDR and levels running: settle BoostSettleWords, then the error slicer's
+//           score over ScoreSamples symbols (fewest outside the band is best, rx_levels);
+//           the boost is the best-scored code
 //   Gain    (full training) steps the gain toward SpanTarget (L3 - L0) after GainSettleWords
 //           a step, and keeps the code nearer the target of the two about the crossing
 //   Settle  levels and CDR re-settle; ends on lock after SettleMinWords
@@ -90,12 +91,21 @@ module rx_train (
   localparam logic [15:0] AcqQuantWords = 16'd768;
   localparam logic [15:0] AcqMinWords = 16'd1024;
   localparam logic [15:0] AcqTimeout = 16'd8192;
-  // boost search: a code's change moves the levels by about 10%: 256 words at the settle
-  // step; 512 scored symbols give the outside fraction to 1/512
-  localparam logic [15:0] BoostSettleWords = 16'd256;
-  localparam logic [15:0] ScoreSamples = 16'd512;
+  // boost search: codes 0, 3, 6, 9, 12, 15, then the best one's two neighbours (8 codes, not
+  // 16: the search is most of the training time). A change moves the levels by up to about
+  // 20%: 192 words at the settle step; then 256 scored symbols (about 256 words: a level's
+  // score slots give about 24 symbols each)
+  localparam logic [3:0]  BoostStride = 4'd3;
+  localparam logic [1:0]  PassCoarse = 2'd0;
+  localparam logic [1:0]  PassLow = 2'd1;
+  localparam logic [1:0]  PassHigh = 2'd2;
+  localparam logic [1:0]  PassDone = 2'd3;
+  localparam logic [15:0] BoostSettleWords = 16'd192;
+  localparam logic [15:0] ScoreSamples = 16'd256;
   localparam logic [15:0] BoostCodeTimeout = 16'd2048;   // a code's settle and score
-  localparam logic [15:0] GainSettleWords = 16'd384;
+  // a gain code moves the outer levels by about 5 steps: 512 words at the settle step let
+  // each level follow (about 1.5 steps a visit, a visit every 64 words)
+  localparam logic [15:0] GainSettleWords = 16'd512;
   localparam logic [15:0] GainStepTimeout = 16'd1024;
   localparam logic [15:0] SettleMinWords = 16'd512;
   localparam logic [15:0] SettleTimeout = 16'd8192;
@@ -116,7 +126,9 @@ module rx_train (
   logic scoring_q, scoring_d;           // boost: scoring (else settling)
   logic [15:0] sc_out_q, sc_out_d, sc_tot_q, sc_tot_d;
   logic [15:0] best_q, best_d;          // the best score so far
-  logic [3:0] best_lo_q, best_lo_d, best_hi_q, best_hi_d;
+  logic [3:0] best_code_q, best_code_d;  // the best-scored boost code so far
+  logic [3:0] centre_q, centre_d;        // the best code of the coarse pass
+  logic [1:0] pass_q, pass_d;
   logic gain_dir_q, gain_dir_d;         // 1: stepping up
   logic gain_first_q, gain_first_d;
   logic [8:0] prev_span_q, prev_span_d;
@@ -141,8 +153,9 @@ module rx_train (
     sc_out_d = sc_out_q;
     sc_tot_d = sc_tot_q;
     best_d = best_q;
-    best_lo_d = best_lo_q;
-    best_hi_d = best_hi_q;
+    best_code_d = best_code_q;
+    centre_d = centre_q;
+    pass_d = pass_q;
     gain_dir_d = gain_dir_q;
     gain_first_d = gain_first_q;
     prev_span_d = prev_span_q;
@@ -188,8 +201,8 @@ module rx_train (
               b_d = 4'd0;
               scoring_d = 1'b0;
               best_d = 16'hffff;
-              best_lo_d = 4'd0;
-              best_hi_d = 4'd0;
+              best_code_d = 4'd0;
+              pass_d = PassCoarse;
             end else if (search_q && !ovr_g_en_i) begin
               state_d = StGain;
               gain_first_d = 1'b1;
@@ -213,23 +226,44 @@ module rx_train (
               sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
             end
             if (sc_tot_q >= ScoreSamples) begin
-              // the code's score; equal scores on neighbouring codes widen the best run
+              // the code's score: fewer outside the band is better; a tie keeps the first
               if (sc_out_q < best_q) begin
                 best_d = sc_out_q;
-                best_lo_d = b_q;
-                best_hi_d = b_q;
-              end else if ((sc_out_q == best_q) && (b_q == best_hi_q + 4'd1)) begin
-                best_hi_d = b_q;
+                best_code_d = b_q;
               end
               scoring_d = 1'b0;
               timer_d = 16'd0;
-              if (b_q == LastCode) begin
+              // the next code: the coarse pass, then the best coarse code's neighbours
+              unique case (pass_q)
+                PassCoarse: begin
+                  if (b_q <= LastCode - BoostStride) begin
+                    b_d = b_q + BoostStride;
+                  end else begin
+                    centre_d = best_code_d;
+                    if (best_code_d != 4'd0) begin
+                      pass_d = PassLow;
+                      b_d = best_code_d - 4'd1;
+                    end else begin
+                      pass_d = PassHigh;
+                      b_d = best_code_d + 4'd1;
+                    end
+                  end
+                end
+                PassLow: begin
+                  if (centre_q != LastCode) begin
+                    pass_d = PassHigh;
+                    b_d = centre_q + 4'd1;
+                  end else begin
+                    pass_d = PassDone;
+                  end
+                end
+                default: pass_d = PassDone;
+              endcase
+              if (pass_d == PassDone) begin
+                b_d = best_code_d;
                 if (ovr_g_en_i) state_d = StSettle;
                 else state_d = StGain;
                 gain_first_d = 1'b1;
-                b_d = 4'((5'(best_lo_d) + 5'(best_hi_d)) >> 1);
-              end else begin
-                b_d = b_q + 4'd1;
               end
             end
           end
@@ -339,8 +373,9 @@ module rx_train (
       sc_out_q <= 16'd0;
       sc_tot_q <= 16'd0;
       best_q <= 16'hffff;
-      best_lo_q <= 4'd0;
-      best_hi_q <= 4'd0;
+      best_code_q <= 4'd0;
+      centre_q <= 4'd0;
+      pass_q <= PassCoarse;
       gain_dir_q <= 1'b0;
       gain_first_q <= 1'b0;
       prev_span_q <= 9'd0;
@@ -357,8 +392,9 @@ module rx_train (
       sc_out_q <= sc_out_d;
       sc_tot_q <= sc_tot_d;
       best_q <= best_d;
-      best_lo_q <= best_lo_d;
-      best_hi_q <= best_hi_d;
+      best_code_q <= best_code_d;
+      centre_q <= centre_d;
+      pass_q <= pass_d;
       gain_dir_q <= gain_dir_d;
       gain_first_q <= gain_first_d;
       prev_span_q <= prev_span_d;

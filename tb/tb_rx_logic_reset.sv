@@ -163,8 +163,9 @@ module tb_rx_logic_reset;
     if (failures == 0) begin
       $display("tb_rx_logic_reset: PASS");
       $finish;
+    end else begin
+      $fatal(1, "tb_rx_logic_reset: FAIL %0d", failures);
     end
-    $fatal(1, "tb_rx_logic_reset: FAIL %0d", failures);
   end
 
 endmodule

@@ -53,22 +53,33 @@ module tb_rx_trim;
   real noise_sd;
   int  dead_slicer;       // -1: none
   int  failures = 0;
-  int  seed;
+  int unsigned seed;
   logic signed [7:0] code_pipe [CODE_LAT][NSL];
 
   // seeds have readable names: a name's characters folded into an integer
-  function automatic int seed_of(input string name);
-    int h;
+  function automatic int unsigned seed_of(input string name);
+    int unsigned h;
     h = 5381;
-    for (int k = 0; k < name.len(); k++) h = h * 33 + int'(name[k]);
+    for (int k = 0; k < name.len(); k++) h = h * 33 + 32'(name[k]);
     return h;
+  endfunction
+
+  // xorshift32 on the seed: the same numbers under Icarus and Verilator
+  function automatic int unsigned rnd();
+    int unsigned x;
+    x = seed;
+    if (x == 0) x = 32'h9e37_79b9;
+    x = x ^ (x << 13);
+    x = x ^ (x >> 17);
+    x = x ^ (x << 5);
+    seed = x;
+    return x;
   endfunction
 
   function automatic real gauss();
     real u1, u2;
-    u1 = ($urandom(seed) % 1000000 + 1) / 1000001.0;
-    u2 = ($urandom(seed) % 1000000) / 1000000.0;
-    seed = seed + 1;
+    u1 = (rnd() % 1000000 + 1) / 1000001.0;
+    u2 = (rnd() % 1000000) / 1000000.0;
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307 * u2);
   endfunction
 
@@ -113,7 +124,7 @@ module tb_rx_trim;
     seed = seed_of(name);
     noise_sd = sd;
     dead_slicer = -1;
-    for (int i = 0; i < NSL; i++) off[i] = (($urandom(seed) % 5001) / 100.0) - 25.0;
+    for (int i = 0; i < NSL; i++) off[i] = ((rnd() % 5001) / 100.0) - 25.0;
     run_trim(words);
     check(done && !fail, $sformatf("%s: done=%0b fail=%0b", name, done, fail));
     worst = 0.0;
@@ -135,7 +146,7 @@ module tb_rx_trim;
     seed = seed_of(name);
     noise_sd = NOISE_STEPS;
     dead_slicer = dead ? bad : -1;
-    for (int i = 0; i < NSL; i++) off[i] = (($urandom(seed) % 2001) / 100.0) - 10.0;
+    for (int i = 0; i < NSL; i++) off[i] = ((rnd() % 2001) / 100.0) - 10.0;
     if (!dead) off[bad] = bad_off;
     run_trim(words);
     $display("tb_rx_trim: %s: stopped after %0d words, fail=%0b sat=%013b", name, words,
@@ -170,8 +181,9 @@ module tb_rx_trim;
     if (failures == 0) begin
       $display("tb_rx_trim: PASS");
       $finish;
+    end else begin
+      $fatal(1, "tb_rx_trim: FAIL %0d checks", failures);
     end
-    $fatal(1, "tb_rx_trim: FAIL %0d checks", failures);
   end
 
 endmodule
