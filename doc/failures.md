@@ -196,3 +196,43 @@ blocks last.
 - **rx_regs passed `verilator --lint-only -Wall` but Icarus refused it** (a signal used above its
   declaration), and a loop that ran the bench after a failed build ran the stale build. Fix:
   declared before use; the bench commands chain the build and the run with `&&`.
+
+## Logic: rx_trim, rx_levels, rx_cdr, rx_train
+
+- **rx_trim ended up to 0.28 step from the offset in tb_rx_trim, noise on.** Cause: the slicer
+  sees the rounded code, so the accumulator settles at the rounding boundary between the two
+  codes it dithers over (x.5), not at the fraction where the slicer reads 50% ones; its mean is
+  that boundary. Fix: the trim is the mean of the applied codes over the last 256 words; worst
+  error 0.05-0.08 step.
+- **tb_rx_cdr's stand-in lane gave samples of 1e14 steps.** Cause: in SystemVerilog the unary
+  minus binds tighter than `**`, so `$exp(-(x/w) ** 2)` is `exp(+(x/w)^2)`. Fix: the product
+  written out.
+- **tb_rx_train under Verilator sent one symbol over and over.** Cause: `$urandom(seed)` does not
+  update its seed argument in Verilator as it does in Icarus. Fix: the benches draw from their
+  own xorshift on a named seed, alike in both.
+- **Verilator ran `$fatal` after `$finish` in the same block.** Cause: `$finish` ends the run
+  only at the end of the time step. Fix: if/else.
+- **rx_cdr's wander was 0.09-0.16 UI p-p in tb_rx_cdr (limit 0.06, R1)** with a tracking gain of
+  1/8 step a vote unit and an integral gain of 1/256. Cause: the detector gives about 1.5 sign
+  votes a word (phase-0 symbols at the level under test, in usable words), so the phase walks
+  by the gain each vote; and the integral gain left the loop underdamped. Fix: 5/128 step a
+  vote unit and 1/4096 step a word a vote unit (the integrator carries 12 fraction bits):
+  0.042-0.055 UI p-p from eight starting phases with 100 ppm.
+- **rx_cdr does not hold the mask's 1.5 UI at 640 kHz in tb_rx_cdr's stand-in lane** (not
+  fixed; a figure, not a check, in that bench). With the SJ starting from zero: at the tracking
+  gains and at the acquisition gains (1/4 step a vote unit, 1/256) the instant slips across the
+  whole UI; 1 step a vote unit with an integral of 1/16 keeps it within -0.24..0.28 UI; 1.5 UI
+  at 64 kHz stays within -0.07..0.10 UI at the acquisition gains. Cause: the slope to follow is
+  0.77 steps a word plus 0.2 for 100 ppm, and with about 1.5 sign votes a word the proportional
+  gain that follows it is about 25 times the one that keeps the wander within 0.06 UI p-p. The
+  one error slicer, stepped through four levels, is the limit; the model bench's jitter rows
+  are the judge.
+- **tb_rx_train's boost search chose 12 to 15 where the stand-in's best eye was at 11**, from
+  some starting phases. Cause: the stand-in had a fixed pre-cursor and a boost-dependent
+  post-cursor, and Mueller-Muller locks where the two are equal, so the best code depended on
+  where the loop sampled. Fix (the bench): boost moves both cursors alike; the search then
+  finds 11 (12 once) from eight starting phases.
+- **The boost search took 25 us of a 30 us training.** Cause: 16 codes, each 256 words of
+  settling and 512 scored symbols (about a symbol a word). Fix: codes 0, 3, .., 15, then the
+  best one's two neighbours, 192 words of settling and 256 symbols: training from reset in
+  16.1 us in tb_rx_train.
