@@ -1,4 +1,8 @@
-// tb_rx_cdr: rx_cdr with rx_levels against a behavioural lane (Icarus: iverilog -g2012).
+// tb_rx_cdr: rx_cdr with rx_levels against a behavioural lane.
+// Run: verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module tb_rx_cdr
+//      -Mdir build/vtb_rx_cdr tb/tb_rx_cdr.sv rtl/rx_levels.sv rtl/rx_cdr.sv &&
+//      build/vtb_rx_cdr/Vtb_rx_cdr   (30 CPU s to build, 1 to run; Icarus runs it alike in
+//      about 4 CPU minutes)
 //
 // The stand-in lane: PAM4 symbols a_i in {-3, -1, 1, 3} (a random period of 8191 from a named
 // seed) through a pulse h(x) = H0 * exp(-(x / PulseW)^2) (x in UI; h(+-1) = 0.13 H0, a symmetric

@@ -1,8 +1,10 @@
-// tb_rx_logic_reset: the logic's reset test (Icarus: iverilog -g2012).
+// tb_rx_logic_reset: the logic's reset test.
+// Run: iverilog -g2012 -o build/tb_rx_logic_reset.vvp tb/tb_rx_logic_reset.sv rtl/*.sv &&
+//      vvp -n build/tb_rx_logic_reset.vvp   (about 15 CPU s)
 //
 // rx_logic with refclk at 500 MHz, a stand-in clk2g at 2 GHz (free-running, as the lane gives
-// it while en = 1) and random decisions on d_i from a named seed. rst_ni falls at 100 ps (a
-// power-on reset), is released at 20 ns, then dropped again for 50 ns in the middle of the
+// it while en = 1) and random decisions on d_i from a named seed. rst_ni is low from time 0
+// with no edge (a power-on reset), is released at 20 ns, then dropped again for 50 ns in the middle of the
 // training (design review R3) and released. Checks:
 //   - no X or Z on any output of rx_logic at any edge of refclk or clk2g from SettlePs after
 //     the first release to the end, the second reset included. The phase code has no reset
@@ -28,7 +30,7 @@ module tb_rx_logic_reset;
 
   logic refclk = 1'b0;
   logic clk2g = 1'b0;
-  logic rst_n = 1'b1;     // dropped at 100 ps: the edge a power-on reset gives
+  logic rst_n = 1'b0;     // low from time 0, with no edge: a power-on reset
   logic [25:0] d = '0;
   logic we = 1'b0, re = 1'b0;
   logic [7:0] addr = '0;
@@ -98,8 +100,7 @@ module tb_rx_logic_reset;
     logic [7:0] held;
     int edges;
     seed = seed_of("logic-reset-decisions");
-    #100 rst_n = 1'b0;
-    #(FirstRelease - 100);
+    #FirstRelease;
     @(negedge refclk) rst_n = 1'b1;
     #SettlePs;
     checking = 1'b1;

@@ -1,5 +1,8 @@
-// tb_rx_train: rx_train with rx_trim, rx_levels and rx_cdr against a behavioural lane
-// (Icarus: iverilog -g2012; or Verilator --binary --timing).
+// tb_rx_train: rx_train with rx_trim, rx_levels and rx_cdr against a behavioural lane.
+// Run: verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module tb_rx_train
+//      -Mdir build/vtb_rx_train tb/tb_rx_train.sv rtl/rx_trim.sv rtl/rx_levels.sv rtl/rx_cdr.sv
+//      rtl/rx_train.sv && build/vtb_rx_train/Vtb_rx_train   (35 CPU s to build, 5 to run;
+//      Icarus reads it too, but needs about half an hour)
 //
 // The stand-in lane, a word at a time, in the format of rx_deser's word:
 //   signal  y = Gain(g) * sum_i a_i h_b(t (1 + Ppm) - i) + noise, in slicer code steps, with

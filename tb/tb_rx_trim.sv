@@ -1,4 +1,6 @@
-// tb_rx_trim: rx_trim against thirteen behavioural slicers (Icarus or Verilator --timing).
+// tb_rx_trim: rx_trim against thirteen behavioural slicers.
+// Run: iverilog -g2012 -o build/tb_rx_trim.vvp tb/tb_rx_trim.sv rtl/rx_trim.sv &&
+//      vvp -n build/tb_rx_trim.vvp   (about 15 CPU s)
 //
 // Stand-in for the lane with zero=1: slicer i decides 1 when its input, noise alone, lies
 // above code * LSB + offset_i, i.e. when noise > code + off_i in code steps. The code reaches

@@ -203,7 +203,7 @@ blocks last.
   sees the rounded code, so the accumulator settles at the rounding boundary between the two
   codes it dithers over (x.5), not at the fraction where the slicer reads 50% ones; its mean is
   that boundary. Fix: the trim is the mean of the applied codes over the last 256 words; worst
-  error 0.05-0.08 step.
+  error 0.05-0.08 step (tb_rx_trim under Icarus, its header's command).
 - **tb_rx_cdr's stand-in lane gave samples of 1e14 steps.** Cause: in SystemVerilog the unary
   minus binds tighter than `**`, so `$exp(-(x/w) ** 2)` is `exp(+(x/w)^2)`. Fix: the product
   written out.
@@ -217,7 +217,8 @@ blocks last.
   votes a word (phase-0 symbols at the level under test, in usable words), so the phase walks
   by the gain each vote; and the integral gain left the loop underdamped. Fix: 5/128 step a
   vote unit and 1/4096 step a word a vote unit (the integrator carries 12 fraction bits):
-  0.042-0.055 UI p-p from eight starting phases with 100 ppm.
+  0.042-0.055 UI p-p from eight starting phases with 100 ppm (tb_rx_cdr under Verilator, its
+  header's command, commit 1cb7819).
 - **rx_cdr does not hold the mask's 1.5 UI at 640 kHz in tb_rx_cdr's stand-in lane** (not
   fixed; a figure, not a check, in that bench). With the SJ starting from zero: at the tracking
   gains and at the acquisition gains (1/4 step a vote unit, 1/256) the instant slips across the
@@ -235,4 +236,29 @@ blocks last.
 - **The boost search took 25 us of a 30 us training.** Cause: 16 codes, each 256 words of
   settling and 512 scored symbols (about a symbol a word). Fix: codes 0, 3, .., 15, then the
   best one's two neighbours, 192 words of settling and 256 symbols: training from reset in
-  16.1 us in tb_rx_train.
+  16.1 us (tb_rx_train under Verilator, its header's command, commit 1cb7819).
+
+## The real-number model (model/rx_lane_model.sv, model/fit.py)
+
+- **The model's eyes read a third of the linear model's** (25 mV against 82 mV at 7 dB, tt).
+  Cause: the front end's impulse response is the inverse transform of a response cut at
+  64 GHz, which rings before its zero time; that part wrapped to the end of the 2 ns window,
+  so the composite pulse lost its first 2 UI and carried a false echo 2 ns later. Fix: the
+  record starts 2 UI early (fe_t0), with a raised-cosine roll-off from 32 to 64 GHz; the
+  stand-in's eye then reads 77 mV through the slicer window (tb_model, tt, 7 dB).
+- **The fit cost 232 CPU s at one point.** Cause: every ac run repeats the front end's
+  operating point (dynamic gmin stepping, about 0.5 s a chain); the channel deck carried the
+  transistor front end through seven ac runs; each slicer trial solved rx_bias's loops again;
+  and the clock deck's thirteen slicers sat metastable with equal inputs. Fix: one ac run a
+  code set, the channel linear with the CTLE's measured input capacitance, vcm and vr as ideal
+  sources at rx_bias's operating point, and the slicers' clock pins as their measured charge.
+- **The slicer's threshold search aborted at ss-like points** ("Timestep too small" at
+  -40 C, 0.665 V, tt process, node xs.ckb) with the trapezoidal rule and a 5 ps largest step.
+  Fix: Gear integration and a 2 ps largest step in the slicer decks.
+- **The model ran 55,000 symbols a CPU second** against 10^6. Cause: the stand-in's search
+  interpolated the pulse for every symbol and window point, and Verilator keeps the locals of
+  any function called from a process with delays in that process's coroutine frame, in
+  memory. Fix: the decisions move to an `always @(posedge clk2g_o)` process without delays;
+  tap tables for each of the 64 sub-positions of the instant (near taps at the window's three
+  Gauss-Hermite points, far taps once); SJ applied to the instant; about 1.0e6 to 1.2e6
+  symbols a CPU second with eight processes on eight cores.
