@@ -8,36 +8,41 @@ model/rx_lane_model.sv reads at run time (architecture, "Model").
 Method, in the order it runs. Every deck is built on the corner's header (models, corner
 parameters) with its .temp and vdd replaced by the fit point's; the fit points are -40, 25 and
 125 C by 0.665, 0.700 and 0.735 V (the specification's span, review P4) at the corner's process
-and passive spread. Numbers come from these benches (the fit file names each record's bench):
+and passive spread (--points all, the model bench), or the corner's own point alone (--points
+own, the lane bench: architecture, "Model"). The fit file names each record's bench.
 
-1. channel (one ngspice, 7 ac runs): driver (50 ohm a leg), bench/channel.sp at len for 1..7 dB
-   (its header's table), pad_esd, and the front end (rx_term, rx_bias, rx_ctle at boost 8,
-   rx_vga at gain 8, slicer inputs and wire loads) at the corner's own temperature and supply.
-   H_ch(f) = v(pin,nin) / (open-circuit differential drive); times the spectrum of one 62.5 ps
-   symbol with 15 ps edges and inverse-transformed on a UI/64 grid, it is the channel's pulse
-   at the CTLE input from the driver's symbol start (its whole delay kept).
-2. front end (one ngspice a fit point: one op, one ac, one dc sweep): 32 chains rx_ctle ->
-   rx_vga on one rx_bias, driven from one ideal differential source at vcm: boost 0..15 at
-   gain 8, and gain 0..15 at boost 8. The CTLE's input is a gate, so v(vop,von)/v(in) does not
-   depend on the channel in front of it. h_fe(b) is the inverse transform of v(vop,von)/v(in)
-   (the chain's impulse response on the UI/64 grid, its delay kept); the gain code enters as
-   the ratio of the gain chains' DC gains to gain 8's (the fit prints how far that ratio
-   departs from the measured ratio up to 16 GHz). Compression: a dc sweep of the input over
-   +-0.3 V, each gain chain fitted by y = Y_sat tanh(G x / Y_sat) (least squares).
-3. slicer, run A (one ngspice a fit point, bisections inside .control): one rx_slicer on
-   rx_bias, inputs driven stiffly at vcm +- v/2, clock 4 GHz with 15 ps edges. Thresholds at
-   (s, m) = (0, 40) and (1, 40): offset = their mean, LSB = their difference / 80. Aperture
-   t_ap: the instant (after the clk pin's 50% rising point) at which a 20 mV step about the
-   offset is decided (a small input near the threshold, review L5).
-4. slicer, run B: the window (review L3): a 300 mV step (-150 to +150 mV, and back) against
-   the code nearest a 100 mV threshold. The rising step is decided high while the weight before
-   it is below (150 - thr)/300, the falling step while it is above (150 + thr)/300, so the two
-   flip instants are two quantiles of the decision's weighting; a Gaussian through them gives
-   sigma, and the 10-90% width 2.563 sigma.
-5. clock buffers (one ngspice a fit point): rx_clkbuf with thirteen rx_slicer clock pins (4
-   on p0, 3 on p1..p3, inputs at vcm), each phase also with one demux pin inverter load
-   replaced by its 0.3 fF and the route estimate; t_clk,k is the delay from ck_k's 50% rising
-   point to p_k's, mean over the last nanosecond.
+1. front end at the corner's own point (two ngspice runs): chains rx_ctle -> rx_vga on one
+   rx_bias, each with the lane's loads (wire, route, thirteen slicer inputs), driven from one
+   ideal differential source at vcm. Run A: the 16 boost codes at gain 8, one ac run (DC and
+   128 points to 64 GHz); the CTLE's input is a gate, so v(vop,von)/v(in) does not depend on
+   the channel in front of it, and a probe on one chain gives the CTLE's input capacitance.
+   Run B: gain codes 0, 4, 8, 12, 15 at boost 8, ac and a dc sweep over +-0.3 V: the gain code
+   enters as the ratio of DC gains to gain 8's (the codes between interpolated; the fit prints
+   how far the ratio departs from the measured one up to 16 GHz), and the compression as
+   y = Y_sat tanh(G x / Y_sat), least squares.
+2. channel (one ngspice, 7 ac runs, linear): driver (50 ohm a leg), bench/channel.sp at len for
+   1..7 dB (its header's table), pad_esd, rx_term's legs and the CTLE's input capacitance.
+   H_ch(f) = v(pin,nin) / (open-circuit differential drive), times the spectrum of one 62.5 ps
+   symbol with 15 ps edges, inverse-transformed on the UI/64 grid: the channel's pulse at the
+   CTLE input from the driver's symbol start, its whole delay kept.
+3. front end at every other point: the boost 8, gain 8 chain alone (ac and dc sweep). There,
+   H_b = H_b(own) * H_8,8(point) / H_8,8(own), and Y_sat scales as the chain's Y_sat.
+   Each h_fe(b) is the inverse transform (raised-cosine roll-off from 32 to 64 GHz) on the
+   UI/64 grid, kept from 2 UI before its zero time (the band-limited response rings early).
+4. slicer (bisections inside .control; vcm and vr from rx_bias's operating point at the point,
+   as ideal sources, so each trial's operating point is the slicer's alone): thresholds at
+   (s, m) = (0, 40) and (1, 40), offset = their mean, LSB = their difference / 80; t_ap, the
+   instant after the clk pin's 50% rising point at which a 20 mV step about the offset is
+   decided (a small input near the threshold, review L5). At the corner's own point also the
+   window (review L3): a 300 mV step (-150 to +150 mV, and back) against the code nearest
+   +100 mV. The rising step is decided high while the weight before it is below
+   (150 - thr)/300, the falling step while it is above (150 + thr)/300, so the two flip
+   instants are two quantiles of the decision's weighting; a Gaussian through them gives
+   sigma (10-90% width 2.563 sigma), used at every point. At the other points the searches
+   start in a narrow bracket about the own point's figures and widen when it does not hold.
+5. clock buffers: a slicer's clk pin as a capacitance (the charge of one rising edge over
+   vdd); rx_clkbuf into 4 (p0) or 3 pins, the demux's pin (0.3 fF), wire and route; t_clk,k
+   is the delay from ck_k's 50% rising point to p_k's, the mean over the last 0.5 ns.
 
 The mismatch draw (per-slicer offsets and LSBs, the vop/von offset, per-phase skews) is not
 measured here yet: its records are written as zero (no draw), and named as such.
@@ -387,7 +392,7 @@ def slicer_deck(lines, nets, hdr, title, s, m, body):
         "Xs inp inn ck vr s " + " ".join(f"m{j}" for j in range(7)) + " q qb vdd 0 rx_slicer",
         f"Vs s 0 {{{s}*vdd}}",
         *[f"Vm{j} m{j} 0 {{{v}*vdd}}" for j, v in enumerate(bits(m, 7))],
-        "Cq q 0 1.5f", "Cqb qb 0 1.5f", lane.OPTIONS,
+        "Cq q 0 1.5f", "Cqb qb 0 1.5f", lane.OPTIONS_TRAN,
         f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})",
         body, ".end", ""])
 
@@ -407,45 +412,62 @@ TX_LO, TX_HI, TX_STEPS = 80e-12, 230e-12, 8     # step instants searched: 0.6 ps
 T50 = 100e-12 + EDGE / 2                         # the clk pin's 50% rising point in these decks
 
 
-def flip_time(run, hdr, nets, lines, vdd, name, s, m, va, vb):
+def flip_time(run, hdr, nets, lines, vdd, name, s, m, va, vb, guess=None):
     """Bisection on the time of an input step va -> vb (differential, about vcm): returns the
-    step's midpoint, after the clk pin's 50% point, at which the decision flips."""
+    step's midpoint, after the clk pin's 50% point, at which the decision flips. With a guess
+    (the same figure at the corner's own point) it searches +-16 ps about it in 5 steps, and
+    searches the whole range when that did not bracket."""
     high = "lo" if vb > va else "hi"      # a rising step decided high: the flip is later
-    body = "\n".join([
-        ".param tx=100p", f"Vip inp vcm PWL(0 {va:.6f} {{tx}} {va:.6f} {{tx+2p}} {vb:.6f})", "Vin inn vcm 0",
-        ".control", f"let vdd_half = {vdd / 2}",
-        *bisect("tx", TX_LO, TX_HI, TX_STEPS, "1p 330p 0 1p", high, "flip_s"), ".endc"])
-    text = ngspice(run, name, slicer_deck(lines, nets, hdr, name, s, m, body))
-    mt = re.search(r"flip_s\s+(\S+)", text)
-    if not mt:
-        raise BenchError(f"{name}: no result")
-    t = float(mt.group(1))
-    res = (TX_HI - TX_LO) / 2 ** TX_STEPS
-    if not (TX_LO + 1.5 * res < t < TX_HI - 1.5 * res):
-        raise BenchError(f"{name}: the step's instant was not bracketed ({t * 1e12:.1f} ps)")
-    return t + 1e-12 - T50                 # the step's midpoint is tx + 1 ps
+    tries = [(TX_LO, TX_HI, TX_STEPS)]
+    if guess is not None:
+        g = guess - 1e-12 + T50
+        tries.insert(0, (g - 16e-12, g + 16e-12, 5))
+    for lo, hi, steps in tries:
+        body = "\n".join([
+            ".param tx=100p", f"Vip inp vcm PWL(0 {va:.6f} {{tx}} {va:.6f} {{tx+2p}} {vb:.6f})", "Vin inn vcm 0",
+            ".control", f"let vdd_half = {vdd / 2}",
+            *bisect("tx", lo, hi, steps, "1p 330p 0 1p", high, "flip_s"), ".endc"])
+        text = ngspice(run, name, slicer_deck(lines, nets, hdr, name, s, m, body))
+        mt = re.search(r"flip_s\s+(\S+)", text)
+        if not mt:
+            raise BenchError(f"{name}: no result")
+        t = float(mt.group(1))
+        res = (hi - lo) / 2 ** steps
+        if lo + 1.5 * res < t < hi - 1.5 * res:
+            return t + 1e-12 - T50             # the step's midpoint is tx + 1 ps
+    raise BenchError(f"{name}: the step's instant was not bracketed ({t * 1e12:.1f} ps)")
 
 
-def fit_slicer(run, base, nets, temp, vdd, tag, lines, window):
+def fit_slicer(run, base, nets, temp, vdd, tag, lines, window, guess=None):
+    """Offset, LSB and t_ap at a point (and the window at the corner's own point). With a
+    guess (the own point's figures) the searches start in a narrow bracket about it."""
     hdr = header_at(run, base, temp, vdd)
     # thresholds at (s, m) = (0, 40) and (1, 40): one deck each, bisection on the input
     res = {}
-    for s, lo, hi in ((0, 0.03, 0.27), (1, -0.27, -0.03)):
-        body = "\n".join([".param vin=0", "Bip inp 0 V = v(vcm) + vin/2", "Bin inn 0 V = v(vcm) - vin/2",
-                          ".control", f"let vdd_half = {vdd / 2}",
-                          *bisect("vin", lo, hi, 9, "1p 330p 0 5p", "hi", "threshold_v"), ".endc"])
-        text = ngspice(run, f"fit_slc_{tag}_s{s}", slicer_deck(lines, nets, hdr, f"slicer threshold s={s} m=40", s, 40, body))
-        mt = re.search(r"threshold_v\s+(\S+)", text)
-        if not mt:
-            raise BenchError(f"slicer {tag}: threshold not found (s={s})")
-        res[s] = float(mt.group(1))
-        if not (lo + 0.001 < res[s] < hi - 0.001):
+    for s in (0, 1):
+        tries = [((0.03, 0.27) if s == 0 else (-0.27, -0.03), 9)]
+        if guess is not None:
+            g = guess[0] + (40 if s == 0 else -40) * guess[1]
+            tries.insert(0, ((g - 0.015, g + 0.015), 6))
+        for (lo, hi), steps in tries:
+            body = "\n".join([".param vin=0", "Bip inp 0 V = v(vcm) + vin/2", "Bin inn 0 V = v(vcm) - vin/2",
+                              ".control", f"let vdd_half = {vdd / 2}",
+                              *bisect("vin", lo, hi, steps, "1p 330p 0 2p", "hi", "threshold_v"), ".endc"])
+            text = ngspice(run, f"fit_slc_{tag}_s{s}", slicer_deck(lines, nets, hdr, f"slicer threshold s={s} m=40", s, 40, body))
+            mt = re.search(r"threshold_v\s+(\S+)", text)
+            if not mt:
+                raise BenchError(f"slicer {tag}: threshold not found (s={s})")
+            res[s] = float(mt.group(1))
+            if lo + 1.5 * (hi - lo) / 2 ** steps < res[s] < hi - 1.5 * (hi - lo) / 2 ** steps:
+                break
+        else:
             raise BenchError(f"slicer {tag}: threshold at the search's end (s={s}: {res[s]})")
     off, lsb = (res[0] + res[1]) / 2, (res[0] - res[1]) / 80
     if not lsb > 0:
         raise BenchError(f"slicer {tag}: LSB not positive ({lsb})")
     # aperture for a small input near the threshold: a 20 mV step about the offset, code 0
-    t_ap = flip_time(run, hdr, nets, lines, vdd, f"fit_slc_{tag}_ap", 0, 0, off - 0.010, off + 0.010)
+    t_ap = flip_time(run, hdr, nets, lines, vdd, f"fit_slc_{tag}_ap", 0, 0, off - 0.010, off + 0.010,
+                     None if guess is None else guess[2])
     sigma = None
     if window:
         # the window: 300 mV steps against the code nearest +100 mV (review L3)
@@ -472,20 +494,33 @@ def fit_slicer(run, base, nets, temp, vdd, tag, lines, window):
 # 5. clock buffers
 # ----------------------------------------------------------------------------------------
 
+def slicer_pin(run, hdr, nets, lines, vdd, tag):
+    """One slicer's clk pin as a capacitance: the charge its rising edge draws from an ideal
+    clock (inputs 50 mV apart, so that it decides at once), over vdd."""
+    body = "\n".join(["Vsp inp vcm 0.025", "Vsn inn vcm -0.025", ".control", "tran 0.5p 240p 0 1p",
+                      "let ick = -i(Vck)", "meas tran qck integ ick from=95p to=150p",
+                      "echo \"pin_q $&qck\"", ".endc"])
+    text = ngspice(run, f"fit_pin_{tag}", slicer_deck(lines, nets, hdr, "slicer clk pin", 0, 0, body))
+    mt = re.search(r"pin_q\s+(\S+)", text)
+    if not mt:
+        raise BenchError(f"clock {tag}: the slicer's pin charge not measured")
+    c = float(mt.group(1)) / vdd
+    if not (0.1e-15 < c < 20e-15):
+        raise BenchError(f"clock {tag}: the slicer's clk pin reads {c * 1e15:.2f} fF")
+    return c
+
+
 def fit_clock(run, base, nets, temp, vdd, tag, lines):
+    """rx_clkbuf into its loads: on p_k, its slicers' clk pins (4 on p0, 3 on p1..p3) as the
+    capacitance measured above, the demux's pin inverter (0.3 fF), wire and route."""
     hdr = header_at(run, base, temp, vdd)
+    cpin = slicer_pin(run, hdr, nets, lines, vdd, tag)
     deck = [f"* KOMRIX model fit: clock buffers, {temp:g} C {vdd:g} V", includes(hdr, nets),
             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-            f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
-            "Xk ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd 0 rx_clkbuf", "Vz z 0 0",
-            # the slicers' inputs 50 mV apart: each decides at once (at zero they sit metastable)
-            "Vsp sp vcm 0.025", "Vsn sn vcm -0.025"]
-    phase_of = [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3, 0]
-    for i, k in enumerate(phase_of):
-        deck.append(f"Xs{i} sp sn p{k} vr z z z z z z z z q{i} qb{i} vdd 0 rx_slicer")
-        deck += [f"Cq{i} q{i} 0 1.5f", f"Cqb{i} qb{i} 0 1.5f"]
-    for k in range(4):
-        deck += [f"Cd_p{k} p{k} 0 0.3f", f"Cw_p{k} p{k} 0 {{cwire}}", f"Cr_p{k} p{k} 0 {{cwire*2e-15/0.15e-15}}"]
+            "Xk ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd 0 rx_clkbuf"]
+    for k, n in enumerate((4, 3, 3, 3)):
+        deck += [f"Cs_p{k} p{k} 0 {n * cpin:.5g}", f"Cd_p{k} p{k} 0 0.3f", f"Cw_p{k} p{k} 0 {{cwire}}",
+                 f"Cr_p{k} p{k} 0 {{cwire*2e-15/0.15e-15}}"]
     deck += [lane.clock_sources(0.0), lane.OPTIONS_TRAN,
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "tran 1p 1.0n 0 2p", "wrdata clk_%s.dat v(p0) v(p1) v(p2) v(p3)" % tag, ".endc", ".end", ""]
@@ -498,7 +533,7 @@ def fit_clock(run, base, nets, temp, vdd, tag, lines):
         if len(e) == 0:
             raise BenchError(f"clock {tag}: no rising edge on p{k}")
         out.append(float(np.mean((e - (k * UI + EDGE / 2)) % TCK)))
-    print(f"# clock {tag}: t_clk {', '.join(f'{d * 1e12:.2f}' for d in out)} ps")
+    print(f"# clock {tag}: slicer clk pin {cpin * 1e15:.2f} fF, t_clk {', '.join(f'{d * 1e12:.2f}' for d in out)} ps")
     return out
 
 
@@ -539,9 +574,26 @@ def main():
             pt = None if is_own else fit_fe_point(run, base, nets, t, v, tag)
             fe.append(fe_records(own, pt))
             lines = own_lines if is_own else bias_lines(run, base, nets, t, v, tag)
-            sl = own_slc if is_own else fit_slicer(run, base, nets, t, v, tag, lines, window=False)
+            sl = own_slc if is_own else fit_slicer(run, base, nets, t, v, tag, lines, window=False, guess=own_slc)
             slc.append((sl[0], sl[1], sl[2], own_slc[3]))
             clk.append(fit_clock(run, base, nets, t, v, tag, lines))
+    # self-check: the composite pulse (channel * front end, as the model forms it) against the
+    # product of the two responses in frequency (as bench/lane.py forms a pulse), 7 dB, own point
+    own_c = [i for i, (t, v) in enumerate((t, v) for t in temps for v in vdds)
+             if abs(t - corner["temp"]) < 1e-9 and abs(v - corner["vdd"]) < 1e-9][0]
+    f7, c7 = read_table(run / "ch7.h.dat", ["hre", "him"])
+    worst = 0.0
+    for b in (0, 8, 15):
+        hf = np.interp(f7, own["f"], own["h"][b].real) + 1j * np.interp(f7, own["f"], own["h"][b].imag)
+        h = (c7["hre"] + 1j * c7["him"]) * hf * taper(f7)
+        _, pd = lane.pulse_from_h(f7[1:], h[1:], float(h[0].real))
+        pm = np.convolve(pulses[7], fe[own_c][0][b])
+        i0 = int(round((starts[7] - FE_PRE * DT) / DT))
+        n = min(len(pm), len(pd) - i0)
+        worst = max(worst, float(np.max(np.abs(pm[:n] - pd[i0:i0 + n])) / np.max(np.abs(pd))))
+    print(f"# the composite pulse against the frequency-domain product (7 dB, boost 0, 8, 15): "
+          f"largest difference {worst * 100:.2f}% of the peak")
+    print(f"fit_pulse_error_pct = {worst * 100:.3f}")
     out = ["# KOMRIX model fit file, written by model/fit.py; read by model/rx_lane_model.sv.",
            f"# corner {corner['name']} (process {corner['process']}), {RUNS['count']} ngspice runs.",
            "# Records: key, count, values. Units: seconds, volts. Fit points: index i*3 + j for",

@@ -40,7 +40,8 @@ module rx_lane_model (
   localparam int NCH    = 3072;   // channel pulse samples (48 UI on the UI/64 grid)
   localparam int NFE    = 2048;   // front-end impulse samples (32 UI)
   localparam int NP     = NCH + NFE - 1;
-  localparam longint NSYM = 4096;   // transmitted symbols kept (a ring, a power of two)
+  localparam int NSYMB  = 12;     // transmitted symbols kept: a ring of 2^NSYMB
+  localparam longint NSYM = 64'd1 << NSYMB;
   localparam longint MASK = NSYM - 1;
   localparam int NWIN   = 3;      // points of the slicer's window (Gauss-Hermite, 3 points)
   localparam int JMAX   = NP / 64 + 2;  // taps a pulse can hold, in symbols
@@ -78,7 +79,9 @@ module rx_lane_model (
   real hn[64][NWIN][JMAX];         // near taps at sub-position s and window point q
   real hf[64][JMAX];               // far taps at sub-position s
   int  np_used;                    // samples of p kept
-  real tail_cut;                   // the share of |p| left out
+  /* verilator lint_off UNUSEDSIGNAL */
+  real tail_cut;                   // the share of |p| left out (read by the bench)
+  /* verilator lint_on UNUSEDSIGNAL */
   real p_t0;                       // time of p[0] after the symbol start
   real ys_now;                     // Y_sat at the current codes and conditions
   real off_now, lsb_now, tap_now, sig_now, tclk_now[4];
@@ -95,7 +98,9 @@ module rx_lane_model (
   int  phase_last;
   real t_last;                     // the last sampling instant (assertion: in order)
   longint frames;                  // frames decided (8 symbols each)
-  longint word_first;              // cursor index of the first symbol of the word on d_o
+  /* verilator lint_off UNUSEDSIGNAL */
+  longint word_first;              // cursor index of the first symbol of the word on d_o (bench)
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [25:0] word_next;
   longint word_next_first;
   bit  ready;                      // fit read and conditions set
@@ -103,6 +108,11 @@ module rx_lane_model (
   // the window's points z_q (in sigma) and weights w_q: 3-point Gauss-Hermite, exact for a
   // Gaussian weighting of any polynomial in t up to degree 5
   real zq[NWIN], wq[NWIN];
+
+  // the ring's slot of symbol n
+  function automatic logic [NSYMB-1:0] slot_of(input longint n);
+    return NSYMB'(n & MASK);
+  endfunction
 
   // ------------------------------------------------------------------------------------
   // random numbers: splitmix64, and Gaussian by Box-Muller
@@ -152,14 +162,17 @@ module rx_lane_model (
     int v = -1;
     for (int k = i; k < s.len(); k++) begin
       if (s.getc(k) < "0" || s.getc(k) > "9") break;
-      v = ((v < 0) ? 0 : 10 * v) + int'(s.getc(k) - "0");
+      v = ((v < 0) ? 0 : 10 * v) + (int'(s.getc(k)) - 48);
     end
     return v;
   endfunction
 
   task automatic read_fit();
     int fd, n, r, got_end, c, b;
-    string key, rest;
+    string key;
+    /* verilator lint_off UNUSEDSIGNAL */
+    string rest;
+    /* verilator lint_on UNUSEDSIGNAL */
     real v;
     real buf_v[];
     got_end = 0;
@@ -171,7 +184,7 @@ module rx_lane_model (
       r = $fscanf(fd, "%s", key);
       if (r != 1) break;
       if (key.getc(0) == "#") begin
-        r = $fgets(rest, fd);
+        r = $fgets(rest, fd);   // a comment: the rest of its line is dropped
         continue;
       end
       r = $fscanf(fd, "%d", n);
@@ -395,13 +408,13 @@ module rx_lane_model (
     // Gray: 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3 (bench/prbs.py)
     lv = (!msb && !lsb) ? 2'd0 : (!msb && lsb) ? 2'd1 : (msb && lsb) ? 2'd2 : 2'd3;
     // a_n: the open-circuit differential level, 0.5 Vppd: (2 lv - 3) / 3 * 0.25 V * 2
-    a_tx[n_tx & MASK] = (2.0 * real'(lv) - 3.0) / 3.0 * 0.5;
+    a_tx[slot_of(n_tx)] = (2.0 * real'(lv) - 3.0) / 3.0 * 0.5;
     n_tx++;
   endfunction
 
-  function automatic int level_of(input longint n);
-    real a = a_tx[n & MASK];
-    return (a < -0.3) ? 0 : (a < 0.0) ? 1 : (a < 0.3) ? 2 : 3;
+  function automatic logic [1:0] level_of(input longint n);
+    real a = a_tx[slot_of(n)];
+    return (a < -0.3) ? 2'd0 : (a < 0.0) ? 2'd1 : (a < 0.3) ? 2'd2 : 2'd3;
   endfunction
 
   // ------------------------------------------------------------------------------------
@@ -451,11 +464,11 @@ module rx_lane_model (
     far = 0.0;
     // y_q = sum_j a_(n_0 - j) h_n[s][q][j + 1], j = -1 .. jn - 1
     for (int j = -1; j < jn; j++) begin
-      a = a_tx[(n0 - longint'(j)) & MASK];
+      a = a_tx[slot_of(n0 - longint'(j))];
       for (int q = 0; q < NWIN; q++) acc[q] += a * hn[sp][q][j + 1];
     end
     // far = sum_j a_(n_0 - j) h_f[s][j - jn], j = jn .. jt - 1
-    for (int j = jn; j < jt; j++) far += a_tx[(n0 - longint'(j)) & MASK] * hf[sp][j - jn];
+    for (int j = jn; j < jt; j++) far += a_tx[slot_of(n0 - longint'(j))] * hf[sp][j - jn];
     y = 0.0;
     ys = ys_now;
     for (int q = 0; q < NWIN; q++) begin
@@ -510,6 +523,10 @@ module rx_lane_model (
   task automatic decide_frame(input real base, output logic [25:0] word, output longint first);
     real tk, y;
     int m;
+    // assertion: codes in range (every code a known value: boost and gain index the fit's
+    // 16 codes, m[6:0] the slicers' 0..127, phase 0..255)
+    if ($isunknown({b_i, g_i, zero_i, s_i, m_i, phase_i}))
+      $fatal(1, "rx_lane_model: a code to the lane is unknown at %t", $realtime);
     for (int i = 0; i < 13; i++) begin
       m = int'(m_i[7 * i +: 7]);
       // threshold_i = (-1)^s_i m_i LSB_i(T,V) + V_os,i(T,V)
@@ -540,7 +557,9 @@ module rx_lane_model (
   // eye scan for the bench (noiseless, no jitter): the pooled eye at phase codes 0..63
   // ------------------------------------------------------------------------------------
   real scan_open[64];       // smallest of the three eyes at each code, V
-  real scan_mean[4][64];    // the four level means at each code, V
+  /* verilator lint_off UNUSEDSIGNAL */
+  real scan_mean[4][64];    // the four level means at each code, V (read by the bench)
+  /* verilator lint_on UNUSEDSIGNAL */
   real scan_eye[3][64];
 
   localparam int JPRE = 2;          // the scan's taps start two symbols after the sampled one
@@ -550,7 +569,8 @@ module rx_lane_model (
   task automatic scan(input int b, input int g, input int nsym);
     real y, yl, base, x;
     real lo[4], hi[4], sum[4];
-    int cnt[4], lv, ntap, ix;
+    int cnt[4], ntap, ix;
+    logic [1:0] lv;
     longint curs;
     update(b, g, temp_at(0.0), vdd_at(0.0));
     find_peak();
@@ -581,7 +601,7 @@ module rx_lane_model (
         for (int q = 0; q < NWIN; q++) begin
           yl = 0.0;
           // y_lin = sum_j a_(n - j + JPRE) h_q[j]
-          for (int j = 0; j < ntap; j++) yl += scan_levels[(n - longint'(j) + JPRE) & MASK] * scan_h[q][j];
+          for (int j = 0; j < ntap; j++) yl += scan_levels[slot_of(n - longint'(j) + longint'(JPRE))] * scan_h[q][j];
           // y_w = sum_q w_q Y_sat tanh(y_lin,q / Y_sat)
           y += wq[q] * ys_now * $tanh(yl / ys_now);
         end
@@ -604,12 +624,9 @@ module rx_lane_model (
   // the scan's own pattern: the same PRBS from the same start state, no jitter
   logic [12:0] scan_lfsr0;
   real scan_levels[NSYM];
-  function automatic real scan_a(input longint n);
-    return scan_levels[n & MASK];
-  endfunction
-  function automatic int scan_level(input longint n);
-    real a = scan_levels[n & MASK];
-    return (a < -0.3) ? 0 : (a < 0.0) ? 1 : (a < 0.3) ? 2 : 3;
+  function automatic logic [1:0] scan_level(input longint n);
+    real a = scan_levels[slot_of(n)];
+    return (a < -0.3) ? 2'd0 : (a < 0.0) ? 2'd1 : (a < 0.3) ? 2'd2 : 2'd3;
   endfunction
 
   // ------------------------------------------------------------------------------------
@@ -663,7 +680,7 @@ module rx_lane_model (
     gauss_have = 1'b0;
     // the scan's pattern: NSYM symbols of the same stream, no jitter
     n_tx = 0;
-    for (int i = 0; i < NSYM; i++) begin
+    for (int i = 0; i < int'(NSYM); i++) begin
       tx_next();
       scan_levels[i] = a_tx[i];
     end
@@ -713,11 +730,13 @@ module rx_lane_model (
         j++;
         continue;
       end
+      /* verilator lint_off ZERODLY */
       #((t_rise - now) / PS);
       if (en_i) begin
         frame_base = base;
         clk2g_o = 1'b1;
         #(4.0 * ui / PS);
+        /* verilator lint_on ZERODLY */
         clk2g_o = 1'b0;
       end else begin
         clk2g_o = 1'b0;
@@ -728,6 +747,8 @@ module rx_lane_model (
 
   // The frame's decisions, taken when clk2g rises (a process without delays, so that the
   // arithmetic runs outside the clock's coroutine).
+  // (Model state, not logic: blocking assignments in this process are meant.)
+  /* verilator lint_off BLKSEQ */
   always @(posedge clk2g_o) begin
     real now;
     now = $realtime * PS;
@@ -741,13 +762,14 @@ module rx_lane_model (
     decide_frame(frame_base, word_new, word_new_first);
     frames++;
   end
+  /* verilator lint_on BLKSEQ */
 
   // The previous frame's word goes to d when clk2g falls (analog/rx_demux.sp's stage d).
   always @(negedge clk2g_o) begin
-    d_o = word_next;
-    word_first = word_next_first;
-    word_next = word_new;
-    word_next_first = word_new_first;
+    d_o <= word_next;
+    word_first <= word_next_first;
+    word_next <= word_new;
+    word_next_first <= word_new_first;
   end
 
 endmodule

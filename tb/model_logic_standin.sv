@@ -49,7 +49,7 @@ module model_logic_standin (
       else if (reg_addr_i == AddrPhase) phase_q <= reg_wdata_i[7:0];
       else if (reg_addr_i == AddrStatus) status_q <= reg_wdata_i[7:0];
       else if (reg_addr_i >= AddrSlicer && reg_addr_i < AddrSlicer + 8'(NSlicers))
-        slicer_q[reg_addr_i - AddrSlicer] <= reg_wdata_i[7:0];
+        slicer_q[4'(reg_addr_i - AddrSlicer)] <= reg_wdata_i[7:0];
     end
   end
 
@@ -60,7 +60,7 @@ module model_logic_standin (
       else if (reg_addr_i == AddrPhase) reg_rdata_o = {24'd0, phase_q};
       else if (reg_addr_i == AddrStatus) reg_rdata_o = {24'd0, status_q};
       else if (reg_addr_i >= AddrSlicer && reg_addr_i < AddrSlicer + 8'(NSlicers))
-        reg_rdata_o = {24'd0, slicer_q[reg_addr_i - AddrSlicer]};
+        reg_rdata_o = {24'd0, slicer_q[4'(reg_addr_i - AddrSlicer)]};
     end
   end
 
@@ -84,6 +84,6 @@ module model_logic_standin (
   end
   assign wclk_o = div_q[1];
 
-  logic unused_d;
-  assign unused_d = ^d_i;
+  logic unused;
+  assign unused = ^{d_i, reg_wdata_i[31:10]};
 endmodule

@@ -23,6 +23,13 @@
 // noiseless pooled eye at the chosen codes: the smallest eye at the phase code, and the span
 // of codes about it over which every eye stays open), symbols_per_cpu_s (symbols decided over
 // the CPU seconds of the counting), the codes, and cpu_s.
+//
+// Build and run (from the project's root; a fit file from model/fit.py):
+//   $ verilator --binary -j 1 --timing -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
+//     --top-module tb_model -Mdir build/model/obj tb/tb_model.sv model/rx_lane_model.sv \
+//     tb/model_logic_standin.sv tb/model_cpu.c -o tb_model
+//   $ build/model/obj/tb_model +fit=FIT +loss=7 +ppm=0 +symbols=1000000
+// (the stand-in does not track a frequency offset: with it, +ppm=0; rx_logic's CDR does.)
 `timescale 1ps / 1fs
 module tb_model;
   import "DPI-C" function real model_cpu_seconds();
