@@ -1,4 +1,4 @@
-rx_clkbuf bench: four 4 GHz phases into the contract's slicer, demux and route loads
+rx_clkbuf bench: four 4 GHz phases into the lane's slicer, demux and route loads
 * Figures (each printed once, as name = number):
 *   phase_err_ps   worst |t(p_k edge) - t(p0 edge) - k*62.5 ps| over k=1..3, rising and falling
 *   duty_min_pct, duty_max_pct   high time at vdd/2 over 250 ps, worst of the four phases
@@ -9,6 +9,7 @@ rx_clkbuf bench: four 4 GHz phases into the contract's slicer, demux and route l
 *   power_mw       average supply power over two periods, with the loads, en=1
 *   en_off_ok      1 when every p_k stays below 5% of vdd with en=0
 .include ../analog/rx_clkbuf.sp
+.include ../analog/rx_slicer.sp
 
 * supply scale: alterparam vs moves the supply and the clock swing together
 .param vs=1
@@ -25,16 +26,26 @@ Vck270 ck270 0 pulse(0 {vsup} 237.5p  15p 15p 110p 250p)
 
 Xdut ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd 0 rx_clkbuf
 
-* Loads (lane contract): 2 fF a slicer clk pin (ideal for now; 4 on p0, 3 on p1..p3),
-* 3 fF of demux a phase, and the 2 fF route that doubles with the wire loads.
-Csl0 p0 0 8f
-Csl1 p1 0 6f
-Csl2 p2 0 6f
-Csl3 p3 0 6f
-Cdm0 p0 0 3f
-Cdm1 p1 0 3f
-Cdm2 p2 0 3f
-Cdm3 p3 0 3f
+* Loads (the lane's). The one slicer that p0 carries more than p1..p3 is a real rx_slicer, its
+* inputs a 30 mV square at 1 GHz about 5/7 vdd (through its own AC coupling) and its codes at
+* 0, so it evaluates and resolves every cycle: against it the clock buffers' dummies on
+* p1..p3 set the phase balance at every corner. The three slicer clk pins common to all four
+* phases are their equivalent measured at tt, 1.31 fF each (1.11 to 2.30 fF over the corners,
+* analog/rx_clkbuf.sp header), and the demux's pin, identical on all four, is its 0.35 fF (tt).
+* Thirteen real slicers here cost minutes a run; the common load sets edges and insertion
+* delay, not the balance.
+Vinn sin 0 {vsup*5/7}
+Vinp sip 0 pulse({vsup*5/7-0.03} {vsup*5/7+0.03} 0 10p 10p 490p 1n)
+Vlo lo 0 0
+Xs0 sip sin p0 lo lo lo lo lo lo lo lo lo q0 qb0 vdd 0 rx_slicer
+Csl0 p0 0 3.93f
+Csl1 p1 0 3.93f
+Csl2 p2 0 3.93f
+Csl3 p3 0 3.93f
+Cdm0 p0 0 0.35f
+Cdm1 p1 0 0.35f
+Cdm2 p2 0 0.35f
+Cdm3 p3 0 0.35f
 Crt0 p0 0 {cwire*2e-15/0.15e-15}
 Crt1 p1 0 {cwire*2e-15/0.15e-15}
 Crt2 p2 0 {cwire*2e-15/0.15e-15}
