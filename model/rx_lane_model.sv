@@ -17,7 +17,7 @@
 //   +rj_ui=R             random jitter rms at the sampling instants, UI [0]
 //   +noise_mv=N          Gaussian noise rms at the slicer inputs, mV [0]
 //   +seed=NAME           the named seed of the pattern, noise and jitter [komrix-model]
-//   +pattern=NAME        PRBS7Q or PRBS13Q [PRBS7Q]
+//   +pattern=NAME        PRBS7Q, PRBS13Q or STRESS (rx_prbs's stress pattern) [PRBS7Q]
 //
 // The pattern's start state is 1 + (FNV-1a 64 of the seed name) mod (2^n - 1); bench/prbs.py
 // hashes with SHA-256, so one name gives different phases of the same pattern in the two.
@@ -91,6 +91,13 @@ module rx_lane_model (
   longint n_tx;                    // symbols generated so far
   logic [12:0] lfsr;
   int  prbs_n;
+  bit  stress;                     // the stress pattern (rx_prbs's), else PRBSxxQ
+  // The stress pattern (rtl/rx_prbs.sv): a period of 2048 symbols, a 64-symbol head and a
+  // PRBS13Q body from the state that bench/prbs.py gives the seed named "komrix-stress"
+  // (the pattern's definition, as rx_prbs holds it; newest bit in [0]).
+  localparam longint StressPeriod = 2048;
+  localparam longint StressHead   = 64;
+  localparam logic [12:0] StressState = 13'h08b8;
   longint unsigned rng;
   real gauss_spare;
   bit  gauss_have;
@@ -403,10 +410,19 @@ module rx_lane_model (
   function automatic void tx_next();
     logic msb, lsb;
     logic [1:0] lv;
-    msb = prbs_bit();
-    lsb = prbs_bit();
-    // Gray: 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3 (bench/prbs.py)
-    lv = (!msb && !lsb) ? 2'd0 : (!msb && lsb) ? 2'd1 : (msb && lsb) ? 2'd2 : 2'd3;
+    longint idx;
+    idx = n_tx % StressPeriod;
+    if (stress && idx < StressHead) begin
+      // the stress pattern's head (rx_prbs): 16 x level 3, 16 x level 0, then (3, 0) x 16
+      lv = (idx < 64'd16) ? 2'd3 : (idx < 64'd32) ? 2'd0 : (idx[0] ? 2'd0 : 2'd3);
+    end else begin
+      // the stress pattern's body restarts its PRBS13Q at every period's symbol 64
+      if (stress && idx == StressHead) lfsr = StressState;
+      msb = prbs_bit();
+      lsb = prbs_bit();
+      // Gray: 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3 (bench/prbs.py)
+      lv = (!msb && !lsb) ? 2'd0 : (!msb && lsb) ? 2'd1 : (msb && lsb) ? 2'd2 : 2'd3;
+    end
     // a_n: the open-circuit differential level, 0.5 Vppd: (2 lv - 3) / 3 * 0.25 V * 2
     a_tx[slot_of(n_tx)] = (2.0 * real'(lv) - 3.0) / 3.0 * 0.5;
     n_tx++;
@@ -669,9 +685,13 @@ module rx_lane_model (
     vdd_step_at = (x < 0.0) ? -1.0 : x * 1.0e-6;
     if (!$value$plusargs("vdd_step_ns=%f", x)) x = 0.0;
     vdd_step_len = x * 1.0e-9;
+    stress = 1'b0;
     if (pattern == "PRBS7Q") prbs_n = 7;
     else if (pattern == "PRBS13Q") prbs_n = 13;
-    else $fatal(1, "rx_lane_model: pattern %s: PRBS7Q or PRBS13Q (the stress pattern is rx_prbs's, not modelled yet)", pattern);
+    else if (pattern == "STRESS") begin
+      prbs_n = 13;
+      stress = 1'b1;
+    end else $fatal(1, "rx_lane_model: pattern %s: PRBS7Q, PRBS13Q or STRESS", pattern);
     // start state: 1 + FNV-1a(seed) mod (2^n - 1), never all zero
     seed_hash = fnv1a(seed_name);
     lfsr = 13'(64'd1 + (seed_hash % ((64'd1 << prbs_n) - 64'd1)));

@@ -206,8 +206,16 @@ module tb_model;
     $finish;
   end
 
-  function automatic int rx_level(input int half, input int k);
-    return int'(d[2 * (3 * k) + half]) + int'(d[2 * (3 * k + 1) + half]) + int'(d[2 * (3 * k + 2) + half]);
+  // the thermometer of phase k's three data slicers in half `half` of the word: level 0..3
+  function automatic logic [1:0] rx_level(input int half, input int k);
+    return 2'(d[2 * (3 * k) + half]) + 2'(d[2 * (3 * k + 1) + half]) + 2'(d[2 * (3 * k + 2) + half]);
+  endfunction
+
+  // the transmitted level of the word's symbol 4 half + k, shifted by sh
+  function automatic logic [1:0] tx_level(input int half, input int k, input int sh);
+    longint idx;
+    idx = u_lane.word_first + longint'(4 * half) + longint'(k) + longint'(sh);
+    return u_lane.level_of(idx);
   endfunction
 
   always @(posedge clk2g) begin
@@ -215,16 +223,14 @@ module tb_model;
       for (int sh = -2; sh <= 2; sh++)
         for (int half = 0; half < 2; half++)
           for (int k = 0; k < 4; k++)
-            if (rx_level(half, k) != u_lane.level_of(u_lane.word_first + longint'(4 * half + k + sh)))
-              miss[sh + 2]++;
+            if (rx_level(half, k) != tx_level(half, k, sh)) miss[sh + 2]++;
       words++;
-      if (words >= SettleWords) settled = 1'b1;
+      if (words >= longint'(SettleWords)) settled = 1'b1;
     end else if (counting) begin
       for (int half = 0; half < 2; half++)
         for (int k = 0; k < 4; k++)
           if (counted < n_target) begin
-            if (rx_level(half, k) != u_lane.level_of(u_lane.word_first + longint'(4 * half + k + shift)))
-              errors++;
+            if (rx_level(half, k) != tx_level(half, k, shift)) errors++;
             counted++;
           end
       if (counted >= n_target) done = 1'b1;
