@@ -8,28 +8,37 @@
 * Threshold (architecture, "Leaf blocks", rx_slicer; review L1): a side pair equal to the
 * input pair shares its tail. The input pair puts inp's current on dp and inn's on dn; the
 * side pair puts gn's current on dp and gp's on dn. The currents balance when
-* f(inp) + f(gn) = f(inn) + f(gp); with gp and gn centred on the input common mode that holds
-* at v(inp) - v(inn) = v(gp) - v(gn) whatever the devices' law f, so the threshold is the
-* DAC's output, and a device's threshold offset enters only as a code-independent offset.
+* f(ap) + f(gn) = f(an) + f(gp); with both pairs at one common mode that holds at
+* v(ap) - v(an) = v(gp) - v(gn) whatever the branches' law f, so the threshold is the DAC's
+* output, and a device's threshold offset enters as a code-independent offset. Two things
+* keep the common modes equal:
+* - the inputs are AC-coupled (250 fF, 2 Mohm to vb = 5/7 vdd, tau 0.5 us), so both pairs
+*   sit at 5/7 vdd by resistor ratios whatever common mode the VGA drives: DC-coupled, 60 mV
+*   less at the inputs moved the LSB by +53%;
+* - each branch has 600 ohm of degeneration: the draws' threshold offsets move a pair's
+*   common mode by a few mV, and the law's curvature turned that into a +-6% LSB spread;
+*   the resistors straighten the law (+-0.6%). They lower the pairs' gm/I, so the latch's
+*   offset counts more (raw offset sigma about 14 mV at tt, from draws).
 * DAC: two R-2R ladders of 7 bits, 2R = 1 Mohm. The P ladder's legs hang on the code lines
 * m_i themselves (rail levels), the N ladder's legs on local inverters of m_i, so the two
 * ladders are complementary: P_raw = vdd * m/128, N_raw = vdd * (127 - m)/128. Each ladder's
 * output (Thevenin R = 500 kohm) is pulled by resistors so that
-*   uP = (2/7) P_raw + (5/7) vdd          (200k to vdd)
-*   uN = (2/7) N_raw + (193/448) vdd      (331.6k to vdd, 503.9k to vss)
-*   uP - uN = (2/7) vdd * m/64,  (uP + uN)/2 = 5/7 vdd = vcm
-* so LSB = (2/7) vdd/64 = (vdd - vcm)/64 (3.125 mV at 0.70 V, range +-397 mV), a ratio of
-* ideal resistors (no mismatch; their 15% spread cancels) times the reference that tracks the
-* signal swing (R6); the common mode equals rx_bias's vcm = 5/7 vdd, where the VGA drives the
-* inputs. Every leg sees the same switch resistance (a 1-fin inverter or the code line's
-* driver, a few kohm against 1 Mohm).
+*   uP = (4/15) P_raw + (5/7) vdd              (186.7k to vdd, 7M to vss)
+*   uN = (4/15) N_raw + 0.4497 vdd             (296.5k to vdd, 470.1k to vss)
+*   uP - uN = (4/15) vdd * m/64,  (uP + uN)/2 = 5/7 vdd = vb
+* so the DAC's step is vdd/240 (2.92 mV at 0.70 V, range +-370 mV), a ratio of ideal
+* resistors (no mismatch; their 15% spread cancels) times vdd, which the signal swing follows
+* as vdd - vcm = (2/7) vdd does (R6). The code lines' drivers and the 1-fin inverters add a
+* few kohm to 1 Mohm legs (the 63/64 step reads 2.56 against 2.92 mV).
 * Sign: four transmission gates connect (uP, uN) to (gp, gn) for s=0 and crossed for s=1.
-* Code changes (second review, case 1): gp and gn each carry 175 fF, so the DAC's output
-* settles with tau = 143 kohm * 175 fF = 25 ns (18 ns at rspread = cspread = 0.85): 200 ps of a
-* wrong code 64 LSB away moves the threshold by 0.5 LSB (0.7 at 0.85). The same capacitors
-* hold the side gates against the latch's kickback.
+* Code changes (second review, case 1): 94 fF between gp and gn and 20 fF from each to vss
+* give the DAC's output a differential time constant of 28 ns (20 ns at rspread = cspread =
+* 0.85), so 200 ps of a wrong code 64 LSB away moves the threshold by less than 0.7 LSB, while
+* the common mode follows vdd within 3 ns. No flip-flops, no strobe.
 * vr: not used by this slicer (the DAC takes its reference from vdd through resistor ratios);
 * the port stays for the lane's wiring.
+* Benches: a level reaches the pair as a step from the operating point (the coupling blocks
+* DC); a deck that starts with uic sets gp, gn (the DAC's values) and ap, an (vb) by .ic.
 *
 * Devices: 45 transistors (StrongARM 13, output inverters 4, latch 4, DAC inverters 14,
 * sign 8 + its inverter 2). The clock pin drives the tail and the four precharge devices.
@@ -37,26 +46,28 @@
 .subckt rx_slicer inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdd vss
 
 * ---- StrongARM (xo falls when the input wins against the threshold)
-Ntl tl clk vss vss nmos_lvt l=20n nfin=12 delvtrand={dvt(12)}     $ tail switch: the pin's main load; pairs' sources near vss
-N1 dp ap tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}       $ input pair: slvt for speed at ss cold; 20 fins: pair sigma 6.7 mV
-N2 dn an tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}
-Nsp dn gp tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}      $ side pair: equal to the input pair (L1), same tail, drains crossed
-Nsn dp gn tl vss nmos_slvt l=20n nfin=20 delvtrand={dvt(20)}
-N3 xo yo dp vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8)}         $ latch nmos: regeneration speed at ss cold
-N4 yo xo dn vss nmos_slvt l=20n nfin=8 delvtrand={dvt(8)}
-N5 xo yo vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}         $ latch pmos: restore the losing output
-N6 yo xo vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-Npx xo clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}       $ precharge of the outputs: 125 ps is ample
-Npy yo clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
-Npp dp clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}       $ precharge of the internal nodes: equal start, no memory
-Npn dn clk vdd vdd pmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
+Ntl tl clk vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}     $ tail switch: the pin's main load; pairs' sources near vss
+N1 dp ap s1 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}       $ input pair: slvt for speed at ss cold; 64 fins: pair sigma 3.8 mV
+N2 dn an s2 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}
+Nsp dn gp s3 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}      $ side pair: equal to the input pair (L1), same tail, drains crossed
+Nsn dp gn s4 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}
+Rs1 s1 tl {600*rspread}                                            $ degeneration, equal in all four branches: a pair's threshold offsets
+Rs2 s2 tl {600*rspread}                                            $ shift its common mode, which moves the LSB by the law's curvature;
+Rs3 s3 tl {600*rspread}                                            $ 600 ohm at 64 fins straightens it (LSB under draws +-6% -> +-0.6%)
+Rs4 s4 tl {600*rspread}
+N3 xo yo dp vss nmos_slvt l=20n nfin=32 delvtrand={dvt(32)}       $ latch nmos: slvt, 32 fins: lvt or rvt, or 64 fins, raised the offset
+N4 yo xo dn vss nmos_slvt l=20n nfin=32 delvtrand={dvt(32)}
+N5 xo yo vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}       $ latch pmos: restore the losing output
+N6 yo xo vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+Npx xo clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ precharge of the outputs: 125 ps is ample
+Npy yo clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+Npp dp clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ precharge of the internal nodes: equal start, no memory
+Npn dn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 
-* ---- input coupling: the pair's gates sit at vb = 5/7 vdd, the side pair's common mode,
-* whatever common mode the VGA drives (at unequal common modes the pairs share the tail
-* unequally: 60 mV lower at the inputs moved the LSB by +53%)
-Cca inp ap {150f*cspread}                                         $ 150 fF against ~2 fF of gate: 1.5% attenuation
-Ccn inn an {150f*cspread}
-Rba ap vb {2000k*rspread}                                          $ tau 0.34 us: corner 0.5 MHz, below PRBS13Q's 2 MHz period
+* ---- input coupling: the pair's gates sit at vb = 5/7 vdd, the side pair's common mode
+Cca inp ap {250f*cspread}                                         $ 250 fF against ~5 fF of gate: 2% attenuation
+Ccn inn an {250f*cspread}
+Rba ap vb {2000k*rspread}                                          $ tau 0.5 us: corner 0.3 MHz, below PRBS13Q's 2 MHz period
 Rbn an vb {2000k*rspread}
 Rv1 vdd vb {400k*rspread}                                          $ vb = 5/7 vdd; no DC load (gate leakage, pA)
 Rv2 vb vss {1000k*rspread}
@@ -143,6 +154,10 @@ Cgn gn vss {20f*cspread}
 
 * ---- wire loads of the local nets
 Cw_tl tl vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_s4 s4 vss {cwire}
 Cw_ap ap vss {cwire}
 Cw_an an vss {cwire}
 Cw_vb vb vss {cwire}

@@ -2,8 +2,9 @@
 * review, case 1)
 *
 * One slicer with its clock running at 4 GHz (15 ps edges) and a live input (+-50 mV,
-* toggling every cycle, through the 150 ohm / 22 fF network of the VGA's output), vcm from the
-* transistor rx_bias. The code steps across a carry with its bits arriving 200 ps apart in
+* toggling every cycle, through the 150 ohm / 22 fF network of the VGA's output), its common
+* mode an ideal 5/7 vdd (the slicer's inputs are AC-coupled, so the common mode does not
+* reach its pairs; vr is unused by this slicer and tied to it). The code steps across a carry with its bits arriving 200 ps apart in
 * the worst order: first the bits that carry the threshold away from both codes, then the
 * others. Eight runs, s=0 (s=1 crosses the same DAC outputs onto the other gates):
 *   31 -> 32, m5 first (the code reads 63 for 200 ps)   31 -> 32, m0..m4 first (reads 0)
@@ -32,13 +33,10 @@
 * A run whose operating point or transient fails leaves its figure unprinted, and the deck
 * ends with "tb_slicer_code: FAILED".
 
-.include ../analog/rx_bias.sp
 .include ../analog/rx_slicer.sp
 
 Vsup vdd 0 {vdd}
-Ib ibias 0 100u
-Ben en 0 V = v(vdd)
-Xbias ibias en vcm nbc nbv vr vdd 0 rx_bias
+Bvcm vcm 0 V = 5/7*v(vdd)
 
 * clock, 50% points at 27.5 ps + k * 250 ps
 Vck ck01 0 PULSE(0 1 20p 15p 15p 110p 250p)
@@ -71,7 +69,7 @@ Bm4 m4 0 V = v(vdd)*v(m401)
 Bm5 m5 0 V = v(vdd)*v(m501)
 Bm6 m6 0 V = v(vdd)*v(m601)
 
-Xdut inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdd 0 rx_slicer
+Xdut inp inn clk vcm s m0 m1 m2 m3 m4 m5 m6 q qb vdd 0 rx_slicer
 Cq q 0 1.5f
 Cqb qb 0 1.5f
 * probe: the threshold that the side pair sets

@@ -262,3 +262,36 @@ blocks last.
   tap tables for each of the 64 sub-positions of the instant (near taps at the window's three
   Gauss-Hermite points, far taps once); SJ applied to the instant; about 1.0e6 to 1.2e6
   symbols a CPU second with eight processes on eight cores.
+
+## rx_slicer, second design (side pair on a resistor DAC)
+
+- **Threshold 53% too large with the inputs 60 mV below the DAC's common mode** (DC-coupled
+  side pair, tt, m=16: 46.7 mV ideal, 79 mV at 30 mV, 107.5 mV at 60 mV below). Cause: the
+  input pair and the side pair share the tail, and the pair at the higher common mode takes
+  its current; a larger tail (48 fins) only halved it. Fix: the inputs are AC-coupled
+  (250 fF, 2 Mohm to vb = 5/7 vdd), so both pairs sit at one common mode set by resistor
+  ratios; the LSB then moves < 0.3% for 60 mV of input common mode.
+- **Every threshold search read "below" after the coupling went in.** Cause: the bench set
+  DC levels, which the coupling capacitors block at the operating point. Fix: the benches
+  apply the input as a step from the operating point, 2 ps after t = 0.
+- **Kickback read 0.67 mV at tt** while the slicer kicked < 0.01 mV. Cause: the 150 ohm /
+  23 fF input network was still settling from that step at the first edge. Fix: kickback is
+  read on the second edge.
+- **The aperture search failed at ff_0v735_m40c** ("a late step still moves the decision").
+  Cause: with the inputs driven stiffly the m=32 threshold is 4-5% lower than behind 150 ohm
+  (the inputs' own kickback weakens them there), so the 10 mV step about the 150-ohm
+  threshold lay wholly above the stiff one. Fix: the aperture section searches the m=32
+  threshold again with stiff inputs.
+- **LSB spread +-6% between draws** (6 draws, tt, m=+-40; review R6 asks 2%). Cause: a draw's
+  threshold offsets move each pair's effective common mode by a few mV, and the curvature of
+  the devices' law turns a common-mode difference between the pairs into a gain difference
+  (about 0.8% a mV), and through the same nonlinearity the latch's offset grows with |code|.
+  Fix: 600 ohm of degeneration in each of the four branches at 64 fins (+-0.6%). Its cost:
+  lower gm/I, so the latch nmos' offset counts about twice at the input and the raw offset
+  sigma is about 14 mV (10 draws, tt) against 12. Larger latch nmos (64 fins), lvt or rvt
+  latch nmos made it worse; 3 fF on dp/dn halved the latch's part but is an integration
+  capacitor (L2), so it was not kept. Still open: raw offset sigma, and the offset's move
+  over temperature (about 20% of it, -40 to 125 C), which P5's 1.25 mV needs smaller.
+- **The code bench's operating point failed at ss_0v665_m40c** (rx_bias's nb_vga loop,
+  singular matrix at xbias.sv). Fix: the code bench drives its common mode from an ideal
+  5/7 vdd, which the AC-coupled inputs do not pass anyway.
