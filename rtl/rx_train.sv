@@ -113,7 +113,10 @@ module rx_train (
   localparam logic [15:0] WakeTimeout = 16'd8192;
   // L3 - L0: the margin plan's outer levels, +-150 mV at the slicers, about 3 mV a step
   localparam logic [8:0] SpanTarget = 9'd100;
-  localparam logic [3:0] MidCode = 4'd8;       // "mid boost and gain" (architecture rx_train)
+  // acquisition codes: "mid boost and gain" (architecture, rx_train; design review R2), and the
+  // codes that reset gives before any training
+  localparam logic [3:0] AcqBoost = 4'd8;
+  localparam logic [3:0] AcqGain = 4'd8;
   localparam logic [3:0] LastCode = 4'd15;
 
   state_e state_q, state_d;
@@ -186,8 +189,8 @@ module rx_train (
             timer_d = 16'd0;
             lev_seed_o = 1'b1;
             if (search_q) begin
-              b_d = MidCode;
-              g_d = MidCode;
+              b_d = AcqBoost;
+              g_d = AcqGain;
             end
           end else if ((started_q && !trim_busy_i && trim_fail_i) || (timer_q >= TrimTimeout)) begin
             fail_d = 1'b1;
@@ -366,8 +369,8 @@ module rx_train (
       fail_q <= 1'b0;
       search_q <= 1'b1;
       kept_q <= 1'b0;
-      b_q <= MidCode;
-      g_q <= MidCode;
+      b_q <= AcqBoost;
+      g_q <= AcqGain;
       started_q <= 1'b0;
       scoring_q <= 1'b0;
       sc_out_q <= 16'd0;
