@@ -296,8 +296,9 @@ blocks last.
   singular matrix at xbias.sv). Fix: the code bench drives its common mode from an ideal
   5/7 vdd, which the AC-coupled inputs do not pass anyway.
 - **On the model, training from reset acquired at a closed eye** (not fixed). Run: tb/tb_model.sv
-  built with TB_MODEL_RX_LOGIC and waiting for the trained status 8'h47, with the model of
-  commit 24d9970 and its tt fit file, `+loss=7 +ppm=0 +noise_mv=2 +symbols=100000`: trained in
+  built with TB_MODEL_RX_LOGIC and waiting for the trained status 8'h47, with the model as it
+  stood in the working tree after commit 24d9970 (not yet committed then) and a tt fit file
+  of that time, `+loss=7 +ppm=0 +noise_mv=2 +symbols=100000`: trained in
   17.6 us, but at boost 7 and gain 4, the phase drifting about 0.02 steps a word afterwards,
   and 24,490 errors in 100,000 symbols; at `+loss=4` mid boost and gain put 0.56 V at the
   VGA's output and the model stopped on its compression-range assertion. Cause: on that model
