@@ -7,8 +7,10 @@ export PLATFORM     = asap7
 export DESIGN_NAME  = rx_logic
 export DESIGN_NICKNAME = komrix
 
-# SystemVerilog through Yosys's built-in read_slang (the flow's own slang front end)
-export VERILOG_FILES = $(sort $(wildcard $(KOMRIX_ROOT)/rtl/*.sv))
+# SystemVerilog through Yosys's built-in read_slang (the flow's own slang front end);
+# KOMRIX_RTL may name another copy of rtl/ (a snapshot of a commit)
+KOMRIX_RTL ?= $(KOMRIX_ROOT)/rtl
+export VERILOG_FILES = $(sort $(wildcard $(KOMRIX_RTL)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE      = $(KOMRIX_FLOW)/rx_logic.sdc
 

@@ -6,6 +6,7 @@
 #
 #   flow/run.sh [WORK]    WORK: output folder, default build/work/flow/run (emptied first)
 #   NUM_CORES=N           threads for Yosys and OpenROAD, default 2
+#   KOMRIX_RTL=DIR        the SystemVerilog to read, default rtl/
 #
 # The outputs stay under WORK: results/, reports/, logs/ and objects/ of asap7/komrix/base.
 # flow/bench.py runs this script and reads the figures from those reports and logs.

@@ -75,11 +75,14 @@ set_output_delay -clock wclk -min 0.0                                   $lane_ou
 # clk2g to wclk: rx_deser's word register, its copy of the previous word's last symbol and the
 # wclk-domain reset all load on the clk2g edge on which wclk falls and hold for four clk2g
 # cycles, so they reach the next wclk rising edge two clk2g cycles after they change (rx_deser's
-# header). The timer's default takes the clk2g edge one cycle before wclk's edge; count two
-# from the launch side for setup, and keep the hold check on the edge before.
+# header). The timer's default takes the clk2g edge one cycle before wclk's edge: count two
+# from the launch side for setup (1000 ps). For hold the timer would check a change on the
+# clk2g edge that coincides with wclk's rise, which these registers never make; the nearest
+# change comes 1000 ps after a wclk edge that samples them. Hold is checked against a change
+# 500 ps after that edge (-start 2), half of what the design keeps.
 set word_regs [get_cells {u_deser.word_q* u_deser.therm_prev_o* u_deser.wrst_no*}]
 set_multicycle_path -setup -start 2 -from $word_regs -to [get_clocks wclk]
-set_multicycle_path -hold  -start 1 -from $word_regs -to [get_clocks wclk]
+set_multicycle_path -hold  -start 2 -from $word_regs -to [get_clocks wclk]
 
 # refclk <-> clk2g/wclk: two-flop synchronisers for levels and toggles, and handshakes whose
 # launch registers hold still from request to acknowledge (rx_regs's header). Each crossing
