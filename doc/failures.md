@@ -306,3 +306,26 @@ blocks last.
   smallest eye -13.9 mV at boost 8 and 7 dB), so the CDR and the levels acquire on wrong
   decisions and the boost score that follows reads noise. The architecture's acquisition at
   mid boost and gain (R2) assumes an open eye there; AcqBoost and AcqGain in rx_train hold it.
+
+## The logic's flow (flow/)
+
+- **Setup of the word clock misses by 3.7 to 4.3 ns at the slow corner** (flow/run.sh,
+  commit 0d4790a's rtl/, after the tree: -3.66 ns). Cause: rx_cdr forms its word vote from
+  rx_deser's decoded word in one cycle: thermometer to level, eight signed terms summed in a
+  chain, the gain products, clamp and the phase add, about 120 gates on asap7's SS library,
+  5.3 ns, where the word register gives 1 ns (it loads on wclk's falling edge). Fix, for the
+  logic: a wclk register on rx_deser's decoded outputs (one word of latency, inside the CDR's
+  three) and the vote as an adder tree, or its own register stage.
+- **2,446 hold violations, up to -312 ps, and the hold repair stopped with ODB-1200**
+  (InsertBufferBeforeLoads on the net lvl[31]). Cause: the multicycle exception for the word
+  register kept the hold check on the clk2g edge that coincides with wclk's rise, on which the
+  register never changes, so every word-side endpoint needed the divider's clock-to-q and the
+  word clock's tree as data delay. Fix: the hold check counts from a change 500 ps after that
+  edge (-hold -start 2); the design keeps 1000 ps.
+- **The stock repair after the tree would run on without end against those setup misses** (50
+  passes in 6 minutes, WNS still -3.7 ns). Fix: SKIP_CTS_REPAIR_TIMING with the repair in
+  flow/post_cts.tcl, setup bounded to 50 iterations, then hold.
+- **About 20,000 cells** (2,618 flip-flops, each asap7 asynchronous-reset flip-flop with its own
+  tie cell, 2,626 TIEHI): rx_trim 5,960 generic cells, rx_prbs 4,697, rx_levels 4,063, rx_regs
+  1,997, rx_cdr 1,334, rx_deser 929, rx_train 911 (Yosys `synth`, per module). Synthesis alone
+  takes 1.5 minutes and the whole flow about 25 on two threads, against the 10 aimed at.
