@@ -11,6 +11,8 @@
 //     (R3): it is loaded with its home code on the first word-clock edge after power-on, which
 //     comes within 2.5 ns of the release (rx_deser's divider restarts), so SettlePs is 10 ns;
 //   - reg_rdata_o known after reads of every register address;
+//   - the override registers reach the lane's pins: boost, gain and slicers 0..3, and the
+//     slicer codes return to the logic's own when the override ends;
 //   - the phase code, slewed toward 90 through the override registers, does not move through
 //     the second reset (reset holds it, R3);
 //   - wclk runs after each release.
@@ -116,6 +118,23 @@ module tb_rx_logic_reset;
         failures++;
         $display("tb_rx_logic_reset: FAIL read of 0x%02h gave %h", a, rdata);
       end
+    end
+    // the overrides reach the lane: boost and gain (OVR_BG 0x18), slicers 0..3 (OVR_SM0 0x20),
+    // enabled through OVR_EN (0x14) bits 0, 1, 2
+    write_reg(8'h18, 32'h0000_0503);
+    write_reg(8'h20, 32'h8305_0201);
+    write_reg(8'h14, 32'h0000_0007);
+    repeat (40) @(negedge refclk);
+    if ((b !== 4'd3) || (g !== 4'd5) || (s[3:0] !== 4'b1000) ||
+        (m[27:0] !== {7'd3, 7'd5, 7'd2, 7'd1})) begin
+      failures++;
+      $display("tb_rx_logic_reset: FAIL overrides: b %0d g %0d s %b m %h", b, g, s[3:0], m[27:0]);
+    end
+    write_reg(8'h14, 32'h0000_0000);
+    repeat (40) @(negedge refclk);
+    if ((s[3:0] === 4'b1000) && (m[27:0] === {7'd3, 7'd5, 7'd2, 7'd1})) begin
+      failures++;
+      $display("tb_rx_logic_reset: FAIL the slicer override did not let go");
     end
     // move the phase code off its home through the override (OVR_PHASE 0x1C, OVR_EN 0x14
     // bit 3), so that the second reset has a code to hold
