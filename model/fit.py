@@ -16,10 +16,11 @@ own, the lane bench: architecture, "Model"). The fit file names each record's be
    ideal differential source at vcm. Run A: the 16 boost codes at gain 8, one ac run (DC and
    128 points to 64 GHz); the CTLE's input is a gate, so v(vop,von)/v(in) does not depend on
    the channel in front of it, and a probe on one chain gives the CTLE's input capacitance.
-   Run B: gain codes 0, 4, 8, 12, 15 at boost 8, ac and a dc sweep over +-0.3 V: the gain code
-   enters as the ratio of DC gains to gain 8's (the codes between interpolated; the fit prints
-   how far the ratio departs from the measured one up to 16 GHz), and the compression as
-   y = Y_sat tanh(G x / Y_sat), least squares.
+   Run B: gain codes 0, 4, 8, 12, 15 at boost 8, ac and a dc sweep over +-0.3 V: each code
+   enters as its impulse response relative to gain 8 (inverse transform of H_g / H_8, the CTLE
+   common to both; the model interpolates the codes between), and the compression as
+   y = Y_sat tanh(G x / Y_sat), least squares. (A DC gain ratio alone departs from the measured
+   ratio by up to 24% below 16 GHz on the VGA being redesigned; the fit prints it.)
 2. channel (one ngspice, 7 ac runs, linear): driver (50 ohm a leg), bench/channel.sp at len for
    1..7 dB (its header's table), pad_esd, rx_term's legs and the CTLE's input capacitance.
    H_ch(f) = v(pin,nin) / (open-circuit differential drive), times the spectrum of one 62.5 ps
@@ -78,6 +79,8 @@ LEN_FOR_DB = {1: 0.1454, 2: 0.2917, 3: 0.4330, 4: 0.5728, 5: 0.7149, 6: 0.8581, 
 CH_KEEP = 48 * 64      # channel pulse kept from its start: 48 UI
 FE_KEEP = 32 * 64      # front-end impulse kept: its whole 2 ns window (32 UI)
 FE_PRE = 2 * 64        # ... from 2 UI before its zero time
+VGA_KEEP = 4 * 64      # a gain code's response relative to gain 8: 4 UI
+VGA_PRE = 64           # ... from 1 UI before its zero time
 SLICER_CIN = lane.SLICER_CIN
 BLOCKS = ["rx_term", "rx_bias", "rx_ctle", "rx_vga", "rx_slicer", "rx_clkbuf"]
 RUNS = {"count": 0, "cpu": 0.0}
@@ -335,10 +338,18 @@ def fit_fe_own(run, base, nets, temp, vdd, tag):
     codes = np.arange(16)
     ratio = np.interp(codes, G_CODES, gains) / gains[G_CODES.index(8)]
     ysat = np.interp(codes, G_CODES, ysats)
+    # each measured gain code's response relative to gain 8 (the CTLE and its loads common to
+    # both): r_g = inverse transform of H_g / H_8, from VGA_PRE samples before its zero time
+    vga_r, vga_lost = {}, 0.0
+    for g in G_CODES:
+        rr = np.roll(np.fft.irfft(bg[f"g{g}_"] / h8 * taper(f), n=32 * 64), VGA_PRE)
+        vga_lost = max(vga_lost, float(np.sum(np.abs(rr[VGA_KEEP:])) / np.sum(np.abs(rr))))
+        vga_r[g] = rr[:VGA_KEEP]
     print(f"# front end {tag} (own point): DC gain {a['b8_'][0].real:.3f} (boost 8, gain 8), gain ratios "
           f"{ratio[0]:.3f}..{ratio[15]:.3f}, the ratio's departure up to 16 GHz {dev * 100:.2f}%, Y_sat "
-          f"{ysat.min():.3f}..{ysat.max():.3f} V, CTLE input {cin * 1e15:.1f} fF a side")
-    return {"f": f, "h": {b: a[f"b{b}_"] for b in range(16)}, "ratio": ratio, "ysat": ysat,
+          f"{ysat.min():.3f}..{ysat.max():.3f} V, CTLE input {cin * 1e15:.1f} fF a side, the gain codes' "
+          f"relative responses leave out {vga_lost * 100:.2f}% of |r|")
+    return {"f": f, "h": {b: a[f"b{b}_"] for b in range(16)}, "ratio": ratio, "ysat": ysat, "vga_r": vga_r,
             "ysat8": ysats[G_CODES.index(8)], "gain8": max(abs(g) for g in gains), "cin": cin}
 
 
@@ -588,7 +599,9 @@ def main():
         h = (c7["hre"] + 1j * c7["him"]) * hf * taper(f7)
         _, pd = lane.pulse_from_h(f7[1:], h[1:], float(h[0].real))
         pm = np.convolve(pulses[7], fe[own_c][0][b])
-        i0 = int(round((starts[7] - FE_PRE * DT) / DT))
+        i0 = int(round((starts[7] - FE_PRE * DT) / DT))     # pm[k] is pd[i0 + k]
+        if i0 < 0:
+            pm, i0 = pm[-i0:], 0
         n = min(len(pm), len(pd) - i0)
         worst = max(worst, float(np.max(np.abs(pm[:n] - pd[i0:i0 + n])) / np.max(np.abs(pd))))
     print(f"# the composite pulse against the frequency-domain product (7 dB, boost 0, 8, 15): "
@@ -611,14 +624,20 @@ def main():
     for db in sorted(pulses):
         rec(out, f"chan{db}", pulses[db])
     out.append("# front end: impulse response of rx_ctle -> rx_vga on the UI/64 grid from fe_t0, boost b at gain 8,")
-    out.append("# at fit point c (bench: fit step 2, ac); gain ratios to gain 8 at DC; Y_sat per gain code")
+    out.append("# at fit point c (bench: fit steps 1 and 3, ac); Y_sat per gain code")
     out.append("# (dc sweep, +-0.3 V in); fe_ymax: |y| at vop that the compression fit spans (linear, +-0.3 V in)")
     rec(out, "fe_n", [FE_KEEP])
     rec(out, "fe_t0", [-FE_PRE * DT])
-    for c, (imp, ratio, ysat) in enumerate(fe):
+    out.append("# gain codes: the measured codes' impulse responses relative to gain 8 (the chains at")
+    out.append("# boost 8, own point, fit step 1), from vga_t0; the codes between are interpolated")
+    rec(out, "vga_n", [VGA_KEEP])
+    rec(out, "vga_t0", [-VGA_PRE * DT])
+    rec(out, "vga_codes", G_CODES)
+    for g in G_CODES:
+        rec(out, f"vga_r{g}", own["vga_r"][g], "{:.6g}")
+    for c, (imp, _, ysat) in enumerate(fe):
         for b in range(16):
             rec(out, f"fe_b{b}_c{c}", imp[b], "{:.6g}")
-        rec(out, f"gratio_c{c}", ratio)
         rec(out, f"ysat_c{c}", ysat)
     rec(out, "fe_ymax", [own["gain8"] * 0.3])
     out.append("# slicer (bench: fit steps 3-4): offset and LSB from thresholds at (0,40), (1,40); t_ap")

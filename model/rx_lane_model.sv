@@ -4,6 +4,19 @@
 // bench's conditions come from plusargs; every fitted number comes from the fit file that
 // model/fit.py writes (+fit=FILE), read at time zero. Nothing fitted is typed in here.
 //
+// What it holds (each from the fit file, per fit point, interpolated in temperature and supply):
+//   p = channel(loss) * CTLE-and-VGA(b) at gain 8 * r(g): the pulse at vop/von from the
+//       driver's symbol start on a UI/64 grid, every part keeping its delay; r(g) is the gain
+//       code's response relative to gain 8 (measured codes 0, 4, 8, 12, 15; interpolated).
+//   y = Y_sat(g) tanh(y_lin / Y_sat(g)), taken through the slicer's window (a Gaussian of the
+//       measured sigma, three Gauss-Hermite points) at t = phase UI/64 + edge/2 + t_clk,k +
+//       t_ap (+ RJ; SJ moves the data), plus v_n; slicer i decides
+//       y > (-1)^s m LSB draw_lsb_i + V_os + draw_off_i.
+//   The demux's timing: a frame is two 4 GHz cycles from a p0 edge on which clk2g rises; its
+//   26 bits reach d at clk2g's next falling edge. clk2g stops while en = 0; zero = 1 makes y 0.
+//   The mismatch draw's records (per-slicer offsets and LSBs, per-phase skews, a vop/von
+//   offset) come from the fit file (zero until the fit measures a draw).
+//
 // Time runs in seconds inside the model (reals); the simulator's unit is 1 ps.
 //
 // Plusargs (the bench's conditions; defaults in brackets):
@@ -13,7 +26,7 @@
 //   +temp_end=C +temp_ramp_us=U     a linear temperature ramp from time zero [none]
 //   +vdd_end=V +vdd_step_us=U +vdd_step_ns=N  a supply step starting at U us, N ns long [none]
 //   +ppm=P               transmitter frequency offset, parts per million [100]
-//   +sj_ui=A +sj_mhz=F   sinusoidal jitter on the transmitter, UI peak and MHz [0]
+//   +sj_ui=A +sj_mhz=F   sinusoidal jitter of the data, UI peak and MHz [0]
 //   +rj_ui=R             random jitter rms at the sampling instants, UI [0]
 //   +noise_mv=N          Gaussian noise rms at the slicer inputs, mV [0]
 //   +seed=NAME           the named seed of the pattern, noise and jitter [komrix-model]
@@ -39,7 +52,10 @@ module rx_lane_model (
   localparam int NLOSS  = 7;      // channel pulses, 1..7 dB
   localparam int NCH    = 3072;   // channel pulse samples (48 UI on the UI/64 grid)
   localparam int NFE    = 2048;   // front-end impulse samples (32 UI)
-  localparam int NP     = NCH + NFE - 1;
+  localparam int NQ     = NCH + NFE - 1;   // channel * CTLE-and-VGA at gain 8
+  localparam int NR     = 256;    // the gain code's response relative to gain 8 (4 UI)
+  localparam int NG     = 5;      // gain codes measured
+  localparam int NP     = NQ + NR - 1;
   localparam int NSYMB  = 12;     // transmitted symbols kept: a ring of 2^NSYMB
   localparam longint NSYM = 64'd1 << NSYMB;
   localparam longint MASK = NSYM - 1;
@@ -55,7 +71,10 @@ module rx_lane_model (
   real chan[NCH];                  // the chosen loss's pulse at the CTLE input
   real chan_t0;                    // its first sample's time after the symbol start
   real fe[NPTS][16][NFE];          // front-end impulse responses, per fit point and boost
-  real gratio[NPTS][16], ysat[NPTS][16];
+  real ysat[NPTS][16];
+  int  vga_codes[NG];              // the measured gain codes, rising
+  real vga_r[NG][NR];              // their impulse responses relative to gain 8
+  real vga_t0;                     // time of vga_r[..][0] after its input instant
   real fe_ymax;
   real fe_t0;                      // time of fe[..][0] after the front end's input instant
   real slc_off[NPTS], slc_lsb[NPTS], slc_tap[NPTS], slc_sigma[NPTS];
@@ -69,7 +88,8 @@ module rx_lane_model (
   real   ppm, sj_ui, sj_hz, rj_ui, noise_v;
 
   // ---- state
-  real pc[NPTS][NP];               // channel * front end at the current boost, per fit point
+  real qc[NPTS][NQ];               // channel * front end at the current boost and gain 8, per fit point
+  real pc[NPTS][NP];               // ... at the current gain
   real p[NP];                      // the pulse at the current codes and conditions
   real dp[NP];                     // p[i + 1] - p[i], for interpolation
   real inv_dt, xmax;               // 1 / dt; the last usable grid position
@@ -227,6 +247,14 @@ module rx_lane_model (
         if (int'(buf_v[0]) != NFE) fit_fail("fe_n differs from the model's NFE");
       end else if (key == "fe_ymax") fe_ymax = buf_v[0];
       else if (key == "fe_t0") fe_t0 = buf_v[0];
+      else if (key == "vga_t0") vga_t0 = buf_v[0];
+      else if (key == "vga_n") begin
+        if (int'(buf_v[0]) != NR) fit_fail("vga_n differs from the model's NR");
+      end else if (key == "vga_codes") begin
+        if (n != NG) fit_fail("vga_codes needs 5 codes");
+        for (int i = 0; i < NG; i++) vga_codes[i] = int'(buf_v[i]);
+        if (vga_codes[0] != 0 || vga_codes[NG - 1] != 15) fit_fail("vga_codes must span 0..15");
+      end
       else if (key == "slc_off")   for (int i = 0; i < n && i < NPTS; i++) slc_off[i] = buf_v[i];
       else if (key == "slc_lsb")   for (int i = 0; i < n && i < NPTS; i++) slc_lsb[i] = buf_v[i];
       else if (key == "slc_tap")   for (int i = 0; i < n && i < NPTS; i++) slc_tap[i] = buf_v[i];
@@ -238,23 +266,25 @@ module rx_lane_model (
       else if (key == "end") got_end = 1;
       else begin
         c = -1;
-        // per-point records: fe_b<b>_c<c>, gratio_c<c>, ysat_c<c>, clk_t<k> (all points)
+        // per-point records: fe_b<b>_c<c>, ysat_c<c>, clk_t<k> (all points); vga_r<g>
         if (key.substr(0, 3) == "fe_b") begin
           b = digits_at(key, 4);
           c = digits_at(key, 7 + ((b > 9) ? 1 : 0));
           if (key.substr(5 + ((b > 9) ? 1 : 0), 5 + ((b > 9) ? 1 : 0)) != "_" || b < 0 || b > 15 || c < 0 || c >= NPTS || n != NFE) fit_fail({"bad record ", key});
           for (int i = 0; i < NFE; i++) fe[c][b][i] = buf_v[i];
-        end else if (key.substr(0, 7) == "gratio_c") begin
-          c = digits_at(key, 8);
-          if ( c < 0 || c >= NPTS || n != 16) fit_fail({"bad record ", key});
-          for (int i = 0; i < 16; i++) gratio[c][i] = buf_v[i];
+        end else if (key.substr(0, 4) == "vga_r") begin
+          b = digits_at(key, 5);
+          c = -1;
+          for (int i = 0; i < NG; i++) if (vga_codes[i] == b) c = i;
+          if (c < 0 || n != NR) fit_fail({"bad record ", key});
+          for (int i = 0; i < NR; i++) vga_r[c][i] = buf_v[i];
         end else if (key.substr(0, 5) == "ysat_c") begin
           c = digits_at(key, 6);
-          if ( c < 0 || c >= NPTS || n != 16) fit_fail({"bad record ", key});
+          if (c < 0 || c >= NPTS || n != 16) fit_fail({"bad record ", key});
           for (int i = 0; i < 16; i++) ysat[c][i] = buf_v[i];
         end else if (key.substr(0, 4) == "clk_t") begin
           b = digits_at(key, 5);
-          if ( b < 0 || b > 3) fit_fail({"bad record ", key});
+          if (b < 0 || b > 3) fit_fail({"bad record ", key});
           for (int i = 0; i < n && i < NPTS; i++) clk_t[i][b] = buf_v[i];
         end else if (key.substr(0, 3) != "chan") begin
           fit_fail({"unknown record ", key});
@@ -308,26 +338,48 @@ module rx_lane_model (
   // ------------------------------------------------------------------------------------
   // the pulse: p = channel(loss) * CTLE(b) * VGA(g), each keeping its delay
   // ------------------------------------------------------------------------------------
-  // pc_c = chan (*) fe_c(b), for every fit point c: when the boost code changes
+  // q_c = chan (*) fe_c(b), for every fit point c: when the boost code changes
   task automatic compose_boost(input int b);
     for (int c = 0; c < n_t * n_v; c++) begin
-      for (int k = 0; k < NP; k++) pc[c][k] = 0.0;
-      // pc_c[i + k] += chan[i] * fe_c,b[k]
+      for (int k = 0; k < NQ; k++) qc[c][k] = 0.0;
+      // q_c[i + k] += chan[i] * fe_c,b[k]
       for (int i = 0; i < NCH; i++) begin
         real ci = chan[i];
-        for (int k = 0; k < NFE; k++) pc[c][i + k] += ci * fe[c][b][k];
+        for (int k = 0; k < NFE; k++) qc[c][i + k] += ci * fe[c][b][k];
       end
     end
     b_done = b;
+    g_done = -1;
   endtask
 
-  // p = gratio(g, T, V) * sum_c w_c pc_c, and every fitted number at (T, V)
+  // pc_c = q_c (*) r(g), r(g) between the two nearest measured gain codes: when either changes
+  task automatic compose_gain(input int g);
+    real r[NR];
+    int lo;
+    real f;
+    lo = 0;
+    while (lo < NG - 2 && vga_codes[lo + 1] <= g) lo++;
+    f = real'(g - vga_codes[lo]) / real'(vga_codes[lo + 1] - vga_codes[lo]);
+    // r(g) = (1 - f) r(g_lo) + f r(g_hi)
+    for (int k = 0; k < NR; k++) r[k] = (1.0 - f) * vga_r[lo][k] + f * vga_r[lo + 1][k];
+    for (int c = 0; c < n_t * n_v; c++) begin
+      for (int k = 0; k < NP; k++) pc[c][k] = 0.0;
+      // pc_c[i + k] += q_c[i] * r[k]
+      for (int i = 0; i < NQ; i++) begin
+        real qi = qc[c][i];
+        for (int k = 0; k < NR; k++) pc[c][i + k] += qi * r[k];
+      end
+    end
+    g_done = g;
+  endtask
+
+  // p = sum_c w_c pc_c, and every fitted number at (T, V)
   task automatic update(input int b, input int g, input real t, input real v);
     real w[NPTS];
-    real pk, gr;
+    real pk;
     if (b != b_done) compose_boost(b);
+    if (g != g_done) compose_gain(g);
     point_weights(t, v, w);
-    gr = 0.0;
     ys_now = 0.0;
     off_now = 0.0;
     lsb_now = 0.0;
@@ -335,7 +387,6 @@ module rx_lane_model (
     sig_now = 0.0;
     for (int k = 0; k < 4; k++) tclk_now[k] = 0.0;
     for (int c = 0; c < n_t * n_v; c++) begin
-      gr      += w[c] * gratio[c][g];
       ys_now  += w[c] * ysat[c][g];
       off_now += w[c] * slc_off[c];
       lsb_now += w[c] * slc_lsb[c];
@@ -347,8 +398,8 @@ module rx_lane_model (
     for (int i = 0; i < NP; i++) begin
       real acc = 0.0;
       for (int c = 0; c < n_t * n_v; c++) if (w[c] != 0.0) acc += w[c] * pc[c][i];
-      // p(t) = g_ratio * sum_c w_c (chan (*) fe_c,b)(t)
-      p[i] = gr * acc;
+      // p(t) = sum_c w_c (chan (*) fe_c,b (*) r_g)(t)
+      p[i] = acc;
       if ((p[i] > pk) || (-p[i] > pk)) pk = (p[i] > 0.0) ? p[i] : -p[i];
     end
     // the tail cut where the left-out |p| reaches 0.2% of the whole (the model prints it)
@@ -389,8 +440,7 @@ module rx_lane_model (
         for (int j = jn; j < jt; j++) hf[sp][j - jn] = p_at(real'(sp + 64 * j));
       end
     end
-    p_t0 = chan_t0 + fe_t0;
-    g_done = g;
+    p_t0 = chan_t0 + fe_t0 + vga_t0;
     t_done = t;
     v_done = v;
   endtask
