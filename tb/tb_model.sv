@@ -117,7 +117,10 @@ module tb_model;
   real    cpu0, cpu1, cpu_start;
 
   initial begin
-    real score, best_score, open, err, best_err, thr;
+    real score, best_score, err, best_err, thr;
+    /* verilator lint_off UNUSEDSIGNAL */
+    real open;   // the best smallest eye of a scan (centre_code's output; the scan keeps it too)
+    /* verilator lint_on UNUSEDSIGNAL */
     int c;
     cpu_start = model_cpu_seconds();
     if (!$value$plusargs("symbols=%d", n_target)) n_target = 1000000;
@@ -218,6 +221,8 @@ module tb_model;
     return u_lane.level_of(idx);
   endfunction
 
+  // (bench counters, not logic: blocking assignments in this process are meant.)
+  /* verilator lint_off BLKSEQ */
   always @(posedge clk2g) begin
     if (settling) begin
       for (int sh = -2; sh <= 2; sh++)
@@ -236,6 +241,11 @@ module tb_model;
       if (counted >= n_target) done = 1'b1;
     end
   end
+  /* verilator lint_on BLKSEQ */
+
+  // the logic's read port, status and word clock are not used by this harness yet
+  logic unused;
+  assign unused = ^{reg_rdata, status, wclk};
 
   task automatic report();
     int lo, hi, cw;
