@@ -4,14 +4,14 @@
 * en=0 forces every NAND output high, so every p_k is held low.
 * Load (lane): p0 drives 4 slicer clk pins, p1..p3 drive 3; each p_k also drives the demux's
 * pin inverter and a 2 fF route. Measured by the charge an ideal 4 GHz clock delivers through
-* the pin (rx_slicer of commit 2c8437d, rx_demux of commit d100b3d, at each corner tt / ss 125 C /
-* ss -40 C / ff -40 C): a slicer clk pin 1.31 / 1.17 / 1.11 / 2.30 fF, the demux 0.35 / 0.31 /
-* 0.30 / 0.41 fF on each of p0..p3 alike (equal pin inverters).
+* the pin (rx_slicer of commit 4881b04, rx_demux of commit d100b3d, at tt / ss 125 C / ss -40 C
+* / ff -40 C): a slicer clk pin 2.59 / 2.31 / 2.20 / 3.06 fF, the demux 0.35 / 0.31 / 0.30 /
+* 0.41 fF on each of p0..p3 alike (equal pin inverters).
 * Phase balance: p1..p3 each carry a dummy equal to the one slicer clk pin that p0 has more: the
-* gates of an nmos and a pmos of 14 fins each, source and drain on their rails, which draw
-* 1.31 / 1.16 / 1.11 / 1.57 fF at the same corners, so the dummy follows the slicer's gates over
-* process and temperature (an ideal capacitor would not). tb_clkbuf loads the chains with real
-* slicers and checks the balance at every corner.
+* gates of an nmos and a pmos of 28 fins each, source and drain on their rails, which draw
+* 2.62 / 2.31 / 2.22 / 3.15 fF at the same corners, so the dummy follows the slicer's gates over
+* process and temperature (an ideal capacitor would not). tb_clkbuf loads the chains with a
+* real slicer against the dummies and checks the balance at every corner.
 * Sizes (nfin n/p): NAND 4/4, INV1 10/16, INV2 24/30, INV3 44/56. P/N ratios set so that
 * rise and fall delays match within 1 ps at all four corners (duty about 50%).
 * Ports carry no wire load (the lane adds those); each internal net carries {cwire}.
@@ -79,10 +79,10 @@ Cw_a3 a3 vss {cwire}
 Cw_b3 b3 vss {cwire}
 * --- phase balance: one slicer clk pin's worth of gate on p1..p3 (p0 has 4 slicers, p1..p3
 * have 3), the demux loading all four alike
-Ndn1 vss p1 vss vss nmos_lvt l=20n nfin=14 delvtrand={dvt(14)} $ dummy gate: 14 fins with its pmos draw the 1.31 fF of a slicer clk pin at tt
-Ndp1 vdd p1 vdd vdd pmos_lvt l=20n nfin=14 delvtrand={dvt(14)} $ dummy gate, pmos half: the slicer pin is an nmos tail and pmos precharge devices
-Ndn2 vss p2 vss vss nmos_lvt l=20n nfin=14 delvtrand={dvt(14)} $ dummy gate, as on p1
-Ndp2 vdd p2 vdd vdd pmos_lvt l=20n nfin=14 delvtrand={dvt(14)} $ dummy gate, as on p1
-Ndn3 vss p3 vss vss nmos_lvt l=20n nfin=14 delvtrand={dvt(14)} $ dummy gate, as on p1
-Ndp3 vdd p3 vdd vdd pmos_lvt l=20n nfin=14 delvtrand={dvt(14)} $ dummy gate, as on p1
+Ndn1 vss p1 vss vss nmos_lvt l=20n nfin=28 delvtrand={dvt(28)} $ dummy gate: 28 fins with its pmos draw the 2.6 fF of a slicer clk pin at tt
+Ndp1 vdd p1 vdd vdd pmos_lvt l=20n nfin=28 delvtrand={dvt(28)} $ dummy gate, pmos half: the slicer pin is an nmos tail and pmos precharge devices
+Ndn2 vss p2 vss vss nmos_lvt l=20n nfin=28 delvtrand={dvt(28)} $ dummy gate, as on p1
+Ndp2 vdd p2 vdd vdd pmos_lvt l=20n nfin=28 delvtrand={dvt(28)} $ dummy gate, as on p1
+Ndn3 vss p3 vss vss nmos_lvt l=20n nfin=28 delvtrand={dvt(28)} $ dummy gate, as on p1
+Ndp3 vdd p3 vdd vdd pmos_lvt l=20n nfin=28 delvtrand={dvt(28)} $ dummy gate, as on p1
 .ends rx_clkbuf

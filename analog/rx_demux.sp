@@ -18,24 +18,26 @@
 * rising edge and closes on p_a's falling edge, so a pulse lies wholly inside one stable
 * span of its input and the latch's output holds for the 500 ps until its next pulse.
 *   stage E  earlier decisions: slicer i (phase k) through a transmission gate onto node e_i,
-*            pulse [125, 187.5] + 62.5k (lines e0..e3): 57 ps after q is stable at the
-*            latest, 82 ps before it changes at the earliest. e_i holds [~150, 625] + 62.5k.
+*            pulse [125, 187.5] + 62.5k (lines e0..e3), inside q's stable span
+*            [130, 270] + 62.5k; e_i then holds until its next pulse, 625 + 62.5k.
 *   stage L  the phase-0 later decisions (slicers 0, 1, 2, 12) onto node l_i the same way, pulse
 *            [375, 437.5] (line l0), held to 875: taken directly they would change d
 *            187.5 ps before the phase-3 bits and leave a 312 ps window.
 *   stage O  26 output latches, each driving its d through an inverter:
 *              line f1  [437.5, 500]: the later decisions of phase 1 (d7, d9, d11), from q;
-*              line fae [500, 562.5]: every earlier decision (the even bits), from e_i;
-*              line fal [500, 562.5]: later, phase 0 from l_i (d1, d3, d5, d25) and phase 2
+*              line fe  [500, 562.5]: every earlier decision (the even bits), from e_i;
+*              line fl  [500, 562.5]: later, phase 0 from l_i (d1, d3, d5, d25) and phase 2
 *                                     from q (d13, d15, d17);
 *              line f3  [562.5, 625]: the later decisions of phase 3 (d19, d21, d23), from q.
-*            Each input is stable over its pulse with 40 ps or more on either side.
+*            With the pulse path's ~30 ps (tt), each input settles 85 ps or more before
+*            its pulse closes and holds 50 ps or more after it, over t_q = 20 to 130 ps.
 * So the d bits change in three groups, about 437.5, 500 and 562.5 ps after T0 plus the pulse
 * path (pin inverter, NOR3, two inverters) and the latch: about 20 to 45 ps over the corners.
 * Each holds 500 ps, so the whole word is stable from about T0 + 590 to T0 + 960 (375 ps less
 * the spread of the delays). clk2g is the divider's output S, which rises on p0's rising
 * edges at T0 + 250 and T0 + 750 (plus about 25 to 45 ps), near the middle of that span:
-* the RTL samples d on clk2g's rising edge with about 170 ps of setup and 170 ps of hold.
+* the RTL samples d on clk2g's rising edge with 168 ps or more of setup and 189 ps or more
+* of hold (tb_demux at the four corners).
 * In clk2g's own terms: d changes while clk2g is low, in groups 62.5 ps before, at and
 * 62.5 ps after clk2g's falling edge (plus the same delays), and holds until about 190 ps
 * after the next rising edge. Latency from slicer i's decision clock edge to the clk2g edge
@@ -50,21 +52,24 @@
 * run at once: stop clears S, so clk2g falls at once and stays low, clocks running or not (a
 * clk2g high pulse in progress is cut short). en=1 raises run only while p0 is high; the
 * divider then needs a p0 falling edge (the master) and a p0 rising edge (the slave) before S
-* rises, so clk2g restarts 250 to 400 ps after en with a whole 250 ps high pulse.
+* rises: clk2g's first rising edge comes 125 to 375 ps after en rises (plus the divider's
+* 30 to 45 ps), and its first high pulse is a whole 250 ps.
 * While en=0, rn=0 sets every output latch's node, so every d is low and no output stage draws
 * current from a floating node. The first two words after a restart are not meaningful.
-* Pin loads: each p_k sees one 3/3-fin inverter, the same on all four pins; each q_i sees one
-* 1-fin transmission gate (two on phase 0, E and L) and, on phases 1 to 3, one output latch's
-* 1/1-fin data pair.
+* Pin loads: each p_k sees one 3/3-fin inverter, the same on all four pins (measured by the
+* charge a 4 GHz clock delivers: 0.35 / 0.31 / 0.30 / 0.41 fF at tt / ss 125 C / ss -40 C /
+* ff -40 C, within 0.002 fF between the pins); each q_i sees one 1-fin transmission gate
+* (two on phase 0, E and L) and, on phases 1 to 3, one output latch's 1/1-fin data pair.
 * Every local net carries {cwire}; ports carry none (analog/rx_lane.sp adds those).
 
 .include komrix_common.inc
 
 * --- C2MOS latch, inverting: q = NOT d while clk is high (clkb low), held on q's own
-* capacitance otherwise. Clocked devices next to q keep the data pair's charge off q.
+* capacitance otherwise (the en latch and its feedback). Clocked devices next to q keep the
+* data pair's charge off q.
 .subckt rx_demux_lat d q clk clkb vdd vss
-N1 a d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ data pull-up: 1 fin charges the next stage's 1-fin pair (~0.3 fF) in ~10 ps inside the 62.5 ps pulse
-N2 q clkb a vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ clock pull-up: 1 fin, the least load on the pulse line
+N1 a d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ data pull-up: 1 fin, its node drives one NOR2 input and the other latch (~0.3 fF)
+N2 q clkb a vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ clock pull-up: 1 fin, the least load on p0's and p2's pin inverters
 N3 q clk b vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ clock pull-down: 1 fin, as the pull-up
 N4 b d vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)} $ data pull-down: 1 fin, as the pull-up
 Cw_a a vss {cwire}

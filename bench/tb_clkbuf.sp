@@ -30,7 +30,7 @@ Xdut ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd 0 rx_clkbuf
 * inputs a 30 mV square at 1 GHz about 5/7 vdd (through its own AC coupling) and its codes at
 * 0, so it evaluates and resolves every cycle: against it the clock buffers' dummies on
 * p1..p3 set the phase balance at every corner. The three slicer clk pins common to all four
-* phases are their equivalent measured at tt, 1.31 fF each (1.11 to 2.30 fF over the corners,
+* phases are their equivalent measured at tt, 2.59 fF each (2.20 to 3.06 fF over the corners,
 * analog/rx_clkbuf.sp header), and the demux's pin, identical on all four, is its 0.35 fF (tt).
 * Thirteen real slicers here cost minutes a run; the common load sets edges and insertion
 * delay, not the balance.
@@ -38,10 +38,10 @@ Vinn sin 0 {vsup*5/7}
 Vinp sip 0 pulse({vsup*5/7-0.03} {vsup*5/7+0.03} 0 10p 10p 490p 1n)
 Vlo lo 0 0
 Xs0 sip sin p0 lo lo lo lo lo lo lo lo lo q0 qb0 vdd 0 rx_slicer
-Csl0 p0 0 3.93f
-Csl1 p1 0 3.93f
-Csl2 p2 0 3.93f
-Csl3 p3 0 3.93f
+Csl0 p0 0 7.77f
+Csl1 p1 0 7.77f
+Csl2 p2 0 7.77f
+Csl3 p3 0 7.77f
 Cdm0 p0 0 0.35f
 Cdm1 p1 0 0.35f
 Cdm2 p2 0 0.35f
