@@ -72,6 +72,15 @@ blocks last.
   0.98 ps.
 - **Failed measures printed values** (`vector(n)` starts as 0..n-1). Fix: every measure starts
   from a sentinel and a figure is printed only when its measures are valid.
+- **tb_clkbuf with all thirteen real slicers as its load did not finish** (0.28 ns of the first
+  transient in 10 CPU minutes at tt, gmin stepping at the operating point). Fix: one real
+  slicer, the fourth on p0, against the dummies on p1..p3; the load common to all four phases
+  as its measured equivalent.
+- **Phase error 0.27 to 0.29 ps at the ss corners after the slicer's redesign** (commit 4881b04:
+  its clk pin grew from 1.31 to 2.59 fF at tt, against a dummy of 1.31 fF). Fix: the dummy's
+  gates from 14 to 28 fins (0.13 to 0.18 ps). The dummy is equal in charge; 24 fins would give
+  the least phase error at tt (0.08 ps), since part of the slicer pin's charge (its evaluation)
+  is drawn after the clock edge's midpoint.
 
 ## The lane bench and the behavioural views
 
