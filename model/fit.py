@@ -396,7 +396,9 @@ def bias_lines(run, base, nets, temp, vdd, tag):
 
 def slicer_deck(lines, nets, hdr, title, s, m, body):
     """One slicer, its vcm and vr lines as ideal sources at the front end's operating point
-    (the same fit point), so that each trial's operating point is the slicer's alone."""
+    (the same fit point), so that each trial's operating point is the slicer's alone. Every
+    input starts at zero difference in the operating point and moves in the transient, so
+    that a slicer with AC-coupled inputs sees it as a DC-coupled one does."""
     return "\n".join([
         f"* {title}", includes(hdr, [n for n in nets if "rx_slicer" in n.name] if len(nets) > 1 else nets),
         "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
@@ -435,7 +437,8 @@ def flip_time(run, hdr, nets, lines, vdd, name, s, m, va, vb, guess=None):
         tries.insert(0, (g - 16e-12, g + 16e-12, 5))
     for lo, hi, steps in tries:
         body = "\n".join([
-            ".param tx=100p", f"Vip inp vcm PWL(0 {va:.6f} {{tx}} {va:.6f} {{tx+2p}} {vb:.6f})", "Vin inn vcm 0",
+            ".param tx=100p",
+            f"Vip inp vcm PWL(0 0 2p {va:.6f} {{tx}} {va:.6f} {{tx+2p}} {vb:.6f})", "Vin inn vcm 0",
             ".control", f"let vdd_half = {vdd / 2}",
             *bisect("tx", lo, hi, steps, "1p 330p 0 1p", high, "flip_s"), ".endc"])
         text = ngspice(run, name, slicer_deck(lines, nets, hdr, name, s, m, body))
@@ -461,7 +464,7 @@ def fit_slicer(run, base, nets, temp, vdd, tag, lines, window, guess=None):
             g = guess[0] + (40 if s == 0 else -40) * guess[1]
             tries.insert(0, ((g - 0.015, g + 0.015), 6))
         for (lo, hi), steps in tries:
-            body = "\n".join([".param vin=0", "Bip inp 0 V = v(vcm) + vin/2", "Bin inn 0 V = v(vcm) - vin/2",
+            body = "\n".join([".param vin=0", "Vip inp vcm PWL(0 0 2p {vin/2})", "Vin inn vcm PWL(0 0 2p {-vin/2})",
                               ".control", f"let vdd_half = {vdd / 2}",
                               *bisect("vin", lo, hi, steps, "1p 330p 0 2p", "hi", "threshold_v"), ".endc"])
             text = ngspice(run, f"fit_slc_{tag}_s{s}", slicer_deck(lines, nets, hdr, f"slicer threshold s={s} m=40", s, 40, body))
@@ -508,7 +511,7 @@ def fit_slicer(run, base, nets, temp, vdd, tag, lines, window, guess=None):
 def slicer_pin(run, hdr, nets, lines, vdd, tag):
     """One slicer's clk pin as a capacitance: the charge its rising edge draws from an ideal
     clock (inputs 50 mV apart, so that it decides at once), over vdd."""
-    body = "\n".join(["Vsp inp vcm 0.025", "Vsn inn vcm -0.025", ".control", "tran 0.5p 240p 0 1p",
+    body = "\n".join(["Vsp inp vcm PWL(0 0 2p 0.025)", "Vsn inn vcm PWL(0 0 2p -0.025)", ".control", "tran 0.5p 240p 0 1p",
                       "let ick = -i(Vck)", "meas tran qck integ ick from=95p to=150p",
                       "echo \"pin_q $&qck\"", ".endc"])
     text = ngspice(run, f"fit_pin_{tag}", slicer_deck(lines, nets, hdr, "slicer clk pin", 0, 0, body))
