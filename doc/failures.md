@@ -271,6 +271,11 @@ blocks last.
   tap tables for each of the 64 sub-positions of the instant (near taps at the window's three
   Gauss-Hermite points, far taps once); SJ applied to the instant; about 1.0e6 to 1.2e6
   symbols a CPU second with eight processes on eight cores.
+- **The fit found no threshold on the redesigned slicer** (its search ended at +0.27 V, q never
+  high). Cause: the slicer's inputs are AC-coupled (250 fF, 2 Mohm), and the search applied its
+  input as a DC difference, which the coupling holds off. Fix: every slicer deck starts at zero
+  difference in its operating point and moves the input in the transient (2 ps after zero);
+  the redesigned slicer then reads LSB 3.28 mV, t_ap 3.1 ps, window 11.4 ps 10-90% at tt.
 
 ## rx_slicer, second design (side pair on a resistor DAC)
 
