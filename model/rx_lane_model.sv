@@ -62,6 +62,8 @@ module rx_lane_model (
   localparam int NWIN   = 3;      // points of the slicer's window (Gauss-Hermite, 3 points)
   localparam int JMAX   = NP / 64 + 2;  // taps a pulse can hold, in symbols
   localparam real PS    = 1.0e-12;
+  localparam real TempStep = 0.2;    // C: the conditions' step between updates of the fit
+  localparam real VddStep  = 0.5e-3; // V
   localparam real TailCut = 0.005;  // the share of |p| that the pulse's tail may leave out
 
   // ---- fitted numbers (from the fit file)
@@ -822,10 +824,11 @@ module rx_lane_model (
   always @(posedge clk2g_o) begin
     real now;
     now = $realtime * PS;
-    // fitted numbers at the codes and conditions of this frame
+    // fitted numbers at the codes and conditions of this frame (taken again when a code
+    // changes, or the temperature moves 0.2 C or the supply 0.5 mV)
     if (int'(b_i) != b_done || int'(g_i) != g_done
-        || temp_at(now) - t_done > 0.05 || t_done - temp_at(now) > 0.05
-        || vdd_at(now) - v_done > 1.0e-4 || v_done - vdd_at(now) > 1.0e-4) begin
+        || temp_at(now) - t_done > TempStep || t_done - temp_at(now) > TempStep
+        || vdd_at(now) - v_done > VddStep || v_done - vdd_at(now) > VddStep) begin
       update(int'(b_i), int'(g_i), temp_at(now), vdd_at(now));
       find_peak();
     end
