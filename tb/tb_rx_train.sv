@@ -36,6 +36,8 @@
 //   trim-fail    a reset with one slicer 45 steps off (the trim range is 40): status 8'h82
 //                (fail, Trim) within the bias wait, ZeroWords and rx_trim's time-out, and it
 //                stays there with the loops held and no X
+//   trim-timeout a reset with one slicer dead (its decisions alternate whatever its input, so
+//                its vote never reverses): status 8'h82 at rx_trim's time-out, not before
 // Prints each figure; ends with "tb_rx_train: PASS" or through $fatal.
 
 `timescale 1ps / 1ps
@@ -131,6 +133,7 @@ module tb_rx_train;
   longint word_n = 0;
   real unwrapped = 0.0;
   logic [7:0] last_phase = 8'd0;
+  int dead_slicer = -1;                  // a slicer whose decisions ignore its input
   int errors = 0;                        // symbol decisions unlike the symbol sent
   int counted = 0;
   bit counting = 1'b0;
@@ -212,6 +215,8 @@ module tb_rx_train;
       for (int k = 0; k < 3; k++) begin
         thr = code_of(3 * (j % 4) + k) + off[3 * (j % 4) + k];
         th[j][k] = (y > thr);
+        // a dead slicer: its decisions alternate, whatever its input
+        if (3 * (j % 4) + k == dead_slicer) th[j][k] = j[2];
       end
       level[j] = 2'(th[j][0]) + 2'(th[j][1]) + 2'(th[j][2]);
       if (j % 4 == 0) e[j / 4] = (y > code_of(12) + off[12]);
@@ -440,6 +445,27 @@ module tb_rx_train;
     check((status == TrimFailed) && !cdr_en && (lev_mode == 2'd0) && !zero,
           "trim-fail: did not stay stopped with the loops held");
     check((^{status, b, g, s, m, phase, zero} !== 1'bx), "trim-fail: X on an output");
+
+    // ---- trim that never settles: a dead slicer ends on rx_trim's time-out
+    draw_offsets("train-offsets-dead-slicer", -1, 0.0);
+    seed = seed_of("train-noise-dead-slicer");
+    dead_slicer = 7;
+    do_reset();
+    words = 0;
+    while (!status[7] && (words < 4 * TrimFailWordsMax)) begin
+      @(negedge clk);
+      words++;
+    end
+    $display("tb_rx_train: trim-timeout: status %02h after %0d words (time-out %0d), saturated %013b",
+             status, words, TrimFailWordsMax, trim_sat);
+    check(status == TrimFailed, $sformatf("trim-timeout: status %02h", status));
+    check((words <= TrimFailWordsMax) && (words >= TrimFailWordsMax - 16),
+          $sformatf("trim-timeout: %0d words", words));
+    repeat (100) @(negedge clk);
+    check((status == TrimFailed) && !cdr_en && (lev_mode == 2'd0) && !zero,
+          "trim-timeout: did not stay stopped with the loops held");
+    check((^{status, b, g, s, m, phase, zero} !== 1'bx), "trim-timeout: X on an output");
+    dead_slicer = -1;
 
     if (failures == 0) begin
       $display("tb_rx_train: PASS");
