@@ -54,7 +54,6 @@ ngspice exits 0 when ASAP7 steps collapse), a search that did not bracket, or a 
 failed. It writes no cache.
 """
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -202,7 +201,7 @@ BIAS = ["Vdd vsup 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u", "Vzero zero 
 
 def fit_channel(run, base, corner, cin):
     """Linear: the driver, the trace, pad_esd, rx_term's 50 ohm legs to an ideal vcm, and the
-    CTLE's input as its measured capacitance a side (cin, fit step 2 at the corner's point)."""
+    CTLE's input as its measured capacitance a side (cin, fit step 1)."""
     hdr = header_at(run, base, corner["temp"], corner["vdd"])
     deck = [f"* KOMRIX model fit: channel pulses at 1..7 dB, {corner['name']}",
             f".include {hdr}", f".include {ROOT / 'bench' / 'channel.sp'}", ".param chlen=1",
@@ -621,7 +620,7 @@ def main():
     rec(out, "temps", temps)
     rec(out, "vdds", vdds)
     out.append("# channel: pulse at the CTLE input, V a volt of open-circuit differential drive, from")
-    out.append("# the driver's symbol start; chan_t0 is each pulse's first sample (bench: fit step 1)")
+    out.append("# the driver's symbol start; chan_t0 is each pulse's first sample (bench: fit step 2)")
     rec(out, "chan_n", [CH_KEEP])
     rec(out, "chan_t0", [starts[db] for db in sorted(pulses)])
     for db in sorted(pulses):
@@ -643,7 +642,7 @@ def main():
             rec(out, f"fe_b{b}_c{c}", imp[b], "{:.6g}")
         rec(out, f"ysat_c{c}", ysat)
     rec(out, "fe_ymax", [own["gain8"] * 0.3])
-    out.append("# slicer (bench: fit steps 3-4): offset and LSB from thresholds at (0,40), (1,40); t_ap")
+    out.append("# slicer (bench: fit step 4): offset and LSB from thresholds at (0,40), (1,40); t_ap")
     out.append("# after the clk pin's 50% point for a 20 mV step about the offset; window sigma from")
     out.append("# 300 mV steps against 100 mV (10-90% width = 2.563 sigma)")
     rec(out, "slc_off", [s[0] for s in slc])
