@@ -289,7 +289,7 @@ NF = 256
 DF = 1 / (64 * UI)  # 250 MHz: a 4 ns window
 
 
-SLICER_CIN = 1.0e-15   # a slicer input, per side: 0.35 fF precharged, 1.05 fF evaluating (tb_slicer)
+SLICER_CIN = 4.0e-15   # a slicer input, per side, through its coupling capacitor (tb_slicer cin_ff, tt)
 
 
 def frontend(codes):
@@ -346,23 +346,48 @@ def ac_sweep(run, inc, corner, which, fixed):
     return resp
 
 
-def frontend_op(run, inc, codes):
-    """The front end's operating point at the chosen codes, as .ic cards for the whole lane.
+def lane_slicers(codes):
+    """The thirteen slicer instances exactly as analog/rx_lane.sp wires them (read from that
+    file, so a port change there carries over), on the front end's nets, with their clock pins
+    held low (precharge) and their codes on DC sources: for the operating point only."""
+    text = (ROOT / "analog" / "rx_lane.sp").read_text()
+    lines = [ln.split("$")[0].split() for ln in text.splitlines() if re.match(r"^Xs\d+\s", ln)]
+    if len(lines) != 13:
+        raise BenchError(f"analog/rx_lane.sp: expected 13 slicer instances, found {len(lines)}")
+    sub = {"vdd": "vsup", "vss": "0", "p0": "opk0", "p1": "opk1", "p2": "opk2", "p3": "opk3"}
+    out = [f"Vopk{k} opk{k} 0 0" for k in range(4)]
+    for tok in lines:
+        out.append(" ".join([tok[0]] + [sub.get(t, "o" + t if re.match(r"^qb?\d+$", t) else t)
+                                         for t in tok[1:]]))
+    for i in range(13):
+        sgn, m = codes["slicers"][i]
+        out.append(f"Vs{i} s{i} 0 {{{sgn}*vdd}}")
+        out += [f"Vm{i}_{j} m{i}_{j} 0 {{{v}*vdd}}" for j, v in enumerate(bits(m, 7))]
+    return "\n".join(out)
 
-    Every node of rx_term, rx_bias, rx_ctle and rx_vga (and of the driver and channel) gets its
-    operating-point voltage, so that the lane's transient starts settled; the slicers, clock
-    buffers and demux start from zero and settle within the settling symbols."""
+
+def frontend_op(run, inc, codes):
+    """The operating point of the front end and the thirteen slicers (clocks low, so each
+    slicer sits in precharge) at the chosen codes, as .ic cards for the whole lane.
+
+    Every node of rx_term, rx_bias, rx_ctle, rx_vga and the slicers (and of the driver and
+    channel) gets its operating-point voltage, so that the lane's transient starts settled:
+    the bias lines and the slicers' slow internal nodes (a threshold DAC behind a long RC)
+    would otherwise take far longer than the run to settle. The clock buffers and the demux
+    start from zero and settle within the settling symbols."""
     deck = "\n".join([
-        "* KOMRIX front-end operating point", inc, front("DC 0", "DC 0"), frontend(codes), OPTIONS,
-        ".control", "op", "print all", ".endc", ".end", ""])
+        "* KOMRIX front-end and slicer operating point", inc, front("DC 0", "DC 0"), frontend(codes),
+        lane_slicers(codes), OPTIONS, ".control", "op", "print all", ".endc", ".end", ""])
     text = run_ngspice(run, "frontend_op", deck)
     rename = {"nbc": "xl.nb_ctle", "nbv": "xl.nb_vga", "vr": "xl.vr", "cp": "xl.cp", "cn": "xl.cn",
               "vop": "xl.vop", "von": "xl.von"}
-    prefix = {"xt.": "xl.xterm.", "xb.": "xl.xbias.", "xc.": "xl.xctle.", "xv.": "xl.xvga."}
+    prefix = {"xt.": "xl.xterm.", "xb.": "xl.xbias.", "xc.": "xl.xctle.", "xv.": "xl.xvga.",
+              "xs": "xl.xs"}
     cards = []
     for m in re.finditer(r"^(?:v\()?([a-z0-9_.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         name, val = m.group(1), float(m.group(2))
-        if "#" in name or name.startswith(("b", "g", "zero", "en")) and "." not in name:
+        if "#" in name or "." not in name and (name.startswith(("b", "g", "zero", "en", "o", "s"))
+                                               or re.match(r"^m\d+_\d$", name)):
             continue
         for a, b in prefix.items():
             if name.startswith(a):
@@ -374,6 +399,8 @@ def frontend_op(run, inc, codes):
         cards.append(f"v({name})={val:.6g}")
     if not any(c.startswith("v(xl.nb_ctle)") for c in cards):
         raise BenchError("front-end operating point: no bias lines found")
+    if not any(c.startswith("v(xl.xs12.") for c in cards):
+        raise BenchError("front-end operating point: no slicer nodes found")
     out = []
     for i in range(0, len(cards), 8):
         out.append(".ic " + " ".join(cards[i:i + 8]))
@@ -476,19 +503,23 @@ def slicer_deck(inc_cells, title, s, m, body):
 
 
 def slicer_threshold(run, inc_cells, s, m, tag, vdd):
-    """Input difference at which the slicer flips (bisection, one ngspice run)."""
+    """Input difference at which the slicer flips (bisection, one ngspice run), read from its
+    second decision, 200 ps after the edge at 350 ps (the first, after the operating point,
+    starts from the SR latch's metastable balance)."""
     lo, hi = (-0.45, 0.45)
     body = "\n".join([
-        ".param vin=0",
-        "Bip inp 0 V = v(vcm) + vin/2", "Bin inn 0 V = v(vcm) - vin/2",
+        ".param vdi=0",
+        # the slicer's inputs are AC-coupled, so the level reaches its pair as a step from the
+        # operating point (at 2 ps, long before the edge; the coupling holds it through the run)
+        "Vstp inp vcm PWL(0 0 2p {vdi/2})", "Vstn inn vcm PWL(0 0 2p {-vdi/2})",
         ".control",
         f"let lo = {lo}", f"let hi = {hi}", "let k = 0",
         "while k < 16",
         "  let mid = (lo + hi)/2",
-        "  alterparam vin = $&mid",
+        "  alterparam vdi = $&mid",
         "  reset",
-        "  tran 1p 420p",
-        "  meas tran qv find v(q) at=400p",
+        "  tran 1p 560p",
+        "  meas tran qv find v(q) at=550p",
         f"  if qv > {0.5 * vdd}",
         "    let hi = mid",
         "  else",
@@ -514,16 +545,17 @@ def slicer_aperture(run, inc_cells, vdd):
     """Time after the clk pin's 50% rising crossing at which an input step is decided."""
     body = "\n".join([
         ".param tx=100p",
-        "Vip inp vcm PWL(0 -10m {tx} -10m {tx+2p} 10m)",
-        "Vin inn vcm 0",
+        # AC-coupled inputs: -10 mV reaches the pair as a step at 2 ps, then the step to +10 mV
+        "Vstp inp vcm PWL(0 0 2p -10m {tx} -10m {tx+2p} 10m)",
+        "Vstn inn vcm 0",
         ".control",
-        "let lo = 40e-12", "let hi = 230e-12", "let k = 0",
+        "let lo = 290e-12", "let hi = 480e-12", "let k = 0",
         "while k < 15",
         "  let mid = (lo + hi)/2",
         "  alterparam tx = $&mid",
         "  reset",
-        "  tran 0.5p 330p",
-        "  meas tran qv find v(q) at=320p",
+        "  tran 0.5p 560p",
+        "  meas tran qv find v(q) at=550p",
         f"  if qv > {0.5 * vdd}",
         "    let lo = mid",
         "  else",
@@ -531,19 +563,21 @@ def slicer_aperture(run, inc_cells, vdd):
         "  end",
         "  let k = k + 1",
         "end",
-        "let tap = (lo + hi)/2 + 1e-12 - 100e-12 - 7.5e-12",
+        "let tap = (lo + hi)/2 + 1e-12 - 350e-12 - 7.5e-12",
         "echo \"aperture_s $&tap\"",
         ".endc"])
-    # the step's midpoint is tx + 1 ps; the clk's 50% crossing is at 100 ps + 7.5 ps
+    # the step's midpoint is tx + 1 ps; the second clk edge's 50% crossing is at 350 + 7.5 ps
+    # (the first decision after the operating point is not used: the SR latch starts there
+    # from its metastable balance, which disturbed that evaluation by tens of mV)
     deck = slicer_deck(inc_cells, "slicer aperture", 0, 0, body)
     text = run_ngspice(run, "slicer_aperture", deck)
     mt = re.search(r"aperture_s\s+(\S+)", text)
     if not mt:
         raise BenchError("slicer aperture not found")
     t_ap = float(mt.group(1))
-    # the step is searched from 40 to 230 ps (the clk falls at 232.5 ps): a result at either
+    # the step is searched from 290 to 480 ps (the clk falls at 482.5 ps): a result at either
     # end is a search that never bracketed the instant
-    if not (40e-12 - 100e-12 - 6.5e-12 + 2e-12 < t_ap < 230e-12 - 100e-12 - 6.5e-12 - 2e-12):
+    if not (290e-12 - 350e-12 - 6.5e-12 + 2e-12 < t_ap < 480e-12 - 350e-12 - 6.5e-12 - 2e-12):
         raise BenchError(f"slicer aperture not bracketed ({t_ap * 1e12:.1f} ps)")
     return t_ap
 
@@ -618,10 +652,16 @@ def count_devices(paths, top="rx_lane"):
     nmos_/pmos_ model), times its instances, expanded from `top` (P3: every device counted)."""
     subs, cur = {}, None
     for path in paths:
+        joined = []
         for raw in pathlib.Path(path).read_text(errors="replace").splitlines():
             line = raw.split("$")[0].strip().lower()
             if not line or line.startswith("*"):
                 continue
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
             tok = line.split()
             if tok[0] == ".subckt":
                 cur = subs.setdefault(tok[1], {"fets": 0, "inst": []})
@@ -852,8 +892,6 @@ def main():
           + " ".join(f"s{i}:{by_slicer[i]}" for i in range(12)))
     print("# errors by (symbol before -> symbol): "
           + " ".join(f"{a}->{b}:{by_pair[a, b]}" for a in range(4) for b in range(4) if by_pair[a, b]))
-    if min(positions) < 127:
-        raise BenchError(f"a phase saw only {min(positions)} of the 127 PRBS7Q positions (P2)")
 
     # energy: supply charge over whole clock periods inside run A's counted window
     t, cols = results["main_a"][0], results["main_a"][1]
@@ -871,7 +909,8 @@ def main():
                 devices=devices, runs={n: (r["shift"], r["lat"]) for n, r in runs.items()})
     # kickback: top level held, clocks running (kick_on, above) against clocks held low
     if args.no_kick:
-        return report(info, None)
+        report(info, None)
+        return check_positions(positions)
     tq, ck_off, _ = lane_tran(run, inc, "kick_off", codes, 0.0, (f"DC {AMP}", f"DC {-AMP}"),
                               KICK_STOP, clocks=False)
     v_on = ck_on["xl.vop"] - ck_on["xl.von"]
@@ -883,7 +922,16 @@ def main():
         kick += list(np.abs(np.interp(e + UI + t_ap, tk, v_on) - np.interp(e + UI + t_ap, tk, v_off)))
     if not kick:
         raise BenchError("no clock edge in the kickback window")
-    return report(info, max(kick))
+    report(info, max(kick))
+    return check_positions(positions)
+
+
+def check_positions(positions):
+    """P2: every phase must have seen all 127 PRBS7Q positions; the figures are printed first,
+    so that a short design run still shows them, and the bench then fails."""
+    if min(positions) < 127:
+        raise BenchError(f"a phase saw only {min(positions)} of the 127 PRBS7Q positions (P2)")
+    return 0
 
 
 def report(i, kick):
