@@ -566,8 +566,8 @@ alter vm0 dc = 0
 alter rip = 1
 alter rin = 1
 alter vm5 dc = 1
-* the m=32 threshold with stiff inputs: 4 to 5% below the one behind 150 ohm, where the
-* inputs' own kickback weakens them (tt: 88.9 against 92.8 mV)
+* the m=32 threshold with stiff inputs: a few % off the one behind 150 ohm, where the
+* inputs' own kickback acts on them (tt: 100.7 against 97.7 mV); the bracket widens to find it
 let pred = thv[14]*0.95
 let hw = 0.004
 let lo = pred - hw
