@@ -15,11 +15,13 @@
 *   monotonic        1 when the thresholds at m = 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127 rise
 *                    strictly with the signed code, for each sign
 *   carry_step_mv    the larger of the 31->32 and 63->64 steps (s=0), no mismatch
-*   lsb_drift_pct    largest move of the LSB (m=16 of both signs) over -40 and 125 C at the
-*                    corner's supply, and over vdd 0.665 and 0.735 V at the corner's
-*                    temperature counted against vdd - vcm (the reference that the
-*                    architecture's rx_slicer line names, R6); lsb_supply_raw_pct is the
-*                    supply points' move in mV, printed beside it
+*   lsb_drift_pct    largest move of the LSB in mV (m=16 of both signs) from its value at the
+*                    corner, over -40 and 125 C at the corner's supply and over vdd 0.665 and
+*                    0.735 V at the corner's temperature (R6, as the architecture's rx_slicer
+*                    line gives it: <= 3%)
+*   lsb_drift_swing_pct  the same with the supply points counted against vdd - vcm, the
+*                    reference the LSB follows by design (it moves with vdd - vcm, about 5%
+*                    for 5% of supply); lsb_supply_raw_pct is the supply points' move in mV
 *   offset_drift_mv  largest move of the m=0 threshold over the same four points
 *   lsb_cm60_pct     move of the LSB with the input common mode 60 mV below vcm
 *   resolve_ps       clk 50% to q 50% (q rising) or qb 50% (q falling) at 1 mV past the m=0
@@ -755,7 +757,12 @@ if ok_th gt 0
   echo "carry_step_mv = $&carry_mv"
 end
 if (ok_th gt 0) & (ok_dr gt 0)
-  echo "lsb_drift_pct = $&drift_pct"
+  let drift_raw_pct = drift_pct
+  if draw_pct gt drift_raw_pct
+    let drift_raw_pct = draw_pct
+  end
+  echo "lsb_drift_pct = $&drift_raw_pct"
+  echo "lsb_drift_swing_pct = $&drift_pct"
   echo "lsb_supply_raw_pct = $&draw_pct"
   echo "offset_drift_mv = $&odrift_mv"
   echo "lsb_cm60_pct = $&cm60_pct"
