@@ -342,4 +342,38 @@ blocks last.
 - **About 20,000 cells** (2,618 flip-flops, each asap7 asynchronous-reset flip-flop with its own
   tie cell, 2,626 TIEHI): rx_trim 5,960 generic cells, rx_prbs 4,697, rx_levels 4,063, rx_regs
   1,997, rx_cdr 1,334, rx_deser 929, rx_train 911 (Yosys `synth`, per module). Synthesis alone
-  takes 1.5 minutes and the whole flow about 25 on two threads, against the 10 aimed at.
+  takes 1.8 minutes, and the flow reaches global routing after 15 minutes on two threads
+  (flow/bench.py, commit 0d4790a's rtl/), against the 10 aimed at for the whole run.
+
+## The offset bench (bench/offset.py, bench/draw.py)
+
+- **Thresholds under a draw moved with the time step.** Run: draw alder, thirteen slicers of
+  commit 2c8437d at tt, s=0 m=0, nine halvings: against 0.5 ps steps, 3 ps read offsets up to
+  1.5 times as large (12 mV off), 1.5 ps up to 1.2 mV off, 1 ps within 0.5 mV (within 0.25 mV
+  at a 175 ps cycle). Steps of 4 and 5 ps stopped with "Timestep too small" at a latch's
+  regeneration (xs0.xo, q0), with Gear integration too. Fix: 1 ps at most, in every deck.
+- **Short steps only through the decisions cost more, not less.** PWL points every 1 ps at the
+  decisions and 8 ps elsewhere took 54 CPU s where a uniform 1 ps took 36: each breakpoint
+  cuts the next step to a tenth. A gated sine on a capacitor (truncation-error control) at
+  3 ps elsewhere read up to 1.5 mV off, and a 6 ps sine far more. Not used.
+- **Each deck's operating point took 4-5 CPU s of gmin stepping** (thirteen slicers, tt), as
+  much as a cycle and a half of the transient. Starting values from another draw's operating
+  point at the same codes still fell back to gmin stepping, and took longer. Fix: one
+  operating point a draw at m=0, and for each deck those values moved by the code response
+  (nine slicers, no draw, one per bit and one for s): the operating points then converge
+  directly.
+- **A 150 ps cycle (25 ps of precharge) decided wrongly**; 175 ps (50 ps of precharge, the
+  lane's 125 ps high half) reads within 0.25 mV of a 250 ps cycle (tt, thirteen slicers).
+- **Every threshold read at its span's edge after the slicer's inputs were AC-coupled.**
+  Cause: the span's centre was a DC level, which the coupling blocks. Fix: the inputs start
+  at zero difference and step to the centre 10 ps after t = 0.
+- **A re-measured slicer could bounce between two spans** (two cycles: the outer bin is a
+  quarter of the span, and the overlap of the spans was exactly that bin). Fix: an outer-bin
+  result that faces the span it came from is taken; a widened span is twice as wide.
+- **Carry steps read 4 to 6.5 mV where the LSB read 2.8 mV** (commit 2c8437d, tt, four draws,
+  t(0,31) after 3 cycles and t(0,32) after 6). Cause: the slicer's threshold moves with its
+  decisions: the common mode of the DAC's nodes gp/gn rises about 0.85 mV a decision
+  (kickback on 175 fF; about 1.3 mV at commit 4881b04's 20 fF), and the threshold follows it.
+  Fix in the bench: a carry's two codes take the same number of cycles. Not fixed in the
+  slicer (its designer's): in the lane the pumping runs until the DAC's common-mode path
+  restores it, far longer than any deck here.
