@@ -14,6 +14,7 @@
 //   delta = clamp(Kp * S + integ, +-Slew)    (proportional path linear in S, R1)
 //   phase <- phase + delta                   (wraps over 256 steps: 250 ps, one quarter-rate
 //                                             period)
+// hold_int_i holds the integrator (rx_train, while the boost search closes and opens the eye).
 // phase_o is the phase's whole steps. Latency (R1): the vote is combinational from rx_deser's
 // word (at most 1.25 words after the decision) into the phase register, so the code moves on
 // the edge that presents the word: under two words from decision to applied code.
@@ -30,6 +31,7 @@ module rx_cdr (
   input  logic         rst_ni,         // wclk-domain reset (the phase register ignores it)
   input  logic         en_i,           // the loop moves the phase
   input  logic         acq_i,          // acquisition gains
+  input  logic         hold_int_i,     // the integral path holds its frequency
   input  logic [63:0]  lvl_i,          // rx_deser: levels 0..3, symbol j at [2j+1:2j]
   input  logic [1:0]   lvl_prev_i,     // rx_deser: the previous word's symbol 31
   input  logic [7:0]   err_i,          // rx_deser: error slicer on symbols 0, 4, ..., 28
@@ -54,9 +56,11 @@ module rx_cdr (
   localparam int unsigned IntFracW = 12;
   localparam logic signed [19:0] KiAcq = 20'sd16;     // 1/256
   localparam logic signed [19:0] KiTrack = 20'sd1;    // 1/4096
-  // the integral path carries up to one step a word: 100 ppm plus the mask's low-frequency
-  // jitter slope (6.0e6 UI/s: 0.77 steps a word)
-  localparam logic signed [19:0] IntegMax = 20'sd4096;
+  // the integral path carries up to 0.31 steps a word (152 ppm): 100 ppm with half again to
+  // spare, and no more, because a loop whose integrator winds further (while the eye is
+  // closed, in the boost search) rotates the phase at that rate with its votes averaging to
+  // zero and never comes back (met on the model: doc/failures.md, rx_cdr)
+  localparam logic signed [19:0] IntegMax = 20'sd1280;
   // slew: 2 steps a word, at least the 1.2 that tracking needs (architecture rx_cdr)
   localparam logic signed [15:0] Slew = 16'sd512;
   localparam logic [PhW-1:0] PhaseHome = '0;
@@ -109,7 +113,7 @@ module rx_cdr (
     if (ovr_en_i) begin
       phase_d = phase_q + delta[PhW-1:0];
     end else if (en_i) begin
-      integ_d = integ_next;
+      if (!hold_int_i) integ_d = integ_next;
       phase_d = phase_q + delta[PhW-1:0];
     end
   end

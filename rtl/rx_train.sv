@@ -46,6 +46,7 @@ module rx_train (
   // rx_cdr
   output logic        cdr_en_o,
   output logic        cdr_acq_o,
+  output logic        cdr_hold_int_o, // the CDR's integrator holds the frequency acquired
   input  logic        cdr_lock_i,
   // rx_levels
   output logic [1:0]  lev_mode_o,    // 0 hold, 1 acquisition, 2 settle, 3 tracking
@@ -409,6 +410,7 @@ module rx_train (
     zero_o = 1'b0;
     cdr_en_o = 1'b0;
     cdr_acq_o = 1'b1;
+    cdr_hold_int_o = 1'b0;
     lev_mode_o = 2'd0;
     score_o = 1'b0;
     if (!fail_q) begin
@@ -418,13 +420,17 @@ module rx_train (
           cdr_en_o = 1'b1;
           lev_mode_o = (timer_q < AcqQuantWords) ? 2'd1 : 2'd2;
         end
+        // the boost search and the gain steps hold the CDR's integrator at the frequency
+        // acquired: closed eyes at some boost codes must not wind it
         StBoost: begin
           cdr_en_o = 1'b1;
+          cdr_hold_int_o = 1'b1;
           lev_mode_o = 2'd2;
           score_o = scoring_q;
         end
         StGain: begin
           cdr_en_o = 1'b1;
+          cdr_hold_int_o = 1'b1;
           lev_mode_o = 2'd2;
         end
         StSettle, StWakeLev: begin

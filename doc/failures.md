@@ -377,3 +377,22 @@ blocks last.
   Fix in the bench: a carry's two codes take the same number of cycles. Not fixed in the
   slicer (its designer's): in the lane the pumping runs until the DAC's common-mode path
   restores it, far longer than any deck here.
+- **On the model, the CDR wound its integrator to a wrong frequency and then spun.** Run: the
+  same harness with the model and tt fit file of 13:09, `+loss=7 +ppm=0 +noise_mv=2
+  +symbols=200000`, acquisition codes 2 and 5 in a trial copy of rx_train: the integrator ran
+  to +928 then -4096 (one step a word) during the boost search, the phase then rotated about a
+  step a word with the votes averaging to zero, and 26,195 symbols of 200,000 were wrong.
+  Cause: with the eye closed at some boost codes the detector's votes are biased, the
+  acquisition integral gain followed them, and the integrator's limit (one step a word) let the
+  loop settle on a rotation it never leaves. Fix: the integrator is limited to 0.31 steps a word
+  (152 ppm), and it holds (rx_cdr's hold_int_i) through the boost search and the gain steps.
+  Then, same run with +ppm=100: trained at 15.2 us (boost 3, gain 7) with the architecture's mid
+  acquisition codes, 14.1 us (boost 3, gain 4) with 2 and 5, and no error in 200,000 symbols
+  either way; the integrator holds -0.20 steps a word, the 100 ppm.
+- **On the model at 4 and 1 dB, the run stops on the model's range assertion** (not fixed; same
+  harness, `+loss=4` and `+loss=1`): the reset and acquisition codes, boost 8 and gain 8, put
+  0.56 V and 0.74 V at the VGA's output, past the compression fit's 0.37 V, 64 ns and 9 ns after
+  the start; with acquisition at 2 and 5 the run at 4 dB stopped in the boost search (boost 15).
+  The logic visits every boost code the architecture asks it to search; the model's fitted range
+  or the codes' range must cover what those codes do.
+
