@@ -1,198 +1,545 @@
 #!/usr/bin/env python3
 """KOMRIX offset bench: the thirteen slicers under transistor mismatch, raw and trimmed.
 
-Run by signoff as command bench `offset` (cell rx_slicer and rx_bias):
+Run by signoff as command bench `offset` (cells rx_bias and rx_slicer):
 
     python3 bench/offset.py
+    python3 bench/offset.py --standalone CORNER [--dir DIR] [--jobs N] [--cells DIR] [--draws A,B]
 
-For each of four named mismatch draws (seed names below, the same at every corner, so a corner
-sees the same dice), one deck holds thirteen rx_slicer instances with `.param mismatch=1` and
-the seed N, derived from the seed's name, in its header's .option line (ngspice takes the
-first seed of a deck); rx_bias under the same draw gives vcm and vr. Every slicer has its
-own differential input about vcm, and a bisection in ngspice's control language (10 halvings,
-each a 240 ps transient from zero; the slicers see vcm and vr at rx_bias's operating point under
-the same draw) finds each slicer's threshold, all thirteen at once, for one set of codes:
+(--standalone writes its own header from signoff/komrix.limits.toml; --cells takes rx_bias.sp
+and rx_slicer.sp from another folder, --draws a subset of the draws: both while designing.)
 
-- raw offset: the threshold at m = 0;
-- LSB of each slicer: (threshold at s=0, m=40 minus threshold at s=1, m=40) / 80;
-- the carry step: threshold at m=64 minus at m=63 (s=0), the largest single step of the
-  binary-weighted side pair;
-- trim: each slicer's code for a zero threshold, round(-offset / LSB) with its sign; the
-  threshold at that code is the trimmed offset;
-- operating codes: the codes for +-100 mV (the outer data thresholds of the margin plan) from
-  each slicer's own offset and LSB; the threshold error there (review R7).
+Draws. Four named draws, alder, birch, cedar and dogwood, the same at every corner. A draw is
+a table (bench/draw.py; review of the revised plan, P1): each transistor's threshold offset
+follows from the draw's name and the device's name in the lane (xs3.n1, xbias.n32), and every
+deck here sets it by `alter ...[delvtrand]` after reading the netlist, with mismatch=0. The
+decks name their slicers xs0..xs12 and rx_bias xbias, as analog/rx_lane.sp does, so a slicer
+carries here the offsets it carries in the lane.
 
-Figures (worst over 13 slicers x 4 draws): raw_mv, trimmed_mv, step_mv (the larger of the
-largest LSB and the largest carry step), thr_err_mv, lsb_match_pct (largest LSB deviation from
-the draw's mean LSB, review R6's 2%). It exits non-zero on a missing file, an ngspice failure, or
-a threshold that the bisection could not bracket.
+Method. First, once a corner: the code response, an operating point of nine slicers with no
+draw at s=0 m=0, at each single bit m = 1, 2, 4 ... 64, and at s=1 m=0; it gives how each of
+a slicer's nodes moves with each bit and with s. Then, for each draw (two draws side by side,
+one ngspice each, one thread):
+
+1. Bias. An operating point of rx_bias (100 uA into ibias, en high) under the draw gives every
+   line that the slicer takes from it (vcm, vr, and any reference line that the slicer's port
+   list shares with rx_bias's); the slicers' decks hold those lines at these values. Then an
+   operating point of the thirteen slicers under the draw at s=0 m=0 (gmin stepping, a few
+   seconds); every later deck of the draw starts its operating point from it, moved by the
+   code response for its codes (.nodeset), and converges in a few iterations.
+2. Thresholds, by a successive approximation inside one transient. Every slicer i of a deck
+   has its own code (s, m) and its own input v(inp) - v(inn) = c_i + h_i * a_i about vcm. The
+   clock has the lane's 125 ps high half with 15 ps edges, and 50 ps of precharge (a 175 ps
+   cycle: at tt the thresholds read within 0.25 mV of a 250 ps cycle's); slicer i decides
+   once a cycle, and 140 ps after each rising edge (q is at its rails by 100 ps) a 10 ps
+   window moves a_i by -2^-(k+1) if q was 1 and by +2^-(k+1) if it was 0 (a current into a
+   1 F capacitor). After K cycles the threshold is c_i + h_i * a_i, within h_i * 2^-K. The
+   transient starts from the deck's operating point (no uic, no reset), so the slicer's DAC
+   has settled on its code; its steps are 1 ps at most (1.5 ps moved thresholds under the
+   draws by up to 1.2 mV against 0.5 ps steps, and 3 ps by up to 12 mV). A result in the
+   outer bin of its span was not bracketed: that slicer is measured again, over a span
+   twice as wide centred 1.5 half spans further out, up to four times; an outer-bin result
+   that faces the span it came from is taken (both spans hold the threshold).
+3. Codes, each a deck of the thirteen slicers (K cycles, resolution +-h * 2^-K):
+   - raw offset t(0,0): s=0, m=0, over +-24 mV, K=5 (+-0.75 mV);
+   - t(0,32) about offset + 32 * 3 mV over +-20 mV (an LSB of 2.5 to 3.5 mV, architecture
+     "Leaf blocks"), K=6 (+-0.31 mV); its slope from t(0,0) predicts the other codes;
+   - t(0,31) about t(0,32) - slope, +-4 mV, K=6 (+-0.06 mV); t(0,64) about the line,
+     +-12 mV, K=5 (+-0.38 mV); t(0,63) about t(0,64) - slope, +-4 mV, K=5 (+-0.13 mV): a
+     carry's two codes take the same number of cycles, so that a threshold that moves with
+     the slicer's decisions (kickback onto its DAC's nodes) moves alike for both;
+   - the trim code, round(-offset / slope) with its sign, and the operating codes for
+     +-100 mV (the outer data thresholds of the margin plan, review R7), round(|+-100 mV -
+     offset| / slope) with their signs, each about the line, +-3 mV, K=2 (+-0.75 mV).
+   Per draw: 10 decks and 33 cycles of 13 slicers, and the widenings.
+4. The draw's agreement (P1): slicer xs3 alone with rx_bias's lines, under draw alder, at
+   s=0 m=0 with the same span and cycles as step 3's raw offset; its threshold against the
+   one found among the thirteen.
+
+Figures (worst over 13 slicers x 4 draws):
+  raw_mv         |t(0,0)|
+  trimmed_mv     |threshold| at the trim code
+  step_mv        the largest of the LSB and the 31->32 and 63->64 steps (s=0): every step of
+                 the code is the LSB but at its carries, and a binary-weighted DAC's largest
+                 steps are its major carries
+  lsb_match_pct  largest |LSB / the draw's mean LSB - 1| (review R6's 2%), where a slicer's
+                 LSB is its mean step from the -100 mV operating code to s=0, m=64:
+                 (t(0,64) - t(dn)) / (64 + m_dn) for dn = (1, m_dn)
+  thr_err_mv     |threshold - (+-100 mV)| at the operating codes (review R7)
+  draw_agree_mv  |xs3's offset alone - its offset among the thirteen| (P1)
+  cpu_min        CPU minutes of every ngspice run of the bench, added (each deck's CPU seconds
+                 go to offset_cpu.txt in the run folder)
+and, as comment lines, each draw's bias lines and, per slicer, offsets, LSBs, steps, trimmed
+offsets, threshold errors and codes.
+The script exits non-zero on a missing file, a port it cannot wire, a device whose draw it
+cannot apply or read back, an ngspice error or abort (read from the log: ASAP7 aborts with exit
+code 0), a value it cannot read, a threshold that four widenings could not bracket, a slope
+that is not positive, or a code outside 0..127.
 """
+import argparse
 import concurrent.futures
-import hashlib
+import os
 import pathlib
 import re
+import subprocess
 import sys
+import threading
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import lane  # noqa: E402  (set-up, ngspice runner and errors shared with the lane bench)
+import draw  # noqa: E402  (the mismatch draw as a table, P1)
 
-SEEDS = ["alder", "birch", "cedar", "dogwood"]
+DRAWS = ["alder", "birch", "cedar", "dogwood"]
 N = 13
-HALVINGS = 10
+TCK = 175e-12          # a decision every 175 ps: the lane's 125 ps high half, then 50 ps of
+                       # precharge (thresholds within 0.25 mV of a 250 ps period's, tt)
+EDGE = 15e-12          # the bench clock's edges (specification, "Channel and bench")
+T_HIGH = 125e-12       # the clock's high half, as in the lane (4 GHz)
+T_FIRST = 50e-12       # first rising edge: the operating point holds the slicers precharged
+T_STEP = 10e-12        # the inputs' step from zero to the span's centre, 15 ps long
+T_READ = 140e-12       # window start after each rising edge: q at its rails by 100 ps (L2)
+T_RAMP, T_FLAT = 2e-12, 8e-12   # the window's edges and top: weight = height * 10 ps
+TMAX = 1e-12           # largest time step: 1.5 ps moved thresholds under the draws by up to
+                       # 1.2 mV and 3 ps by up to 12 mV against 0.5 ps; 1 ps stays within 0.25
+LSB_NOM = 3.0e-3       # architecture "Leaf blocks": LSB 2.5 to 3.5 mV
+# half spans and cycles of the approximations (the resolution is the half span * 2^-K)
+SPAN_RAW, K_RAW = 24e-3, 5        # m=0: +-0.75 mV; offsets beyond 24 mV are measured again
+SPAN_32, K_32 = 20e-3, 6          # m=32 about offset + 32 * 3 mV (LSB 2.5..3.5): +-0.31 mV
+# a carry's two codes take the same number of cycles: a slicer whose threshold moves with
+# its decisions (kickback onto the DAC's nodes) then moves alike for both
+SPAN_31, K_31 = 4e-3, K_32        # m=31 about t(32) - slope: +-0.06 mV
+SPAN_64, K_64 = 12e-3, 5          # m=64 about the line through m=0 and m=32: +-0.38 mV (at
+                                  # commit 4881b04 m=64 read 8-15 mV above that line)
+SPAN_63, K_63 = 4e-3, K_64        # m=63 about t(64) - slope: +-0.13 mV
+SPAN_OP, K_OP = 3e-3, 2           # trim and +-100 mV codes about the line: +-0.75 mV
+AGREE_SLICER = 3       # P1's example, xs3
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+# BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances
+OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
+SLICER_OWN = ["inp", "inn", "clk", "s", "m0", "m1", "m2", "m3", "m4", "m5", "m6", "q", "qb",
+              "vdd", "vss"]
+BIAS_IN = ["ibias", "en", "vdd", "vss"]
+
+CPU = {"s": 0.0}
+CPU_LOCK = threading.Lock()
 
 
-def seed_number(name):
-    return int(hashlib.sha256(name.encode()).hexdigest()[:7], 16) + 1
+class BenchError(Exception):
+    pass
 
 
-def bias_lines(run, inc_cells, seed):
-    """vcm and vr of rx_bias under the draw (its own operating point)."""
-    text = lane.run_ngspice(run, f"off_{seed}_bias", "\n".join([
-        f"* KOMRIX offset bench, rx_bias under draw {seed}", inc_cells,
-        ".param mismatch=1", lane.OPTIONS,
-        "Vdd vsup 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u",
-        "Xb ibias en vcm nbc nbv vr vsup 0 rx_bias",
-        ".control", "op", "print v(vcm) v(vr)", ".endc", ".end", ""]))
+# ----------------------------------------------------------------------------------------
+# set-up and the ngspice runner
+# ----------------------------------------------------------------------------------------
+
+def corners_from_limits():
+    import tomllib
+    with open(ROOT / "signoff" / "komrix.limits.toml", "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def setup(args):
+    """(run folder, header, netlist paths, vdd)."""
+    if args.standalone:
+        corners = corners_from_limits()
+        if args.standalone not in corners:
+            raise BenchError(f"unknown corner {args.standalone!r}")
+        c = corners[args.standalone]
+        run = pathlib.Path(args.dir or ROOT / "build" / "offset" / c["name"]).resolve()
+        run.mkdir(parents=True, exist_ok=True)
+        p = c["params"]
+        model = {"tt": "TT", "ss": "SS", "ff": "FF"}[c["process"]]
+        header = run / "header.spice"
+        header.write_text(
+            f"* {c['name']}\n.include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{model}.pm\n"
+            f".option seed=1 reltol=1e-3\n.temp {c['temp']}\n.param vdd={c['vdd']}\n"
+            f".param rspread={p['rspread']}\n.param cspread={p['cspread']}\n.param cwire={p['cwire']}\n")
+        nets = [ROOT / "analog" / "rx_bias.sp", ROOT / "analog" / "rx_slicer.sp"]
+        vdd = float(c["vdd"])
+    else:
+        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+        miss = [n for n in need if not os.environ.get(n)]
+        if miss:
+            raise BenchError("not run by signoff and no --standalone corner: missing " + ", ".join(miss))
+        run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        nets = [pathlib.Path(os.environ["SIGNOFF_NETLIST"])]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    for f in [header, *nets]:
+        if not pathlib.Path(f).is_file():
+            raise BenchError(f"missing file {f}")
+    (run / ".spiceinit").write_text(f"osdi {os.path.expandvars(OSDI)}\nset num_threads=1\n")
+    return run, header, nets, vdd
+
+
+def run_ngspice(run, name, deck, record=None):
+    """Runs one deck in batch mode; returns the log; raises on any failure or abort."""
+    path = run / f"{name}.sp"
+    path.write_text(deck)
+    log = run / f"{name}.log"
+    with open(log, "w") as f:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    with CPU_LOCK:
+        CPU["s"] += usage.ru_utime + usage.ru_stime
+        with open((record or run) / "offset_cpu.txt", "a") as f:
+            f.write(f"{run.name}/{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
+    text = log.read_text(errors="replace")
+    bad = [pat for pat in ("Timestep too small", "aborted", "Error:", "ERROR", "fatal", "doAnalyses: ",
+                           "no such vector")
+           if pat.lower() in text.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {log} (exit {proc.returncode}; {', '.join(bad) or 'no message'})")
+    return text
+
+
+def bits(value, n):
+    return [(value >> i) & 1 for i in range(n)]
+
+
+# ----------------------------------------------------------------------------------------
+# the cells' ports and the draw
+# ----------------------------------------------------------------------------------------
+
+class Cells:
+    """The netlist's text, the two cells' port lists and the lines between them."""
+
+    def __init__(self, header, nets, src_dir=None):
+        self.src_dir = src_dir
+        self.inc = "\n".join([f".include {header}"] + [f".include {n}" for n in nets])
+        self.text = "\n".join(pathlib.Path(n).read_text() for n in nets)
+        subs = draw.subckts(self.text)
+        for c in ("rx_slicer", "rx_bias"):
+            if c not in subs:
+                raise BenchError(f"the netlist has no subcircuit {c}")
+        self.slicer_ports = subs["rx_slicer"][0]
+        self.bias_ports = subs["rx_bias"][0]
+        missing = [p for p in SLICER_OWN if p not in self.slicer_ports]
+        if missing or any(p not in self.bias_ports for p in BIAS_IN + ["vcm"]):
+            raise BenchError(f"rx_slicer lacks {missing} or rx_bias lacks one of {BIAS_IN + ['vcm']}")
+        # every other slicer port is a line from rx_bias, named as rx_bias names it
+        self.lines = [p for p in self.slicer_ports if p not in SLICER_OWN]
+        strange = [p for p in self.lines if p not in self.bias_ports]
+        if strange:
+            raise BenchError(f"rx_slicer ports {strange} are neither its own nor rx_bias's")
+        self.bias_out = [p for p in self.bias_ports if p not in BIAS_IN]
+
+    def draw_rows(self, name, slicers, bias=True):
+        place = [(f"xs{i}", f"xs{i}", "rx_slicer") for i in slicers]
+        if bias:
+            place.append(("xbias", "xbias", "rx_bias"))
+        try:
+            return draw.table(name, place, self.text, self.src_dir)
+        except draw.DrawError as e:
+            raise BenchError(f"draw {name}: {e}")
+
+
+def apply_draw(rows):
+    """Control lines that set the draw, and the read-back check."""
+    chk, want = draw.check_lines(rows)
+    return draw.alter_lines(rows) + chk, want
+
+
+def read_back(text, want, what):
+    try:
+        draw.verify(text, want)
+    except draw.DrawError as e:
+        raise BenchError(f"{what}: {e}")
+
+
+def bias_lines(run, cells, name):
+    """Every output line of rx_bias at its operating point under the draw."""
+    rows = cells.draw_rows(name, [], bias=True)
+    ctl, want = apply_draw(rows)
+    port = {"ibias": "ibias", "en": "en", "vdd": "vsup", "vss": "0"}
+    inst = "Xbias " + " ".join(port.get(p, p) for p in cells.bias_ports) + " rx_bias"
+    deck = "\n".join([f"* KOMRIX offset bench: rx_bias under draw {name}", cells.inc, OPTIONS,
+                      "Vdd vsup 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u", inst,
+                      ".control", *ctl[:len(ctl) - len(want)], "op", *ctl[len(ctl) - len(want):],
+                      *[f"print v({p})" for p in cells.bias_out], ".endc", ".end", ""])
+    text = run_ngspice(run, f"bias_{name}", deck)
+    read_back(text, want, f"rx_bias under {name}")
     out = {}
-    for node in ("vcm", "vr"):
-        m = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)
+    for p in cells.bias_out:
+        m = re.search(rf"^v\({re.escape(p)}\)\s*=\s*(\S+)", text, re.M)
         if not m:
-            raise lane.BenchError(f"draw {seed}: no operating point of rx_bias")
-        out[node] = float(m.group(1))
+            raise BenchError(f"draw {name}: no operating point of rx_bias's {p}")
+        out[p] = float(m.group(1))
     return out
 
 
-def deck(inc_cells, seed, codes, span, vdd, lines_op):
-    """One draw, one set of codes; bisection of all thirteen thresholds over +-span volts.
+# ----------------------------------------------------------------------------------------
+# the successive approximation in one transient
+# ----------------------------------------------------------------------------------------
 
-    The slicers see vcm and vr at the values that rx_bias gives under the same draw (ideal
-    sources, so that each halving is a short transient from zero, uic, with no operating
-    point: the slicers precharge for 60 ps, decide at 67.5 ps, and q is read at 230 ps)."""
-    lines = [f"* KOMRIX offset bench, draw {seed}", inc_cells,
-             ".param mismatch=1",
-             "Vdd vsup 0 {vdd}", f"Vcm vcm 0 {lines_op['vcm']:.6f}", f"Vvr vr 0 {lines_op['vr']:.6f}",
-             f"Vck ck 0 PULSE(0 {{vdd}} 60p {lane.EDGE} {lane.EDGE} {lane.TCK / 2 - lane.EDGE} {lane.TCK})",
-             lane.OPTIONS]
-    for i, (s, m) in enumerate(codes):
-        mb = lane.bits(m, 7)
-        lines += [f".param vin{i}=0",
-                  f"Bip{i} ip{i} 0 V = v(vcm) + vin{i}/2", f"Bin{i} in{i} 0 V = v(vcm) - vin{i}/2",
-                  f"Vs{i} s{i} 0 {{{s}*vdd}}"]
-        lines += [f"Vm{i}_{j} m{i}_{j} 0 {{{v}*vdd}}" for j, v in enumerate(mb)]
-        lines += [f"Xs{i} ip{i} in{i} ck vr s{i} " + " ".join(f"m{i}_{j}" for j in range(7))
-                  + f" q{i} qb{i} vsup 0 rx_slicer", f"Cq{i} q{i} 0 1f", f"Cqb{i} qb{i} 0 1f"]
-    ctl = [".control"]
-    for i in range(N):
-        ctl += [f"let lo{i} = {-span}", f"let hi{i} = {span}", f"let mid{i} = 0"]
-    ctl += ["let k = 0", f"while k < {HALVINGS}"]
-    for i in range(N):
-        ctl += [f"  let mid{i} = (lo{i} + hi{i})/2", f"  alterparam vin{i} = $&mid{i}"]
-    ctl += ["  reset", "  tran 1p 240p uic"]
-    for i in range(N):
-        ctl += [f"  meas tran qv{i} find v(q{i}) at=230p",
-                f"  if qv{i} > {0.5 * vdd}", f"    let hi{i} = mid{i}", "  else",
-                f"    let lo{i} = mid{i}", "  end"]
-    ctl += ["  let k = k + 1", "end"]
-    for i in range(N):
-        ctl += [f"let thr{i} = (lo{i} + hi{i})/2", f"echo \"thr{i} $&thr{i}\""]
-    ctl += [".endc", ".end", ""]
-    return "\n".join(lines + ctl)
+def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_on=True):
+    """One transient: each probe (slicer, s, m, centre, half span) gets K decisions.
 
-
-def thresholds(run, inc_cells, seed, codes, span, vdd, tag, lines_op):
-    text = lane.run_ngspice(run, f"off_{seed}_{tag}", deck(inc_cells, seed, codes, span, vdd, lines_op))
-    out = []
-    for i in range(N):
-        m = re.search(rf"^thr{i}\s+(\S+)", text, re.M)
-        if not m:
-            raise lane.BenchError(f"draw {seed}, {tag}: no threshold for slicer {i}")
-        v = float(m.group(1))
-        if abs(v) > 0.98 * span:
-            raise lane.BenchError(f"draw {seed}, {tag}: slicer {i} threshold not bracketed ({v:.3f} V)")
-        out.append(v)
-    return np.array(out)
-
-
-def draw_includes(run, header, nets, seed):
-    """The header with this draw's seed in its .option line, then the cells.
-
-    ngspice takes the first `.option seed=` of a deck, and signoff's header carries one, so
-    the draw's seed is written into a copy of the header (one copy a draw)."""
-    text = pathlib.Path(header).read_text()
-    if not re.search(r"seed=\d+", text):
-        text += "\n.option seed=1\n"
-    text = re.sub(r"seed=\d+", f"seed={seed_number(seed)}", text)
-    own = run / f"header_{seed}.spice"
-    own.write_text(text)
-    return "\n".join([f".include {own}"] + [f".include {n}" for n in nets])
+    `nodes`: .nodeset values for every node of the deck (start_nodes), so that its operating
+    point converges in a few iterations instead of by gmin stepping."""
+    rows = cells.draw_rows(name, sorted({p[0] for p in probes}), bias=False) if draw_on else []
+    ctl, want = apply_draw(rows)
+    w = []
+    for k in range(k_cycles):
+        t0 = T_FIRST + k * TCK + T_READ
+        h = 2.0 ** -(k + 1) / (T_RAMP + T_FLAT)
+        w += [(t0, 0.0), (t0 + T_RAMP, h), (t0 + T_RAMP + T_FLAT, h), (t0 + 2 * T_RAMP + T_FLAT, 0.0)]
+    tstop = w[-1][0] + 1e-12 if w else 0
+    body = [f"* KOMRIX offset bench: {title}", cells.inc, OPTIONS,
+            "Vdd vsup 0 {vdd}",
+            *[f"V{p} {p} 0 {v:.9g}" for p, v in lines.items() if p in cells.lines or p == "vcm"],
+            f"Vck ck 0 PULSE(0 {{vdd}} {T_FIRST:.4g} {EDGE:.4g} {EDGE:.4g} {T_HIGH - EDGE:.4g} {TCK:.4g})",
+            "* the inputs start at zero difference and step to each span's centre before the first",
+            "* edge: a level reaches an AC-coupled pair only as a step from the operating point",
+            f"Vcs cs 0 PWL(0 0 {T_STEP:.4g} 0 {T_STEP + EDGE:.4g} 1)",
+            "* the approximation's weights: 2^-(k+1) over each 10 ps window",
+            "Vw w 0 PWL(0 0 " + " ".join(f"{t:.6g} {v:.6g}" for t, v in w) + ")"]
+    if nodes:
+        keep = [f"v({n})={v:.6g}" for n, v in nodes.items()]
+        body += [".nodeset " + " ".join(keep[j:j + 6]) for j in range(0, len(keep), 6)]
+    for i, s, m, c, h in probes:
+        port = {"inp": f"ip{i}", "inn": f"in{i}", "clk": "ck", "s": f"s{i}", "q": f"q{i}",
+                "qb": f"qb{i}", "vdd": "vsup", "vss": "0"}
+        port.update({f"m{j}": f"m{i}_{j}" for j in range(7)})
+        body += [f"* slicer {i}: s={s} m={m}, input {c * 1e3:.4f} mV +- {h * 1e3:.4f} mV",
+                 f"Ba{i} 0 a{i} I = -v(w) * tanh((v(q{i}) - {vdd / 2:.4g}) * 50)",
+                 f"Ca{i} a{i} 0 1", f"Ra{i} a{i} 0 1e12",
+                 f"Bip{i} ip{i} 0 V = v(vcm) + ({c:.9g} * v(cs) + {h:.9g} * v(a{i})) / 2",
+                 f"Bin{i} in{i} 0 V = v(vcm) - ({c:.9g} * v(cs) + {h:.9g} * v(a{i})) / 2",
+                 f"Vs{i} s{i} 0 {s * vdd:.4g}",
+                 *[f"Vm{i}_{j} m{i}_{j} 0 {b * vdd:.4g}" for j, b in enumerate(bits(m, 7))],
+                 f"Xs{i} " + " ".join(port.get(p, p) for p in cells.slicer_ports) + " rx_slicer",
+                 f"Cq{i} q{i} 0 1f", f"Cqb{i} qb{i} 0 1f"]
+    if k_cycles == 0:   # the operating point alone, every node written out
+        body += [".control", *ctl[:len(ctl) - len(want)], "op", *ctl[len(ctl) - len(want):],
+                 "print all > op_nodes.txt",
+                 ".endc", ".end", ""]
+        return "\n".join(body), want
+    body += [".control", *ctl[:len(ctl) - len(want)], f"tran {TMAX:.3g} {tstop:.6g} 0 {TMAX:.3g}",
+             *ctl[len(ctl) - len(want):], "let last = length(time) - 1"]
+    for i, *_ in probes:
+        body += [f"let av{i} = v(a{i})[last]", f"echo \"sarout{i} $&av{i}\""]
+    body += [".endc", ".end", ""]
+    return "\n".join(body), want
 
 
-def one_draw(run, header, nets, seed, vdd):
-    """Every threshold of one draw: raw, LSB, carry step, trimmed and at the operating codes."""
-    inc_cells = draw_includes(run, header, nets, seed)
-    lo = bias_lines(run, inc_cells, seed)
-    off = thresholds(run, inc_cells, seed, [(0, 0)] * N, 0.08, vdd, "m0", lo)
-    tp = thresholds(run, inc_cells, seed, [(0, 40)] * N, 0.45, vdd, "p40", lo)
-    tn = thresholds(run, inc_cells, seed, [(1, 40)] * N, 0.45, vdd, "n40", lo)
-    t63 = thresholds(run, inc_cells, seed, [(0, 63)] * N, 0.45, vdd, "p63", lo)
-    t64 = thresholds(run, inc_cells, seed, [(0, 64)] * N, 0.45, vdd, "p64", lo)
-    lsb = (tp - tn) / 80
-    if np.any(lsb <= 0):
-        raise lane.BenchError(f"draw {seed}: a slicer's LSB is not positive: {lsb}")
+def read_nodes(path, what):
+    nodes = {}
+    if not path.is_file():
+        raise BenchError(f"{what}: the operating point wrote no node list")
+    for line in path.read_text().splitlines():
+        m = re.match(r"^([a-z0-9_.]+) = (\S+)$", line.strip())
+        if m:
+            nodes[m.group(1)] = float(m.group(2))
+    return nodes
 
-    def code(target):
-        out = []
-        for i in range(N):
-            m = int(round(abs(target - off[i]) / lsb[i]))
-            if m > 127:
-                raise lane.BenchError(f"draw {seed}: slicer {i} needs code {m} for {target * 1e3:.0f} mV")
-            out.append((0 if target - off[i] >= 0 else 1, m))
-        return out
-    tz = thresholds(run, inc_cells, seed, code(0.0), 0.04, vdd, "trim", lo)
-    tup = thresholds(run, inc_cells, seed, code(0.1), 0.3, vdd, "up", lo)
-    tdn = thresholds(run, inc_cells, seed, code(-0.1), 0.3, vdd, "dn", lo)
-    return off, lsb, t63, t64, tz, tup, tdn
+
+def op_nodes(run, cells, name, lines, vdd, probes, draw_on=True):
+    """Every node of a deck of probes at its operating point (gmin stepping: a few seconds)."""
+    folder = run / f"op_{name}"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((run / ".spiceinit").read_text())
+    deck, want = sar_deck(cells, name, f"draw {name}, operating point", probes, lines, vdd, 0,
+                          draw_on=draw_on)
+    text = run_ngspice(folder, "op", deck, run)
+    read_back(text, want, f"draw {name}, operating point")
+    nodes = read_nodes(folder / "op_nodes.txt", f"draw {name}")
+    if not any(k.startswith(f"xs{probes[0][0]}.") for k in nodes):
+        raise BenchError(f"draw {name}: the operating point lists no slicer node")
+    return nodes
+
+
+BITS = [(0, 0)] + [(0, 1 << j) for j in range(7)] + [(1, 0)]
+
+
+def code_response(run, cells, lines, vdd):
+    """How each node of a slicer moves with each code bit and with s (no draw).
+
+    One operating point of nine slicers, xs0..xs8, at s=0 m=0, at each single bit and at
+    s=1 m=0. A deck's starting values for slicer i at code (s, m) are then its own draw's
+    values at m=0 plus these moves, bit by bit: the DAC's nodes are sums over the bits, and a
+    bit's inverters move with that bit alone."""
+    nodes = op_nodes(run, cells, "codes", lines, vdd,
+                     [(j, s, m, 0.0, 0.0) for j, (s, m) in enumerate(BITS)], draw_on=False)
+    base = {k[4:]: v for k, v in nodes.items() if k.startswith("xs0.")}
+    delta = []
+    for j in range(1, len(BITS)):
+        d = {n: nodes.get(f"xs{j}.{n}", v) - v for n, v in base.items()}
+        delta.append({n: x for n, x in d.items() if abs(x) > 1e-4})
+    return delta
+
+
+def start_nodes(base, delta, probes):
+    """.nodeset values of a deck: the draw's operating point at m=0 moved by the codes."""
+    out = {}
+    slicers = {p[0]: (p[1], p[2]) for p in probes}
+    for n, v in base.items():
+        m = re.match(r"^xs(\d+)\.(.+)$", n)
+        if m:
+            i = int(m.group(1))
+            if i not in slicers:
+                continue
+            s, code = slicers[i]
+            moves = [delta[j] for j, b in enumerate(bits(code, 7)) if b] + ([delta[7]] if s else [])
+            out[n] = v + sum(d.get(m.group(2), 0.0) for d in moves)
+        else:
+            t = re.match(r"^[a-z]+?(\d+)(_\d)?$", n)
+            if t is None or int(t.group(1)) in slicers:
+                out[n] = v
+    return out
+
+
+def sar(run, cells, name, tag, probes, lines, vdd, k_cycles, start=None):
+    """Thresholds of the probes (slicer, s, m, centre, half span).
+
+    A slicer whose result lies within 1.5 bins of its span's edge is measured again, alone
+    with the others so found, over a span centred 1.5 half spans further out and twice as
+    wide, up to four times; an edge result that faces the span it came from is taken (the
+    threshold lies where the two spans overlap). start = (base, delta) gives the decks'
+    starting values (start_nodes)."""
+    result, moved = {}, {}
+    todo = list(probes)
+    for attempt in range(5):
+        title = f"draw {name}, {tag}, attempt {attempt}"
+        nodes = start_nodes(*start, todo) if start else None
+        deck, want = sar_deck(cells, name, title, todo, lines, vdd, k_cycles, nodes)
+        text = run_ngspice(run, f"{name}_{tag}_{attempt}", deck)
+        read_back(text, want, title)
+        again = []
+        for i, s, m, c, h in todo:
+            mt = re.search(rf"^sarout{i}\s+(\S+)", text, re.M)
+            if not mt:
+                raise BenchError(f"{title}: no result for slicer {i}")
+            a = float(mt.group(1))
+            edge = np.sign(a) if abs(a) >= 1 - 1.5 * 2.0 ** -k_cycles else 0
+            # an edge result is taken when it faces the span it came from: the threshold then
+            # lies where the two spans overlap, and both found it there
+            if edge and edge != -moved.get(i, 0):
+                again.append((i, s, m, c + 1.5 * h * edge, 2 * h))
+                moved[i] = edge
+            else:
+                result[i] = c + h * a
+        if not again:
+            return result
+        todo = again
+    raise BenchError(f"draw {name}, {tag}: slicers {[p[0] for p in todo]} not bracketed after four "
+                     f"widenings (last span +-{todo[0][4] * 1e3:.0f} mV)")
+
+
+# ----------------------------------------------------------------------------------------
+# one draw
+# ----------------------------------------------------------------------------------------
+
+def signed(code):
+    s, m = code
+    return -m if s else m
+
+
+def code_for(target, off, lsb, name, i):
+    m = int(round(abs(target - off) / lsb))
+    if m > 127:
+        raise BenchError(f"draw {name}: slicer {i} needs code {m} for {target * 1e3:.0f} mV")
+    return (0 if target - off >= 0 else 1), m
+
+
+def one_draw(run, cells, name, vdd, delta):
+    """Every threshold of one draw (method: steps 2 to 4 of the header)."""
+    lines = bias_lines(run, cells, name)
+    sl = range(N)
+    base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl])
+
+    def measure(tag, probes, k):
+        return sar(run, cells, name, tag, probes, lines, vdd, k, (base, delta))
+
+    off = measure("m0", [(i, 0, 0, 0.0, SPAN_RAW) for i in sl], K_RAW)
+    t = {32: measure("p32", [(i, 0, 32, off[i] + 32 * LSB_NOM, SPAN_32) for i in sl], K_32)}
+    lsb0 = {i: (t[32][i] - off[i]) / 32 for i in sl}
+    if any(v <= 0 for v in lsb0.values()):
+        raise BenchError(f"draw {name}: a slicer's threshold does not rise from m=0 to m=32: {lsb0}")
+    pred = lambda i, code: off[i] + signed(code) * lsb0[i]   # noqa: E731  the line through m=0, 32
+    t[31] = measure("p31", [(i, 0, 31, t[32][i] - lsb0[i], SPAN_31) for i in sl], K_31)
+    t[64] = measure("p64", [(i, 0, 64, pred(i, (0, 64)), SPAN_64) for i in sl], K_64)
+    t[63] = measure("p63", [(i, 0, 63, t[64][i] - lsb0[i], SPAN_63) for i in sl], K_63)
+    codes = {}
+    for tag, target in (("trim", 0.0), ("up", 0.1), ("dn", -0.1)):
+        codes[tag] = {i: code_for(target, off[i], lsb0[i], name, i) for i in sl}
+        t[tag] = measure(tag, [(i, *codes[tag][i], pred(i, codes[tag][i]), SPAN_OP) for i in sl], K_OP)
+    # LSB: the mean step from the -100 mV operating code to s=0, m=64
+    lsb = {i: (t[64][i] - t["dn"][i]) / (64 - signed(codes["dn"][i])) for i in sl}
+    agree = None
+    if name == "alder":
+        one = measure("alone", [(AGREE_SLICER, 0, 0, 0.0, SPAN_RAW)], K_RAW)
+        agree = abs(one[AGREE_SLICER] - off[AGREE_SLICER])
+    return dict(off=off, lsb=lsb, t=t, codes=codes, agree=agree, lines=lines)
 
 
 def main():
-    class Args:
-        standalone = None
-        dir = None
-        behavioural = False
-        transistor = None
-    args = Args()
-    if len(sys.argv) > 2 and sys.argv[1] == "--standalone":
-        args.standalone = sys.argv[2]
-        args.dir = sys.argv[3] if len(sys.argv) > 3 else None
-    run, header, nets, corner = lane.setup(args)
-    vdd = corner["vdd"]
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--standalone", metavar="CORNER")
+    ap.add_argument("--dir")
+    ap.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    ap.add_argument("--cells", metavar="DIR", help="standalone: rx_bias.sp and rx_slicer.sp from DIR")
+    ap.add_argument("--draws", help="standalone: a comma-separated subset of the draws")
+    args = ap.parse_args()
+    run, header, nets, vdd = setup(args)
+    src = None
+    if args.cells:
+        if not args.standalone:
+            raise BenchError("--cells and --draws are for standalone runs only")
+        src = pathlib.Path(args.cells).resolve()
+        nets = [src / "rx_bias.sp", src / "rx_slicer.sp"]
+    draws = DRAWS
+    if args.draws:
+        if not args.standalone:
+            raise BenchError("--cells and --draws are for standalone runs only")
+        draws = args.draws.split(",")
+    cells = Cells(header, nets, src)
+    (run / "offset_cpu.txt").write_text("")   # each deck's CPU seconds, for the record
+    # one full operating point (gmin stepping, ~4 s at tt); every deck after it starts there
+    delta = code_response(run, cells, bias_lines(run, cells, draws[0]), vdd)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        res = dict(zip(draws, pool.map(lambda n: one_draw(run, cells, n, vdd, delta), draws)))
     raw, trimmed, steps, errs, match = [], [], [], [], []
-    # one draw at a time: signoff runs the four corners side by side with the lane bench, whose
-    # main run is the longest of the sign-off, so this bench keeps to one ngspice
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        results = list(pool.map(lambda seed: one_draw(run, header, nets, seed, vdd), SEEDS))
-    for seed, (off, lsb, t63, t64, tz, tup, tdn) in zip(SEEDS, results):
+    for name in draws:
+        r = res[name]
+        sl = range(N)
+        lsb = np.array([r["lsb"][i] for i in sl])
+        off = np.array([r["off"][i] for i in sl])
+        c63 = np.array([r["t"][64][i] - r["t"][63][i] for i in sl])
+        c31 = np.array([r["t"][32][i] - r["t"][31][i] for i in sl])
+        tz = np.array([r["t"]["trim"][i] for i in sl])
+        up = np.array([r["t"]["up"][i] for i in sl])
+        dn = np.array([r["t"]["dn"][i] for i in sl])
         raw += list(np.abs(off))
         trimmed += list(np.abs(tz))
-        steps += list(lsb) + list(np.abs(t64 - t63))
-        errs += list(np.abs(tup - 0.1)) + list(np.abs(tdn + 0.1))
+        steps += list(lsb) + list(np.abs(c63)) + list(np.abs(c31))
+        errs += list(np.abs(up - 0.1)) + list(np.abs(dn + 0.1))
         match += list(np.abs(lsb / np.mean(lsb) - 1) * 100)
-        print(f"# draw {seed}: raw offsets {np.round(off * 1e3, 2).tolist()} mV; "
-              f"lsb {np.round(lsb * 1e3, 3).tolist()} mV; trimmed {np.round(tz * 1e3, 2).tolist()} mV")
+        lines = ", ".join(f"{k} {v:.4f} V" for k, v in r["lines"].items())
+        print(f"# draw {name}: rx_bias {lines}")
+        for label, v in (("raw offset mV", off * 1e3), ("LSB mV", lsb * 1e3), ("31->32 mV", c31 * 1e3),
+                         ("63->64 mV", c63 * 1e3), ("trimmed mV", tz * 1e3),
+                         ("at +100 mV, error mV", (up - 0.1) * 1e3), ("at -100 mV, error mV", (dn + 0.1) * 1e3)):
+            print(f"#   {label}: " + " ".join(f"{x:.3f}" for x in v))
+        for tag in ("trim", "up", "dn"):
+            print(f"#   {tag} codes (s, m): " + " ".join(f"{s}/{m}" for s, m in (r['codes'][tag][i] for i in sl)))
     print(f"raw_mv = {max(raw) * 1e3:.3f}")
     print(f"trimmed_mv = {max(trimmed) * 1e3:.3f}")
     print(f"step_mv = {max(steps) * 1e3:.3f}")
     print(f"thr_err_mv = {max(errs) * 1e3:.3f}")
     print(f"lsb_match_pct = {max(match):.3f}")
+    if "alder" in res:
+        print(f"draw_agree_mv = {res['alder']['agree'] * 1e3:.3f}")
+    print(f"cpu_min = {CPU['s'] / 60:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except lane.BenchError as e:
+    except (BenchError, draw.DrawError, OSError) as e:
         print(f"offset bench failed: {e}", file=sys.stderr)
         sys.exit(1)
