@@ -14,8 +14,8 @@
 // word decided at one edge reaches the logic at the next (two words from code or phase to the
 // word that shows it, as rx_deser's latency gives). Fixed named seeds.
 // Checks, each case from reset of the loops' state (the phase is never reset):
-//   acquire   from eight starting phases 1/8 UI apart, 100 ppm: levels (mode 1) and CDR (acquisition) for
-//             AcqWords, then settle and tracking; at the end the sampling instant lies within
+//   acquire   from eight starting phases 1/8 UI apart, 100 ppm: levels (mode 1) and CDR
+//             (acquisition) for AcqWords, then settle and tracking; at the end the sampling instant lies within
 //             0.1 UI of the pulse peak, the levels within 1.5 steps of 3 H0 and H0, the loop
 //             reports lock, and the instant's wander over TrackWords words at tracking gains is
 //             at most 0.06 UI p-p (architecture rx_cdr, R1)

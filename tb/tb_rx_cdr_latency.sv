@@ -11,10 +11,11 @@
 // which moves the phase register (rx_cdr's phase_q, whose whole steps are phase_o) by 0.76
 // step. A reset before each vote clears the integral path and holds the phase. The bench
 // measures, for each of the four clk2g cycles of a word, the time from the rising clk2g edge
-// that takes those decisions to the change of the phase register, and adds the demux's cycle and the slicer's (the earlier decision of
-// a cycle is taken one 250 ps phase period before the later one, up to 500 ps before the
-// demux's edge). Check: the worst total is at most three words (6 ns, R1). Prints the figures;
-// ends with "tb_rx_cdr_latency: PASS" or through $fatal.
+// that takes those decisions to the change of the phase register, and adds the demux's
+// cycle and the slicer's (the earlier decision of a cycle is taken one 250 ps phase period
+// before the later one, up to 500 ps before the demux's edge). Check: the worst total is
+// at most three words (6 ns, R1). Prints the figures; ends with "tb_rx_cdr_latency: PASS" or
+// through $fatal.
 
 `timescale 1ps / 1ps
 
@@ -55,7 +56,8 @@ module tb_rx_cdr_latency;
     .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .lock_o(lock), .vote_o(vote)
   );
 
-  // the vote's decisions, in one clk2g cycle (the k-th after the word clock's rise): symbols 0..7 of the cycle are phases 0..3 early,
+  // the vote's decisions, in one clk2g cycle (the k-th after the word clock's rise): symbols 0..7
+  // of the cycle are phases 0..3 early,
   // then late; slicer i's bits are d[2i] (early) and d[2i+1] (late)
   function automatic logic [25:0] vote_cycle();
     logic [25:0] v;

@@ -4,8 +4,8 @@
 //
 // rx_logic with refclk at 500 MHz, a stand-in clk2g at 2 GHz (free-running, as the lane gives
 // it while en = 1) and random decisions on d_i from a named seed. rst_ni is low from time 0
-// with no edge (a power-on reset), is released at 20 ns, then dropped again for 50 ns in the middle of the
-// training (design review R3) and released. Checks:
+// with no edge (a power-on reset), is released at 20 ns, then dropped again for 50 ns in the
+// middle of the training (design review R3) and released. Checks:
 //   - no X or Z on any output of rx_logic at any edge of refclk or clk2g from SettlePs after
 //     the first release to the end, the second reset included. The phase code has no reset
 //     (R3): it is loaded with its home code on the first word-clock edge after power-on, which

@@ -116,7 +116,8 @@ module tb_rx_train;
     .clk_i(clk), .rst_ni(rst_n), .idle_i(idle), .wake_i(wake), .train_i(train), .full_i(full),
     .ovr_b_en_i(1'b0), .ovr_b_i(4'd0), .ovr_g_en_i(1'b0), .ovr_g_i(4'd0),
     .trim_start_o(trim_start), .trim_busy_i(trim_busy), .trim_done_i(trim_done),
-    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq), .cdr_hold_int_o(cdr_hold), .cdr_lock_i(lock),
+    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq), .cdr_hold_int_o(cdr_hold),
+    .cdr_lock_i(lock),
     .lev_mode_o(lev_mode), .lev_seed_o(lev_seed), .score_o(score), .lev_ordered_i(ordered),
     .lev_span_i(span), .sc_valid_i(sc_valid), .sc_out_i(sc_out), .sc_tot_i(sc_tot),
     .zero_o(zero), .b_o(b), .g_o(g), .status_o(status)
