@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/komrix.toml
 CORNER ?= tt_0v70_25c
 
-.PHONY: all lane test unit signoff pending behavioural plots clean
+.PHONY: all lane test unit logic lint signoff pending behavioural plots clean
 
 all: lane
 
@@ -19,8 +19,37 @@ lane:
 behavioural:
 	$(PYTHON) bench/lane.py --standalone $(CORNER) --behavioural --dir build/lane_behavioural/$(CORNER)
 
-unit:
+unit: logic
 	$(PYTHON) -m pytest -q tests
+
+# The logic (rtl/): Verilator's lint of the top, then each unit bench in tb/: those that run
+# in seconds under Icarus there, the two long closed-loop ones (CDR, training) under Verilator.
+# A bench passes when its log says PASS; it fails through $$fatal (non-zero exit), its
+# watchdog, or a log without PASS.
+LOGIC_BUILD := build/logic
+LOGIC_VERILATOR_TBS := tb_rx_cdr tb_rx_train
+LOGIC_ICARUS_TBS := $(filter-out $(LOGIC_VERILATOR_TBS),$(sort $(basename $(notdir $(wildcard tb/tb_rx_*.sv)))))
+
+lint:
+	verilator --lint-only -Wall --top-module rx_logic rtl/*.sv
+
+logic: lint
+	@mkdir -p $(LOGIC_BUILD)
+	@set -e; for tb in $(LOGIC_ICARUS_TBS); do \
+	  iverilog -g2012 -s $$tb -o $(LOGIC_BUILD)/$$tb.vvp tb/$$tb.sv rtl/*.sv > $(LOGIC_BUILD)/$$tb.build.log 2>&1 || \
+	    { tail -n 20 $(LOGIC_BUILD)/$$tb.build.log; exit 1; }; \
+	  vvp -n $(LOGIC_BUILD)/$$tb.vvp > $(LOGIC_BUILD)/$$tb.log 2>&1 || { tail -n 20 $(LOGIC_BUILD)/$$tb.log; exit 1; }; \
+	  grep -q PASS $(LOGIC_BUILD)/$$tb.log || { tail -n 20 $(LOGIC_BUILD)/$$tb.log; echo "logic: $$tb did not pass"; exit 1; }; \
+	  echo "logic (Icarus): $$(grep PASS $(LOGIC_BUILD)/$$tb.log | tail -n 1)"; \
+	done
+	@set -e; for tb in $(LOGIC_VERILATOR_TBS); do \
+	  verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module $$tb \
+	    -Mdir $(LOGIC_BUILD)/v_$$tb tb/$$tb.sv rtl/*.sv > $(LOGIC_BUILD)/$$tb.build.log 2>&1 || \
+	    { tail -n 20 $(LOGIC_BUILD)/$$tb.build.log; exit 1; }; \
+	  $(LOGIC_BUILD)/v_$$tb/V$$tb > $(LOGIC_BUILD)/$$tb.log 2>&1 || { tail -n 20 $(LOGIC_BUILD)/$$tb.log; exit 1; }; \
+	  grep -q PASS $(LOGIC_BUILD)/$$tb.log || { tail -n 20 $(LOGIC_BUILD)/$$tb.log; echo "logic: $$tb did not pass"; exit 1; }; \
+	  echo "logic (Verilator): $$(grep PASS $(LOGIC_BUILD)/$$tb.log | tail -n 1)"; \
+	done
 
 signoff:
 	signoff run $(CONFIG)
@@ -39,4 +68,4 @@ plots:
 	$(PYTHON) bench/plot_eye.py build/signoff/komrix.sim.lane/spec/lane/$(CORNER)
 
 clean:
-	rm -rf build/signoff build/lane build/lane_behavioural
+	rm -rf build/signoff build/lane build/lane_behavioural build/logic
