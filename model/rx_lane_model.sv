@@ -587,6 +587,9 @@ module rx_lane_model (
   endtask
 
   real thr_now[13];
+  /* verilator lint_off UNUSEDSIGNAL */
+  real inst_u;   // the last frame's first instant from its cursor's peak, symbols (bench)
+  /* verilator lint_on UNUSEDSIGNAL */
 
   task automatic decide_frame(input real base, output logic [25:0] word, output longint first);
     real tk, y;
@@ -604,12 +607,17 @@ module rx_lane_model (
       for (int k = 0; k < 4; k++) begin
         // t = code UI/64 + edge/2 + t_clk,k(T,V) + skew_k + t_ap(T,V) + RJ   (review R5)
         tk = base + real'(c) * 4.0 * ui + real'(k) * ui + tclk_now[k] + draw_skew[k] + tap_now;
+        // the frame's first instant against the data, before RJ: its cursor, and for the bench
+        // u = (t - sj(t) - t_p0 - t_peak) / UI_tx, the instant in symbols from the nearest peak
+        if (c == 0 && k == 0) begin
+          first = cursor_of(tk, peak_t);
+          inst_u = (t_data(tk) - p_t0 - peak_t) * inv_uitx;
+        end
         if (rj_ui > 0.0) tk += rj_ui * ui * gauss();
         // assertion: sampling instants in order
         if (tk <= t_last)
           $fatal(1, "rx_lane_model: sampling instant %e s not after the last %e s", tk, t_last);
         t_last = tk;
-        if (c == 0 && k == 0) first = cursor_of(tk, peak_t);
         // y_n = y_w(t) + v_n, v_n Gaussian at the slicer inputs (architecture, "Model")
         y = zero_i ? 0.0 : y_window(tk) + draw_vos;
         if (noise_v > 0.0) y += noise_v * gauss();

@@ -4,6 +4,9 @@
 // free-running) from here. The logic is model_logic_standin unless TB_MODEL_RX_LOGIC is
 // defined (then rx_logic, same pins).
 //
+// With rx_logic, the logic trains from reset; the harness waits for the trained status
+// (8'h47: rx_train's Track state with the trained bit) and stops on the fail bit (status[7])
+// or when +train_us_max passes, printing the status and exiting non-zero.
 // With the stand-in, the codes come from a simple search here, on the model's noiseless eye
 // (rx_lane_model's scan: the pooled eye through the slicer window, phase codes 0..63):
 //   boost  the code whose smallest eye, at the centre of the span where it keeps half its
@@ -19,17 +22,40 @@
 // of each phase's three data slicers and compared with the transmitted symbol that the model
 // names for each decision (alignment checked over +-2 symbols on the settling words).
 //
-// Prints `name = number`: errors, symbols, eye_height_mv and eye_width_ui (the model's
-// noiseless pooled eye at the chosen codes: the smallest eye at the phase code, and the span
-// of codes about it over which every eye stays open), symbols_per_cpu_s (symbols decided over
-// the CPU seconds of the counting), the codes, and cpu_s.
+// The sampling instant against the data: every frame, the model gives its first instant's
+// place from the nearest pulse peak, u (symbols; SJ and the frequency offset included, RJ
+// not). Over the count:
+//   u0                   the circular mean of u: the lock point;
+//   jtol_instant_pp_ui   the p-p of u - u0 (wrapped to +-0.5): all that moves the instant
+//                        against the data eye, untracked SJ, frequency offset and wander;
+//   jtol_sj_left_ui      the peak of u's component at the SJ frequency (least squares): the
+//                        SJ that the CDR leaves at the instant;
+//   jtol_wander_ui       the p-p of what remains of u - u0 once that component is taken out:
+//                        the CDR phase code's wander against the data (review R1);
+//   train_us             reset released to trained status (rx_logic).
+// After the count the model's noiseless pooled eye is scanned at the trained codes (phase
+// codes 0..63, as for the stand-in) and read at the lock point:
+//   eye_height_mv        the smallest of the three eyes at the lock point;
+//   eye_width_ui         the span of codes about it over which every eye stays open;
+//   opening_2d_mv        the worst eye's height across +-0.19 UI (12 steps) about the lock
+//                        point: the two-dimensional target, 36 mV (architecture, "Margin
+//                        plan"; review R10);
+//   lock_offset_steps    the lock point less the centre of the span where the smallest eye
+//                        keeps half its best, in 1/64 UI (positive: later).
+// Also errors, symbols, symbols_per_cpu_s (symbols over the CPU seconds of the counting), the
+// codes, and cpu_s. +log_errors=N prints the first N errors (time, word, phase, transmitted
+// and received levels, the instant against the data, the SJ at that instant); +trace=FILE
+// writes every 16th frame from reset: time (us), status, boost, gain, unwrapped phase code,
+// u, errors so far.
 //
 // Build and run (from the project's root; a fit file from model/fit.py):
 //   $ verilator --binary -j 1 --timing -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
-//     --top-module tb_model -Mdir build/model/obj tb/tb_model.sv model/rx_lane_model.sv \
-//     tb/model_logic_standin.sv tb/model_cpu.c -o tb_model
-//   $ build/model/obj/tb_model +fit=FIT +loss=7 +ppm=0 +symbols=1000000
-// (the stand-in does not track a frequency offset: with it, +ppm=0; rx_logic's CDR does.)
+//     +define+TB_MODEL_RX_LOGIC --top-module tb_model -Mdir build/model/obj tb/tb_model.sv \
+//     model/rx_lane_model.sv rtl/*.sv tb/model_cpu.c -o tb_model
+//   $ build/model/obj/tb_model +fit=FIT +loss=7 +ppm=100 +noise_mv=2 +rj_ui=0.01 \
+//     +sj_ui=0.1 +sj_mhz=100 +symbols=1000000
+// (without the define, tb/model_logic_standin.sv in place of rtl/*.sv; the stand-in does not
+// track a frequency offset: with it, +ppm=0.)
 `timescale 1ps / 1fs
 module tb_model;
   import "DPI-C" function real model_cpu_seconds();
@@ -37,7 +63,13 @@ module tb_model;
   localparam real RefHalfPs  = 1000.0;   // refclk 500 MHz (interfaces, "Clocks")
   localparam int  ScanSym    = 508;      // four PRBS7Q periods (review R9)
   localparam int  SettleWords = 64;
+  localparam int  Span2d     = 12;       // +-0.19 UI in 1/64 UI steps (architecture, "Margin plan")
+  localparam int  TraceEvery = 16;       // frames between trace lines
+`ifndef TB_MODEL_RX_LOGIC
   localparam real TopLevel   = 0.150;    // outer level at the slicers (architecture, "Margin plan")
+`else
+  localparam logic [7:0] StatusTrained = 8'h47;   // rx_train: {fail, trained, 00, StTrack}
+`endif
 
   logic        refclk, rst_n;
   logic        reg_we, reg_re;
@@ -73,6 +105,7 @@ module tb_model;
     forever #(RefHalfPs) refclk = ~refclk;
   end
 
+`ifndef TB_MODEL_RX_LOGIC
   task automatic reg_write(input logic [7:0] addr, input logic [31:0] data);
     @(negedge refclk);
     reg_we = 1'b1;
@@ -81,6 +114,15 @@ module tb_model;
     @(negedge refclk);
     reg_we = 1'b0;
   endtask
+
+  function automatic logic [7:0] slicer_code(input real thr);
+    int mm;
+    mm = int'($floor(((thr - u_lane.off_now) < 0.0 ? -(thr - u_lane.off_now) : (thr - u_lane.off_now))
+                     / u_lane.lsb_now + 0.5));
+    if (mm > 127) $fatal(1, "tb_model: threshold %f V needs code %0d > 127", thr, mm);
+    return {(thr - u_lane.off_now) < 0.0 ? 1'b1 : 1'b0, 7'(mm)};
+  endfunction
+`endif
 
   // the centre of the span about the best code where the smallest eye keeps half its best
   function automatic int centre_code(output real open);
@@ -102,28 +144,41 @@ module tb_model;
     return (best - lo + span / 2 + 64) % 64;
   endfunction
 
-  function automatic logic [7:0] slicer_code(input real thr);
-    int mm;
-    mm = int'($floor(((thr - u_lane.off_now) < 0.0 ? -(thr - u_lane.off_now) : (thr - u_lane.off_now))
-                     / u_lane.lsb_now + 0.5));
-    if (mm > 127) $fatal(1, "tb_model: threshold %f V needs code %0d > 127", thr, mm);
-    return {(thr - u_lane.off_now) < 0.0 ? 1'b1 : 1'b0, 7'(mm)};
+  // x wrapped into [-0.5, 0.5)
+  function automatic real wrap_half(input real x);
+    return x - $floor(x + 0.5);
   endfunction
 
-  longint n_target, counted, errors, words, frames0;
-  int     shift, bb, gg, cc;
+  longint n_target, counted, errors, words, frames0, log_n, logged, frames_all;
+  int     shift;
   longint miss[5];
   bit     counting, settling, settled, done;
-  real    cpu0, cpu1, cpu_start;
+  real    cpu0, cpu1, cpu_start, t_rst, t_trained;
+  real    rec_t[$], rec_u[$];       // per counted frame: time (s) and u (symbols)
+  int     trace_fd;
 
   initial begin
+`ifndef TB_MODEL_RX_LOGIC
     real score, best_score, err, best_err, thr;
+    int c, bb, gg, cc;
+`else
+    real train_max;
+`endif
     /* verilator lint_off UNUSEDSIGNAL */
     real open;   // the best smallest eye of a scan (centre_code's output; the scan keeps it too)
     /* verilator lint_on UNUSEDSIGNAL */
-    int c;
+    string trace_path;
     cpu_start = model_cpu_seconds();
     if (!$value$plusargs("symbols=%d", n_target)) n_target = 1000000;
+    if (!$value$plusargs("log_errors=%d", log_n)) log_n = 0;
+    trace_fd = 0;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_fd = $fopen(trace_path, "w");
+      if (trace_fd == 0) $fatal(1, "tb_model: cannot write %s", trace_path);
+      $fdisplay(trace_fd, "# t_us status boost gain phase_unwrapped u_symbols errors");
+    end
+    logged = 0;
+    frames_all = 0;
     rst_n = 1'b0;
     reg_we = 1'b0;
     reg_re = 1'b0;
@@ -135,6 +190,7 @@ module tb_model;
     done = 1'b0;
     repeat (4) @(posedge refclk);
     rst_n = 1'b1;
+    t_rst = $realtime;
     wait (u_lane.ready);
 `ifndef TB_MODEL_RX_LOGIC
     // boost: the largest smallest eye relative to the top level, at gain 8
@@ -183,9 +239,20 @@ module tb_model;
              1e3 * u_lane.scan_eye[0][cc], 1e3 * u_lane.scan_eye[1][cc], 1e3 * u_lane.scan_eye[2][cc]);
     $display("# pulse: %0d UI kept (%.2f%% of |p| left out), near taps %0d symbols",
              u_lane.np_used / 64, 100.0 * u_lane.tail_cut, u_lane.jn);
+    t_trained = $realtime;
 `else
-    // rx_logic trains from reset: wait for its status (the model bench's training rows)
-    wait (status != 8'd0);
+    // rx_logic trains from reset: the trained status, or the fail bit, or the time-out
+    if (!$value$plusargs("train_us_max=%f", train_max)) train_max = 200.0;
+    while (status != StatusTrained && !status[7] && ($realtime - t_rst) * 1.0e-6 < train_max)
+      @(posedge refclk);
+    t_trained = $realtime;
+    if (status != StatusTrained) begin
+      $display("train_status = %0d", status);
+      $display("train_us = %.3f", (t_trained - t_rst) * 1.0e-6);
+      $display("# codes at the stop: boost %0d, gain %0d, phase %0d", b, g, phase);
+      $fatal(1, "tb_model: training did not end trained: status 8'h%02h (%s) after %.1f us",
+             status, status[7] ? "fail bit" : "time-out", (t_trained - t_rst) * 1.0e-6);
+    end
 `endif
     // settle, align, count
     @(posedge clk2g);
@@ -206,7 +273,21 @@ module tb_model;
     counting = 1'b0;
     cpu1 = model_cpu_seconds();
     report();
+    if (trace_fd != 0) $fclose(trace_fd);
     $finish;
+  end
+
+  // a watchdog: the run ends within the training time-out plus twice the count's time
+  initial begin
+    real lim_us;
+    longint nsym;
+    if (!$value$plusargs("symbols=%d", nsym)) nsym = 1000000;
+    if (!$value$plusargs("train_us_max=%f", lim_us)) lim_us = 200.0;
+    lim_us += 50.0 + 2.0 * 62.5e-6 * real'(nsym);
+    /* verilator lint_off ZERODLY */
+    #(lim_us * 1.0e6);
+    /* verilator lint_on ZERODLY */
+    $fatal(1, "tb_model: no result after %.0f us of simulated time (clk2g stopped?)", lim_us);
   end
 
   // the thermometer of phase k's three data slicers in half `half` of the word: level 0..3
@@ -221,9 +302,18 @@ module tb_model;
     return u_lane.level_of(idx);
   endfunction
 
+  // the SJ at time t (ps), UI: the model's sj(t) = A sin(2 pi f t)
+  function automatic real sj_at(input real t_ps);
+    return u_lane.sj_ui * $sin(6.283185307179586 * u_lane.sj_hz * t_ps * 1.0e-12);
+  endfunction
+
   // (bench counters, not logic: blocking assignments in this process are meant.)
   /* verilator lint_off BLKSEQ */
   always @(posedge clk2g) begin
+    frames_all++;
+    if (trace_fd != 0 && frames_all % longint'(TraceEvery) == 0)
+      $fdisplay(trace_fd, "%.4f %0d %0d %0d %.2f %.4f %0d", ($realtime - t_rst) * 1.0e-6, status,
+                b, g, u_lane.uphase, u_lane.inst_u, errors);
     if (settling) begin
       for (int sh = -2; sh <= 2; sh++)
         for (int half = 0; half < 2; half++)
@@ -232,10 +322,21 @@ module tb_model;
       words++;
       if (words >= longint'(SettleWords)) settled = 1'b1;
     end else if (counting) begin
+      rec_t.push_back($realtime * 1.0e-12);
+      rec_u.push_back(u_lane.inst_u);
       for (int half = 0; half < 2; half++)
         for (int k = 0; k < 4; k++)
           if (counted < n_target) begin
-            if (rx_level(half, k) != tx_level(half, k, shift)) errors++;
+            if (rx_level(half, k) != tx_level(half, k, shift)) begin
+              errors++;
+              if (logged < log_n) begin
+                logged++;
+                $display("# error %0d: t %.4f us, symbol %0d (half %0d, phase %0d), sent %0d, read %0d, phase code %.1f, u %.4f, sj %.4f UI",
+                         errors, $realtime * 1.0e-6, u_lane.word_first + longint'(4 * half) + longint'(k) + longint'(shift),
+                         half, k, tx_level(half, k, shift), rx_level(half, k), u_lane.uphase,
+                         u_lane.inst_u, sj_at($realtime));
+              end
+            end
             counted++;
           end
       if (counted >= n_target) done = 1'b1;
@@ -243,14 +344,78 @@ module tb_model;
   end
   /* verilator lint_on BLKSEQ */
 
-  // the logic's read port, status and word clock are not used by this harness yet
+  // the logic's read port and word clock are not used by this harness
   logic unused;
-  assign unused = ^{reg_rdata, status, wclk};
+  assign unused = ^{reg_rdata, wclk};
 
   task automatic report();
-    int lo, hi, cw;
-    real hgt;
-    cw = int'(phase) % 64;
+    int lo, hi, cw, cc, off;
+    int n;
+    real hgt, open2d, u0, ss, sc, w, x, a, bq, cq, res, rmin, rmax, dmin, dmax, k0;
+    real sxx, sxy, syy, sx, sy, sz, xz, yz, zz, det;
+    real dev[];
+    /* verilator lint_off UNUSEDSIGNAL */
+    real open;
+    /* verilator lint_on UNUSEDSIGNAL */
+    n = rec_u.size();
+    // the lock point: the circular mean of u
+    ss = 0.0;
+    sc = 0.0;
+    for (int i = 0; i < n; i++) begin
+      ss += $sin(6.283185307179586 * rec_u[i]);
+      sc += $cos(6.283185307179586 * rec_u[i]);
+    end
+    u0 = $atan2(ss, sc) / 6.283185307179586;
+    dev = new[n];
+    dmin = 1.0e9;
+    dmax = -1.0e9;
+    for (int i = 0; i < n; i++) begin
+      dev[i] = wrap_half(rec_u[i] - u0);
+      if (dev[i] < dmin) dmin = dev[i];
+      if (dev[i] > dmax) dmax = dev[i];
+    end
+    // dev = a sin(w t) + bq cos(w t) + cq, least squares (cq alone without SJ)
+    a = 0.0;
+    bq = 0.0;
+    cq = 0.0;
+    w = 6.283185307179586 * u_lane.sj_hz;
+    if (u_lane.sj_ui > 0.0 && w > 0.0) begin
+      sxx = 0.0; sxy = 0.0; syy = 0.0; sx = 0.0; sy = 0.0; sz = 0.0; xz = 0.0; yz = 0.0; zz = 0.0;
+      for (int i = 0; i < n; i++) begin
+        real xs, yc;
+        xs = $sin(w * rec_t[i]);
+        yc = $cos(w * rec_t[i]);
+        sxx += xs * xs; sxy += xs * yc; syy += yc * yc; sx += xs; sy += yc;
+        xz += xs * dev[i]; yz += yc * dev[i]; zz += dev[i];
+      end
+      sz = real'(n);
+      // Cramer's rule on [[sxx sxy sx] [sxy syy sy] [sx sy sz]] (a bq cq) = (xz yz zz)
+      det = sxx * (syy * sz - sy * sy) - sxy * (sxy * sz - sy * sx) + sx * (sxy * sy - syy * sx);
+      a  = (xz * (syy * sz - sy * sy) - sxy * (yz * sz - sy * zz) + sx * (yz * sy - syy * zz)) / det;
+      bq = (sxx * (yz * sz - sy * zz) - xz * (sxy * sz - sy * sx) + sx * (sxy * zz - yz * sx)) / det;
+      cq = (sxx * (syy * zz - yz * sy) - sxy * (sxy * zz - yz * sx) + xz * (sxy * sy - syy * sx)) / det;
+    end else begin
+      for (int i = 0; i < n; i++) cq += dev[i];
+      cq = cq / real'(n);
+    end
+    rmin = 1.0e9;
+    rmax = -1.0e9;
+    for (int i = 0; i < n; i++) begin
+      res = dev[i] - a * $sin(w * rec_t[i]) - bq * $cos(w * rec_t[i]) - cq;
+      if (res < rmin) rmin = res;
+      if (res > rmax) rmax = res;
+    end
+    // the noiseless eye at the trained codes; the scan code at the lock point:
+    // scan code c samples at c UI/64 + edge/2 + t_clk,0 + t_ap - t_p0 - t_peak from the peak
+    u_lane.scan(int'(b), int'(g), ScanSym);
+    k0 = (u_lane.edge_half + u_lane.tclk_now[0] + u_lane.tap_now - u_lane.p_t0 - u_lane.peak_t)
+         / u_lane.ui;
+    x = 64.0 * (u0 - k0);
+    cw = (int'($floor(x + 0.5)) % 64 + 64) % 64;
+    cc = centre_code(open);
+    off = cw - cc;
+    if (off > 31) off -= 64;
+    if (off < -32) off += 64;
     hgt = u_lane.scan_open[cw];
     lo = 0;
     hi = 0;
@@ -258,17 +423,36 @@ module tb_model;
       while (lo < 63 && u_lane.scan_open[(cw - lo - 1 + 64) % 64] > 0.0) lo++;
       while (hi < 63 && u_lane.scan_open[(cw + hi + 1) % 64] > 0.0) hi++;
     end
+    open2d = 1.0e9;
+    for (int c = -Span2d; c <= Span2d; c++)
+      if (u_lane.scan_open[(cw + c + 64) % 64] < open2d) open2d = u_lane.scan_open[(cw + c + 64) % 64];
     $display("# alignment shift %0d symbols (misses over the settling words: %0d %0d %0d %0d %0d)",
              shift, miss[0], miss[1], miss[2], miss[3], miss[4]);
+    $display("# lock point: u0 %.4f symbols from the peak, scan code %0d; eye centre code %0d",
+             u0, cw, cc);
+    $display("# slicer codes (signed): %0s", slicer_list());
     $display("errors = %0d", errors);
     $display("symbols = %0d", counted);
-    $display("eye_height_mv = %.3f", 1e3 * hgt);
-    $display("eye_width_ui = %.4f", (hgt > 0.0) ? real'(lo + hi) / 64.0 : 0.0);
-    $display("symbols_per_cpu_s = %.0f", real'(8 * (u_lane.frames - frames0)) / (cpu1 - cpu0));
+    $display("train_us = %.3f", (t_trained - t_rst) * 1.0e-6);
     $display("boost_code = %0d", b);
     $display("gain_code = %0d", g);
     $display("phase_code = %0d", phase);
-    $display("cpu_s = %.2f", cpu1 - cpu_start);
+    $display("jtol_instant_pp_ui = %.4f", dmax - dmin);
+    $display("jtol_sj_left_ui = %.4f", $sqrt(a * a + bq * bq));
+    $display("jtol_wander_ui = %.4f", rmax - rmin);
+    $display("eye_height_mv = %.3f", 1e3 * hgt);
+    $display("eye_width_ui = %.4f", (hgt > 0.0) ? real'(lo + hi) / 64.0 : 0.0);
+    $display("opening_2d_mv = %.3f", 1e3 * open2d);
+    $display("lock_offset_steps = %0d", off);
+    $display("symbols_per_cpu_s = %.0f", real'(8 * (u_lane.frames - frames0)) / (cpu1 - cpu0));
+    $display("cpu_s = %.2f", model_cpu_seconds() - cpu_start);
   endtask
+
+  function automatic string slicer_list();
+    string r = "";
+    for (int i = 0; i < 13; i++)
+      r = {r, $sformatf("%0d%0s", s[i] ? -int'(m[7 * i +: 7]) : int'(m[7 * i +: 7]), (i < 12) ? " " : "")};
+    return r;
+  endfunction
 
 endmodule
