@@ -25,8 +25,9 @@ one ngspice each, one thread):
    line that the slicer takes from it (vcm, vr, and any reference line that the slicer's port
    list shares with rx_bias's); the slicers' decks hold those lines at these values. Then an
    operating point of the thirteen slicers under the draw at s=0 m=0 (gmin stepping, a few
-   seconds); every later deck of the draw starts its operating point from it, moved by the
-   code response for its codes (.nodeset), and converges in a few iterations.
+   seconds, started from the slicers' values with no draw); every later deck of the draw
+   starts its operating point from it, moved by the code response for its codes (.nodeset),
+   and converges in a few iterations.
 2. Thresholds, by a successive approximation inside one transient. Every slicer i of a deck
    has its own code (s, m) and its own input v(inp) - v(inn) = c_i + h_i * a_i about vcm. The
    clock has the lane's 125 ps high half with 15 ps edges, and 50 ps of precharge (a 175 ps
@@ -62,6 +63,8 @@ Figures (worst over 13 slicers x 4 draws):
   step_mv        the largest of the LSB and the 31->32 and 63->64 steps (s=0): every step of
                  the code is the LSB but at its carries, and a binary-weighted DAC's largest
                  steps are its major carries
+  steps_down     how many of the 31->32 and 63->64 steps fall (a threshold that does not rise
+                 with the code), printed
   lsb_match_pct  largest |LSB / the draw's mean LSB - 1| (review R6's 2%), where a slicer's
                  LSB is its mean step from the -100 mV operating code to s=0, m=64:
                  (t(0,64) - t(dn)) / (64 + m_dn) for dn = (1, m_dn)
@@ -337,13 +340,16 @@ def read_nodes(path, what):
     return nodes
 
 
-def op_nodes(run, cells, name, lines, vdd, probes, draw_on=True):
-    """Every node of a deck of probes at its operating point (gmin stepping: a few seconds)."""
+def op_nodes(run, cells, name, lines, vdd, probes, draw_on=True, start=None):
+    """Every node of a deck of probes at its operating point (gmin stepping: a few seconds).
+
+    start: .nodeset values (a draw's operating point starts from the slicer's values with no
+    draw: from nothing, draw dogwood's failed at ss_0v665_m40c, gmin and source stepping)."""
     folder = run / f"op_{name}"
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((run / ".spiceinit").read_text())
     deck, want = sar_deck(cells, name, f"draw {name}, operating point", probes, lines, vdd, 0,
-                          draw_on=draw_on)
+                          nodes=start, draw_on=draw_on)
     text = run_ngspice(folder, "op", deck, run)
     read_back(text, want, f"draw {name}, operating point")
     nodes = read_nodes(folder / "op_nodes.txt", f"draw {name}")
@@ -369,7 +375,9 @@ def code_response(run, cells, lines, vdd):
     for j in range(1, len(BITS)):
         d = {n: nodes.get(f"xs{j}.{n}", v) - v for n, v in base.items()}
         delta.append({n: x for n, x in d.items() if abs(x) > 1e-4})
-    return delta
+    # the thirteen slicers' starting values with no draw, at s=0, m=0
+    nominal = {f"xs{i}.{n}": v for i in range(N) for n, v in base.items()}
+    return delta, nominal
 
 
 def start_nodes(base, delta, probes):
@@ -445,11 +453,12 @@ def code_for(target, off, lsb, name, i):
     return (0 if target - off >= 0 else 1), m
 
 
-def one_draw(run, cells, name, vdd, delta):
+def one_draw(run, cells, name, vdd, response):
     """Every threshold of one draw (method: steps 2 to 4 of the header)."""
+    delta, nominal = response
     lines = bias_lines(run, cells, name)
     sl = range(N)
-    base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl])
+    base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], start=nominal)
 
     def measure(tag, probes, k):
         return sar(run, cells, name, tag, probes, lines, vdd, k, (base, delta))
@@ -499,10 +508,10 @@ def main():
     cells = Cells(header, nets, src)
     (run / "offset_cpu.txt").write_text("")   # each deck's CPU seconds, for the record
     # one full operating point (gmin stepping, ~4 s at tt); every deck after it starts there
-    delta = code_response(run, cells, bias_lines(run, cells, draws[0]), vdd)
+    response = code_response(run, cells, bias_lines(run, cells, draws[0]), vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        res = dict(zip(draws, pool.map(lambda n: one_draw(run, cells, n, vdd, delta), draws)))
-    raw, trimmed, steps, errs, match = [], [], [], [], []
+        res = dict(zip(draws, pool.map(lambda n: one_draw(run, cells, n, vdd, response), draws)))
+    raw, trimmed, steps, errs, match, down = [], [], [], [], [], 0
     for name in draws:
         r = res[name]
         sl = range(N)
@@ -516,6 +525,7 @@ def main():
         raw += list(np.abs(off))
         trimmed += list(np.abs(tz))
         steps += list(lsb) + list(np.abs(c63)) + list(np.abs(c31))
+        down += int(np.sum(c63 < 0) + np.sum(c31 < 0))
         errs += list(np.abs(up - 0.1)) + list(np.abs(dn + 0.1))
         match += list(np.abs(lsb / np.mean(lsb) - 1) * 100)
         lines = ", ".join(f"{k} {v:.4f} V" for k, v in r["lines"].items())
@@ -531,6 +541,7 @@ def main():
     print(f"step_mv = {max(steps) * 1e3:.3f}")
     print(f"thr_err_mv = {max(errs) * 1e3:.3f}")
     print(f"lsb_match_pct = {max(match):.3f}")
+    print(f"steps_down = {down}")
     if "alder" in res:
         print(f"draw_agree_mv = {res['alder']['agree'] * 1e3:.3f}")
     print(f"cpu_min = {CPU['s'] / 60:.2f}")
