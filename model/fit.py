@@ -78,6 +78,7 @@ LEN_FOR_DB = {1: 0.1454, 2: 0.2917, 3: 0.4330, 4: 0.5728, 5: 0.7149, 6: 0.8581, 
 CH_KEEP = 48 * 64      # channel pulse kept from its start: 48 UI
 FE_KEEP = 32 * 64      # front-end impulse kept: its whole 2 ns window (32 UI)
 FE_PRE = 2 * 64        # ... from 2 UI before its zero time
+SWEEP_X = 0.3          # V differential: the dc sweep's span at the chain's input (fit step 1, run B)
 VGA_KEEP = 4 * 64      # a gain code's response relative to gain 8: 4 UI
 VGA_PRE = 64           # ... from 1 UI before its zero time
 SLICER_CIN = lane.SLICER_CIN
@@ -287,7 +288,7 @@ def fe_deck(hdr, nets, title, chains, ac=True, sweep=False, probe=None):
             vecs += " re_y im_y"
         deck += [f"ac lin {FE_NF + 1} 0 {FE_NF * FE_DF:.6e}", *lets, "wrdata %s.h.dat " + vecs]
     if sweep:
-        deck += ["dc Vd -0.3 0.3 0.075",
+        deck += [f"dc Vd {-SWEEP_X} {SWEEP_X} 0.075",
                  *[f"let y_{pre} = v({pre}op) - v({pre}on)" for pre, _, _ in chains],
                  "wrdata %s.sw.dat " + " ".join(f"y_{pre}" for pre, _, _ in chains)]
     deck += [".endc", ".end", ""]
@@ -627,7 +628,8 @@ def main():
         rec(out, f"chan{db}", pulses[db])
     out.append("# front end: impulse response of rx_ctle -> rx_vga on the UI/64 grid from fe_t0, boost b at gain 8,")
     out.append("# at fit point c (bench: fit steps 1 and 3, ac); Y_sat per gain code")
-    out.append("# (dc sweep, +-0.3 V in); fe_ymax: |y| at vop that the compression fit spans (linear, +-0.3 V in)")
+    out.append("# (dc sweep, +-0.3 V in); fe_ymax: |y| at vop that the compression fit spans (linear, +-0.3 V in);")
+    out.append("# fe_xmax: |x| at the chain's input that the dc sweep spans (the model's range assertion)")
     rec(out, "fe_n", [FE_KEEP])
     rec(out, "fe_t0", [-FE_PRE * DT])
     out.append("# gain codes: the measured codes' impulse responses relative to gain 8 (the chains at")
@@ -641,7 +643,8 @@ def main():
         for b in range(16):
             rec(out, f"fe_b{b}_c{c}", imp[b], "{:.6g}")
         rec(out, f"ysat_c{c}", ysat)
-    rec(out, "fe_ymax", [own["gain8"] * 0.3])
+    rec(out, "fe_ymax", [own["gain8"] * SWEEP_X])
+    rec(out, "fe_xmax", [SWEEP_X])
     out.append("# slicer (bench: fit step 4): offset and LSB from thresholds at (0,40), (1,40); t_ap")
     out.append("# after the clk pin's 50% point for a 20 mV step about the offset; window sigma from")
     out.append("# 300 mV steps against 100 mV (10-90% width = 2.563 sigma)")

@@ -23,7 +23,8 @@
 //   +fit=FILE            the fit file (required)
 //   +loss=N              channel loss index, 1..7 dB [7]
 //   +temp=C  +vdd=V      temperature and supply at time zero [the first fit point's middle]
-//   +temp_end=C +temp_ramp_us=U     a linear temperature ramp from time zero [none]
+//   +temp_end=C +temp_ramp_us=U +temp_ramp_at_us=S   a linear temperature ramp of U us that
+//                        starts at S us [none; S 0]
 //   +vdd_end=V +vdd_step_us=U +vdd_step_ns=N  a supply step starting at U us, N ns long [none]
 //   +ppm=P               transmitter frequency offset, parts per million [100]
 //   +sj_ui=A +sj_mhz=F   sinusoidal jitter of the data, UI peak and MHz [0]
@@ -77,7 +78,10 @@ module rx_lane_model (
   int  vga_codes[NG];              // the measured gain codes, rising
   real vga_r[NG][NR];              // their impulse responses relative to gain 8
   real vga_t0;                     // time of vga_r[..][0] after its input instant
-  real fe_ymax;
+  /* verilator lint_off UNUSEDSIGNAL */
+  real fe_ymax;                    // |y_lin| at vop that a +-fe_xmax input gives at gain 8 (bench)
+  /* verilator lint_on UNUSEDSIGNAL */
+  real fe_xmax;                    // |x| at the chain's input that the compression fit spans
   real fe_t0;                      // time of fe[..][0] after the front end's input instant
   real slc_off[NPTS], slc_lsb[NPTS], slc_tap[NPTS], slc_sigma[NPTS];
   real clk_t[NPTS][4];
@@ -86,7 +90,7 @@ module rx_lane_model (
   // ---- conditions (plusargs)
   string fit_path, seed_name, pattern;
   int    loss;
-  real   temp0, temp1, temp_ramp, vdd0, vdd1, vdd_step_at, vdd_step_len;
+  real   temp0, temp1, temp_ramp, temp_ramp_at, vdd0, vdd1, vdd_step_at, vdd_step_len;
   real   ppm, sj_ui, sj_hz, rj_ui, noise_v;
 
   // ---- state
@@ -248,6 +252,7 @@ module rx_lane_model (
       end else if (key == "fe_n") begin
         if (int'(buf_v[0]) != NFE) fit_fail("fe_n differs from the model's NFE");
       end else if (key == "fe_ymax") fe_ymax = buf_v[0];
+      else if (key == "fe_xmax") fe_xmax = buf_v[0];
       else if (key == "fe_t0") fe_t0 = buf_v[0];
       else if (key == "vga_t0") vga_t0 = buf_v[0];
       else if (key == "vga_n") begin
@@ -296,6 +301,7 @@ module rx_lane_model (
     $fclose(fd);
     if (got_end == 0) fit_fail("no end record (truncated)");
     if (n_t < 1 || n_v < 1 || ui <= 0.0 || dt <= 0.0) fit_fail("grid or fit points missing");
+    if (fe_xmax <= 0.0) fit_fail("no fe_xmax record (the compression fit's input span)");
   endtask
 
   // ------------------------------------------------------------------------------------
@@ -539,14 +545,35 @@ module rx_lane_model (
     for (int j = jn; j < jt; j++) far += a_tx[slot_of(n0 - longint'(j))] * hf[sp][j - jn];
     y = 0.0;
     ys = ys_now;
-    for (int q = 0; q < NWIN; q++) begin
-      // assertion: the input inside the fitted range of the compression
-      if (acc[q] + far > 1.5 * fe_ymax || -(acc[q] + far) > 1.5 * fe_ymax)
-        $fatal(1, "rx_lane_model: |y| = %f V outside the compression fit's range %f V", acc[q] + far, fe_ymax);
-      y += wq[q] * ys * $tanh((acc[q] + far) / ys);
-    end
+    // (the input's range is asserted at time zero: chain_input_check)
+    for (int q = 0; q < NWIN; q++) y += wq[q] * ys * $tanh((acc[q] + far) / ys);
     return y;
   endfunction
+
+  // Assertion: the input inside the fitted range (architecture, "Model"). The compression
+  // y = Y_sat tanh(y_lin / Y_sat) was fitted on the chain rx_ctle -> rx_vga over a dc sweep of
+  // +-fe_xmax at its input; the channel's output, the chain's input, can reach at most
+  //   |x| <= max_s sum_j |chan(s + j UI)| max|a_n|
+  // over every pattern (max|a_n| = 0.5 V). Its linear output y_lin may lie beyond fe_ymax
+  // (the CTLE's boost and the gain code raise the peak above gain 8's DC response): there the
+  // fitted tanh holds the output below Y_sat, the pair's fully steered swing, as the chain does.
+  task automatic chain_input_check();
+    real xm, sum, c;
+    xm = 0.0;
+    for (int sp = 0; sp < 64; sp++) begin
+      sum = 0.0;
+      for (int i = sp; i < NCH; i += 64) begin
+        c = chan[i];
+        sum += (c > 0.0) ? c : -c;
+      end
+      if (sum > xm) xm = sum;
+    end
+    xm = 0.5 * xm;
+    if (xm > fe_xmax)
+      $fatal(1, "rx_lane_model: the chain's input reaches %f V at %0d dB, outside the compression fit's +-%f V",
+             xm, loss, fe_xmax);
+    chain_x_max = xm;
+  endtask
 
   // cursor: the symbol whose main peak lies nearest the instant t
   function automatic longint cursor_of(input real t, input real peak);
@@ -558,8 +585,8 @@ module rx_lane_model (
   // ------------------------------------------------------------------------------------
   function automatic real temp_at(input real t);
     real f;
-    if (temp_ramp <= 0.0) return temp0;
-    f = t / temp_ramp;
+    if (temp_ramp <= 0.0 || t < temp_ramp_at) return temp0;
+    f = (t - temp_ramp_at) / temp_ramp;
     if (f > 1.0) f = 1.0;
     return temp0 + (temp1 - temp0) * f;
   endfunction
@@ -587,6 +614,9 @@ module rx_lane_model (
   endtask
 
   real thr_now[13];
+  /* verilator lint_off UNUSEDSIGNAL */
+  real chain_x_max;   // the worst-case |x| at the chain's input (bench)
+  /* verilator lint_on UNUSEDSIGNAL */
   /* verilator lint_off UNUSEDSIGNAL */
   real inst_u;   // the last frame's first instant from its cursor's peak, symbols (bench)
   /* verilator lint_on UNUSEDSIGNAL */
@@ -735,10 +765,13 @@ module rx_lane_model (
     if (!$value$plusargs("noise_mv=%f", x)) x = 0.0;
     noise_v = x * 1.0e-3;
     read_fit();
+    chain_input_check();
     if (!$value$plusargs("temp=%f", temp0)) temp0 = temps[(n_t - 1) / 2];
     if (!$value$plusargs("temp_end=%f", temp1)) temp1 = temp0;
     if (!$value$plusargs("temp_ramp_us=%f", x)) x = 0.0;
     temp_ramp = x * 1.0e-6;
+    if (!$value$plusargs("temp_ramp_at_us=%f", x)) x = 0.0;
+    temp_ramp_at = x * 1.0e-6;
     if (!$value$plusargs("vdd=%f", vdd0)) vdd0 = vdds[(n_v - 1) / 2];
     if (!$value$plusargs("vdd_end=%f", vdd1)) vdd1 = vdd0;
     if (!$value$plusargs("vdd_step_us=%f", x)) x = -1.0;

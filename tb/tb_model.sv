@@ -46,7 +46,8 @@
 // codes, and cpu_s. +log_errors=N prints the first N errors (time, word, phase, transmitted
 // and received levels, the instant against the data, the SJ at that instant); +trace=FILE
 // writes every 16th frame from reset: time (us), status, boost, gain, unwrapped phase code,
-// u, errors so far.
+// u, errors so far. For diagnosis, +ovr_boost=N and +ovr_gain=N write rx_regs' overrides
+// (OVR_BG, OVR_EN) right after reset, so that training keeps those codes.
 //
 // Build and run (from the project's root; a fit file from model/fit.py):
 //   $ verilator --binary -j 1 --timing -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
@@ -105,7 +106,6 @@ module tb_model;
     forever #(RefHalfPs) refclk = ~refclk;
   end
 
-`ifndef TB_MODEL_RX_LOGIC
   task automatic reg_write(input logic [7:0] addr, input logic [31:0] data);
     @(negedge refclk);
     reg_we = 1'b1;
@@ -115,6 +115,7 @@ module tb_model;
     reg_we = 1'b0;
   endtask
 
+`ifndef TB_MODEL_RX_LOGIC
   function automatic logic [7:0] slicer_code(input real thr);
     int mm;
     mm = int'($floor(((thr - u_lane.off_now) < 0.0 ? -(thr - u_lane.off_now) : (thr - u_lane.off_now))
@@ -163,6 +164,7 @@ module tb_model;
     int c, bb, gg, cc;
 `else
     real train_max;
+    int ob, og;
 `endif
     /* verilator lint_off UNUSEDSIGNAL */
     real open;   // the best smallest eye of a scan (centre_code's output; the scan keeps it too)
@@ -241,6 +243,16 @@ module tb_model;
              u_lane.np_used / 64, 100.0 * u_lane.tail_cut, u_lane.jn);
     t_trained = $realtime;
 `else
+    // diagnosis: +ovr_boost=N, +ovr_gain=N written to rx_regs' OVR_BG and OVR_EN at once after
+    // reset (the sequencer then keeps that code and does not search it)
+    ob = -1;
+    og = -1;
+    if (!$value$plusargs("ovr_boost=%d", ob)) ob = -1;
+    if (!$value$plusargs("ovr_gain=%d", og)) og = -1;
+    if (ob >= 0 || og >= 0) begin
+      reg_write(8'h18, {20'd0, 4'((og >= 0) ? og : 0), 4'd0, 4'((ob >= 0) ? ob : 0)});
+      reg_write(8'h14, {30'd0, (og >= 0) ? 1'b1 : 1'b0, (ob >= 0) ? 1'b1 : 1'b0});
+    end
     // rx_logic trains from reset: the trained status, or the fail bit, or the time-out
     if (!$value$plusargs("train_us_max=%f", train_max)) train_max = 200.0;
     while (status != StatusTrained && !status[7] && ($realtime - t_rst) * 1.0e-6 < train_max)
