@@ -80,7 +80,7 @@ set_output_delay -clock wclk -min 0.0                                   $lane_ou
 # clk2g edge that coincides with wclk's rise, which these registers never make; the nearest
 # change comes 1000 ps after a wclk edge that samples them. Hold is checked against a change
 # 500 ps after that edge (-start 2), half of what the design keeps.
-set word_regs [get_cells {u_deser.word_q* u_deser.therm_prev_o* u_deser.wrst_no*}]
+set word_regs [get_cells {u_deser.word_q* u_deser.prev_q* u_deser.wrst_no*}]
 set_multicycle_path -setup -start 2 -from $word_regs -to [get_clocks wclk]
 set_multicycle_path -hold  -start 2 -from $word_regs -to [get_clocks wclk]
 

@@ -8,16 +8,24 @@
 // sees the symbol before (d_(n-1)) more and the symbol after less, so z < 0: the phase code
 // (a larger code samples later) moves down. S, the word's vote sum, is -24..24; only words whose
 // error bits were decided at Lk itself (rx_levels' tag) vote.
-// Filter, per word, in Q8.8 steps of 1/64 UI:
-//   integ <- integ + Ki * S                  (Q8.12; carries a frequency offset: 100 ppm is
-//                                             0.205 steps a word; clamped at +-IntegMax)
-//   delta = clamp(Kp * S + integ, +-Slew)    (proportional path linear in S, R1)
-//   phase <- phase + delta                   (wraps over 256 steps: 250 ps, one quarter-rate
-//                                             period)
+// Filter, per word, in Q8.8 steps of 1/64 UI, with I = integ / 16 (Q8.8):
+//   tracking:     phase <- phase + KpTrack * S + I        (|KpTrack * S| + |I| <= 1.25 steps,
+//                                                          under Slew, so no clamp is needed)
+//   acquisition:  phase <- phase + clamp(KpAcq * S, +-PropMax) + I, PropMax = Slew - IntegMax/16,
+//                 so that a word's step stays within Slew (R3)
+//   integ <- clamp(integ + Ki * S, +-IntegMax) (Q8.12; carries a frequency offset: 100 ppm is
+//                                               0.205 steps a word), one word after the phase
+//                                               takes S (its own register stage)
+//   phase wraps over 256 steps: 250 ps, one quarter-rate period.
 // hold_int_i holds the integrator (rx_train, while the boost search closes and opens the eye).
-// phase_o is the phase's whole steps. Latency (R1): the vote is combinational from rx_deser's
-// word (at most 1.25 words after the decision) into the phase register, so the code moves on
-// the edge that presents the word: under two words from decision to applied code.
+// phase_o is the phase's whole steps.
+// Timing: S is an adder tree over the eight terms of rx_deser's registered word, and the phase
+// takes it through one multi-operand add in the same wclk cycle (the acquisition clamp is
+// chosen beside that add, from S alone); the integrator and the lock count take S from a
+// register one word later.
+// Latency (R1): rx_deser registers its word on wclk's rising edge (at most 2.25 words after the
+// decision, demux and slicer counted) and the phase register takes the vote on the next rising
+// edge: at most 3 words from decision to applied code (tb/tb_rx_cdr_latency.sv).
 // Nothing moves the phase code faster than Slew a word (R3): the override (ovr_en_i) slews the
 // phase toward ovr_phase_i by the shorter way round at most Slew a word, and reset holds it:
 // the phase register has no reset. At power-up it is loaded with PhaseHome during the first
@@ -46,76 +54,97 @@ module rx_cdr (
 
   localparam int unsigned FracW = 8;                 // Q8.8 steps
   localparam int unsigned PhW = 16;                  // 8 bits of steps + 8 of fraction
+  localparam int unsigned VoteW = 6;                 // S: -24..24
   // proportional gain, steps per vote unit (Q8.8): 1/4 in acquisition; 5/128 tracking, which
-  // keeps the wander at 0.05 UI p-p in tb_rx_cdr's stand-in lane (0.06 UI allowed, R1)
-  localparam logic signed [15:0] KpAcq = 16'sd64;
-  localparam logic signed [15:0] KpTrack = 16'sd10;
+  // keeps the wander at 0.05 UI p-p in tb_rx_cdr's stand-in lane (0.06 UI allowed, R1).
+  // Both as shifts: KpAcq = 2^6, KpTrack = 2^3 + 2^1 (10).
+  localparam int unsigned KpAcqSh = 6;
+  localparam int unsigned KpTrackSh1 = 3;
+  localparam int unsigned KpTrackSh2 = 1;
   // integral gain, steps a word per vote unit, in 1/4096 (IntFracW): the integrator's finer
   // fraction lets the tracking gain stay small enough for a damped loop while it still holds
-  // 100 ppm (0.205 steps a word, 839/4096)
+  // 100 ppm (0.205 steps a word, 839/4096). As shifts: KiAcq = 2^4 (1/256), KiTrack = 2^0.
   localparam int unsigned IntFracW = 12;
-  localparam logic signed [19:0] KiAcq = 20'sd16;     // 1/256
-  localparam logic signed [19:0] KiTrack = 20'sd1;    // 1/4096
+  localparam int unsigned KiAcqSh = 4;
+  localparam int unsigned KiTrackSh = 0;
   // the integral path carries up to 0.31 steps a word (152 ppm): 100 ppm with half again to
   // spare, and no more, because a loop whose integrator winds further (while the eye is
   // closed, in the boost search) rotates the phase at that rate with its votes averaging to
   // zero and never comes back (met on the model: doc/failures.md, rx_cdr)
-  localparam logic signed [19:0] IntegMax = 20'sd1280;
+  localparam int unsigned IntW = 12;                 // +-IntegMax and the sign
+  localparam logic signed [IntW:0] IntegMax = 13'sd1280;
   // slew: 2 steps a word, at least the 1.2 that tracking needs (architecture rx_cdr)
-  localparam logic signed [15:0] Slew = 16'sd512;
+  localparam logic signed [PhW-1:0] Slew = 16'sd512;
+  // the proportional path's share of the slew in acquisition: Slew less the integral path's
+  // most (1280 / 16 = 80), 1.69 steps; KpAcq * S is linear up to |S| = AcqLin
+  localparam logic signed [PhW-1:0] PropMax = 16'sd432;
+  localparam logic signed [VoteW-1:0] AcqLin = 6'sd6;  // 6 * 64 = 384 <= PropMax < 7 * 64
   localparam logic [PhW-1:0] PhaseHome = '0;
-  localparam logic [7:0] LockWords = 8'd127;        // 128 words a lock window
+  localparam logic [6:0] LockWords = 7'd127;        // 128 words a lock window
   localparam logic [11:0] LockMinAbs = 12'd64;      // at least half a vote unit a word
   localparam int unsigned LockRatio = 2;            // net vote under half of all votes
 
   // ---- detector ------------------------------------------------------------------------------
+  // each phase-0 symbol's term, counted only when the symbol was decided at the level under
+  // test; the eight terms are summed as a tree
   logic [1:0] d_before [8];    // level of symbol 4m - 1
   logic [1:0] d_after [8];     // level of symbol 4m + 1
-  logic signed [5:0] vote;
+  logic signed [2:0] term [8]; // sign(e) * (d_before - d_after), -3..3, or 0
+  logic signed [VoteW-1:0] pair [4];
+  logic signed [VoteW-1:0] quad [2];
+  logic signed [VoteW-1:0] vote;
 
   always_comb begin
-    vote = 6'sd0;
     for (int m = 0; m < 8; m++) begin
       d_before[m] = (m == 0) ? lvl_prev_i : lvl_i[2*(4*m-1) +: 2];
       d_after[m] = lvl_i[2*(4*m+1) +: 2];
+      // above the level (e = 1): d_before - d_after; below: d_after - d_before
       if (tag_at_lvl_i && (lvl_i[8*m +: 2] == tag_lvl_i)) begin
-        if (err_i[m]) vote = vote + $signed({4'd0, d_before[m]}) - $signed({4'd0, d_after[m]});
-        else vote = vote + $signed({4'd0, d_after[m]}) - $signed({4'd0, d_before[m]});
+        term[m] = err_i[m] ? $signed({1'b0, d_before[m]}) - $signed({1'b0, d_after[m]})
+                           : $signed({1'b0, d_after[m]}) - $signed({1'b0, d_before[m]});
+      end else begin
+        term[m] = 3'sd0;
       end
     end
+    for (int p = 0; p < 4; p++) pair[p] = VoteW'(term[2*p]) + VoteW'(term[2*p+1]);
+    for (int q = 0; q < 2; q++) quad[q] = pair[2*q] + pair[2*q+1];
+    vote = quad[0] + quad[1];
   end
 
   // ---- filter --------------------------------------------------------------------------------
   logic [PhW-1:0] phase_q, phase_d;
   logic [2:0] fill_q;
-  logic signed [19:0] integ_q, integ_d, integ_next;
-  logic signed [19:0] prop, sum, delta;
-  logic signed [PhW-1:0] to_target;
-  logic signed [15:0] kp;
-  logic signed [19:0] ki;
+  logic signed [VoteW-1:0] vote_q;
+  logic signed [IntW:0] integ_q, integ_d, integ_next;
+  logic signed [PhW-1:0] integ_s, vote_s, prop_acq, to_target;
+  logic [PhW-1:0] phase_track, phase_acq, phase_ovr;
 
   always_comb begin
-    kp = acq_i ? KpAcq : KpTrack;
-    ki = acq_i ? KiAcq : KiTrack;
-    prop = 20'(vote) * 20'(kp);
-    integ_next = integ_q + 20'(vote) * ki;
+    integ_s = PhW'(integ_q >>> (IntFracW - FracW));
+    vote_s = PhW'(vote);
+    // tracking: one add of four operands
+    phase_track = phase_q + integ_s + (vote_s <<< KpTrackSh1) + (vote_s <<< KpTrackSh2);
+    // acquisition: the clamp chosen from S beside the add
+    if (vote > AcqLin) prop_acq = PropMax;
+    else if (vote < -AcqLin) prop_acq = -PropMax;
+    else prop_acq = vote_s <<< KpAcqSh;
+    phase_acq = phase_q + integ_s + prop_acq;
+    // the override: the shorter way round to its target, at most Slew a word
+    to_target = $signed({ovr_phase_i, {FracW{1'b0}}} - phase_q);
+    if (to_target > Slew) to_target = Slew;
+    if (to_target < -Slew) to_target = -Slew;
+    phase_ovr = phase_q + to_target;
+
+    phase_d = phase_q;
+    if (ovr_en_i) phase_d = phase_ovr;
+    else if (en_i) phase_d = acq_i ? phase_acq : phase_track;
+
+    // the integral path, from the registered vote
+    integ_next = integ_q + ((IntW+1)'(vote_q) <<< (acq_i ? KiAcqSh : KiTrackSh));
     if (integ_next > IntegMax) integ_next = IntegMax;
     if (integ_next < -IntegMax) integ_next = -IntegMax;
-    sum = prop + (integ_q >>> (IntFracW - FracW));
-    // the shorter way round to the override's target
-    to_target = $signed({ovr_phase_i, {FracW{1'b0}}} - phase_q);
-    if (ovr_en_i) sum = 20'(to_target);
-    delta = sum;
-    if (delta > 20'(Slew)) delta = 20'(Slew);
-    if (delta < -20'(Slew)) delta = -20'(Slew);
     integ_d = integ_q;
-    phase_d = phase_q;
-    if (ovr_en_i) begin
-      phase_d = phase_q + delta[PhW-1:0];
-    end else if (en_i) begin
-      if (!hold_int_i) integ_d = integ_next;
-      phase_d = phase_q + delta[PhW-1:0];
-    end
+    if (!ovr_en_i && en_i && !hold_int_i) integ_d = integ_next;
   end
 
   // the phase: no reset (R3); loaded with PhaseHome until the fill register is full
@@ -126,23 +155,23 @@ module rx_cdr (
   end
 
   // ---- lock ----------------------------------------------------------------------------------
-  logic [7:0] win_q, win_d;
+  logic [6:0] win_q, win_d;
   logic signed [11:0] net_q, net_d;
   logic [11:0] abs_q, abs_d;
   logic lock_q, lock_d;
   logic [11:0] net_abs;
-  logic [5:0] vote_abs;
+  logic [VoteW-1:0] vote_abs;
 
   always_comb begin
-    win_d = win_q + 8'd1;
-    net_d = net_q + 12'(vote);
-    vote_abs = vote[5] ? 6'(-vote) : 6'(vote);
-    abs_d = abs_q + {6'd0, vote_abs};
+    win_d = win_q + 7'd1;
+    net_d = net_q + 12'(vote_q);
+    vote_abs = vote_q[VoteW-1] ? VoteW'(-vote_q) : VoteW'(vote_q);
+    abs_d = abs_q + 12'(vote_abs);
     lock_d = lock_q;
     net_abs = net_d[11] ? 12'(-net_d) : 12'(net_d);
     if (win_q == LockWords) begin
       lock_d = (abs_d >= LockMinAbs) && ((net_abs * 12'(LockRatio)) <= abs_d);
-      win_d = 8'd0;
+      win_d = 7'd0;
       net_d = 12'sd0;
       abs_d = 12'd0;
     end
@@ -151,12 +180,14 @@ module rx_cdr (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      integ_q <= 20'sd0;
-      win_q <= 8'd0;
+      vote_q <= '0;
+      integ_q <= '0;
+      win_q <= 7'd0;
       net_q <= 12'sd0;
       abs_q <= 12'd0;
       lock_q <= 1'b0;
     end else begin
+      vote_q <= vote;
       integ_q <= integ_d;
       win_q <= win_d;
       net_q <= net_d;

@@ -12,15 +12,22 @@
 // falls and holds for four clk2g cycles, so it is stable two clk2g cycles (1 ns) either side of
 // the rising edge of wclk, on which every consumer samples it.
 //
-// Decode (combinational from the word register, valid at wclk's rising edge): each symbol's
+// Decode (from the word register, taken into the output register on wclk's rising edge): each
+// symbol's
 // thermometer {high, mid, low} to its level by the count of ones (a code that is not a
 // thermometer, such as 101, is decoded so too and counted as a bubble), then Gray-coded,
 // level 0, 1, 2, 3 -> 2'b00, 2'b01, 2'b11, 2'b10 (bit 1 the first bit of the pair: the bench's
 // PRBSxxQ bit pair). Alongside: the error slicer's 8 decisions, the raw thermometers, and the
 // previous word's symbol 31 (the neighbour the CDR needs for symbol 0).
 //
-// Latency: a decision's clk2g cycle to the wclk edge that presents its word is 2 to 5 clk2g
-// cycles (1.0 to 2.5 ns, at most 1.25 words).
+// Output register: the decoded word (levels, thermometers, error bits, the previous word's
+// symbol 31, the word's bubbles) is registered on wclk's rising edge, 1 ns after the word
+// register loads, so that every consumer has a whole wclk cycle from a register (the word
+// register's 1 ns window holds only the decode, a few gates). Gray codes follow from the
+// registered levels by one gate.
+//
+// Latency: a decision's clk2g cycle to the wclk edge that presents its word is 6 to 9 clk2g
+// cycles (3.0 to 4.5 ns, at most 2.25 words).
 //
 // Resets: rst_ni asserts at once in both domains. It is released through two flip-flops on
 // clk2g (the divider), then wrst_no (the reset of every wclk-domain module) on the clk2g edge on
@@ -109,14 +116,13 @@ module rx_deser #(
   endfunction
 
   logic [95:0] therm;
-  logic [63:0] lvl, sym;
+  logic [63:0] lvl;
   logic [7:0]  err;
   logic [5:0]  bubbles;
 
   always_comb begin
     therm   = '0;
     lvl     = '0;
-    sym     = '0;
     err     = '0;
     bubbles = '0;
     for (int unsigned j = 0; j < Syms; j++) begin
@@ -126,7 +132,6 @@ module rx_deser #(
                               + (j%SymCycle)/Phases];
       end
       lvl[2*j +: 2] = level_of(therm[3*j +: 3]);
-      sym[2*j +: 2] = {lvl[2*j+1], lvl[2*j+1] ^ lvl[2*j]};
       bubbles       = bubbles + 6'(bubble_of(therm[3*j +: 3]));
     end
     for (int unsigned e = 0; e < ErrBits; e++) begin
@@ -136,13 +141,43 @@ module rx_deser #(
   end
 
   assign last_therm   = therm[3*(Syms-1) +: 3];
-  assign therm_o      = therm;
-  assign lvl_o        = lvl;
-  assign sym_o        = sym;
-  assign err_o        = err;
-  assign bubble_o     = bubbles;
-  assign therm_prev_o = prev_q;
-  assign lvl_prev_o   = level_of(prev_q);
+
+  // ---- wclk domain: the output register ------------------------------------------------------
+  logic [95:0] therm_q;
+  logic [63:0] lvl_q;
+  logic [7:0]  err_q;
+  logic [2:0]  therm_prev_q;
+  logic [1:0]  lvl_prev_q;
+  logic [5:0]  bubbles_q;
+  always_ff @(posedge wclk_o or negedge wrst_no) begin
+    if (!wrst_no) begin
+      therm_q      <= '0;
+      lvl_q        <= '0;
+      err_q        <= '0;
+      therm_prev_q <= 3'b000;
+      lvl_prev_q   <= 2'd0;
+      bubbles_q    <= 6'd0;
+    end else begin
+      therm_q      <= therm;
+      lvl_q        <= lvl;
+      err_q        <= err;
+      therm_prev_q <= prev_q;
+      lvl_prev_q   <= level_of(prev_q);
+      bubbles_q    <= bubbles;
+    end
+  end
+
+  always_comb begin
+    for (int unsigned j = 0; j < Syms; j++) begin
+      sym_o[2*j +: 2] = {lvl_q[2*j+1], lvl_q[2*j+1] ^ lvl_q[2*j]};
+    end
+  end
+  assign therm_o      = therm_q;
+  assign lvl_o        = lvl_q;
+  assign err_o        = err_q;
+  assign bubble_o     = bubbles_q;
+  assign therm_prev_o = therm_prev_q;
+  assign lvl_prev_o   = lvl_prev_q;
 
   // ---- wclk-domain reset: asserted with rst2g_n, released on the clk2g edge on which wclk
   // falls, two clk2g cycles before wclk's next rising edge. It needs no wclk edge while reset is
@@ -160,8 +195,8 @@ module rx_deser #(
   logic [BubbleW-1:0] bubble_cnt_q, bubble_cnt_d;
   always_comb begin
     if (clear_i)                                      bubble_cnt_d = '0;
-    else if (bubble_cnt_q > BubbleMax - BubbleW'(bubbles)) bubble_cnt_d = BubbleMax;
-    else bubble_cnt_d = bubble_cnt_q + BubbleW'(bubbles);
+    else if (bubble_cnt_q > BubbleMax - BubbleW'(bubbles_q)) bubble_cnt_d = BubbleMax;
+    else bubble_cnt_d = bubble_cnt_q + BubbleW'(bubbles_q);
   end
   always_ff @(posedge wclk_o or negedge wrst_no) begin
     if (!wrst_no) bubble_cnt_q <= '0;

@@ -5,8 +5,9 @@
 // each level also gets a slot at Lk - margin and one at Lk + margin (the boost search's score,
 // below). A slot's word is used only if its code was set at least GuardWords words after the
 // slot began and GuardWords words before it ends, so a latency of TagLat +- GuardWords words
-// from code to decision (architecture R1: up to three, demux and deser counted) never mixes
-// two thresholds; the tag of each code travels TagLat words to meet its decisions.
+// from code to decision (the code's stage, the lane, demux and rx_deser with its output
+// register: four) never mixes two thresholds; the tag of each code travels TagLat words to
+// meet its decisions.
 //
 // Levels: signed Q8.8 in code steps, seeded at +-SeedOuter, +-SeedInner. Sign-sign updates
 // from the slot's phase-0 symbols, e the error slicer's decision (1: above the threshold):
@@ -22,6 +23,12 @@
 // Thresholds, each rounded once (P5): data slicer 3p+j (phase p; j = 0 low, 1 mid, 2 high) at
 // round((L_j + L_(j+1)) / 2 + trim); the error slicer at round(Lk [+- margin] + trim_12).
 // While trim_busy_i the slicers take rx_trim's codes; with ovr_i the register block's.
+// One adder for the twelve data thresholds: they are worked out in turn, one a word (the levels
+// move by a fraction of a step in twelve words), each in two register stages (the sum, then
+// its rounding to a sign and magnitude); the error slicer's threshold is worked out every word,
+// also in two stages. A level takes its word's vote one word after the vote (its own register
+// stage). Latency from the error slicer's code to its decisions: TagLat words, the code's own
+// stage, rx_deser's word and its output register counted.
 // Codes saturate at +-CodeMax. s = 1 for a negative threshold, m its magnitude (interfaces).
 // Score, for the boost search: margin = (L3 - L0) / 2^ScoreShift (3/16 of a level spacing);
 // in the slot at Lk - margin, a symbol decided k with e = 0 lies outside the band, and in
@@ -70,7 +77,8 @@ module rx_levels (
   localparam logic signed [8:0] CodeMax = 9'sd127;             // seven magnitude bits
   localparam logic [4:0] DwellWords = 5'd16;        // words a slot
   localparam logic [4:0] GuardWords = 5'd2;         // latency uncertainty either side
-  localparam int unsigned TagLat = 2;               // words from code to the word it decides
+  localparam int unsigned TagLat = 4;               // words from the tag to the word it decides
+  localparam logic [3:0] LastData = 4'd11;           // the last data slicer
   localparam int unsigned ScoreShift = 4;           // margin = (L3 - L0) / 16
   localparam logic signed [AccW-1:0] MinGap = 16'sd512;        // 2 steps between levels
 
@@ -137,16 +145,20 @@ module rx_levels (
     end
   end
 
+  // the vote's own register stage: the level it moves, and the step
+  logic signed [5:0] vote_q;
+  logic [1:0] upd_k_q;
+  logic upd_q, upd_track_q;
   logic signed [AccW+1:0] lev_next;
   always_comb begin
-    lev_next = {{2{lev_q[k][AccW-1]}}, lev_q[k]} +
-               $signed({{(AccW-4){vote[5]}}, vote}) *
-               ((mode_i == 2'd3) ? (AccW+2)'(MuTrack) : (AccW+2)'(MuAcq));
+    lev_next = {{2{lev_q[upd_k_q][AccW-1]}}, lev_q[upd_k_q]} +
+               $signed({{(AccW-4){vote_q[5]}}, vote_q}) *
+               (upd_track_q ? (AccW+2)'(MuTrack) : (AccW+2)'(MuAcq));
     for (int l = 0; l < 4; l++) lev_d[l] = lev_q[l];
-    if (ok && (t == 2'd0) && (mode_i != 2'd0)) begin
-      if (lev_next > $signed({{2{LevelMax[AccW-1]}}, LevelMax})) lev_d[k] = LevelMax;
-      else if (lev_next < -$signed({{2{LevelMax[AccW-1]}}, LevelMax})) lev_d[k] = -LevelMax;
-      else lev_d[k] = lev_next[AccW-1:0];
+    if (upd_q) begin
+      if (lev_next > $signed({{2{LevelMax[AccW-1]}}, LevelMax})) lev_d[upd_k_q] = LevelMax;
+      else if (lev_next < -$signed({{2{LevelMax[AccW-1]}}, LevelMax})) lev_d[upd_k_q] = -LevelMax;
+      else lev_d[upd_k_q] = lev_next[AccW-1:0];
     end
     if (seed_i) begin
       lev_d[0] = -SeedOuter;
@@ -157,9 +169,7 @@ module rx_levels (
   end
 
   // ---- codes ---------------------------------------------------------------------------------
-  logic signed [AccW-1:0] trim_w [NSlicers];
   logic signed [AccW-1:0] margin;
-  logic signed [8:0] code_w [NSlicers];
   logic [12:0] s_d;
   logic [90:0] m_d;
 
@@ -172,34 +182,66 @@ module rx_levels (
     return r[8:0];
   endfunction
 
-  logic signed [AccW+1:0] twice [12];   // (L_j + L_(j+1)) + 2 trim: the threshold in Q8.9
-  logic signed [AccW+1:0] err_thr;      // the error slicer's threshold in Q8.8
-  logic signed [8:0] pick [NSlicers];   // the code each slicer gets
+  // a signed code as the lane's sign and magnitude
+  function automatic logic [7:0] sign_mag(input logic signed [8:0] c);
+    return {c[8], c[8] ? 7'(-c) : c[6:0]};
+  endfunction
+
+  // stage 1: the sums. Data slicer 3p + j, visited in turn: (L_j + L_(j+1)) + 2 trim, Q8.9;
+  // the error slicer: L_k [+- margin] + trim_12 for the slot that starts at this edge
+  logic [1:0] rr_j_q, rr_j_d;              // j of the data slicer visited this word
+  logic [1:0] rr_p_q, rr_p_d;              // its phase p
+  logic [3:0] rr_i;                        // 3p + j
+  logic signed [AccW-1:0] trim_v;
+  logic signed [AccW+1:0] twice_d, twice_q;
+  logic [3:0] twice_i_q;                   // the slicer twice_q belongs to
+  logic signed [AccW+1:0] err_thr_d, err_thr_q;
 
   always_comb begin
-    for (int i = 0; i < NSlicers; i++) trim_w[i] = trim_i[16*i +: 16];
+    rr_i = 4'(3 * rr_p_q) + 4'(rr_j_q);
+    rr_j_d = (rr_j_q == 2'd2) ? 2'd0 : rr_j_q + 2'd1;
+    rr_p_d = (rr_j_q == 2'd2) ? rr_p_q + 2'd1 : rr_p_q;
+    trim_v = trim_i[15:0];
+    for (int i = 1; i <= int'(LastData); i++) begin
+      if (rr_i == 4'(i)) trim_v = trim_i[16*i +: 16];
+    end
+    twice_d = {{2{lev_q[rr_j_q][AccW-1]}}, lev_q[rr_j_q]} +
+              {{2{lev_q[rr_j_q+2'd1][AccW-1]}}, lev_q[rr_j_q+2'd1]} +
+              ({{2{trim_v[AccW-1]}}, trim_v} <<< 1);
     margin = (lev_q[3] - lev_q[0]) >>> ScoreShift;
-    for (int p = 0; p < 4; p++) begin
-      for (int j = 0; j < 3; j++) begin
-        twice[3*p+j] = {{2{lev_q[j][AccW-1]}}, lev_q[j]} +
-                       {{2{lev_q[j+1][AccW-1]}}, lev_q[j+1]} +
-                       ({{2{trim_w[3*p+j][AccW-1]}}, trim_w[3*p+j]} <<< 1);
-        code_w[3*p+j] = sat_round(twice[3*p+j] >>> 1);
+    err_thr_d = {{2{lev_q[slot_lvl_d][AccW-1]}}, lev_q[slot_lvl_d]} +
+                {{2{trim_i[16*12+15]}}, trim_i[16*12 +: 16]};
+    if (slot_t_d == 2'd1) err_thr_d = err_thr_d - {{2{margin[AccW-1]}}, margin};
+    if (slot_t_d == 2'd2) err_thr_d = err_thr_d + {{2{margin[AccW-1]}}, margin};
+  end
+
+  // stage 2: rounded once (P5) into the lane's sign and magnitude; rx_trim's codes while it
+  // runs, the register block's on override
+  logic [7:0] sm_data, sm_err, sm_trim;
+  always_comb begin
+    sm_data = sign_mag(sat_round(twice_q >>> 1));
+    sm_err = sign_mag(sat_round(err_thr_q));
+    sm_trim = '0;
+    s_d = s_o;
+    m_d = m_o;
+    if (trim_busy_i) begin
+      for (int i = 0; i < NSlicers; i++) begin
+        sm_trim = sign_mag({trim_code_i[8*i+7], trim_code_i[8*i +: 8]});
+        s_d[i] = sm_trim[7];
+        m_d[7*i +: 7] = sm_trim[6:0];
       end
-    end
-    err_thr = {{2{lev_q[slot_lvl_d][AccW-1]}}, lev_q[slot_lvl_d]} +
-              {{2{trim_w[12][AccW-1]}}, trim_w[12]};
-    if (slot_t_d == 2'd1) err_thr = err_thr - {{2{margin[AccW-1]}}, margin};
-    if (slot_t_d == 2'd2) err_thr = err_thr + {{2{margin[AccW-1]}}, margin};
-    code_w[12] = sat_round(err_thr);
-    for (int i = 0; i < NSlicers; i++) begin
-      pick[i] = trim_busy_i ? {trim_code_i[8*i+7], trim_code_i[8*i +: 8]} : code_w[i];
-      s_d[i] = pick[i][8];
-      m_d[7*i +: 7] = pick[i][8] ? 7'(-pick[i]) : pick[i][6:0];
-    end
-    if (ovr_i && !trim_busy_i) begin
+    end else if (ovr_i) begin
       s_d = ovr_s_i;
       m_d = ovr_m_i;
+    end else begin
+      for (int i = 0; i <= int'(LastData); i++) begin
+        if (twice_i_q == 4'(i)) begin
+          s_d[i] = sm_data[7];
+          m_d[7*i +: 7] = sm_data[6:0];
+        end
+      end
+      s_d[12] = sm_err[7];
+      m_d[7*12 +: 7] = sm_err[6:0];
     end
   end
 
@@ -214,6 +256,15 @@ module rx_levels (
         tag_t_q[l] <= 2'd0;
         tag_ok_q[l] <= 1'b0;
       end
+      vote_q <= 6'sd0;
+      upd_k_q <= 2'd0;
+      upd_q <= 1'b0;
+      upd_track_q <= 1'b0;
+      rr_j_q <= 2'd0;
+      rr_p_q <= 2'd0;
+      twice_q <= '0;
+      twice_i_q <= 4'd0;
+      err_thr_q <= '0;
       lev_q[0] <= -SeedOuter;
       lev_q[1] <= -SeedInner;
       lev_q[2] <= SeedInner;
@@ -224,7 +275,8 @@ module rx_levels (
       dwell_q <= dwell_d;
       slot_lvl_q <= slot_lvl_d;
       slot_t_q <= slot_t_d;
-      // the tag of the code that s_o, m_o take at this edge
+      // the tag of the error slicer's sum taken at this edge (its code reaches s_o, m_o at the
+      // next)
       tag_lvl_q[0] <= slot_lvl_d;
       tag_t_q[0] <= slot_t_d;
       tag_ok_q[0] <= (dwell_d >= GuardWords) && (dwell_d < DwellWords - GuardWords) &&
@@ -235,6 +287,15 @@ module rx_levels (
         tag_ok_q[l] <= tag_ok_q[l-1];
       end
       for (int l = 0; l < 4; l++) lev_q[l] <= lev_d[l];
+      vote_q <= vote;
+      upd_k_q <= k;
+      upd_q <= ok && (t == 2'd0) && (mode_i != 2'd0) && !seed_i;
+      upd_track_q <= (mode_i == 2'd3);
+      rr_j_q <= rr_j_d;
+      rr_p_q <= rr_p_d;
+      twice_q <= twice_d;
+      twice_i_q <= rr_i;
+      err_thr_q <= err_thr_d;
       s_o <= s_d;
       m_o <= m_d;
     end

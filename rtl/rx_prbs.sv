@@ -84,6 +84,26 @@ module rx_prbs #(
                                                // wrong pattern or no signal reads about 3/4)
   localparam logic [CountW-1:0] CountMax = '1;
 
+  // ---- 64 LFSR steps as one linear map --------------------------------------------------------
+  // bit i of a word is the XOR of the history bits that row i of the map selects, so each bit is
+  // a balanced XOR of at most 13 bits, whatever the number of steps (a step-by-step chain would
+  // be 64 XORs deep). The map, for fixed taps, is worked out at elaboration.
+  function automatic logic [Bits*HistW-1:0] lfsr_map(input logic [HistW-1:0] taps);
+    logic [HistW*HistW-1:0] hm;    // history bit j as a mask over the starting history
+    logic [Bits*HistW-1:0]  m;
+    logic [HistW-1:0]       r;
+    for (int unsigned j = 0; j < HistW; j++) hm[HistW*j +: HistW] = HistW'(1) << j;
+    for (int unsigned i = 0; i < Bits; i++) begin
+      r = '0;
+      for (int unsigned j = 0; j < HistW; j++) if (taps[j]) r = r ^ hm[HistW*j +: HistW];
+      m[HistW*i +: HistW] = r;
+      hm = {hm[HistW*(HistW-1)-1:0], r};
+    end
+    return m;
+  endfunction
+  localparam logic [Bits*HistW-1:0] Map7  = lfsr_map(Taps7);
+  localparam logic [Bits*HistW-1:0] Map13 = lfsr_map(Taps13);
+
   // ---- bit order: time order b[0..63] (b[2j] the MSB of symbol j) against the word ------------
   function automatic logic [Bits-1:0] word_of(input logic [Bits-1:0] b);
     logic [Bits-1:0] w;
@@ -94,16 +114,11 @@ module rx_prbs #(
   function automatic logic [Bits-1:0] bits_of(input logic [Bits-1:0] w);
     return word_of(w);
   endfunction
-  // 64 LFSR bits from history h
+  // 64 LFSR bits from history h0, through a map above
   function automatic logic [Bits-1:0] lfsr_bits(input logic [HistW-1:0] h0,
-                                                input logic [HistW-1:0] taps);
-    logic [HistW-1:0] h;
-    logic [Bits-1:0]  b;
-    h = h0;
-    for (int unsigned i = 0; i < Bits; i++) begin
-      b[i] = ^(h & taps);
-      h    = {h[HistW-2:0], b[i]};
-    end
+                                                input logic [Bits*HistW-1:0] map);
+    logic [Bits-1:0] b;
+    for (int unsigned i = 0; i < Bits; i++) b[i] = ^(h0 & map[HistW*i +: HistW]);
     return b;
   endfunction
   // the history after bits b: h[i] = b[63-i]
@@ -131,7 +146,7 @@ module rx_prbs #(
     logic [Bits-1:0] w;
     if (idx == 6'd0)      w = StressW0;
     else if (idx == 6'd1) w = StressW1;
-    else                  w = word_of(lfsr_bits(lfsr, Taps13));
+    else                  w = word_of(lfsr_bits(lfsr, Map13));
     return w;
   endfunction
   function automatic logic [HistW-1:0] stress_lfsr_next(input logic [5:0] idx,
@@ -139,14 +154,11 @@ module rx_prbs #(
     logic [HistW-1:0] n;
     if (idx == StressLast)     n = SeedStress;
     else if (idx < StressBody) n = lfsr;
-    else                       n = hist_of(lfsr_bits(lfsr, Taps13));
+    else                       n = hist_of(lfsr_bits(lfsr, Map13));
     return n;
   endfunction
   function automatic logic [1:0] pattern_of(input logic [1:0] p);
     return (p == PatPrbs13 || p == PatStress) ? p : PatPrbs7;
-  endfunction
-  function automatic logic [HistW-1:0] taps_of(input logic [1:0] p);
-    return (p == PatPrbs13) ? Taps13 : Taps7;
   endfunction
   function automatic logic [HistW-1:0] mask_of(input logic [1:0] p);
     return (p == PatPrbs13) ? Mask13 : Mask7;
@@ -160,8 +172,11 @@ module rx_prbs #(
     endcase
     return s;
   endfunction
+  // a + inc, held at CountMax past it: the carry out of the add is the overflow
   function automatic logic [CountW-1:0] sat_add(input logic [CountW-1:0] a, input logic [5:0] inc);
-    return (a > CountMax - CountW'(inc)) ? CountMax : a + CountW'(inc);
+    logic [CountW:0] t;
+    t = {1'b0, a} + (CountW+1)'(inc);
+    return t[CountW] ? CountMax : t[CountW-1:0];
   endfunction
 
   logic [1:0] pat;
@@ -176,7 +191,8 @@ module rx_prbs #(
   logic [Bits-1:0]  gen_bits;
 
   assign gen_run  = gen_en_i && (gen_pat_q == pat);
-  assign gen_bits = lfsr_bits(gen_hist_q, taps_of(gen_pat_q));
+  assign gen_bits = (gen_pat_q == PatPrbs7) ? lfsr_bits(gen_hist_q, Map7)
+                                             : lfsr_bits(gen_hist_q, Map13);
 
   always_comb begin
     gen_pat_d  = pat;
@@ -239,8 +255,10 @@ module rx_prbs #(
   assign chk_run   = chk_en_i && (chk_pat_q == pat);
   assign rx_bits   = bits_of(rx_q);
   assign prev_hist = hist_of(bits_of(prev_q));
-  assign ss_err    = selfsync_err(prev_hist, rx_bits, taps_of(chk_pat_q));
-  assign exp_bits  = lfsr_bits(hist_q, taps_of(chk_pat_q));
+  assign ss_err    = (chk_pat_q == PatPrbs13) ? selfsync_err(prev_hist, rx_bits, Taps13)
+                                              : selfsync_err(prev_hist, rx_bits, Taps7);
+  assign exp_bits  = (chk_pat_q == PatPrbs7) ? lfsr_bits(hist_q, Map7)
+                                             : lfsr_bits(hist_q, Map13);
   assign pair      = {stress_word(idx_q, hist_q), cur_q};
   assign exp_word  = (chk_pat_q == PatStress) ? pair[2*off_q +: Bits] : word_of(exp_bits);
   assign bit_err   = rx_q ^ exp_word;
@@ -254,20 +272,31 @@ module rx_prbs #(
     end
   end
 
-  // marker: window symbols w-16..w-1 at level 3 and w at level 0, w = j + 16 for rx_q's symbol j
+  // marker: window symbols w-16..w-1 at level 3 and w at level 0, w = j + 16 for rx_q's symbol j.
+  // The runs of 16 are built by doubling (runs of 2, 4, 8, 16), the earliest j wins.
+  localparam int unsigned WinSyms = 3 * Syms / 2;     // 48
+  logic [WinSyms-1:0] is3, is0;
+  logic [WinSyms-2:0] run2;
+  logic [WinSyms-4:0] run4;
+  logic [WinSyms-8:0] run8;
+  logic [Syms-1:0]    run16, hit;
   always_comb begin
-    logic run3;
-    marker    = 1'b0;
+    for (int unsigned p = 0; p < WinSyms; p++) begin
+      is3[p] = (win[2*p +: 2] == GrayL3);
+      is0[p] = (win[2*p +: 2] == GrayL0);
+    end
+    for (int unsigned p = 0; p < WinSyms - 1; p++) run2[p] = is3[p] & is3[p+1];
+    for (int unsigned p = 0; p < WinSyms - 3; p++) run4[p] = run2[p] & run2[p+2];
+    for (int unsigned p = 0; p < WinSyms - 7; p++) run8[p] = run4[p] & run4[p+4];
+    // run16[j]: symbols j..j+15 of the window at level 3; then j+16 at level 0
+    for (int unsigned j = 0; j < Syms; j++) begin
+      run16[j] = run8[j] & run8[j+MarkerRun/2];
+      hit[j]   = run16[j] & is0[j+MarkerRun];
+    end
+    marker    = |hit;
     marker_at = '0;
     for (int j = Syms - 1; j >= 0; j--) begin
-      run3 = 1'b1;
-      for (int unsigned r = 1; r <= MarkerRun; r++) begin
-        run3 = run3 & (win[2*(j+16-int'(r)) +: 2] == GrayL3);
-      end
-      if (run3 && win[2*(j+16) +: 2] == GrayL0) begin
-        marker    = 1'b1;
-        marker_at = 5'(j);
-      end
+      if (hit[j]) marker_at = 5'(j);
     end
   end
   // rx_q's symbol j is the period's symbol 16, so the next word starts at 48 - j (17..48)

@@ -2,17 +2,24 @@
 //
 // Architecture, "Logic" (rx_trim) and design review P5. With the slicer inputs at zero, a
 // slicer reads 1 when its threshold (code * LSB + offset) lies below zero, so a 1 asks for a
-// higher code and a 0 for a lower one. Each slicer keeps a fractional accumulator (Q8.8, in
-// code steps); every word adds mu times its sign-sign vote (ones minus zeros of the word's
-// eight decisions) and the lane gets the accumulator rounded. Three phases:
-//   coarse  CoarseWords words at MuCoarse, to reach any offset inside the trim range;
+// higher code and a 0 for a lower one. Each slicer keeps a fractional accumulator (in code
+// steps); the lane gets the accumulator rounded.
+// One adder for all thirteen: the slicers are visited in turn, one a word (a round is 13
+// words); at its visit a slicer's accumulator adds mu times the sign-sign vote of that word's
+// eight decisions (ones minus zeros). Trim is slow and one-off, and the code reaches the slicer
+// (about four words, architecture R1 and rx_deser's register) long before the slicer's next
+// visit, so the loop sees no latency. Three phases, counted in rounds:
+//   coarse  CoarseRounds rounds at MuCoarse, to reach any offset inside the trim range;
 //   fine    MuFine, until every slicer's vote has changed sign CrossMin times (it dithers
-//           about its 50% point), at least FineMin words;
-//   average AvgWords more words at MuFine; the trim is the mean of the applied codes over
-//           them, kept as a fraction so that rx_levels rounds each threshold once (P5).
-// Failure, both clean (the state stops, the codes hold, done_o stays low, fail_o rises):
-//   a slicer held at +-TrimMax with its vote still pushing outward for SatWords words (the
-//   offset lies past the trim range); or TimeoutWords words pass before the average ends.
+//           about its 50% point), at least FineMin rounds;
+//   average AvgRounds more rounds at MuFine; the trim is the mean of the applied codes over
+//           them (each visit adds the code the slicer held through its round), kept as a
+//           fraction so that rx_levels rounds each threshold once (P5).
+// Failure, both clean (the state stops, the codes hold, done_o stays low, fail_o rises, the
+// trims read zero):
+//   a slicer held at +-TrimMax with its vote still pushing outward at SatVisits visits in a
+//   row (the offset lies past the trim range); or TimeoutWords words pass before the average
+//   ends.
 // Decisions from rx_deser's word: slicer 3k+t (phase k; t = 0 low, 1 mid, 2 high) decides
 // symbols 4n+k, bit t of therm_i's symbol; slicer 12 is err_i.
 
@@ -30,27 +37,33 @@ module rx_trim (
   output logic [207:0] trim_o      // trims, signed Q8.8 code steps, 16 bits a slicer
 );
 
-  localparam int unsigned NSlicers = 13;              // 12 data slicers and the error slicer
-  localparam int unsigned FracW = 8;                // fraction bits of every accumulator
-  localparam int unsigned AccW = 16;               // Q8.8: +-128 code steps
+  localparam int unsigned NSlicers = 13;            // 12 data slicers and the error slicer
+  localparam logic [3:0]  LastSlicer = 4'd12;
+  // accumulator: code steps in Q6.5 plus the sign: +-TrimMax (40 steps) needs six integer
+  // bits, and the finest step (MuFine, 1/32 step a decision) five fraction bits
+  localparam int unsigned FracW = 5;
+  localparam int unsigned AccW = 12;
+  // the accumulator is kept half a step high, so that its integer part is the rounded code
+  localparam logic signed [AccW-1:0] Half = 12'sd16;
   // +-40 steps: 4 sigma of the raw offset (12 mV, architecture rx_slicer) at the smallest
   // LSB (2.5 mV) is 19 steps; 40 leaves the level L3 (about 50 steps) plus trim inside 127
-  localparam logic signed [AccW-1:0] TrimMax = 16'sd10240;   // 40 steps in Q8.8
-  // coarse step 1/8 step a decision, at most one step a word: 40 steps in 40 words
-  localparam logic signed [AccW-1:0] MuCoarse = 16'sd32;
-  // fine step 1/64 step a decision: a word moves the code by at most 1/8 step, so the three
-  // words of loop latency (architecture R1) leave a limit cycle well inside one step
-  localparam logic signed [AccW-1:0] MuFine = 16'sd4;
-  localparam logic [15:0] CoarseWords = 16'd96;   // 40 steps plus the latency's overshoot
-  localparam logic [15:0] FineMin = 16'd64;       // at least 8 steps of fine walking
+  localparam logic signed [AccW-1:0] TrimMax = 12'sd1280;    // 40 steps in Q6.5
+  // coarse step 1/4 step a decision, at most two steps a visit: 40 steps in 20 rounds
+  localparam int unsigned MuCoarseSh = 3;                    // 2^3 / 32
+  // fine step 1/32 step a decision: a visit moves the code by at most 1/4 step
+  localparam int unsigned MuFineSh = 0;                      // 2^0 / 32
+  localparam logic [4:0]  CoarseRounds = 5'd24;   // 40 steps plus the dither of the last
+  localparam logic [4:0]  FineMin = 5'd8;         // at least 2 steps of fine walking
   localparam logic [2:0]  CrossMin = 3'd4;        // four reversals: the code dithers
-  localparam logic [15:0] AvgWords = 16'd256;     // 2048 decisions a slicer in the mean
-  localparam int unsigned AvgShift = 8;           // log2(AvgWords), equal to FracW
-  localparam logic [4:0]  SatWords = 5'd16;       // a dither at the limit reverses sooner
-  // the whole trim normally takes 96 + about 100 + 256 words; 2048 words (4.1 us) is the
-  // time-out past which the trim stops with a failure
-  localparam logic [15:0] TimeoutWords = 16'd2048;
-  localparam int unsigned SumW = 8 + AvgShift;      // the sum of AvgWords 8-bit codes
+  localparam logic [4:0]  AvgRounds = 5'd31;      // the last of 32 rounds: 256 decisions a
+                                                  // slicer in the mean
+  localparam int unsigned AvgShift = 5;           // log2 of the 32 rounds
+  localparam int unsigned TrimFracW = 8;          // trim_o: Q8.8 code steps
+  // the sum of 32 codes of +-41: twelve bits and the sign
+  localparam int unsigned SumW = 13;
+  // the whole trim normally takes about 24 + 10 + 32 rounds (860 words); 2048 words (4.1 us)
+  // is the time-out past which the trim stops with a failure
+  localparam logic [10:0] TimeoutLast = 11'd2047;
 
   typedef enum logic [1:0] {
     TrimIdle   = 2'd0,
@@ -60,31 +73,28 @@ module rx_trim (
   } tstate_e;
 
   tstate_e state_q, state_d;
-  logic [15:0] timer_q, timer_d;     // words since start
-  logic [15:0] phase_cnt_q, phase_cnt_d;   // words in the current phase
+  logic [10:0] timer_q, timer_d;     // words since start
+  logic [3:0]  slot_q, slot_d;       // the slicer visited this word
+  logic [4:0]  rounds_q, rounds_d;   // rounds in the current phase
   logic done_q, done_d, fail_q, fail_d;
   logic [NSlicers-1:0] sat_flag_q, sat_flag_d;
-  logic signed [AccW-1:0] acc_q [NSlicers];
-  logic signed [AccW-1:0] acc_d [NSlicers];
-  logic signed [SumW-1:0] sum_q [NSlicers];
-  logic signed [SumW-1:0] sum_d [NSlicers];
-  logic signed [AccW-1:0] trim_q [NSlicers];
-  logic signed [AccW-1:0] trim_d [NSlicers];
-  logic [4:0] satcnt_q [NSlicers];
-  logic [4:0] satcnt_d [NSlicers];
+  logic signed [AccW-1:0] acc_q [NSlicers];     // half a step high (Half)
+  logic signed [SumW-1:0] sum_q [NSlicers];     // the sum of the average, then the trim
+  logic [NSlicers-1:0] satlast_q;               // at the limit, pushed outward, last visit
   logic [2:0] cross_q [NSlicers];
-  logic [2:0] cross_d [NSlicers];
-  logic lastsgn_q [NSlicers];             // 1: the last non-zero vote was positive
-  logic lastsgn_d [NSlicers];
+  logic [NSlicers-1:0] lastsgn_q;               // 1: the last non-zero vote was positive
 
-  // each slicer's eight decisions of the word, slicer i at [8i+7:8i], bit n the n-th in time
-  logic [103:0] raw;
+  // the visited slicer's eight decisions of the word, bit n the n-th in time
+  logic [7:0] raw;
   always_comb begin
+    raw = '0;
     for (int n = 0; n < 8; n++) begin
       for (int k = 0; k < 4; k++) begin
-        for (int t = 0; t < 3; t++) raw[8*(3*k+t) + n] = therm_i[3*(4*n+k) + t];
+        for (int t = 0; t < 3; t++) begin
+          if (slot_q == 4'(3*k+t)) raw[n] = therm_i[3*(4*n+k) + t];
+        end
       end
-      raw[8*12 + n] = err_i[n];
+      if (slot_q == LastSlicer) raw[n] = err_i[n];
     end
   end
 
@@ -96,83 +106,83 @@ module rx_trim (
     return c;
   endfunction
 
-  // nearest code of a Q8.8 value
-  // (acc_q stays inside +-TrimMax, so the sum cannot wrap)
-  function automatic logic signed [7:0] round_code(input logic signed [AccW-1:0] v);
-    return v[AccW-1:FracW] + {7'd0, v[FracW-1]};
-  endfunction
-
-  logic mu_fine;
-  logic all_crossed;
-  logic any_fail_sat;
-  logic signed [5:0]    vote_w [NSlicers];    // ones minus zeros of the word, -8..8
-  logic signed [AccW-1:0] step_w [NSlicers];
-  logic signed [AccW:0]   next_w [NSlicers];
-  logic signed [7:0]    code_w [NSlicers];    // the code the lane gets
-  logic signed [SumW-1:0] sum_w [NSlicers];     // the codes of the average, this word's included
+  // the visited slicer's state and its update
+  logic signed [AccW-1:0] acc_v, next_v, acc_new;
+  logic signed [SumW-1:0] sum_v, sum_new;
+  logic [2:0] cross_v, cross_new;
+  logic lastsgn_v, lastsgn_new, satlast_v, satlast_new;
+  logic signed [4:0] vote;         // ones minus zeros of the word, -8..8
+  logic signed [6:0] code_v;       // its applied code
+  logic round_end;
 
   always_comb begin
-    mu_fine = (state_q == TrimFine) || (state_q == TrimAvg);
+    acc_v = acc_q[0];
+    sum_v = sum_q[0];
+    cross_v = cross_q[0];
+    lastsgn_v = lastsgn_q[0];
+    satlast_v = satlast_q[0];
+    for (int i = 1; i < NSlicers; i++) begin
+      if (slot_q == 4'(i)) begin
+        acc_v = acc_q[i];
+        sum_v = sum_q[i];
+        cross_v = cross_q[i];
+        lastsgn_v = lastsgn_q[i];
+        satlast_v = satlast_q[i];
+      end
+    end
+    vote = $signed({1'b0, ones8(raw)}) * 5'sd2 - 5'sd8;
+    code_v = acc_v[AccW-1:FracW];
+    next_v = acc_v + (AccW'(vote) <<< ((state_q == TrimCoarse) ? MuCoarseSh : MuFineSh));
+    if (next_v > TrimMax + Half) acc_new = TrimMax + Half;
+    else if (next_v < -TrimMax + Half) acc_new = -TrimMax + Half;
+    else acc_new = next_v;
+    // saturation: at the limit and still pushed outward
+    satlast_new = ((acc_v == TrimMax + Half) && (vote > 5'sd0)) ||
+                  ((acc_v == -TrimMax + Half) && (vote < 5'sd0));
+    // reversals of the vote's sign, counted in the fine phase
+    cross_new = cross_v;
+    lastsgn_new = lastsgn_v;
+    if (vote != 5'sd0) begin
+      lastsgn_new = (vote > 5'sd0);
+      if ((state_q == TrimFine) && (lastsgn_v != (vote > 5'sd0)) && (cross_v != CrossMin)) begin
+        cross_new = cross_v + 3'd1;
+      end
+    end
+    sum_new = sum_v + SumW'(code_v);
+    round_end = (slot_q == LastSlicer);
+  end
+
+  logic all_crossed;
+  always_comb begin
+    all_crossed = 1'b1;
     for (int i = 0; i < NSlicers; i++) begin
-      vote_w[i] = $signed({2'b00, ones8(raw[8*i +: 8])}) * 6'sd2 - 6'sd8;
-      step_w[i] = $signed({{(AccW-6){vote_w[i][5]}}, vote_w[i]}) * (mu_fine ? MuFine : MuCoarse);
-      next_w[i] = {acc_q[i][AccW-1], acc_q[i]} + {step_w[i][AccW-1], step_w[i]};
-      code_w[i] = round_code(acc_q[i]);
-      sum_w[i] = sum_q[i] + {{(SumW-8){code_w[i][7]}}, code_w[i]};
+      if (cross_q[i] != CrossMin) all_crossed = 1'b0;
     end
   end
 
+  // the control: phases, the time-out and the failures
+  logic visit, clear_sum, clear_all, sat_fail;
   always_comb begin
     state_d = state_q;
     timer_d = timer_q;
-    phase_cnt_d = phase_cnt_q;
+    slot_d = slot_q;
+    rounds_d = rounds_q;
     done_d = done_q;
     fail_d = fail_q;
     sat_flag_d = sat_flag_q;
-    all_crossed = 1'b1;
-    any_fail_sat = 1'b0;
-    for (int i = 0; i < NSlicers; i++) begin
-      acc_d[i] = acc_q[i];
-      sum_d[i] = sum_q[i];
-      trim_d[i] = trim_q[i];
-      satcnt_d[i] = satcnt_q[i];
-      cross_d[i] = cross_q[i];
-      lastsgn_d[i] = lastsgn_q[i];
-    end
+    visit = 1'b0;
+    clear_sum = 1'b0;
+    clear_all = 1'b0;
+    sat_fail = satlast_v && satlast_new;
 
     if (state_q != TrimIdle) begin
-      timer_d = timer_q + 16'd1;
-      phase_cnt_d = phase_cnt_q + 16'd1;
-      for (int i = 0; i < NSlicers; i++) begin
-        if (next_w[i] > $signed({TrimMax[AccW-1], TrimMax})) begin
-          acc_d[i] = TrimMax;
-        end else if (next_w[i] < -$signed({TrimMax[AccW-1], TrimMax})) begin
-          acc_d[i] = -TrimMax;
-        end else begin
-          acc_d[i] = next_w[i][AccW-1:0];
-        end
-        // saturation: at the limit and still pushed outward
-        if (((acc_q[i] == TrimMax) && (vote_w[i] > 6'sd0)) ||
-            ((acc_q[i] == -TrimMax) && (vote_w[i] < 6'sd0))) begin
-          if (satcnt_q[i] != SatWords) satcnt_d[i] = satcnt_q[i] + 5'd1;
-        end else begin
-          satcnt_d[i] = 5'd0;
-        end
-        if (satcnt_q[i] == SatWords) begin
-          any_fail_sat = 1'b1;
-          sat_flag_d[i] = 1'b1;
-        end
-        // reversals of the vote's sign, counted in the fine phase
-        if (vote_w[i] != 6'sd0) begin
-          lastsgn_d[i] = (vote_w[i] > 6'sd0);
-          if ((state_q == TrimFine) && (lastsgn_q[i] != (vote_w[i] > 6'sd0)) &&
-              (cross_q[i] != CrossMin)) begin
-            cross_d[i] = cross_q[i] + 3'd1;
-          end
-        end
-        if (cross_q[i] != CrossMin) all_crossed = 1'b0;
-        if (state_q == TrimAvg) begin
-          sum_d[i] = sum_w[i];
+      visit = 1'b1;
+      timer_d = timer_q + 11'd1;
+      slot_d = round_end ? 4'd0 : slot_q + 4'd1;
+      if (round_end) rounds_d = rounds_q + 5'd1;
+      if (sat_fail) begin
+        for (int i = 0; i < NSlicers; i++) begin
+          if (slot_q == 4'(i)) sat_flag_d[i] = 1'b1;
         end
       end
     end
@@ -182,28 +192,25 @@ module rx_trim (
         // waits for start_i (below)
       end
       TrimCoarse: begin
-        if (phase_cnt_q == CoarseWords - 16'd1) begin
+        if (round_end && (rounds_q == CoarseRounds - 5'd1)) begin
           state_d = TrimFine;
-          phase_cnt_d = 16'd0;
+          rounds_d = 5'd0;
         end
       end
       TrimFine: begin
-        if ((phase_cnt_q >= FineMin) && all_crossed) begin
+        if (round_end && (rounds_q >= FineMin) && all_crossed) begin
           state_d = TrimAvg;
-          phase_cnt_d = 16'd0;
-          for (int i = 0; i < NSlicers; i++) sum_d[i] = '0;
+          rounds_d = 5'd0;
+          clear_sum = 1'b1;
         end
       end
       TrimAvg: begin
-        if (phase_cnt_q == AvgWords - 16'd1) begin
+        if (round_end && (rounds_q == AvgRounds)) begin
+          // the mean of the applied codes over the last 32 rounds: the code dithers between
+          // two neighbours so that the slicer reads 50% ones, and the mean of its codes is
+          // the fraction between them. P5: rounding to a code comes later, once, in rx_levels
           state_d = TrimIdle;
           done_d = 1'b1;
-          // the mean of the applied codes over the last AvgWords words (this word's
-          // included): the code dithers between two neighbours so that the slicer reads 50%
-          // ones, and the mean of its codes is the fraction between them. With 256 words the
-          // sum of 8-bit codes is the mean in Q8.8 exactly. P5: rounding to a code comes
-          // later, once, in rx_levels
-          for (int i = 0; i < NSlicers; i++) trim_d[i] = sum_w[i][AccW-1:0];
         end
       end
       default: state_d = TrimIdle;
@@ -211,61 +218,66 @@ module rx_trim (
 
     // failures end the trim where it stands
     if (state_q != TrimIdle) begin
-      if (any_fail_sat || (timer_q == TimeoutWords - 16'd1)) begin
+      if (sat_fail || (timer_q == TimeoutLast)) begin
         if (!done_d) begin
           state_d = TrimIdle;
           fail_d = 1'b1;
+          clear_sum = 1'b1;
         end
       end
     end
 
     if (start_i) begin
       state_d = TrimCoarse;
-      timer_d = 16'd0;
-      phase_cnt_d = 16'd0;
+      timer_d = 11'd0;
+      slot_d = 4'd0;
+      rounds_d = 5'd0;
       done_d = 1'b0;
       fail_d = 1'b0;
       sat_flag_d = '0;
-      for (int i = 0; i < NSlicers; i++) begin
-        acc_d[i] = '0;
-        sum_d[i] = '0;
-        satcnt_d[i] = 5'd0;
-        cross_d[i] = 3'd0;
-        lastsgn_d[i] = 1'b0;
-      end
+      clear_all = 1'b1;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q <= TrimIdle;
-      timer_q <= 16'd0;
-      phase_cnt_q <= 16'd0;
+      timer_q <= 11'd0;
+      slot_q <= 4'd0;
+      rounds_q <= 5'd0;
       done_q <= 1'b0;
       fail_q <= 1'b0;
       sat_flag_q <= '0;
+      satlast_q <= '0;
+      lastsgn_q <= '0;
       for (int i = 0; i < NSlicers; i++) begin
-        acc_q[i] <= '0;
+        acc_q[i] <= Half;
         sum_q[i] <= '0;
-        trim_q[i] <= '0;
-        satcnt_q[i] <= 5'd0;
         cross_q[i] <= 3'd0;
-        lastsgn_q[i] <= 1'b0;
       end
     end else begin
       state_q <= state_d;
       timer_q <= timer_d;
-      phase_cnt_q <= phase_cnt_d;
+      slot_q <= slot_d;
+      rounds_q <= rounds_d;
       done_q <= done_d;
       fail_q <= fail_d;
       sat_flag_q <= sat_flag_d;
       for (int i = 0; i < NSlicers; i++) begin
-        acc_q[i] <= acc_d[i];
-        sum_q[i] <= sum_d[i];
-        trim_q[i] <= trim_d[i];
-        satcnt_q[i] <= satcnt_d[i];
-        cross_q[i] <= cross_d[i];
-        lastsgn_q[i] <= lastsgn_d[i];
+        if (clear_all) begin
+          acc_q[i] <= Half;
+          satlast_q[i] <= 1'b0;
+          cross_q[i] <= 3'd0;
+          lastsgn_q[i] <= 1'b0;
+        end else if (visit && (slot_q == 4'(i))) begin
+          acc_q[i] <= acc_new;
+          satlast_q[i] <= satlast_new;
+          cross_q[i] <= cross_new;
+          lastsgn_q[i] <= lastsgn_new;
+        end
+        // the sum of the average; it holds as the trim until the next average or failure
+        if (clear_sum) sum_q[i] <= '0;
+        else if ((state_q == TrimAvg) && (slot_q == 4'(i))) sum_q[i] <= sum_new;
       end
     end
   end
@@ -276,8 +288,9 @@ module rx_trim (
     fail_o = fail_q;
     sat_o = sat_flag_q;
     for (int i = 0; i < NSlicers; i++) begin
-      code_o[8*i +: 8] = code_w[i];
-      trim_o[16*i +: 16] = trim_q[i];
+      code_o[8*i +: 8] = {acc_q[i][AccW-1], acc_q[i][AccW-1:FracW]};
+      // Q8.8: the sum of 32 codes shifted by 8 - 5 is their mean
+      trim_o[16*i +: 16] = 16'(sum_q[i]) <<< (TrimFracW - AvgShift);
     end
   end
 

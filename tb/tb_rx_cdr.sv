@@ -11,8 +11,9 @@
 // against a transmitter faster by Ppm, whose symbol i sits at i / (1 + Ppm) + SJ(t):
 //   y = sum_i a_i h(t (1 + Ppm) - i - SJ(t)) + noise,   in slicer code steps (3 mV).
 // The thirteen slicers decide y against the codes of rx_levels (s_o, m_o), with no offset; a
-// word decided at one edge reaches the logic at the next (two words from code or phase to the
-// word that shows it, as rx_deser's latency gives). Fixed named seeds.
+// word decided at one edge reaches the logic two edges later (three words from code or phase
+// to the word that shows it, as rx_deser's latency with its output register gives). Fixed
+// named seeds.
 // Checks, each case from reset of the loops' state (the phase is never reset):
 //   acquire   from eight starting phases 1/8 UI apart, 100 ppm: levels (mode 1) and CDR
 //             (acquisition) for AcqWords, then settle and tracking; at the end the sampling instant lies within
@@ -58,6 +59,15 @@ module tb_rx_cdr;
   logic [63:0] lvl = '0;
   logic [1:0] lvl_prev = '0;
   logic [7:0] err = '0;
+  // the lane's word before rx_deser's output register (one word more)
+  logic [63:0] lvl_lane = '0;
+  logic [1:0] lvl_prev_lane = '0;
+  logic [7:0] err_lane = '0;
+  always @(posedge clk) begin
+    lvl <= lvl_lane;
+    lvl_prev <= lvl_prev_lane;
+    err <= err_lane;
+  end
 
   logic [12:0] s;
   logic [90:0] m;
@@ -162,9 +172,9 @@ module tb_rx_cdr;
                  2'(y > code_of(3*(j%4)+2));
       if (j % 4 == 0) e[j/4] = (y > code_of(12));
     end
-    lvl_prev <= lvl[63:62];
-    for (int j = 0; j < 32; j++) lvl[2*j +: 2] <= level[j];
-    err <= e;
+    lvl_prev_lane <= lvl_lane[63:62];
+    for (int j = 0; j < 32; j++) lvl_lane[2*j +: 2] <= level[j];
+    err_lane <= e;
     word_n = word_n + 1;
   end
 

@@ -149,13 +149,14 @@ module tb_rx_deser;
       end
       if (base < 0) begin
         // find the word's place: a multiple of 8 symbols near the cycles sent so far
-        for (int c = int'(cycle) - 12; c <= int'(cycle); c++) begin
+        for (int c = int'(cycle) - 16; c <= int'(cycle); c++) begin
           if (c > 0 && base < 0) begin
             expect_word(8 * c);
             if (sym == e_sym && therm == e_therm && err == e_err) base = 8 * c;
           end
         end
-        if (base < 0) begin
+        // the first edge after a reset shows the output register's reset value, all zero
+        if (base < 0 && !(sym == '0 && therm == '0 && err == '0 && bubble == '0)) begin
           $display("FAIL no place in the stream for the first word at %0t", $time);
           fails++;
         end

@@ -17,7 +17,8 @@
 //           at 3 mV a step), the codes from rx_levels' s_o and m_o;
 //   clock   the sampling instant t = (32 w + j) UI + phase / 64 UI, phase unwrapped from
 //           phase_o; the transmitter 100 ppm fast; a word from the codes and phase of one edge
-//           reaches the logic at the next (two words, as rx_deser's latency gives).
+//           reaches the logic two edges later (three words, as rx_deser's latency with its
+//           output register gives).
 // Cases, with the failures counted:
 //   from-reset   full training from reset: trained status (8'h47) within TrainWordsMax words;
 //                boost within one code of BestBoost; L3 - L0 within 10% of 100 steps; each
@@ -78,6 +79,17 @@ module tb_rx_train;
   logic [95:0] therm = '0;
   logic [7:0] err = '0;
   logic [1:0] lvl_prev = '0;
+  // the lane's word before rx_deser's output register (one word more)
+  logic [63:0] lvl_lane = '0;
+  logic [95:0] therm_lane = '0;
+  logic [7:0] err_lane = '0;
+  logic [1:0] lvl_prev_lane = '0;
+  always @(posedge clk) begin
+    lvl <= lvl_lane;
+    therm <= therm_lane;
+    err <= err_lane;
+    lvl_prev <= lvl_prev_lane;
+  end
 
   // ---- the logic ------------------------------------------------------------------------------
   logic trim_start, trim_busy, trim_done, trim_fail;
@@ -227,12 +239,12 @@ module tb_rx_train;
         if ($itor(level[j]) != (sym[mod_p(ic)] + 3.0) / 2.0) errors++;
       end
     end
-    lvl_prev <= lvl[63:62];
+    lvl_prev_lane <= lvl_lane[63:62];
     for (int j = 0; j < 32; j++) begin
-      lvl[2*j +: 2] <= level[j];
-      therm[3*j +: 3] <= th[j];
+      lvl_lane[2*j +: 2] <= level[j];
+      therm_lane[3*j +: 3] <= th[j];
     end
-    err <= e;
+    err_lane <= e;
     word_n = word_n + 1;
   end
 

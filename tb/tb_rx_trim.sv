@@ -4,8 +4,9 @@
 //
 // Stand-in for the lane with zero=1: slicer i decides 1 when its input, noise alone, lies
 // above code * LSB + offset_i, i.e. when noise > code + off_i in code steps. The code reaches
-// the slicer CODE_LAT words after rx_trim sets it (architecture R1: three words, demux and
-// deser counted). Offsets are hidden from rx_trim; noise is Gaussian, 2 mV rms over a 3 mV LSB.
+// the slicer CODE_LAT words after rx_trim sets it (architecture R1 and rx_deser's output
+// register: four words, demux and deser counted). Offsets are hidden from rx_trim; noise is
+// Gaussian, 2 mV rms over a 3 mV LSB.
 // Cases:
 //   converge   offsets inside +-25 steps: done, every |trim + offset| <= TOL_STEPS
 //   noiseless  the same with no noise: every |trim + offset| <= 0.5 + TOL_STEPS
@@ -21,7 +22,7 @@
 module tb_rx_trim;
 
   localparam int NSL = 13;
-  localparam int CODE_LAT = 3;          // words from code to decision (architecture R1)
+  localparam int CODE_LAT = 4;          // words from code to decision (R1, rx_deser's register)
   localparam real NOISE_STEPS = 0.667;  // 2 mV rms over a 3 mV LSB
   localparam real TOL_STEPS = 0.25;     // a quarter step: P5 leaves half a step for drift
   localparam int TIMEOUT_WORDS = 2048;  // rx_trim's time-out
