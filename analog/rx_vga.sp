@@ -3,19 +3,26 @@
 * Topology: one source-degenerated pair on resistive loads, a switched differential shunt
 * across the outputs for the gain code, and a common-mode loop that holds the outputs at
 * 23/35 vdd (vcm - 40 mV: 0.460 V at 0.70 V).
-* - Pair N1/N2 (rvt), each source on its own tail of 38 contract units (nmos_lvt nfin=4 on nb,
-*   I_u = (vdd - vcm)/(10k*rspread)), Rs between the sources.
-* - Headroom (review L7): the output common mode sits 40 mV below vcm, the lowest that leaves
-*   the slicers' floor (vcm - 60 mV) 20 mV of margin, so the loads drop 1.2 (vdd - vcm) and
+* - Pair N1/N2 (rvt), each source on its own tail of 76 contract units (nmos_lvt nfin=4 on nb,
+*   I_u = (vdd - vcm)/(10k*rspread)), Rs between the sources with Cs across it.
+* - Bandwidth (review L7 follow-up): each output carries 13 slicer inputs of up to 5.0 fF
+*   (tb_slicer's cin_ff, ff_0v735_m40c), its wire and the 2 fF route, 68 fF in all with the
+*   block's own drains. The load is 125 ohm (96 units a side), so the output pole sits near
+*   15 GHz at tt, and Cs puts a zero on the degeneration near 17 GHz (1/(2 pi Rs Cs)) that lifts
+*   the response back as the pole rolls it off: -3 dB above 19 GHz at every corner, at the cost
+*   of a little peaking on the shunt codes, whose output pole sits higher (bench figure
+*   peaking_db, <= 1 dB).
+* - Headroom (review L7): the output common mode sits 40 mV below vcm (chosen when the slicers
+*   were DC-coupled, their floor vcm - 60 mV), so the loads drop 1.2 (vdd - vcm) and
 *   0.4 Vppd out steers 42% of a side's current, not 50%. More drop does not pay: the pair's
 *   drain, which the same 0.2 V per side of swing pulls toward triode, is what compresses at the
 *   slow corners (design failures, rx_vga). The pair is rvt so that its gate may rise 0.15 to
 *   0.2 V above its drain and stay saturated.
-* - Output common mode (review R11): the tails alone scale as V/R but their drains sit 0.09 to
-*   0.17 V over the corners, off the units' 0.15 V reference, which moves their current by up to
+* - Output common mode (review R11): the tails alone scale as V/R but their drains sit 0.05 to
+*   0.11 V over the corners, off the units' 0.15 V reference, which moves their current by up to
 *   15%. So an OTA (N20-N24) compares the outputs' mean (Rcp/Rcn) with 23/35 vdd from a
 *   resistor divider and drives two small common-mode tails N18/N19 beside the main tails,
-*   which carry the last 10 units or so a side. The loads then carry 1.2 (vdd - vcm)/RL at
+*   which carry the last 20 units or so a side. The loads then carry 1.2 (vdd - vcm)/RL at
 *   every code, corner and rspread; the swing still scales as V/R. The loop's residue is the
 *   OTA's systematic offset (2-7 mV) and, with zero=1, the tails' excess current at their
 *   higher drain, which the loop can only take back to zero extra units.
@@ -29,7 +36,7 @@
 *   construction. The shunt carries no common-mode current. Only resistor ratios set X
 *   (rspread cancels) and the switches' share of their branches, which grows where the PMOS is
 *   weak (ss cold) and so narrows the range there.
-* - A15 = gm*RL/(1 + gm*Rs/2), about +6 dB at tt. A shunt lowers the load, so at a low code the
+* - A15 = gm*RL/(1 + gm*Rs/2), about +5.8 dB at tt. A shunt lowers the load, so at a low code the
 *   same output needs more steering: the largest output at code 0 is about 2 x 1.2 (vdd - vcm)
 *   / (1 + X) differential, fully steered (bench figure swing_c0_mvppd).
 * - zero=1: two dump devices N7/N8 tie each output to its side's source: the pair turns off,
@@ -38,56 +45,63 @@
 * - en=0: every tail gate to vss (pair, common-mode tails, OTA; the OTA's mirror held off),
 *   the divider opened: no current but leakage; the outputs rise to vdd.
 * Measured (bench/tb_vga.sp, `signoff sim signoff/komrix.toml tb_vga --corner tt_0v70_25c`):
-* gain -0.76 to +6.28 dB, steps <= 0.70 dB, bandwidth >= 21.2 GHz, compression 2.2% at code 15,
-* output common mode 455 mV (vcm - 44 mV), 1.39 mW, input 18.1 fF a side; 27 transistors.
+* gain -1.26 to +5.82 dB, steps <= 0.70 dB, bandwidth >= 23.7 GHz, peaking 0.75 dB, compression
+* 2.2% at code 15, output common mode 456 mV (vcm - 43 mV), 2.75 mW, input 27.4 fF a side;
+* 27 transistors.
 .include komrix_common.inc
 .subckt rx_vga inp inn outp outn g0 g1 g2 g3 zero nb en vdd vss
-* ---- loads: 48 units a side drop 1.2 (vdd - vcm): 250 ohm = 1.2 x 10k / 48; with the
-* 19.5 fF of slicers, route and wires, a pole near 25 GHz
-RLp vdd outp {250*rspread}
-RLn vdd outn {250*rspread}
+* ---- loads: 96 units a side drop 1.2 (vdd - vcm): 125 ohm = 1.2 x 10k / 96; with the 68 fF of
+* slicers, route, wires and drains, a pole near 15 GHz (Cs's zero carries it past 16 GHz)
+RLp vdd outp {125*rspread}
+RLn vdd outn {125*rspread}
 * ---- input pair: rvt (its gate may sit 0.15-0.2 V above its drain at the peaks and stay
-* saturated); 384 fins, about 2 uA a fin, put the sources at 0.09-0.17 V over the corners
-N1 outn inp sp vss nmos_rvt l=20n nfin=384 delvtrand={dvt(384)}
-N2 outp inn sn vss nmos_rvt l=20n nfin=384 delvtrand={dvt(384)}
-* ---- tails: 38 contract units (nfin=4 each) a side, on nbe (nb while en=1)
-N3 sp nbe vss vss nmos_lvt l=20n nfin=152 delvtrand={dvt(152)}
-N4 sn nbe vss vss nmos_lvt l=20n nfin=152 delvtrand={dvt(152)}
-* ---- degeneration: gm*Rs/2 about 1 at tt; sets the top gain near +6 dB
-Rs sp sn {134*rspread}
+* saturated); 576 fins, about 3.3 uA a fin, put the sources at 0.06-0.12 V over the corners: at
+* 384 fins (5 uA a fin) they fell to 0.04 V at ss cold, rspread 0.85, below the loop's reach
+N1 outn inp sp vss nmos_rvt l=20n nfin=576 delvtrand={dvt(576)}
+N2 outp inn sn vss nmos_rvt l=20n nfin=576 delvtrand={dvt(576)}
+* ---- tails: 76 contract units (nfin=4 each) a side, on nbe (nb while en=1)
+N3 sp nbe vss vss nmos_lvt l=20n nfin=304 delvtrand={dvt(304)}
+N4 sn nbe vss vss nmos_lvt l=20n nfin=304 delvtrand={dvt(304)}
+* ---- degeneration: gm*Rs/2 about 1.2 at tt; sets the top gain near +5.8 dB
+Rs sp sn {70*rspread}
+* zero at 1/(2 pi Rs Cs), 17.5 GHz at tt, near the output pole: bandwidth >= 16 GHz into the
+* slicers with <= 1 dB of peaking (200 fF: 1.9 dB at tt; 130 fF keeps ss 20 GHz)
+Cs sp sn {130f*cspread}
 * ---- common-mode tails: on the sources beside the tails (at the outputs, their drain
-* conductance in weak inversion cost 1% of compression); 32 fins (8 units at nb's density)
-* carry about 5 units each at the loop's gate voltage, with room for 0 to 12
-N18 sp ca vss vss nmos_lvt l=20n nfin=64 delvtrand={dvt(64)}
-N19 sn ca vss vss nmos_lvt l=20n nfin=64 delvtrand={dvt(64)}
+* conductance in weak inversion cost 1% of compression); 128 fins (32 units at nb's density)
+* carry the last 20 units or so a side at the loop's gate voltage
+N18 sp ca vss vss nmos_lvt l=20n nfin=128 delvtrand={dvt(128)}
+N19 sn ca vss vss nmos_lvt l=20n nfin=128 delvtrand={dvt(128)}
 *
 * ---- zero: two dump devices, gates on zero, from each output to its own side's source. While
 * zero=1 they pull the sources up to about 0.4 V, which turns the rvt pair off (its Vgs falls
 * to about 0.1 V), and carry the tails' current from outp and outn alike, so the input drives
 * no current; the tails, the loop and the loads stay as they are. Gates at vss while zero=0,
-* so they stay off under any swing. slvt 128 fins: about 0.1 V across them at the tails' current
-N7 outp zero sp vss nmos_slvt l=20n nfin=256 delvtrand={dvt(256)}
-N8 outn zero sn vss nmos_slvt l=20n nfin=256 delvtrand={dvt(256)}
-* output short: PMOS (Vsg about 0.46 V; an NMOS would see 0.24 V), about 0.14 kohm
-N11 outp zb outn vdd pmos_lvt l=20n nfin=96 delvtrand={dvt(96)}
+* so they stay off under any swing. slvt 512 fins: about 0.06 V across them at the tails' current
+* (half that left 1.35 mV of residual at ss hot)
+N7 outp zero sp vss nmos_slvt l=20n nfin=512 delvtrand={dvt(512)}
+N8 outn zero sn vss nmos_slvt l=20n nfin=512 delvtrand={dvt(512)}
+* output short: PMOS (Vsg about 0.46 V; an NMOS would see 0.24 V), 192 fins: its share of the
+* 125 ohm loads as before the loads halved
+N11 outp zb outn vdd pmos_lvt l=20n nfin=192 delvtrand={dvt(192)}
 *
 * ---- gain shunts: branch K is 2 x RhK with a PMOS switch at its middle, on while gK = 0.
-* Branch conductance 2^K / (6.2k*rspread) at tt; switch fins scale as 2^K (about 13 kohm a
-* fin at Vsg 0.46 V), about 1/5 of the branch
-Rh0p outp h0p {2.22k*rspread}
-Rh0n outn h0n {2.22k*rspread}
-N13 h0p g0 h0n vdd pmos_lvt l=20n nfin=10 delvtrand={dvt(10)}
-Rh1p outp h1p {1.11k*rspread}
-Rh1n outn h1n {1.11k*rspread}
-N14 h1p g1 h1n vdd pmos_lvt l=20n nfin=20 delvtrand={dvt(20)}
-Rh2p outp h2p {555*rspread}
-Rh2n outn h2n {555*rspread}
-N15 h2p g2 h2n vdd pmos_lvt l=20n nfin=40 delvtrand={dvt(40)}
-Rh3p outp h3p {278*rspread}
-Rh3n outn h3n {278*rspread}
-N16 h3p g3 h3n vdd pmos_lvt l=20n nfin=80 delvtrand={dvt(80)}
+* Branch resistance 2.22k/2^K (rspread) plus its switch, scaled with the loads (the ratio X to
+* RL sets the range); switch fins scale as 2^K, so each switch keeps one share of its branch
+Rh0p outp h0p {1.11k*rspread}
+Rh0n outn h0n {1.11k*rspread}
+N13 h0p g0 h0n vdd pmos_lvt l=20n nfin=20 delvtrand={dvt(20)}
+Rh1p outp h1p {555*rspread}
+Rh1n outn h1n {555*rspread}
+N14 h1p g1 h1n vdd pmos_lvt l=20n nfin=40 delvtrand={dvt(40)}
+Rh2p outp h2p {278*rspread}
+Rh2n outn h2n {278*rspread}
+N15 h2p g2 h2n vdd pmos_lvt l=20n nfin=80 delvtrand={dvt(80)}
+Rh3p outp h3p {139*rspread}
+Rh3n outn h3n {139*rspread}
+N16 h3p g3 h3n vdd pmos_lvt l=20n nfin=160 delvtrand={dvt(160)}
 *
-* ---- common-mode loop: sense (20k a side: 1.4% of the differential load), reference
+* ---- common-mode loop: sense (20k a side: 0.6% of the differential load), reference
 * 23/35 vdd (the divider's 36k:69k, 6.7 uA at tt), OTA
 Rcp outp cmo {20k*rspread}
 Rcn outn cmo {20k*rspread}

@@ -4,18 +4,22 @@ tb_vga: rx_vga over its 16 gain codes - gain, steps, range, bandwidth, compressi
 * output resistance (250 ohm a side, its load). XC (code 15) and XC0 (code 0) have their own
 * input sources for the compression sweeps, XC its own supply for the power figure; XZP and
 * XZN (code 15, zero=1) see +100 mV and -100 mV; XOFF (en=0, code 15) has its own supply.
-* Each output carries the 13 slicer inputs (1.5 fF each, ideal, until the slicer's redesigned
-* input is measured), its local wire load and the 2 fF route (both doubling with the wire loads),
-* as analog/rx_lane.sp wires vop/von. One circuit, so one operating point serves every code.
+* Each output carries the 13 slicer inputs (5.03 fF each: tb_slicer's cin_ff, the input at
+* 8 GHz with the clock high, at ff_0v735_m40c, the largest of the four corners; tt reads 4.03),
+* its local wire load and the 2 fF route (both doubling with the wire loads), as the lane
+* wires vop/von. One circuit, so one operating point serves every code.
 * The output common mode's target is 23/35 vdd, vcm - 40 mV (0.460 V at 0.70 V): the lowest
 * that keeps the slicers' floor, vcm - 60 mV, 20 mV away (rx_vga's header, review L7).
 * Method: op (common mode, power, zero residual, off current); dc sweeps of XC's and XC0's
-* inputs (compression); ac over 1 MHz to 100 GHz (gain, bandwidth, input capacitance).
+* inputs (compression); ac over 1 MHz to 300 GHz (gain, bandwidth, input capacitance).
 * Figures:
 *   gain_db_cK     gain v(outp,outn)/v(inp,inn) at 1 MHz (DC), code K, from the input pins
 *   max_step_db    largest step between adjacent codes; monotonic = 1 if every step > 0
 *   range_db       gain(code 15) - gain(code 0)
 *   bw_min_ghz     smallest -3 dB frequency (below each code's DC gain) over the 16 codes
+*   peaking_db     largest rise of the gain above its DC value over frequency, over the 16
+*                  codes (the source capacitor's zero lifts the shunt codes, whose output pole
+*                  sits higher)
 *   cin_ff         largest input capacitance a side over the codes, Im(Y_in)/w at 1 GHz
 *   compression_pct  code 15, DC sweep: the inputs at which v(outp,outn) reaches +-0.2 V
 *                  (0.4 Vppd out) against those the small-signal gain would need:
@@ -40,8 +44,8 @@ Xbias ibias vdd vcm nbc nbv vr vdd 0 rx_bias
 * default pivot tolerance the slow cold corner's operating point reads it as singular
 .options pivtol=1e-20 pivrel=1e-5
 
-* slicer input, a side (13 slicers x 1.5 fF)
-.param cslc=19.5f
+* slicer inputs, a side: 13 x 5.03 fF (tb_slicer's cin_ff at ff_0v735_m40c, the largest corner)
+.param cslc=65.4f
 
 * code levels
 Vhi hi 0 {vdd}
@@ -265,6 +269,7 @@ setplot const
 let gdb = vector(16)
 let bwg = vector(16)
 let cin = vector(16)
+let pkg = vector(16)
 let cme = vector(18)
 let okall = 1
 let mstep = 0
@@ -359,7 +364,7 @@ let sw0 = (vo[np-1] - vo[0])*1000
 echo "swing_c0_mvppd = $&sw0"
 
 * small signal: gain, bandwidth and input capacitance of every code
-ac dec 20 1e6 100e9
+ac dec 20 1e6 300e9
 let fr = real(frequency)
 let np = length(fr)
 let k = 0
@@ -383,6 +388,7 @@ while k < 16
     let j = j + 1
   end
   let bwg[k] = bwk
+  let pkg[k] = vecmax(gd) - g0db
   if bwk < 0
     let okall = 0
   end
@@ -408,6 +414,8 @@ if okall > 0
   let bwmin = vecmin(bwg)
   echo "bw_min_ghz = $&bwmin"
 end
+let pkmax = vecmax(pkg)
+echo "peaking_db = $&pkmax"
 let cinmax = vecmax(cin)
 echo "cin_ff = $&cinmax"
 .endc

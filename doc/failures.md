@@ -134,6 +134,22 @@ blocks last.
 - **Open at ss_0v665_m40c (rspread 1.15): code 0 swings only 395 mVppd at +-0.5 V in** (the
   shunt codes lower the load, so the lowest code needs more current steered for the same
   output); compression at code 0 is 15-27% at the other corners.
+- **Bandwidth 8.6 GHz at tt (16) once the bench loaded each output with the redesigned
+  slicers** (13 x 5.03 fF, their input at 8 GHz with the clock high at ff_0v735_m40c, against
+  the 1.5 fF assumed before): the 250 ohm loads against 68 fF. Fix: twice the current at half the
+  load (125 ohm, 2.75 mW at tt) and a capacitor across the degeneration (130 fF, its zero near
+  the output pole): 23.7 GHz at tt, 19-20 GHz at the slow corners, 0.75 dB of peaking.
+- **Twice the current in the same 384-fin pair put the common mode 40 mV off at
+  ss_0v665_m40c with rspread 0.85** (20). Cause: at 5 uA a fin the pair's sources fell to
+  0.04 V, where the tails are in triode and the loop's tails run out of gate (ca at 0.63 V).
+  Fix: a 576-fin pair (3.3 uA a fin), sources at 0.06 V there; the input rose to 27-29 fF a
+  side. Halving the dump devices instead (for their drain capacitance) left 1.35 mV of zero
+  residual at ss hot (1 mV).
+- **A 200 fF degeneration capacitor peaked 1.9 dB at tt** on the shunt codes, whose output
+  pole sits above the zero. Fix: 130 fF.
+- **tb_vga printed no bandwidth at ff_0v735_m40c**: codes 0-2 had not fallen 3 dB by the
+  sweep's end, 100 GHz (code 0: -2.3 dB there; the shunts lower its DC gain, not its
+  high-frequency gain). Fix: the ac sweep runs to 300 GHz (code 0: 114 GHz).
 
 ## rx_demux
 
