@@ -412,3 +412,14 @@ blocks last.
   The logic visits every boost code the architecture asks it to search; the model's fitted range
   or the codes' range must cover what those codes do.
 
+- **Draw dogwood's operating point failed at ss_0v665_m40c** (gmin and source stepping both
+  failed, nan on the supply). Fix: a draw's operating point starts from the thirteen
+  slicers' values with no draw.
+- **At commit 4881b04 most slicers of every deck after the first needed a second span, and
+  the bench took 14 CPU minutes at tt** (about 15 at ss_0v665_m40c) against the 6 that its
+  33 cycles a draw take. Cause: one code's threshold differs from deck to deck by 3 to 10 mV
+  with the decisions before it (ss_0v665_m40c, draw dogwood, slicer 3 at s=0 m=0: -0.75 mV
+  from five decisions about 0, below -3 mV and then -5.25 mV from two decisions about
+  -0.75 mV); one warm-up decision before the approximation changed nothing. The carry steps
+  then read -3 to +13 mV. Not fixed: it is the slicer's threshold following its decisions
+  (the DAC's common mode, above), which the lane has too.
