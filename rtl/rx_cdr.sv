@@ -32,7 +32,7 @@
 // words, while a fill register (no reset either) shifts in ones; once it is full, nothing but
 // the loop or the override moves the phase, rst_ni included.
 // Lock: over each LockWords words, lock_o = the votes were many (sum |S| >= LockMinAbs) and
-// balanced (|sum S| * LockRatio <= sum |S|).
+// balanced (|sum S| * 2 <= sum |S|).
 
 module rx_cdr (
   input  logic         clk_i,          // wclk
@@ -82,7 +82,7 @@ module rx_cdr (
   localparam logic [PhW-1:0] PhaseHome = '0;
   localparam logic [6:0] LockWords = 7'd127;        // 128 words a lock window
   localparam logic [11:0] LockMinAbs = 12'd64;      // at least half a vote unit a word
-  localparam int unsigned LockRatio = 2;            // net vote under half of all votes
+  localparam int unsigned LockRatioSh = 1;          // net vote under half (2^-1) of all votes
 
   // ---- detector ------------------------------------------------------------------------------
   // each phase-0 symbol's term, counted only when the symbol was decided at the level under
@@ -170,7 +170,7 @@ module rx_cdr (
     lock_d = lock_q;
     net_abs = net_d[11] ? 12'(-net_d) : 12'(net_d);
     if (win_q == LockWords) begin
-      lock_d = (abs_d >= LockMinAbs) && ((net_abs * 12'(LockRatio)) <= abs_d);
+      lock_d = (abs_d >= LockMinAbs) && (({1'b0, net_abs} <<< LockRatioSh) <= {1'b0, abs_d});
       win_d = 7'd0;
       net_d = 12'sd0;
       abs_d = 12'd0;

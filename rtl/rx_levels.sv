@@ -71,8 +71,9 @@ module rx_levels (
   // steps a vote unit (Q8.8): acquisition and settle 1/16 step, tracking 1/128 step (with
   // about three votes a word in a level's slot, tracking moves a level by well under a step
   // in a slot, so its rounded codes dither by less than one step)
-  localparam logic signed [AccW-1:0] MuAcq = 16'sd16;
-  localparam logic signed [AccW-1:0] MuTrack = 16'sd2;
+  // (as shifts: 16 = 2^4 and 2 = 2^1)
+  localparam int unsigned MuAcqSh = 4;
+  localparam int unsigned MuTrackSh = 1;
   localparam logic signed [AccW-1:0] LevelMax = 16'sd30720;    // +-120 steps
   localparam logic signed [8:0] CodeMax = 9'sd127;             // seven magnitude bits
   localparam logic [4:0] DwellWords = 5'd16;        // words a slot
@@ -152,8 +153,7 @@ module rx_levels (
   logic signed [AccW+1:0] lev_next;
   always_comb begin
     lev_next = {{2{lev_q[upd_k_q][AccW-1]}}, lev_q[upd_k_q]} +
-               $signed({{(AccW-4){vote_q[5]}}, vote_q}) *
-               (upd_track_q ? (AccW+2)'(MuTrack) : (AccW+2)'(MuAcq));
+               ($signed({{(AccW-4){vote_q[5]}}, vote_q}) <<< (upd_track_q ? MuTrackSh : MuAcqSh));
     for (int l = 0; l < 4; l++) lev_d[l] = lev_q[l];
     if (upd_q) begin
       if (lev_next > $signed({{2{LevelMax[AccW-1]}}, LevelMax})) lev_d[upd_k_q] = LevelMax;

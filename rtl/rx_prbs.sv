@@ -27,9 +27,10 @@
 // Generator: gen_en_i starts it at its seed (PRBSxxQ) or at the period's symbol 0 (stress); a
 // change of pattern restarts it; gen_sym_o is 0 while it is off.
 // Checker (self-seeding, on rx_sym_i registered once):
-//   seek    PRBSxxQ: each bit is predicted from the 7 or 13 received bits before it; after
-//           LockWords words in a row without a mismatch (and not all zero) the LFSR takes the
-//           received state and runs free. Stress: the marker fixes the period's position and the
+//   seek    PRBSxxQ: the LFSR takes each word's last 7 or 13 received bits, and the next word
+//           is compared with its continuation (the same as predicting each bit from the bits
+//           before it, with one LFSR for seek and lock); after LockWords words in a row without
+//           a mismatch (and not all zero) it runs free. Stress: the marker fixes the period's position and the
 //           symbol offset of the word; the period's generator then runs free.
 //   locked  each word is compared symbol by symbol with the free-running copy; symbols and symbol
 //           errors are counted (CountW bits, saturating). LostWords words in a row with LostErrs
@@ -127,19 +128,6 @@ module rx_prbs #(
     for (int unsigned i = 0; i < HistW; i++) h[i] = b[Bits-1-i];
     return h;
   endfunction
-  // each received bit against the prediction from the received bits before it
-  function automatic logic [Bits-1:0] selfsync_err(input logic [HistW-1:0] h0,
-                                                   input logic [Bits-1:0] b,
-                                                   input logic [HistW-1:0] taps);
-    logic [HistW-1:0] h;
-    logic [Bits-1:0]  e;
-    h = h0;
-    for (int unsigned i = 0; i < Bits; i++) begin
-      e[i] = b[i] ^ (^(h & taps));
-      h    = {h[HistW-2:0], b[i]};
-    end
-    return e;
-  endfunction
   // stress word idx of the period, the body LFSR at lfsr
   function automatic logic [Bits-1:0] stress_word(input logic [5:0] idx,
                                                   input logic [HistW-1:0] lfsr);
@@ -227,7 +215,8 @@ module rx_prbs #(
   assign gen_sym_o = gen_word_q;
 
   // ---- checker ---------------------------------------------------------------------------------
-  logic [Bits-1:0]   rx_q, prev_q;            // the word under check and the one before
+  logic [Bits-1:0]   rx_q;                    // the word under check
+  logic [Bits/2-1:0] prev_q;                  // the last 16 symbols of the word before
   logic              locked_q, locked_d;
   logic [1:0]        chk_pat_q;
   logic [HistW-1:0]  hist_q, hist_d;          // expected LFSR history / stress body LFSR
@@ -245,8 +234,6 @@ module rx_prbs #(
   logic [2*Bits-1:0] pair;
   logic [Syms-1:0]   sym_err;
   logic [5:0]        nerr;
-  logic [HistW-1:0]  prev_hist;
-  logic [Bits-1:0]   ss_err;
   logic              marker;
   logic [4:0]        marker_at;
   logic [5:0]        pos_next;                // position, in symbols, of the next word's symbol 0
@@ -254,15 +241,12 @@ module rx_prbs #(
 
   assign chk_run   = chk_en_i && (chk_pat_q == pat);
   assign rx_bits   = bits_of(rx_q);
-  assign prev_hist = hist_of(bits_of(prev_q));
-  assign ss_err    = (chk_pat_q == PatPrbs13) ? selfsync_err(prev_hist, rx_bits, Taps13)
-                                              : selfsync_err(prev_hist, rx_bits, Taps7);
   assign exp_bits  = (chk_pat_q == PatPrbs7) ? lfsr_bits(hist_q, Map7)
                                              : lfsr_bits(hist_q, Map13);
   assign pair      = {stress_word(idx_q, hist_q), cur_q};
   assign exp_word  = (chk_pat_q == PatStress) ? pair[2*off_q +: Bits] : word_of(exp_bits);
   assign bit_err   = rx_q ^ exp_word;
-  assign win       = {rx_q, prev_q[Bits-1:Bits/2]};
+  assign win       = {rx_q, prev_q};
 
   always_comb begin
     nerr = '0;
@@ -325,11 +309,13 @@ module rx_prbs #(
           idx_d    = {5'd0, pos_next[5]} + 6'd1;
           hist_d   = SeedStress;
         end
-      end else if (ss_err == '0 && (hist_of(rx_bits) & mask_of(chk_pat_q)) != '0) begin
-        clean_d = clean_q + 2'd1;
-        if (clean_d >= LockWords) begin
-          locked_d = 1'b1;
-          hist_d   = hist_of(rx_bits);
+      end else begin
+        // the LFSR takes the received state every word, so the next word is predicted from
+        // the 7 or 13 received bits before it
+        hist_d = hist_of(rx_bits);
+        if (bit_err == '0 && (hist_of(rx_bits) & mask_of(chk_pat_q)) != '0) begin
+          clean_d = clean_q + 2'd1;
+          if (clean_d >= LockWords) locked_d = 1'b1;
         end
       end
     end else begin
@@ -376,7 +362,7 @@ module rx_prbs #(
       err_cnt_q <= '0;
     end else begin
       rx_q      <= rx_sym_i;
-      prev_q    <= rx_q;
+      prev_q    <= rx_q[Bits-1:Bits/2];
       chk_pat_q <= pat;
       locked_q  <= locked_d;
       hist_q    <= hist_d;
