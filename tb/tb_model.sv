@@ -47,7 +47,9 @@
 // and received levels, the instant against the data, the SJ at that instant); +trace=FILE
 // writes every 16th frame from reset: time (us), status, boost, gain, unwrapped phase code,
 // u, errors so far. For diagnosis, +ovr_boost=N and +ovr_gain=N write rx_regs' overrides
-// (OVR_BG, OVR_EN) right after reset, so that training keeps those codes.
+// (OVR_BG, OVR_EN) right after reset, so that training keeps those codes. +retrain_end (the
+// drift row) retrains at the end (CTRL.TRAIN, boost and gain kept) and prints
+// drift_code_steps, the largest change of the twelve data slicers' codes.
 //
 // Build and run (from the project's root; a fit file from model/fit.py):
 //   $ verilator --binary -j 1 --timing -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
@@ -250,6 +252,7 @@ module tb_model;
     if (!$value$plusargs("ovr_boost=%d", ob)) ob = -1;
     if (!$value$plusargs("ovr_gain=%d", og)) og = -1;
     if (ob >= 0 || og >= 0) begin
+      repeat (8) @(posedge refclk);   // rx_regs' reset synchroniser lets go
       reg_write(8'h18, {20'd0, 4'((og >= 0) ? og : 0), 4'd0, 4'((ob >= 0) ? ob : 0)});
       reg_write(8'h14, {30'd0, (og >= 0) ? 1'b1 : 1'b0, (ob >= 0) ? 1'b1 : 1'b0});
     end
@@ -285,6 +288,9 @@ module tb_model;
     counting = 1'b0;
     cpu1 = model_cpu_seconds();
     report();
+`ifdef TB_MODEL_RX_LOGIC
+    if ($test$plusargs("retrain_end")) retrain_end();
+`endif
     if (trace_fd != 0) $fclose(trace_fd);
     $finish;
   end
@@ -459,6 +465,35 @@ module tb_model;
     $display("symbols_per_cpu_s = %.0f", real'(8 * (u_lane.frames - frames0)) / (cpu1 - cpu0));
     $display("cpu_s = %.2f", model_cpu_seconds() - cpu_start);
   endtask
+
+`ifdef TB_MODEL_RX_LOGIC
+  // The drift row's second half (specification): at the end condition, ordinary retraining
+  // (rx_regs CTRL.TRAIN: boost and gain kept, architecture rx_train) from the seeds, and each
+  // data slicer's code against the code that tracking held: drift_code_steps, the largest
+  // difference of the twelve data slicers' signed codes. (The error slicer steps through the
+  // levels, so its code at one instant names no threshold.)
+  task automatic retrain_end();
+    int held[12];
+    int dmax, dd;
+    real t0;
+    for (int i = 0; i < 12; i++) held[i] = s[i] ? -int'(m[7 * i +: 7]) : int'(m[7 * i +: 7]);
+    t0 = $realtime;
+    reg_write(8'h08, 32'd1);
+    while (status == StatusTrained && ($realtime - t0) * 1.0e-6 < 5.0) @(posedge refclk);
+    while (status != StatusTrained && !status[7] && ($realtime - t0) * 1.0e-6 < 200.0) @(posedge refclk);
+    if (status != StatusTrained)
+      $fatal(1, "tb_model: retraining at the end did not end trained: status 8'h%02h", status);
+    dmax = 0;
+    for (int i = 0; i < 12; i++) begin
+      dd = (s[i] ? -int'(m[7 * i +: 7]) : int'(m[7 * i +: 7])) - held[i];
+      if (dd < 0) dd = -dd;
+      if (dd > dmax) dmax = dd;
+    end
+    $display("# slicer codes after retraining (signed): %0s", slicer_list());
+    $display("retrain_us = %.3f", ($realtime - t0) * 1.0e-6);
+    $display("drift_code_steps = %0d", dmax);
+  endtask
+`endif
 
   function automatic string slicer_list();
     string r = "";

@@ -423,3 +423,32 @@ blocks last.
   -0.75 mV); one warm-up decision before the approximation changed nothing. The carry steps
   then read -3 to +13 mV. Not fixed: it is the slicer's threshold following its decisions
   (the DAC's common mode, above), which the lane has too.
+
+## The model bench with rx_logic (tb/tb_model.sv, bench/model_run.py)
+
+Runs below: tt_0v70_25c, fit file from `python3 model/fit.py --standalone tt_0v70_25c --points
+all` on the tree of commit 47b64b3, the harness built with `+define+TB_MODEL_RX_LOGIC`, 100 ppm,
+2 mV rms noise, 0.01 UI rms RJ; rows through `python3 bench/model_run.py --vdd 0.70`.
+
+- **The harness counted from the start of training.** Cause: it waited for status != 0, and
+  rx_train's status carries its state code from the first word. Fix: it waits for 8'h47
+  (trained, Track) and stops on the fail bit or a time-out, printing the status.
+- **SJ of 0.1 UI at 100 MHz broke the trained lane (3,469 errors in 200,000).** Not the model:
+  SJ moves only the data (the instant's cursor and sub-position), never the clk2g framing, and
+  the harness reads 0.100 UI of SJ left at the instant (the CDR does not chase it). Cause: the
+  Mueller-Muller loop locks where the pre- and post-cursor balance, 10 steps (0.16 UI) after the
+  eye's centre in that run, and its wander was 0.18 UI p-p: the errors fall where the SJ puts
+  the instant latest (outer levels read one inward). Over the rows the lock point sat from
+  -31 to +19 steps off the centre, moving with the boost code trained. With the stand-in's
+  codes and its phase at the eye's centre (ppm 0), the same SJ, RJ and noise give no error in
+  200,000 symbols at every loss from 1 to 7 dB, with 58 to 84 mV of two-dimensional opening
+  (R10: worst eye across +-0.19 UI). Not fixed: rx_cdr and rx_train (coordinator's report).
+- **At 1 and 4 dB the model stopped on its range assertion** (|y_lin| 0.56 and 0.74 V at
+  boost 8, gain 8). Cause: the assertion judged the linear output against gain 8's response to
+  the dc sweep's +-0.3 V, while the input of the chain, the channel's output, stays within
+  +-0.248 V at 1 dB for any pattern; the output beyond is the CTLE's peaking times the gain,
+  which the fitted tanh holds below Y_sat, the pair's fully steered swing. Fix: the assertion
+  is on the chain's input (worst case over patterns, at time zero) against the sweep's span,
+  a record of the fit file (fe_xmax). Then 1 dB trains, but at boost 6 or 9 and gain 0 or 1
+  and slips (247,087 errors in 10^6); with rx_regs' overrides at the stand-in's codes (boost 1,
+  gain 5) it trains and counts 10^6 symbols without error.
