@@ -16,6 +16,9 @@
 //   26 bits reach d at clk2g's next falling edge. clk2g stops while en = 0; zero = 1 makes y 0.
 //   The mismatch draw's records (per-slicer offsets and LSBs, per-phase skews, a vop/von
 //   offset) come from the fit file (zero until the fit measures a draw).
+// Assertions ($fatal): codes known, the chain's input inside the compression fit's span (the
+// channel's worst case over patterns against fe_xmax, at time zero), temperature and supply
+// inside the fitted span, sampling instants in order, the loss index 1..7.
 //
 // Time runs in seconds inside the model (reals); the simulator's unit is 1 ps.
 //
