@@ -11,15 +11,15 @@
 *   15 GHz at tt, and Cs puts a zero on the degeneration near 17 GHz (1/(2 pi Rs Cs)) that lifts
 *   the response back as the pole rolls it off: -3 dB above 19 GHz at every corner, at the cost
 *   of a little peaking on the shunt codes, whose output pole sits higher (bench figure
-*   peaking_db, <= 1 dB).
+*   peaking_db: 0.5-0.8 dB at the corners, 1.2 dB at ff with rspread 1.15).
 * - Headroom (review L7): the output common mode sits 40 mV below vcm (chosen when the slicers
 *   were DC-coupled, their floor vcm - 60 mV), so the loads drop 1.2 (vdd - vcm) and
 *   0.4 Vppd out steers 42% of a side's current, not 50%. More drop does not pay: the pair's
 *   drain, which the same 0.2 V per side of swing pulls toward triode, is what compresses at the
 *   slow corners (design failures, rx_vga). The pair is rvt so that its gate may rise 0.15 to
 *   0.2 V above its drain and stay saturated.
-* - Output common mode (review R11): the tails alone scale as V/R but their drains sit 0.05 to
-*   0.11 V over the corners, off the units' 0.15 V reference, which moves their current by up to
+* - Output common mode (review R11): the tails alone scale as V/R but their drains sit 0.06 to
+*   0.14 V over the corners, off the units' 0.15 V reference, which moves their current by up to
 *   15%. So an OTA (N20-N24) compares the outputs' mean (Rcp/Rcn) with 23/35 vdd from a
 *   resistor divider and drives two small common-mode tails N18/N19 beside the main tails,
 *   which carry the last 20 units or so a side. The loads then carry 1.2 (vdd - vcm)/RL at
@@ -55,7 +55,7 @@
 RLp vdd outp {125*rspread}
 RLn vdd outn {125*rspread}
 * ---- input pair: rvt (its gate may sit 0.15-0.2 V above its drain at the peaks and stay
-* saturated); 576 fins, about 3.3 uA a fin, put the sources at 0.06-0.12 V over the corners: at
+* saturated); 576 fins, about 3.3 uA a fin, put the sources at 0.06-0.14 V over the corners: at
 * 384 fins (5 uA a fin) they fell to 0.04 V at ss cold, rspread 0.85, below the loop's reach
 N1 outn inp sp vss nmos_rvt l=20n nfin=576 delvtrand={dvt(576)}
 N2 outp inn sn vss nmos_rvt l=20n nfin=576 delvtrand={dvt(576)}
@@ -65,7 +65,8 @@ N4 sn nbe vss vss nmos_lvt l=20n nfin=304 delvtrand={dvt(304)}
 * ---- degeneration: gm*Rs/2 about 1.2 at tt; sets the top gain near +5.8 dB
 Rs sp sn {70*rspread}
 * zero at 1/(2 pi Rs Cs), 17.5 GHz at tt, near the output pole: bandwidth >= 16 GHz into the
-* slicers with <= 1 dB of peaking (200 fF: 1.9 dB at tt; 130 fF keeps ss 20 GHz)
+* slicers with about 1 dB of peaking at most (200 fF: 1.9 dB at tt; 130 fF keeps the slow
+* corners above 19 GHz)
 Cs sp sn {130f*cspread}
 * ---- common-mode tails: on the sources beside the tails (at the outputs, their drain
 * conductance in weak inversion cost 1% of compression); 128 fins (32 units at nb's density)
