@@ -30,11 +30,15 @@
 //   seek    PRBSxxQ: the LFSR takes each word's last 7 or 13 received bits, and the next word
 //           is compared with its continuation (the same as predicting each bit from the bits
 //           before it, with one LFSR for seek and lock); after LockWords words in a row without
-//           a mismatch (and not all zero) it runs free. Stress: the marker fixes the period's position and the
-//           symbol offset of the word; the period's generator then runs free.
-//   locked  each word is compared symbol by symbol with the free-running copy; symbols and symbol
-//           errors are counted (CountW bits, saturating). LostWords words in a row with LostErrs
-//           or more errors lose the lock (lost_o, sticky until clear_i) and return to seek.
+//           a mismatch (and not all zero) it runs free. Stress: the marker fixes the period's
+//           position and the symbol offset of the word; the period's generator then runs free.
+//   locked  each word is compared symbol by symbol with the free-running copy; its symbol
+//           errors are registered (word_err_o), and the next word adds them and the symbols to
+//           the counts (CountW bits, saturating): compare and count are two register stages.
+//           LostWords words in a row with LostErrs or more errors lose the lock (lost_o, sticky
+//           until clear_i) and return to seek.
+// Each 64-bit LFSR word is one linear map of the 7 or 13 history bits (below), so no path
+// through it is more than a few XORs deep.
 // chk_en_i low, or a change of pattern, returns to seek; counts hold until clear_i.
 module rx_prbs #(
   parameter int unsigned CountW = 48           // counter width (a bench narrows it for saturation)
@@ -226,7 +230,8 @@ module rx_prbs #(
   logic [1:0]        clean_q, clean_d;
   logic [2:0]        bad_q, bad_d;
   logic              lost_q, lost_d;
-  logic [5:0]        werr_q, werr_d;
+  logic [5:0]        werr_q, werr_d;         // errors of the word checked last, its own stage
+  logic              cnt_q, cnt_d;           // werr_q holds a word checked while locked
   logic [CountW-1:0] sym_cnt_q, sym_cnt_d, err_cnt_q, err_cnt_d;
 
   logic              chk_run;
@@ -296,8 +301,15 @@ module rx_prbs #(
     bad_d     = 3'd0;
     lost_d    = lost_q;
     werr_d    = 6'd0;
+    cnt_d     = 1'b0;
     sym_cnt_d = sym_cnt_q;
     err_cnt_d = err_cnt_q;
+    // the counts take the word checked one word before (werr_q), so that the compare, the
+    // count of its errors and the adds are two stages
+    if (cnt_q) begin
+      sym_cnt_d = sat_add(sym_cnt_q, 6'(Syms));
+      err_cnt_d = sat_add(err_cnt_q, werr_q);
+    end
     if (!chk_run) begin
       locked_d = 1'b0;
     end else if (!locked_q) begin
@@ -320,8 +332,7 @@ module rx_prbs #(
       end
     end else begin
       werr_d    = nerr;
-      sym_cnt_d = sat_add(sym_cnt_q, 6'(Syms));
-      err_cnt_d = sat_add(err_cnt_q, nerr);
+      cnt_d     = 1'b1;
       if (chk_pat_q == PatStress) begin
         cur_d  = stress_word(idx_q, hist_q);
         hist_d = stress_lfsr_next(idx_q, hist_q);
@@ -329,7 +340,7 @@ module rx_prbs #(
       end else begin
         hist_d = hist_of(exp_bits);
       end
-      if (nerr >= LostErrs) begin
+      if (cnt_q && (werr_q >= LostErrs)) begin
         bad_d = bad_q + 3'd1;
         if (bad_d >= LostWords) begin
           locked_d = 1'b0;
@@ -358,6 +369,7 @@ module rx_prbs #(
       bad_q     <= 3'd0;
       lost_q    <= 1'b0;
       werr_q    <= 6'd0;
+      cnt_q     <= 1'b0;
       sym_cnt_q <= '0;
       err_cnt_q <= '0;
     end else begin
@@ -373,6 +385,7 @@ module rx_prbs #(
       bad_q     <= bad_d;
       lost_q    <= lost_d;
       werr_q    <= werr_d;
+      cnt_q     <= cnt_d;
       sym_cnt_q <= sym_cnt_d;
       err_cnt_q <= err_cnt_d;
     end

@@ -246,7 +246,7 @@ module tb_rx_prbs;
       inj = 64'h0000_0000_0001_5555 & 64'h0000_0000_0000_1555;   // 7 symbols
       send(1);
     end
-    send(2);
+    send(3);   // the counts take a word's errors two words after the checker's register
     check(locked8 && syms8 == 8'd255 && errs8 == 8'd255,
           $sformatf("8-bit counters: locked %b, %0d symbols, %0d errors (want 255, 255)", locked8, syms8, errs8));
     check(locked && errs == 40 * 7, $sformatf("48-bit counters: %0d errors for 280 flipped symbols", errs));
