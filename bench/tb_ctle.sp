@@ -3,7 +3,8 @@ tb_ctle: rx_ctle over its 16 boost codes - peaking, flat-code bandwidth, compres
 * differential source around vcm and biased by rx_bias (the bench sinks 100 uA from ibias).
 * Each input leg is driven as at the pad: a 50 ohm driver whose EMF swings about vcm, and
 * the on-die 50 ohm termination (50*rspread) to vcm, so v(ip,in) is about sig. Each output
-* carries the VGA input (15 fF, ideal) and the 2 fF route.
+* carries the VGA input (30 fF, ideal: tb_vga's cin_ff, 29.9 fF at ff_0v735_m40c, the largest) and
+* the 2 fF route.
 * Figures: peaking = gain at 8 GHz over the 8 kHz (DC) gain, gains taken from the input
 * pins to the outputs; bw_code0_ghz = -3 dB below DC at code 0; compression = drop of the
 * large-signal gain (+-0.25 V differential, a DC ramp) against the slope at zero, code 0,
@@ -31,8 +32,8 @@ Rtp0 ip0 vcm {50*rspread}
 Rtn0 in0 vcm {50*rspread}
 Vddc0 vddc0 0 {vdd}
 X0 ip0 in0 op0 on0 0 0 0 0 nbc vdd vddc0 0 rx_ctle
-Clp0 op0 0 15f
-Cln0 on0 0 15f
+Clp0 op0 0 30f
+Cln0 on0 0 30f
 Crp0 op0 0 {cwire*2e-15/0.15e-15}
 Crn0 on0 0 {cwire*2e-15/0.15e-15}
 Rp1 sp_ ip1 50
@@ -41,8 +42,8 @@ Rtp1 ip1 vcm {50*rspread}
 Rtn1 in1 vcm {50*rspread}
 Vddc1 vddc1 0 {vdd}
 X1 ip1 in1 op1 on1 vdd 0 0 0 nbc vdd vddc1 0 rx_ctle
-Clp1 op1 0 15f
-Cln1 on1 0 15f
+Clp1 op1 0 30f
+Cln1 on1 0 30f
 Crp1 op1 0 {cwire*2e-15/0.15e-15}
 Crn1 on1 0 {cwire*2e-15/0.15e-15}
 Rp2 sp_ ip2 50
@@ -51,8 +52,8 @@ Rtp2 ip2 vcm {50*rspread}
 Rtn2 in2 vcm {50*rspread}
 Vddc2 vddc2 0 {vdd}
 X2 ip2 in2 op2 on2 0 vdd 0 0 nbc vdd vddc2 0 rx_ctle
-Clp2 op2 0 15f
-Cln2 on2 0 15f
+Clp2 op2 0 30f
+Cln2 on2 0 30f
 Crp2 op2 0 {cwire*2e-15/0.15e-15}
 Crn2 on2 0 {cwire*2e-15/0.15e-15}
 Rp3 sp_ ip3 50
@@ -61,8 +62,8 @@ Rtp3 ip3 vcm {50*rspread}
 Rtn3 in3 vcm {50*rspread}
 Vddc3 vddc3 0 {vdd}
 X3 ip3 in3 op3 on3 vdd vdd 0 0 nbc vdd vddc3 0 rx_ctle
-Clp3 op3 0 15f
-Cln3 on3 0 15f
+Clp3 op3 0 30f
+Cln3 on3 0 30f
 Crp3 op3 0 {cwire*2e-15/0.15e-15}
 Crn3 on3 0 {cwire*2e-15/0.15e-15}
 Rp4 sp_ ip4 50
@@ -71,8 +72,8 @@ Rtp4 ip4 vcm {50*rspread}
 Rtn4 in4 vcm {50*rspread}
 Vddc4 vddc4 0 {vdd}
 X4 ip4 in4 op4 on4 0 0 vdd 0 nbc vdd vddc4 0 rx_ctle
-Clp4 op4 0 15f
-Cln4 on4 0 15f
+Clp4 op4 0 30f
+Cln4 on4 0 30f
 Crp4 op4 0 {cwire*2e-15/0.15e-15}
 Crn4 on4 0 {cwire*2e-15/0.15e-15}
 Rp5 sp_ ip5 50
@@ -81,8 +82,8 @@ Rtp5 ip5 vcm {50*rspread}
 Rtn5 in5 vcm {50*rspread}
 Vddc5 vddc5 0 {vdd}
 X5 ip5 in5 op5 on5 vdd 0 vdd 0 nbc vdd vddc5 0 rx_ctle
-Clp5 op5 0 15f
-Cln5 on5 0 15f
+Clp5 op5 0 30f
+Cln5 on5 0 30f
 Crp5 op5 0 {cwire*2e-15/0.15e-15}
 Crn5 on5 0 {cwire*2e-15/0.15e-15}
 Rp6 sp_ ip6 50
@@ -91,8 +92,8 @@ Rtp6 ip6 vcm {50*rspread}
 Rtn6 in6 vcm {50*rspread}
 Vddc6 vddc6 0 {vdd}
 X6 ip6 in6 op6 on6 0 vdd vdd 0 nbc vdd vddc6 0 rx_ctle
-Clp6 op6 0 15f
-Cln6 on6 0 15f
+Clp6 op6 0 30f
+Cln6 on6 0 30f
 Crp6 op6 0 {cwire*2e-15/0.15e-15}
 Crn6 on6 0 {cwire*2e-15/0.15e-15}
 Rp7 sp_ ip7 50
@@ -101,8 +102,8 @@ Rtp7 ip7 vcm {50*rspread}
 Rtn7 in7 vcm {50*rspread}
 Vddc7 vddc7 0 {vdd}
 X7 ip7 in7 op7 on7 vdd vdd vdd 0 nbc vdd vddc7 0 rx_ctle
-Clp7 op7 0 15f
-Cln7 on7 0 15f
+Clp7 op7 0 30f
+Cln7 on7 0 30f
 Crp7 op7 0 {cwire*2e-15/0.15e-15}
 Crn7 on7 0 {cwire*2e-15/0.15e-15}
 Rp8 sp_ ip8 50
@@ -111,8 +112,8 @@ Rtp8 ip8 vcm {50*rspread}
 Rtn8 in8 vcm {50*rspread}
 Vddc8 vddc8 0 {vdd}
 X8 ip8 in8 op8 on8 0 0 0 vdd nbc vdd vddc8 0 rx_ctle
-Clp8 op8 0 15f
-Cln8 on8 0 15f
+Clp8 op8 0 30f
+Cln8 on8 0 30f
 Crp8 op8 0 {cwire*2e-15/0.15e-15}
 Crn8 on8 0 {cwire*2e-15/0.15e-15}
 Rp9 sp_ ip9 50
@@ -121,8 +122,8 @@ Rtp9 ip9 vcm {50*rspread}
 Rtn9 in9 vcm {50*rspread}
 Vddc9 vddc9 0 {vdd}
 X9 ip9 in9 op9 on9 vdd 0 0 vdd nbc vdd vddc9 0 rx_ctle
-Clp9 op9 0 15f
-Cln9 on9 0 15f
+Clp9 op9 0 30f
+Cln9 on9 0 30f
 Crp9 op9 0 {cwire*2e-15/0.15e-15}
 Crn9 on9 0 {cwire*2e-15/0.15e-15}
 Rp10 sp_ ip10 50
@@ -131,8 +132,8 @@ Rtp10 ip10 vcm {50*rspread}
 Rtn10 in10 vcm {50*rspread}
 Vddc10 vddc10 0 {vdd}
 X10 ip10 in10 op10 on10 0 vdd 0 vdd nbc vdd vddc10 0 rx_ctle
-Clp10 op10 0 15f
-Cln10 on10 0 15f
+Clp10 op10 0 30f
+Cln10 on10 0 30f
 Crp10 op10 0 {cwire*2e-15/0.15e-15}
 Crn10 on10 0 {cwire*2e-15/0.15e-15}
 Rp11 sp_ ip11 50
@@ -141,8 +142,8 @@ Rtp11 ip11 vcm {50*rspread}
 Rtn11 in11 vcm {50*rspread}
 Vddc11 vddc11 0 {vdd}
 X11 ip11 in11 op11 on11 vdd vdd 0 vdd nbc vdd vddc11 0 rx_ctle
-Clp11 op11 0 15f
-Cln11 on11 0 15f
+Clp11 op11 0 30f
+Cln11 on11 0 30f
 Crp11 op11 0 {cwire*2e-15/0.15e-15}
 Crn11 on11 0 {cwire*2e-15/0.15e-15}
 Rp12 sp_ ip12 50
@@ -151,8 +152,8 @@ Rtp12 ip12 vcm {50*rspread}
 Rtn12 in12 vcm {50*rspread}
 Vddc12 vddc12 0 {vdd}
 X12 ip12 in12 op12 on12 0 0 vdd vdd nbc vdd vddc12 0 rx_ctle
-Clp12 op12 0 15f
-Cln12 on12 0 15f
+Clp12 op12 0 30f
+Cln12 on12 0 30f
 Crp12 op12 0 {cwire*2e-15/0.15e-15}
 Crn12 on12 0 {cwire*2e-15/0.15e-15}
 Rp13 sp_ ip13 50
@@ -161,8 +162,8 @@ Rtp13 ip13 vcm {50*rspread}
 Rtn13 in13 vcm {50*rspread}
 Vddc13 vddc13 0 {vdd}
 X13 ip13 in13 op13 on13 vdd 0 vdd vdd nbc vdd vddc13 0 rx_ctle
-Clp13 op13 0 15f
-Cln13 on13 0 15f
+Clp13 op13 0 30f
+Cln13 on13 0 30f
 Crp13 op13 0 {cwire*2e-15/0.15e-15}
 Crn13 on13 0 {cwire*2e-15/0.15e-15}
 Rp14 sp_ ip14 50
@@ -171,8 +172,8 @@ Rtp14 ip14 vcm {50*rspread}
 Rtn14 in14 vcm {50*rspread}
 Vddc14 vddc14 0 {vdd}
 X14 ip14 in14 op14 on14 0 vdd vdd vdd nbc vdd vddc14 0 rx_ctle
-Clp14 op14 0 15f
-Cln14 on14 0 15f
+Clp14 op14 0 30f
+Cln14 on14 0 30f
 Crp14 op14 0 {cwire*2e-15/0.15e-15}
 Crn14 on14 0 {cwire*2e-15/0.15e-15}
 Rp15 sp_ ip15 50
@@ -181,8 +182,8 @@ Rtp15 ip15 vcm {50*rspread}
 Rtn15 in15 vcm {50*rspread}
 Vddc15 vddc15 0 {vdd}
 X15 ip15 in15 op15 on15 vdd vdd vdd vdd nbc vdd vddc15 0 rx_ctle
-Clp15 op15 0 15f
-Cln15 on15 0 15f
+Clp15 op15 0 30f
+Cln15 on15 0 30f
 Crp15 op15 0 {cwire*2e-15/0.15e-15}
 Crn15 on15 0 {cwire*2e-15/0.15e-15}
 
