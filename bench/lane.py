@@ -494,6 +494,10 @@ def slicer_deck(inc_cells, title, s, m, body):
         f"* {title}", inc_cells,
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u",
         "Xb ibias en vcm nbc nbv vr vdd 0 rx_bias",
+        # the inputs ride on a stiff copy of vcm: on rx_bias's vcm itself (no rx_term and its
+        # decoupling here) the slicer's common-mode kickback moved both inputs by 0.4 V and the
+        # threshold read 1.5 times the DAC's value
+        "Evcmb vcmb 0 vcm 0 1",
         f"Xs inp inn ck vr s " + " ".join(f"m{j}" for j in range(7)) + " q qb vdd 0 rx_slicer",
         f"Vs s 0 {{{s}*vdd}}",
         *[f"Vm{j} m{j} 0 {{{v}*vdd}}" for j, v in enumerate(mb)],
@@ -511,7 +515,7 @@ def slicer_threshold(run, inc_cells, s, m, tag, vdd):
         ".param vdi=0",
         # the slicer's inputs are AC-coupled, so the level reaches its pair as a step from the
         # operating point (at 2 ps, long before the edge; the coupling holds it through the run)
-        "Vstp inp vcm PWL(0 0 2p {vdi/2})", "Vstn inn vcm PWL(0 0 2p {-vdi/2})",
+        "Vstp inp vcmb PWL(0 0 2p {vdi/2})", "Vstn inn vcmb PWL(0 0 2p {-vdi/2})",
         ".control",
         f"let lo = {lo}", f"let hi = {hi}", "let k = 0",
         "while k < 16",
@@ -546,8 +550,8 @@ def slicer_aperture(run, inc_cells, vdd):
     body = "\n".join([
         ".param tx=100p",
         # AC-coupled inputs: -10 mV reaches the pair as a step at 2 ps, then the step to +10 mV
-        "Vstp inp vcm PWL(0 0 2p -10m {tx} -10m {tx+2p} 10m)",
-        "Vstn inn vcm 0",
+        "Vstp inp vcmb PWL(0 0 2p -10m {tx} -10m {tx+2p} 10m)",
+        "Vstn inn vcmb 0",
         ".control",
         "let lo = 290e-12", "let hi = 480e-12", "let k = 0",
         "while k < 15",
