@@ -452,3 +452,34 @@ all` on the tree of commit 47b64b3, the harness built with `+define+TB_MODEL_RX_
   a record of the fit file (fe_xmax). Then 1 dB trains, but at boost 6 or 9 and gain 0 or 1
   and slips (247,087 errors in 10^6); with rx_regs' overrides at the stand-in's codes (boost 1,
   gain 5) it trains and counts 10^6 symbols without error.
+
+## The logic's size and its word-clock timing (rtl/)
+
+Figures: Yosys `read_slang rtl/*.sv --top M; synth -top M; stat` per module (generic cells);
+logic depth from ABC on asap7's RVT SS library (`synth -noabc`, then `abc -liberty` on the
+SIMPLE, INVBUF, AO and OA SS libraries with `&nf -D 1000; buffer -p; upsize; dnsize; stime -p`,
+no wire load, inputs arriving at zero): not the flow, which was not run.
+
+- **rx_cdr's vote and filter in one cycle from rx_deser's word register (5.3 ns at SS)**
+  (the logic's flow, above). Fix: rx_deser registers its decoded word on wclk's rise; rx_cdr
+  sums the eight terms as a tree and adds phase, integral and the proportional terms in one
+  add, the acquisition clamp chosen from S beside it (clamp(KpAcq S, +-1.69 steps) plus the
+  integral path's at most 0.31: never past the 2-step slew), the integrator and lock count
+  from a registered S. Latency 3.00 words with the demux (tb_rx_cdr_latency, the limit),
+  wander 0.046 to 0.052 UI p-p (tb_rx_cdr), rx_cdr's worst path 26 cells, 1.14 ns of logic.
+- **The same depth was met elsewhere once the CDR's was gone**: rx_prbs's compare, error
+  count and 48-bit counts in one cycle, 2.24 ns (33 cells). Fix: the counts take the
+  registered error count one word later; 1.16 ns.
+- **rx_trim with one shared adder first trimmed every slicer to a failure** (tb_rx_trim: all
+  cases fail, the trims 22 steps off). Cause: code_o took the accumulator's integer part with a
+  width cast of a part-select, which is unsigned, so a negative code reached the lane as a
+  large positive one. Fix: the sign bit copied in by hand.
+- **A block carry-skip incrementer for the 48-bit counts made rx_prbs larger** (3,879 to 3,966
+  cells): Yosys's own adder is smaller under `synth`. Not kept.
+- **Still above the aim of 8,000 cells** (not fixed): 13,083 cells for rx_logic flattened
+  (18,870 before), 2,564 of them flip-flops. Largest: rx_prbs 3,494, rx_levels 3,436, rx_regs
+  2,001, rx_trim 1,791. Next steps seen but not taken: one adder for the data and error
+  thresholds in rx_levels (the error slicer then changes code on a two-word grid, which the tag
+  guard must absorb), rx_trim's codes kept in sign and magnitude (13 negations fewer), rx_regs'
+  launch register shared with the registers as written, and the stress checker's window
+  shifter built only as wide as each stage needs.
