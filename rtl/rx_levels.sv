@@ -43,7 +43,7 @@ module rx_levels (
   input  logic         seed_i,        // pulse: levels to their seeds
   input  logic         score_i,       // add the score slots
   input  logic         trim_busy_i,   // rx_trim drives the codes
-  input  logic [103:0] trim_code_i,   // rx_trim's applied codes, signed, 8 bits a slicer
+  input  logic [103:0] trim_code_i,   // rx_trim's applied codes, {s, m[6:0]} a slicer
   input  logic [207:0] trim_i,        // rx_trim's trims, signed Q8.8, 16 bits a slicer
   input  logic         ovr_i,         // rx_regs: the slicer codes from ovr_s_i, ovr_m_i
   input  logic [12:0]  ovr_s_i,
@@ -60,6 +60,7 @@ module rx_levels (
   output logic [63:0]  lev_o,         // L0..L3, Q8.8, L0 in [15:0]
   output logic [8:0]   span_o,        // L3 - L0 in whole code steps (0 when not ordered)
   output logic         ordered_o      // L0 < L1 < L2 < L3, each gap at least MinGap steps
+                                      // (each gap checked once in three words)
 );
 
   localparam int unsigned NSlicers = 13;
@@ -196,6 +197,9 @@ module rx_levels (
   logic signed [AccW+1:0] twice_d, twice_q;
   logic [3:0] twice_i_q;                   // the slicer twice_q belongs to
   logic signed [AccW+1:0] err_thr_d, err_thr_q;
+  // the gaps L_(j+1) - L_j, one a word with the same j (17 bits: the levels span +-120 steps)
+  logic signed [AccW:0] gap;
+  logic [2:0] gap_ok_q, gap_ok_d;
 
   always_comb begin
     rr_i = 4'(3 * rr_p_q) + 4'(rr_j_q);
@@ -208,6 +212,9 @@ module rx_levels (
     twice_d = {{2{lev_q[rr_j_q][AccW-1]}}, lev_q[rr_j_q]} +
               {{2{lev_q[rr_j_q+2'd1][AccW-1]}}, lev_q[rr_j_q+2'd1]} +
               ({{2{trim_v[AccW-1]}}, trim_v} <<< 1);
+    gap = {lev_q[rr_j_q+2'd1][AccW-1], lev_q[rr_j_q+2'd1]} - {lev_q[rr_j_q][AccW-1], lev_q[rr_j_q]};
+    gap_ok_d = gap_ok_q;
+    gap_ok_d[rr_j_q] = (gap >= (AccW+1)'(MinGap));
     margin = (lev_q[3] - lev_q[0]) >>> ScoreShift;
     err_thr_d = {{2{lev_q[slot_lvl_d][AccW-1]}}, lev_q[slot_lvl_d]} +
                 {{2{trim_i[16*12+15]}}, trim_i[16*12 +: 16]};
@@ -217,18 +224,16 @@ module rx_levels (
 
   // stage 2: rounded once (P5) into the lane's sign and magnitude; rx_trim's codes while it
   // runs, the register block's on override
-  logic [7:0] sm_data, sm_err, sm_trim;
+  logic [7:0] sm_data, sm_err;
   always_comb begin
     sm_data = sign_mag(sat_round(twice_q >>> 1));
     sm_err = sign_mag(sat_round(err_thr_q));
-    sm_trim = '0;
     s_d = s_o;
     m_d = m_o;
     if (trim_busy_i) begin
       for (int i = 0; i < NSlicers; i++) begin
-        sm_trim = sign_mag({trim_code_i[8*i+7], trim_code_i[8*i +: 8]});
-        s_d[i] = sm_trim[7];
-        m_d[7*i +: 7] = sm_trim[6:0];
+        s_d[i] = trim_code_i[8*i+7];
+        m_d[7*i +: 7] = trim_code_i[8*i +: 7];
       end
     end else if (ovr_i) begin
       s_d = ovr_s_i;
@@ -261,6 +266,7 @@ module rx_levels (
       upd_q <= 1'b0;
       upd_track_q <= 1'b0;
       rr_j_q <= 2'd0;
+      gap_ok_q <= 3'b000;
       rr_p_q <= 2'd0;
       twice_q <= '0;
       twice_i_q <= 4'd0;
@@ -292,6 +298,7 @@ module rx_levels (
       upd_q <= ok && (t == 2'd0) && (mode_i != 2'd0) && !seed_i;
       upd_track_q <= (mode_i == 2'd3);
       rr_j_q <= rr_j_d;
+      gap_ok_q <= gap_ok_d;
       rr_p_q <= rr_p_d;
       twice_q <= twice_d;
       twice_i_q <= rr_i;
@@ -309,8 +316,7 @@ module rx_levels (
     sc_out_o = n_out;
     sc_tot_o = n_tot;
     for (int l = 0; l < 4; l++) lev_o[16*l +: 16] = lev_q[l];
-    ordered_o = ((lev_q[1] - lev_q[0]) >= MinGap) && ((lev_q[2] - lev_q[1]) >= MinGap) &&
-                ((lev_q[3] - lev_q[2]) >= MinGap);
+    ordered_o = &gap_ok_q;
     span_o = ordered_o ? 9'((lev_q[3] - lev_q[0]) >>> FracW) : 9'd0;
   end
 

@@ -3,7 +3,7 @@
 // Architecture, "Logic" (rx_trim) and design review P5. With the slicer inputs at zero, a
 // slicer reads 1 when its threshold (code * LSB + offset) lies below zero, so a 1 asks for a
 // higher code and a 0 for a lower one. Each slicer keeps a fractional accumulator (in code
-// steps); the lane gets the accumulator rounded.
+// steps); the lane gets the accumulator rounded, as its sign and magnitude (code_o).
 // One adder for all thirteen: the slicers are visited in turn, one a word (a round is 13
 // words); at its visit a slicer's accumulator adds mu times the sign-sign vote of that word's
 // eight decisions (ones minus zeros). Trim is slow and one-off, and the code reaches the slicer
@@ -33,7 +33,8 @@ module rx_trim (
   output logic         done_o,     // the last trim ended on its means (held until start_i)
   output logic         fail_o,     // the last trim failed (held until start_i)
   output logic [12:0]  sat_o,      // slicers whose code saturated (with fail_o)
-  output logic [103:0] code_o,     // applied codes while busy: signed, 8 bits a slicer
+  output logic [103:0] code_o,     // applied codes while busy: slicer i's {s, m[6:0]} at
+                                   // [8i+7:8i], the lane's sign and magnitude
   output logic [207:0] trim_o      // trims, signed Q8.8 code steps, 16 bits a slicer
 );
 
@@ -82,6 +83,7 @@ module rx_trim (
   logic signed [SumW-1:0] sum_q [NSlicers];     // the sum of the average, then the trim
   logic [NSlicers-1:0] satlast_q;               // at the limit, pushed outward, last visit
   logic [2:0] cross_q [NSlicers];
+  logic [7:0] code_q [NSlicers];                // the applied code as {s, m}, set at each visit
   logic [NSlicers-1:0] lastsgn_q;               // 1: the last non-zero vote was positive
 
   // the visited slicer's eight decisions of the word, bit n the n-th in time
@@ -113,6 +115,8 @@ module rx_trim (
   logic lastsgn_v, lastsgn_new, satlast_v, satlast_new;
   logic signed [4:0] vote;         // ones minus zeros of the word, -8..8
   logic signed [6:0] code_v;       // its applied code
+  logic signed [6:0] code_new;     // the code it applies next
+  logic [7:0] sm_new;              // the same as the lane's sign and magnitude
   logic round_end;
 
   always_comb begin
@@ -149,6 +153,8 @@ module rx_trim (
       end
     end
     sum_new = sum_v + SumW'(code_v);
+    code_new = acc_new[AccW-1:FracW];
+    sm_new = {code_new[6], code_new[6] ? 7'(-code_new) : code_new};
     round_end = (slot_q == LastSlicer);
   end
 
@@ -254,6 +260,7 @@ module rx_trim (
         acc_q[i] <= Half;
         sum_q[i] <= '0;
         cross_q[i] <= 3'd0;
+        code_q[i] <= 8'd0;
       end
     end else begin
       state_q <= state_d;
@@ -266,11 +273,13 @@ module rx_trim (
       for (int i = 0; i < NSlicers; i++) begin
         if (clear_all) begin
           acc_q[i] <= Half;
+          code_q[i] <= 8'd0;
           satlast_q[i] <= 1'b0;
           cross_q[i] <= 3'd0;
           lastsgn_q[i] <= 1'b0;
         end else if (visit && (slot_q == 4'(i))) begin
           acc_q[i] <= acc_new;
+          code_q[i] <= sm_new;
           satlast_q[i] <= satlast_new;
           cross_q[i] <= cross_new;
           lastsgn_q[i] <= lastsgn_new;
@@ -288,7 +297,7 @@ module rx_trim (
     fail_o = fail_q;
     sat_o = sat_flag_q;
     for (int i = 0; i < NSlicers; i++) begin
-      code_o[8*i +: 8] = {acc_q[i][AccW-1], acc_q[i][AccW-1:FracW]};
+      code_o[8*i +: 8] = code_q[i];
       // Q8.8: the sum of 32 codes shifted by 8 - 5 is their mean
       trim_o[16*i +: 16] = 16'(sum_q[i]) <<< (TrimFracW - AvgShift);
     end

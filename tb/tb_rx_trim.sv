@@ -95,7 +95,10 @@ module tb_rx_trim;
       end
     end
     for (int l = CODE_LAT - 1; l > 0; l--) for (int i = 0; i < NSL; i++) code_pipe[l][i] = code_pipe[l-1][i];
-    for (int i = 0; i < NSL; i++) code_pipe[0][i] = code[8*i +: 8];
+    // the code as the lane reads it: {s, m}
+    for (int i = 0; i < NSL; i++)
+      code_pipe[0][i] = code[8*i+7] ? -$signed({1'b0, code[8*i +: 7]})
+                                    : $signed({1'b0, code[8*i +: 7]});
   end
 
   function automatic real trim_steps(input int i);
