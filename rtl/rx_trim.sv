@@ -79,8 +79,12 @@ module rx_trim (
   logic [4:0]  rounds_q, rounds_d;   // rounds in the current phase
   logic done_q, done_d, fail_q, fail_d;
   logic [NSlicers-1:0] sat_flag_q, sat_flag_d;
+  // The loop state of the slicers (accumulator, reversals, last sign, saturation) is a ring
+  // that turns one place a word while the trim runs: place 0 holds the slicer visited this word
+  // and the updated state goes in at place 12, so no visit selects among thirteen.
   logic signed [AccW-1:0] acc_q [NSlicers];     // half a step high (Half)
   logic signed [SumW-1:0] sum_q [NSlicers];     // the sum of the average, then the trim
+                                                // (a ring too, home when the trim ends)
   logic [NSlicers-1:0] satlast_q;               // at the limit, pushed outward, last visit
   logic [2:0] cross_q [NSlicers];
   logic [7:0] code_q [NSlicers];                // the applied code as {s, m}, set at each visit
@@ -121,19 +125,10 @@ module rx_trim (
 
   always_comb begin
     acc_v = acc_q[0];
-    sum_v = sum_q[0];
     cross_v = cross_q[0];
     lastsgn_v = lastsgn_q[0];
     satlast_v = satlast_q[0];
-    for (int i = 1; i < NSlicers; i++) begin
-      if (slot_q == 4'(i)) begin
-        acc_v = acc_q[i];
-        sum_v = sum_q[i];
-        cross_v = cross_q[i];
-        lastsgn_v = lastsgn_q[i];
-        satlast_v = satlast_q[i];
-      end
-    end
+    sum_v = sum_q[0];
     vote = $signed({1'b0, ones8(raw)}) * 5'sd2 - 5'sd8;
     code_v = acc_v[AccW-1:FracW];
     next_v = acc_v + (AccW'(vote) <<< ((state_q == TrimCoarse) ? MuCoarseSh : MuFineSh));
@@ -270,23 +265,40 @@ module rx_trim (
       done_q <= done_d;
       fail_q <= fail_d;
       sat_flag_q <= sat_flag_d;
-      for (int i = 0; i < NSlicers; i++) begin
+      // the ring: a start clears it with slot 0 at place 0; each visit turns it one place
+      for (int p = 0; p < NSlicers; p++) begin
         if (clear_all) begin
-          acc_q[i] <= Half;
-          code_q[i] <= 8'd0;
-          satlast_q[i] <= 1'b0;
-          cross_q[i] <= 3'd0;
-          lastsgn_q[i] <= 1'b0;
-        end else if (visit && (slot_q == 4'(i))) begin
-          acc_q[i] <= acc_new;
-          code_q[i] <= sm_new;
-          satlast_q[i] <= satlast_new;
-          cross_q[i] <= cross_new;
-          lastsgn_q[i] <= lastsgn_new;
+          acc_q[p] <= Half;
+          satlast_q[p] <= 1'b0;
+          cross_q[p] <= 3'd0;
+          lastsgn_q[p] <= 1'b0;
+        end else if (visit) begin
+          if (p == NSlicers - 1) begin
+            acc_q[p] <= acc_new;
+            satlast_q[p] <= satlast_new;
+            cross_q[p] <= cross_new;
+            lastsgn_q[p] <= lastsgn_new;
+          end else begin
+            acc_q[p] <= acc_q[p+1];
+            satlast_q[p] <= satlast_q[p+1];
+            cross_q[p] <= cross_q[p+1];
+            lastsgn_q[p] <= lastsgn_q[p+1];
+          end
         end
-        // the sum of the average; it holds as the trim until the next average or failure
-        if (clear_sum) sum_q[i] <= '0;
-        else if ((state_q == TrimAvg) && (slot_q == 4'(i))) sum_q[i] <= sum_new;
+      end
+      for (int i = 0; i < NSlicers; i++) begin
+        if (clear_all) code_q[i] <= 8'd0;
+        else if (visit && (slot_q == 4'(i))) code_q[i] <= sm_new;
+      end
+      // the sums turn with the ring (the average adds at place 12); a trim ends on a round's
+      // last visit, so the ring is home again and place i holds slicer i's trim, which it
+      // holds until the next average or failure
+      for (int p = 0; p < NSlicers; p++) begin
+        if (clear_sum) sum_q[p] <= '0;
+        else if (visit) begin
+          if (p == NSlicers - 1) sum_q[p] <= (state_q == TrimAvg) ? sum_new : sum_q[0];
+          else sum_q[p] <= sum_q[p+1];
+        end
       end
     end
   end
