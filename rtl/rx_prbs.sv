@@ -149,6 +149,16 @@ module rx_prbs #(
     else                       n = hist_of(lfsr_bits(lfsr, Map13));
     return n;
   endfunction
+  // the word at symbol offset off of a pair of words: a shifter by 16, 8, 4, 2 and 1 symbols in
+  // that order, so that each stage is only as wide as the stages after it need
+  function automatic logic [Bits-1:0] window(input logic [2*Bits-1:0] p, input logic [4:0] off);
+    logic [2*Bits-1:0] x;
+    x = p;
+    for (int s = 4; s >= 0; s--) begin
+      if (off[s]) x = x >> (2 << s);
+    end
+    return x[Bits-1:0];
+  endfunction
   function automatic logic [1:0] pattern_of(input logic [1:0] p);
     return (p == PatPrbs13 || p == PatStress) ? p : PatPrbs7;
   endfunction
@@ -249,7 +259,7 @@ module rx_prbs #(
   assign exp_bits  = (chk_pat_q == PatPrbs7) ? lfsr_bits(hist_q, Map7)
                                              : lfsr_bits(hist_q, Map13);
   assign pair      = {stress_word(idx_q, hist_q), cur_q};
-  assign exp_word  = (chk_pat_q == PatStress) ? pair[2*off_q +: Bits] : word_of(exp_bits);
+  assign exp_word  = (chk_pat_q == PatStress) ? window(pair, off_q) : word_of(exp_bits);
   assign bit_err   = rx_q ^ exp_word;
   assign win       = {rx_q, prev_q};
 
