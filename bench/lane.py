@@ -248,8 +248,11 @@ def clock_sources(delay, running=True):
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         if running:
             d = delay + k * UI
-            out.append(f"V{name} {name} 0 PULSE(0 {{vdd}} {d:.6e} {EDGE:.3e} {EDGE:.3e} "
-                       f"{TCK / 2 - EDGE:.6e} {TCK:.6e})")
+            # times in full: one phase's falling edge starts where the next-but-one's rises
+            # (d + 125 ps); written to 7 digits the two instants differed by 1e-17 s, and ngspice
+            # spent about 25 steps on each such pair of breakpoints (twice the run's cost)
+            out.append(f"V{name} {name} 0 PULSE(0 {{vdd}} {d:.12e} {EDGE:.12e} {EDGE:.12e} "
+                       f"{TCK / 2 - EDGE:.12e} {TCK:.12e})")
         else:
             out.append(f"V{name} {name} 0 0")
     return "\n".join(out)
