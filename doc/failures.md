@@ -196,6 +196,22 @@ blocks last.
   125 ps high half, so its decision is not complete when precharge starts (row slicer_resolve).
   Not fixed: the slicer's regeneration is the next work on it; the lane bench fails at that
   corner rather than print figures from a guessed instant.
+- **The slicer's threshold read 1.5 times its DAC's value in the lane bench's one-slicer deck**
+  (LSB 4.38 mV at tt against tb_slicer's 3.06; `python3 bench/lane.py --standalone tt_0v70_25c`,
+  commit 535841c). Cause: with the new AC-coupled slicer the input steps were written on
+  rx_bias's own vcm node, which in that deck has no rx_term and no decoupling, so the slicer's
+  common-mode kickback moved both inputs by about 0.4 V each cycle. Fix: the inputs ride on a
+  buffered copy of vcm (an E source), as tb_slicer's do; the threshold at m=40 then reads 124 mV.
+- **The first decision after the operating point was wrong by tens of mV** (same run). Cause:
+  the operating point leaves the SR latch at its metastable balance (q = qb = 0.65 V), which
+  disturbs that one evaluation. Fix: the threshold and aperture searches read the second
+  decision.
+- **The lane cost 2.0 CPU s a bit at tt, against 1.37 in an earlier short run** (same run).
+  Cause: the phase code put one clock's falling edge and the next-but-one's rising edge at the
+  same instant, written to 7 digits as two instants 1e-17 s apart; ngspice took about 25 steps
+  at each such pair, twice an edge. Fix: the clock sources are written to 13 digits, so the two
+  are one breakpoint: 1.08 against 1.77 CPU s a bit on the same 4 ns run, waveforms equal within
+  0.5 mV. (ngspice's `minbreak` option did not merge them.)
 
 ## Logic: rx_deser, rx_prbs, rx_regs
 
