@@ -492,12 +492,12 @@ no wire load, inputs arriving at zero): not the flow, which was not run.
   large positive one. Fix: the sign bit copied in by hand.
 - **A block carry-skip incrementer for the 48-bit counts made rx_prbs larger** (3,879 to 3,966
   cells): Yosys's own adder is smaller under `synth`. Not kept.
-- **Still above the aim of 8,000 cells** (not fixed): 12,523 cells for rx_logic flattened
-  (18,870 before). Per module: rx_prbs 3,494, rx_levels 3,031, rx_regs 2,001, rx_trim 1,570,
+- **Still above the aim of 8,000 cells** (not fixed): 12,372 cells for rx_logic flattened
+  (18,870 before). Per module: rx_prbs 3,334, rx_levels 3,031, rx_regs 2,001, rx_trim 1,570,
   rx_cdr 1,135, rx_deser 1,052, rx_train 943. Next steps seen but not taken: one adder for the
   data and error thresholds in rx_levels (the error slicer then changes code on a two-word
-  grid, which the tag guard must absorb), rx_regs' launch register shared with the registers
-  as written, and the stress checker's window shifter built only as wide as each stage needs.
+  grid, which the tag guard must absorb), and rx_regs' launch register shared with the
+  registers as written.
 - **The worst path of the flattened logic after these changes** is rx_train's timer through
   the level mode into rx_levels' vote register, 27 cells, 1.44 ns of logic (same ABC run on
   rx_logic): under the 2 ns word, with clock-to-q, setup, uncertainty and wires still to add.
