@@ -501,3 +501,10 @@ no wire load, inputs arriving at zero): not the flow, which was not run.
 - **The worst path of the flattened logic after these changes** is rx_train's timer through
   the level mode into rx_levels' vote register, 27 cells, 1.44 ns of logic (same ABC run on
   rx_logic): under the 2 ns word, with clock-to-q, setup, uncertainty and wires still to add.
+- **The approximation over several clock cycles in one transient gave way to one decision a
+  transient.** Run: commit 4881b04, tt, draws alder and birch, `python3 bench/offset.py
+  --standalone tt_0v70_25c --draws alder,birch`: over several cycles the carry steps read
+  -3 to +15 mV (30 of 104 falling) and the bench took 15 CPU minutes a corner; with a fresh
+  transient from the operating point for each decision they read 2.4 to 3.4 mV (none
+  falling), as a plain bisection of slicer 0 alone did (2.93 mV), with almost no re-measured
+  spans.
