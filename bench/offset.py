@@ -25,36 +25,36 @@ one ngspice each, one thread):
    line that the slicer takes from it (vcm, vr, and any reference line that the slicer's port
    list shares with rx_bias's); the slicers' decks hold those lines at these values. Then an
    operating point of the thirteen slicers under the draw at s=0 m=0 (gmin stepping, a few
-   seconds, started from the slicers' values with no draw); every later deck of the draw
-   starts its operating point from it, moved by the code response for its codes (.nodeset),
-   and converges in a few iterations.
-2. Thresholds, by a successive approximation inside one transient. Every slicer i of a deck
-   has its own code (s, m) and its own input v(inp) - v(inn) = c_i + h_i * a_i about vcm. The
-   clock has the lane's 125 ps high half with 15 ps edges, and 50 ps of precharge (a 175 ps
-   cycle: at tt the thresholds read within 0.25 mV of a 250 ps cycle's); slicer i decides
-   once a cycle, and 140 ps after each rising edge (q is at its rails by 100 ps) a 10 ps
-   window moves a_i by -2^-(k+1) if q was 1 and by +2^-(k+1) if it was 0 (a current into a
-   1 F capacitor). After K cycles the threshold is c_i + h_i * a_i, within h_i * 2^-K. The
-   transient starts from the deck's operating point (no uic, no reset), so the slicer's DAC
-   has settled on its code; its steps are 1 ps at most (1.5 ps moved thresholds under the
-   draws by up to 1.2 mV against 0.5 ps steps, and 3 ps by up to 12 mV). A result in the
-   outer bin of its span was not bracketed: that slicer is measured again, over a span
-   twice as wide centred 1.5 half spans further out, up to four times; an outer-bin result
-   that faces the span it came from is taken (both spans hold the threshold).
-3. Codes, each a deck of the thirteen slicers (K cycles, resolution +-h * 2^-K):
+   seconds; if it fails, again from the slicers' values with no draw); every later deck of
+   the draw starts its operating point from it, moved by the code response for its codes
+   (.nodeset), and converges in a few iterations.
+2. Thresholds, by bisection, one decision a transient. Every slicer i of a deck has its own
+   code (s, m), a span c_i +- h_i and its own bisection, all thirteen at once: each trial is
+   a transient from the deck's operating point (inputs at zero difference, so the slicer's
+   DAC has settled on its code and the AC-coupled pairs at their bias), the inputs step to
+   c_i + h_i * a_i 10 ps after t = 0 (a level reaches an AC-coupled pair only as a step), the
+   clock rises at 50 ps with the lane's 15 ps edges, and q is read 140 ps later (at its rails
+   by 100 ps, L2); q = 1 halves the span downward. After K trials the threshold is c_i +
+   h_i * a_i, within h_i * 2^-K. One decision a transient: within one transient the slicer's
+   threshold followed its earlier decisions by 3 to 10 mV at commit 4881b04 (a successive
+   approximation over several clock cycles read carry steps of -3 to +15 mV where these
+   read 2.4 to 3.4). Steps are 1 ps at most (1.5 ps moved thresholds under the draws by up
+   to 1.2 mV against 0.5 ps steps, and 3 ps by up to 12 mV). A result in the outer bin of
+   its span was not bracketed: that slicer is measured again, over a span twice as wide
+   centred 1.5 half spans further out, up to four times; an outer-bin result that faces the
+   span it came from is taken (both spans hold the threshold).
+3. Codes, each a deck of the thirteen slicers (K trials, resolution +-h * 2^-K):
    - raw offset t(0,0): s=0, m=0, over +-24 mV, K=5 (+-0.75 mV);
    - t(0,32) about offset + 32 * 3 mV over +-20 mV (an LSB of 2.5 to 3.5 mV, architecture
      "Leaf blocks"), K=6 (+-0.31 mV); its slope from t(0,0) predicts the other codes;
-   - t(0,31) about t(0,32) - slope, +-4 mV, K=6 (+-0.06 mV); t(0,64) about the line,
-     +-12 mV, K=5 (+-0.38 mV); t(0,63) about t(0,64) - slope, +-4 mV, K=5 (+-0.13 mV): a
-     carry's two codes take the same number of cycles, so that a threshold that moves with
-     the slicer's decisions (kickback onto its DAC's nodes) moves alike for both;
+   - t(0,31) about t(0,32) - slope, +-2 mV, K=4 (+-0.13 mV); t(0,64) about the line,
+     +-12 mV, K=5 (+-0.38 mV); t(0,63) about t(0,64) - slope, +-2 mV, K=4 (+-0.13 mV);
    - the trim code, round(-offset / slope) with its sign, and the operating codes for
      +-100 mV (the outer data thresholds of the margin plan, review R7), round(|+-100 mV -
      offset| / slope) with their signs, each about the line, +-3 mV, K=2 (+-0.75 mV).
-   Per draw: 10 decks and 33 cycles of 13 slicers, and the widenings.
+   Per draw: 10 decks and 30 trials of 13 slicers, and the widenings.
 4. The draw's agreement (P1): slicer xs3 alone with rx_bias's lines, under draw alder, at
-   s=0 m=0 with the same span and cycles as step 3's raw offset; its threshold against the
+   s=0 m=0 with the same span and trials as step 3's raw offset; its threshold against the
    one found among the thirteen.
 
 Figures (worst over 13 slicers x 4 draws):
@@ -96,26 +96,21 @@ import draw  # noqa: E402  (the mismatch draw as a table, P1)
 
 DRAWS = ["alder", "birch", "cedar", "dogwood"]
 N = 13
-TCK = 175e-12          # a decision every 175 ps: the lane's 125 ps high half, then 50 ps of
-                       # precharge (thresholds within 0.25 mV of a 250 ps period's, tt)
+TCK = 250e-12          # the clock's period (one rising edge a transient)
 EDGE = 15e-12          # the bench clock's edges (specification, "Channel and bench")
 T_HIGH = 125e-12       # the clock's high half, as in the lane (4 GHz)
 T_FIRST = 50e-12       # first rising edge: the operating point holds the slicers precharged
 T_STEP = 10e-12        # the inputs' step from zero to the span's centre, 15 ps long
-T_READ = 140e-12       # window start after each rising edge: q at its rails by 100 ps (L2)
-T_RAMP, T_FLAT = 2e-12, 8e-12   # the window's edges and top: weight = height * 10 ps
+T_READ = 140e-12       # q is read this long after the rising edge: at its rails by 100 ps (L2)
 TMAX = 1e-12           # largest time step: 1.5 ps moved thresholds under the draws by up to
                        # 1.2 mV and 3 ps by up to 12 mV against 0.5 ps; 1 ps stays within 0.25
 LSB_NOM = 3.0e-3       # architecture "Leaf blocks": LSB 2.5 to 3.5 mV
-# half spans and cycles of the approximations (the resolution is the half span * 2^-K)
+# half spans and trials of the bisections (the resolution is the half span * 2^-K)
 SPAN_RAW, K_RAW = 24e-3, 5        # m=0: +-0.75 mV; offsets beyond 24 mV are measured again
 SPAN_32, K_32 = 20e-3, 6          # m=32 about offset + 32 * 3 mV (LSB 2.5..3.5): +-0.31 mV
-# a carry's two codes take the same number of cycles: a slicer whose threshold moves with
-# its decisions (kickback onto the DAC's nodes) then moves alike for both
-SPAN_31, K_31 = 4e-3, K_32        # m=31 about t(32) - slope: +-0.06 mV
-SPAN_64, K_64 = 12e-3, 5          # m=64 about the line through m=0 and m=32: +-0.38 mV (at
-                                  # commit 4881b04 m=64 read 8-15 mV above that line)
-SPAN_63, K_63 = 4e-3, K_64        # m=63 about t(64) - slope: +-0.13 mV
+SPAN_31, K_31 = 2e-3, 4           # m=31 about t(32) - slope: +-0.13 mV
+SPAN_64, K_64 = 12e-3, 5          # m=64 about the line through m=0 and m=32: +-0.38 mV
+SPAN_63, K_63 = 2e-3, 4           # m=63 about t(64) - slope: +-0.13 mV
 SPAN_OP, K_OP = 3e-3, 2           # trim and +-100 mV codes about the line: +-0.75 mV
 AGREE_SLICER = 3       # P1's example, xs3
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
@@ -275,22 +270,16 @@ def bias_lines(run, cells, name):
 
 
 # ----------------------------------------------------------------------------------------
-# the successive approximation in one transient
+# the bisection: one decision a transient, thirteen slicers at once
 # ----------------------------------------------------------------------------------------
 
 def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_on=True):
-    """One transient: each probe (slicer, s, m, centre, half span) gets K decisions.
+    """One deck: each probe (slicer, s, m, centre, half span) gets K trials of one decision.
 
     `nodes`: .nodeset values for every node of the deck (start_nodes), so that its operating
     point converges in a few iterations instead of by gmin stepping."""
     rows = cells.draw_rows(name, sorted({p[0] for p in probes}), bias=False) if draw_on else []
     ctl, want = apply_draw(rows)
-    w = []
-    for k in range(k_cycles):
-        t0 = T_FIRST + k * TCK + T_READ
-        h = 2.0 ** -(k + 1) / (T_RAMP + T_FLAT)
-        w += [(t0, 0.0), (t0 + T_RAMP, h), (t0 + T_RAMP + T_FLAT, h), (t0 + 2 * T_RAMP + T_FLAT, 0.0)]
-    tstop = w[-1][0] + 1e-12 if w else 0
     body = [f"* KOMRIX offset bench: {title}", cells.inc, OPTIONS,
             "Vdd vsup 0 {vdd}",
             *[f"V{p} {p} 0 {v:.9g}" for p, v in lines.items() if p in cells.lines or p == "vcm"],
@@ -298,8 +287,7 @@ def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_
             "* the inputs start at zero difference and step to each span's centre before the first",
             "* edge: a level reaches an AC-coupled pair only as a step from the operating point",
             f"Vcs cs 0 PWL(0 0 {T_STEP:.4g} 0 {T_STEP + EDGE:.4g} 1)",
-            "* the approximation's weights: 2^-(k+1) over each 10 ps window",
-            "Vw w 0 PWL(0 0 " + " ".join(f"{t:.6g} {v:.6g}" for t, v in w) + ")"]
+]
     if nodes:
         keep = [f"v({n})={v:.6g}" for n, v in nodes.items()]
         body += [".nodeset " + " ".join(keep[j:j + 6]) for j in range(0, len(keep), 6)]
@@ -308,10 +296,9 @@ def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_
                 "qb": f"qb{i}", "vdd": "vsup", "vss": "0"}
         port.update({f"m{j}": f"m{i}_{j}" for j in range(7)})
         body += [f"* slicer {i}: s={s} m={m}, input {c * 1e3:.4f} mV +- {h * 1e3:.4f} mV",
-                 f"Ba{i} 0 a{i} I = -v(w) * tanh((v(q{i}) - {vdd / 2:.4g}) * 50)",
-                 f"Ca{i} a{i} 0 1", f"Ra{i} a{i} 0 1e12",
-                 f"Bip{i} ip{i} 0 V = v(vcm) + ({c:.9g} * v(cs) + {h:.9g} * v(a{i})) / 2",
-                 f"Bin{i} in{i} 0 V = v(vcm) - ({c:.9g} * v(cs) + {h:.9g} * v(a{i})) / 2",
+                 f"Va{i} a{i} 0 0",
+                 f"Bip{i} ip{i} 0 V = v(vcm) + ({c:.9g} + {h:.9g} * v(a{i})) * v(cs) / 2",
+                 f"Bin{i} in{i} 0 V = v(vcm) - ({c:.9g} + {h:.9g} * v(a{i})) * v(cs) / 2",
                  f"Vs{i} s{i} 0 {s * vdd:.4g}",
                  *[f"Vm{i}_{j} m{i}_{j} 0 {b * vdd:.4g}" for j, b in enumerate(bits(m, 7))],
                  f"Xs{i} " + " ".join(port.get(p, p) for p in cells.slicer_ports) + " rx_slicer",
@@ -321,10 +308,21 @@ def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_
                  "print all > op_nodes.txt",
                  ".endc", ".end", ""]
         return "\n".join(body), want
-    body += [".control", *ctl[:len(ctl) - len(want)], f"tran {TMAX:.3g} {tstop:.6g} 0 {TMAX:.3g}",
-             *ctl[len(ctl) - len(want):], "let last = length(time) - 1"]
+    tstop = T_FIRST + T_READ + 10e-12
+    body += [".control", *ctl[:len(ctl) - len(want)]]
     for i, *_ in probes:
-        body += [f"let av{i} = v(a{i})[last]", f"echo \"sarout{i} $&av{i}\""]
+        body += [f"let lo{i} = -1", f"let hi{i} = 1"]
+    body += ["let k = 0", f"while k < {k_cycles}"]
+    for i, *_ in probes:
+        body += [f"  let mid{i} = (lo{i} + hi{i}) / 2", f"  alter va{i} dc = $&mid{i}"]
+    body += [f"  tran {TMAX:.3g} {tstop:.6g} 0 {TMAX:.3g}"]
+    for i, *_ in probes:
+        body += [f"  meas tran qv{i} find v(q{i}) at={T_FIRST + T_READ:.6g}",
+                 f"  if qv{i} > {vdd / 2:.4g}", f"    let hi{i} = mid{i}", "  else",
+                 f"    let lo{i} = mid{i}", "  end"]
+    body += ["  let k = k + 1", "end", *ctl[len(ctl) - len(want):]]
+    for i, *_ in probes:
+        body += [f"let av{i} = (lo{i} + hi{i}) / 2", f"echo \"sarout{i} $&av{i}\""]
     body += [".endc", ".end", ""]
     return "\n".join(body), want
 
@@ -343,8 +341,9 @@ def read_nodes(path, what):
 def op_nodes(run, cells, name, lines, vdd, probes, draw_on=True, start=None):
     """Every node of a deck of probes at its operating point (gmin stepping: a few seconds).
 
-    start: .nodeset values (a draw's operating point starts from the slicer's values with no
-    draw: from nothing, draw dogwood's failed at ss_0v665_m40c, gmin and source stepping)."""
+    start: .nodeset values (a draw's operating point that fails from nothing is tried again
+    from the slicers' values with no draw: dogwood's at ss_0v665_m40c failed gmin and source
+    stepping; from those values at tt, one took 60 s where from nothing it took 14)."""
     folder = run / f"op_{name}"
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((run / ".spiceinit").read_text())
@@ -458,7 +457,12 @@ def one_draw(run, cells, name, vdd, response):
     delta, nominal = response
     lines = bias_lines(run, cells, name)
     sl = range(N)
-    base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], start=nominal)
+    try:
+        base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl])
+    except BenchError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], start=nominal)
 
     def measure(tag, probes, k):
         return sar(run, cells, name, tag, probes, lines, vdd, k, (base, delta))
