@@ -25,9 +25,9 @@ one ngspice each, one thread):
    line that the slicer takes from it (vcm, vr, and any reference line that the slicer's port
    list shares with rx_bias's); the slicers' decks hold those lines at these values. Then an
    operating point of the thirteen slicers under the draw at s=0 m=0 (gmin stepping, a few
-   seconds; if it fails, again from the slicers' values with no draw); every later deck of
-   the draw starts its operating point from it, moved by the code response for its codes
-   (.nodeset), and converges in a few iterations.
+   seconds; if it fails or outlasts 40 s, again from the slicers' values with no draw);
+   every later deck of the draw starts its operating point from it, moved by the code
+   response for its codes (.nodeset), and converges in a few iterations.
 2. Thresholds, by bisection, one decision a transient. Every slicer i of a deck has its own
    code (s, m), a span c_i +- h_i and its own bisection, all thirteen at once: each trial is
    a transient from the deck's operating point (inputs at zero difference, so the slicer's
@@ -113,6 +113,7 @@ SPAN_64, K_64 = 12e-3, 5          # m=64 about the line through m=0 and m=32: +-
 SPAN_63, K_63 = 2e-3, 4           # m=63 about t(64) - slope: +-0.13 mV
 SPAN_OP, K_OP = 3e-3, 2           # trim and +-100 mV codes about the line: +-0.75 mV
 AGREE_SLICER = 3       # P1's example, xs3
+OP_LIMIT = 40          # s of wall time for a draw's operating point from nothing (tt: 1 to 17 s)
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances
 OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
@@ -172,19 +173,27 @@ def setup(args):
     return run, header, nets, vdd
 
 
-def run_ngspice(run, name, deck, record=None):
-    """Runs one deck in batch mode; returns the log; raises on any failure or abort."""
+def run_ngspice(run, name, deck, record=None, limit=None):
+    """Runs one deck in batch mode; returns the log; raises on any failure or abort, or when
+    the run outlasts `limit` seconds of wall time (the run is then stopped)."""
     path = run / f"{name}.sp"
     path.write_text(deck)
     log = run / f"{name}.log"
     with open(log, "w") as f:
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
+        timer = threading.Timer(limit, proc.kill) if limit else None
+        if timer:
+            timer.start()
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
+        if timer:
+            timer.cancel()
     with CPU_LOCK:
         CPU["s"] += usage.ru_utime + usage.ru_stime
         with open((record or run) / "offset_cpu.txt", "a") as f:
             f.write(f"{run.name}/{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
+    if timer and proc.returncode < 0:
+        raise BenchError(f"ngspice stopped after {limit} s in {log} (operating point too slow)")
     text = log.read_text(errors="replace")
     bad = [pat for pat in ("Timestep too small", "aborted", "Error:", "ERROR", "fatal", "doAnalyses: ",
                            "no such vector")
@@ -338,18 +347,19 @@ def read_nodes(path, what):
     return nodes
 
 
-def op_nodes(run, cells, name, lines, vdd, probes, draw_on=True, start=None):
+def op_nodes(run, cells, name, lines, vdd, probes, draw_on=True, start=None, limit=None):
     """Every node of a deck of probes at its operating point (gmin stepping: a few seconds).
 
-    start: .nodeset values (a draw's operating point that fails from nothing is tried again
-    from the slicers' values with no draw: dogwood's at ss_0v665_m40c failed gmin and source
-    stepping; from those values at tt, one took 60 s where from nothing it took 14)."""
+    start: .nodeset values (a draw's operating point that fails from nothing, or takes longer
+    than OP_LIMIT, is tried again from the slicers' values with no draw: dogwood's at
+    ss_0v665_m40c failed gmin and source stepping after 207 CPU s, and took 1 s from those
+    values; at tt, from those values one took 60 s where from nothing it took 14)."""
     folder = run / f"op_{name}"
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((run / ".spiceinit").read_text())
     deck, want = sar_deck(cells, name, f"draw {name}, operating point", probes, lines, vdd, 0,
                           nodes=start, draw_on=draw_on)
-    text = run_ngspice(folder, "op", deck, run)
+    text = run_ngspice(folder, "op", deck, run, limit)
     read_back(text, want, f"draw {name}, operating point")
     nodes = read_nodes(folder / "op_nodes.txt", f"draw {name}")
     if not any(k.startswith(f"xs{probes[0][0]}.") for k in nodes):
@@ -458,9 +468,9 @@ def one_draw(run, cells, name, vdd, response):
     lines = bias_lines(run, cells, name)
     sl = range(N)
     try:
-        base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl])
+        base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], limit=OP_LIMIT)
     except BenchError as e:
-        if "Timestep too small" not in str(e):
+        if "Timestep too small" not in str(e) and "operating point too slow" not in str(e):
             raise
         base = op_nodes(run, cells, name, lines, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], start=nominal)
 
