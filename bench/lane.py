@@ -950,8 +950,9 @@ def report(i, kick):
           f"{[round(h * 1e3, 1) for h in i['lin_heights']]} mV, levels "
           f"{[round(m * 1e3, 1) for m in i['lin_means']]} mV, thresholds "
           f"{[round(x * 1e3, 1) for x in i['thr']]} mV")
-    print(f"# pooled eyes at the slicers' instants: heights {[round(h * 1e3, 1) for h in i['heights']]} mV, "
-          f"widths {[round(w, 3) for w in i['widths']]} UI, widest opening at "
+    hts = [round(float(h) * 1e3, 1) for h in i["heights"]]
+    wds = [round(float(w), 3) for w in i["widths"]]
+    print(f"# pooled eyes at the slicers' instants: heights {hts} mV, widths {wds} UI, widest opening at "
           f"{i['centre']} steps of UI/64 from the instant sampled")
     print(f"# the lane deck holds {i['devices']} transistors; two runs of {i['sim_bits'] // 4} "
           f"symbols each took {i['cpu']:.0f} CPU s together")
