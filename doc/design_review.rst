@@ -16,13 +16,14 @@ decides every 250 ps, so for one decision the slicer can see a code made of old 
 (code 0 in the worst case) and misread a symbol. The model changes the threshold at once and
 the transistor lane runs with fixed codes, so no row of the plan can see it.
 
-State: not built yet. The slicers' code inputs are static in this issue (the lane bench drives
-them from DC sources), and the logic that moves them (rx_levels, rx_train) comes with the next
-issue. Rule carried into the description of the slicer's code path (doc/datasheet.md, "Code
-inputs"): s and m are registered at each slicer on its own clock phase, so that all eight bits
-change together while the slicer precharges, and the path from wclk to those registers is
-constrained so that one edge takes the whole code. The transistor bench that shows it steps a
-code across 31/32 under live data. Pending row: case-code-register.
+State: built without registers. Each slicer's DAC output reaches its side pair through a filter
+of 28 ns (differential), so a code whose bits arrive up to 200 ps apart moves the threshold by
+less than one LSB outside the two codes' span; the rule of registering s and m at each slicer
+(written here before) was not needed and was dropped, which also keeps flip-flops out of the
+lane deck (review of the revised plan, P3). The transistor bench tb_slicer_code steps the code
+31 -> 32 and 63 -> 64 with its bits 200 ps apart in the worst order, clocks running, and prints
+code_stray_lsb: 0.20 to 0.43 LSB at the four corners (row slicer_code_stray, signoff run of
+commit 631509d).
 
 Case 2: gain searched in training but frozen in tracking
 --------------------------------------------------------
@@ -32,11 +33,11 @@ follow V/R, which holds swings and common modes but not gm, so the gain drifts w
 a fresh training at the end of the drift run can choose the next gain code, about 12%, which
 moves an outer threshold of about 33 steps by about 4 steps, against a limit of one step.
 
-State: not built yet (rx_train, rx_levels and the model's drift run come with the next issue).
-Rule carried into the description of rx_train (doc/datasheet.md, "Training"): the gain is a
-register setting, searched only on request and kept through ordinary retraining, and the swing
-at the slicers is budgeted over temperature and supply at that fixed gain. Pending row:
-case-gain-register.
+State: built in the logic, shown on a behavioural lane. rx_train keeps boost and gain through
+an ordinary retraining (CTRL.TRAIN) and searches them only on a full one (CTRL.FULL, or from
+reset); tb_rx_train (`make logic`) shows both. The drift row on the model (bench/model_run.py at
+tt: 0 code steps) and the logic bench are not in the sign-off yet (signoff/pending,
+case-gain-register).
 
 Case 3: leaving idle is undefined
 ---------------------------------
@@ -46,7 +47,7 @@ moves the data by 1.6 UI a microsecond. On return to PAM4 the clocks restart far
 centre, the bias is still settling, and the status still says tracking, so a host can take
 wrong words as good, and the level loops update on wrong decisions.
 
-State: not built yet (rx_regs, rx_train and the refclk domain come with the next issue). Rule
-carried into the description of rx_regs and rx_train (doc/datasheet.md, "Training"): entering
-idle clears the trained status from refclk; leaving it waits for the bias, reacquires the CDR,
-then the levels from the kept codes, and only then sets the status. Pending row: case-idle-exit.
+State: built in the logic, shown on a behavioural lane. rx_regs clears the trained status on
+refclk when idle is written (tb_rx_regs); leaving idle, rx_train passes WakeBias, WakeCdr and
+WakeLev with the kept codes before it sets the status again (tb_rx_train, status 08, 09, 0a,
+47). The logic bench on the model is not built (signoff/pending, case-idle-exit).
