@@ -36,14 +36,14 @@ lint:
 logic: lint
 	@mkdir -p $(LOGIC_BUILD)
 	@set -e; for tb in $(LOGIC_ICARUS_TBS); do \
-	  iverilog -g2012 -s $$tb -o $(LOGIC_BUILD)/$$tb.vvp tb/$$tb.sv rtl/*.sv > $(LOGIC_BUILD)/$$tb.build.log 2>&1 || \
+	  iverilog -g2012 -I tb -s $$tb -o $(LOGIC_BUILD)/$$tb.vvp tb/$$tb.sv rtl/*.sv > $(LOGIC_BUILD)/$$tb.build.log 2>&1 || \
 	    { tail -n 20 $(LOGIC_BUILD)/$$tb.build.log; exit 1; }; \
 	  vvp -n $(LOGIC_BUILD)/$$tb.vvp > $(LOGIC_BUILD)/$$tb.log 2>&1 || { tail -n 20 $(LOGIC_BUILD)/$$tb.log; exit 1; }; \
 	  grep -q PASS $(LOGIC_BUILD)/$$tb.log || { tail -n 20 $(LOGIC_BUILD)/$$tb.log; echo "logic: $$tb did not pass"; exit 1; }; \
 	  echo "logic (Icarus): $$(grep PASS $(LOGIC_BUILD)/$$tb.log | tail -n 1)"; \
 	done
 	@set -e; for tb in $(LOGIC_VERILATOR_TBS); do \
-	  verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module $$tb \
+	  verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style -Itb --top-module $$tb \
 	    -Mdir $(LOGIC_BUILD)/v_$$tb tb/$$tb.sv rtl/*.sv > $(LOGIC_BUILD)/$$tb.build.log 2>&1 || \
 	    { tail -n 20 $(LOGIC_BUILD)/$$tb.build.log; exit 1; }; \
 	  $(LOGIC_BUILD)/v_$$tb/V$$tb > $(LOGIC_BUILD)/$$tb.log 2>&1 || { tail -n 20 $(LOGIC_BUILD)/$$tb.log; exit 1; }; \

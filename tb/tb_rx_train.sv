@@ -1,5 +1,5 @@
 // tb_rx_train: rx_train with rx_trim, rx_levels and rx_cdr against a behavioural lane.
-// Run: verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module tb_rx_train
+// Run: verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style -Itb --top-module tb_rx_train
 //      -Mdir build/vtb_rx_train tb/tb_rx_train.sv rtl/rx_trim.sv rtl/rx_levels.sv rtl/rx_cdr.sv
 //      rtl/rx_train.sv && build/vtb_rx_train/Vtb_rx_train   (35 CPU s to build, 5 to run;
 //      Icarus reads it too, but needs about half an hour)
@@ -152,31 +152,7 @@ module tb_rx_train;
   bit counting = 1'b0;
   int failures = 0;
 
-  function automatic int unsigned seed_of(input string name);
-    int unsigned h;
-    h = 5381;
-    for (int k = 0; k < name.len(); k++) h = h * 33 + 32'(name[k]);
-    return h;
-  endfunction
-
-  // xorshift32 on the seed: the same numbers under Icarus and Verilator
-  function automatic int unsigned rnd();
-    int unsigned x;
-    x = seed;
-    if (x == 0) x = 32'h9e37_79b9;
-    x = x ^ (x << 13);
-    x = x ^ (x >> 17);
-    x = x ^ (x << 5);
-    seed = x;
-    return x;
-  endfunction
-
-  function automatic real gauss();
-    real u1, u2;
-    u1 = (rnd() % 1000000 + 1) / 1000001.0;
-    u2 = (rnd() % 1000000) / 1000000.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307 * u2);
-  endfunction
+  `include "tb_seeded_noise.svh"
 
   function automatic real code_of(input int i);
     logic [6:0] mag;

@@ -1,5 +1,5 @@
 // tb_rx_trim: rx_trim against thirteen behavioural slicers.
-// Run: iverilog -g2012 -o build/tb_rx_trim.vvp tb/tb_rx_trim.sv rtl/rx_trim.sv &&
+// Run: iverilog -g2012 -I tb -o build/tb_rx_trim.vvp tb/tb_rx_trim.sv rtl/rx_trim.sv &&
 //      vvp -n build/tb_rx_trim.vvp   (about 15 CPU s)
 //
 // Stand-in for the lane with zero=1: slicer i decides 1 when its input, noise alone, lies
@@ -59,32 +59,7 @@ module tb_rx_trim;
   int unsigned seed;
   logic signed [7:0] code_pipe [CODE_LAT][NSL];
 
-  // seeds have readable names: a name's characters folded into an integer
-  function automatic int unsigned seed_of(input string name);
-    int unsigned h;
-    h = 5381;
-    for (int k = 0; k < name.len(); k++) h = h * 33 + 32'(name[k]);
-    return h;
-  endfunction
-
-  // xorshift32 on the seed: the same numbers under Icarus and Verilator
-  function automatic int unsigned rnd();
-    int unsigned x;
-    x = seed;
-    if (x == 0) x = 32'h9e37_79b9;
-    x = x ^ (x << 13);
-    x = x ^ (x >> 17);
-    x = x ^ (x << 5);
-    seed = x;
-    return x;
-  endfunction
-
-  function automatic real gauss();
-    real u1, u2;
-    u1 = (rnd() % 1000000 + 1) / 1000001.0;
-    u2 = (rnd() % 1000000) / 1000000.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307 * u2);
-  endfunction
+  `include "tb_seeded_noise.svh"
 
   // the lane: decisions of this word from the codes set CODE_LAT words ago
   always @(posedge clk) begin
