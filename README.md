@@ -43,20 +43,20 @@ everything not met or not built is on `signoff/pending`, and the design is **not
 ## Results
 
 From one run of `bash .ci/run` (that is, `make test`: the unit checks, then `signoff run
-signoff/komrix.toml`) on a clean clone of commit 631509d, on 8 cores, at the four corners of the
-lock. Its verdict was SIGNOFF FAIL for one reason only: a pending row (train_time) under which
-nothing failed, since removed; every other failing item was on `signoff/pending`. So the design is
-not signed off.
+signoff/komrix.toml`) on a clean clone of commit 2238059, on 8 cores, at the four corners of the
+lock. Its verdict: SIGNOFF OPEN, every failing item on `signoff/pending`, so the design is not
+signed off. (An earlier run of the same circuits and benches, commit 631509d, gave the same
+figures, but for cpu_s_per_bit 1.11-1.17, and failed only on a stale pending row, since removed.)
 
 The transistor lane (bench/lane.py: 512 counted PRBS7Q symbols in two runs of 256 side by side,
 each after 24 settling symbols; codes and phase by the method in the script's header):
 
 | Corner | eye_height_mv | eye_width_ui | errors | symbols | energy_pj_per_bit | kickback_mv | cpu_s_per_bit | devices |
 |---|---|---|---|---|---|---|---|---|
-| tt_0v70_25c | 73.4 | 0.719 | 0 | 512 | 0.149 | 0.81 | 1.13 | 1060 |
-| ss_0v665_125c | 67.4 | 0.719 | 0 | 512 | 0.120 | 0.69 | 1.11 | 1060 |
-| ss_0v665_m40c | 58.1 | 0.750 | 0 | 512 | 0.115 | 1.19 | 1.16 | 1060 |
-| ff_0v735_m40c | 75.0 | 0.750 | 0 | 512 | 0.192 | 0.58 | 1.17 | 1060 |
+| tt_0v70_25c | 73.4 | 0.719 | 0 | 512 | 0.149 | 0.81 | 1.02 | 1060 |
+| ss_0v665_125c | 67.4 | 0.719 | 0 | 512 | 0.120 | 0.69 | 1.01 | 1060 |
+| ss_0v665_m40c | 58.1 | 0.750 | 0 | 512 | 0.115 | 1.19 | 1.08 | 1060 |
+| ff_0v735_m40c | 75.0 | 0.750 | 0 | 512 | 0.192 | 0.58 | 1.07 | 1060 |
 
 Limits: eye height >= 40 mV and eye width >= 0.30 UI (held at every corner, stricter than the
 specification's slow corner), zero errors in >= 508 symbols, energy <= 0.5 pJ/bit at tt
@@ -72,7 +72,7 @@ table of device offsets), same run:
 | Corner | raw_mv | trimmed_mv | step_mv | lsb_match_pct | thr_err_mv |
 |---|---|---|---|---|---|
 | tt_0v70_25c | 37.5 | 2.33 | 3.35 | 3.57 | 7.49 |
-| ss_0v665_125c | 40.5 | 4.38 | 3.14 | 3.99 | 10.01 |
+| ss_0v665_125c | 40.5 | 4.38 | 3.14 | 4.01 | 10.01 |
 | ss_0v665_m40c | 31.5 | 2.14 | 3.65 | 4.31 | 10.95 |
 | ff_0v735_m40c | 37.5 | 2.50 | 4.72 | 4.71 | 9.39 |
 
@@ -86,14 +86,17 @@ Not in this run (on `signoff/pending`): the model's rows (loss, drift, jitter to
 time), model_agreement, the logic bench's rows, the flow's rows, and the four planted faults. The
 logic's unit benches ran in the same CI (`make unit`) and passed.
 
-Cost of that run: 1,614 s of wall time for the whole CI (27 minutes, against the aim of 30 and the
-ceiling of 60), 195 CPU minutes in all (user 11,606 s, system 77 s; the budget is 200). Wall time
-of each bench a corner, all side by side on 8 cores: lane 24 minutes (its two counted runs 16 of
-them), offset 9-11, tb_slicer 6-7, tb_clkbuf 2, tb_demux 1.5, tb_vga 1 for each rspread, tb_bias
-1, tb_ctle under 1, channel 2; the logic's unit benches 2 minutes before the sign-off.
+Cost of that run: 1,532 s of wall time for the whole CI (26 minutes, against the aim of 30 and the
+ceiling of 60), 180 CPU minutes in all (user 10,703 s, system 75 s; the budget is 200, so there is
+little room for the model and logic benches still to come). Wall time of each bench a corner, all
+side by side on 8 cores (read from the earlier run's folders, 631509d; the same benches): lane 24
+minutes (its two counted runs 16 of them), offset 9-11, tb_slicer 6-7, tb_clkbuf 2, tb_demux 1.5,
+tb_vga 1 for each rspread, tb_bias 1, tb_ctle under 1, channel 2; the logic's unit benches 2
+minutes before the sign-off.
 
 Plots: doc/channel_loss.png (`python3 bench/plot_channel.py`, the channel deck at tt),
-doc/eye_tt.png (`python3 bench/plot_eye.py` on the tt lane folder of the run above).
+doc/eye_tt.png (`python3 bench/plot_eye.py` on the tt lane folder of the run of 631509d, whose
+lane figures are those above).
 
 ## The two commands
 
