@@ -61,15 +61,16 @@ edge. The first two words after en rises carry nothing; d stays low while en = 0
 
 ## Blocks
 
-Figures from each block's bench, `signoff sim signoff/komrix.toml tb_NAME --corner C`, as its
-designer ran it at the commit named (the whole sign-off run's figures are in the README).
-tt | ss_0v665_125c | ss_0v665_m40c | ff_0v735_m40c.
+Figures from each block's bench, at the run each row names: the sign-off run of 2238059 (`bash
+.ci/run` on a clean clone, four corners), or `signoff sim signoff/komrix.toml tb_NAME --corner C`
+as the block's designer ran it at the commit named; the sign-off run met every row of these
+benches but slicer_lsb_drift (signoff/pending). tt | ss_0v665_125c | ss_0v665_m40c | ff_0v735_m40c.
 
 | Block | Circuit | Figures (tt / ss hot / ss cold / ff) |
 |---|---|---|
-| rx_term | 2 x 50 ohm {rspread} to vcm, 4 pF on vcm; no transistor | 50 / 57.5 / 57.5 / 42.5 ohm a leg |
-| rx_bias | vcm ladder (5/7 vdd, 6.25 uA); two replica loops (symmetrical OTAs) for nb_ctle and nb_vga, a 5-transistor OTA loop for vr, 2 pF on each line; 38 transistors | unit-current error -0.2 / +1.3 / -0.6 / -0.8 %; vcm error under 1 mV; 0.177 mW at tt (first landing's runs; block unchanged) |
-| rx_ctle | slvt pair 160 fins a side, two tails of 40 units, Rs 800 ohm, boost caps 40/80/160/320 fF a side with scaled switches, loads 240 ohm; 13 transistors | peaking code 15: 11.6 / 10.2 / 12.0 / 12.1 dB; bandwidth into the VGA's 30 fF: 24.9 GHz at ff (tb_ctle, ee77409); 1.20 mW at tt |
+| rx_term | 2 x 50 ohm {rspread} to vcm, 4 pF on vcm; no transistor | 50 / 57.5 / 57.5 / 42.5 ohm a leg (tb_term in the sign-off run of 2238059) |
+| rx_bias | vcm ladder (5/7 vdd, 6.25 uA); two replica loops (symmetrical OTAs) for nb_ctle and nb_vga, a 5-transistor OTA loop for vr, 2 pF on each line; 38 transistors | unit-current error -0.7 to +1.3 % over the four corners; vcm error under 0.9 mV; 0.177 mW at tt (tb_bias in the sign-off run of 2238059) |
+| rx_ctle | slvt pair 160 fins a side, two tails of 40 units, Rs 800 ohm, boost caps 40/80/160/320 fF a side with scaled switches, loads 240 ohm; 13 transistors | peaking code 0: -0.53 / -0.66 / -0.73 / -0.37 dB; code 15: 11.2 / 9.6 / 11.5 / 11.7 dB; flat-code bandwidth into the VGA's 30 fF: 21.1 / 18.6 / 18.2 / 24.9 GHz; compression 0.6 / 1.5 / 3.5 / 1.1 %; 1.20 mW at tt; output common mode within 7.4 mV over rspread 0.85-1.15 (tb_ctle in the sign-off run of 2238059, `bash .ci/run`) |
 | rx_vga | degenerated rvt pair (576 fins, 70 ohm with 130 fF), 125 ohm loads, four binary gain shunts on PMOS switches, a common-mode loop to 23/35 vdd; zero ties each output to its source and shorts the pair; 27 transistors | gain -1.26 to +5.82 dB at tt, steps <= 0.74 dB; bandwidth into 13 x 5.03 fF 23.8 / 20.0 / 19.4 / 27.0 GHz; compression at 0.4 Vppd out 2.2 / 3.6 (3.9 at rspread 0.85) / 2.3 / 1.5 %; common-mode error <= 15.5 mV; 2.75 mW at tt; input 27.4 fF a side (29.9 at ff) (commit 39e77db) |
 | rx_slicer | StrongARM with a side pair equal to its input pair (slvt, 64 fins, 600 ohm degeneration in each branch), its gates on two complementary 7-bit R-2R ladders through a 28 ns filter, the sign by four transmission gates; AC-coupled inputs; output inverters and a 4-transistor latch; 45 transistors | LSB 3.06 / 2.93 / 2.88 / 3.25 mV; range 412 / 386 / 390 / 471 mV; resolve (1 mV) 49 / 66 / 59 / 37 ps; aperture width 0.18 / 0.24 / 0.21 / 0.14 UI; small-input aperture 3.0 / 3.4 / 4.7 / 2.2 ps; kickback <= 0.07 mV; 8.6 fJ a decision at tt; clock pin 2.6 / 2.3 / 2.2 / 3.1 fF (commit 4881b04) |
 | rx_clkbuf | four chains: NAND(ck, en), then three inverters; a 28-fin gate pair on p1..p3 equal to the slicer clock pin as measured; 46 transistors | phase error 0.15 / 0.18 / 0.15 / 0.14 ps; duty 49.7-49.9 %; edges 6.6 / 9.8 / 7.4 / 5.0 ps; insertion delay 22.8 / 28.9 / 25.7 / 18.7 ps; 0.25 mW at tt (commit 55b4604) |
@@ -81,7 +82,8 @@ Insertion delay of the clock buffers at -40 / 25 / 125 C: tt 21.6 / 22.8 / 24.3 
 Slicer mismatch (the slicer's own draw runs at tt while it was designed, not a sign-off bench):
 raw offset sigma about 15-16 mV over about 30 draws (budget 12 mV, signoff/pending); the offset
 bench's four named draws give raw 37.5 mV worst, trimmed 2.3 mV worst, steps <= 3.4 mV, LSB match
-3.6% (budget 2%) at tt (`python3 bench/offset.py --standalone tt_0v70_25c`, slicer of 4881b04).
+3.6% (budget 2%) at tt, and at most 40.5, 4.4, 4.7 mV and 4.7% over the four corners (the sign-off
+run of 2238059; the README's table).
 
 ## Energy
 
