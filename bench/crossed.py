@@ -19,15 +19,19 @@ locked corners of signoff/komrix.limits.toml are not rerun. Method, in the order
    starts "Error" and the decks' own "FAILED": each is a bench that did not run, never a pass
    (ASAP7 aborts with exit code 0). A singular-matrix warning inside gmin stepping that goes
    on to converge is no failure; a run it stops shows one of these words.
-3. signoff's row lines ("row NAME, met ...: FIGURE (at least A, at most B) at ...") give each
-   row's limits, and its values.csv every figure at every crossing (and at each `at` point of
-   a row, such as the output common modes' rspread); each figure is held to its row's limits
-   here, crossing by crossing, since signoff's words name only the worst. A row with no
-   figure at a crossing is a bench that did not run there.
+3. Each row of the bench (its [[spec]] in the files that signoff/crossed.toml includes) is held
+   to its min and max at each crossing, from the figures each run printed ("name = number" in
+   its ngspice log, run folder CROSSING, or CROSSING_rspread_X at each `at` point of a row,
+   such as the output common modes'), since signoff's row lines name only the worst. An `at`
+   point of one row (rspread 0.85, 1.0 or 1.15 with the crossing's own cspread) crosses the
+   resistors against the capacitors: signoff judges only the row that asked for it; here every
+   row of the bench is held there too, marked "[an at point]", unless the point repeats the
+   crossing's own rspread. A row limited to tt (power) is marked so. A row with
+   no figure at a crossing is a bench that did not run there.
 4. DIR/summary.md: the bench x crossing table (met, or each missed row with its figure, or not
    run), then the CPU seconds of each bench's signoff call (children's user + system time).
 
-Exits non-zero when any bench did not run or left a row without a figure; a missed row alone
+--judge-only reads an earlier sweep's folders again (its CPU counted as 0). Exits non-zero when any bench did not run or left a row without a figure; a missed row alone
 is a result of the sweep, recorded, and does not fail it.
 """
 import argparse
@@ -38,6 +42,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 
 CONFIG = "signoff/crossed.toml"
 
@@ -60,30 +65,69 @@ BENCHES = [
     ("channel", ["tt_0v70_25c_rc115", "tt_0v70_25c_rc085"]),
 ]
 
+CORNERS = {}    # crossing -> its params, from signoff/crossed.toml
+
+
+def load_corners(path):
+    with open(path, "rb") as f:
+        conf = tomllib.load(f)
+    return {c["name"]: c.get("params", {}) for c in conf.get("corner", [])}
+
+
 BAD_LOG = re.compile(r"[Aa]borted|[Tt]imestep too small|FAILED|^Error")
-ROW = re.compile(r"^row (\S+), [^:]*: (\S+) \S* ?\((.*?)\) at ")
-LEAST = re.compile(r"at least (\S+?)(,|$)")
-MOST = re.compile(r"at most (\S+?)(,|$)")
 
 
-def parse_limit(text):
-    """(min, max) from signoff's words: "at least 42.5, at most 57.5", "at most 20", "no limit"."""
-    lo, hi = LEAST.search(text), MOST.search(text)
-    return (float(lo.group(1)) if lo else None, float(hi.group(1)) if hi else None)
+def load_rows(path, seen=None):
+    """Every [[spec]] row of a configuration and of the files it includes, by name."""
+    seen = seen if seen is not None else set()
+    if path in seen:
+        return {}
+    seen.add(path)
+    with open(path, "rb") as f:
+        conf = tomllib.load(f)
+    inc = conf.get("include", [])
+    rows = {}
+    for sub in [inc] if isinstance(inc, str) else inc:
+        rows.update(load_rows(sub, seen))
+    for row in conf.get("spec", []):
+        rows[row["name"]] = row
+    return rows
 
 
-def read_values(path):
-    """(row, where, value) of every figure that signoff judged, from its values.csv."""
-    out = []
-    if not os.path.exists(path):
-        return out
-    with open(path) as f:
-        for rec in csv.DictReader(f):
-            try:
-                out.append((rec["row"], rec["where"], float(rec["value"])))
-            except ValueError:
-                out.append((rec["row"], rec["where"], float("nan")))
-    return out
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def read_figures(out, bench):
+    """{where: {figure: value}} from every run folder's ngspice log (lines "name = number", as
+    signoff reads them; the last one counts). WHERE is the crossing, with " rspread=X" for a
+    row's `at` point (folder CROSSING_rspread_X)."""
+    figures = {}
+    top = os.path.join(out, bench, "spec", bench)
+    if not os.path.isdir(top):
+        return figures
+    for folder in sorted(os.listdir(top)):
+        corner, _, at = folder.partition("_rspread_")
+        where = corner + (" rspread=" + at if at else "")
+        figs = {}
+        log = os.path.join(top, folder, "run.log")
+        if os.path.exists(log):
+            with open(log, errors="replace") as f:
+                for line in f:
+                    m = FIGURE.match(line)
+                    if m:
+                        try:
+                            figs[m.group(1)] = float(m.group(2))
+                        except ValueError:
+                            pass
+        figures[where] = figs
+    return figures
+
+
+def same_as_crossing(where, crossing):
+    """True when an `at` point (" rspread=X") repeats the crossing's own rspread."""
+    at = dict(kv.split("=") for kv in where.split()[1:])
+    own = CORNERS.get(crossing, {})
+    return all(abs(float(v) - own.get(k, float("nan"))) < 1e-9 for k, v in at.items())
 
 
 def children_cpu():
@@ -132,11 +176,15 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--benches", default="")
     ap.add_argument("--crossings", default="")
+    ap.add_argument("--judge-only", action="store_true",
+                    help="judge the folders and logs of an earlier sweep in --out again, running nothing")
     args = ap.parse_args()
     only_b = set(filter(None, args.benches.split(",")))
     only_c = set(filter(None, args.crossings.split(",")))
     os.makedirs(args.out, exist_ok=True)
 
+    rows = load_rows(CONFIG)
+    CORNERS.update(load_corners(CONFIG))
     table = {}      # (bench, crossing) -> list of cell words
     cost = []
     failed = False
@@ -146,30 +194,45 @@ def main():
         crossings = [c for c in crossings if not only_c or c in only_c]
         if not crossings:
             continue
-        rc, cpu, wall, words = run_bench(bench, crossings, args.out, args.jobs)
+        if args.judge_only:
+            if not os.path.exists(os.path.join(args.out, bench + ".log")):
+                continue
+            rc, cpu, wall = 0, 0.0, 0.0
+        else:
+            rc, cpu, wall, _ = run_bench(bench, crossings, args.out, args.jobs)
         cost.append((bench, len(crossings), cpu, wall, rc))
         print(f"{bench}: exit {rc}, {cpu:.0f} CPU s, {wall:.0f} s wall, {len(crossings)} crossings",
               flush=True)
         seen = {c: [] for c in crossings}
-        limits = {}
-        for line in words:
-            m = ROW.match(line.strip())
-            if m:
-                limits[m.group(1)] = parse_limit(m.group(3))
-            elif line.startswith("row "):
-                seen[crossings[0]].append("unread row line: " + line.strip()[:100])
-                failed = True
-        values = read_values(os.path.join(args.out, bench, "spec", "values.csv"))
-        for name, (lo, hi) in sorted(limits.items()):
+        figures = read_figures(args.out, bench)
+        for name, row in sorted(rows.items()):
+            if not row["figure"].startswith(bench + "."):
+                continue
+            fig = row["figure"].split(".", 1)[1]
+            lo, hi = row.get("min"), row.get("max")
+            tag = " [a tt-only row]" if row.get("corners") else ""
             for c in crossings:
-                got = [(w, v) for (r, w, v) in values if r == name and w.split()[0] == c]
-                if not got:
+                # a row with `at` is judged at its points only; the others at the crossing and
+                # at every other row's `at` point that differs from it (an rspread point there
+                # crosses the resistors against the capacitors: signoff judges only the row
+                # that asked for it, this sweep judges them all and marks them so)
+                wheres = [w for w in figures if w.split()[0] == c
+                          and (" " in w or "at" not in row)
+                          and not (" " in w and "at" not in row and same_as_crossing(w, c))]
+                if not wheres:
                     seen[c].append(f"no figure for {name}")
                     failed = True
-                for w, v in got:
+                for w in wheres:
                     at = " (" + w.split(None, 1)[1] + ")" if " " in w else ""
-                    if (lo is not None and v < lo) or (hi is not None and v > hi):
-                        seen[c].append(f"missed {name}{at}: {v:.4g}")
+                    v = figures[w].get(fig)
+                    if v is None or v != v:
+                        seen[c].append(f"no figure for {name}{at}")
+                        failed = True
+                    elif row.get("stretch"):
+                        continue
+                    elif (lo is not None and v < lo) or (hi is not None and v > hi):
+                        mark = " [an at point]" if at and "at" not in row else ""
+                        seen[c].append(f"missed {name}{at}: {v:.4g}{tag}{mark}")
         for where, line in bad_logs(args.out, bench):
             corner = next((c for c in crossings if where.startswith(c)), None)
             key = corner if corner else crossings[0]
