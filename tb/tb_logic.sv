@@ -316,7 +316,7 @@ module tb_logic;
     check(ran, $sformatf("%s: the count did not end (clk2g stopped?)", what));
     check(errs == 0, $sformatf("%s: %0d errors in %0d symbols (alignment %0d; misses at -2..2: %0d %0d %0d %0d %0d)",
                                what, errs, counted, shift, miss[0], miss[1], miss[2], miss[3], miss[4]));
-    note($sformatf("%s: trained in %.2f us (boost %0d, gain %0d, phase %0d; the instant %+.2f UI from the pulse's peak), %0d errors in %0d symbols",
+    note($sformatf("%s: trained in %.2f us (boost %0d, gain %0d, phase %0d; the instant %.2f UI from the pulse's peak), %0d errors in %0d symbols",
                    what, us, b, g, phase, u_lane.inst_u - $floor(u_lane.inst_u + 0.5), errs,
                    counted));
   endtask
