@@ -3,13 +3,18 @@
 model/rx_lane_model.sv reads at run time (architecture, "Model").
 
     python3 model/fit.py -o FIT                       under signoff ($SIGNOFF_HEADER, _NETLIST, _DIR)
+    python3 model/fit.py --header H --netlist N [--netlist N ...] --corner NAME --vdd V --temp T
+                         --dir DIR -o FIT             bench/model_run.py's fit_corner (lane.py)
     python3 model/fit.py --standalone CORNER --dir DIR -o FIT   while designing (header from the limits)
+  and in each: [--points all|own] [--draw NAME] [--jobs 1|2]
 
 Method, in the order it runs. Every deck is built on the corner's header (models, corner
 parameters) with its .temp and vdd replaced by the fit point's; the fit points are -40, 25 and
 125 C by 0.665, 0.700 and 0.735 V (the specification's span, review P4) at the corner's process
 and passive spread (--points all, the model bench), or the corner's own point alone (--points
-own, the lane bench: architecture, "Model"). The fit file names each record's bench.
+own, the lane bench: architecture, "Model"). The fit file names each record's bench. Two
+ngspice run side by side (--jobs), one thread each: steps 1-2 beside the own point's 4-5, then
+the other points and the draw, one task each.
 
 1. front end at the corner's own point (two ngspice runs): chains rx_ctle -> rx_vga on one
    rx_bias, each with the lane's loads (wire, route, thirteen slicer inputs), driven from one
@@ -30,34 +35,52 @@ own, the lane bench: architecture, "Model"). The fit file names each record's be
    H_b = H_b(own) * H_8,8(point) / H_8,8(own), and Y_sat scales as the chain's Y_sat.
    Each h_fe(b) is the inverse transform (raised-cosine roll-off from 32 to 64 GHz) on the
    UI/64 grid, kept from 2 UI before its zero time (the band-limited response rings early).
-4. slicer (bisections inside .control; vcm and vr from rx_bias's operating point at the point,
-   as ideal sources, so each trial's operating point is the slicer's alone): thresholds at
-   (s, m) = (0, 40) and (1, 40), offset = their mean, LSB = their difference / 80; t_ap, the
-   instant after the clk pin's 50% rising point at which a 20 mV step about the offset is
-   decided (a small input near the threshold, review L5). At the corner's own point also the
-   window (review L3): a 300 mV step (-150 to +150 mV, and back) against the code nearest
-   +100 mV. The rising step is decided high while the weight before it is below
-   (150 - thr)/300, the falling step while it is above (150 + thr)/300, so the two flip
-   instants are two quantiles of the decision's weighting; a Gaussian through them gives
-   sigma (10-90% width 2.563 sigma), used at every point. At the other points the searches
-   start in a narrow bracket about the own point's figures and widen when it does not hold.
+4. slicer (bisections inside .control, one decision a transient, steps of 1 ps at most; vcm
+   and vr from rx_bias's operating point at the point, as ideal sources, so each trial's
+   operating point is the slicer's alone): thresholds at (s, m) = (0, 40) and (1, 40),
+   offset = their mean, LSB = their difference / 80; t_ap, the instant after the clk pin's 50%
+   rising point at which a 20 mV step about the offset is decided (a small input near the
+   threshold, review L5). At the corner's own point also the window (review L3): a 300 mV step
+   (-150 to +150 mV, and back) against the code nearest +100 mV. The rising step is decided
+   high while the weight before it is below (150 - thr)/300, the falling step while it is above
+   (150 + thr)/300, so the two flip instants are two quantiles of the decision's weighting; a
+   Gaussian through them gives sigma (10-90% width 2.563 sigma), used at every point. At the
+   other points the searches start in a narrow bracket about the own point's figures and widen
+   when it does not hold.
 5. clock buffers: a slicer's clk pin as a capacitance (the charge of one rising edge over
    vdd); rx_clkbuf into 4 (p0) or 3 pins, the demux's pin (0.3 fF), wire and route; t_clk,k
    is the delay from ck_k's 50% rising point to p_k's, the mean over the last 0.5 ns.
-
-The mismatch draw (per-slicer offsets and LSBs, the vop/von offset, per-phase skews) is not
-measured here yet: its records are written as zero (no draw), and named as such.
+6. the mismatch draw (--draw NAME: komrix-lane; review L6, P1), at the own point only, applied
+   by the model at every point. A draw is a table (bench/draw.py): each transistor's offset
+   follows from the draw's name and its hierarchical name in the lane (xs3.n1, xbias.n32), and
+   each deck here sets it by `alter` after reading the netlist. Each figure is the same deck's
+   with the draw less its figure with no draw, so the model adds what the draw moves:
+   - slicers: rx_bias under the draw gives the lines (bench/offset.py's bias_lines); the
+     thirteen slicers xs0..xs12 in one deck a code, thresholds at (0, 40) and (1, 40) by
+     bench/offset.py's bisection (one decision a transient, +-48 mV in 7 trials: 0.375 mV;
+     a result at its span's edge measured again over a wider span); offset_i and LSB_i as in
+     step 4. A slicer sees only its own devices and ideal sources, so its figure equals a deck
+     of its own: printed per slicer (draw_slc_off), the figure the lane deck must reproduce.
+     The no-draw reference: the same decks, two slicers, no draw.
+   - vop/von: rx_ctle -> rx_vga at boost 8, gain 8 on rx_bias, inputs at vcm, all three under
+     the draw: v(vop) - v(von) at the operating point (draw_vos).
+   - clocks: step 5's deck with rx_clkbuf under the draw: t_clk,k less the own point's
+     (draw_skew).
+   With no draw its records are zero offsets and skews and unit LSB factors.
 
 Cost: the script prints fit_cpu_s (ngspice CPU seconds, all runs) and the count of runs.
 It exits non-zero on a missing file, an ngspice error or abort (read from the log, since
-ngspice exits 0 when ASAP7 steps collapse), a search that did not bracket, or a fit that
-failed. It writes no cache.
+ngspice exits 0 when ASAP7 steps collapse), a device whose draw it cannot apply or read back,
+a search that did not bracket, or a fit that failed. It writes no cache. The fit file's first
+line names the command and the commit that wrote it.
 """
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
 import sys
+import threading
 
 import numpy as np
 
@@ -65,6 +88,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import lane  # noqa: E402  (run_ngspice, read_table, pulse_from_h, bits: read-only helpers)
 from lane import BenchError, bits, read_table  # noqa: E402
+import draw  # noqa: E402  (a named draw as a table, review P1)
+import offset  # noqa: E402  (the offset bench's bisection under a draw: read-only helpers)
 
 UI = lane.UI
 EDGE = lane.EDGE
@@ -86,11 +111,17 @@ BLOCKS = ["rx_term", "rx_bias", "rx_ctle", "rx_vga", "rx_slicer", "rx_clkbuf"]
 RUNS = {"count": 0, "cpu": 0.0}
 
 
+LOCK = threading.Lock()
+
+
 def ngspice(run, name, deck):
+    """One ngspice run (bench/lane.py's runner: errors and aborts read from the log); its CPU
+    seconds are counted. Two run side by side at most (JOBS), each under its own name."""
     text = lane.run_ngspice(run, name, deck)
-    RUNS["count"] += 1
-    RUNS["cpu"] += lane.LAST_CPU[0]
-    print(f"# run {name}: {lane.LAST_CPU[0]:.1f} CPU s", file=sys.stderr)
+    with LOCK:
+        RUNS["count"] += 1
+        RUNS["cpu"] += lane.CPU[name]
+    print(f"# run {name}: {lane.CPU[name]:.1f} CPU s", file=sys.stderr)
     return text
 
 
@@ -114,6 +145,20 @@ def setup(args):
         cells = pathlib.Path(args.cells).resolve() if args.cells else ROOT / "analog"
         nets = [cells / f"{b}.sp" for b in BLOCKS]
         corner = {"name": c["name"], "vdd": c["vdd"], "temp": c["temp"], "process": c["process"]}
+    elif args.header:
+        # bench/model_run.py's fit_corner(): the header and netlists that lane.py names
+        if not (args.corner and args.vdd is not None and args.temp is not None and args.netlist):
+            raise BenchError("--header needs --netlist, --corner, --vdd and --temp")
+        run = pathlib.Path(args.dir or ".").resolve()
+        run.mkdir(parents=True, exist_ok=True)
+        hpath = pathlib.Path(args.header)
+        if not hpath.is_file():
+            raise BenchError(f"missing file {hpath}")
+        base = hpath.read_text()
+        nets = [pathlib.Path(n) for n in args.netlist]
+        corners = lane.corners_from_limits()
+        process = corners[args.corner]["process"] if args.corner in corners else args.corner.split("_")[0]
+        corner = {"name": args.corner, "vdd": float(args.vdd), "temp": float(args.temp), "process": process}
     else:
         need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
         miss = [n for n in need if not os.environ.get(n)]
@@ -466,7 +511,7 @@ def fit_slicer(run, base, nets, temp, vdd, tag, lines, window, guess=None):
         for (lo, hi), steps in tries:
             body = "\n".join([".param vin=0", "Vip inp vcm PWL(0 0 2p {vin/2})", "Vin inn vcm PWL(0 0 2p {-vin/2})",
                               ".control", f"let vdd_half = {vdd / 2}",
-                              *bisect("vin", lo, hi, steps, "1p 330p 0 2p", "hi", "threshold_v"), ".endc"])
+                              *bisect("vin", lo, hi, steps, "1p 330p 0 1p", "hi", "threshold_v"), ".endc"])
             text = ngspice(run, f"fit_slc_{tag}_s{s}", slicer_deck(lines, nets, hdr, f"slicer threshold s={s} m=40", s, 40, body))
             mt = re.search(r"threshold_v\s+(\S+)", text)
             if not mt:
@@ -524,11 +569,18 @@ def slicer_pin(run, hdr, nets, lines, vdd, tag):
     return c
 
 
-def fit_clock(run, base, nets, temp, vdd, tag, lines):
+def fit_clock(run, base, nets, temp, vdd, tag, lines, rows=None, cpin=None):
     """rx_clkbuf into its loads: on p_k, its slicers' clk pins (4 on p0, 3 on p1..p3) as the
-    capacitance measured above, the demux's pin inverter (0.3 fF), wire and route."""
+    capacitance measured above, the demux's pin inverter (0.3 fF), wire and route. rows: a
+    draw's table for the buffers (instance xk), applied by alter; cpin: the pin, if measured.
+    Returns (t_clk,k for k = 0..3, the pin's capacitance)."""
     hdr = header_at(run, base, temp, vdd)
-    cpin = slicer_pin(run, hdr, nets, lines, vdd, tag)
+    if cpin is None:
+        cpin = slicer_pin(run, hdr, nets, lines, vdd, tag)
+    alters, want = [], {}
+    if rows:
+        chk, want = draw.check_lines(rows)
+        alters = draw.alter_lines(rows) + chk
     deck = [f"* KOMRIX model fit: clock buffers, {temp:g} C {vdd:g} V", includes(hdr, nets),
             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
             "Xk ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd 0 rx_clkbuf"]
@@ -536,9 +588,14 @@ def fit_clock(run, base, nets, temp, vdd, tag, lines):
         deck += [f"Cs_p{k} p{k} 0 {n * cpin:.5g}", f"Cd_p{k} p{k} 0 0.3f", f"Cw_p{k} p{k} 0 {{cwire}}",
                  f"Cr_p{k} p{k} 0 {{cwire*2e-15/0.15e-15}}"]
     deck += [lane.clock_sources(0.0), lane.OPTIONS_TRAN,
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *alters,
              "tran 1p 1.0n 0 2p", "wrdata clk_%s.dat v(p0) v(p1) v(p2) v(p3)" % tag, ".endc", ".end", ""]
-    ngspice(run, f"fit_clk_{tag}", "\n".join(deck))
+    text = ngspice(run, f"fit_clk_{tag}", "\n".join(deck))
+    if want:
+        try:
+            draw.verify(text, want)
+        except draw.DrawError as e:
+            raise BenchError(f"clock {tag}: {e}")
     t, cols = read_table(run / f"clk_{tag}.dat", ["p0", "p1", "p2", "p3"])
     out = []
     for k in range(4):
@@ -547,13 +604,165 @@ def fit_clock(run, base, nets, temp, vdd, tag, lines):
         if len(e) == 0:
             raise BenchError(f"clock {tag}: no rising edge on p{k}")
         out.append(float(np.mean((e - (k * UI + EDGE / 2)) % TCK)))
-    print(f"# clock {tag}: slicer clk pin {cpin * 1e15:.2f} fF, t_clk {', '.join(f'{d * 1e12:.2f}' for d in out)} ps")
+    print(f"# clock {tag}: slicer clk pin {cpin * 1e15:.2f} fF, t_clk {', '.join(f'{d * 1e12:.3f}' for d in out)} ps")
+    return out, cpin
+
+
+# ----------------------------------------------------------------------------------------
+# 6. the mismatch draw (review L6, P1)
+# ----------------------------------------------------------------------------------------
+
+DRAW_SPAN, DRAW_K = 48e-3, 7    # thresholds under the draw: +-48 mV (3 sigma of a raw offset
+                                # of 16 mV) about the no-draw threshold, 0.375 mV resolution
+REF_SPAN, REF_K = 12e-3, 7      # the same with no draw, about the fit's own figures: 0.09 mV
+DRAW_CODE = 40                  # thresholds at (0, 40) and (1, 40), as the fit's step 4
+
+
+def draw_sar(run, cells, name, tag, probes, lines, vdd, k, start, draw_on):
+    """bench/offset.py's bisection (one decision a transient, all probes at once, a result at a
+    span's edge measured again over a wider span), with the draw on or off. Probes: (slicer,
+    s, m, centre, half span); returns {slicer: threshold}."""
+    result, moved, todo = {}, {}, list(probes)
+    for attempt in range(5):
+        title = f"model fit, draw {name if draw_on else 'none'}, {tag}, attempt {attempt}"
+        nodes = offset.start_nodes(*start, todo) if start else None
+        deck, want = offset.sar_deck(cells, name, title, todo, lines, vdd, k, nodes, draw_on=draw_on)
+        rname = f"fit_draw_{tag}_{attempt}"
+        text = ngspice(run, rname, deck)
+        if draw_on:
+            offset.read_back(text, want, title)
+        again = []
+        for i, s, m, c, h in todo:
+            mt = re.search(rf"^sarout{i}\s+(\S+)", text, re.M)
+            if not mt:
+                raise BenchError(f"{title}: no result for slicer {i}")
+            a = float(mt.group(1))
+            edge = np.sign(a) if abs(a) >= 1 - 1.5 * 2.0 ** -k else 0
+            if edge and edge != -moved.get(i, 0):
+                again.append((i, s, m, c + 1.5 * h * edge, 2 * h))
+                moved[i] = edge
+            else:
+                result[i] = c + h * a
+        if not again:
+            return result
+        todo = again
+    raise BenchError(f"draw {name}, {tag}: slicers {[p[0] for p in todo]} not bracketed after four widenings")
+
+
+def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
+    """The draw's records at the corner's own point, each against the same measurement with no
+    draw, so that the model adds only what the draw moves:
+      slicers  every transistor of xs0..xs12 under the draw (bench/draw.py: its value from the
+               draw's name and the device's name in the lane), rx_bias's lines (vcm, vr, ...)
+               from rx_bias under the draw: thresholds at (0, 40) and (1, 40) by bench/offset.py's
+               bisection, all thirteen in one deck a code; offset_i their mean, LSB_i their
+               difference / 80. A slicer has only its own devices and ideal sources about it,
+               so each slicer's figure is the one in a deck of its own. Records: draw_off_i =
+               offset_i - offset (no draw, same decks), draw_lsb_i = LSB_i / LSB (no draw), and
+               draw_slc_off, the offsets themselves (the lane bench compares one slicer, L6).
+      vop/von  rx_ctle -> rx_vga at boost 8, gain 8 (the acquisition codes) on rx_bias, inputs
+               at vcm, all three under the draw: v(vop) - v(von) at the operating point, less
+               the same with no draw.
+      clocks   rx_clkbuf under the draw (step 5's deck): t_clk,k less the no-draw deck's."""
+    temp, vdd = corner["temp"], corner["vdd"]
+    hdr = header_at(run, base, temp, vdd)
+    cells = offset.Cells(hdr, nets, src_dir)
+    out = {}
+    # --- slicers: rx_bias's lines under the draw, the code response and the draw's operating point
+    lines_d = offset.bias_lines(run, cells, name)
+    lines_0 = bias_lines(run, base, nets, temp, vdd, own_tag)
+    lines_0 = {k: lines_d[k] if k not in lines_0 else lines_0[k] for k in lines_d}
+    delta, nominal = offset.code_response(run, cells, lines_0, vdd)
+    sl = range(13)
+    try:
+        op = offset.op_nodes(run, cells, name, lines_d, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl],
+                             limit=offset.OP_LIMIT)
+    except offset.BenchError as e:
+        if "Timestep too small" not in str(e) and "operating point too slow" not in str(e):
+            raise
+        op = offset.op_nodes(run, cells, name, lines_d, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], start=nominal)
+    off0, lsb0 = own_slc[0], own_slc[1]
+    thr0 = {0: off0 + DRAW_CODE * lsb0, 1: off0 - DRAW_CODE * lsb0}
+    # the same decks with no draw: two slicers (0, 40) and (1, 40), the lines with no draw
+    ref = draw_sar(run, cells, name, "ref", [(0, 0, DRAW_CODE, thr0[0], REF_SPAN), (1, 1, DRAW_CODE, thr0[1], REF_SPAN)],
+                   lines_0, vdd, REF_K, (nominal, delta), draw_on=False)
+    r_off, r_lsb = (ref[0] + ref[1]) / 2, (ref[0] - ref[1]) / (2 * DRAW_CODE)
+    t = {}
+    for sgn in (0, 1):
+        t[sgn] = draw_sar(run, cells, name, f"s{sgn}", [(i, sgn, DRAW_CODE, thr0[sgn], DRAW_SPAN) for i in sl],
+                          lines_d, vdd, DRAW_K, (op, delta), draw_on=True)
+    d_off = [(t[0][i] + t[1][i]) / 2 for i in sl]
+    d_lsb = [(t[0][i] - t[1][i]) / (2 * DRAW_CODE) for i in sl]
+    if min(d_lsb) <= 0:
+        raise BenchError(f"draw {name}: a slicer's LSB is not positive: {d_lsb}")
+    out["slc_off"] = d_off
+    out["off"] = [o - r_off for o in d_off]
+    out["lsb"] = [x / r_lsb for x in d_lsb]
+    print(f"# draw {name}: no-draw reference in the same decks: offset {r_off * 1e3:.3f} mV, LSB "
+          f"{r_lsb * 1e3:.4f} mV (the fit's step 4: {off0 * 1e3:.3f} mV, {lsb0 * 1e3:.4f} mV)")
+    print(f"# draw {name}: rx_bias lines " + ", ".join(f"{k} {v:.4f} V" for k, v in lines_d.items()))
+    for i in sl:
+        print(f"# draw {name}: slicer {i} (xs{i}), in a deck of its own: offset {d_off[i] * 1e3:.3f} mV, "
+              f"LSB {d_lsb[i] * 1e3:.4f} mV (x {out['lsb'][i]:.4f} of the no-draw LSB)")
+    # --- vop/von: the chain under the draw
+    text_net = "\n".join(pathlib.Path(n).read_text() for n in nets)
+    try:
+        rows = draw.table(name, [("xbias", "xb", "rx_bias"), ("xctle", "xk_c", "rx_ctle"),
+                                 ("xvga", "xk_v", "rx_vga")], text_net, src_dir)
+    except draw.DrawError as e:
+        raise BenchError(f"draw {name}: {e}")
+    chk, want = draw.check_lines(rows)
+    vos = {}
+    for tag, alters in (("none", []), ("draw", draw.alter_lines(rows) + chk)):
+        deck = [f"* KOMRIX model fit: the front end's output offset, draw {tag}", includes(hdr, nets), *BIAS,
+                "Vd vd 0 0", "Eip fip vcm vd 0 0.5", "Ein fin vcm vd 0 -0.5", *chain("k_", "fip", "fin", 8, 8),
+                lane.OPTIONS, ".control", *alters, "op", "print v(k_op) v(k_on)", ".endc", ".end", ""]
+        text = ngspice(run, f"fit_draw_vos_{tag}", "\n".join(deck))
+        if tag == "draw":
+            try:
+                draw.verify(text, want)
+            except draw.DrawError as e:
+                raise BenchError(f"draw {name}, front end: {e}")
+        v = {}
+        for node in ("k_op", "k_on"):
+            mt = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)
+            if not mt:
+                raise BenchError(f"draw {name}: no operating point of {node}")
+            v[node] = float(mt.group(1))
+        vos[tag] = v["k_op"] - v["k_on"]
+    out["vos"] = vos["draw"] - vos["none"]
+    print(f"# draw {name}: vop - von at zero input, boost 8, gain 8: {vos['draw'] * 1e3:.3f} mV "
+          f"(no draw {vos['none'] * 1e3:.3f} mV)")
+    # --- clocks: rx_clkbuf under the draw
+    try:
+        rows = draw.table(name, [("xclk", "xk", "rx_clkbuf")], text_net, src_dir)
+    except draw.DrawError as e:
+        raise BenchError(f"draw {name}: {e}")
+    k0, cpin = clk_own
+    kd, _ = fit_clock(run, base, nets, temp, vdd, own_tag + "_draw", None, rows=rows, cpin=cpin)
+    out["skew"] = [kd[k] - k0[k] for k in range(4)]
+    print(f"# draw {name}: clock skews " + ", ".join(f"{x * 1e12:.3f}" for x in out["skew"]) + " ps")
     return out
 
 
 # ----------------------------------------------------------------------------------------
 # the fit file
 # ----------------------------------------------------------------------------------------
+
+def source_commit():
+    """The commit of the tree, and the fit's own sources that differ from it."""
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "model/fit.py", "analog", "bench/lane.py",
+                                "bench/offset.py", "bench/draw.py", "bench/channel.sp"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git)"
+    dirty = [ln[3:] for ln in dirty if ln.strip()]
+    return head + (f" with changes in {', '.join(dirty)}" if dirty else "")
+
 
 def rec(out, key, values, fmt="{:.7g}"):
     vals = list(values)
@@ -568,33 +777,76 @@ def main():
     ap.add_argument("--points", choices=("all", "own"), default="all",
                     help="all: the 3 x 3 temperature and supply points (model bench); own: the corner's own point (lane bench)")
     ap.add_argument("-o", "--output", required=True, help="the fit file to write")
+    ap.add_argument("--header", help="the corner's header (bench/model_run.py's fit_corner)")
+    ap.add_argument("--netlist", action="append", help="with --header: a netlist of the cells (repeat)")
+    ap.add_argument("--corner", help="with --header: the corner's name")
+    ap.add_argument("--vdd", type=float, help="with --header: the corner's supply, V")
+    ap.add_argument("--temp", type=float, help="with --header: the corner's temperature, C")
+    ap.add_argument("--draw", help="the named mismatch draw to measure (komrix-lane); none by default")
+    ap.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs side by side")
     args = ap.parse_args()
     run, base, nets, corner = setup(args)
+    src_dir = pathlib.Path(args.cells).resolve() if (args.standalone and args.cells) else None
 
     if args.points == "own":
         temps, vdds = (corner["temp"],), (corner["vdd"],)
     else:
         temps, vdds = TEMPS, VDDS
+    points = [(t, v) for t in temps for v in vdds]
+    own_c = [i for i, (t, v) in enumerate(points)
+             if abs(t - corner["temp"]) < 1e-9 and abs(v - corner["vdd"]) < 1e-9]
+    if not own_c:
+        raise BenchError(f"the corner's own point ({corner['temp']:g} C, {corner['vdd']:g} V) is not a fit point")
+    own_c = own_c[0]
     own_tag = f"{corner['temp']:g}C_{corner['vdd'] * 1000:g}mV".replace("-", "m")
-    own = fit_fe_own(run, base, nets, corner["temp"], corner["vdd"], own_tag)
-    pulses, starts = fit_channel(run, base, corner, own["cin"])
-    own_lines = bias_lines(run, base, nets, corner["temp"], corner["vdd"], own_tag)
-    own_slc = fit_slicer(run, base, nets, corner["temp"], corner["vdd"], own_tag, own_lines, window=True)
+
+    def tag_of(t, v):
+        return f"{t:g}C_{v * 1000:g}mV".replace("-", "m")
+
+    # two ngspice side by side at most: the front end and channel beside the own point's slicer
+    # and clocks; then the other points and the draw, a task each
+    def own_fe():
+        o = fit_fe_own(run, base, nets, corner["temp"], corner["vdd"], own_tag)
+        return o, fit_channel(run, base, corner, o["cin"])
+
+    def own_blocks():
+        ln = bias_lines(run, base, nets, corner["temp"], corner["vdd"], own_tag)
+        sl = fit_slicer(run, base, nets, corner["temp"], corner["vdd"], own_tag, ln, window=True)
+        return ln, sl, fit_clock(run, base, nets, corner["temp"], corner["vdd"], own_tag, ln)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as ex:
+        f_fe, f_bl = ex.submit(own_fe), ex.submit(own_blocks)
+        own, (pulses, starts) = f_fe.result()
+        own_lines, own_slc, own_clk = f_bl.result()
+
+    def other_point(tv):
+        t, v = tv
+        tag = tag_of(t, v)
+        pt = fit_fe_point(run, base, nets, t, v, tag)
+        ln = bias_lines(run, base, nets, t, v, tag)
+        sl = fit_slicer(run, base, nets, t, v, tag, ln, window=False, guess=own_slc)
+        ck, _ = fit_clock(run, base, nets, t, v, tag, ln, cpin=None)
+        return pt, sl, ck
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as ex:
+        f_draw = (ex.submit(fit_draw, run, base, nets, corner, args.draw, own_slc, own_tag, src_dir, own_clk)
+                  if args.draw else None)
+        futs = {i: ex.submit(other_point, tv) for i, tv in enumerate(points) if i != own_c}
+        res = {i: f.result() for i, f in futs.items()}
+        drw = f_draw.result() if f_draw else None
     fe, slc, clk = [], [], []
-    for t in temps:
-        for v in vdds:
-            tag = f"{t:g}C_{v * 1000:g}mV".replace("-", "m")
-            is_own = abs(t - corner["temp"]) < 1e-9 and abs(v - corner["vdd"]) < 1e-9
-            pt = None if is_own else fit_fe_point(run, base, nets, t, v, tag)
+    for i in range(len(points)):
+        if i == own_c:
+            fe.append(fe_records(own, None))
+            slc.append(own_slc)
+            clk.append(own_clk[0])
+        else:
+            pt, sl, ck = res[i]
             fe.append(fe_records(own, pt))
-            lines = own_lines if is_own else bias_lines(run, base, nets, t, v, tag)
-            sl = own_slc if is_own else fit_slicer(run, base, nets, t, v, tag, lines, window=False, guess=own_slc)
             slc.append((sl[0], sl[1], sl[2], own_slc[3]))
-            clk.append(fit_clock(run, base, nets, t, v, tag, lines))
+            clk.append(ck)
     # self-check: the composite pulse (channel * front end, as the model forms it) against the
     # product of the two responses in frequency (as bench/lane.py forms a pulse), 7 dB, own point
-    own_c = [i for i, (t, v) in enumerate((t, v) for t in temps for v in vdds)
-             if abs(t - corner["temp"]) < 1e-9 and abs(v - corner["vdd"]) < 1e-9][0]
     f7, c7 = read_table(run / "ch7.h.dat", ["hre", "him"])
     worst = 0.0
     for b in (0, 8, 15):
@@ -610,7 +862,8 @@ def main():
     print(f"# the composite pulse against the frequency-domain product (7 dB, boost 0, 8, 15): "
           f"largest difference {worst * 100:.2f}% of the peak")
     print(f"fit_pulse_error_pct = {worst * 100:.3f}")
-    out = ["# KOMRIX model fit file, written by model/fit.py; read by model/rx_lane_model.sv.",
+    out = [f"# written by: python3 model/fit.py {' '.join(sys.argv[1:])} at commit {source_commit()}",
+           "# KOMRIX model fit file, written by model/fit.py; read by model/rx_lane_model.sv.",
            f"# corner {corner['name']} (process {corner['process']}), {RUNS['count']} ngspice runs.",
            "# Records: key, count, values. Units: seconds, volts. Fit points: index i*3 + j for",
            "# temperature i (temps) and supply j (vdds)."]
@@ -618,6 +871,7 @@ def main():
     rec(out, "ui", [UI])
     rec(out, "dt", [DT])
     rec(out, "edge_half", [EDGE / 2])          # the bench clock's 50% point after its start (bench)
+    rec(out, "own_point", [corner["temp"], corner["vdd"]])
     rec(out, "temps", temps)
     rec(out, "vdds", vdds)
     out.append("# channel: pulse at the CTLE input, V a volt of open-circuit differential drive, from")
@@ -655,21 +909,37 @@ def main():
     out.append("# clock buffers (bench: fit step 5): ck_k 50% rising to p_k 50% rising")
     for k in range(4):
         rec(out, f"clk_t{k}", [c[k] for c in clk])
-    out.append("# the mismatch draw: not measured by this fit (no draw): zero")
-    rec(out, "draw_off", [0.0] * 13)
-    rec(out, "draw_lsb", [1.0] * 13)
-    rec(out, "draw_skew", [0.0] * 4)
-    rec(out, "draw_vos", [0.0])
+    if drw is None:
+        out.append("# the mismatch draw: none (no --draw): zero offsets and skews, unit LSB factors;")
+        out.append("# draw_slc_off: the own point's no-draw slicer offset for every slicer")
+        rec(out, "draw_off", [0.0] * 13)
+        rec(out, "draw_lsb", [1.0] * 13)
+        rec(out, "draw_skew", [0.0] * 4)
+        rec(out, "draw_vos", [0.0])
+        rec(out, "draw_slc_off", [own_slc[0]] * 13)
+    else:
+        out.append(f"# the mismatch draw {args.draw} (bench: fit step 6, at the own point, applied at every point):")
+        out.append("# draw_off, draw_lsb: each slicer's offset less, and LSB over, the same decks' with no draw;")
+        out.append("# draw_skew: t_clk,k less the no-draw deck's; draw_vos: vop - von at zero input (boost 8,")
+        out.append("# gain 8) less the no-draw chain's; draw_slc_off: each slicer's offset under the draw, as")
+        out.append("# measured in its own deck (the figure the lane deck must reproduce, review L6)")
+        out.append(f"# draw_slc_off (mV): " + " ".join(f"{x * 1e3:.3f}" for x in drw["slc_off"]))
+        rec(out, "draw_off", drw["off"])
+        rec(out, "draw_lsb", drw["lsb"])
+        rec(out, "draw_skew", drw["skew"])
+        rec(out, "draw_vos", [drw["vos"]])
+        rec(out, "draw_slc_off", drw["slc_off"])
     rec(out, "end", [0])
     pathlib.Path(args.output).write_text("\n".join(out) + "\n")
+    cpu = RUNS["cpu"] + offset.CPU["s"]
     print(f"fit_runs = {RUNS['count']}")
-    print(f"fit_cpu_s = {RUNS['cpu']:.1f}")
+    print(f"fit_cpu_s = {cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as e:
+    except (BenchError, offset.BenchError, draw.DrawError, OSError) as e:
         print(f"model fit failed: {e}", file=sys.stderr)
         sys.exit(1)

@@ -25,7 +25,8 @@
 // Plusargs (the bench's conditions; defaults in brackets):
 //   +fit=FILE            the fit file (required)
 //   +loss=N              channel loss index, 1..7 dB [7]
-//   +temp=C  +vdd=V      temperature and supply at time zero [the first fit point's middle]
+//   +temp=C  +vdd=V      temperature and supply at time zero [the fit's own point, the
+//                        corner's; a fit file without one: its middle point]
 //   +temp_end=C +temp_ramp_us=U +temp_ramp_at_us=S   a linear temperature ramp of U us that
 //                        starts at S us [none; S 0]
 //   +vdd_end=V +vdd_step_us=U +vdd_step_ns=N  a supply step starting at U us, N ns long [none]
@@ -35,6 +36,10 @@
 //   +noise_mv=N          Gaussian noise rms at the slicer inputs, mV [0]
 //   +seed=NAME           the named seed of the pattern, noise and jitter [komrix-model]
 //   +pattern=NAME        PRBS7Q, PRBS13Q or STRESS (rx_prbs's stress pattern) [PRBS7Q]
+//   +data_delay_ui=X     the transmitted data delayed by X UI from time zero, 0 <= X < 4 (the
+//                        logic bench's named starting phases) [0]
+//   +extra_offset_mv=X +extra_offset_slicer=I   X mV added to slicer I's fitted offset (a
+//                        slicer past the trim range, for the logic bench) [0; slicer 0]
 //
 // The pattern's start state is 1 + (FNV-1a 64 of the seed name) mod (2^n - 1); bench/prbs.py
 // hashes with SHA-256, so one name gives different phases of the same pattern in the two.
@@ -64,7 +69,8 @@ module rx_lane_model (
   localparam longint NSYM = 64'd1 << NSYMB;
   localparam longint MASK = NSYM - 1;
   localparam int NWIN   = 3;      // points of the slicer's window (Gauss-Hermite, 3 points)
-  localparam int JMAX   = NP / 64 + 2;  // taps a pulse can hold, in symbols
+  localparam int JMAX   = 128;    // taps a pulse can hold, in symbols (>= NP / 64 + 2; a power of
+                                  // two, so that an index needs no range test)
   localparam real PS    = 1.0e-12;
   localparam real TempStep = 0.2;    // C: the conditions' step between updates of the fit
   localparam real VddStep  = 0.5e-3; // V
@@ -74,6 +80,8 @@ module rx_lane_model (
   real ui, dt, edge_half;
   real temps[3], vdds[3];
   int  n_t, n_v;
+  real own_t, own_v;               // the corner's own point (the default conditions)
+  bit  has_own;
   real chan[NCH];                  // the chosen loss's pulse at the CTLE input
   real chan_t0;                    // its first sample's time after the symbol start
   real fe[NPTS][16][NFE];          // front-end impulse responses, per fit point and boost
@@ -89,12 +97,18 @@ module rx_lane_model (
   real slc_off[NPTS], slc_lsb[NPTS], slc_tap[NPTS], slc_sigma[NPTS];
   real clk_t[NPTS][4];
   real draw_off[13], draw_lsb[13], draw_skew[4], draw_vos;
+  /* verilator lint_off UNUSEDSIGNAL */
+  real draw_slc_off[13];           // each slicer's offset under the draw, own deck (the benches)
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // ---- conditions (plusargs)
   string fit_path, seed_name, pattern;
   int    loss;
   real   temp0, temp1, temp_ramp, temp_ramp_at, vdd0, vdd1, vdd_step_at, vdd_step_len;
   real   ppm, sj_ui, sj_hz, rj_ui, noise_v;
+  real   data_delay;               // the data's delay from time zero, s
+  real   extra_off;                // added to slicer extra_slicer's offset, V
+  int    extra_slicer;
 
   // ---- state
   real qc[NPTS][NQ];               // channel * front end at the current boost and gain 8, per fit point
@@ -105,7 +119,7 @@ module rx_lane_model (
   real inv_uitx;                   // 1 / UI_tx
   int  jn;                         // near taps: symbols up to 8 UI after p's peak
   int  jt;                         // all taps: the kept pulse, in symbols
-  real hn[64][NWIN][JMAX];         // near taps at sub-position s and window point q
+  real hn[64][JMAX][NWIN];         // near taps at sub-position s, tap j + 1 and window point q
   real hf[64][JMAX];               // far taps at sub-position s
   int  np_used;                    // samples of p kept
   /* verilator lint_off UNUSEDSIGNAL */
@@ -115,6 +129,7 @@ module rx_lane_model (
   real ys_now;                     // Y_sat at the current codes and conditions
   real off_now, lsb_now, tap_now, sig_now, tclk_now[4];
   int  b_done, g_done;             // codes the pulse was built for (-1: none)
+  int  qb_done[NPTS], pg_done[NPTS];   // the boost of qc[c], the gain of pc[c] (-1: none)
   real t_done, v_done;             // conditions the pulse was built for
   real a_tx[NSYM];                 // transmitted levels (V, open-circuit differential)
   longint n_tx;                    // symbols generated so far
@@ -151,7 +166,7 @@ module rx_lane_model (
   endfunction
 
   // ------------------------------------------------------------------------------------
-  // random numbers: splitmix64, and Gaussian by Box-Muller
+  // random numbers: splitmix64, and Gaussian by the polar method
   // ------------------------------------------------------------------------------------
   function automatic longint unsigned fnv1a(input string s);
     longint unsigned h = 64'hcbf29ce484222325;
@@ -173,17 +188,23 @@ module rx_lane_model (
     return (real'(z >> 11) + 0.5) / 9007199254740992.0;
   endfunction
 
+  // Marsaglia's polar method: a pair of normals from a point drawn in the unit disc, with no
+  // sine or cosine (4/pi draws a pair on average)
   function automatic real gauss();
-    real r, th;
+    real u1, u2, r2, f;
     if (gauss_have) begin
       gauss_have = 1'b0;
       return gauss_spare;
     end
-    r  = $sqrt(-2.0 * $ln(urand()));
-    th = 6.283185307179586 * urand();
-    gauss_spare = r * $sin(th);
+    do begin
+      u1 = 2.0 * urand() - 1.0;
+      u2 = 2.0 * urand() - 1.0;
+      r2 = u1 * u1 + u2 * u2;
+    end while (r2 >= 1.0 || r2 == 0.0);
+    f = $sqrt(-2.0 * $ln(r2) / r2);
+    gauss_spare = u2 * f;
     gauss_have  = 1'b1;
-    return r * $cos(th);
+    return u1 * f;
   endfunction
 
   // ------------------------------------------------------------------------------------
@@ -212,6 +233,7 @@ module rx_lane_model (
     real v;
     real buf_v[];
     got_end = 0;
+    has_own = 1'b0;
     n_t = 0;
     n_v = 0;
     fd = $fopen(fit_path, "r");
@@ -235,6 +257,12 @@ module rx_lane_model (
         if (buf_v[0] != 1.0) fit_fail("version is not 1");
       end else if (key == "ui") ui = buf_v[0];
       else if (key == "dt") dt = buf_v[0];
+      else if (key == "own_point") begin
+        if (n != 2) fit_fail("own_point needs a temperature and a supply");
+        own_t = buf_v[0];
+        own_v = buf_v[1];
+        has_own = 1'b1;
+      end
       else if (key == "edge_half") edge_half = buf_v[0];
       else if (key == "temps") begin
         if (n > 3) fit_fail("more than 3 temperatures");
@@ -273,6 +301,7 @@ module rx_lane_model (
       else if (key == "draw_lsb")  for (int i = 0; i < 13; i++) draw_lsb[i] = buf_v[i];
       else if (key == "draw_skew") for (int i = 0; i < 4; i++) draw_skew[i] = buf_v[i];
       else if (key == "draw_vos")  draw_vos = buf_v[0];
+      else if (key == "draw_slc_off") for (int i = 0; i < 13; i++) draw_slc_off[i] = buf_v[i];
       else if (key == "end") got_end = 1;
       else begin
         c = -1;
@@ -349,22 +378,23 @@ module rx_lane_model (
   // ------------------------------------------------------------------------------------
   // the pulse: p = channel(loss) * CTLE(b) * VGA(g), each keeping its delay
   // ------------------------------------------------------------------------------------
-  // q_c = chan (*) fe_c(b), for every fit point c: when the boost code changes
-  task automatic compose_boost(input int b);
-    for (int c = 0; c < n_t * n_v; c++) begin
-      for (int k = 0; k < NQ; k++) qc[c][k] = 0.0;
-      // q_c[i + k] += chan[i] * fe_c,b[k]
-      for (int i = 0; i < NCH; i++) begin
-        real ci = chan[i];
-        for (int k = 0; k < NFE; k++) qc[c][i + k] += ci * fe[c][b][k];
-      end
+  // q_c = chan (*) fe_c(b) at fit point c: when the boost code changes, and only for the
+  // points that weigh in the conditions now (one at a fit point, up to four between), so that
+  // a training's boost and gain steps cost one convolution, not nine
+  /* verilator lint_off UNUSEDSIGNAL */   // (c: a fit point's index, 0..8)
+  task automatic compose_boost(input int c, input int b);
+    for (int k = 0; k < NQ; k++) qc[c][k] = 0.0;
+    // q_c[i + k] += chan[i] * fe_c,b[k]
+    for (int i = 0; i < NCH; i++) begin
+      real ci = chan[i];
+      for (int k = 0; k < NFE; k++) qc[c][i + k] += ci * fe[c][b][k];
     end
-    b_done = b;
-    g_done = -1;
+    qb_done[c] = b;
+    pg_done[c] = -1;
   endtask
 
   // pc_c = q_c (*) r(g), r(g) between the two nearest measured gain codes: when either changes
-  task automatic compose_gain(input int g);
+  task automatic compose_gain(input int c, input int g);
     real r[NR];
     int lo;
     real f;
@@ -373,24 +403,27 @@ module rx_lane_model (
     f = real'(g - vga_codes[lo]) / real'(vga_codes[lo + 1] - vga_codes[lo]);
     // r(g) = (1 - f) r(g_lo) + f r(g_hi)
     for (int k = 0; k < NR; k++) r[k] = (1.0 - f) * vga_r[lo][k] + f * vga_r[lo + 1][k];
-    for (int c = 0; c < n_t * n_v; c++) begin
-      for (int k = 0; k < NP; k++) pc[c][k] = 0.0;
-      // pc_c[i + k] += q_c[i] * r[k]
-      for (int i = 0; i < NQ; i++) begin
-        real qi = qc[c][i];
-        for (int k = 0; k < NR; k++) pc[c][i + k] += qi * r[k];
-      end
+    for (int k = 0; k < NP; k++) pc[c][k] = 0.0;
+    // pc_c[i + k] += q_c[i] * r[k]
+    for (int i = 0; i < NQ; i++) begin
+      real qi = qc[c][i];
+      for (int k = 0; k < NR; k++) pc[c][i + k] += qi * r[k];
     end
-    g_done = g;
+    pg_done[c] = g;
   endtask
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // p = sum_c w_c pc_c, and every fitted number at (T, V)
   task automatic update(input int b, input int g, input real t, input real v);
     real w[NPTS];
     real pk;
-    if (b != b_done) compose_boost(b);
-    if (g != g_done) compose_gain(g);
     point_weights(t, v, w);
+    for (int c = 0; c < n_t * n_v; c++) if (w[c] != 0.0) begin
+      if (qb_done[c] != b) compose_boost(c, b);
+      if (pg_done[c] != g) compose_gain(c, g);
+    end
+    b_done = b;
+    g_done = g;
     ys_now = 0.0;
     off_now = 0.0;
     lsb_now = 0.0;
@@ -446,7 +479,7 @@ module rx_lane_model (
         for (int q = 0; q < NWIN; q++)
           for (int j = -1; j < jn; j++) begin
             x = real'(sp + 64 * j) + zq[q] * sig_now / dt;
-            hn[sp][q][j + 1] = p_at(x);
+            hn[sp][j + 1][q] = p_at(x);
           end
         for (int j = jn; j < jt; j++) hf[sp][j - jn] = p_at(real'(sp + 64 * j));
       end
@@ -510,9 +543,10 @@ module rx_lane_model (
   // moves as a whole over the pulse's span, 44 UI, against the slowest SJ period, 160 UI at
   // 100 MHz). u = (t - sj(t) - t_p0) / UI_tx: the newest symbol whose pulse has begun is
   // n_0 = floor(u), and the instant's sub-position s = round(64 (u - n_0)).
+  // A data delay D (+data_delay_ui) moves every symbol later: T_n = n UI_tx + D.
   function automatic real t_data(input real t);
-    if (sj_ui == 0.0) return t;
-    return t - sj_ui * ui * $sin(6.283185307179586 * sj_hz * t);
+    if (sj_ui == 0.0) return t - data_delay;
+    return t - data_delay - sj_ui * ui * $sin(6.283185307179586 * sj_hz * t);
   endfunction
 
   // The decision's input at instant t, through the slicer's window:
@@ -524,8 +558,8 @@ module rx_lane_model (
   // whose pulse at t lies beyond 8 UI after its peak change little across the window: their
   // share is taken once, at t, and added at every window point.
   function automatic real y_window(input real t);
-    real acc[NWIN];
-    real u, far, a, y, ys;
+    real acc0, acc1, acc2;         // y_q at the window's three points (NWIN = 3)
+    real u, far, a, ys;
     longint n0;
     int sp;
     u = (t_data(t) - p_t0) * inv_uitx;
@@ -537,20 +571,23 @@ module rx_lane_model (
     end
     // every symbol up to n_0 + 1 must exist
     while (n_tx <= n0 + 1) tx_next();
-    for (int q = 0; q < NWIN; q++) acc[q] = 0.0;
+    acc0 = 0.0;
+    acc1 = 0.0;
+    acc2 = 0.0;
     far = 0.0;
-    // y_q = sum_j a_(n_0 - j) h_n[s][q][j + 1], j = -1 .. jn - 1
+    // y_q = sum_j a_(n_0 - j) h_n[s][j + 1][q], j = -1 .. jn - 1
     for (int j = -1; j < jn; j++) begin
-      a = a_tx[slot_of(n0 - longint'(j))];
-      for (int q = 0; q < NWIN; q++) acc[q] += a * hn[sp][q][j + 1];
+      a = a_tx[NSYMB'(n0 - longint'(j))];
+      acc0 += a * hn[sp][j + 1][0];
+      acc1 += a * hn[sp][j + 1][1];
+      acc2 += a * hn[sp][j + 1][2];
     end
     // far = sum_j a_(n_0 - j) h_f[s][j - jn], j = jn .. jt - 1
-    for (int j = jn; j < jt; j++) far += a_tx[slot_of(n0 - longint'(j))] * hf[sp][j - jn];
-    y = 0.0;
+    for (int j = jn; j < jt; j++) far += a_tx[NSYMB'(n0 - longint'(j))] * hf[sp][j - jn];
     ys = ys_now;
     // (the input's range is asserted at time zero: chain_input_check)
-    for (int q = 0; q < NWIN; q++) y += wq[q] * ys * $tanh((acc[q] + far) / ys);
-    return y;
+    return ys * (wq[0] * $tanh((acc0 + far) / ys) + wq[1] * $tanh((acc1 + far) / ys)
+                 + wq[2] * $tanh((acc2 + far) / ys));
   endfunction
 
   // Assertion: the input inside the fitted range (architecture, "Model"). The compression
@@ -636,6 +673,8 @@ module rx_lane_model (
       // threshold_i = (-1)^s_i m_i LSB_i(T,V) + V_os,i(T,V)
       thr_now[i] = (s_i[i] ? -1.0 : 1.0) * real'(m) * lsb_now * draw_lsb[i] + off_now + draw_off[i];
     end
+    // a condition of the logic bench: one slicer's offset moved by +extra_offset_mv
+    thr_now[extra_slicer] += extra_off;
     for (int c = 0; c < 2; c++) begin
       for (int k = 0; k < 4; k++) begin
         // t = code UI/64 + edge/2 + t_clk,k(T,V) + skew_k + t_ap(T,V) + RJ   (review R5)
@@ -767,15 +806,24 @@ module rx_lane_model (
     if (!$value$plusargs("rj_ui=%f", rj_ui)) rj_ui = 0.0;
     if (!$value$plusargs("noise_mv=%f", x)) x = 0.0;
     noise_v = x * 1.0e-3;
+    if (!$value$plusargs("data_delay_ui=%f", x)) x = 0.0;
+    if (x < 0.0 || x >= 4.0) $fatal(1, "rx_lane_model: +data_delay_ui=%f outside 0 <= X < 4", x);
+    data_delay = x;              // in UI until the fit gives UI, below
+    if (!$value$plusargs("extra_offset_mv=%f", x)) x = 0.0;
+    extra_off = x * 1.0e-3;
+    if (!$value$plusargs("extra_offset_slicer=%d", extra_slicer)) extra_slicer = 0;
+    if (extra_slicer < 0 || extra_slicer > 12)
+      $fatal(1, "rx_lane_model: +extra_offset_slicer=%0d outside 0..12", extra_slicer);
     read_fit();
+    data_delay = data_delay * ui;
     chain_input_check();
-    if (!$value$plusargs("temp=%f", temp0)) temp0 = temps[(n_t - 1) / 2];
+    if (!$value$plusargs("temp=%f", temp0)) temp0 = has_own ? own_t : temps[(n_t - 1) / 2];
     if (!$value$plusargs("temp_end=%f", temp1)) temp1 = temp0;
     if (!$value$plusargs("temp_ramp_us=%f", x)) x = 0.0;
     temp_ramp = x * 1.0e-6;
     if (!$value$plusargs("temp_ramp_at_us=%f", x)) x = 0.0;
     temp_ramp_at = x * 1.0e-6;
-    if (!$value$plusargs("vdd=%f", vdd0)) vdd0 = vdds[(n_v - 1) / 2];
+    if (!$value$plusargs("vdd=%f", vdd0)) vdd0 = has_own ? own_v : vdds[(n_v - 1) / 2];
     if (!$value$plusargs("vdd_end=%f", vdd1)) vdd1 = vdd0;
     if (!$value$plusargs("vdd_step_us=%f", x)) x = -1.0;
     vdd_step_at = (x < 0.0) ? -1.0 : x * 1.0e-6;
@@ -805,6 +853,10 @@ module rx_lane_model (
     tx_next();
     b_done = -1;
     g_done = -1;
+    for (int c = 0; c < NPTS; c++) begin
+      qb_done[c] = -1;
+      pg_done[c] = -1;
+    end
     t_done = -1.0e9;
     v_done = -1.0e9;
     uphase = 0.0;
@@ -822,6 +874,9 @@ module rx_lane_model (
   // frame's 26 decisions are on d from its next falling edge (frame start + 750 ps) and are
   // sampled at the rising edge after (+1000 ps). clk2g stops (low) while en = 0.
   real frame_base;              // the frame's p0 edge at the bench clock (base_j, below)
+  /* verilator lint_off UNUSEDSIGNAL */
+  int  frame_code;              // the phase code that placed it (read by the bench)
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [25:0] word_new;
   longint word_new_first;
 
@@ -850,6 +905,7 @@ module rx_lane_model (
       #((t_rise - now) / PS);
       if (en_i) begin
         frame_base = base;
+        frame_code = phase_last;
         clk2g_o = 1'b1;
         #(4.0 * ui / PS);
         /* verilator lint_on ZERODLY */

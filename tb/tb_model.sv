@@ -49,7 +49,13 @@
 // u, errors so far. For diagnosis, +ovr_boost=N and +ovr_gain=N write rx_regs' overrides
 // (OVR_BG, OVR_EN) right after reset, so that training keeps those codes. +retrain_end (the
 // drift row) retrains at the end (CTRL.TRAIN, boost and gain kept) and prints
-// drift_code_steps, the largest change of the twelve data slicers' codes.
+// drift_code_steps, the largest change of the twelve data slicers' codes, and the boost and
+// gain after it (boost_fresh, gain_fresh).
+// +train_only (bench/model_run.py's train(), for the lane bench): after training, no count;
+// the codes (slicer_s_i, slicer_m_i, lane order), the phase code of the last frame, t_ref_ps
+// (report_train, below: phase 0's instant at code 0 after the start of a symbol 4n), the
+// noiseless pooled eye at the trained codes and phase (eye_height_mv, eye_width_ui) and
+// centre_code, the centre of the widest span of codes over which all three eyes are open.
 //
 // Build and run (from the project's root; a fit file from model/fit.py):
 //   $ verilator --binary -j 1 --timing -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
@@ -268,6 +274,14 @@ module tb_model;
       $fatal(1, "tb_model: training did not end trained: status 8'h%02h (%s) after %.1f us",
              status, status[7] ? "fail bit" : "time-out", (t_trained - t_rst) * 1.0e-6);
     end
+    // +train_only (bench/model_run.py's train(), for the lane bench): the codes, the phase,
+    // the reference time and the noiseless eye at them, no count
+    if ($test$plusargs("train_only")) begin
+      @(posedge clk2g);
+      report_train();
+      if (trace_fd != 0) $fclose(trace_fd);
+      $finish;
+    end
 `endif
     // settle, align, count
     @(posedge clk2g);
@@ -466,7 +480,108 @@ module tb_model;
     $display("cpu_s = %.2f", model_cpu_seconds() - cpu_start);
   endtask
 
+  // the centre of the widest span of scan codes (circular) over which all three eyes are
+  // open; without an open code, the centre of the span that keeps half the best (centre_code)
+  function automatic int open_centre(output int width);
+    int best_len, best_start, len, start;
+    /* verilator lint_off UNUSEDSIGNAL */
+    real dummy;   // centre_code's best eye, not needed here
+    /* verilator lint_on UNUSEDSIGNAL */
+    best_len = 0;
+    best_start = 0;
+    width = 0;
+    if (u_lane.scan_open[0] > 0.0 && u_lane.scan_open[63] > 0.0) begin
+      // a span that wraps: start it at its first code after a closed one
+      start = 0;
+      while (start < 64 && u_lane.scan_open[start] > 0.0) start++;
+      if (start == 64) begin
+        width = 64;
+        return 32;
+      end
+    end else start = 0;
+    len = 0;
+    for (int i = 0; i < 64; i++) begin
+      int c = (start + i) % 64;
+      if (u_lane.scan_open[c] > 0.0) begin
+        len++;
+        if (len > best_len) begin
+          best_len = len;
+          best_start = (c - len + 1 + 64) % 64;
+        end
+      end else len = 0;
+    end
+    width = best_len;
+    if (best_len == 0) return centre_code(dummy);
+    return (best_start + (best_len - 1) / 2) % 64;
+  endfunction
+
 `ifdef TB_MODEL_RX_LOGIC
+  // The lane bench's training (bench/model_run.py's train()). The reference time t_ref: the
+  // instant at which phase 0 samples with phase code 0, after the start of a transmitted symbol
+  // whose index is a multiple of 4, in [0, 4 UI), taken in the last frame at the end of
+  // training. Phase k with code c then samples symbol 4n + k at
+  //   t = 4n UI + k UI + c UI/64 + t_ref      (model: code UI/64 + edge/2 + t_clk,k + t_ap)
+  // after the driver's symbol 0 start, with the frequency offset's drift up to that frame
+  // included, so that a bench without the offset that places its clocks by t_ref samples with
+  // code c where the model's code c sampled. The model's own constant, edge/2 + t_clk,0 +
+  // skew_0 + t_ap (t_ref without the drift and the data's delay), is printed beside it.
+  task automatic report_train();
+    real i0, td, t4, tref, cs, sh, x;
+    int pc, cw, sc, cc, wd, lo, hi, dc;
+    pc = u_lane.frame_code;
+    // the instant of code 0 on phase 0 in this frame, and the data's time there
+    i0 = u_lane.frame_base - real'(pc) * u_lane.ui / 64.0 + u_lane.tclk_now[0] + u_lane.draw_skew[0]
+         + u_lane.tap_now;
+    td = u_lane.t_data(i0);
+    t4 = 4.0 * u_lane.ui / (1.0 + u_lane.ppm * 1.0e-6);
+    tref = td - t4 * $floor(td / t4);
+    // scan code s samples s UI/64 + cs after a symbol's start (no offset, no delay): the
+    // t_ref frame's code c is scan code c + sh
+    cs = u_lane.edge_half + u_lane.tclk_now[0] + u_lane.tap_now;
+    sh = 64.0 * (tref - cs) / u_lane.ui;
+    u_lane.scan(int'(b), int'(g), ScanSym);
+    x = real'(pc) + sh;
+    cw = (int'($floor(x + 0.5)) % 64 + 64) % 64;
+    sc = open_centre(wd);
+    // the centre in the t_ref frame, the code nearest the trained phase code with that value mod 64
+    x = real'(sc) - sh;
+    dc = ((int'($floor(x + 0.5)) - pc) % 64 + 64) % 64;
+    if (dc >= 32) dc -= 64;
+    cc = ((pc + dc) % 256 + 256) % 256;
+    lo = 0;
+    hi = 0;
+    if (u_lane.scan_open[cw] > 0.0) begin
+      while (lo < 63 && u_lane.scan_open[(cw - lo - 1 + 64) % 64] > 0.0) lo++;
+      while (hi < 63 && u_lane.scan_open[(cw + hi + 1) % 64] > 0.0) hi++;
+    end
+    $display("# training ended at %.3f us; status 8'h%02h", ($realtime - t_rst) * 1.0e-6, status);
+    $display("# t_ref: phase 0 at code 0, %.3f ps after the start of a symbol 4n; the model's",
+             1e12 * tref);
+    $display("#   edge/2 + t_clk,0 + skew_0 + t_ap = %.3f ps (%.3f + %.3f + %.3f + %.3f)",
+             1e12 * (cs + u_lane.draw_skew[0]), 1e12 * u_lane.edge_half, 1e12 * u_lane.tclk_now[0],
+             1e12 * u_lane.draw_skew[0], 1e12 * u_lane.tap_now);
+    $display("# scan: trained phase at scan code %0d, eyes there %.1f %.1f %.1f mV; widest open span %0d codes, centre scan code %0d",
+             cw, 1e3 * u_lane.scan_eye[0][cw], 1e3 * u_lane.scan_eye[1][cw], 1e3 * u_lane.scan_eye[2][cw],
+             wd, sc);
+    $display("# slicer codes (signed): %0s", slicer_list());
+    $display("train_us = %.3f", (t_trained - t_rst) * 1.0e-6);
+    $display("boost_code = %0d", b);
+    $display("gain_code = %0d", g);
+    $display("phase_code = %0d", pc);
+    for (int i = 0; i < 13; i++) begin
+      $display("slicer_s_%0d = %0d", i, s[i]);
+      $display("slicer_m_%0d = %0d", i, m[7 * i +: 7]);
+    end
+    $display("t_ref_ps = %.4f", 1e12 * tref);
+    $display("t_clk0_ps = %.4f", 1e12 * u_lane.tclk_now[0]);
+    $display("t_ap_ps = %.4f", 1e12 * u_lane.tap_now);
+    $display("eye_height_mv = %.3f", 1e3 * u_lane.scan_open[cw]);
+    $display("eye_width_ui = %.4f", (u_lane.scan_open[cw] > 0.0) ? real'(lo + hi) / 64.0 : 0.0);
+    $display("centre_code = %0d", cc);
+    $display("centre_offset_steps = %0d", dc);
+    $display("cpu_s = %.2f", model_cpu_seconds() - cpu_start);
+  endtask
+
   // The drift row's second half (specification): at the end condition, ordinary retraining
   // (rx_regs CTRL.TRAIN: boost and gain kept, architecture rx_train) from the seeds, and each
   // data slicer's code against the code that tracking held: drift_code_steps, the largest
@@ -491,6 +606,8 @@ module tb_model;
     end
     $display("# slicer codes after retraining (signed): %0s", slicer_list());
     $display("retrain_us = %.3f", ($realtime - t0) * 1.0e-6);
+    $display("boost_fresh = %0d", b);
+    $display("gain_fresh = %0d", g);
     $display("drift_code_steps = %0d", dmax);
   endtask
 `endif
