@@ -51,6 +51,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIT = ROOT / "tests/cases/fit_tt_nominal.txt"
@@ -120,6 +121,20 @@ def build(work):
     return work / "obj" / "tb_logic", work / "replay.vvp", None
 
 
+def run_timed(argv, cwd, log):
+    """One process, its output into log; (exit code or None on a time-out, output, CPU s)."""
+    killed = []
+    with open(log, "w") as f:
+        p = subprocess.Popen(argv, cwd=cwd, stdout=f, stderr=subprocess.STDOUT)
+        timer = threading.Timer(RUN_TIMEOUT_S, lambda: (killed.append(1), p.kill()))
+        timer.start()
+        _, status, ru = os.wait4(p.pid, 0)
+        timer.cancel()
+    rc = os.waitstatus_to_exitcode(status)
+    p.returncode = rc
+    return (None if killed else rc), pathlib.Path(log).read_text(), ru.ru_utime + ru.ru_stime
+
+
 def figures(text):
     figs = {}
     for line in text.splitlines():
@@ -142,20 +157,17 @@ def run_case(binary, vvp, fit, work, label, kind, args, replay, missing):
     rec = work / f"record_{label}.txt"
     if replay:
         argv.append(f"+record={rec}")
-    res["cmds"].append(" ".join(argv))
-    try:
-        proc = subprocess.run(argv, cwd=work, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+    rc, out, cpu = run_timed(argv, work, log)
+    res["cmds"].append((" ".join(argv), cpu))
+    if rc is None:
         res["error"] = f"no end within {RUN_TIMEOUT_S} s ({log})"
         return res
-    out = proc.stdout + proc.stderr
-    log.write_text(out)
-    lines = [ln for ln in proc.stdout.splitlines() if ln.startswith(f"# case {label}: ")]
-    if proc.returncode != 0 or "%Error" in out or "%Fatal" in out or len(lines) != 1:
-        res["error"] = f"exit {proc.returncode}, no case line ({log})"
+    lines = [ln for ln in out.splitlines() if ln.startswith(f"# case {label}: ")]
+    if rc != 0 or "%Error" in out or "%Fatal" in out or len(lines) != 1:
+        res["error"] = f"exit {rc}, no case line ({log})"
         return res
     res["line"] = lines[0]
-    res["figs"] = figures(proc.stdout)
+    res["figs"] = figures(out)
     res["ok"] = ": pass: " in lines[0]
     if not replay:
         return res
@@ -166,19 +178,16 @@ def run_case(binary, vvp, fit, work, label, kind, args, replay, missing):
             res["error"] = f"no reset_release_us in {log}"
             return res
         rargv.append(f"+until_us={until + REPLAY_AFTER_US:.3f}")
-    res["cmds"].append(" ".join(rargv))
     rlog = work / f"replay_{label}.log"
-    try:
-        proc = subprocess.run(rargv, cwd=work, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+    rc, out, cpu = run_timed(rargv, work, rlog)
+    res["cmds"].append((" ".join(rargv), cpu))
+    if rc is None:
         res["error"] = f"replay: no end within {RUN_TIMEOUT_S} s ({rlog})"
         return res
-    out = proc.stdout + proc.stderr
-    rlog.write_text(out)
-    rline = [ln for ln in proc.stdout.splitlines() if ln.startswith("# replay: ")]
-    rf = figures(proc.stdout)
-    if proc.returncode != 0 or len(rline) != 1 or "replay_unknown" not in rf:
-        res["error"] = f"replay: exit {proc.returncode}, no result ({rlog})"
+    rline = [ln for ln in out.splitlines() if ln.startswith("# replay: ")]
+    rf = figures(out)
+    if rc != 0 or len(rline) != 1 or "replay_unknown" not in rf:
+        res["error"] = f"replay: exit {rc}, no result ({rlog})"
         return res
     rec.unlink()   # records are large; the log keeps the result
     rok = rline[0].startswith("# replay: pass: ")
@@ -240,8 +249,8 @@ def main():
             if not r["ok"]:
                 failures += 1
     for r in results:
-        for c in r["cmds"]:
-            print(f"# run {r['label']}: {c.replace(str(ROOT) + '/', '')}")
+        for c, cpu in r["cmds"]:
+            print(f"# run {r['label']}: {cpu:.1f} CPU s: {c.replace(str(ROOT) + '/', '')}")
     figs = {}
     for r in results:
         for k, v in r["figs"].items():

@@ -28,7 +28,9 @@
 //              microsecond); MODE written to PAM4: the write lands (MODE reads PAM4, en rises,
 //              clk2g runs), the status passes WakeBias, WakeCdr, WakeLev (8'h08, 8'h09, 8'h0a)
 //              and nothing else before the trained status, boost and gain equal the kept
-//              codes, the slicer codes at the wake equal those kept; CountSymbols error-free;
+//              codes, each data slicer's code at WakeBias within KeptSteps of its code when the
+//              clocks stopped (the error slicer, stepping through the levels, is listed);
+//              CountSymbols error-free;
 //              then an ordinary retraining (CTRL.TRAIN) ends trained and counts error-free.
 //   gain       a gain kept through retraining (second review, case 2): training from reset
 //              passes the boost search and the gain states (4, 5); CTRL.TRAIN retrains with
@@ -110,6 +112,7 @@ module tb_logic;
   localparam int DrainCyclesMax = 64;        // refclk cycles from the idle write to en low
                                              // (rx_regs drains within 32)
   localparam int WakeCyclesMax = 8;          // refclk cycles from the PAM4 write to en high
+  localparam int KeptSteps = 1;              // a kept threshold: within its dither step
   localparam longint WanderSymbols = 1000000;
   localparam real WanderMaxUi = 0.06;        // architecture, rx_cdr; design review R1
   localparam real LatencyMaxWords = 3.0;     // architecture, rx_cdr; design review R1
@@ -487,6 +490,28 @@ module tb_logic;
     check(states_seen[StBias], $sformatf("no Bias after the reset: statuses%s", status_hist));
   endtask
 
+  // the slicers whose codes differ from the given ones: " slicer i: kept -> now" each
+  function automatic string code_diff(input logic [12:0] s0, input logic [90:0] m0);
+    string r = "";
+    for (int i = 0; i < 13; i++)
+      if (s0[i] != s[i] || m0[7 * i +: 7] != m[7 * i +: 7])
+        r = $sformatf("%s slicer %0d: %0d -> %0d", r,
+                      i, s0[i] ? -int'(m0[7 * i +: 7]) : int'(m0[7 * i +: 7]), signed_code(i));
+    return r;
+  endfunction
+
+  // the largest step between the data slicers' codes (0..11) and the given ones
+  function automatic int code_steps(input logic [12:0] s0, input logic [90:0] m0);
+    int dd, mx;
+    mx = 0;
+    for (int i = 0; i < 12; i++) begin
+      dd = signed_code(i) - (s0[i] ? -int'(m0[7 * i +: 7]) : int'(m0[7 * i +: 7]));
+      if (dd < 0) dd = -dd;
+      if (dd > mx) mx = dd;
+    end
+    return mx;
+  endfunction
+
   task automatic case_idle();
     real us, t0;
     logic [3:0] b_kept, g_kept;
@@ -544,11 +569,17 @@ module tb_logic;
     while (status[3:0] != StWakeBias && !status[7] && ($realtime - t0) * 1.0e-6 < 1.0)
       @(posedge refclk);
     @(negedge refclk);
-    codes_kept_at_wake = (s == s_kept) && (m == m_kept);
+    // kept: every data slicer within KeptSteps of its code when the clocks stopped (tracking
+    // dithers a threshold by a step, and the levels are kept as fractions); the error slicer
+    // steps through the levels and is listed, not judged
+    codes_kept_at_wake = (code_steps(s_kept, m_kept) <= KeptSteps);
+    note($sformatf("codes at WakeBias against those at the stop:%0s",
+                   (s == s_kept && m == m_kept) ? " the same" : code_diff(s_kept, m_kept)));
     wait_trained(woke, us);
     note($sformatf("PAM4 written: en 1 after %0d refclk cycles, MODE %0d; statuses%s", n,
                    rd, status_hist));
-    check(codes_kept_at_wake, "wake: slicer codes at WakeBias differ from those kept");
+    check(codes_kept_at_wake, $sformatf("wake: a data slicer's code at WakeBias more than %0d step from the kept one",
+                                        KeptSteps));
     check(woke, $sformatf("wake: not trained after %.1f us, status %02h", us, status));
     check(states_seen[StWakeBias] && states_seen[StWakeCdr] && states_seen[StWakeLev],
           "wake: WakeBias, WakeCdr and WakeLev not all seen");
