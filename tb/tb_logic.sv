@@ -306,9 +306,9 @@ module tb_logic;
   endtask
 
   // a training's end and its short count, as one check
-  task automatic trained_and_counted(input string what);
+  task automatic trained_and_counted(input string what, output bit ok);
     real us;
-    bit ok, ran;
+    bit ran;
     longint errs;
     wait_trained(ok, us);
     check(ok, $sformatf("%s: not trained after %.1f us, status %02h, statuses%s", what, us,
@@ -442,14 +442,20 @@ module tb_logic;
 
   // ---- the cases ----------------------------------------------------------------------------
   task automatic case_start();
+    /* verilator lint_off UNUSEDSIGNAL */
+    bit trained;   // (judged inside trained_and_counted)
+    /* verilator lint_on UNUSEDSIGNAL */
     real dly;
     if (!$value$plusargs("data_delay_ui=%f", dly)) dly = 0.0;
     note($sformatf("data delayed %.3f UI", dly));
     power_up();
-    trained_and_counted("from reset");
+    trained_and_counted("from reset", trained);
   endtask
 
   task automatic case_reset();
+    /* verilator lint_off UNUSEDSIGNAL */
+    bit trained;   // (judged inside trained_and_counted)
+    /* verilator lint_on UNUSEDSIGNAL */
     int st;
     logic [7:0] held, at_reset;
     bit moved;
@@ -486,7 +492,7 @@ module tb_logic;
                    $realtime * 1.0e-6, ResetCycles, at_reset, held));
     check(at_reset[3:0] == 4'(st), $sformatf("status %02h at the reset, not state %0d", at_reset, st));
     check(!moved, $sformatf("phase code moved in the reset: %0d to %0d", held, phase));
-    trained_and_counted("after the reset");
+    trained_and_counted("after the reset", trained);
     check(states_seen[StBias], $sformatf("no Bias after the reset: statuses%s", status_hist));
   endtask
 
@@ -513,6 +519,7 @@ module tb_logic;
   endfunction
 
   task automatic case_idle();
+    bit trained;
     real us, t0;
     logic [3:0] b_kept, g_kept;
     logic [12:0] s_kept;
@@ -522,8 +529,8 @@ module tb_logic;
     int n;
     bit codes_kept_at_wake, woke;
     power_up();
-    trained_and_counted("from reset");
-    if (bad != 0) return;
+    trained_and_counted("from reset", trained);
+    if (!trained) return;
     // idle by a register write
     clear_seen();
     reg_write(AddrMode, ModeIdle);
@@ -592,7 +599,8 @@ module tb_logic;
       longint errs;
       bit ran;
       count_symbols(CountSymbols, errs, ran);
-      check(ran && errs == 0, $sformatf("after the wake: %0d errors in %0d symbols", errs, counted));
+      check(ran && errs == 0, $sformatf("after the wake: %0d errors in %0d symbols (alignment %0d; misses at -2..2: %0d %0d %0d %0d %0d)",
+                                        errs, counted, shift, miss[0], miss[1], miss[2], miss[3], miss[4]));
       note($sformatf("woken in %.2f us with boost %0d gain %0d kept, %0d errors in %0d symbols",
                      us, b, g, errs, counted));
     end
@@ -601,7 +609,7 @@ module tb_logic;
     reg_write(AddrCtrl, CtrlTrain);
     t0 = $realtime;
     while (status == StatusTrained && ($realtime - t0) * 1.0e-6 < 1.0) @(posedge refclk);
-    trained_and_counted("retrained");
+    trained_and_counted("retrained", trained);
     check(states_seen[StTrim], "CTRL.TRAIN: no trim seen (the request did not land)");
     note($sformatf("CTRL.TRAIN: statuses%s", status_hist));
   endtask
@@ -612,14 +620,15 @@ module tb_logic;
   always @(posedge refclk) if (watch_bg && {b, g} != bg_kept) bg_changed <= 1'b1;
 
   task automatic case_gain();
+    bit trained;
     real t0;
     logic [3:0] b0, g0;
     power_up();
     clear_seen();
-    trained_and_counted("from reset");
+    trained_and_counted("from reset", trained);
     check(states_seen[StBoost] && states_seen[StGain],
           $sformatf("from reset: boost search or gain not entered: statuses%s", status_hist));
-    if (bad != 0) return;
+    if (!trained) return;
     b0 = b;
     g0 = g;
     // ordinary retraining: both kept, at every refclk cycle until trained
@@ -630,7 +639,7 @@ module tb_logic;
     reg_write(AddrCtrl, CtrlTrain);
     t0 = $realtime;
     while (status == StatusTrained && ($realtime - t0) * 1.0e-6 < 1.0) @(posedge refclk);
-    trained_and_counted("retrained (CTRL.TRAIN)");
+    trained_and_counted("retrained (CTRL.TRAIN)", trained);
     watch_bg = 1'b0;
     check(states_seen[StTrim], "CTRL.TRAIN: no trim seen (the request did not land)");
     check(!states_seen[StBoost] && !states_seen[StGain],
@@ -644,7 +653,7 @@ module tb_logic;
     reg_write(AddrCtrl, CtrlFull);
     t0 = $realtime;
     while (status == StatusTrained && ($realtime - t0) * 1.0e-6 < 1.0) @(posedge refclk);
-    trained_and_counted("trained in full (CTRL.FULL)");
+    trained_and_counted("trained in full (CTRL.FULL)", trained);
     check(states_seen[StTrim], "CTRL.FULL: no trim seen (the request did not land)");
     check(states_seen[StBoost] && states_seen[StGain],
           $sformatf("CTRL.FULL: boost search or gain not entered: statuses%s", status_hist));
