@@ -1,75 +1,108 @@
 #!/usr/bin/env python3
-"""KOMRIX lane bench: the whole transistor lane carrying PRBS7Q through the channel.
+"""KOMRIX lane and model benches: rx_logic trained on the model, then the whole transistor lane.
 
-Run by signoff as command bench `lane` (every block in `cell`):
+Run by signoff as two command benches, every block in `cell` (architecture, "Benches, rows and
+figures": one script):
 
-    python3 bench/lane.py
+    python3 bench/lane.py --bench model      the model bench (signoff/blocks/model.toml)
+    python3 bench/lane.py                    the lane bench (signoff/blocks/lane.toml)
 
-It reads $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the
-seven cells), works in $SIGNOFF_DIR, and prints `name = number` figures. While designing,
-`python3 bench/lane.py --standalone CORNER --dir DIR [--behavioural]` writes its own header
-from signoff/komrix.limits.toml and, with --behavioural, takes analog/behavioural/ in place of
-the cells (the lane was closed on those first), but for the blocks that --transistor names.
+Both read $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the
+seven cells), work in $SIGNOFF_DIR and print `name = number` figures. While designing,
+`python3 bench/lane.py [--bench model] --standalone CORNER --dir DIR` writes its own header from
+signoff/komrix.limits.toml; with --behavioural the lane takes analog/behavioural/ in place of the
+cells (but for the blocks that --transistor names), and then runs with no draw.
+The model is reached only through bench/model_run.py's fit_corner, harness, train and rows.
 
-How the codes and the sampling phase are chosen (the logic and the model replace this in the
-next issue), again at every corner:
+The model bench:
+1. fit_corner(points="all", draw="komrix-lane"): the blocks measured at -40/25/125 C by
+   0.665/0.700/0.735 V at the corner's process, under the lane's named draw.
+2. harness(): the Verilator binary of tb/tb_model.sv with rx_logic.
+3. rows(): loss, jitter tolerance, drift and train_us, rx_logic trained and counted on the model;
+   their lines as model_run gives them, then cpu_s, the whole bench's CPU seconds (this process
+   and every child). It exits non-zero when any step or run failed, after printing what ran.
 
-1. Boost. An ac run of the front end (driver, channel, pad, rx_term, rx_bias, rx_ctle, rx_vga,
-   with the thirteen slicers as 1 fF a side and the lane's wire and route loads) gives H_b(f) = v(vop,von) / v(open-circuit differential drive) for each of the 16
-   boost codes at gain code 8. Each H_b times the spectrum of one 62.5 ps symbol with 15 ps edges,
-   inverse-transformed, is the pulse response p_b(t) from the driver's symbol start. PRBS7Q
-   through p_b (linear superposition) gives the three eyes at every instant on a 1/64 UI grid;
-   the boost code and instant tau* with the largest smallest eye, relative to the main cursor,
-   win (ties to the larger cursor).
-2. Gain. The same ac run over the 16 gain codes at that boost; the code whose outer level at
-   tau* lies nearest 150 mV (architecture, "Margin plan") wins.
-3. Thresholds. The linear model's four level means at tau*; data thresholds at the midpoints,
-   the error slicer at the top level. Codes m = round(|thr - offset| / LSB) with the sign s,
-   where a one-slicer transient bench (bisection on the input) measures this corner's
-   systematic offset and LSB, and a second bisection (on the time of an input step) measures
-   the aperture delay t_ap after the clk pin's 50% rising crossing.
-4. Phase. The kickback run with clocks on (below) measures the clock buffers' insertion delay
-   t_ins (ck 50% to p 50%, rising, mean of the four phases over its last nanosecond). The phase code is
-   round(((tau* - edge/2 - t_ins - t_ap) mod UI) / (UI/64)), so each slicer samples at tau* of
-   its symbol (edge/2: the bench clock's 50% point after the start of its 15 ps edge).
-
-Then the counted runs (review P2): PRBS7Q from the named seed `komrix-lane` as two transient
-runs side by side, one ngspice and one thread each. Run A simulates symbols 0..279 and counts
-24..279; run B continues the pattern at symbol 256 (a multiple of 4, so each phase keeps its
-symbols), settles on 256..279 and counts 280..535. The 512 counted symbols (four PRBS7Q periods,
-review R9) are consecutive, so each phase sees 128 consecutive symbols of its own and all 127
-positions of the pattern; the bench prints the positions each phase saw and fails below 127.
-From the two runs, pooled:
-- eye_height_mv: v(vop,von) sampled at each slicer's instant (its clk pin's rising 50% crossing
-  plus t_ap), the four phases pooled per eye; per eye, the lowest sample of the upper level
-  minus the highest of the lower; the worst of the three eyes.
+The lane bench, in the order it runs:
+1. Codes and phase from the logic on the model. fit_corner(points="own", draw="komrix-lane") at
+   the corner's own point, harness(), then train(): rx_logic trained from reset on the model
+   with this bench's channel (7 dB), 100 ppm and the seed komrix-lane-train, then a noiseless
+   scan. Its boost, gain, thirteen slicer codes (s, m) and phase code are the lane's; its
+   model eye (worst height and width at those codes and that phase), the centre code of the
+   model's widest eye span and t_ref (the model's instant of phase code 0, phase 0, against
+   the driver's symbol 0 start) are kept.
+2. The draw. komrix-lane (bench/draw.py, review P1) on every transistor of every deck below:
+   each device's threshold offset follows from the draw's name and the device's hierarchical
+   name in the lane (xs3.n1, xbias.n32), set by `alter @n.xl.xs3.n1[delvtrand]` after the
+   netlist is read, as the offset bench applies it; three devices are read back from each
+   deck's log.
+3. Operating point. The front end (rx_term, rx_bias, rx_ctle, rx_vga) and the thirteen slicers
+   at the codes, clocks low, under the draw: .ic cards for every lane transient (the whole
+   lane's operating point is not found reliably; the clock buffers and the demux start from
+   zero and settle within the settling symbols). Its v(vop,von) is the front end's
+   differential offset under the draw, which the slicers' AC-coupled inputs do not pass.
+4. Clock and kickback. Two 2 ns runs side by side, the driver held at the top level: clocks
+   running from phase code 0, and clocks held low. The first gives t_clk0, the clock buffers'
+   delay of phase 0 under the draw (ck0's 50% rising point to p0's, mean over its last
+   nanosecond). The bench clock is then delayed by
+       (phase_code UI/64 + t_ref - edge/2 - t_clk0 - t_ap) mod 250 ps
+   so that the lane's phase 0 samples (p0's 50% rising point plus t_ap) where the model's
+   phase code samples; t_ap is the slicer's aperture delay for a small input near its
+   threshold, from the fit at this point (review L5). model_delay_error_ps is the model's
+   clock delay of phase 0 (fit, draw skew included) less the lane's t_clk0 (review R5).
+   kickback_mv: the largest difference of v(vop,von) between the two runs at the next phase's
+   sampling instants (62.5 ps after each p_k edge, plus t_ap), over the last 0.9 ns.
+5. The counted runs (review P2): PRBS7Q from the named seed komrix-lane as two transient runs
+   side by side, one ngspice and one thread each. Run A simulates symbols 0..279 and counts
+   24..279; run B continues the pattern at symbol 256 (a multiple of 4, so each phase keeps its
+   symbols), settles on 256..279 and counts 280..535. The 512 counted symbols (four PRBS7Q
+   periods, review R9) are consecutive, so each phase sees 128 consecutive symbols and all 127
+   positions of the pattern; the bench prints the positions each phase saw and fails below 127.
+Figures, from the two runs pooled:
+- eye_height_mv: v(vop,von) at each slicer's instant (its clk pin's rising 50% crossing plus
+  t_ap), the four phases pooled per eye; per eye the lowest sample of the upper level less the
+  highest of the lower; the worst of the three eyes.
 - eye_width_ui: per pooled eye, the span of offsets on a 1/64 UI grid around the instant over
   which the eye stays open (contiguous, containing the instant); the worst eye.
-- errors and symbols: d0..d25 sampled at clk2g's rising edges, decoded (thermometer of the three
-  data slicers of each phase; d[2i] the earlier and d[2i+1] the later symbol), aligned to the
-  sent symbols by correlation; counted symbols that differ are errors.
-- energy_pj_per_bit: the supply's charge over a whole number of 250 ps clock periods times vdd
-  (rx_bias's 100 uA reference included: it flows from vdd), over the bits sent in that time.
-- kickback_mv: two 2 ns runs with the driver held at the top level, one with the clocks
-  running and one with them held low; the largest difference of v(vop,von) at the next phase's
-  sampling instants (62.5 ps after each edge, plus t_ap), over the last 0.9 ns.
-- the wrong decisions by slicer (which of the twelve data slicers disagreed with the sent
-  symbol) and the errors by the symbol before, printed as comment lines (review L3).
-- cpu_s_per_bit: the two counted runs' CPU time over the bits they simulated (settling
-  included); devices: the transistors of the lane deck, every one counted (review P3).
-Not yet measured here (later issues): model_error_pct and eye_centre_offset_steps, which need
-the model; they are on signoff/pending.
+- eye_centre_offset_steps: the worst eye's (the smallest at the instant) centre, the middle of
+  its widest open span on the 1/64 UI grid (+-1 UI about the instant), less the instant that
+  the logic's phase code sampled, in steps; positive: the centre is later (review R5, L5).
+  model_centre_offset_steps is the same on the model (its centre code less the phase code).
+- model_error_pct: 100 |model - transistor| / transistor, the worst eye height of each at the
+  trained codes and phase (specification: "within 20%"; the magnitude, so that the row's
+  maximum judges a model that reads high and one that reads low alike);
+  model_error_signed_pct keeps the sign (positive: the model reads the eye more open).
+- offset_draw_lane_mv (review P1): one slicer's offset in its own deck and in the lane deck.
+  The error slicer (xs12) decides on every counted phase-0 symbol; its decisions against
+  v(vop,von) at its instant bracket its threshold in the lane deck: between the highest sample
+  decided low and the lowest decided high, or within their overlap where the decisions overlap
+  (the slicer weighs its input over a window); offset_draw_lane_halfwidth_mv is the bracket's
+  half-width. Less the front end's offset
 
-The script exits non-zero with a message on a missing file, an unknown corner, an ngspice
-error or abort (read from the log, since ngspice exits 0 when ASAP7 steps collapse), or a
-measurement that found nothing. It writes no cache: every run starts from nothing.
+  (step 3), against the fit's threshold for slicer 12 at its code under the draw,
+  (-1)^s m LSB_12 + V_os,12 (its own deck), the difference in mV; offset_draw_lane_steps its
+  magnitude in LSB. No figure, and a comment saying so, when the samples do not bracket it.
+- errors and symbols: d0..d25 sampled at clk2g's rising edges, decoded (thermometer of the
+  three data slicers of each phase; d[2i] the earlier and d[2i+1] the later symbol), aligned to
+  the sent symbols; counted symbols that differ are errors. As comment lines (review L3): the
+  wrong decisions by slicer (the twelve data slicers) and the errors by the symbol before.
+- energy_pj_per_bit: the supply's charge over a whole number of 250 ps clock periods of run A
+  times vdd (rx_bias's 100 uA reference included: it flows from vdd), over the bits sent.
+- cpu_s_per_bit: the two counted runs' CPU time over the bits they simulated (settling
+  included); devices: the transistors of the lane deck, every one counted (review P3); cpu_s:
+  the whole bench (this process and every child: fit, harness, training and every ngspice).
+
+The script exits non-zero with a message on a missing file, an unknown corner, a failure of the
+model (model_run.ModelError: fit, build, training), a draw that does not match the netlist or
+does not read back, an ngspice error or abort (read from the log, since ngspice exits 0 when
+ASAP7 steps collapse), or a measurement that found nothing. It writes no cache: every run starts
+from nothing.
 """
 import argparse
-import math
+import concurrent.futures
 import os
 import pathlib
 import re
-import concurrent.futures
+import resource
 import subprocess
 import sys
 
@@ -77,15 +110,20 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import draw  # noqa: E402  (the mismatch draw as a table, P1)
 import prbs  # noqa: E402  (the bench driver's pattern source)
 
 UI = 62.5e-12
 TCK = 4 * UI
 EDGE = 15e-12
 AMP = 0.25            # open-circuit outer level of one driver leg: 0.5 Vppd into a matched load
-SEED = "komrix-lane"
+SEED = "komrix-lane"  # the pattern's seed and the draw's name
+TRAIN_SEED = "komrix-lane-train"
+LOSS_DB = 7           # the lane's channel: bench/channel.sp at len=1
 SETTLE_SYMBOLS = 24
 COUNT_SYMBOLS = 512   # >= 508: four PRBS7Q periods (review R9)
+GRID = 64             # the eye grid: +-64 steps of UI/64 (+-1 UI) about each instant
+SHIFT_MAX = 64        # symbols searched when the instants are matched to the sent symbols
 BLOCKS = ["rx_term", "rx_bias", "rx_ctle", "rx_vga", "rx_slicer", "rx_clkbuf", "rx_demux"]
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 
@@ -96,8 +134,9 @@ class BenchError(Exception):
 
 LAST_CPU = [0.0]   # CPU seconds of the last ngspice run (user + system, from rusage)
 CPU = {}           # CPU seconds of each ngspice run, by its name
-LINES = {}         # the bias lines at the operating point of the front end (ac runs)
+LINES = {}         # the front end's operating point: vcm, and vfe = v(vop) - v(von)
 IC = [""]          # .ic cards of the front end's operating point at the chosen codes
+DRAW = {"lane": [], "op": []}   # the draw's table for the lane decks and the operating point
 # BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances. (KLU
 # solves the lane's transient about 11% faster than Sparse 1.3, but its operating points fail
 # on the thermal nodes and it cannot take the transients' .ic cards, so it is not used.)
@@ -105,6 +144,12 @@ OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
 # Gear integration: a 7.75 ns lane run with the trapezoidal rule once collapsed its step at a
 # clock edge (3.68 ns, tt) where a 4 ns run of the same deck did not; Gear ran it through.
 OPTIONS_TRAN = OPTIONS + " method=gear"
+
+
+def cpu_total():
+    """CPU seconds of this process and of every child it has waited for."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 # ----------------------------------------------------------------------------------------
@@ -285,13 +330,12 @@ def pwl_text(points):
 
 
 # ----------------------------------------------------------------------------------------
-# step 1-3: codes from ac runs and the linear model
+# the front end's operating point, under the draw
 # ----------------------------------------------------------------------------------------
 
+# model/fit.py reads NF, DF, SLICER_CIN and pulse_from_h from here
 NF = 256
 DF = 1 / (64 * UI)  # 250 MHz: a 4 ns window
-
-
 SLICER_CIN = 4.0e-15   # a slicer input, per side, through its coupling capacitor (tb_slicer cin_ff, tt)
 
 
@@ -299,7 +343,7 @@ def frontend(codes):
     """The analog front end alone (term, bias, CTLE, VGA) with the slicers as their input
     capacitance, the lane's wire loads on the nets between blocks, and the route estimate on
     vop/von. ngspice finds the whole lane's operating point only with difficulty (the
-    latches and dividers), and this part of it is all that the ac runs need."""
+    latches and dividers), so the transients start from this part's."""
     b, g = codes["boost"], codes["gain"]
     out = ["Ven en 0 {vdd}", "Ibias ibias 0 100u", "Vzero zero 0 0",
            "Xt pin nin vcm 0 rx_term", "Xb ibias en vcm nbc nbv vr vsup 0 rx_bias",
@@ -312,41 +356,6 @@ def frontend(codes):
     for n in ["vop", "von"]:
         out.append(f"Cl_{n} {n} 0 {{13*{SLICER_CIN} + cwire + cwire*2e-15/0.15e-15}}")
     return "\n".join(out)
-
-
-def ac_sweep(run, inc, corner, which, fixed):
-    """ac runs of the front end for the 16 codes of `which` ('boost' or 'gain')."""
-    blocks = []
-    for code in range(16):
-        codes = {"boost": fixed if which == "gain" else code,
-                 "gain": fixed if which == "boost" else code,
-                 "slicers": [(0, 0)] * 13}
-        name = f"ac_{which}{code}"
-        deck = "\n".join([
-            f"* KOMRIX lane ac, {which} code {code}", inc,
-            front("DC 0 AC 0.5", "DC 0 AC -0.5"),
-            frontend(codes), OPTIONS,
-            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            f"ac lin {NF} {DF:.6e} {NF * DF:.6e}",
-            "let hre = real(v(vop) - v(von))", "let him = imag(v(vop) - v(von))",
-            f"wrdata {name}.h.dat hre him",
-            "ac lin 1 1 1",
-            "let dre = real(v(vop) - v(von))", "let dim = imag(v(vop) - v(von))",
-            f"wrdata {name}.dc.dat dre dim",
-            "op", "print v(vcm) v(nbc) v(nbv) v(vr) v(vop) v(von)", ".endc", ".end", ""])
-        blocks.append((code, name, deck))
-    resp = {}
-    for code, name, deck in blocks:
-        text = run_ngspice(run, name, deck)
-        for node in ("vcm", "nbc", "nbv", "vr"):
-            m = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.M)
-            if not m:
-                raise BenchError(f"{name}: no operating point for {node}")
-            LINES[node] = float(m.group(1))
-        f, cols = read_table(run / f"{name}.h.dat", ["hre", "him"])
-        _, dc = read_table(run / f"{name}.dc.dat", ["dre", "dim"], min_rows=1)
-        resp[code] = (f, cols["hre"] + 1j * cols["him"], float(dc["dre"][0]))
-    return resp
 
 
 def lane_slicers(codes):
@@ -371,17 +380,20 @@ def lane_slicers(codes):
 
 def frontend_op(run, inc, codes):
     """The operating point of the front end and the thirteen slicers (clocks low, so each
-    slicer sits in precharge) at the chosen codes, as .ic cards for the whole lane.
+    slicer sits in precharge) at the chosen codes, under the draw, as .ic cards for the whole
+    lane; LINES gets vcm and vfe, the front end's differential offset v(vop) - v(von).
 
     Every node of rx_term, rx_bias, rx_ctle, rx_vga and the slicers (and of the driver and
     channel) gets its operating-point voltage, so that the lane's transient starts settled:
     the bias lines and the slicers' slow internal nodes (a threshold DAC behind a long RC)
     would otherwise take far longer than the run to settle. The clock buffers and the demux
     start from zero and settle within the settling symbols."""
+    ctl, want = draw_control(DRAW["op"])
     deck = "\n".join([
         "* KOMRIX front-end and slicer operating point", inc, front("DC 0", "DC 0"), frontend(codes),
-        lane_slicers(codes), OPTIONS, ".control", "op", "print all", ".endc", ".end", ""])
+        lane_slicers(codes), OPTIONS, ".control", *ctl, "op", "print all", ".endc", ".end", ""])
     text = run_ngspice(run, "frontend_op", deck)
+    read_back(text, want, "front-end operating point")
     rename = {"nbc": "xl.nb_ctle", "nbv": "xl.nb_vga", "vr": "xl.vr", "cp": "xl.cp", "cn": "xl.cn",
               "vop": "xl.vop", "von": "xl.von"}
     prefix = {"xt.": "xl.xterm.", "xb.": "xl.xbias.", "xc.": "xl.xctle.", "xv.": "xl.xvga.",
@@ -397,13 +409,16 @@ def frontend_op(run, inc, codes):
                 name = b + name[len(a):]
                 break
         name = rename.get(name, name)
-        if name == "vcm":
-            LINES["vcm"] = val
+        if name in ("vcm", "xl.vop", "xl.von"):
+            LINES[name] = val
         cards.append(f"v({name})={val:.6g}")
     if not any(c.startswith("v(xl.nb_ctle)") for c in cards):
         raise BenchError("front-end operating point: no bias lines found")
     if not any(c.startswith("v(xl.xs12.") for c in cards):
         raise BenchError("front-end operating point: no slicer nodes found")
+    if not all(n in LINES for n in ("vcm", "xl.vop", "xl.von")):
+        raise BenchError("front-end operating point: no vcm, vop or von")
+    LINES["vfe"] = LINES["xl.vop"] - LINES["xl.von"]
     out = []
     for i in range(0, len(cards), 8):
         out.append(".ic " + " ".join(cards[i:i + 8]))
@@ -426,167 +441,42 @@ def pulse_from_h(f, h, h_dc):
     return dt, p
 
 
-def linear_eyes(dt, p, levels, tau):
-    """Sampled outputs of PRBS7Q through pulse p at instant tau of each symbol."""
-    step = int(round(UI / dt))
-    # h_k = p(tau + k UI) for k = 0 .. len-1 (causal pulse from the symbol start)
-    idx = int(round(tau / dt))
-    ks = np.arange(0, (len(p) - idx) // step)
-    hk = p[idx + ks * step]
-    a = (np.array(levels) - 1.5) / 1.5 * 2 * AMP            # open-circuit differential level
-    y = np.convolve(a, hk)[len(hk):len(a)]
-    lv = np.array(levels)[len(hk):len(a)]
-    return y, lv
-
-
-def eye_stats(y, lv):
-    heights, means = [], []
-    for j in range(4):
-        means.append(float(np.mean(y[lv == j])) if np.any(lv == j) else float("nan"))
-    for j in range(3):
-        heights.append(float(np.min(y[lv == j + 1]) - np.max(y[lv == j])))
-    return heights, means
-
-
-def choose_codes(run, inc, corner, levels):
-    resp_b = ac_sweep(run, inc, corner, "boost", 8)
-    best = None
-    for b, (f, h, h_dc) in resp_b.items():
-        dt, p = pulse_from_h(f, h, h_dc)
-        ipk = int(np.argmax(p))
-        grid = [ipk + off for off in range(-64, 65) if ipk + off >= 0]
-        opening = []
-        for i in grid:
-            y, lv = linear_eyes(dt, p, levels, i * dt)
-            hts, means = eye_stats(y, lv)
-            opening.append((min(hts), means[3]))
-        peak = max(o[0] for o in opening)
-        if peak <= 0:
-            continue
-        # the instant: the middle of the span over which the smallest eye keeps half its best
-        # height, so that the choice sits in the eye's horizontal centre
-        good = [i for i, o in zip(grid, opening) if o[0] >= 0.5 * peak]
-        mid = good[len(good) // 2]
-        hmin, cursor = opening[grid.index(mid)]
-        score = (hmin / cursor, cursor)
-        if best is None or score > best[0]:
-            best = (score, b, mid * dt)
-    if best is None:
-        raise BenchError("the linear model finds no open eye at any boost code")
-    _, boost, tau = best
-    resp_g = ac_sweep(run, inc, corner, "gain", boost)
-    gbest = None
-    for g, (f, h, h_dc) in resp_g.items():
-        dt, p = pulse_from_h(f, h, h_dc)
-        y, lv = linear_eyes(dt, p, levels, tau)
-        hts, means = eye_stats(y, lv)
-        err = abs(means[3] - 0.150)
-        if gbest is None or err < gbest[0]:
-            gbest = (err, g, hts, means)
-    _, gain, hts, means = gbest
-    return boost, gain, tau, hts, means
-
-
 # ----------------------------------------------------------------------------------------
-# step 3: one slicer's offset, LSB and aperture delay
+# the draw
 # ----------------------------------------------------------------------------------------
 
-def slicer_deck(inc_cells, title, s, m, body):
-    mb = bits(m, 7)
-    return "\n".join([
-        f"* {title}", inc_cells,
-        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Ibias ibias 0 100u",
-        "Xb ibias en vcm nbc nbv vr vdd 0 rx_bias",
-        # the inputs ride on a stiff copy of vcm: on rx_bias's vcm itself (no rx_term and its
-        # decoupling here) the slicer's common-mode kickback moved both inputs by 0.4 V and the
-        # threshold read 1.5 times the DAC's value
-        "Evcmb vcmb 0 vcm 0 1",
-        f"Xs inp inn ck vr s " + " ".join(f"m{j}" for j in range(7)) + " q qb vdd 0 rx_slicer",
-        f"Vs s 0 {{{s}*vdd}}",
-        *[f"Vm{j} m{j} 0 {{{v}*vdd}}" for j, v in enumerate(mb)],
-        "Cq q 0 1f", "Cqb qb 0 1f", OPTIONS,
-        f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})",
-        body, ".end", ""])
+# the front-end operating point's deck names the lane's instances so (its slicers as the lane)
+OP_NAMES = {"xterm": "xt", "xbias": "xb", "xctle": "xc", "xvga": "xv"}
+OP_CELLS = ("rx_term", "rx_bias", "rx_ctle", "rx_vga", "rx_slicer")
 
 
-def slicer_threshold(run, inc_cells, s, m, tag, vdd):
-    """Input difference at which the slicer flips (bisection, one ngspice run), read from its
-    second decision, 200 ps after the edge at 350 ps (the first, after the operating point,
-    starts from the SR latch's metastable balance)."""
-    lo, hi = (-0.45, 0.45)
-    body = "\n".join([
-        ".param vdi=0",
-        # the slicer's inputs are AC-coupled, so the level reaches its pair as a step from the
-        # operating point (at 2 ps, long before the edge; the coupling holds it through the run)
-        "Vstp inp vcmb PWL(0 0 2p {vdi/2})", "Vstn inn vcmb PWL(0 0 2p {-vdi/2})",
-        ".control",
-        f"let lo = {lo}", f"let hi = {hi}", "let k = 0",
-        "while k < 16",
-        "  let mid = (lo + hi)/2",
-        "  alterparam vdi = $&mid",
-        "  reset",
-        "  tran 1p 560p",
-        "  meas tran qv find v(q) at=550p",
-        f"  if qv > {0.5 * vdd}",
-        "    let hi = mid",
-        "  else",
-        "    let lo = mid",
-        "  end",
-        "  let k = k + 1",
-        "end",
-        "let thr = (lo + hi)/2",
-        "echo \"threshold_v $&thr\"",
-        ".endc"])
-    deck = slicer_deck(inc_cells, f"slicer threshold s={s} m={m}", s, m, body)
-    text = run_ngspice(run, f"slicer_{tag}", deck)
-    mt = re.search(r"threshold_v\s+(\S+)", text)
-    if not mt:
-        raise BenchError(f"slicer threshold not found (s={s} m={m})")
-    thr = float(mt.group(1))
-    if abs(thr) > 0.44:
-        raise BenchError(f"slicer threshold out of the searched range (s={s} m={m}: {thr})")
-    return thr
+def draw_tables(name, nets):
+    """The draw's rows for the lane decks (instance xl) and for the front end's operating point:
+    every transistor of every leaf block, keyed by its hierarchical name in the lane."""
+    text = "\n".join(pathlib.Path(n).read_text(errors="replace") for n in nets)
+    try:
+        insts = draw.lane_instances()
+        lane_rows = draw.table(name, [(i, f"xl.{i}", c) for i, c in insts.items()], text)
+        op_rows = draw.table(name, [(i, OP_NAMES.get(i, i), c) for i, c in insts.items() if c in OP_CELLS],
+                             text)
+    except draw.DrawError as e:
+        raise BenchError(f"draw {name}: {e}")
+    return lane_rows, op_rows
 
 
-def slicer_aperture(run, inc_cells, vdd):
-    """Time after the clk pin's 50% rising crossing at which an input step is decided."""
-    body = "\n".join([
-        ".param tx=100p",
-        # AC-coupled inputs: -10 mV reaches the pair as a step at 2 ps, then the step to +10 mV
-        "Vstp inp vcmb PWL(0 0 2p -10m {tx} -10m {tx+2p} 10m)",
-        "Vstn inn vcmb 0",
-        ".control",
-        "let lo = 290e-12", "let hi = 480e-12", "let k = 0",
-        "while k < 15",
-        "  let mid = (lo + hi)/2",
-        "  alterparam tx = $&mid",
-        "  reset",
-        "  tran 0.5p 560p",
-        "  meas tran qv find v(q) at=550p",
-        f"  if qv > {0.5 * vdd}",
-        "    let lo = mid",
-        "  else",
-        "    let hi = mid",
-        "  end",
-        "  let k = k + 1",
-        "end",
-        "let tap = (lo + hi)/2 + 1e-12 - 350e-12 - 7.5e-12",
-        "echo \"aperture_s $&tap\"",
-        ".endc"])
-    # the step's midpoint is tx + 1 ps; the second clk edge's 50% crossing is at 350 + 7.5 ps
-    # (the first decision after the operating point is not used: the SR latch starts there
-    # from its metastable balance, which disturbed that evaluation by tens of mV)
-    deck = slicer_deck(inc_cells, "slicer aperture", 0, 0, body)
-    text = run_ngspice(run, "slicer_aperture", deck)
-    mt = re.search(r"aperture_s\s+(\S+)", text)
-    if not mt:
-        raise BenchError("slicer aperture not found")
-    t_ap = float(mt.group(1))
-    # the step is searched from 290 to 480 ps (the clk falls at 482.5 ps): a result at either
-    # end is a search that never bracketed the instant
-    if not (290e-12 - 350e-12 - 6.5e-12 + 2e-12 < t_ap < 480e-12 - 350e-12 - 6.5e-12 - 2e-12):
-        raise BenchError(f"slicer aperture not bracketed ({t_ap * 1e12:.1f} ps)")
-    return t_ap
+def draw_control(rows):
+    """Control lines that set the draw and print three devices back, and the values expected."""
+    if not rows:
+        return [], {}
+    chk, want = draw.check_lines(rows)
+    return draw.alter_lines(rows) + chk, want
+
+
+def read_back(text, want, what):
+    try:
+        draw.verify(text, want)
+    except draw.DrawError as e:
+        raise BenchError(f"{what}: {e}")
 
 
 # ----------------------------------------------------------------------------------------
@@ -604,23 +494,26 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
     # from frontend_op): its bias lines sit on large decoupling capacitors and would otherwise
     # take hundreds of ns; the rest starts from zero and settles within the settling symbols.
     ic = IC[0]
+    ctl, want = draw_control(DRAW["lane"])
     deck = "\n".join([
         f"* KOMRIX lane transient {name}", inc,
         front(dp, dn), lane_instance(codes), clock_sources(phase_delay, running=clocks),
         ic, OPTIONS_TRAN,
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *ctl,
         f"save {vecs}",
         f"tran 1p {tstop:.6e} 0 2p uic",
         f"wrdata {name}.w.dat {vecs}",
         ".endc", ".end", ""])
     try:
-        run_ngspice(run, name, deck)
+        text = run_ngspice(run, name, deck)
         cpu = CPU[name]
     except BenchError as first:
         # one retry with the largest step halved, written to the log; a second failure stands
         print(f"# {name}: {first}; retried with a 1 ps largest step", file=sys.stderr)
-        run_ngspice(run, name, deck.replace(f"tran 1p {tstop:.6e} 0 2p uic", f"tran 0.5p {tstop:.6e} 0 1p uic"))
-        cpu = CPU[name]
+        cpu_first = CPU.get(name, 0.0)
+        text = run_ngspice(run, name, deck.replace(f"tran 1p {tstop:.6e} 0 2p uic", f"tran 0.5p {tstop:.6e} 0 1p uic"))
+        cpu = CPU[name] + cpu_first
+    read_back(text, want, name)
     t, cols = read_table(run / f"{name}.w.dat", save + ["ivdd"])
     return t, cols, cpu
 
@@ -634,11 +527,16 @@ def rising_crossings(t, v, level):
 KICK_STOP = 2.0e-9
 
 
-def kick_on_run(run, inc, codes, vdd):
-    """The top level held, clocks running from phase code 0: the clock buffers' insertion delay
-    (ck 50% to p 50%, rising, mean of the four phases over the last nanosecond) and the
-    waveform that the kickback is measured on."""
-    t, cols, _ = lane_tran(run, inc, "kick_on", codes, 0.0, (f"DC {AMP}", f"DC {-AMP}"), KICK_STOP)
+def kick_runs(run, inc, codes, vdd):
+    """The top level held, clocks running from phase code 0 and clocks held low, side by side:
+    the clock buffers' delay of each phase (ck_k 50% to p_k 50%, rising, mean over the last
+    nanosecond) and the two waveforms that the kickback is measured on."""
+    drive = (f"DC {AMP}", f"DC {-AMP}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        f_on = pool.submit(lane_tran, run, inc, "kick_on", codes, 0.0, drive, KICK_STOP)
+        f_off = pool.submit(lane_tran, run, inc, "kick_off", codes, 0.0, drive, KICK_STOP, clocks=False)
+        t, cols, _ = f_on.result()
+        off = f_off.result()
     delays = []
     for k in range(4):
         edges = rising_crossings(t, cols[f"xl.p{k}"], vdd / 2)
@@ -647,11 +545,12 @@ def kick_on_run(run, inc, codes, vdd):
             raise BenchError(f"no rising edge on p{k} in the kickback run")
         ck = k * UI + EDGE / 2
         delays.append(float(np.mean((edges - ck) % TCK)))
-    return float(np.mean(delays)), t, cols
+    return delays, (t, cols), off[:2]
+
 
 
 # ----------------------------------------------------------------------------------------
-# main
+# the lane deck's size
 # ----------------------------------------------------------------------------------------
 
 def count_devices(paths, top="rx_lane"):
@@ -690,6 +589,61 @@ def count_devices(paths, top="rx_lane"):
     return total(top)
 
 
+
+# ----------------------------------------------------------------------------------------
+# the model's figures
+# ----------------------------------------------------------------------------------------
+
+def fit_records(path):
+    """{key: [values]} of a fit file from model/fit.py (records: key, count, values)."""
+    out = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        w = line.split()
+        if not w or w[0].startswith("#"):
+            continue
+        try:
+            n = int(w[1])
+            vals = [float(x) for x in w[2:]]
+        except (IndexError, ValueError):
+            raise BenchError(f"fit file {path}: unreadable record '{line[:60]}'")
+        if len(vals) != n:
+            raise BenchError(f"fit file {path}: record {w[0]} holds {len(vals)} values, not {n}")
+        out[w[0]] = vals
+    need = ["edge_half", "slc_off", "slc_lsb", "slc_tap", "clk_t0", "draw_off", "draw_lsb", "draw_skew"]
+    miss = [k for k in need if k not in out]
+    if miss:
+        raise BenchError(f"fit file {path}: no record {', '.join(miss)}")
+    if any(len(out[k]) != 1 for k in ("slc_off", "slc_lsb", "slc_tap", "clk_t0")):
+        raise BenchError(f"fit file {path}: not a fit at one point (points='own')")
+    return out
+
+
+def codes_from_training(tr):
+    """The lane's codes from train(): boost, gain and the thirteen slicers' (s, m)."""
+    try:
+        b, g, ph = int(tr["boost"]), int(tr["gain"]), int(tr["phase_code"])
+        s, m = [int(x) for x in tr["s"]], [int(x) for x in tr["m"]]
+        for k in ("eye_height_mv", "eye_width_ui", "centre_code", "t_ref_ps"):
+            float(tr[k])
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"train() returned no usable {e}")
+    if not (0 <= b < 16 and 0 <= g < 16 and 0 <= ph < 256 and len(s) == 13 and len(m) == 13
+            and all(x in (0, 1) for x in s) and all(0 <= x < 128 for x in m)):
+        raise BenchError(f"train() returned codes out of range: boost {b}, gain {g}, phase {ph}, s {s}, m {m}")
+    return {"boost": b, "gain": g, "slicers": list(zip(s, m))}, ph
+
+
+def fit_threshold(rec, i, s, m):
+    """Slicer i's threshold at code (s, m) in its own deck under the draw, as the model forms it:
+    (-1)^s m LSB draw_lsb_i + V_os + draw_off_i."""
+    return ((-1) ** s * m * rec["slc_lsb"][0] * rec["draw_lsb"][i] + rec["slc_off"][0]
+            + rec["draw_off"][i])
+
+
+# ----------------------------------------------------------------------------------------
+# the counted runs
+# ----------------------------------------------------------------------------------------
+
 # The counted symbols run as two transients side by side (P2): run A simulates symbols
 # 0 .. SETTLE+RUN-1 and counts SETTLE .. SETTLE+RUN-1; run B continues the pattern at symbol
 # RUN (a multiple of 4, so each phase keeps its symbols) with its own settling on
@@ -701,24 +655,29 @@ RUN_SYMBOLS = COUNT_SYMBOLS // 2
 
 def analyse_run(t, cols, start, settle, count, sent, tau, t_ap, vdd):
     """One lane run whose time 0 is the start of symbol `start`: the slicer-input samples at
-    each slicer's instant (on a 1/64 UI grid about it), and the decisions from the 2 GHz
-    outputs, for the counted symbols start+settle .. start+settle+count-1 (global indices)."""
+    each slicer's instant (on a 1/64 UI grid, +-1 UI about it), and the decisions from the
+    2 GHz outputs, for the counted symbols start+settle .. start+settle+count-1 (global)."""
     step = UI / 64
     vd = cols["xl.vop"] - cols["xl.von"]
     n_run = settle + count
     lv_run = np.array(sent[start:start + n_run])
     # sampling instants: every rising edge of every phase, plus t_ap
-    inst = []
+    inst, ph = [], []
     for k in range(4):
-        inst += list(rising_crossings(t, cols[f"xl.p{k}"], vdd / 2) + t_ap)
-    inst = np.sort(np.array(inst))
-    inst = inst[(inst > UI) & (inst < t[-1] - UI)]
-    # symbol n of the run is sampled at the instant nearest n*UI + tau (the linear model's
-    # instant), checked by correlation over +-8 symbols
+        e = rising_crossings(t, cols[f"xl.p{k}"], vdd / 2) + t_ap
+        inst.append(e)
+        ph.append(np.full(len(e), k))
+    inst, ph = np.concatenate(inst), np.concatenate(ph)
+    order = np.argsort(inst)
+    inst, ph = inst[order], ph[order]
+    keep = (inst > UI) & (inst < t[-1] - UI)
+    inst, ph = inst[keep], ph[keep]
+    # the symbol whose cursor an instant samples: about (instant - tau) / UI less the channel's
+    # and front end's delay, found by correlation with the sent levels
     samples = np.interp(inst, t, vd)
     idx0 = np.round((inst - tau) / UI).astype(int)
     best = None
-    for shift in range(-8, 9):
+    for shift in range(-SHIFT_MAX, SHIFT_MAX + 1):
         idx = idx0 + shift
         ok = (idx >= 0) & (idx < n_run)
         if np.sum(ok) < count // 2:
@@ -731,13 +690,14 @@ def analyse_run(t, cols, start, settle, count, sent, tau, t_ap, vdd):
     shift = best[1]
     idx = idx0 + shift
     ok = (idx >= settle) & (idx < n_run)
-    inst, idx = inst[ok], idx[ok]
-    offsets = np.arange(-32, 33) * step
+    inst, ph, idx = inst[ok], ph[ok], idx[ok]
+    offsets = np.arange(-GRID, GRID + 1) * step
     grid = np.interp(inst[:, None] + offsets[None, :], t, vd)      # samples x offsets
     # decisions from the 2 GHz outputs: d0..d25 at clk2g's rising edges, each word two cycles
-    # of the four phases (d[2i] earlier, d[2i+1] later), three data slicers a phase
+    # of the four phases (d[2i] earlier, d[2i+1] later), three data slicers a phase, and the
+    # error slicer (12) on phase 0
     ck2 = rising_crossings(t, cols["clk2g"], vdd / 2)
-    rx, therm_all = [], []
+    rx, therm_all, err_all, ph_all = [], [], [], []
     for tc in ck2:
         dv = [np.interp(tc, t, cols[f"d{i}"]) > vdd / 2 for i in range(26)]
         for half in (0, 1):
@@ -745,7 +705,9 @@ def analyse_run(t, cols, start, settle, count, sent, tau, t_ap, vdd):
                 therm = [dv[2 * (3 * k + r) + half] for r in range(3)]
                 rx.append(sum(therm))
                 therm_all.append(therm)
-    rx = np.array(rx)
+                err_all.append(dv[2 * 12 + half] if k == 0 else False)
+                ph_all.append(k)
+    rx, ph_all, err_all = np.array(rx), np.array(ph_all), np.array(err_all, dtype=bool)
     therm_all = np.array(therm_all, dtype=bool)
     if len(rx) < count:
         raise BenchError(f"only {len(rx)} symbols came out of the demux")
@@ -763,69 +725,137 @@ def analyse_run(t, cols, start, settle, count, sent, tau, t_ap, vdd):
     n = min(len(rx) - lat, n_run)
     if n < n_run:
         raise BenchError(f"the demux gave {n - settle} of the {count} counted symbols")
-    got = rx[lat + settle:lat + n_run]
-    got_therm = therm_all[lat + settle:lat + n_run]
-    return {"shift": shift, "lat": lat, "idx": idx + start, "grid": grid, "inst": inst,
-            "got": got, "got_therm": got_therm, "sym": np.arange(start + settle, start + n_run)}
+    sel = slice(lat + settle, lat + n_run)
+    # the phase that sampled each instant and the phase whose slicers decided that symbol agree
+    # when both alignments hold
+    agree = int(np.sum(ph == ph_all[lat + idx]))
+    return {"shift": shift, "lat": lat, "idx": idx + start, "ph": ph, "grid": grid, "inst": inst,
+            "got": rx[sel], "got_therm": therm_all[sel], "got_err": err_all[sel], "got_ph": ph_all[sel],
+            "sym": np.arange(start + settle, start + n_run), "agree": agree}
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--standalone", metavar="CORNER")
-    ap.add_argument("--dir")
-    ap.add_argument("--behavioural", action="store_true")
-    ap.add_argument("--transistor", metavar="BLOCKS", help="with --behavioural: blocks taken as transistors")
-    ap.add_argument("--symbols", type=int, default=RUN_SYMBOLS,
-                    help="counted symbols a run (two runs; a multiple of 4)")
-    ap.add_argument("--no-kick", action="store_true", help="while designing: skip the clocks-off kickback run")
-    args = ap.parse_args()
-    if args.symbols % 4 or args.symbols < 4:
-        raise BenchError("--symbols must be a positive multiple of 4 (each run keeps the phases)")
+def worst_eye_centre(opening, worst):
+    """The middle of the widest open span of eye `worst` on the grid, in steps from the instant
+    (the grid's middle); None when it is nowhere open."""
+    o = opening[worst] > 0
+    spans, lo = [], None
+    for i, v in enumerate(list(o) + [False]):
+        if v and lo is None:
+            lo = i
+        elif not v and lo is not None:
+            spans.append((i - lo, lo, i - 1))
+            lo = None
+    if not spans:
+        return None
+    _, a, b = max(spans)
+    return (a + b) / 2 - GRID
 
+
+def slicer_samples(runs, i):
+    """Slicer i's samples (each counted symbol of its phase: the grid about its instant) and
+    its decisions (True: above its threshold), from both counted runs."""
+    k, b = (i // 3, i % 3) if i < 12 else (0, None)
+    rows, qs = [], []
+    for r in runs.values():
+        at = {int(n): g for n, g, p in zip(r["idx"], r["grid"], r["ph"]) if p == k}
+        for j, (n, p) in enumerate(zip(r["sym"], r["got_ph"])):
+            if p == k and int(n) in at:
+                rows.append(at[int(n)])
+                qs.append(bool(r["got_err"][j]) if b is None else bool(r["got_therm"][j, b]))
+    return np.array(rows).reshape(len(rows), 2 * GRID + 1), np.array(qs, dtype=bool)
+
+
+def disagreements(v, q):
+    """The fewest decisions q (True: above) that disagree with one threshold on samples v."""
+    q = q[np.argsort(v)].astype(int)
+    ones_below = np.concatenate([[0], np.cumsum(q)])
+    zeros_above = np.concatenate([[0], np.cumsum((1 - q)[::-1])])[::-1]
+    return int(np.min(ones_below + zeros_above))
+
+
+def threshold_bracket(v, q):
+
+    """Where a slicer's threshold lies from samples v and its decisions q (1: above): between
+    the highest sample decided low and the lowest decided high, or, where those overlap (the
+    slicer weighs its input over its window, not at one instant), within the overlap.
+    Returns (low, high, overlap), or None when every decision is alike."""
+    if q.all() or not q.any():
+        return None
+    a, b = float(np.max(v[~q])), float(np.min(v[q]))
+    return min(a, b), max(a, b), a > b
+
+
+
+# ----------------------------------------------------------------------------------------
+# the benches
+# ----------------------------------------------------------------------------------------
+
+def bench_model(args, model_run):
+    """The model bench: fit at every point under the draw, the harness, the rows."""
+    run, header, nets, corner = setup(args)
+    fit = model_run.fit_corner(run, corner, header, nets, "all", None if args.behavioural else SEED)
+    binary = model_run.harness(run)
+    lines, ok = model_run.rows(binary, fit, run, corner["vdd"], jobs=2)
+    for line in lines:
+        # the whole bench's cpu_s is printed once, below
+        print(re.sub(r"^cpu_s\s*=", "# rows: cpu_s =", line.rstrip()))
+    print(f"cpu_s = {cpu_total():.1f}")
+    if not ok:
+        print("model bench failed: a run of the rows failed (above)", file=sys.stderr)
+        return 1
+    return 0
+
+
+def bench_lane(args, model_run):
     run, header, nets, corner = setup(args)
     vdd = corner["vdd"]
     inc = includes(header, nets)
-    inc_cells = "\n".join([f".include {header}"] + [f".include {n}" for n in nets])
     devices = count_devices([*nets, ROOT / "analog" / "rx_lane.sp"])
+    step = UI / 64
+    cpu = {}
 
+    # 1: the logic's codes and phase, trained on the model fitted at this point under the draw
+    draw_name = None if args.behavioural else SEED
+    mdir = run / "model"
+    mdir.mkdir(exist_ok=True)
+    c0 = cpu_total()
+    fit = model_run.fit_corner(mdir, corner, header, nets, "own", draw_name)
+    c1 = cpu_total()
+    binary = model_run.harness(mdir)
+    c2 = cpu_total()
+    tr = model_run.train(binary, fit, mdir, loss_db=LOSS_DB, seed=TRAIN_SEED, ppm=100)
+    c3 = cpu_total()
+    cpu.update(fit=c1 - c0, harness=c2 - c1, train=c3 - c2)
+    rec = fit_records(fit)
+    codes, phase_code = codes_from_training(tr)
+    t_ap = rec["slc_tap"][0]
+    t_ref = float(tr["t_ref_ps"]) * 1e-12
+    print(f"# trained on the model: boost {codes['boost']}, gain {codes['gain']}, phase code {phase_code}, "
+          f"centre code {int(tr['centre_code'])}, slicers (s, m) {codes['slicers']}, t_ref {t_ref * 1e12:.2f} ps, "
+          f"train_us {float(tr.get('train_us', float('nan'))):.3f}")
+
+    # 2: the draw, on every transistor of the lane decks
+    if draw_name:
+        DRAW["lane"], DRAW["op"] = draw_tables(draw_name, nets)
+        print(f"# draw {draw_name}: {len(DRAW['lane'])} transistors of the lane deck, "
+              f"{len(DRAW['op'])} of the operating point's")
+    else:
+        print("# no draw: behavioural views")
+
+    # 3: the operating point; 4: clock delay and kickback runs
+    IC[0] = frontend_op(run, inc, codes)
+    c4 = cpu_total()
+    t_clk, (tk, ck_on), (tq, ck_off) = kick_runs(run, inc, codes, vdd)
+    c5 = cpu_total()
+    cpu.update(op=c4 - c3, kick=c5 - c4)
+    delay = (phase_code * step + t_ref - EDGE / 2 - t_clk[0] - t_ap) % TCK
+    model_delay_error = rec["clk_t0"][0] + rec["draw_skew"][0] - t_clk[0]
+    tau = (phase_code * step + t_ref) % UI
+
+    # 5: the two counted runs, side by side (P2)
     per_run = args.symbols
     n_run = SETTLE_SYMBOLS + per_run
     sent = prbs.symbols("prbs7q", 2 * per_run + SETTLE_SYMBOLS + 64, SEED)
-
-    # 1-2: boost and gain from ac runs and the linear model
-    boost, gain, tau, lin_heights, lin_means = choose_codes(run, inc, corner, sent[:1024])
-    # 3: slicer offset, LSB, aperture
-    off = slicer_threshold(run, inc_cells, 0, 0, "m0", vdd)
-    tp = slicer_threshold(run, inc_cells, 0, 40, "p40", vdd)
-    tn = slicer_threshold(run, inc_cells, 1, 40, "n40", vdd)
-    lsb = (tp - tn) / 80
-    if not (lsb > 0):
-        raise BenchError(f"slicer LSB not positive: {lsb}")
-    t_ap = slicer_aperture(run, inc_cells, vdd)
-    thr = [(lin_means[0] + lin_means[1]) / 2, (lin_means[1] + lin_means[2]) / 2,
-           (lin_means[2] + lin_means[3]) / 2]
-    err_thr = lin_means[3]
-
-    def code_for(v):
-        m = int(round(abs(v - off) / lsb))
-        if m > 127:
-            raise BenchError(f"threshold {v * 1e3:.1f} mV needs code {m} > 127")
-        return (0 if v - off >= 0 else 1, m)
-
-    slicers = []
-    for k in range(4):
-        slicers += [code_for(thr[0]), code_for(thr[1]), code_for(thr[2])]
-    slicers.append(code_for(err_thr))
-    codes = {"boost": boost, "gain": gain, "slicers": slicers}
-    IC[0] = frontend_op(run, inc, codes)
-    # 4: phase, from the insertion delay measured in the kickback run with clocks on
-    t_ins, tk, ck_on = kick_on_run(run, inc, codes, vdd)
-    step = UI / 64
-    # the ck edge's 50% point is EDGE/2 after its start
-    phase_code = int(round(((tau - EDGE / 2 - t_ins - t_ap) % UI) / step)) % 256
-    delay = phase_code * step
-
-    # the two counted runs, side by side (P2)
     tstop = n_run * UI + 1.5e-9    # the demux's latency (about 24 symbols) past the last symbol
     starts = {"main_a": 0, "main_b": per_run}
 
@@ -837,51 +867,59 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futs = {name: pool.submit(one, name) for name in starts}
         results = {name: f.result() for name, f in futs.items()}
-    cpu = sum(r[2] for r in results.values())
+    run_cpu = sum(r[2] for r in results.values())
+    cpu["counted"] = cpu_total() - c5
     runs = {name: analyse_run(*results[name][:2], starts[name], SETTLE_SYMBOLS, per_run, sent, tau,
                               t_ap, vdd) for name in starts}
+    for name, r in runs.items():
+        if r["agree"] != len(r["idx"]):
+            print(f"# {name}: the instants' and the decisions' alignments disagree on the phase of "
+                  f"{len(r['idx']) - r['agree']} of {len(r['idx'])} symbols")
 
     # P2: each phase must have seen every PRBS7Q position among the counted symbols
     sym = np.concatenate([r["sym"] for r in runs.values()])
-    positions = [len(set(int(n) % 127 for n in sym if n % 4 == k)) for k in range(4)]
+    sph = np.concatenate([r["got_ph"] for r in runs.values()])
+    positions = [len(set(int(n) % 127 for n in sym[sph == k])) for k in range(4)]
     print(f"# positions of the 127 that each phase saw (phases 0-3): {positions}")
 
     # pooled eyes: every counted sample of both runs, each at its own slicer's instant
-    lv = np.concatenate([np.array(sent)[r["idx"]] for r in runs.values()])
+    sent_arr = np.array(sent)
+    lv = np.concatenate([sent_arr[r["idx"]] for r in runs.values()])
     grid = np.concatenate([r["grid"] for r in runs.values()])
     opening = np.zeros((3, grid.shape[1]))
     for e in range(3):
         opening[e] = np.min(grid[lv == e + 1], axis=0) - np.max(grid[lv == e], axis=0)
-    heights = opening[:, 32]
+    heights = opening[:, GRID]
     widths = []
     for e in range(3):
-        if opening[e, 32] <= 0:
+        if opening[e, GRID] <= 0:
             widths.append(0.0)
             continue
-        lo = 32
+        lo = GRID
         while lo > 0 and opening[e, lo - 1] > 0:
             lo -= 1
-        hi = 32
-        while hi < 64 and opening[e, hi + 1] > 0:
+        hi = GRID
+        while hi < 2 * GRID and opening[e, hi + 1] > 0:
             hi += 1
         widths.append((hi - lo) / 64)
-    # where each pooled eye is widest open, in 1/64 UI steps from the instant sampled
-    centre = [int(np.argmax(opening[e])) - 32 for e in range(3)]
+    worst = int(np.argmin(heights))
+    centre = worst_eye_centre(opening, worst)
     # eye traces for bench/plot_eye.py: v(vop,von) from -1 UI to +1 UI about every counted
-    # sampling instant, on a UI/32 grid (kept in the run folder, never committed)
+    # sampling instant, on a UI/32 grid (kept in the run folder, never committed), with the
+    # phase-0 data slicers' thresholds as the fit gives them, moved by the front end's offset
     tgrid = np.arange(-32, 33) * (UI / 32)
     traces = np.concatenate([np.interp(r["inst"][:, None] + tgrid[None, :], results[n][0],
                                        results[n][1]["xl.vop"] - results[n][1]["xl.von"])
                              for n, r in runs.items()])
+    thr_fit = [fit_threshold(rec, i, *codes["slicers"][i]) + LINES["vfe"] for i in range(3)]
     np.savez_compressed(run / "eye_traces.npz", grid=tgrid, traces=traces, levels=lv,
-                        corner=corner["name"], thresholds=np.array(thr))
+                        corner=corner["name"], thresholds=np.array(thr_fit))
 
     # errors from the 2 GHz outputs, and where they come from (L3): by slicer and by the
     # symbol before
     errors, symbols = 0, 0
     by_slicer = np.zeros(12, dtype=int)
     by_pair = np.zeros((4, 4), dtype=int)
-    sent_arr = np.array(sent)
     for r in runs.values():
         want = sent_arr[r["sym"]]
         prev = sent_arr[r["sym"] - 1]
@@ -891,7 +929,7 @@ def main():
         for j in np.nonzero(wrong)[0]:
             by_pair[prev[j], want[j]] += 1
         for j in range(len(want)):
-            k = int(r["sym"][j]) % 4
+            k = int(r["got_ph"][j])
             for b in range(3):
                 if bool(r["got_therm"][j, b]) != (want[j] > b):
                     by_slicer[3 * k + b] += 1
@@ -899,6 +937,18 @@ def main():
           + " ".join(f"s{i}:{by_slicer[i]}" for i in range(12)))
     print("# errors by (symbol before -> symbol): "
           + " ".join(f"{a}->{b}:{by_pair[a, b]}" for a in range(4) for b in range(4) if by_pair[a, b]))
+
+    # P1: the error slicer's threshold in the lane deck from its decisions on the counted
+    # phase-0 symbols against v(vop,von) at its instant, against its own deck's (the fit's)
+    per_slicer = [slicer_samples(runs, i) for i in range(13)]
+    v12, q12 = per_slicer[12][0][:, GRID], per_slicer[12][1]
+    s12, m12 = codes["slicers"][12]
+    thr12_fit = fit_threshold(rec, 12, s12, m12)
+    br = threshold_bracket(v12, q12) if len(v12) else None
+    # where the slicers decide (reviews L3, L5): the grid offsets at which all thirteen
+    # slicers' decisions split their samples by one threshold each with the fewest exceptions
+    scan = np.array([sum(disagreements(v[:, j], q) for v, q in per_slicer) for j in range(2 * GRID + 1)])
+    best_at = np.nonzero(scan == scan.min())[0] - GRID
 
     # energy: supply charge over whole clock periods inside run A's counted window
     t, cols = results["main_a"][0], results["main_a"][1]
@@ -909,17 +959,7 @@ def main():
     charge = -np.trapezoid(cols["ivdd"][sel], t[sel])
     energy = charge * vdd / (nper * 8) * 1e12        # 4 symbols, 8 bits a clock period
 
-    info = dict(corner=corner, boost=boost, gain=gain, phase_code=phase_code, lsb=lsb, off=off,
-                t_ap=t_ap, t_ins=t_ins, tau=tau, lin_heights=lin_heights, lin_means=lin_means,
-                thr=thr, heights=heights, widths=widths, centre=centre, errors=errors,
-                symbols=symbols, energy=energy, cpu=cpu, sim_bits=2 * 2 * n_run,
-                devices=devices, runs={n: (r["shift"], r["lat"]) for n, r in runs.items()})
-    # kickback: top level held, clocks running (kick_on, above) against clocks held low
-    if args.no_kick:
-        report(info, None)
-        return check_positions(positions)
-    tq, ck_off, _ = lane_tran(run, inc, "kick_off", codes, 0.0, (f"DC {AMP}", f"DC {-AMP}"),
-                              KICK_STOP, clocks=False)
+    # kickback: top level held, clocks running against clocks held low
     v_on = ck_on["xl.vop"] - ck_on["xl.von"]
     v_off = np.interp(tk, tq, ck_off["xl.vop"] - ck_off["xl.von"])
     kick = []
@@ -929,51 +969,98 @@ def main():
         kick += list(np.abs(np.interp(e + UI + t_ap, tk, v_on) - np.interp(e + UI + t_ap, tk, v_off)))
     if not kick:
         raise BenchError("no clock edge in the kickback window")
-    report(info, max(kick))
-    return check_positions(positions)
 
-
-def check_positions(positions):
-    """P2: every phase must have seen all 127 PRBS7Q positions; the figures are printed first,
-    so that a short design run still shows them, and the bench then fails."""
+    # report
+    eh_t = float(min(heights)) * 1e3
+    eh_m = float(tr["eye_height_mv"])
+    signed = 100 * (eh_m - eh_t) / max(abs(eh_t), 0.1)
+    m_centre = (int(tr["centre_code"]) - phase_code + 32) % 64 - 32
+    print(f"# corner {corner['name']}: boost {codes['boost']}, gain {codes['gain']}, phase code {phase_code}, "
+          f"bench clock delay {delay * 1e12:.2f} ps (t_ref {t_ref * 1e12:.2f}, t_clk "
+          f"{', '.join(f'{d * 1e12:.2f}' for d in t_clk)} ps, t_ap {t_ap * 1e12:.2f} ps), "
+          f"(instant shift, demux latency) by run { {n: (r['shift'], r['lat']) for n, r in runs.items()} }")
+    print(f"# the front end's offset at the operating point under the draw: {LINES['vfe'] * 1e3:.2f} mV")
+    hts = [round(float(h) * 1e3, 1) for h in heights]
+    wds = [round(float(w), 3) for w in widths]
+    print(f"# pooled eyes at the slicers' instants: heights {hts} mV, widths {wds} UI; the model's: "
+          f"{eh_m:.1f} mV, {float(tr['eye_width_ui']):.3f} UI")
+    print(f"# the lane deck holds {devices} transistors; two runs of {n_run} symbols each took "
+          f"{run_cpu:.0f} CPU s together; CPU s by part: "
+          + ", ".join(f"{k} {v:.0f}" for k, v in cpu.items()) + f" (train() reports {float(tr.get('cpu_s', 0)):.0f})")
+    if br is None:
+        print(f"# offset_draw_lane_mv: not measured: the error slicer's {len(v12)} decisions on the counted "
+              f"phase-0 symbols do not bracket its threshold (code s={s12} m={m12}, "
+              f"{(thr12_fit + LINES['vfe']) * 1e3:.1f} mV at vop/von by the fit)")
+    else:
+        lo, hi, overlap = br
+        d = (lo + hi) / 2 - LINES["vfe"] - thr12_fit
+        print(f"# error slicer (code s={s12} m={m12}): threshold at vop/von between {lo * 1e3:.2f} and "
+              f"{hi * 1e3:.2f} mV in the lane deck ({len(v12)} decisions"
+              f"{', overlapping there' if overlap else ''}), "
+              f"{(thr12_fit + LINES['vfe']) * 1e3:.2f} mV by its own deck (the fit) and the front end's offset")
+        print(f"offset_draw_lane_mv = {d * 1e3:.3f}")
+        print(f"offset_draw_lane_steps = {abs(d) / rec['slc_lsb'][0]:.3f}")
+        print(f"offset_draw_lane_halfwidth_mv = {(hi - lo) / 2 * 1e3:.3f}")
+    print(f"# the slicers' decisions agree best with one threshold each on the samples at "
+          f"{best_at.min()}..{best_at.max()} steps from the instant ({scan.min()} exceptions there, "
+          f"{scan[GRID]} at the instant)")
+    print(f"eye_height_mv = {eh_t:.3f}")
+    print(f"eye_width_ui = {min(widths):.4f}")
+    if centre is None:
+        print("# eye_centre_offset_steps: not measured: the worst eye is open nowhere within +-1 UI")
+    else:
+        print(f"eye_centre_offset_steps = {centre:.1f}")
+    print(f"model_centre_offset_steps = {m_centre}")
+    print(f"model_eye_height_mv = {eh_m:.3f}")
+    print(f"model_error_pct = {abs(signed):.2f}")
+    print(f"model_error_signed_pct = {signed:.2f}")
+    print(f"model_delay_error_ps = {model_delay_error * 1e12:.2f}")
+    print(f"errors = {errors}")
+    print(f"symbols = {symbols}")
+    print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"kickback_mv = {max(kick) * 1e3:.3f}")
+    print(f"cpu_s_per_bit = {run_cpu / (2 * 2 * n_run):.4f}")
+    print(f"devices = {devices}")
+    print(f"boost_code = {codes['boost']}")
+    print(f"gain_code = {codes['gain']}")
+    print(f"phase_code = {phase_code}")
+    print(f"cpu_s = {cpu_total():.1f}")
+    # P2: every phase must have seen all 127 PRBS7Q positions; the figures are printed first,
+    # so that a short design run still shows them, and the bench then fails
     if min(positions) < 127:
         raise BenchError(f"a phase saw only {min(positions)} of the 127 PRBS7Q positions (P2)")
     return 0
 
 
-def report(i, kick):
-    print(f"# corner {i['corner']['name']}: boost {i['boost']}, gain {i['gain']}, phase code "
-          f"{i['phase_code']}, lsb {i['lsb'] * 1e3:.3f} mV, offset {i['off'] * 1e3:.2f} mV, "
-          f"t_ap {i['t_ap'] * 1e12:.1f} ps, t_ins {i['t_ins'] * 1e12:.1f} ps, "
-          f"(instant shift, demux latency) by run {i['runs']}")
-    print(f"# linear-model instant {i['tau'] * 1e12:.1f} ps, eyes "
-          f"{[round(h * 1e3, 1) for h in i['lin_heights']]} mV, levels "
-          f"{[round(m * 1e3, 1) for m in i['lin_means']]} mV, thresholds "
-          f"{[round(x * 1e3, 1) for x in i['thr']]} mV")
-    hts = [round(float(h) * 1e3, 1) for h in i["heights"]]
-    wds = [round(float(w), 3) for w in i["widths"]]
-    print(f"# pooled eyes at the slicers' instants: heights {hts} mV, widths {wds} UI, widest opening at "
-          f"{i['centre']} steps of UI/64 from the instant sampled")
-    print(f"# the lane deck holds {i['devices']} transistors; two runs of {i['sim_bits'] // 4} "
-          f"symbols each took {i['cpu']:.0f} CPU s together")
-    print(f"eye_height_mv = {min(i['heights']) * 1e3:.3f}")
-    print(f"eye_width_ui = {min(i['widths']):.4f}")
-    print(f"errors = {i['errors']}")
-    print(f"symbols = {i['symbols']}")
-    print(f"energy_pj_per_bit = {i['energy']:.4f}")
-    if kick is not None:
-        print(f"kickback_mv = {kick * 1e3:.3f}")
-    print(f"cpu_s_per_bit = {i['cpu'] / i['sim_bits']:.4f}")
-    print(f"devices = {i['devices']}")
-    print(f"boost_code = {i['boost']}")
-    print(f"gain_code = {i['gain']}")
-    print(f"phase_code = {i['phase_code']}")
-    return 0
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--bench", choices=("lane", "model"), default="lane")
+    ap.add_argument("--standalone", metavar="CORNER")
+    ap.add_argument("--dir")
+    ap.add_argument("--behavioural", action="store_true")
+    ap.add_argument("--transistor", metavar="BLOCKS", help="with --behavioural: blocks taken as transistors")
+    ap.add_argument("--symbols", type=int, default=RUN_SYMBOLS,
+                    help="lane: counted symbols a run (two runs; a multiple of 4)")
+    args = ap.parse_args()
+    if args.symbols % 4 or args.symbols < 4:
+        raise BenchError("--symbols must be a positive multiple of 4 (each run keeps the phases)")
+    import model_run   # bench/model_run.py: fit_corner, harness, train, rows (the model's interface)
+    lacks = [n for n in ("ModelError", "fit_corner", "harness", "train", "rows") if not hasattr(model_run, n)]
+    if lacks:
+        raise BenchError(f"bench/model_run.py lacks {', '.join(lacks)} (the model's interface)")
+    try:
+
+        if args.bench == "model":
+            return bench_model(args, model_run)
+        return bench_lane(args, model_run)
+    except model_run.ModelError as e:
+        raise BenchError(f"the model: {e}")
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
     except BenchError as e:
-        print(f"lane bench failed: {e}", file=sys.stderr)
+        print(f"{'model' if '--bench' in sys.argv and 'model' in sys.argv else 'lane'} bench failed: {e}",
+              file=sys.stderr)
         sys.exit(1)
