@@ -14,8 +14,13 @@
 //       y > (-1)^s m LSB draw_lsb_i + V_os + draw_off_i.
 //   The demux's timing: a frame is two 4 GHz cycles from a p0 edge on which clk2g rises; its
 //   26 bits reach d at clk2g's next falling edge. clk2g stops while en = 0; zero = 1 makes y 0.
-//   The mismatch draw's records (per-slicer offsets and LSBs, per-phase skews, a vop/von
-//   offset) come from the fit file (zero until the fit measures a draw).
+//   The mismatch draw (model/fit.py --draw, step 6; review L6, P1): per-slicer offsets
+//   draw_off_i and LSB factors draw_lsb_i, per-phase clock skews draw_skew_k (added to t_clk,k)
+//   and a vop/von offset draw_vos (added to y while zero = 0), each measured at the corner's
+//   own point against the same decks with no draw and applied at every point; a fit with no
+//   draw gives zero offsets and skews and unit factors.
+//   The pulse is composed (channel (*) front end (*) gain) only at the fit points that weigh
+//   in the conditions now, when a code changes or the conditions move to other points.
 // Assertions ($fatal): codes known, the chain's input inside the compression fit's span (the
 // channel's worst case over patterns against fe_xmax, at time zero), temperature and supply
 // inside the fitted span, sampling instants in order, the loss index 1..7.
@@ -127,6 +132,7 @@ module rx_lane_model (
   /* verilator lint_on UNUSEDSIGNAL */
   real p_t0;                       // time of p[0] after the symbol start
   real ys_now;                     // Y_sat at the current codes and conditions
+  real inv_ys;                     // 1 / ys_now
   real off_now, lsb_now, tap_now, sig_now, tclk_now[4];
   int  b_done, g_done;             // codes the pulse was built for (-1: none)
   int  qb_done[NPTS], pg_done[NPTS];   // the boost of qc[c], the gain of pc[c] (-1: none)
@@ -438,6 +444,7 @@ module rx_lane_model (
       sig_now += w[c] * slc_sigma[c];
       for (int k = 0; k < 4; k++) tclk_now[k] += w[c] * clk_t[c][k];
     end
+    inv_ys = 1.0 / ys_now;
     pk = 0.0;
     for (int i = 0; i < NP; i++) begin
       real acc = 0.0;
@@ -559,7 +566,7 @@ module rx_lane_model (
   // share is taken once, at t, and added at every window point.
   function automatic real y_window(input real t);
     real acc0, acc1, acc2;         // y_q at the window's three points (NWIN = 3)
-    real u, far, a, ys;
+    real u, far, far1, a, ys;
     longint n0;
     int sp;
     u = (t_data(t) - p_t0) * inv_uitx;
@@ -582,12 +589,19 @@ module rx_lane_model (
       acc1 += a * hn[sp][j + 1][1];
       acc2 += a * hn[sp][j + 1][2];
     end
-    // far = sum_j a_(n_0 - j) h_f[s][j - jn], j = jn .. jt - 1
-    for (int j = jn; j < jt; j++) far += a_tx[NSYMB'(n0 - longint'(j))] * hf[sp][j - jn];
+    // far = sum_j a_(n_0 - j) h_f[s][j - jn], j = jn .. jt - 1 (two partial sums, so that
+    // the additions do not wait on each other)
+    far1 = 0.0;
+    for (int j = jn; j < jt - 1; j += 2) begin
+      far  += a_tx[NSYMB'(n0 - longint'(j))] * hf[sp][j - jn];
+      far1 += a_tx[NSYMB'(n0 - longint'(j) - 64'd1)] * hf[sp][j + 1 - jn];
+    end
+    if (((jt - jn) & 1) != 0) far += a_tx[NSYMB'(n0 - longint'(jt) + 64'd1)] * hf[sp][jt - 1 - jn];
+    far += far1;
     ys = ys_now;
     // (the input's range is asserted at time zero: chain_input_check)
-    return ys * (wq[0] * $tanh((acc0 + far) / ys) + wq[1] * $tanh((acc1 + far) / ys)
-                 + wq[2] * $tanh((acc2 + far) / ys));
+    return ys * (wq[0] * $tanh((acc0 + far) * inv_ys) + wq[1] * $tanh((acc1 + far) * inv_ys)
+                 + wq[2] * $tanh((acc2 + far) * inv_ys));
   endfunction
 
   // Assertion: the input inside the fitted range (architecture, "Model"). The compression
@@ -691,7 +705,13 @@ module rx_lane_model (
           $fatal(1, "rx_lane_model: sampling instant %e s not after the last %e s", tk, t_last);
         t_last = tk;
         // y_n = y_w(t) + v_n, v_n Gaussian at the slicer inputs (architecture, "Model")
-        y = zero_i ? 0.0 : y_window(tk) + draw_vos;
+        // (a statement, not an expression: Verilator then inlines y_window's loop with its
+        // accumulators as plain locals, which the compiler keeps in registers)
+        if (zero_i) y = 0.0;
+        else begin
+          y = y_window(tk);
+          y += draw_vos;
+        end
         if (noise_v > 0.0) y += noise_v * gauss();
         // q_i = 1 when the input is above slicer i's threshold: the phase's three data
         // slicers, and on phase 0 the error slicer
