@@ -508,3 +508,33 @@ no wire load, inputs arriving at zero): not the flow, which was not run.
   transient from the operating point for each decision they read 2.4 to 3.4 mV (none
   falling), as a plain bisection of slicer 0 alone did (2.93 mV), with almost no re-measured
   spans.
+
+## The model bench's interface, its cost and the draw (bench/model_run.py, model/fit.py, tb/tb_model.sv)
+
+Runs: tt_0v70_25c unless named, fits by `python3 model/fit.py --standalone CORNER` (or
+bench/model_run.py's fit_corner on the same header and cells), the harness built with
+model_run.py's flags, rows by `python3 bench/model_run.py --fit FIT --dir DIR --vdd V`, on a
+machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high.
+
+- **The fit's slicer LSB read 3.4% above the offset bench's decks** (3.275 against 3.165 mV).
+  Cause: its threshold bisection's transients took steps of up to 2 ps (the offset bench had
+  seen 1.5 ps move thresholds by up to 1.2 mV). Fix: 1 ps, as its aperture search already had:
+  3.170 mV, within 0.5% of the offset bench's decks. The nine-point fit stayed at 84 CPU s (two
+  ngspice side by side).
+- **Each training spent most of its run composing pulses.** Cause: every boost or gain code
+  change composed channel (*) front end (*) gain at all nine fit points (3072 x 2048 and
+  5119 x 256 multiply-adds each), though at a fixed temperature one point weighs. Fix: compose
+  only at the points that weigh, each once per code: the fifteen row runs from 65.5 to 32.5
+  CPU s, a training with its scan 1.1 CPU s.
+- **The count ran at 0.68 to 1.2 M symbols a CPU s with rx_logic** (against 10^6). Cause: the
+  window's sum sat behind index tests (an 85-entry tap table) and, called inside a conditional
+  expression, became a C++ lambda whose accumulators the compiler kept in memory, one store and
+  load a tap. Fix: power-of-two tables, scalar accumulators, the call as a statement, two
+  partial sums for the far taps: 1.1 to 1.4 M under the same load; the rows at tt 19.3 CPU s.
+  (-O3 and -fno-math-errno for the fast files gained 3% for 10% more build: not kept; the polar
+  Gaussian in place of Box-Muller: no measurable change, kept as it needs no sine or cosine.)
+- **With the draw komrix-lane the rows at tt got worse than with no draw** (7 dB: 142,918
+  errors against 0): the logic trains boost 8 where the eye is 11 codes wide (boost 3 with no
+  draw gives 49 codes); the model's own eye at the stand-in's codes, under the draw at
+  ss_0v665_m40c, holds 64 mV with no error in 200,000 symbols. Not fixed here: the training's
+  boost search and lock point (rx_train, rx_cdr).
