@@ -21,7 +21,7 @@ locked corners of signoff/komrix.limits.toml are not rerun. Method, in the order
    on to converge is no failure; a run it stops shows one of these words.
 3. Each row of the bench (its [[spec]] in the files that signoff/crossed.toml includes) is held
    to its min and max at each crossing, from the figures each run printed ("name = number" in
-   its ngspice log, run folder CROSSING, or CROSSING_rspread_X at each `at` point of a row,
+   its ngspice log and its post script's, run folder CROSSING, or CROSSING_rspread_X at each `at` point of a row,
    such as the output common modes'), since signoff's row lines name only the worst. An `at`
    point of one row (rspread 0.85, 1.0 or 1.15 with the crossing's own cspread) crosses the
    resistors against the capacitors: signoff judges only the row that asked for it; here every
@@ -109,8 +109,10 @@ def read_figures(out, bench):
         corner, _, at = folder.partition("_rspread_")
         where = corner + (" rspread=" + at if at else "")
         figs = {}
-        log = os.path.join(top, folder, "run.log")
-        if os.path.exists(log):
+        for name in ("run.log", "post.log"):     # the deck's, then its post script's
+            log = os.path.join(top, folder, name)
+            if not os.path.exists(log):
+                continue
             with open(log, errors="replace") as f:
                 for line in f:
                     m = FIGURE.match(line)
