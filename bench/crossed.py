@@ -21,21 +21,21 @@ locked corners of signoff/komrix.limits.toml are not rerun. Method, in the order
    on to converge is no failure; a run it stops shows one of these words.
 3. Each row of the bench (its [[spec]] in the files that signoff/crossed.toml includes) is held
    to its min and max at each crossing, from the figures each run printed ("name = number" in
-   its ngspice log and its post script's, run folder CROSSING, or CROSSING_rspread_X at each `at` point of a row,
-   such as the output common modes'), since signoff's row lines name only the worst. An `at`
-   point of one row (rspread 0.85, 1.0 or 1.15 with the crossing's own cspread) crosses the
-   resistors against the capacitors: signoff judges only the row that asked for it; here every
-   row of the bench is held there too, marked "[an at point]", unless the point repeats the
-   crossing's own rspread. A row limited to tt (power) is marked so. A row with
-   no figure at a crossing is a bench that did not run there.
+   its ngspice log and its post script's; run folder CROSSING, or CROSSING_rspread_X at each
+   `at` point of a row, such as the output common modes'), since signoff's row lines name only
+   the worst. An `at` point of one row (rspread 0.85, 1.0 or 1.15 with the crossing's own
+   cspread) crosses the resistors against the capacitors: signoff judges only the row that
+   asked for it; here every row of the bench is held there too, marked "[an at point]",
+   unless the point repeats the crossing's own rspread. A row limited to tt (power) is marked
+   so. A row with no figure at a crossing is a bench that did not run there.
 4. DIR/summary.md: the bench x crossing table (met, or each missed row with its figure, or not
    run), then the CPU seconds of each bench's signoff call (children's user + system time).
 
---judge-only reads an earlier sweep's folders again (its CPU counted as 0). Exits non-zero when any bench did not run or left a row without a figure; a missed row alone
+--judge-only reads an earlier sweep's folders again and runs nothing (no CPU is counted).
+Exits non-zero when any bench did not run or left a row without a figure; a missed row alone
 is a result of the sweep, recorded, and does not fail it.
 """
 import argparse
-import csv
 import os
 import re
 import resource
@@ -257,9 +257,13 @@ def main():
             f.write(f"| {bench} | " + " | ".join(cells) + " |\n")
         f.write("\n| Bench | Crossings | CPU s | Wall s | signoff exit |\n|---|---|---|---|---|\n")
         for bench, n, cpu, wall, rc in cost:
-            f.write(f"| {bench} | {n} | {cpu:.0f} | {wall:.0f} | {rc} |\n")
+            if args.judge_only:
+                f.write(f"| {bench} | {n} | not rerun | not rerun | not rerun |\n")
+            else:
+                f.write(f"| {bench} | {n} | {cpu:.0f} | {wall:.0f} | {rc} |\n")
         total = sum(c[2] for c in cost)
-        f.write(f"\nTotal: {total:.0f} CPU s ({total / 60:.1f} CPU minutes)\n")
+        if not args.judge_only:
+            f.write(f"\nTotal: {total:.0f} CPU s ({total / 60:.1f} CPU minutes)\n")
     print(f"summary: {os.path.join(args.out, 'summary.md')}")
     return 1 if failed else 0
 
