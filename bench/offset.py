@@ -32,46 +32,59 @@ one ngspice each, one thread):
    code (s, m), a span c_i +- h_i and its own bisection, all thirteen at once: each trial is
    a transient from the deck's operating point (inputs at zero difference, so the slicer's
    DAC has settled on its code and the AC-coupled pairs at their bias), the inputs step to
-   c_i + h_i * a_i 10 ps after t = 0 (a level reaches an AC-coupled pair only as a step), the
-   clock rises at 50 ps with the lane's 15 ps edges, and q is read 140 ps later (at its rails
-   by 100 ps, L2); q = 1 halves the span downward. After K trials the threshold is c_i +
-   h_i * a_i, within h_i * 2^-K. One decision a transient: within one transient the slicer's
-   threshold followed its earlier decisions by 3 to 10 mV at commit 4881b04 (a successive
-   approximation over several clock cycles read carry steps of -3 to +15 mV where these
-   read 2.4 to 3.4). Steps are 1 ps at most (1.5 ps moved thresholds under the draws by up
-   to 1.2 mV against 0.5 ps steps, and 3 ps by up to 12 mV). A result in the outer bin of
-   its span was not bracketed: that slicer is measured again, over a span twice as wide
-   centred 1.5 half spans further out, up to four times; an outer-bin result that faces the
-   span it came from is taken (both spans hold the threshold).
+   c_i + h_i * a_i from 1 to 6 ps (a level reaches an AC-coupled pair only as a step), the
+   clock rises 20 ps later with the lane's 15 ps edges (50% at 33.5 ps), and the decision,
+   the sign of the StrongARM's outputs v(yo) - v(xo), is read 70 ps after the edge's 50%
+   point; a win of the input halves the span downward. After K trials the threshold is c_i +
+   h_i * a_i, within h_i * 2^-K. Against the timing of commit 2238059 (step 15 ps long at
+   10 ps, edge at 50 ps, q read 140 ps later, 200 ps a trial) this one (105 ps a trial) read
+   the same thresholds at seven trials (+-0.19 mV) for all thirteen slicers of draw alder at
+   tt; 9 ps from the step to the edge read two slicers 0.4 and 0.75 mV off, and 1 ps up to
+   1.5 mV (the pairs' sources settle from the step). One decision a transient: within one
+   transient the slicer's threshold followed its earlier decisions by 3 to 10 mV at commit
+   4881b04 (a successive approximation over several clock cycles read carry steps of -3 to
+   +15 mV where these read 2.4 to 3.4). Steps are 1 ps at most (1.5 ps moved thresholds
+   under the draws by up to 1.2 mV against 0.5 ps steps, and 3 ps by up to 12 mV). A result
+   within 1.5 bins of its span's edge was not bracketed: that slicer is measured again, over
+   a span twice as wide centred 1.5 half spans further out, up to four times; an edge result
+   that faces the span it came from is taken (both spans hold the threshold).
 3. Codes, each a deck of the thirteen slicers (K trials, resolution +-h * 2^-K):
    - raw offset t(0,0): s=0, m=0, over +-24 mV, K=5 (+-0.75 mV);
-   - t(0,32) about offset + 32 * 3 mV over +-20 mV (an LSB of 2.5 to 3.5 mV, architecture
-     "Leaf blocks"), K=6 (+-0.31 mV); its slope from t(0,0) predicts the other codes;
-   - t(0,31) about t(0,32) - slope, +-2 mV, K=4 (+-0.13 mV); t(0,64) about the line,
-     +-12 mV, K=5 (+-0.38 mV); t(0,63) about t(0,64) - slope, +-2 mV, K=4 (+-0.13 mV);
+   - t(0,32) about t(0,0) + 32 * 1.07 * vdd/240 (the threshold's step runs 7% over the DAC's
+     at tt), +-6 mV, K=4 (+-0.38 mV); its slope from t(0,0) predicts the next codes;
+   - t(0,31) about t(0,32) - slope, +-2 mV, K=3 (+-0.25 mV); t(0,64) about the line through
+     t(0,0) and t(0,32), +-6 mV, K=4 (+-0.38 mV); t(0,63) about t(0,64) less the slope from
+     m=32 to 64, +-2 mV, K=3 (+-0.25 mV): each carry step within +-0.63 mV;
    - the trim code, round(-offset / slope) with its sign, and the operating codes for
      +-100 mV (the outer data thresholds of the margin plan, review R7), round(|+-100 mV -
-     offset| / slope) with their signs, each about the line, +-3 mV, K=2 (+-0.75 mV).
-   Per draw: 10 decks and 30 trials of 13 slicers, and the widenings.
+     offset| / slope) with their signs; the trim and +100 mV codes about the parabola
+     through t(0,0), t(0,32) and t(0,64) (the input-referred offset grows with the
+     threshold), +-3 mV, K=2 (+-0.75 mV); the -100 mV codes, on the s=1 side, about the line
+     through t(0,0) and t(0,32), +-6 mV, K=3 (+-0.75 mV).
+   Per draw: 8 decks and 26 trials of 13 slicers, and the widenings (commit 2238059: 30
+   trials of twice the length).
 4. The draw's agreement (P1): slicer xs3 alone with rx_bias's lines, under draw alder, at
    s=0 m=0 with the same span and trials as step 3's raw offset; its threshold against the
    one found among the thirteen.
 
 Figures (worst over 13 slicers x 4 draws):
-  raw_mv         |t(0,0)|
-  trimmed_mv     |threshold| at the trim code
+  raw_mv         |t(0,0)|, +-0.75 mV (+-1.5 where a widened span found it)
+  trimmed_mv     |threshold| at the trim code, +-0.75 mV
   step_mv        the largest of the LSB and the 31->32 and 63->64 steps (s=0): every step of
                  the code is the LSB but at its carries, and a binary-weighted DAC's largest
-                 steps are its major carries
+                 steps are its major carries; +-0.63 mV
   steps_down     how many of the 31->32 and 63->64 steps fall (a threshold that does not rise
                  with the code), printed
   lsb_match_pct  largest |LSB / the draw's mean LSB - 1| (review R6's 2%), where a slicer's
                  LSB is its mean step from the -100 mV operating code to s=0, m=64:
-                 (t(0,64) - t(dn)) / (64 + m_dn) for dn = (1, m_dn)
-  thr_err_mv     |threshold - (+-100 mV)| at the operating codes (review R7)
+                 (t(0,64) - t(dn)) / (64 + m_dn) for dn = (1, m_dn); within +-0.4%
+  lsb_match_sym_pct  the same with each LSB the step between the -100 and +100 mV operating
+                 codes, (t(up) - t(dn)) / (m_up + m_dn): an offset that grows alike on both
+                 sides of zero leaves it unmoved; within +-0.75%; printed, no row
+  thr_err_mv     |threshold - (+-100 mV)| at the operating codes (review R7), +-0.75 mV
   draw_agree_mv  |xs3's offset alone - its offset among the thirteen| (P1)
-  cpu_min        CPU minutes of every ngspice run of the bench, added (each deck's CPU seconds
-                 go to offset_cpu.txt in the run folder)
+  cpu_s, cpu_min CPU seconds and minutes of every ngspice run of the bench, added (each deck's
+                 CPU seconds go to offset_cpu.txt in the run folder)
 and, as comment lines, each draw's bias lines and, per slicer, offsets, LSBs, steps, trimmed
 offsets, threshold errors and codes.
 The script exits non-zero on a missing file, a port it cannot wire, a device whose draw it
@@ -99,21 +112,34 @@ N = 13
 TCK = 250e-12          # the clock's period (one rising edge a transient)
 EDGE = 15e-12          # the bench clock's edges (specification, "Channel and bench")
 T_HIGH = 125e-12       # the clock's high half, as in the lane (4 GHz)
-T_FIRST = 50e-12       # first rising edge: the operating point holds the slicers precharged
-T_STEP = 10e-12        # the inputs' step from zero to the span's centre, 15 ps long
-T_READ = 140e-12       # q is read this long after the rising edge: at its rails by 100 ps (L2)
+T_STEP = 1e-12         # the inputs' step from zero to the span's centre starts here,
+EDGE_IN = 5e-12        # and lasts this long (ideal sources into the coupling capacitors)
+T_FIRST = 26e-12       # the first rising edge starts here, its 50% point at 33.5 ps: 20 ps after
+                       # the step (the pairs' sources settle from it: 1 ps read up to 1.5 mV off,
+                       # 9 ps up to 0.75, 20 and 25 ps alike; draw alder, tt, 13 slicers)
+T_READ = 70e-12        # the decision, the sign of the StrongARM's outputs v(yo) - v(xo), is read
+                       # this long after the edge's 50% point (its sign is set long before q
+                       # reaches its rail; 70 and 100 ps read alike, 50 ps one slicer 0.75 mV off)
 TMAX = 1e-12           # largest time step: 1.5 ps moved thresholds under the draws by up to
                        # 1.2 mV and 3 ps by up to 12 mV against 0.5 ps; 1 ps stays within 0.25
-LSB_NOM = 3.0e-3       # architecture "Leaf blocks": LSB 2.5 to 3.5 mV
-# half spans and trials of the bisections (the resolution is the half span * 2^-K)
-SPAN_RAW, K_RAW = 24e-3, 5        # m=0: +-0.75 mV; offsets beyond 24 mV are measured again
-SPAN_32, K_32 = 20e-3, 6          # m=32 about offset + 32 * 3 mV (LSB 2.5..3.5): +-0.31 mV
-SPAN_31, K_31 = 2e-3, 4           # m=31 about t(32) - slope: +-0.13 mV
-SPAN_64, K_64 = 12e-3, 5          # m=64 about the line through m=0 and m=32: +-0.38 mV
-SPAN_63, K_63 = 2e-3, 4           # m=63 about t(64) - slope: +-0.13 mV
-SPAN_OP, K_OP = 3e-3, 2           # trim and +-100 mV codes about the line: +-0.75 mV
+LSB_PRED = 1.07        # the threshold's step over the DAC's vdd/240, for the spans only (t(0,32)
+                       # - t(0,0) = 32 * 3.13 mV at tt with no draw, against 32 * 2.92)
+# half spans and trials of the bisections (the resolution is the half span * 2^-K); a result
+# in the outer 1.5 bins of its span is measured again (sar), so a span only sets the cost
+SPAN_RAW, K_RAW = 24e-3, 5        # m=0: +-0.75 mV; offsets beyond 23 mV are measured again
+SPAN_32, K_32 = 6e-3, 4           # m=32 about t(0,0) + 32 * LSB_PRED * vdd/240: +-0.38 mV
+SPAN_31, K_31 = 2e-3, 3           # m=31 about t(0,32) - slope: +-0.25 mV
+SPAN_64, K_64 = 6e-3, 4           # m=64 about the line through m=0 and m=32: +-0.38 mV
+SPAN_63, K_63 = 2e-3, 3           # m=63 about t(0,64) - the slope from m=32 to 64: +-0.25 mV
+SPAN_OP, K_OP = 3e-3, 2           # trim and +100 mV codes about the parabola through the
+                                  # m = 0, 32, 64 thresholds: +-0.75 mV
+SPAN_DN, K_DN = 6e-3, 3           # -100 mV codes (s=1) about the line through m = 0 and 32:
+                                  # +-0.75 mV (the s=0 parabola, extrapolated to the s=1 side,
+                                  # missed by up to 10 mV at ss_0v665_m40c, the line by up to 5)
 AGREE_SLICER = 3       # P1's example, xs3
-OP_LIMIT = 40          # s of wall time for a draw's operating point from nothing (tt: 1 to 17 s)
+OP_LIMIT = 25          # s of wall time for a draw's operating point from nothing (tt: 1 to 17 s;
+                       # ss_0v665_m40c: 1 s, or no solution: dogwood's, 1 s from the values with
+                       # no draw)
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances
 OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
@@ -295,7 +321,7 @@ def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_
             f"Vck ck 0 PULSE(0 {{vdd}} {T_FIRST:.4g} {EDGE:.4g} {EDGE:.4g} {T_HIGH - EDGE:.4g} {TCK:.4g})",
             "* the inputs start at zero difference and step to each span's centre before the first",
             "* edge: a level reaches an AC-coupled pair only as a step from the operating point",
-            f"Vcs cs 0 PWL(0 0 {T_STEP:.4g} 0 {T_STEP + EDGE:.4g} 1)",
+            f"Vcs cs 0 PWL(0 0 {T_STEP:.4g} 0 {T_STEP + EDGE_IN:.4g} 1)",
 ]
     if nodes:
         keep = [f"v({n})={v:.6g}" for n, v in nodes.items()]
@@ -317,7 +343,8 @@ def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_
                  "print all > op_nodes.txt",
                  ".endc", ".end", ""]
         return "\n".join(body), want
-    tstop = T_FIRST + T_READ + 10e-12
+    t_read = T_FIRST + EDGE / 2 + T_READ
+    tstop = t_read + 1e-12
     body += [".control", *ctl[:len(ctl) - len(want)]]
     for i, *_ in probes:
         body += [f"let lo{i} = -1", f"let hi{i} = 1"]
@@ -326,8 +353,9 @@ def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_
         body += [f"  let mid{i} = (lo{i} + hi{i}) / 2", f"  alter va{i} dc = $&mid{i}"]
     body += [f"  tran {TMAX:.3g} {tstop:.6g} 0 {TMAX:.3g}"]
     for i, *_ in probes:
-        body += [f"  meas tran qv{i} find v(q{i}) at={T_FIRST + T_READ:.6g}",
-                 f"  if qv{i} > {vdd / 2:.4g}", f"    let hi{i} = mid{i}", "  else",
+        body += [f"  meas tran qy{i} find v(xs{i}.yo) at={t_read:.6g}",
+                 f"  meas tran qx{i} find v(xs{i}.xo) at={t_read:.6g}",
+                 f"  if qy{i} > qx{i}", f"    let hi{i} = mid{i}", "  else",
                  f"    let lo{i} = mid{i}", "  end"]
     body += ["  let k = k + 1", "end", *ctl[len(ctl) - len(want):]]
     for i, *_ in probes:
@@ -478,18 +506,30 @@ def one_draw(run, cells, name, vdd, response):
         return sar(run, cells, name, tag, probes, lines, vdd, k, (base, delta))
 
     off = measure("m0", [(i, 0, 0, 0.0, SPAN_RAW) for i in sl], K_RAW)
-    t = {32: measure("p32", [(i, 0, 32, off[i] + 32 * LSB_NOM, SPAN_32) for i in sl], K_32)}
+    lsb_pred = LSB_PRED * vdd / 240
+    t = {32: measure("p32", [(i, 0, 32, off[i] + 32 * lsb_pred, SPAN_32) for i in sl], K_32)}
     lsb0 = {i: (t[32][i] - off[i]) / 32 for i in sl}
     if any(v <= 0 for v in lsb0.values()):
         raise BenchError(f"draw {name}: a slicer's threshold does not rise from m=0 to m=32: {lsb0}")
-    pred = lambda i, code: off[i] + signed(code) * lsb0[i]   # noqa: E731  the line through m=0, 32
     t[31] = measure("p31", [(i, 0, 31, t[32][i] - lsb0[i], SPAN_31) for i in sl], K_31)
-    t[64] = measure("p64", [(i, 0, 64, pred(i, (0, 64)), SPAN_64) for i in sl], K_64)
-    t[63] = measure("p63", [(i, 0, 63, t[64][i] - lsb0[i], SPAN_63) for i in sl], K_63)
+    t[64] = measure("p64", [(i, 0, 64, off[i] + 64 * lsb0[i], SPAN_64) for i in sl], K_64)
+    t[63] = measure("p63", [(i, 0, 63, t[64][i] - (t[64][i] - t[32][i]) / 32, SPAN_63) for i in sl], K_63)
+
+    def pred(i, code):
+        """The parabola through the m = 0, 32, 64 thresholds (s=0), at a signed code: the
+        input-referred offset grows with |threshold| (KOMRIX design failures, "rx_slicer, second
+        design"), so a line through two of them misses the -100 mV codes by up to 0.2 * offset."""
+        x = signed(code)
+        c = (t[64][i] - 2 * t[32][i] + off[i]) / (2 * 32 ** 2)
+        return off[i] + ((t[32][i] - off[i]) / 32 - 32 * c) * x + c * x * x
     codes = {}
     for tag, target in (("trim", 0.0), ("up", 0.1), ("dn", -0.1)):
         codes[tag] = {i: code_for(target, off[i], lsb0[i], name, i) for i in sl}
-        t[tag] = measure(tag, [(i, *codes[tag][i], pred(i, codes[tag][i]), SPAN_OP) for i in sl], K_OP)
+        if tag == "dn":
+            t[tag] = measure(tag, [(i, *codes[tag][i], off[i] + signed(codes[tag][i]) * lsb0[i], SPAN_DN)
+                                   for i in sl], K_DN)
+        else:
+            t[tag] = measure(tag, [(i, *codes[tag][i], pred(i, codes[tag][i]), SPAN_OP) for i in sl], K_OP)
     # LSB: the mean step from the -100 mV operating code to s=0, m=64
     lsb = {i: (t[64][i] - t["dn"][i]) / (64 - signed(codes["dn"][i])) for i in sl}
     agree = None
@@ -525,7 +565,7 @@ def main():
     response = code_response(run, cells, bias_lines(run, cells, draws[0]), vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         res = dict(zip(draws, pool.map(lambda n: one_draw(run, cells, n, vdd, response), draws)))
-    raw, trimmed, steps, errs, match, down = [], [], [], [], [], 0
+    raw, trimmed, steps, errs, match, msym, down = [], [], [], [], [], [], 0
     for name in draws:
         r = res[name]
         sl = range(N)
@@ -542,9 +582,15 @@ def main():
         down += int(np.sum(c63 < 0) + np.sum(c31 < 0))
         errs += list(np.abs(up - 0.1)) + list(np.abs(dn + 0.1))
         match += list(np.abs(lsb / np.mean(lsb) - 1) * 100)
+        # the step between the two operating codes, about zero: an offset that grows alike on
+        # both sides of zero (an even function of the threshold) leaves it unmoved
+        span = np.array([signed(r["codes"]["up"][i]) - signed(r["codes"]["dn"][i]) for i in sl])
+        lsym = (up - dn) / span
+        msym += list(np.abs(lsym / np.mean(lsym) - 1) * 100)
         lines = ", ".join(f"{k} {v:.4f} V" for k, v in r["lines"].items())
         print(f"# draw {name}: rx_bias {lines}")
-        for label, v in (("raw offset mV", off * 1e3), ("LSB mV", lsb * 1e3), ("31->32 mV", c31 * 1e3),
+        for label, v in (("raw offset mV", off * 1e3), ("LSB mV", lsb * 1e3),
+                         ("LSB between the +-100 mV codes, mV", lsym * 1e3), ("31->32 mV", c31 * 1e3),
                          ("63->64 mV", c63 * 1e3), ("trimmed mV", tz * 1e3),
                          ("at +100 mV, error mV", (up - 0.1) * 1e3), ("at -100 mV, error mV", (dn + 0.1) * 1e3)):
             print(f"#   {label}: " + " ".join(f"{x:.3f}" for x in v))
@@ -555,9 +601,11 @@ def main():
     print(f"step_mv = {max(steps) * 1e3:.3f}")
     print(f"thr_err_mv = {max(errs) * 1e3:.3f}")
     print(f"lsb_match_pct = {max(match):.3f}")
+    print(f"lsb_match_sym_pct = {max(msym):.3f}")
     print(f"steps_down = {down}")
     if "alder" in res:
         print(f"draw_agree_mv = {res['alder']['agree'] * 1e3:.3f}")
+    print(f"cpu_s = {CPU['s']:.1f}")
     print(f"cpu_min = {CPU['s'] / 60:.2f}")
     return 0
 

@@ -1,32 +1,39 @@
 * tb_slicer: rx_slicer block bench (KOMRIX lane)
 *
 * One slicer, an ideal 4 GHz clock with 15 ps edges (first rising edge 20 to 35 ps, 50% at
-* 27.5 ps), inputs from ideal sources about rx_bias's vcm (the transistor rx_bias, the bench
-* sinking 100 uA from ibias), each through 150 ohm with 22 fF to vss (the VGA's output
-* network). q/qb carry 1.5 fF (demux input and route). The slicer has its own supply source
-* (Vsl), so the energy figure is the slicer's alone. No mismatch (the offset bench draws it).
+* 27.5 ps), inputs from ideal sources about vcm = 5/7 vdd, each through 150 ohm with 22 fF to
+* vss (the VGA's output network). The slicer's inputs are AC-coupled (its pairs sit at its
+* own 5/7 vdd whatever the inputs' common mode), so the bench drives its common mode from an
+* ideal source rather than from the 38 transistors of rx_bias, which would add near as many
+* devices as the slicer's own 45 to every step; lsb_cm60_pct shows the common mode's reach.
+* q/qb carry 1.5 fF (demux input and route). The slicer has its own supply source (Vsl), so
+* the energy figure is the slicer's alone. No mismatch (the offset bench draws it).
 *
 * Figures (each printed once; a group whose search or measure failed prints nothing, and the
-* deck then ends with "tb_slicer: FAILED", which the sign-off reads as a missing figure):
-*   offset_mv        threshold at m=0, s=0
+* deck then ends with "tb_slicer: FAILED", which the sign-off reads as a missing figure).
+* Each threshold's resolution (half its last bisection bin) is given beside it:
+*   offset_mv        threshold at m=0, s=0 (+-0.016 mV)
 *   lsb_mv           least-squares slope of the threshold against the signed code,
-*                    m = 0, 1, 2, 4, 8, 16 of both signs
-*   range_mv         the smaller |threshold| of s=0 and s=1 at m=127
+*                    m = 0, 1, 2, 4, 8, 16 of both signs (each +-0.125 mV, m=16 +-0.031 mV:
+*                    slope within 0.1%)
+*   range_mv         the smaller |threshold| of s=0 and s=1 at m=127 (+-0.125 mV)
 *   monotonic        1 when the thresholds at m = 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127 rise
-*                    strictly with the signed code, for each sign
-*   carry_step_mv    the larger of the 31->32 and 63->64 steps (s=0), no mismatch
+*                    strictly with the signed code, for each sign (steps about 3 mV, each
+*                    threshold +-0.125 to +-0.19 mV)
+*   carry_step_mv    the larger of the 31->32 and 63->64 steps (s=0), no mismatch (+-0.3 mV)
 *   lsb_drift_pct    largest move of the LSB in mV (m=16 of both signs) from its value at the
 *                    corner, over -40 and 125 C at the corner's supply and over vdd 0.665 and
 *                    0.735 V at the corner's temperature (R6, as the architecture's rx_slicer
-*                    line gives it: <= 3%)
+*                    line gives it: <= 3%); each m=16 threshold +-0.031 mV, so each LSB
+*                    +-0.06% and its move +-0.13%
 *   lsb_drift_swing_pct  the same with the supply points counted against vdd - vcm, the
 *                    reference the LSB follows by design (it moves with vdd - vcm, about 5%
 *                    for 5% of supply); lsb_supply_raw_pct is the supply points' move in mV
-*   offset_drift_mv  largest move of the m=0 threshold over the same four points
-*   lsb_cm60_pct     move of the LSB with the input common mode 60 mV below vcm
+*   offset_drift_mv  largest move of the m=0 threshold over the same four points (+-0.03 mV)
+*   lsb_cm60_pct     move of the LSB with the input common mode 60 mV below vcm (+-0.13%)
 *   resolve_ps       clk 50% to q 50% (q rising) or qb 50% (q falling) at 1 mV past the m=0
 *                    threshold, after a decision of the other sign; the worst of both signs,
-*                    at vcm and at vcm - 60 mV
+*                    at vcm and at vcm - 60 mV (1 ps)
 *   tq_ps            the same at 50 mV overdrive, at vcm
 *   kickback_mv      |change of v(inp)-v(inn)| from before the second edge to 62.5 ps after
 *                    it, worst of +-50 mV at m=0 and +100 mV at m=32
@@ -38,6 +45,7 @@
 *                    threshold flips the decision: the small-signal sampling instant, the
 *                    model's t_ap (L5). The aperture searches drive the inputs stiffly (1 ohm,
 *                    the 22 fF kept), against the m=32 threshold found again that way
+*                    (+-0.063 mV); each instant +-0.24 ps
 *   aperture_width_ps / aperture_width_ui
 *                    10-90% width of the decision's weight against time, from 300 mV steps
 *                    against the m=32 threshold (L3): a rising step from T - 270 mV to
@@ -45,25 +53,30 @@
 *                    after it, one from T - 30 to T + 270 mV when at least 10% does; the flip
 *                    instants are the 10% and 90% points of the weight. Falling steps give
 *                    the same points from the other side; the figure is the wider of the two
-*                    directions
+*                    directions (+-0.47 ps)
 *   clk_pin_ff       charge the clock pin draws on its rising edge over vdd
 *   cin_ff           input capacitance of inp at 8 GHz, clk low (precharge) and high, the larger
 *
-* Threshold search: one clock edge a trial (the deck starts in precharge); bisection on the
-* differential input inside .control, 6 trials from a +-2 mV bracket about the DAC's ideal
-* value (m * vdd/240), widened when the bracket misses. The decision is the sign of the
-* StrongARM's outputs, v(yo)-v(xo), 100 ps after the edge. Every value is copied out of its
-* plot before the plot is destroyed, and every measure starts from a sentinel, so a failed
-* one is seen and never reused.
+* Threshold searches: one table of 37 searches (the corner's 22 codes, then m=0 and m=16 of
+* both signs at -40 C, 125 C, 0.665 V and 0.735 V, m=16 of both signs with the common mode
+* 60 mV low, and m=32 with stiff inputs for the aperture), each a bisection of K trials over
+* a span about a prediction (the DAC's step, then the slope measured so far), one clock edge
+* a trial (the deck starts in precharge). The decision is the sign of the StrongARM's
+* outputs, v(yo)-v(xo), 72.5 ps after the edge's 50% point (a 1 mV decision resolves in
+* <= 100 ps at every corner, L2, and its sign is set long before). A result within 1.5 bins
+* of its span's edge is searched again over a span twice as wide, centred 1.5 half spans
+* further out, up to three times (the same rule as the offset bench); one that faces the span
+* it came from is taken. Every value is copied out of its plot before the plot is destroyed,
+* and every measure starts from a sentinel, so a failed one is seen and never reused.
+* Cost, by count: 37 searches, about 190 transients of 100 ps at 1 ps steps; 6 of 500 ps
+* (resolve), 3 of 345 ps (kickback), one of 2 ns (energy and hold), 45 of 100 ps at 0.5 ps
+* (aperture), two ac points.
 
-.include ../analog/rx_bias.sp
 .include ../analog/rx_slicer.sp
 
 Vsup vdd 0 {vdd}
 Vsl vdds 0 {vdd}
-Ib ibias 0 100u
-Ben en 0 V = v(vdd)
-Xbias ibias en vcm nbc nbv vr vdd 0 rx_bias
+Bvcm vcm 0 V = 5/7*v(vdd)
 
 * clock: 0/1 pattern scaled by the supply
 Vck ck01 0 PULSE(0 1 20p 15p 15p 110p 250p)
@@ -105,7 +118,8 @@ Bm4 m4 0 V = v(vdd)*v(m401)
 Bm5 m5 0 V = v(vdd)*v(m501)
 Bm6 m6 0 V = v(vdd)*v(m601)
 
-Xdut inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdds 0 rx_slicer
+* vr: unused by this slicer (its DAC takes vdd by resistor ratios); tied to vcm
+Xdut inp inn clk vcm s m0 m1 m2 m3 m4 m5 m6 q qb vdds 0 rx_slicer
 Cq q 0 1.5f
 Cqb qb 0 1.5f
 .ic v(q)=0
@@ -126,23 +140,73 @@ let ok_en = 1
 let ok_ap = 1
 let ok_cap = 1
 
-* ---------------- threshold search at the corner ----------------
-let nc = 26
-let cm = vector(26)
-let cs = vector(26)
-let thv = vector(26)
-compose cm values 0 0 1 1 2 2 4 4 8 8 16 16 31 31 32 32 63 63 64 64 127 127 16 16 0 0
-compose cs values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0
-* codes 22..25 are searched at other conditions (drift, common mode) below: the loop here
-* runs over the first 22
-let thv = cm*0
-let lsbi = vdd0/240
-let ci = 0
-while ci lt 22
-  let mm = cm[ci]
-  let csv = cs[ci]
-  let sg = 1 - 2*cs[ci]
-  alter vs0 dc = cs[ci]
+* ---------------- the threshold searches ----------------
+* jobs 0..21: the corner, m = 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127, s = 0 and 1 in turn;
+* 22..33: at -40 C, 125 C, 0.665 V, 0.735 V (condition 1..4), m=0 then m=16 of both signs;
+* 34, 35: the input common mode 60 mV low (condition 5), m=16 of both signs;
+* 36: m=32 with stiff inputs (condition 6), for the aperture searches.
+* jk: trials, jh: half span (V); resolution +-jh/2^jk
+let nj = 37
+let jm = vector(37)
+let js = vector(37)
+let jc = vector(37)
+let jk = vector(37)
+let jh = vector(37)
+let jv = vector(37)
+let thv = vector(37)
+compose jm values 0 0 1 1 2 2 4 4 8 8 16 16 31 31 32 32 63 63 64 64 127 127 0 16 16 0 16 16 0 16 16 0 16 16 16 16 32
+compose js values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 1 0
+compose jc values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 2 2 2 3 3 3 4 4 4 5 5 6
+compose jk values 7 4 4 4 4 4 4 4 4 4 6 6 4 4 4 4 4 4 4 4 5 5 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6
+compose jh values 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 2e-3 3e-3 3e-3 3e-3 3e-3 4e-3 4e-3 1e-3 2e-3 2e-3 1e-3 2e-3 2e-3 1e-3 2e-3 2e-3 1e-3 2e-3 2e-3 2e-3 2e-3 4e-3
+let thv = jm*0
+* running slope estimates for each sign, from the DAC's step (vdd/240) until measured
+let lsbp = vdd0/240*1.05
+let lsbn = vdd0/240*1.05
+let off0 = 0
+let offc = 0
+let lsb16 = vdd0/240
+let ccur = 0
+let j = 0
+while j lt nj
+  let mm = jm[j]
+  let sv = js[j]
+  let sg = 1 - 2*js[j]
+  let cj = jc[j]
+  * the condition: back to the corner, then this job's
+  if cj ne ccur
+    option temp=$temp0
+    alter vsup dc = vdd0
+    alter vsl dc = vdd0
+    alter vdcm dc = 0
+    alter rip = 150
+    alter rin = 150
+    if cj = 1
+      option temp=-40
+    end
+    if cj = 2
+      option temp=125
+    end
+    if cj = 3
+      alter vsup dc = 0.665
+      alter vsl dc = 0.665
+    end
+    if cj = 4
+      alter vsup dc = 0.735
+      alter vsl dc = 0.735
+    end
+    if cj = 5
+      alter vdcm dc = 0.06
+    end
+    if cj = 6
+      alter rip = 1
+      alter rin = 1
+    end
+    let ccur = cj
+  end
+  let vnow = @vsl[dc]
+  let jv[j] = vnow
+  alter vs0 dc = sv
   alter vm0 dc = floor(mm/1) - 2*floor(mm/2)
   alter vm1 dc = floor(mm/2) - 2*floor(mm/4)
   alter vm2 dc = floor(mm/4) - 2*floor(mm/8)
@@ -150,76 +214,121 @@ while ci lt 22
   alter vm4 dc = floor(mm/16) - 2*floor(mm/32)
   alter vm5 dc = floor(mm/32) - 2*floor(mm/64)
   alter vm6 dc = floor(mm/64) - 2*floor(mm/128)
-  let pred = sg*mm*lsbi
-  if ci gt 0
-    let pred = thv[0] + sg*mm*lsbi
-  end
-  let hw = 0.002
-  if ci lt 1
-    let hw = 0.01
-  end
-  let lo = pred - hw
-  let hi = pred + hw
-  let nexp = 0
-  let good = 0
-  while good lt 1
-    alter vlev dc = lo
-    tran 1p 130p
-    let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-    set dqs = "$&dq"
-    destroy all
-    let dlo = $dqs
-    alter vlev dc = hi
-    tran 1p 130p
-    let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-    set dqs = "$&dq"
-    destroy all
-    let dhi = $dqs
-    let good = (dlo lt 0) & (dhi gt 0)
-    if good lt 1
-      let hw = 4*hw
-      let lo = pred - hw
-      let hi = pred + hw
-      let nexp = nexp + 1
-      if nexp gt 3
-        echo "threshold search: no bracket at m = $&mm, s = $&csv"
-        let ok_th = 0
-        let good = 1
-      end
-    end
-  end
-  let nbm = 6
-  if ci lt 1
-    let nbm = 8
-  end
-  let nb = 0
-  while nb lt nbm
-    let mid = (lo + hi)/2
-    alter vlev dc = mid
-    tran 1p 130p
-    let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-    set dqs = "$&dq"
-    destroy all
-    let dmid = $dqs
-    if dmid gt 0
-      let hi = mid
+  * the prediction
+  let pred = off0
+  if cj = 0
+    if sv = 0
+      let pred = off0 + mm*lsbp
     else
-      let lo = mid
+      let pred = off0 - mm*lsbn
     end
-    let nb = nb + 1
   end
-  let th = (lo + hi)/2
-  let thv[ci] = th
-  echo "threshold m $&mm s $&csv : $&th V"
-  let ci = ci + 1
+  if (cj gt 0) & (cj lt 5)
+    let pred = off0
+    if mm gt 0
+      let pred = offc + sg*mm*lsb16*vnow/vdd0
+    end
+  end
+  if cj = 5
+    let pred = off0 + sg*mm*lsb16
+  end
+  if cj = 6
+    * stiff inputs: a few % under the threshold behind 150 ohm (the inputs' own kickback)
+    let pred = thv[14]*0.95
+  end
+  * the bisection, searched again when it ends at its span's edge
+  let hw = jh[j]
+  let kk = jk[j]
+  let lastedge = 0
+  let tries = 0
+  let done = 0
+  while done lt 1
+    let lo = pred - hw
+    let hi = pred + hw
+    let bin = 2*hw
+    let nb = 0
+    while nb lt kk
+      let mid = (lo + hi)/2
+      alter vlev dc = mid
+      tran 1p 100p
+      let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
+      set dqs = "$&dq"
+      destroy all
+      let dmid = $dqs
+      if dmid gt 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let bin = bin/2
+      let nb = nb + 1
+    end
+    let th = (lo + hi)/2
+    let edge = 0
+    if th gt pred + hw - 1.5*bin
+      let edge = 1
+    end
+    if th lt pred - hw + 1.5*bin
+      let edge = -1
+    end
+    if (edge eq 0) | (edge eq -lastedge)
+      let done = 1
+    else
+      let tries = tries + 1
+      if tries gt 3
+        echo "search $&j: no threshold within four spans at m = $&mm, s = $&sv, condition $&cj"
+        if cj = 0
+          let ok_th = 0
+        end
+        if (cj gt 0) & (cj lt 6)
+          let ok_dr = 0
+        end
+        if cj = 6
+          let ok_ap = 0
+        end
+        let done = 1
+      end
+      let pred = pred + 1.5*hw*edge
+      let hw = 2*hw
+      let lastedge = edge
+    end
+  end
+  let thv[j] = th
+  echo "threshold m $&mm s $&sv condition $&cj : $&th V (supply $&vnow V)"
+  * what later predictions take from this result
+  if j = 0
+    let off0 = th
+  end
+  if (cj eq 0) & (mm gt 0)
+    if sv = 0
+      let lsbp = (th - off0)/mm
+    else
+      let lsbn = (off0 - th)/mm
+    end
+  end
+  if j = 11
+    let lsb16 = (thv[10] - thv[11])/32
+  end
+  if (cj gt 0) & (cj lt 5) & (mm eq 0)
+    let offc = th
+  end
+  let j = j + 1
 end
+* back to the corner
+option temp=$temp0
+alter vsup dc = vdd0
+alter vsl dc = vdd0
+alter vdcm dc = 0
+alter rip = 150
+alter rin = 150
 
-* least-squares slope over the working range (indices 0..11: m = 0..16, both signs)
+* ---------------- figures of the searches ----------------
+* least-squares slope over the working range (jobs 0..11: m = 0..16, both signs)
 let sc = vector(12)
 let st = vector(12)
 let k = 0
 while k lt 12
-  let sc[k] = cm[k]*(1 - 2*cs[k])
+  let sc[k] = jm[k]*(1 - 2*js[k])
   let st[k] = thv[k]
   let k = k + 1
 end
@@ -233,7 +342,7 @@ let rng = rpos
 if rneg lt rpos
   let rng = rneg
 end
-* monotonic: for s=0 the even indices rise, for s=1 the odd indices fall
+* monotonic: for s=0 the even jobs rise, for s=1 the odd jobs fall
 let mono = 1
 let k = 0
 while k lt 10
@@ -251,138 +360,38 @@ let cstep = st31
 if st63 gt st31
   let cstep = st63
 end
-
-* ---------------- drift over temperature and supply, and the low common mode ----------------
-* points: -40 C, 125 C (corner supply); 0.665 V, 0.735 V (corner temperature); at each the
-* m=16 thresholds of both signs and the m=0 threshold; then the corner with the input common
-* mode 60 mV low (m=16 of both signs)
-let lsb16 = (thv[10] - thv[11])/32
+* drift: conditions 1..4 (jobs 22 + 3(c-1): m=0, m=16 s=0, m=16 s=1)
 let dmax = 0
 let draw = 0
 let omax = 0
-let lsbcm = 0
 let di = 0
-while di lt 5
-  if di = 0
-    option temp=-40
-  end
-  if di = 1
-    option temp=125
-  end
-  if di = 2
-    option temp=$temp0
-    alter vsup dc = 0.665
-    alter vsl dc = 0.665
-  end
-  if di = 3
-    alter vsup dc = 0.735
-    alter vsl dc = 0.735
-  end
-  if di = 4
-    alter vsup dc = vdd0
-    alter vsl dc = vdd0
-    alter vdcm dc = 0.06
-  end
-  let vnow = @vsl[dc]
-  let thd = vector(3)
-  let j = 0
-  let nj = 3
-  if di = 4
-    let nj = 2
-  end
-  while j lt nj
-    * j = 0: m=16 s=0; j = 1: m=16 s=1; j = 2: m=0
-    let jm = 16*(j lt 2)
-    let js = j eq 1
-    alter vs0 dc = js
-    alter vm0 dc = 0
-    alter vm1 dc = 0
-    alter vm2 dc = 0
-    alter vm3 dc = 0
-    alter vm4 dc = (j lt 2)
-    alter vm5 dc = 0
-    alter vm6 dc = 0
-    let pred = offset + (1 - 2*js)*jm*vnow/240
-    let hw = 0.003
-    let lo = pred - hw
-    let hi = pred + hw
-    let nexp = 0
-    let good = 0
-    while good lt 1
-      alter vlev dc = lo
-      tran 1p 130p
-      let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-      set dqs = "$&dq"
-      destroy all
-      let dlo = $dqs
-      alter vlev dc = hi
-      tran 1p 130p
-      let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-      set dqs = "$&dq"
-      destroy all
-      let dhi = $dqs
-      let good = (dlo lt 0) & (dhi gt 0)
-      if good lt 1
-        let hw = 4*hw
-        let lo = pred - hw
-        let hi = pred + hw
-        let nexp = nexp + 1
-        if nexp gt 3
-          echo "drift search: no bracket at point $&di, search $&j"
-          let ok_dr = 0
-          let good = 1
-        end
-      end
-    end
-    let nb = 0
-    while nb lt 7
-      let mid = (lo + hi)/2
-      alter vlev dc = mid
-      tran 1p 130p
-      let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-      set dqs = "$&dq"
-      destroy all
-      let dmid = $dqs
-      if dmid gt 0
-        let hi = mid
-      else
-        let lo = mid
-      end
-      let nb = nb + 1
-    end
-    let thd[j] = (lo + hi)/2
-    let j = j + 1
-  end
-  let lsbd = (thd[0] - thd[1])/32
+while di lt 4
+  let b = 22 + 3*di
+  let vnow = jv[b]
+  let lsbd = (thv[b+1] - thv[b+2])/32
   echo "lsb at drift point $&di : $&lsbd V (supply $&vnow V)"
-  if di lt 4
-    * against the reference vdd - vcm, which moves with the supply (R6)
-    let dev = abs(lsbd/lsb16*vdd0/vnow - 1)
-    if dev gt dmax
-      let dmax = dev
+  * against the reference vdd - vcm, which moves with the supply (R6)
+  let dev = abs(lsbd/lsb16*vdd0/vnow - 1)
+  if dev gt dmax
+    let dmax = dev
+  end
+  let devr = abs(lsbd/lsb16 - 1)
+  if di gt 1
+    if devr gt draw
+      let draw = devr
     end
-    let devr = abs(lsbd/lsb16 - 1)
-    if di gt 1
-      if devr gt draw
-        let draw = devr
-      end
-    end
-    let odev = abs(thd[2] - offset)
-    let th0d = thd[2]
-    echo "offset at drift point $&di : $&th0d V"
-    if odev gt omax
-      let omax = odev
-    end
-  else
-    let lsbcm = abs(lsbd/lsb16 - 1)
+  end
+  let odev = abs(thv[b] - offset)
+  let th0d = thv[b]
+  echo "offset at drift point $&di : $&th0d V"
+  if odev gt omax
+    let omax = odev
   end
   let di = di + 1
 end
-* back to the corner
-option temp=$temp0
-alter vsup dc = vdd0
-alter vsl dc = vdd0
-alter vdcm dc = 0
+let lsbcm = abs((thv[34] - thv[35])/32/lsb16 - 1)
+let th32 = thv[36]
+echo "m=32 threshold with stiff inputs : $&th32 V"
 
 * ---------------- resolve time and t_q (two edges: set, then test) ----------------
 alter vs0 dc = 0
@@ -563,63 +572,11 @@ alter vm0 dc = 0
 * ---------------- aperture: steps moved through the edge, code m=32 ----------------
 * inputs stiff (the 22 fF stays); a step of 1 ps, its 50% point at ts + 0.5 ps. Five
 * searches: the small step (T - 5 mV to T + 5 mV), then the rising 300 mV steps for the 10%
-* and 90% points, then the falling ones. Each search bisects ts over -27.5 to +80 ps about the
-* clk 50% point, after checking that the two ends decide differently.
+* and 90% points, then the falling ones. Each search bisects ts over -27.5 to +32.5 ps about
+* the clk 50% point, after checking that the two ends decide differently.
 alter rip = 1
 alter rin = 1
 alter vm5 dc = 1
-* the m=32 threshold with stiff inputs: a few % off the one behind 150 ohm, where the
-* inputs' own kickback acts on them (tt: 100.7 against 97.7 mV); the bracket widens to find it
-let pred = thv[14]*0.95
-let hw = 0.004
-let lo = pred - hw
-let hi = pred + hw
-let nexp = 0
-let good = 0
-while good lt 1
-  alter vlev dc = lo
-  tran 1p 130p
-  let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-  set dqs = "$&dq"
-  destroy all
-  let dlo = $dqs
-  alter vlev dc = hi
-  tran 1p 130p
-  let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-  set dqs = "$&dq"
-  destroy all
-  let dhi = $dqs
-  let good = (dlo lt 0) & (dhi gt 0)
-  if good lt 1
-    let hw = 4*hw
-    let lo = pred - hw
-    let hi = pred + hw
-    let nexp = nexp + 1
-    if nexp gt 3
-      echo "aperture: no bracket for the stiff-input threshold"
-      let ok_ap = 0
-      let good = 1
-    end
-  end
-end
-let nb = 0
-while nb lt 7
-  let mid = (lo + hi)/2
-  alter vlev dc = mid
-  tran 1p 130p
-  let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
-  set dqs = "$&dq"
-  destroy all
-  let dmid = $dqs
-  if dmid gt 0
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let nb = nb + 1
-end
-let th32 = (lo + hi)/2
-echo "m=32 threshold with stiff inputs : $&th32 V"
 let apt = vector(5)
 let ai = 0
 while ai lt 5
@@ -646,11 +603,12 @@ while ai lt 5
   end
   alter vlev dc = va
   * absolute times: the edge's 50% point is at 27.5 ps; ts runs from 0 (before the edge
-  * starts) to 107.5 ps (80 ps after it)
+  * starts) to 60 ps (32.5 ps after it; every corner's 90% point lies within 7 ps of the
+  * 50% point, and the late-step check below fails the group if one does not)
   let tlo = 0
-  let thi = 107.5e-12
+  let thi = 60e-12
   let nb = 0
-  while nb lt 10
+  while nb lt 9
     let ts = (tlo + thi)/2
     if nb = 1
       let ts = thi
@@ -661,7 +619,7 @@ while ai lt 5
     else
       alter @vstp[pwl] = [ 0 0 $&ts 0 $&ts2 $&dv 1n $&dv ]
     end
-    tran 0.5p 130p
+    tran 0.5p 100p
     let dq = v(xdut.yo)[length(time)-1] - v(xdut.xo)[length(time)-1]
     set dqs = "$&dq"
     destroy all

@@ -538,3 +538,42 @@ machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high
   draw gives 49 codes); the model's own eye at the stand-in's codes, under the draw at
   ss_0v665_m40c, holds 64 mV with no error in 200,000 symbols. Not fixed here: the training's
   boost search and lock point (rx_train, rx_cdr).
+
+## The slicer's benches within the CI budget (bench/offset.py, bench/tb_slicer.sp)
+
+Runs: `signoff sim signoff/komrix.toml BENCH --corner C --out DIR` and the offset bench's own
+decks (draw alder, thirteen slicers, seven trials: +-0.19 mV), on a machine shared with other
+jobs (load 5 to 8 on 8 cores), so CPU seconds read high.
+
+- **A decision read 50 ps after the clock's 50% point read one slicer 0.75 mV off** (slicer 12,
+  raw offset 37 mV, tt) against 70 and 100 ps, which read alike. Fix: 70 ps; the decision is the
+  sign of the StrongARM's outputs, set before q reaches its rail.
+- **The inputs' step 1 ps before the clock edge read thresholds up to 1.5 mV off, 9 ps up to
+  0.75 mV** (two slicers of thirteen) against 20 and 25 ps, which read alike at tt and at
+  ss_0v665_m40c. Cause: the pairs' sources settle from the step. Fix: 20 ps.
+- **The -100 mV codes, predicted by the parabola through the s=0 thresholds, missed by up to
+  10 mV at ss_0v665_m40c**, so 9 to 11 slicers of 13 a draw were measured a second time. The
+  s=1 side is not the s=0 side's mirror there. Fix: those codes about the line through m = 0
+  and 32, over +-6 mV in three trials.
+- **A bisection of two trials re-measures half its results**: only its outer bins can tell
+  that a threshold lies beyond the span, and with two trials both bins of each half are outer
+  ones. Spans that often miss get three trials.
+- **tb_slicer spent most of its 250 CPU s on brackets and on rx_bias.** Each threshold took
+  two bracketing transients before its bisection, and a 130 ps transient each, with the 38
+  devices of rx_bias beside the 45 of the slicer. Fix: one table of 37 bisections with the
+  offset bench's rule for an edge result, a 100 ps transient (decision read 72.5 ps after the
+  edge), and an ideal vcm (the slicer's inputs are AC-coupled): 50 to 72 CPU s, figures within
+  their stated resolutions of the old ones.
+
+## Crossed corners (signoff/crossed.toml, bench/crossed.py)
+
+- **The first reading of the sweep judged only the worst crossing of each row.** signoff's
+  row lines name the worst place alone, its figure lines end "and 9 more", and its
+  spec/values.csv holds only its header when any run of the bench gave no value (tb_ctle at
+  tt_0v665_m40c). Fix: the runner holds each row to its own limits at each crossing from every
+  run's own ngspice log (and the post script's, for the channel), and reads the aborts there.
+- **An `at` point's figures other than the asking row's went unjudged.** tb_ctle and tb_vga run
+  at rspread points for their common-mode rows, and signoff holds only those rows there; the
+  CTLE's peaking below 9 dB and compression above 5% at those points showed only in the logs.
+  Fix: the runner holds every row of the bench at each rspread point that differs from the
+  crossing's own, and marks it.
