@@ -67,9 +67,9 @@ their figures are printed, not counted as misses.
 
 | Crossing | tb_term | tb_bias | tb_ctle | tb_vga | tb_slicer_code | tb_clkbuf | tb_demux | channel |
 |---|---|---|---|---|---|---|---|---|
-| ss_0v735_m40c | met | met | met at the crossing; **did not run** at [R 1.0]: operating point aborted ("Timestep too small", trouble with node ibias) | met | met | met | met | - |
+| ss_0v735_m40c | met | met | met at the crossing; **did not run** at [R 1.0]: its first operating point aborted ("Timestep too small", trouble with node ibias), which voids that run | met | met | met | met | - |
 | ff_0v665_125c | met | **missed** bias_iu_ctle_err and bias_iu_vga_err: 3.09% (-3 to 3) | met at the crossing (compression 4.15%); **missed** ctle_compression at [R 1.0] 5.68% and [R 1.15] 7.02% (max 5) | **missed** vga_outcm 24.2 mV at [R 0.85] and 30.9 mV at [R 1.15] (max 20) | met | met | met | - |
-| tt_0v665_m40c | met | met | **did not run**: the compression sweep aborted at its first point, vsig = -0.3 V ("Timestep too small", at the crossing and at [R 1.0]); every other row met | met | met | met | met | - |
+| tt_0v665_m40c | met | met | **did not run**: the compression sweep aborted at its first point, vsig = -0.3 V ("Timestep too small", at the crossing and at [R 1.0]), which voids both runs; the other rows' figures, printed before the abort, hold | met | met | met | met | - |
 | tt_0v665_125c | met | met | met | **missed** vga_outcm 22.7 mV at [R 1.15] (max 20) | met | met | met | - |
 | tt_0v735_m40c | met | met | met | met | met | met | met | - |
 | tt_0v735_125c | met | met | **missed** ctle_compression 5.43% at [R 1.15] (max 5) | **missed** vga_outcm 27.4 mV at [R 0.85] and 34.6 mV at [R 1.15] (max 20) | met | met | met | - |
