@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/komrix.toml
 CORNER ?= tt_0v70_25c
 
-.PHONY: all lane test unit logic lint signoff pending behavioural plots clean
+.PHONY: all lane test unit logic lint signoff pending behavioural plots crossed clean
 
 all: lane
 
@@ -63,9 +63,15 @@ test: unit
 	echo; $(MAKE) --no-print-directory pending; \
 	exit $$status
 
+# Crossed corners (issue "Crossed corners"): each block's shortest bench at the eleven
+# crossings of signoff/crossed.toml, two ngspice at once; outside CI (about 55 CPU minutes);
+# the record is doc/crossed_corners.md
+crossed:
+	$(PYTHON) bench/crossed.py --out build/crossed
+
 plots:
 	$(PYTHON) bench/plot_channel.py
 	$(PYTHON) bench/plot_eye.py build/signoff/komrix.sim.lane/spec/lane/$(CORNER)
 
 clean:
-	rm -rf build/signoff build/lane build/lane_behavioural build/logic
+	rm -rf build/signoff build/lane build/lane_behavioural build/logic build/crossed
