@@ -71,16 +71,18 @@ Figures, from the two runs pooled:
   trained codes and phase (specification: "within 20%"; the magnitude, so that the row's
   maximum judges a model that reads high and one that reads low alike);
   model_error_signed_pct keeps the sign (positive: the model reads the eye more open).
+- where the slicers decide (reviews L3, L5), a comment: the offsets on the grid at which the
+  thirteen slicers' decisions split their samples by one threshold each with the fewest
+  exceptions (at the instant itself when the slicers decide at clock edge plus t_ap).
 - offset_draw_lane_mv (review P1): one slicer's offset in its own deck and in the lane deck.
   The error slicer (xs12) decides on every counted phase-0 symbol; its decisions against
-  v(vop,von) at its instant bracket its threshold in the lane deck: between the highest sample
-  decided low and the lowest decided high, or within their overlap where the decisions overlap
-  (the slicer weighs its input over a window); offset_draw_lane_halfwidth_mv is the bracket's
-  half-width. Less the front end's offset
-
-  (step 3), against the fit's threshold for slicer 12 at its code under the draw,
-  (-1)^s m LSB_12 + V_os,12 (its own deck), the difference in mV; offset_draw_lane_steps its
-  magnitude in LSB. No figure, and a comment saying so, when the samples do not bracket it.
+  v(vop,von) where the slicers decide (of the offsets above, the one that brackets it
+  narrowest) bracket its threshold in the lane deck: between the highest sample decided low
+  and the lowest decided high, or within their overlap where they overlap;
+  offset_draw_lane_halfwidth_mv is the bracket's half-width. The bracket's middle less the
+  front end's offset (step 3), less the fit's threshold for slicer 12 at its code under the
+  draw, (-1)^s m LSB_12 + V_os,12 (its own deck), is the figure in mV; offset_draw_lane_steps
+  its magnitude in LSB. No figure, and a comment saying so, when every decision is alike.
 - errors and symbols: d0..d25 sampled at clk2g's rising edges, decoded (thermometer of the
   three data slicers of each phase; d[2i] the earlier and d[2i+1] the later symbol), aligned to
   the sent symbols; counted symbols that differ are errors. As comment lines (review L3): the
@@ -734,21 +736,27 @@ def analyse_run(t, cols, start, settle, count, sent, tau, t_ap, vdd):
             "sym": np.arange(start + settle, start + n_run), "agree": agree}
 
 
-def worst_eye_centre(opening, worst):
-    """The middle of the widest open span of eye `worst` on the grid, in steps from the instant
-    (the grid's middle); None when it is nowhere open."""
-    o = opening[worst] > 0
+def open_spans(opening):
+    """(first, last) grid index of each span over which an eye's opening stays above zero."""
     spans, lo = [], None
-    for i, v in enumerate(list(o) + [False]):
+    for i, v in enumerate(list(opening > 0) + [False]):
         if v and lo is None:
             lo = i
         elif not v and lo is not None:
-            spans.append((i - lo, lo, i - 1))
+            spans.append((lo, i - 1))
             lo = None
+    return spans
+
+
+def worst_eye_centre(opening, worst):
+    """The middle of the widest open span of eye `worst` on the grid, in steps from the instant
+    (the grid's middle); None when it is nowhere open."""
+    spans = open_spans(opening[worst])
     if not spans:
         return None
-    _, a, b = max(spans)
+    a, b = max(spans, key=lambda s: s[1] - s[0])
     return (a + b) / 2 - GRID
+
 
 
 def slicer_samples(runs, i):
@@ -938,17 +946,22 @@ def bench_lane(args, model_run):
     print("# errors by (symbol before -> symbol): "
           + " ".join(f"{a}->{b}:{by_pair[a, b]}" for a in range(4) for b in range(4) if by_pair[a, b]))
 
-    # P1: the error slicer's threshold in the lane deck from its decisions on the counted
-    # phase-0 symbols against v(vop,von) at its instant, against its own deck's (the fit's)
-    per_slicer = [slicer_samples(runs, i) for i in range(13)]
-    v12, q12 = per_slicer[12][0][:, GRID], per_slicer[12][1]
-    s12, m12 = codes["slicers"][12]
-    thr12_fit = fit_threshold(rec, 12, s12, m12)
-    br = threshold_bracket(v12, q12) if len(v12) else None
     # where the slicers decide (reviews L3, L5): the grid offsets at which all thirteen
     # slicers' decisions split their samples by one threshold each with the fewest exceptions
+    per_slicer = [slicer_samples(runs, i) for i in range(13)]
     scan = np.array([sum(disagreements(v[:, j], q) for v, q in per_slicer) for j in range(2 * GRID + 1)])
     best_at = np.nonzero(scan == scan.min())[0] - GRID
+    # P1: the error slicer's threshold in the lane deck from its decisions on the counted
+    # phase-0 symbols against v(vop,von) where the slicers decide (of those offsets, the one
+    # that brackets it narrowest), against its own deck's (the fit's)
+    s12, m12 = codes["slicers"][12]
+    thr12_fit = fit_threshold(rec, 12, s12, m12)
+    v12, q12 = per_slicer[12]
+    br, at12 = None, None
+    for j in best_at:
+        b = threshold_bracket(v12[:, GRID + j], q12) if len(q12) else None
+        if b is not None and (br is None or b[1] - b[0] < br[1] - br[0]):
+            br, at12 = b, int(j)
 
     # energy: supply charge over whole clock periods inside run A's counted window
     t, cols = results["main_a"][0], results["main_a"][1]
@@ -994,7 +1007,8 @@ def bench_lane(args, model_run):
     else:
         lo, hi, overlap = br
         d = (lo + hi) / 2 - LINES["vfe"] - thr12_fit
-        print(f"# error slicer (code s={s12} m={m12}): threshold at vop/von between {lo * 1e3:.2f} and "
+        print(f"# error slicer (code s={s12} m={m12}), its samples {at12} steps from the instant: threshold at "
+              f"vop/von between {lo * 1e3:.2f} and "
               f"{hi * 1e3:.2f} mV in the lane deck ({len(v12)} decisions"
               f"{', overlapping there' if overlap else ''}), "
               f"{(thr12_fit + LINES['vfe']) * 1e3:.2f} mV by its own deck (the fit) and the front end's offset")
@@ -1004,6 +1018,9 @@ def bench_lane(args, model_run):
     print(f"# the slicers' decisions agree best with one threshold each on the samples at "
           f"{best_at.min()}..{best_at.max()} steps from the instant ({scan.min()} exceptions there, "
           f"{scan[GRID]} at the instant)")
+    spans = [(a - GRID, b - GRID) for a, b in open_spans(opening[worst])]
+    print(f"# worst eye ({worst}): open over {spans} steps from the instant, highest at "
+          f"{int(np.argmax(opening[worst])) - GRID} ({np.max(opening[worst]) * 1e3:.1f} mV)")
     print(f"eye_height_mv = {eh_t:.3f}")
     print(f"eye_width_ui = {min(widths):.4f}")
     if centre is None:
