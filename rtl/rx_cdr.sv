@@ -9,20 +9,35 @@
 // (a larger code samples later) moves down. S, the word's vote sum, is -24..24; only words whose
 // error bits were decided at Lk itself (rx_levels' tag) vote.
 // Filter, per word, in Q8.8 steps of 1/64 UI, with I = integ / 16 (Q8.8):
-//   tracking:     phase <- phase + KpTrack * S + I        (|KpTrack * S| + |I| <= 1.25 steps,
-//                                                          under Slew, so no clamp is needed)
-//   acquisition:  phase <- phase + clamp(KpAcq * S, +-PropMax) + I, PropMax = Slew - IntegMax/16,
-//                 so that a word's step stays within Slew (R3)
-//   integ <- clamp(integ + Ki * S, +-IntegMax) (Q8.12; carries a frequency offset: 100 ppm is
-//                                               0.205 steps a word), one word after the phase
-//                                               takes S (its own register stage)
+//   phase <- phase + clamp(Kp * S, +-PropMax) + I,  PropMax = Slew - IntegMax / 16, so that a
+//                                                   word's step stays within Slew (R3)
+//   integ <- clamp(integ + Ki * S, +-IntegMax)      (Q8.12, one word after the phase takes S,
+//                                                   from its own register stage)
 //   phase wraps over 256 steps: 250 ps, one quarter-rate period.
-// hold_int_i holds the integrator (rx_train, while the boost search closes and opens the eye).
+// Gains (Kp, Ki), with about 1.5 sign votes a word:
+//   acquisition  1/4 step and 1/256 step a word per vote unit;
+//   low gear     5/128 step and 1/4096 step a word: the wander stays within 0.06 UI p-p (R1);
+//   high gear    1/8 step and 1/128 step a word: the integral path can follow the mask's SJ
+//                down to 160 kHz and up to 640 kHz (3.9e-4 and 6.2e-3 steps a word per word),
+//                with about 1.9 votes a word at most; its wander is about three times the low
+//                gear's.
+// Tracking starts in the low gear and follows the frequency's swing: the phase's advance over
+// each window of 2^FreqWordsSh words (a frequency estimate, SJ included) is compared over
+// GearWindows windows; a swing of at least GearSwing (SJ that the loop follows; 100 ppm alone
+// is constant) selects the high gear for the next decision, else the low one.
+// Acquisition aid: after the loop is enabled, and after a runaway, the integral path waits
+// IntHoldWords words while the proportional path alone pulls the phase in.
+// Runaway: with the integral path able to carry more than the proportional path can correct,
+// a loop that slips may rotate on: the Mueller-Muller votes do not average to zero over a UI,
+// and they push the integrator on (met on the model: design failures, "The model bench with
+// rx_logic"). The phase's advance over RunWindows windows (1024 words) is at most 0.37 steps
+// a word under the mask's SJ and 100 ppm (the SJ's slope averaged over that time); an advance
+// of RunSteps (0.5 steps a word) or more clears the integrator, and the loop acquires again.
 // phase_o is the phase's whole steps.
 // Timing: S is an adder tree over the eight terms of rx_deser's registered word, and the phase
-// takes it through one multi-operand add in the same wclk cycle (the acquisition clamp is
-// chosen beside that add, from S alone); the integrator and the lock count take S from a
-// register one word later.
+// takes it through one add of three operands in the same wclk cycle (the clamp is chosen from S
+// and the gear beside that add); the integrator, the lock count and the gear take S and the
+// phase from registers one word later.
 // Latency (R1): rx_deser registers its word on wclk's rising edge (at most 2.25 words after the
 // decision, demux and slicer counted) and the phase register takes the vote on the next rising
 // edge: at most 3 words from decision to applied code (tb/tb_rx_cdr_latency.sv).
@@ -39,7 +54,6 @@ module rx_cdr (
   input  logic         rst_ni,         // wclk-domain reset (the phase register ignores it)
   input  logic         en_i,           // the loop moves the phase
   input  logic         acq_i,          // acquisition gains
-  input  logic         hold_int_i,     // the integral path holds its frequency
   input  logic [63:0]  lvl_i,          // rx_deser: levels 0..3, symbol j at [2j+1:2j]
   input  logic [1:0]   lvl_prev_i,     // rx_deser: the previous word's symbol 31
   input  logic [7:0]   err_i,          // rx_deser: error slicer on symbols 0, 4, ..., 28
@@ -55,30 +69,49 @@ module rx_cdr (
   localparam int unsigned FracW = 8;                 // Q8.8 steps
   localparam int unsigned PhW = 16;                  // 8 bits of steps + 8 of fraction
   localparam int unsigned VoteW = 6;                 // S: -24..24
-  // proportional gain, steps per vote unit (Q8.8): 1/4 in acquisition; 5/128 tracking, which
-  // keeps the wander at 0.05 UI p-p in tb_rx_cdr's stand-in lane (0.06 UI allowed, R1).
-  // Both as shifts: KpAcq = 2^6, KpTrack = 2^3 + 2^1 (10).
+  // gains (Kp steps per vote unit, Q8.8; Ki steps a word per vote unit, Q.12), as shifts:
+  //   acquisition  Kp 1/4 = 2^6, Ki 1/256 = 2^4
+  //   high gear    Kp 1/8 = 2^5, Ki 1/128 = 2^5
+  //   low gear     Kp 5/128 = 2^3 + 2^1, Ki 1/4096 = 2^0
   localparam int unsigned KpAcqSh = 6;
-  localparam int unsigned KpTrackSh1 = 3;
-  localparam int unsigned KpTrackSh2 = 1;
-  // integral gain, steps a word per vote unit, in 1/4096 (IntFracW): the integrator's finer
-  // fraction lets the tracking gain stay small enough for a damped loop while it still holds
-  // 100 ppm (0.205 steps a word, 839/4096). As shifts: KiAcq = 2^4 (1/256), KiTrack = 2^0.
+  localparam int unsigned KpHighSh = 5;
+  localparam int unsigned KpLowSh1 = 3;
+  localparam int unsigned KpLowSh2 = 1;
   localparam int unsigned IntFracW = 12;
   localparam int unsigned KiAcqSh = 4;
-  localparam int unsigned KiTrackSh = 0;
-  // the integral path carries up to 0.31 steps a word (152 ppm): 100 ppm with half again to
-  // spare, and no more, because a loop whose integrator winds further (while the eye is
-  // closed, in the boost search) rotates the phase at that rate with its votes averaging to
-  // zero and never comes back (met on the model: doc/failures.md, rx_cdr)
-  localparam int unsigned IntW = 12;                 // +-IntegMax and the sign
-  localparam logic signed [IntW:0] IntegMax = 13'sd1280;
+  localparam int unsigned KiHighSh = 5;
+  localparam int unsigned KiLowSh = 0;
+  // acquisition aid: after the loop is enabled, and after a runaway, the integral path waits
+  // IntHoldWords words at zero while the proportional path alone pulls the phase in (a first-
+  // order loop locks wherever it meets a stable zero of the detector; a second-order one may
+  // wind its integrator on a detector whose votes do not average to zero over the UI)
+  localparam logic [8:0] IntHoldWords = 9'd511;
+  // the integral path carries up to 1.125 steps a word: the mask's steepest SJ (0.77 steps a
+  // word from 640 kHz to 9.6 MHz) plus 100 ppm (0.205) with 15% to spare
+  localparam int unsigned IntW = 13;                 // +-IntegMax and the sign
+  localparam logic signed [IntW:0] IntegMax = 14'sd4608;
   // slew: 2 steps a word, at least the 1.2 that tracking needs (architecture rx_cdr)
   localparam logic signed [PhW-1:0] Slew = 16'sd512;
-  // the proportional path's share of the slew in acquisition: Slew less the integral path's
-  // most (1280 / 16 = 80), 1.69 steps; KpAcq * S is linear up to |S| = AcqLin
-  localparam logic signed [PhW-1:0] PropMax = 16'sd432;
-  localparam logic signed [VoteW-1:0] AcqLin = 6'sd6;  // 6 * 64 = 384 <= PropMax < 7 * 64
+  // the proportional path's share of the slew: Slew less the integral path's most (4608 / 16 =
+  // 288), 0.875 steps
+  localparam logic signed [PhW-1:0] PropMax = 16'sd224;
+  // Kp * S is linear up to |S| = AcqLin (3 * 64 = 192 <= PropMax < 4 * 64), HighLin (7 * 32)
+  // and LowLin (22 * 10)
+  localparam logic signed [VoteW-1:0] AcqLin = 6'sd3;
+  localparam logic signed [VoteW-1:0] HighLin = 6'sd7;
+  localparam logic signed [VoteW-1:0] LowLin = 6'sd22;
+  // the gear: the phase's advance over windows of 256 words, its swing over 8 windows (2048
+  // words, two thirds of the 160 kHz period). On the model (7 dB, tt) the low gear's swing is
+  // 24 to 38 steps under the mask's SJ at 160 kHz (it lags the SJ) and at most 15 without SJ
+  // or with SJ that no loop follows (100 MHz): GearSwing is 20 steps
+  localparam int unsigned FreqWordsSh = 8;
+  localparam int unsigned FAccW = 20;                // Q12.8: +-2048 steps
+  localparam logic [2:0] GearWindows = 3'd7;
+  localparam logic signed [FAccW-1:0] GearSwing = 20'sd5120;    // 20 steps
+  // runaway: 4 windows (1024 words), 512 steps (whole steps, 12 bits with the sign)
+  localparam int unsigned RunW = 12;
+  localparam logic [1:0] RunWindows = 2'd3;
+  localparam logic signed [RunW-1:0] RunSteps = 12'sd512;
   localparam logic [PhW-1:0] PhaseHome = '0;
   localparam logic [6:0] LockWords = 7'd127;        // 128 words a lock window
   localparam logic [11:0] LockMinAbs = 12'd64;      // at least half a vote unit a word
@@ -115,20 +148,35 @@ module rx_cdr (
   logic [PhW-1:0] phase_q, phase_d;
   logic [2:0] fill_q;
   logic signed [VoteW-1:0] vote_q;
-  logic signed [IntW:0] integ_q, integ_d, integ_next;
-  logic signed [PhW-1:0] integ_s, vote_s, prop_acq, to_target;
-  logic [PhW-1:0] phase_track, phase_acq, phase_ovr;
+  logic signed [IntW:0] integ_q, integ_d, integ_next, integ_step;
+  logic signed [PhW-1:0] integ_s, vote_s, prop, to_target;
+  logic [PhW-1:0] phase_loop, phase_ovr;
+  logic high_q, high_d;          // the high gear in tracking
+  logic high;                    // the high gear in use (tracking)
+  logic [8:0] hold_q, hold_d;    // words since the loop was enabled or ran away
+  logic int_on;                  // the integral path runs
+  logic runaway_q, runaway_d;    // the phase ran away: the integrator clears
 
   always_comb begin
+    high = !acq_i && high_q;
+    int_on = (hold_q == IntHoldWords);
     integ_s = PhW'(integ_q >>> (IntFracW - FracW));
     vote_s = PhW'(vote);
-    // tracking: one add of four operands
-    phase_track = phase_q + integ_s + (vote_s <<< KpTrackSh1) + (vote_s <<< KpTrackSh2);
-    // acquisition: the clamp chosen from S beside the add
-    if (vote > AcqLin) prop_acq = PropMax;
-    else if (vote < -AcqLin) prop_acq = -PropMax;
-    else prop_acq = vote_s <<< KpAcqSh;
-    phase_acq = phase_q + integ_s + prop_acq;
+    // the proportional path, clamped beside the add (from S and the gear alone)
+    if (acq_i) begin
+      if (vote > AcqLin) prop = PropMax;
+      else if (vote < -AcqLin) prop = -PropMax;
+      else prop = vote_s <<< KpAcqSh;
+    end else if (high) begin
+      if (vote > HighLin) prop = PropMax;
+      else if (vote < -HighLin) prop = -PropMax;
+      else prop = vote_s <<< KpHighSh;
+    end else begin
+      if (vote > LowLin) prop = PropMax;
+      else if (vote < -LowLin) prop = -PropMax;
+      else prop = (vote_s <<< KpLowSh1) + (vote_s <<< KpLowSh2);
+    end
+    phase_loop = phase_q + integ_s + prop;
     // the override: the shorter way round to its target, at most Slew a word
     to_target = $signed({ovr_phase_i, {FracW{1'b0}}} - phase_q);
     if (to_target > Slew) to_target = Slew;
@@ -137,14 +185,21 @@ module rx_cdr (
 
     phase_d = phase_q;
     if (ovr_en_i) phase_d = phase_ovr;
-    else if (en_i) phase_d = acq_i ? phase_acq : phase_track;
+    else if (en_i) phase_d = phase_loop;
 
     // the integral path, from the registered vote
-    integ_next = integ_q + ((IntW+1)'(vote_q) <<< (acq_i ? KiAcqSh : KiTrackSh));
+    if (acq_i) integ_step = (IntW+1)'(vote_q) <<< KiAcqSh;
+    else if (high) integ_step = (IntW+1)'(vote_q) <<< KiHighSh;
+    else integ_step = (IntW+1)'(vote_q) <<< KiLowSh;
+    integ_next = integ_q + integ_step;
     if (integ_next > IntegMax) integ_next = IntegMax;
     if (integ_next < -IntegMax) integ_next = -IntegMax;
     integ_d = integ_q;
-    if (!ovr_en_i && en_i && !hold_int_i) integ_d = integ_next;
+    if (!ovr_en_i && en_i && int_on) integ_d = integ_next;
+    if (runaway_q) integ_d = '0;
+    // the acquisition aid's count
+    hold_d = int_on ? hold_q : hold_q + 9'd1;
+    if (!en_i || ovr_en_i || runaway_q) hold_d = 9'd0;
   end
 
   // the phase: no reset (R3); loaded with PhaseHome until the fill register is full
@@ -182,6 +237,7 @@ module rx_cdr (
     if (!rst_ni) begin
       vote_q <= '0;
       integ_q <= '0;
+      hold_q <= 9'd0;
       win_q <= 7'd0;
       net_q <= 12'sd0;
       abs_q <= 12'd0;
@@ -189,10 +245,79 @@ module rx_cdr (
     end else begin
       vote_q <= vote;
       integ_q <= integ_d;
+      hold_q <= hold_d;
       win_q <= win_d;
       net_q <= net_d;
       abs_q <= abs_d;
       lock_q <= lock_d;
+    end
+  end
+
+  // ---- gear and runaway -----------------------------------------------------------------------
+  // f: the phase's advance over a window of 2^FreqWordsSh words, summed from the word's steps
+  // (at most Slew each, so no wrap); its largest and smallest over a decision's GearWindows
+  // windows, and its sum over RunWindows windows in whole steps
+  logic [FreqWordsSh-1:0] fw_q;
+  logic [2:0] gw_q;
+  logic signed [PhW-1:0] step;
+  logic signed [FAccW-1:0] acc_q, acc_d, fmax_q, fmin_q, fmax_d, fmin_d;
+  logic first_q, first_d;
+  logic signed [RunW-1:0] run_q, run_d, run_abs;
+
+  always_comb begin
+    step = $signed(phase_d - phase_q);
+    acc_d = acc_q + FAccW'(step);
+    run_d = run_q;
+    runaway_d = 1'b0;
+    run_abs = '0;
+    fmax_d = fmax_q;
+    fmin_d = fmin_q;
+    first_d = first_q;
+    high_d = high_q;
+    if (&fw_q) begin
+      acc_d = '0;
+      run_d = run_q + RunW'(acc_q >>> FracW);
+      run_abs = run_d[RunW-1] ? -run_d : run_d;
+      if (gw_q[1:0] == RunWindows) begin
+        runaway_d = (run_abs >= RunSteps) && en_i && !ovr_en_i;
+        run_d = '0;
+      end
+      if (first_q || (acc_q > fmax_q)) fmax_d = acc_q;
+      if (first_q || (acc_q < fmin_q)) fmin_d = acc_q;
+      first_d = 1'b0;
+      if (gw_q == GearWindows) begin
+        high_d = ((fmax_d - fmin_d) >= GearSwing);
+        first_d = 1'b1;
+      end
+    end
+    // tracking starts in the low gear; its first decision takes the windows after acquisition
+    if (acq_i || !en_i || ovr_en_i) begin
+      high_d = 1'b0;
+      first_d = 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fw_q <= '0;
+      gw_q <= 3'd0;
+      acc_q <= '0;
+      fmax_q <= '0;
+      fmin_q <= '0;
+      first_q <= 1'b1;
+      high_q <= 1'b0;
+      run_q <= '0;
+      runaway_q <= 1'b0;
+    end else begin
+      fw_q <= fw_q + 1'b1;
+      if (&fw_q) gw_q <= gw_q + 3'd1;
+      acc_q <= acc_d;
+      fmax_q <= fmax_d;
+      fmin_q <= fmin_d;
+      first_q <= first_d;
+      high_q <= high_d;
+      run_q <= run_d;
+      runaway_q <= runaway_d;
     end
   end
 

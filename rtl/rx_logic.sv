@@ -175,7 +175,7 @@ module rx_logic (
   );
 
   // ---- rx_cdr --------------------------------------------------------------------------------
-  logic              cdr_en, cdr_acq, cdr_hold_int, cdr_lock;
+  logic              cdr_en, cdr_acq, cdr_lock;
   logic signed [5:0] cdr_vote;
 
   rx_cdr u_cdr (
@@ -183,7 +183,6 @@ module rx_logic (
     .rst_ni       (wrst_n),
     .en_i         (cdr_en),
     .acq_i        (cdr_acq),
-    .hold_int_i   (cdr_hold_int),
     .lvl_i        (lvl),
     .lvl_prev_i   (lvl_prev),
     .err_i        (err),
@@ -214,7 +213,6 @@ module rx_logic (
     .trim_fail_i   (trim_fail),
     .cdr_en_o      (cdr_en),
     .cdr_acq_o     (cdr_acq),
-    .cdr_hold_int_o(cdr_hold_int),
     .cdr_lock_i    (cdr_lock),
     .lev_mode_o    (lev_mode),
     .lev_seed_o    (lev_seed),

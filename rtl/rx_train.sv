@@ -9,10 +9,18 @@
 //   Acq     boost and gain at mid codes (full training), levels from their seeds: quantile
 //           acquisition for AcqQuantWords, then decision-directed; CDR at acquisition gains;
 //           ends on lock (CDR lock and ordered levels) after AcqMinWords
-//   Boost   (full training) boost codes 0, 3, .., 15, then the best one's two neighbours,
-//           with CDR and levels running: settle BoostSettleWords, then the error slicer's
-//           score over ScoreSamples symbols (fewest outside the band is best, rx_levels);
-//           the boost is the best-scored code
+//   Boost   (full training) a walk one code at a time from AcqBoost down to 0, then from
+//           AcqBoost + 1 up to 15; each walk stops after WorseMax codes in a row no better
+//           than the best so far; unscored steps, one code each MoveWords, take the code back
+//           to AcqBoost + 1 for the walk up and at the end to the best code.
+//           With CDR (high gear, integral path running, so that it follows the point's SJ)
+//           and levels running: settle
+//           BoostSettleWords, then the error slicer's score over ScoreSamples symbols (fewest
+//           outside the band is best, rx_levels); the boost is the best-scored code. One code
+//           a step keeps the CDR inside the eye from one code to the next: a jump of several
+//           codes can move the Mueller-Muller lock point by half a UI, into the closed part
+//           between two eyes, where the votes cancel and the loop stays (design failures, "The model
+//           bench with rx_logic")
 //   Gain    (full training) steps the gain toward SpanTarget (L3 - L0) after GainSettleWords
 //           a step, and keeps the code nearer the target of the two about the crossing
 //   Settle  levels and CDR re-settle; ends on lock after SettleMinWords
@@ -45,8 +53,7 @@ module rx_train (
   input  logic        trim_fail_i,
   // rx_cdr
   output logic        cdr_en_o,
-  output logic        cdr_acq_o,
-  output logic        cdr_hold_int_o, // the CDR's integrator holds the frequency acquired
+  output logic        cdr_acq_o,     // the CDR's high gear
   input  logic        cdr_lock_i,
   // rx_levels
   output logic [1:0]  lev_mode_o,    // 0 hold, 1 acquisition, 2 settle, 3 tracking
@@ -92,15 +99,16 @@ module rx_train (
   localparam logic [15:0] AcqQuantWords = 16'd768;
   localparam logic [15:0] AcqMinWords = 16'd1024;
   localparam logic [15:0] AcqTimeout = 16'd8192;
-  // boost search: codes 0, 3, 6, 9, 12, 15, then the best one's two neighbours (8 codes, not
-  // 16: the search is most of the training time). A change moves the levels by up to about
-  // 20%: 192 words at the settle step; then 256 scored symbols (about 256 words: a level's
-  // score slots give about 24 symbols each)
-  localparam logic [3:0]  BoostStride = 4'd3;
-  localparam logic [1:0]  PassCoarse = 2'd0;
-  localparam logic [1:0]  PassLow = 2'd1;
-  localparam logic [1:0]  PassHigh = 2'd2;
-  localparam logic [1:0]  PassDone = 2'd3;
+  // boost search: a walk of one code a step (see the header); a code changes the levels by up
+  // to about 20%: 192 words at the settle step; then 256 scored symbols (about 256 words: a
+  // level's score slots give about 24 symbols each)
+  localparam logic [1:0]  PassDown = 2'd0;
+  localparam logic [1:0]  PassUp = 2'd1;
+  localparam logic [1:0]  PassDone = 2'd2;
+  localparam logic [1:0]  WorseMax = 2'd3;
+  // an unscored step of a walk: the CDR follows a code's move of its lock point in a few tens
+  // of words (high gear)
+  localparam logic [15:0] MoveWords = 16'd64;
   localparam logic [15:0] BoostSettleWords = 16'd192;
   localparam logic [15:0] ScoreSamples = 16'd256;
   localparam logic [15:0] BoostCodeTimeout = 16'd2048;   // a code's settle and score
@@ -114,9 +122,12 @@ module rx_train (
   localparam logic [15:0] WakeTimeout = 16'd8192;
   // L3 - L0: the margin plan's outer levels, +-150 mV at the slicers, about 3 mV a step
   localparam logic [8:0] SpanTarget = 9'd100;
-  // acquisition codes: "mid boost and gain" (architecture, rx_train; design review R2), and the
-  // codes that reset gives before any training
-  localparam logic [3:0] AcqBoost = 4'd8;
+  // acquisition codes, and the codes that reset gives before any training: mid gain, and
+  // the boost code whose eye is open over the whole channel range (architecture, rx_train, "mid
+  // boost and gain"; design review R2): on the model at tt, gain 8, the smallest eye at boost 3
+  // is 93, 81 and 78 mV at 1, 4 and 7 dB, while at boost 8 the eye at 1 dB is 19 mV and the
+  // Mueller-Muller votes do not average to zero over the UI (design failures)
+  localparam logic [3:0] AcqBoost = 4'd3;
   localparam logic [3:0] AcqGain = 4'd8;
   localparam logic [3:0] LastCode = 4'd15;
 
@@ -131,7 +142,9 @@ module rx_train (
   logic [15:0] sc_out_q, sc_out_d, sc_tot_q, sc_tot_d;
   logic [15:0] best_q, best_d;          // the best score so far
   logic [3:0] best_code_q, best_code_d;  // the best-scored boost code so far
-  logic [3:0] centre_q, centre_d;        // the best code of the coarse pass
+  logic [1:0] worse_q, worse_d;          // codes in a row no better than the best
+  logic moving_q, moving_d;              // boost: walking to target_q, one code a step
+  logic [3:0] target_q, target_d;
   logic [1:0] pass_q, pass_d;
   logic gain_dir_q, gain_dir_d;         // 1: stepping up
   logic gain_first_q, gain_first_d;
@@ -158,7 +171,9 @@ module rx_train (
     sc_tot_d = sc_tot_q;
     best_d = best_q;
     best_code_d = best_code_q;
-    centre_d = centre_q;
+    worse_d = worse_q;
+    moving_d = moving_q;
+    target_d = target_q;
     pass_d = pass_q;
     gain_dir_d = gain_dir_q;
     gain_first_d = gain_first_q;
@@ -202,11 +217,12 @@ module rx_train (
             timer_d = 16'd0;
             if (search_q && !ovr_b_en_i) begin
               state_d = StBoost;
-              b_d = 4'd0;
               scoring_d = 1'b0;
               best_d = 16'hffff;
-              best_code_d = 4'd0;
-              pass_d = PassCoarse;
+              best_code_d = b_q;
+              worse_d = 2'd0;
+              moving_d = 1'b0;
+              pass_d = PassDown;
             end else if (search_q && !ovr_g_en_i) begin
               state_d = StGain;
               gain_first_d = 1'b1;
@@ -218,7 +234,24 @@ module rx_train (
           end
         end
         StBoost: begin
-          if (!scoring_q) begin
+          if (moving_q) begin
+            // a step of the walk to target_q, unscored
+            if (timer_q >= MoveWords) begin
+              timer_d = 16'd0;
+              if (b_q < target_q) begin
+                b_d = b_q + 4'd1;
+              end else if (b_q > target_q) begin
+                b_d = b_q - 4'd1;
+              end else begin
+                moving_d = 1'b0;
+                if (pass_q == PassDone) begin
+                  if (ovr_g_en_i) state_d = StSettle;
+                  else state_d = StGain;
+                  gain_first_d = 1'b1;
+                end
+              end
+            end
+          end else if (!scoring_q) begin
             if (timer_q >= BoostSettleWords) begin
               scoring_d = 1'b1;
               sc_out_d = 16'd0;
@@ -234,40 +267,36 @@ module rx_train (
               if (sc_out_q < best_q) begin
                 best_d = sc_out_q;
                 best_code_d = b_q;
+                worse_d = 2'd0;
+              end else begin
+                worse_d = worse_q + 2'd1;
               end
               scoring_d = 1'b0;
               timer_d = 16'd0;
-              // the next code: the coarse pass, then the best coarse code's neighbours
+              // the next code: one step down; then a walk back to AcqBoost + 1 and steps up;
+              // at the end a walk to the best code
               unique case (pass_q)
-                PassCoarse: begin
-                  if (b_q <= LastCode - BoostStride) begin
-                    b_d = b_q + BoostStride;
-                  end else begin
-                    centre_d = best_code_d;
-                    if (best_code_d != 4'd0) begin
-                      pass_d = PassLow;
-                      b_d = best_code_d - 4'd1;
-                    end else begin
-                      pass_d = PassHigh;
-                      b_d = best_code_d + 4'd1;
-                    end
-                  end
-                end
-                PassLow: begin
-                  if (centre_q != LastCode) begin
-                    pass_d = PassHigh;
-                    b_d = centre_q + 4'd1;
+                PassDown: begin
+                  if ((b_q != 4'd0) && (worse_d != WorseMax)) begin
+                    b_d = b_q - 4'd1;
+                  end else if (AcqBoost != LastCode) begin
+                    pass_d = PassUp;
+                    moving_d = 1'b1;
+                    target_d = AcqBoost + 4'd1;
+                    worse_d = 2'd0;
                   end else begin
                     pass_d = PassDone;
                   end
                 end
+                PassUp: begin
+                  if ((b_q != LastCode) && (worse_d != WorseMax)) b_d = b_q + 4'd1;
+                  else pass_d = PassDone;
+                end
                 default: pass_d = PassDone;
               endcase
               if (pass_d == PassDone) begin
-                b_d = best_code_d;
-                if (ovr_g_en_i) state_d = StSettle;
-                else state_d = StGain;
-                gain_first_d = 1'b1;
+                moving_d = 1'b1;
+                target_d = best_code_d;
               end
             end
           end
@@ -378,8 +407,10 @@ module rx_train (
       sc_tot_q <= 16'd0;
       best_q <= 16'hffff;
       best_code_q <= 4'd0;
-      centre_q <= 4'd0;
-      pass_q <= PassCoarse;
+      worse_q <= 2'd0;
+      moving_q <= 1'b0;
+      target_q <= 4'd0;
+      pass_q <= PassDown;
       gain_dir_q <= 1'b0;
       gain_first_q <= 1'b0;
       prev_span_q <= 9'd0;
@@ -397,7 +428,9 @@ module rx_train (
       sc_tot_q <= sc_tot_d;
       best_q <= best_d;
       best_code_q <= best_code_d;
-      centre_q <= centre_d;
+      worse_q <= worse_d;
+      moving_q <= moving_d;
+      target_q <= target_d;
       pass_q <= pass_d;
       gain_dir_q <= gain_dir_d;
       gain_first_q <= gain_first_d;
@@ -410,7 +443,6 @@ module rx_train (
     zero_o = 1'b0;
     cdr_en_o = 1'b0;
     cdr_acq_o = 1'b1;
-    cdr_hold_int_o = 1'b0;
     lev_mode_o = 2'd0;
     score_o = 1'b0;
     if (!fail_q) begin
@@ -420,17 +452,15 @@ module rx_train (
           cdr_en_o = 1'b1;
           lev_mode_o = (timer_q < AcqQuantWords) ? 2'd1 : 2'd2;
         end
-        // the boost search and the gain steps hold the CDR's integrator at the frequency
-        // acquired: closed eyes at some boost codes must not wind it
+        // the boost search and the gain steps keep the CDR in its high gear with the integral
+        // path running, so that it follows the point's SJ (design review R2)
         StBoost: begin
           cdr_en_o = 1'b1;
-          cdr_hold_int_o = 1'b1;
           lev_mode_o = 2'd2;
           score_o = scoring_q;
         end
         StGain: begin
           cdr_en_o = 1'b1;
-          cdr_hold_int_o = 1'b1;
           lev_mode_o = 2'd2;
         end
         StSettle, StWakeLev: begin

@@ -16,14 +16,15 @@
 // named seeds.
 // Checks, each case from reset of the loops' state (the phase is never reset):
 //   acquire   from eight starting phases 1/8 UI apart, 100 ppm: levels (mode 1) and CDR
-//             (acquisition) for AcqWords, then settle and tracking; at the end the sampling instant lies within
-//             0.1 UI of the pulse peak, the levels within 1.5 steps of 3 H0 and H0, the loop
-//             reports lock, and the instant's wander over TrackWords words at tracking gains is
-//             at most 0.06 UI p-p (architecture rx_cdr, R1)
+//             (acquisition) for AcqWords, then settle, then tracking for GearWords (two of
+//             rx_cdr's gear decisions); at the end the sampling instant lies within 0.1 UI of
+//             the pulse peak, the levels within 1.5 steps of 3 H0 and H0, the loop reports
+//             lock and has chosen its low gear (no SJ), and the instant's wander over
+//             TrackWords words is at most 0.06 UI p-p (architecture rx_cdr, R1)
 //   jitter    100 ppm with SJ 1.5 UI at 640 kHz (the mask's corner: 0.95 steps a word with
-//             the offset), at tracking gains: the span of the instant is printed, a figure
-//             with no limit here (the jitter-tolerance rows are the model bench's; this
-//             stand-in does not hold the eye there, see doc/failures.md, rx_cdr)
+//             the offset), at tracking gains after GearWords: the span of the instant and the
+//             gear are printed, figures with no limit here (the jitter-tolerance rows are the
+//             model bench's; see the design failures, "Logic: rx_trim, rx_levels, rx_cdr, rx_train")
 //   slew      the override slews the phase to a target 128 steps away at 2 steps a word or less
 //   reset     rst_ni in the middle of tracking: phase_o does not move through it
 // Prints each figure; ends with "tb_rx_cdr: PASS" or through $fatal.
@@ -40,6 +41,9 @@ module tb_rx_cdr;
   localparam int AcqWords = 1500;
   localparam int SettleWords = 1000;
   localparam int TrackWords = 2000;
+  // rx_cdr's gear is decided every 2048 words from the frequency's swing: two decisions after
+  // the acquisition gains end, tracking runs in the gear that the conditions select
+  localparam int GearWords = 4200;
   localparam real WanderMax = 0.06;     // UI p-p
   localparam real SlewMax = 2.0;        // steps a word
   localparam int WordPs = 2000;
@@ -88,7 +92,7 @@ module tb_rx_cdr;
   );
 
   rx_cdr cdr (
-    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .hold_int_i(1'b0), .lvl_i(lvl),
+    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(tag_lvl), .tag_at_lvl_i(tag_at_lvl),
     .ovr_en_i(ovr_en), .ovr_phase_i(ovr_phase), .phase_o(phase), .lock_o(lock), .vote_o(vote)
   );
@@ -187,7 +191,7 @@ module tb_rx_cdr;
     repeat (SettleWords) @(negedge clk);
     lev_mode = 2'd3;
     cdr_acq = 1'b0;
-    repeat (SettleWords) @(negedge clk);
+    repeat (GearWords) @(negedge clk);
     lo = 1.0;
     hi = -1.0;
     for (int w = 0; w < TrackWords; w++) begin
@@ -201,12 +205,13 @@ module tb_rx_cdr;
       if (err_l < 0.0) err_l = -err_l;
       if (err_l > worst_l) worst_l = err_l;
     end
-    $display("tb_rx_cdr: %s: instant %.3f .. %.3f UI (wander %.3f UI p-p), lock %0b, levels %.1f %.1f %.1f %.1f (worst %.2f steps off)",
-             name, lo, hi, hi - lo, lock, level_steps(0), level_steps(1), level_steps(2),
+    $display("tb_rx_cdr: %s: instant %.3f .. %.3f UI (wander %.3f UI p-p, gear %s), lock %0b, levels %.1f %.1f %.1f %.1f (worst %.2f steps off)",
+             name, lo, hi, hi - lo, cdr.high_q ? "high" : "low", lock, level_steps(0), level_steps(1), level_steps(2),
              level_steps(3), worst_l);
     check((lo > -0.1) && (hi < 0.1), $sformatf("%s: instant off the peak", name));
     check(hi - lo <= WanderMax, $sformatf("%s: wander %.3f UI", name, hi - lo));
     check(lock, $sformatf("%s: no lock", name));
+    check(!cdr.high_q, $sformatf("%s: the high gear without SJ", name));
     check(worst_l <= 1.5, $sformatf("%s: levels %.2f steps off", name, worst_l));
   endtask
 
@@ -226,13 +231,15 @@ module tb_rx_cdr;
       sj_freq = 640.0e3;
       lo = 1.0;
       hi = -1.0;
-      for (int w = 0; w < 2 * 390625 / 1000; w++) begin   // 1.6 us: a whole SJ period
+      // the gear follows the SJ within two decisions; then a whole SJ period (1.6 us)
+      repeat (GearWords) @(negedge clk);
+      for (int w = 0; w < 2 * 390625 / 1000; w++) begin
         repeat (4) @(negedge clk);
         if (tau0 < lo) lo = tau0;
         if (tau0 > hi) hi = tau0;
       end
-      $display("tb_rx_cdr: jitter 1.5 UI at 640 kHz with 100 ppm: instant %.3f .. %.3f UI (figure only)",
-               lo, hi);
+      $display("tb_rx_cdr: jitter 1.5 UI at 640 kHz with 100 ppm: instant %.3f .. %.3f UI, gear %s (figure only)",
+               lo, hi, cdr.high_q ? "high" : "low");
       sj_amp = 0.0;
     end
     begin : reset_holds

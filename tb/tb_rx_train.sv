@@ -50,7 +50,9 @@ module tb_rx_train;
   localparam real H0 = 13.33;            // inner level at gain code 8: outer 40 steps
   localparam real PulseW = 0.7;          // UI
   localparam real Post = 0.04;           // post-cursor per boost code off the best
-  localparam int BestBoost = 11;
+  // above rx_train's acquisition code (3), so that the search walks down, then back and up,
+  // and the eye at the acquisition code is open (post-cursors of 0.12 H0), as on the model
+  localparam int BestBoost = 6;
   localparam real GainDbStep = 0.8;      // dB a gain code (architecture rx_vga: <= 1 dB)
   localparam real NoiseSteps = 0.667;    // 2 mV rms over 3 mV a step
   localparam real OffSigma = 4.0;        // steps
@@ -97,7 +99,7 @@ module tb_rx_train;
   logic [103:0] trim_code;
   logic [207:0] trim;
   logic [1:0] lev_mode;
-  logic lev_seed, score, tag_at_lvl, sc_valid, ordered, cdr_en, cdr_acq, cdr_hold, lock, zero;
+  logic lev_seed, score, tag_at_lvl, sc_valid, ordered, cdr_en, cdr_acq, lock, zero;
   logic [1:0] tag_lvl;
   logic [3:0] sc_out, sc_tot, b, g;
   logic [63:0] lev;
@@ -120,7 +122,7 @@ module tb_rx_train;
     .sc_tot_o(sc_tot), .lev_o(lev), .span_o(span), .ordered_o(ordered)
   );
   rx_cdr u_cdr (
-    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .hold_int_i(cdr_hold), .lvl_i(lvl),
+    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(tag_lvl), .tag_at_lvl_i(tag_at_lvl),
     .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .lock_o(lock), .vote_o(vote)
   );
@@ -128,7 +130,7 @@ module tb_rx_train;
     .clk_i(clk), .rst_ni(rst_n), .idle_i(idle), .wake_i(wake), .train_i(train), .full_i(full),
     .ovr_b_en_i(1'b0), .ovr_b_i(4'd0), .ovr_g_en_i(1'b0), .ovr_g_i(4'd0),
     .trim_start_o(trim_start), .trim_busy_i(trim_busy), .trim_done_i(trim_done),
-    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq), .cdr_hold_int_o(cdr_hold),
+    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq),
     .cdr_lock_i(lock),
     .lev_mode_o(lev_mode), .lev_seed_o(lev_seed), .score_o(score), .lev_ordered_i(ordered),
     .lev_span_i(span), .sc_valid_i(sc_valid), .sc_out_i(sc_out), .sc_tot_i(sc_tot),
