@@ -577,3 +577,36 @@ jobs (load 5 to 8 on 8 cores), so CPU seconds read high.
   CTLE's peaking below 9 dB and compression above 5% at those points showed only in the logs.
   Fix: the runner holds every row of the bench at each rspread point that differs from the
   crossing's own, and marks it.
+
+## The logic bench (tb/tb_logic.sv, bench/logic.py)
+
+- **Verilator cannot show an unknown output**: it is two-state, so the closed loop of rx_logic
+  and the model reads every X as 0 or 1. Fix: the reset cases and the trim failure record
+  rx_logic's inputs (clk2g's edges, d, rst_ni, the register port) and its outputs; the same
+  harness file built by Icarus (TB_LOGIC_REPLAY) drives rx_logic alone from the record,
+  four-state, and fails on X or Z and on any output unlike the record. No difference between
+  the two simulators in any run; an X planted on d during trim was caught at 442 edges, a
+  changed output byte at 4.
+- **Replaying each reset case's whole run was too costly**: Icarus runs rx_logic at about
+  0.5 us of simulated time a CPU second, and a reset case runs about 28 us (6 CPU minutes for
+  six, against the bench's 4). Fix: the states after the boost search are reached with boost
+  (and gain) set through the override registers, every case's reset falls within 6.4 us, and
+  each replay ends 1 us after the reset's release (about 70 CPU s of replay).
+- **The idle case first compared the codes at the wake with codes read during tracking**
+  (harness fault): the level loops still moved them, so slicers differed by a step. Fix: the
+  codes kept are read once the clocks have stopped; each data slicer is judged within its
+  one-step dither (levels are kept as fractions and rounded again), the error slicer, stepping
+  through the levels, is listed and not judged.
+- **A status monitor and a wait loop on the same refclk edge**: the trained status was missing
+  from the states seen, and the wake read as "a state other than the wake's" (harness fault).
+  Fix: the checks read the states seen after the next falling edge.
+- **The logic on the nominal model, rtl/ of 2238059** (`python3 bench/logic.py` at 4713c94,
+  tests/cases/fit_tt_nominal.txt): 11 of 18 cases failed. Trainings ended with the trained
+  status while the sampling instant sat 0.16 to 0.29 UI from the pulse's peak, boost 0 to 2 and
+  gain up to 15, with 1 to 48,420 errors in 65,536 symbols (five of eight starting phases,
+  four of six resets, the wake after idle). Cause and fix are the CDR's (rx_cdr at 2f0353a:
+  two tracking gears, no integrator hold in the boost search, the boost search a walk from
+  code 3): at 2f0353a 17 of 18 pass.
+- **Still failing at 2f0353a: the CDR's wander** on the model at tt without SJ, 0.0654 UI p-p
+  over 10^6 symbols against 0.06 (design review R1), with no error; the latency meets its
+  limit (2.75 words from a word's first decision to the phase register, 3 allowed).
