@@ -600,7 +600,7 @@ jobs (load 5 to 8 on 8 cores), so CPU seconds read high.
 - **A status monitor and a wait loop on the same refclk edge**: the trained status was missing
   from the states seen, and the wake read as "a state other than the wake's" (harness fault).
   Fix: the checks read the states seen after the next falling edge.
-- **The logic on the nominal model, rtl/ of 2238059** (`python3 bench/logic.py` at 4713c94,
+- **The logic on the nominal model, rtl/ of bc241bd** (`python3 bench/logic.py` at d783aee,
   tests/cases/fit_tt_nominal.txt): 11 of 18 cases failed. Trainings ended with the trained
   status while the sampling instant sat 0.16 to 0.29 UI from the pulse's peak, boost 0 to 2 and
   gain up to 15, with 1 to 48,420 errors in 65,536 symbols (five of eight starting phases,
