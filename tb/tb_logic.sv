@@ -18,7 +18,11 @@
 //              trained status (8'h47) within TrainUsMax, then CountSymbols error-free.
 //   reset      +state=S (2 trim, 3 CDR acquisition, 4 boost search, 5 gain, 6 level settle,
 //              7 tracking): training from reset until the status names S, InStateWords words
-//              into it, then rst_ni low for ResetCycles refclk cycles (R3). Checks: the status
+//              into it, then rst_ni low for ResetCycles refclk cycles (R3). States 5 to 7 are
+//              reached with boost (5), or boost and gain (6, 7), set to MidCode through the
+//              override registers, so that each reset comes within about 6.4 us (the replay's
+//              cost); the reset clears the overrides, so the training after it is a full one.
+//              Checks: the status
 //              named S when reset fell; the phase code held through the reset; after the
 //              release the status passes Bias (8'h01) and ends trained; CountSymbols
 //              error-free; no unknown output (below).
