@@ -22,10 +22,9 @@
 //              reached with boost (5), or boost and gain (6, 7), set to MidCode through the
 //              override registers, so that each reset comes within about 6.4 us (the replay's
 //              cost); the reset clears the overrides, so the training after it is a full one.
-//              Checks: the status
-//              named S when reset fell; the phase code held through the reset; after the
-//              release the status passes Bias (8'h01) and ends trained; CountSymbols
-//              error-free; no unknown output (below).
+//              Checks: the status named S when reset fell; the phase code held through the
+//              reset; after the release the status passes Bias (8'h01) and ends trained;
+//              CountSymbols error-free; no unknown output (below).
 //   idle       idle, then PAM4, then retrain (R3; second review, case 3): trained from reset
 //              and counted; MODE written to idle: the status reads 8'h00 at once, en falls,
 //              clk2g stops (no edge over IdleUs, while 100 ppm moves the data 1.6 UI a
