@@ -234,7 +234,10 @@ def run(binary, name, args, outdir):
     outdir.mkdir(parents=True, exist_ok=True)
     log = outdir / f"{name}.log"
     with open(log, "w") as f:
-        proc = subprocess.Popen([str(binary), *args], cwd=outdir, stdout=f, stderr=subprocess.STDOUT)
+        try:
+            proc = subprocess.Popen([str(binary), *args], cwd=outdir, stdout=f, stderr=subprocess.STDOUT)
+        except OSError as e:
+            raise ModelError(f"{name}: the harness {binary} did not start ({e})")
         _, status, usage = os.wait4(proc.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime

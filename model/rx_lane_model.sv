@@ -389,11 +389,25 @@ module rx_lane_model (
   // a training's boost and gain steps cost one convolution, not nine
   /* verilator lint_off UNUSEDSIGNAL */   // (c: a fit point's index, 0..8)
   task automatic compose_boost(input int c, input int b);
-    for (int k = 0; k < NQ; k++) qc[c][k] = 0.0;
-    // q_c[i + k] += chan[i] * fe_c,b[k]
-    for (int i = 0; i < NCH; i++) begin
-      real ci = chan[i];
-      for (int k = 0; k < NFE; k++) qc[c][i + k] += ci * fe[c][b][k];
+    // q_c[n] = sum_k chan[n - k] fe_c,b[k], one output at a time, its sum in four partial
+    // sums held in registers (so that the additions do not wait on each other)
+    for (int n = 0; n < NQ; n++) begin
+      real a0 = 0.0, a1 = 0.0, a2 = 0.0, a3 = 0.0;
+      int k0 = (n > NCH - 1) ? n - (NCH - 1) : 0;
+      int k1 = (n < NFE - 1) ? n : NFE - 1;
+      int k = k0;
+      while (k + 3 <= k1) begin
+        a0 += chan[n - k] * fe[c][b][k];
+        a1 += chan[n - k - 1] * fe[c][b][k + 1];
+        a2 += chan[n - k - 2] * fe[c][b][k + 2];
+        a3 += chan[n - k - 3] * fe[c][b][k + 3];
+        k += 4;
+      end
+      while (k <= k1) begin
+        a0 += chan[n - k] * fe[c][b][k];
+        k++;
+      end
+      qc[c][n] = (a0 + a1) + (a2 + a3);
     end
     qb_done[c] = b;
     pg_done[c] = -1;
@@ -409,11 +423,24 @@ module rx_lane_model (
     f = real'(g - vga_codes[lo]) / real'(vga_codes[lo + 1] - vga_codes[lo]);
     // r(g) = (1 - f) r(g_lo) + f r(g_hi)
     for (int k = 0; k < NR; k++) r[k] = (1.0 - f) * vga_r[lo][k] + f * vga_r[lo + 1][k];
-    for (int k = 0; k < NP; k++) pc[c][k] = 0.0;
-    // pc_c[i + k] += q_c[i] * r[k]
-    for (int i = 0; i < NQ; i++) begin
-      real qi = qc[c][i];
-      for (int k = 0; k < NR; k++) pc[c][i + k] += qi * r[k];
+    // pc_c[n] = sum_k q_c[n - k] r[k] (four partial sums, as above)
+    for (int n = 0; n < NP; n++) begin
+      real a0 = 0.0, a1 = 0.0, a2 = 0.0, a3 = 0.0;
+      int k0 = (n > NQ - 1) ? n - (NQ - 1) : 0;
+      int k1 = (n < NR - 1) ? n : NR - 1;
+      int k = k0;
+      while (k + 3 <= k1) begin
+        a0 += qc[c][n - k] * r[k];
+        a1 += qc[c][n - k - 1] * r[k + 1];
+        a2 += qc[c][n - k - 2] * r[k + 2];
+        a3 += qc[c][n - k - 3] * r[k + 3];
+        k += 4;
+      end
+      while (k <= k1) begin
+        a0 += qc[c][n - k] * r[k];
+        k++;
+      end
+      pc[c][n] = (a0 + a1) + (a2 + a3);
     end
     pg_done[c] = g;
   endtask
@@ -600,8 +627,10 @@ module rx_lane_model (
     far += far1;
     ys = ys_now;
     // (the input's range is asserted at time zero: chain_input_check)
-    return ys * (wq[0] * $tanh((acc0 + far) * inv_ys) + wq[1] * $tanh((acc1 + far) * inv_ys)
-                 + wq[2] * $tanh((acc2 + far) * inv_ys));
+    // tanh(x) = 1 - 2 / (exp(2x) + 1): the same within 4e-16 on this range, at half the cost
+    return ys * (wq[0] * (1.0 - 2.0 / ($exp(2.0 * (acc0 + far) * inv_ys) + 1.0))
+                 + wq[1] * (1.0 - 2.0 / ($exp(2.0 * (acc1 + far) * inv_ys) + 1.0))
+                 + wq[2] * (1.0 - 2.0 / ($exp(2.0 * (acc2 + far) * inv_ys) + 1.0)));
   endfunction
 
   // Assertion: the input inside the fitted range (architecture, "Model"). The compression
