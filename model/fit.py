@@ -824,7 +824,10 @@ def main():
         tag = tag_of(t, v)
         pt = fit_fe_point(run, base, nets, t, v, tag)
         ln = bias_lines(run, base, nets, t, v, tag)
-        sl = fit_slicer(run, base, nets, t, v, tag, ln, window=False, guess=own_slc)
+        # the guess: the own point's figures with the LSB scaled by the supply (the DAC's step
+        # follows vdd), so that the narrow bracket holds across the span
+        g = (own_slc[0], own_slc[1] * v / corner["vdd"], own_slc[2], own_slc[3])
+        sl = fit_slicer(run, base, nets, t, v, tag, ln, window=False, guess=g)
         ck, _ = fit_clock(run, base, nets, t, v, tag, ln, cpin=None)
         return pt, sl, ck
 
