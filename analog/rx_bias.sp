@@ -3,8 +3,10 @@
 * vcm: a 14-unit resistor ladder from vdd makes vcm = 10/14 = 5/7 vdd and a reference tap
 * v020 = 4/14 vdd (0.200 V at 0.70 V): ratios of vdd only.
 *
-* Lines (contract): nb_ctle and nb_vga make one tail unit (nmos_lvt nfin=4, drain at 0.15 V)
-* carry I_u = (vdd - vcm)/R_u, R_u = 10k*rspread (20 uA at tt); vr makes one slicer unit
+* Lines (contract): nb_ctle makes one CTLE tail unit (nmos_lvt nfin=48, drain at 0.15 V) and
+* nb_vga one VGA tail unit (nmos_lvt nfin=4, drain at 0.15 V) carry I_u = (vdd - vcm)/R_u,
+* R_u = 10k*rspread (20 uA at tt); the CTLE's unit is wide so that its tails keep their output
+* resistance at a low drain (rx_ctle's header); vr makes one slicer unit
 * (nfin=2, drain at 0.2 V) carry I_r = (vdd - vcm)/R_r, R_r = 40k*rspread (5 uA at tt).
 * Each line is driven by its own replica loop: an OTA drives the line, which is the gate of a
 * replica of k units, so that the top of the replica's resistor string sits at a ladder tap.
@@ -20,7 +22,10 @@
 * OTAs: PMOS input pairs (inputs at 0.2 V). The nb loops use a symmetrical OTA (one
 * high-impedance node, the line, which may then sit anywhere from 0.1 V to vdd - 0.1 V): a
 * simple five-transistor OTA left its output PMOS 0.08 V of drain at ss 125 C and missed by
-* 5%. The vr line sits lower, so vr uses the five-transistor OTA. Each line's decap is its
+* 5%. Each of its mirrors is a stack of two devices on one gate (a self-cascode), so that
+* the line's 0.3-0.37 V and the diodes' 0.25-0.3 V no longer meet the mirrors' drains: with
+* single devices, their drain-induced mismatch at 125 C was a 7 mV offset and +3.1% on a unit
+* (ff, 0.665 V, 125 C). The vr line sits lower, so vr uses the five-transistor OTA. Each line's decap is its
 * loop's dominant pole (the compensation) and holds the line against kickback.
 * Reference: the bench sinks 100 uA out of ibias through the diode N3; PMOS mirrors at the
 * same 5 uA a fin take 10 uA for each OTA tail.
@@ -46,35 +51,43 @@ Rl1 lt vcm {32k*rspread}
 Rl2 vcm v020 {48k*rspread}
 Rl3 v020 vss {32k*rspread}
 * ===== nb_ctle loop =====
-* replica: two units (nfin=8) at 2*I_u (40 uA at tt); Ra = (10/4)*10k/2 = 12.5k sets the
-* current; Rb = 1.1k puts the drain at 0.156 V at tt (0.149 V at ss 125 C, where the OTA's
-* offset pulls it lower): near the 0.15 V of the contract at every corner
+* replica: two CTLE units (nfin=96) at 2*I_u (40 uA at tt); Ra = (10/4)*10k/2 = 12.5k sets the
+* current; Rb = 0.9k puts the drain at 0.159 V at tt, so that at 125 C, where the OTA's offset
+* pulls it lower, it stays near the 0.15 V of the contract (the wide unit runs in weak
+* inversion, where its drain moves it more: 1.1k gave +3.4% at ff, 0.665 V, 125 C)
 Rrca vdd sc {12.5k*rspread}
-Rrcb sc repc {1.1k*rspread}
-N8 repc nb_ctle vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+Rrcb sc repc {0.9k*rspread}
+N8 repc nb_ctle vss vss nmos_lvt l=20n nfin=96 delvtrand={dvt(96)}
 * symmetrical OTA, 20 uA: tail 10 uA (2 fins of the 5 uA/fin mirror)
 N9 tailc pg vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 * pair: 4 fins each at 5 uA (weak inversion, gm/I near 25 /V)
 N10 mac sc tailc vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 N11 mbc v020 tailc vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-* NMOS diodes: 2 fins at 5 uA (the replica's density less DIBL), a Vgs that leaves the pair
-* 0.12 V of drain
-N12 mac mac vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N13 mbc mbc vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-* sinking output: 1:1 of side a
-N14 nb_ctle mac vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-* sourcing output: side b, 1:1 through the PMOS mirror pxc
-N15 pxc mbc vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N16 pxc pxc vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N17 nb_ctle pxc vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
+* NMOS diodes: stacks of two 4-fin devices (about one 2-fin device's Vgs at 5 uA, which leaves
+* the pair 0.12 V of drain); the lower device's drain sits near 0.05 V in every diode and
+* output alike, whatever the upper one's
+N12 mac mac mac1 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N12b mac1 mac vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N13 mbc mbc mbc1 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N13b mbc1 mbc vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+* sinking output: 1:1 of side a, stacked as its diode
+N14 nb_ctle mac nb_ctle1 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N14b nb_ctle1 mac vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+* sourcing output: side b, 1:1 through the PMOS mirror pxc, every device stacked as above
+N15 pxc mbc pxc0 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N15b pxc0 mbc vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N16 pxc pxc pxc1 vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N16b pxc1 pxc vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N17 nb_ctle pxc nb_ctle2 vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N17b nb_ctle2 pxc vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 * en=0: pxc to vdd, so that the sourcing output is surely off (minimum device)
 N18 pxc en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 * line decap: the loop's dominant pole; holds the line against the tails' kickback
 Cc nb_ctle vss {2p*cspread}
 * en=0 pull-down
 N19 nb_ctle enb vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-* ===== nb_vga loop (same as nb_ctle) =====
-* replica: as nb_ctle's
+* ===== nb_vga loop (as nb_ctle's, with the VGA's 4-fin unit) =====
+* replica: two VGA units (nfin=8) at 2*I_u, resistors as nb_ctle's
 Rrva vdd sv {12.5k*rspread}
 Rrvb sv repv {1.1k*rspread}
 N20 repv nb_vga vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
@@ -82,12 +95,18 @@ N20 repv nb_vga vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
 N21 tailv pg vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 N22 mav sv tailv vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 N23 mbv v020 tailv vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-N24 mav mav vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N25 mbv mbv vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N26 nb_vga mav vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N27 pxv mbv vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N28 pxv pxv vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-N29 nb_vga pxv vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
+N24 mav mav mav1 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N24b mav1 mav vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N25 mbv mbv mbv1 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N25b mbv1 mbv vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N26 nb_vga mav nb_vga1 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N26b nb_vga1 mav vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N27 pxv mbv pxv0 vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N27b pxv0 mbv vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N28 pxv pxv pxv1 vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N28b pxv1 pxv vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N29 nb_vga pxv nb_vga2 vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+N29b nb_vga2 pxv vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 N30 pxv en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 * line decap and en=0 pull-down: as nb_ctle's
 Cv nb_vga vss {2p*cspread}
@@ -127,4 +146,16 @@ Cw_pxv pxv vss {cwire}
 Cw_repr repr vss {cwire}
 Cw_tailr tailr vss {cwire}
 Cw_mirr mirr vss {cwire}
+Cw_mac1 mac1 vss {cwire}
+Cw_mbc1 mbc1 vss {cwire}
+Cw_nb_ctle1 nb_ctle1 vss {cwire}
+Cw_pxc0 pxc0 vss {cwire}
+Cw_pxc1 pxc1 vss {cwire}
+Cw_nb_ctle2 nb_ctle2 vss {cwire}
+Cw_mav1 mav1 vss {cwire}
+Cw_mbv1 mbv1 vss {cwire}
+Cw_nb_vga1 nb_vga1 vss {cwire}
+Cw_pxv0 pxv0 vss {cwire}
+Cw_pxv1 pxv1 vss {cwire}
+Cw_nb_vga2 nb_vga2 vss {cwire}
 .ends rx_bias

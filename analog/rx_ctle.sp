@@ -1,37 +1,50 @@
 * rx_ctle: source-degenerated CTLE with a switched-capacitor boost (KOMRIX lane).
 *
 * Differential pair N1/N2 with resistive loads RLp/RLn. Each source has its own tail of 40
-* contract units (nmos_lvt nfin=4 on nb, I_u = (vdd - vcm)/R_u each), and Rs between the
-* sources sets the DC gain A0 = gm*RL/(1 + gm*Rs/2), about -5 dB. No DC current flows in Rs.
+* contract units (nmos_lvt nfin=48 on nb_ctle, I_u = (vdd - vcm)/R_u each: rx_bias), and Rs
+* between the sources sets the DC gain A0 = gm*RL/(1 + gm*Zs), Zs = Rs/2 in parallel with a
+* tail's output resistance, about -5 dB. No DC current flows in Rs.
+* Crossed corners (supply, temperature and the 15% passive spread crossed): the tails' output
+* resistance shunts the degeneration, most where they carry most (R -15%), so the units run at
+* 0.4 uA a fin, deep in weak inversion, where their output resistance holds down to a 0.07 V
+* drain; the pair is lvt, so that at 125 C its gate may sit 0.2 V above its drain at the input
+* peak and stay saturated (an slvt pair went into triode there: 7% compression at ff, 0.665 V,
+* 125 C, R +15%).
 * Boost: bit i puts Cip - switch - Cin between the sources (Ci = 2^i * 40 fF per side, b0 the
 * LSB), which pulls the zero 1/(pi*Rs*C) down to 0.7 GHz at code 15 and raises the 8 GHz gain over DC;
-* the DC gain does not move with the code. Peaking at 8 GHz: about 0 dB at code 0, 10 to 12 dB
-* at code 15 over the corners. Linear steps of C give steps in dB that shrink with the code
+* the DC gain does not move with the code. Peaking at 8 GHz: about 0 dB at code 0, 12 to 15 dB
+* at code 15 over the corners and the crossings. Linear steps of C give steps in dB that shrink with the code
 * (about 2 dB from code 0 to 1, 0.1 dB from 14 to 15): monotonic, finest at high boost.
 * Output common mode: RL carries 40 units, so RL = R_u/40 would drop exactly vdd - vcm if each
-* tail unit carried I_u. The units here sit at a 0.18 to 0.24 V drain, not the 0.15 V of the
-* reference, and carry 3 to 7% more, so RL is 4% below R_u/40: the output common mode then
-* sits within about 10 mV of vcm over corners and rspread (review R11).
+* tail unit carried I_u. The units here sit at a 0.16 to 0.25 V drain, not the 0.15 V of the
+* reference, and carry more, so RL is 9% below R_u/40: the output common mode then sits from
+* about 13 mV above vcm (ss, -40 C) to 5 mV below (ff, 125 C) over corners and rspread
+* (review R11); a higher output common mode also gives the pair its drain at 125 C.
 * en=0 opens the bias transmission gate and pulls the tail gates to vss: leakage only (40 nA at tt).
 .include komrix_common.inc
 .subckt rx_ctle inp inn outp outn b0 b1 b2 b3 nb en vdd vss
-* --- loads: R_u/40 = 250 ohm less 4% for the tails' drain-voltage excess (see above)
-RLp vdd outp {240*rspread}
-RLn vdd outn {240*rspread}
-* --- input pair: slvt, 4 fins a tail unit (5 uA/fin): gm/I about 15 /V at tt, and a source
-* node at 0.18 to 0.24 V over the corners, high enough that the tails stay out of triode at
-* the -125 mV input peak (lvt put the source at 0.15 V at ss cold and expanded the gain by
-* 6%), low enough that the pair stays saturated at the +125 mV peak
-N1 outn inp sp vss nmos_slvt l=20n nfin=160 delvtrand={dvt(160)}
-N2 outp inn sn vss nmos_slvt l=20n nfin=160 delvtrand={dvt(160)}
-* --- tails: 40 contract units (nfin=4 each) per side: 0.85 mA a side at tt (40 x 21 uA), RL*C_out pole
-* near 30 GHz with the 17 fF load
-N3 sp nbl vss vss nmos_lvt l=20n nfin=160 delvtrand={dvt(160)}
-N4 sn nbl vss vss nmos_lvt l=20n nfin=160 delvtrand={dvt(160)}
-* --- degeneration: gm*Rs/2 about 5, DC gain about -5 dB (-4.7 to -5.3 over corners); at 700
-* the 8 GHz peaking at code 15 fell to 9.5 dB at ss hot, and more Rs swings the sources further
-* (the tails' triode expansion at ss cold reads 3.5% at 800)
-Rs sp sn {800*rspread}
+* --- loads: R_u/40 = 250 ohm less 9% for the tails' drain-voltage excess and to lift the
+* pair's drain at 125 C (at 240 the output sat 14 mV below vcm at ff 125 C, R +15%)
+RLp vdd outp {228*rspread}
+RLn vdd outn {228*rspread}
+* --- input pair: lvt, 560 fins (1.5 uA a fin at tt, weak inversion: gm/I about 20 /V); its
+* threshold keeps it saturated with the gate 0.2 V above the drain at 125 C, and its width
+* puts the sources at 0.16 V (ss, -40 C, R -15%) to 0.25 V (ff, 125 C), the window between the
+* tails' floor at the -125 mV input peak and the pair's at the +125 mV peak (480 fins: 5.9%
+* compression at ss -40 C, R -15%; 640: 4.8% at ff 125 C, R +15%)
+N1 outn inp sp vss nmos_lvt l=20n nfin=560 delvtrand={dvt(560)}
+N2 outp inn sn vss nmos_lvt l=20n nfin=560 delvtrand={dvt(560)}
+* --- tails: 40 contract units (nfin=48 each) per side: 0.85 mA a side at tt (40 x 21 uA); at
+* 4 fins a unit their output resistance (0.7 kohm at ss 125 C, R -15%) halved the
+* degeneration and the boost read 7.6 dB; 48 fins hold it to a 0.07 V drain at the input peak
+* (16 fins: 6.9% compression at ss -40 C, R -15%). Their drain capacitance at the sources
+* adds a little peaking at code 0 (bandwidth above 50 GHz)
+N3 sp nbl vss vss nmos_lvt l=20n nfin=1920 delvtrand={dvt(1920)}
+N4 sn nbl vss vss nmos_lvt l=20n nfin=1920 delvtrand={dvt(1920)}
+* --- degeneration: DC gain about -5 dB; 900 rather than 800 takes 0.1 V off the output swing at
+* 0.5 Vppd in, which the pair needs at 125 C (6.1% compression at ff 125 C, R +15%, with 800),
+* and more swings the sources further onto the tails (5.9% at ss -40 C, R -15%, with 950)
+Rs sp sn {900*rspread}
 * --- boost: per side Ci = 2^i * 40 fF; each switch sized with its Ci (about 5.2k/fin on at
 * Vgs = vdd, so R_sw*Ci is the same for every bit, its pole near 60 GHz); 100k to vss holds
 * the floating plates at 0 V so that an on switch sees the full vdd on its gate

@@ -111,13 +111,21 @@ Rcn outn cmo {20k*rspread}
 N17 dtop enb vdd vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
 Rd1 dtop cref {35.8k*rspread}
 Rd2 cref vss {69k*rspread}
-* OTA pair: lvt at 1.25 uA a fin (weak inversion), inputs near 0.46 V; 8 fins each for its offset
-N20 oa cmo ot vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
-N21 ca cref ot vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+* OTA pair: rvt at 1.25 uA a fin (weak inversion), inputs near 0.46 V; 8 fins each for its
+* offset. rvt, not lvt, so that its tail node ot sits low enough for ca to reach 0.3 V with the
+* pair saturated: at 125 C the main tails alone carry nearly the loads' current and ca must
+* fall that far; an lvt pair went into triode there, the loop's gain collapsed and the output
+* common mode sat 22-35 mV low (tt and ff, 125 C)
+N20 oa cmo ot vss nmos_rvt l=20n nfin=8 delvtrand={dvt(8)}
+N21 ca cref ot vss nmos_rvt l=20n nfin=8 delvtrand={dvt(8)}
 * mirror: the diode on the sense side, so that a high common mode raises ca and with it the
-* common-mode tails' current
-N22 oa oa vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-N23 ca oa vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+* common-mode tails' current; each side a stack of two 8-fin devices on one gate (about one
+* 4-fin device), so that the output ca's 0.3-0.6 V against the diode's drain moves the
+* mirror's ratio less (its drain-induced offset)
+N22 oa oa oa1 vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+N22b oa1 oa vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+N23 ca oa ca1 vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+N23b ca1 oa vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
 * tail: one contract unit on nbe (on with en, also while zero=1)
 N24 ot nbe vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 * loop compensation: the dominant pole at ca
@@ -153,6 +161,8 @@ Cw_cmo cmo vss {cwire}
 Cw_cref cref vss {cwire}
 Cw_dtop dtop vss {cwire}
 Cw_oa oa vss {cwire}
+Cw_oa1 oa1 vss {cwire}
+Cw_ca1 ca1 vss {cwire}
 Cw_ot ot vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_zb zb vss {cwire}

@@ -1,9 +1,9 @@
 tb_bias: rx_bias lines, vcm, power, off current and settling at one corner
 * Figures:
 *   vcm_v, vcm_err_mv          vcm and its error against 5/7 vdd
-*   iu_ctle_err_pct            a test unit (nmos_lvt nfin=4, drain forced to 0.15 V) on nb_ctle
-*                              against (vdd - vcm)/(10k*rspread), vcm as measured
-*   iu_vga_err_pct             the same on nb_vga
+*   iu_ctle_err_pct            a CTLE test unit (nmos_lvt nfin=48, drain forced to 0.15 V) on
+*                              nb_ctle against (vdd - vcm)/(10k*rspread), vcm as measured
+*   iu_vga_err_pct             a VGA test unit (nmos_lvt nfin=4, drain 0.15 V) on nb_vga, the same
 *   ir_err_pct                 a test unit (nfin=2, drain forced to 0.2 V) on vr against
 *                              (vdd - vcm)/(40k*rspread)
 *   iu_ctle_ua, iu_vga_ua, ir_ua  the test units' currents
@@ -25,17 +25,17 @@ Xt tp tn vcm 0 rx_term
 Crc nb_ctle 0 {cwire*2e-15/0.15e-15}
 Crv nb_vga 0 {cwire*2e-15/0.15e-15}
 Crr vr 0 {cwire*2e-15/0.15e-15}
-* gate loads as in the lane: 320 fins on each tail line (the CTLE's two 40-unit tails),
-* 512 fins on vr (13 slicers' side pairs); their drains held near the tails' own
+* gate loads as in the lane: 3840 fins on nb_ctle (the CTLE's two tails of 40 48-fin units),
+* 320 on nb_vga, 512 fins on vr (13 slicers' side pairs); their drains held near the tails' own
 Vlc lc 0 0.15
-Nlc lc nb_ctle 0 0 nmos_lvt l=20n nfin=320
+Nlc lc nb_ctle 0 0 nmos_lvt l=20n nfin=3840
 Vlv lv 0 0.15
 Nlv lv nb_vga 0 0 nmos_lvt l=20n nfin=320
 Vlr lr 0 0.2
 Nlr lr vr 0 0 nmos_lvt l=20n nfin=512
 * test units, drains forced
 Vtc tc 0 0.15
-Ntc tc nb_ctle 0 0 nmos_lvt l=20n nfin=4
+Ntc tc nb_ctle 0 0 nmos_lvt l=20n nfin=48
 Vtv tv 0 0.15
 Ntv tv nb_vga 0 0 nmos_lvt l=20n nfin=4
 Vtr tr 0 0.2

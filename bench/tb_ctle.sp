@@ -10,12 +10,19 @@ tb_ctle: rx_ctle over its 16 boost codes - peaking, flat-code bandwidth, compres
 * large-signal gain (+-0.25 V differential, a DC ramp) against the slope at zero, code 0,
 * taken either way (a gain that expands by 3% reads 3%);
 * power from code 0's own supply; outcm_err_mv = worst |output common mode - vcm| over codes.
+* Start: the operating point begins from .nodeset guesses of the bias lines (ratios of vdd, and
+* the lines' 0.3-0.37 V over the corners), and the compression ramp runs from zero outward in
+* two halves, each from the operating point at zero: from scratch at -0.3 V (or with no guess)
+* gmin and source stepping failed at two cold crossings ("Timestep too small", node ibias).
+* A figure whose analysis fails is not printed, so its row fails.
 .include ../analog/rx_bias.sp
 .include ../analog/rx_ctle.sp
 
 * ASAP7's BSIM-CMG keeps an unconnected thermal node (shmod=0) in every device; with the
 * default pivot tolerance the slow cold corner's operating point reads it as singular
 .options pivtol=1e-20 pivrel=1e-5
+* starting guesses (not forced): the reference diode, vcm = 5/7 vdd, the tail line
+.nodeset v(ibias)={vdd-0.3} v(vcm)={vdd*5/7} v(nbc)=0.35
 
 Vdd vdd 0 {vdd}
 Iib ibias 0 100u
@@ -200,8 +207,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "power_mw = $&pwr"
 echo "outcm_err_mv = $&cmw"
-* --- AC: 40 points a decade from 8 kHz (the DC gain) to 80 GHz
-ac dec 40 8e3 8e10
+* --- AC: 40 points a decade from 8 kHz (the DC gain) to 300 GHz (code 0 keeps within 3 dB of
+* its DC gain past 80 GHz at the fast corner: its tails' drain capacitance lifts it)
+ac dec 40 8e3 3e11
 let f = frequency
 let nf = length(f)
 let i8 = 0
@@ -241,28 +249,37 @@ if j < nf
   let bw = 10^lf/1e9
   echo "bw_code0_ghz = $&bw"
 end
-* --- compression at code 0: DC ramp of the input; the large-signal gain is read where the
-* pin difference reaches +-0.25 V (0.5 Vppd, the pad's full swing), the small-signal gain
-* is the slope at zero
-dc Vsig -0.3 0.3 0.005
-let vo = v(op0) - v(on0)
-let vi = v(ip0) - v(in0)
-let nd = length(vo)
-let gss = (vo[61] - vo[59])/(vi[61] - vi[59])
-let ja = 1
-while (ja < nd) & (vi[ja] < -0.25)
-  let ja = ja + 1
-end
-let jb = nd - 2
-while (jb > 0) & (vi[jb] > 0.25)
-  let jb = jb - 1
-end
-if (ja < nd) & (jb > 0) & (vi[0] <= -0.25) & (vi[nd-1] >= 0.25)
-  let voa = vo[ja-1] + (-0.25 - vi[ja-1])/(vi[ja] - vi[ja-1])*(vo[ja] - vo[ja-1])
-  let vob = vo[jb] + (0.25 - vi[jb])/(vi[jb+1] - vi[jb])*(vo[jb+1] - vo[jb])
-  let gls = (vob - voa)/0.5
-  let cmp = 100*abs(1 - gls/gss)
-  echo "compression_pct = $&cmp"
+* --- compression at code 0: DC ramp of the input from zero outward, one half each way (dc1
+* to -0.3 V, dc2 to +0.3 V, 61 points each, point 0 at zero); the large-signal gain is read
+* where the pin difference reaches +-0.25 V (0.5 Vppd, the pad's full swing), the small-signal
+* gain is the slope at zero (points 1 of either half)
+dc Vsig 0 -0.3 -0.005
+let von = v(op0) - v(on0)
+let vin = v(ip0) - v(in0)
+dc Vsig 0 0.3 0.005
+let vop = v(op0) - v(on0)
+let vip = v(ip0) - v(in0)
+let von = dc1.von
+let vin = dc1.vin
+let nn = length(von)
+let np = length(vop)
+if (nn = 61) & (np = 61)
+  let gss = (vop[1] - von[1])/(vip[1] - vin[1])
+  let ja = 1
+  while (ja < nn - 1) & (vin[ja] > -0.25)
+    let ja = ja + 1
+  end
+  let jb = 1
+  while (jb < np - 1) & (vip[jb] < 0.25)
+    let jb = jb + 1
+  end
+  if (vin[ja] <= -0.25) & (vip[jb] >= 0.25)
+    let voa = von[ja-1] + (-0.25 - vin[ja-1])/(vin[ja] - vin[ja-1])*(von[ja] - von[ja-1])
+    let vob = vop[jb-1] + (0.25 - vip[jb-1])/(vip[jb] - vip[jb-1])*(vop[jb] - vop[jb-1])
+    let gls = (vob - voa)/0.5
+    let cmp = 100*abs(1 - gls/gss)
+    echo "compression_pct = $&cmp"
+  end
 end
 .endc
 .end
