@@ -31,10 +31,16 @@
 * as vdd - vcm = (2/7) vdd does (R6). The code lines' drivers and the 1-fin inverters add a
 * few kohm to 1 Mohm legs (the 63/64 step reads 2.56 against 2.92 mV).
 * Sign: four transmission gates connect (uP, uN) to (gp, gn) for s=0 and crossed for s=1.
-* Code changes (second review, case 1): 94 fF between gp and gn and 20 fF from each to vss
-* give the DAC's output a differential time constant of 28 ns (20 ns at rspread = cspread =
-* 0.85), so 200 ps of a wrong code 64 LSB away moves the threshold by less than 0.7 LSB, while
-* the common mode follows vdd within 3 ns. No flip-flops, no strobe.
+* The side pair's gates: at each evaluation a channel forms under both pairs' gates and draws
+* charge from them. The input pair's gates hold it on their 250 fF coupling capacitors; gp and
+* gn hold 250 fF each to vss, so both pairs' gates dip alike and sit alike at the decision
+* (with 20 fF they dipped ten times deeper, clocking raised their common mode at the decision
+* by about 30 mV, and the threshold's step rose 9% within 40 decisions above the one a single
+* decision from rest shows).
+* Code changes (second review, case 1): those capacitors give the DAC's output a time constant
+* of 33 ns, differential and common mode alike (24 ns at rspread = cspread = 0.85), so 200 ps
+* of a wrong code 64 LSB away moves the threshold by less than 0.6 LSB. No flip-flops, no
+* strobe.
 * vr: not used by this slicer (the DAC takes its reference from vdd through resistor ratios);
 * the port stays for the lane's wiring.
 * Benches: a level reaches the pair as a step from the operating point (the coupling blocks
@@ -148,9 +154,8 @@ Ntc1 pa6 s gn vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
 Ntc2 pa6 sb gn vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
 Ntd1 na6 s gp vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
 Ntd2 na6 sb gp vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Cgd gp gn {94f*cspread}                                            $ code filter: differential tau 28 ns with the DAC's 133 kohm
-Cgp gp vss {20f*cspread}                                           $ common mode: tau 2.7 ns, follows vdd with vb
-Cgn gn vss {20f*cspread}
+Cgp gp vss {250f*cspread}                                          $ equal to the input pair's coupling capacitor (memory); tau 33 ns
+Cgn gn vss {250f*cspread}                                          $ with the DAC's 133 kohm: the code filter (case 1)
 
 * ---- wire loads of the local nets
 Cw_tl tl vss {cwire}

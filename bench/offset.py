@@ -25,7 +25,7 @@ one ngspice each, one thread):
    line that the slicer takes from it (vcm, vr, and any reference line that the slicer's port
    list shares with rx_bias's); the slicers' decks hold those lines at these values. Then an
    operating point of the thirteen slicers under the draw at s=0 m=0 (gmin stepping, a few
-   seconds; if it fails or outlasts 40 s, again from the slicers' values with no draw);
+   seconds; if it fails or outlasts 30 CPU s, again from the slicers' values with no draw);
    every later deck of the draw starts its operating point from it, moved by the code
    response for its codes (.nodeset), and converges in a few iterations.
 2. Thresholds, by bisection, one decision a transient. Every slicer i of a deck has its own
@@ -50,8 +50,8 @@ one ngspice each, one thread):
    that faces the span it came from is taken (both spans hold the threshold).
 3. Codes, each a deck of the thirteen slicers (K trials, resolution +-h * 2^-K):
    - raw offset t(0,0): s=0, m=0, over +-24 mV, K=5 (+-0.75 mV);
-   - t(0,32) about t(0,0) + 32 * 1.07 * vdd/240 (the threshold's step runs 7% over the DAC's
-     at tt), +-6 mV, K=4 (+-0.38 mV); its slope from t(0,0) predicts the next codes;
+   - t(0,32) about t(0,0) + 32 * 1.01 * vdd/240 (the threshold is the DAC's output, whose
+     step is vdd/240), +-6 mV, K=4 (+-0.38 mV); its slope from t(0,0) predicts the next codes;
    - t(0,31) about t(0,32) - slope, +-2 mV, K=3 (+-0.25 mV); t(0,64) about the line through
      t(0,0) and t(0,32), +-6 mV, K=4 (+-0.38 mV); t(0,63) about t(0,64) less the slope from
      m=32 to 64, +-2 mV, K=3 (+-0.25 mV): each carry step within +-0.63 mV;
@@ -97,6 +97,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -122,8 +123,8 @@ T_READ = 70e-12        # the decision, the sign of the StrongARM's outputs v(yo)
                        # reaches its rail; 70 and 100 ps read alike, 50 ps one slicer 0.75 mV off)
 TMAX = 1e-12           # largest time step: 1.5 ps moved thresholds under the draws by up to
                        # 1.2 mV and 3 ps by up to 12 mV against 0.5 ps; 1 ps stays within 0.25
-LSB_PRED = 1.07        # the threshold's step over the DAC's vdd/240, for the spans only (t(0,32)
-                       # - t(0,0) = 32 * 3.13 mV at tt with no draw, against 32 * 2.92)
+LSB_PRED = 1.01        # the threshold's step over the DAC's vdd/240, for the spans only (the
+                       # threshold is the DAC's output: 2.95 mV at tt under the draws, 2.92 vdd/240)
 # half spans and trials of the bisections (the resolution is the half span * 2^-K); a result
 # in the outer 1.5 bins of its span is measured again (sar), so a span only sets the cost
 SPAN_RAW, K_RAW = 24e-3, 5        # m=0: +-0.75 mV; offsets beyond 23 mV are measured again
@@ -137,9 +138,10 @@ SPAN_DN, K_DN = 6e-3, 3           # -100 mV codes (s=1) about the line through m
                                   # +-0.75 mV (the s=0 parabola, extrapolated to the s=1 side,
                                   # missed by up to 10 mV at ss_0v665_m40c, the line by up to 5)
 AGREE_SLICER = 3       # P1's example, xs3
-OP_LIMIT = 25          # s of wall time for a draw's operating point from nothing (tt: 1 to 17 s;
-                       # ss_0v665_m40c: 1 s, or no solution: dogwood's, 1 s from the values with
-                       # no draw)
+OP_LIMIT = 30          # CPU s for a draw's operating point from nothing (tt: 1 to 17 s;
+                       # ss_0v665_125c: 3 to 26 s; ss_0v665_m40c: 1 s, but dogwood's finds none
+                       # in 22 s and takes 1 s from the values with no draw). CPU time, so that
+                       # a loaded machine does not stop a run that would have ended
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 # BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances
 OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
@@ -201,13 +203,16 @@ def setup(args):
 
 def run_ngspice(run, name, deck, record=None, limit=None):
     """Runs one deck in batch mode; returns the log; raises on any failure or abort, or when
-    the run outlasts `limit` seconds of wall time (the run is then stopped)."""
+    the run outlasts `limit` CPU seconds (the run is then stopped; a wall-time guard of six
+    times that stops a run that hangs without using the CPU)."""
     path = run / f"{name}.sp"
     path.write_text(deck)
     log = run / f"{name}.log"
     with open(log, "w") as f:
-        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
-        timer = threading.Timer(limit, proc.kill) if limit else None
+        cap = (lambda: resource.setrlimit(resource.RLIMIT_CPU, (limit, limit + 5))) if limit else None
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=run, stdout=f, stderr=subprocess.STDOUT,
+                                preexec_fn=cap)
+        timer = threading.Timer(6 * limit, proc.kill) if limit else None
         if timer:
             timer.start()
         _, status, usage = os.wait4(proc.pid, 0)
@@ -219,7 +224,7 @@ def run_ngspice(run, name, deck, record=None, limit=None):
         with open((record or run) / "offset_cpu.txt", "a") as f:
             f.write(f"{run.name}/{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
     if timer and proc.returncode < 0:
-        raise BenchError(f"ngspice stopped after {limit} s in {log} (operating point too slow)")
+        raise BenchError(f"ngspice stopped after {limit} CPU s in {log} (operating point too slow)")
     text = log.read_text(errors="replace")
     bad = [pat for pat in ("Timestep too small", "aborted", "Error:", "ERROR", "fatal", "doAnalyses: ",
                            "no such vector")

@@ -610,3 +610,23 @@ jobs (load 5 to 8 on 8 cores), so CPU seconds read high.
 - **Still failing at 2f0353a: the CDR's wander** on the model at tt without SJ, 0.0654 UI p-p
   over 10^6 symbols against 0.06 (design review R1), with no error; the latency meets its
   limit (2.75 words from a word's first decision to the phase register, 3 allowed).
+- **The offset bench's operating point of a draw was stopped by a wall-time limit on a loaded
+  machine** (ss_0v665_125c, draw alder, load 9: stopped at 17 CPU s of the 25 it needed, then
+  50 CPU s from the values with no draw). Fix: the limit counts CPU seconds (30).
+
+## rx_slicer: the side pair's gates and the threshold's memory
+
+Runs: one slicer with the lane's input network at tt_0v70_25c, the threshold of the 41st
+decision after 40 of a pattern against a first decision from rest (build/work/slicer2/mem/).
+
+- **The threshold's step rose 9.3% within 40 decisions** (m=32: 97.6 mV from rest, 106.7 mV
+  after 40 alternating decisions; the DAC's output 92.4 mV). Cause: at each evaluation the
+  channel forming under the side pair's gates drew charge from gp and gn, which held 20 fF
+  each behind the DAC's 133 kohm, against the input pair's 250 fF coupling capacitors: gp and
+  gn dipped 65 mV, the input pair's gates 5 mV, and clocking raised gp/gn's common mode at the
+  decision by about 2.4 mV a cycle to about +30 mV, so the side pair took more of the tail.
+  The offset bench and tb_slicer read one decision from rest and so a step 9% below the
+  lane's. Fix: 250 fF from each of gp and gn to vss (94 fF between them removed): 92.49 mV
+  from rest, 93.49 after 40 decisions; the threshold is the DAC's output within 0.1%.
+- **Not fixed: the inputs' coupling droops with the data's mean.** 40 decisions of one level
+  (10 ns at 50 mV) moved the m=0 threshold by +0.9 and -1.0 mV (250 fF, 2 Mohm: 0.5 us).
