@@ -562,8 +562,11 @@ jobs (load 5 to 8 on 8 cores), so CPU seconds read high.
   two bracketing transients before its bisection, and a 130 ps transient each, with the 38
   devices of rx_bias beside the 45 of the slicer. Fix: one table of 37 bisections with the
   offset bench's rule for an edge result, a 100 ps transient (decision read 72.5 ps after the
-  edge), and an ideal vcm (the slicer's inputs are AC-coupled): 50 to 72 CPU s, figures within
+  edge), and an ideal vcm (the slicer's inputs are AC-coupled): 53 to 66 CPU s, figures within
   their stated resolutions of the old ones.
+- **The offset bench's operating point of a draw was stopped by a wall-time limit on a loaded
+  machine** (ss_0v665_125c, draw alder, load 9: stopped at 17 CPU s of the 25 it needed, then
+  50 CPU s from the values with no draw). Fix: the limit counts CPU seconds (30).
 
 ## Crossed corners (signoff/crossed.toml, bench/crossed.py)
 
@@ -610,9 +613,6 @@ jobs (load 5 to 8 on 8 cores), so CPU seconds read high.
 - **Still failing at 2f0353a: the CDR's wander** on the model at tt without SJ, 0.0654 UI p-p
   over 10^6 symbols against 0.06 (design review R1), with no error; the latency meets its
   limit (2.75 words from a word's first decision to the phase register, 3 allowed).
-- **The offset bench's operating point of a draw was stopped by a wall-time limit on a loaded
-  machine** (ss_0v665_125c, draw alder, load 9: stopped at 17 CPU s of the 25 it needed, then
-  50 CPU s from the values with no draw). Fix: the limit counts CPU seconds (30).
 
 ## rx_slicer: the side pair's gates and the threshold's memory
 
