@@ -15,8 +15,8 @@
 //          "Margin plan");
 //   phase  that centre;
 //   levels the four level means there: data thresholds at the midpoints, the error slicer
-//          at the top level, m = round(|thr - offset| / LSB) with the model's fitted offset
-//          and LSB at time zero.
+//          at the top level, m = round(|thr - offset_i| / LSB_i) with the model's fitted offset
+//          and LSB at time zero and the draw's share of slicer i (as a trim would find them).
 // Then it counts +symbols (default 10^6) after 64 settling words: every clk2g rising edge
 // carries 8 symbols (d[2i] the earlier cycle, d[2i+1] the later), decoded as the thermometer
 // of each phase's three data slicers and compared with the transmitted symbol that the model
@@ -124,12 +124,16 @@ module tb_model;
   endtask
 
 `ifndef TB_MODEL_RX_LOGIC
-  function automatic logic [7:0] slicer_code(input real thr);
+  // slicer i's code for threshold thr: m = round(|thr - V_os,i| / LSB_i), with the fitted
+  // offset and LSB at time zero and the draw's share of slicer i (its offset and LSB factor)
+  function automatic logic [7:0] slicer_code(input real thr, input logic [3:0] i);
     int mm;
-    mm = int'($floor(((thr - u_lane.off_now) < 0.0 ? -(thr - u_lane.off_now) : (thr - u_lane.off_now))
-                     / u_lane.lsb_now + 0.5));
+    real dv, lsb;
+    dv = thr - u_lane.off_now - u_lane.draw_off[i];
+    lsb = u_lane.lsb_now * u_lane.draw_lsb[i];
+    mm = int'($floor(((dv < 0.0) ? -dv : dv) / lsb + 0.5));
     if (mm > 127) $fatal(1, "tb_model: threshold %f V needs code %0d > 127", thr, mm);
-    return {(thr - u_lane.off_now) < 0.0 ? 1'b1 : 1'b0, 7'(mm)};
+    return {(dv < 0.0) ? 1'b1 : 1'b0, 7'(mm)};
   endfunction
 `endif
 
@@ -238,10 +242,10 @@ module tb_model;
     for (int k = 0; k < 4; k++) begin
       for (int r = 0; r < 3; r++) begin
         thr = 0.5 * (u_lane.scan_mean[r][cc] + u_lane.scan_mean[r + 1][cc]);
-        reg_write(8'h10 + 8'(3 * k + r), {24'd0, slicer_code(thr)});
+        reg_write(8'h10 + 8'(3 * k + r), {24'd0, slicer_code(thr, 4'(3 * k + r))});
       end
     end
-    reg_write(8'h10 + 8'd12, {24'd0, slicer_code(u_lane.scan_mean[3][cc])});
+    reg_write(8'h10 + 8'd12, {24'd0, slicer_code(u_lane.scan_mean[3][cc], 4'd12)});
     reg_write(8'h02, 32'd1);
     $display("# codes: boost %0d, gain %0d, phase %0d; levels %.1f %.1f %.1f %.1f mV; eyes %.1f %.1f %.1f mV",
              bb, gg, cc, 1e3 * u_lane.scan_mean[0][cc], 1e3 * u_lane.scan_mean[1][cc],
