@@ -30,7 +30,8 @@
 * Reference: the bench sinks 100 uA out of ibias through the diode N3; PMOS mirrors at the
 * same 5 uA a fin take 10 uA for each OTA tail.
 * en=0: pg is cut from ibias and pulled to vdd (OTA tails off), the lines are pulled to vss
-* (replicas off, no current in the replica resistors), and the ladder's PMOS header opens
+* (replicas off, no current in the replica resistors; the wide nb_ctle replica also has its
+* drain opened by a switch, against its leakage), and the ladder's PMOS header opens
 * (vcm falls to vss through the ladder). Static current left: leakage only.
 .include komrix_common.inc
 .subckt rx_bias ibias en vcm nb_ctle nb_vga vr vdd vss
@@ -52,12 +53,17 @@ Rl2 vcm v020 {48k*rspread}
 Rl3 v020 vss {32k*rspread}
 * ===== nb_ctle loop =====
 * replica: two CTLE units (nfin=96) at 2*I_u (40 uA at tt); Ra = (10/4)*10k/2 = 12.5k sets the
-* current; Rb = 0.9k puts the drain at 0.159 V at tt, so that at 125 C, where the OTA's offset
-* pulls it lower, it stays near the 0.15 V of the contract (the wide unit runs in weak
-* inversion, where its drain moves it more: 1.1k gave +3.4% at ff, 0.665 V, 125 C)
+* current; Rb = 0.5k and the enable switch N39 put the drain near 0.16 V at tt, so that at
+* 125 C, where the OTA's offset pulls it lower, it stays near the 0.15 V of the contract (the
+* wide unit runs in weak inversion, where its drain moves it more: 1.1k and no switch gave
+* +3.4% at ff, 0.665 V, 125 C)
 Rrca vdd sc {12.5k*rspread}
-Rrcb sc repc {0.9k*rspread}
-N8 repc nb_ctle vss vss nmos_lvt l=20n nfin=96 delvtrand={dvt(96)}
+Rrcb sc repc {0.5k*rspread}
+* enable switch in the replica's drain, 32 fins (about 0.2 kohm on, inside the drain drop
+* above): while en=0 it stacks on the off replica, whose 96 fins otherwise leaked 0.44 uA from
+* vdd at ff, 0.665 V, 125 C (1.26 uA in all against the 1 uA row)
+N39 repc en rdc vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+N8 rdc nb_ctle vss vss nmos_lvt l=20n nfin=96 delvtrand={dvt(96)}
 * symmetrical OTA, 20 uA: tail 10 uA (2 fins of the 5 uA/fin mirror)
 N9 tailc pg vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 * pair: 4 fins each at 5 uA (weak inversion, gm/I near 25 /V)
@@ -158,4 +164,5 @@ Cw_nb_vga1 nb_vga1 vss {cwire}
 Cw_pxv0 pxv0 vss {cwire}
 Cw_pxv1 pxv1 vss {cwire}
 Cw_nb_vga2 nb_vga2 vss {cwire}
+Cw_rdc rdc vss {cwire}
 .ends rx_bias
