@@ -7,7 +7,9 @@
 // with d the neighbours' levels 0..3 (d_(-1) is the previous word's symbol 31). A late sample
 // sees the symbol before (d_(n-1)) more and the symbol after less, so z < 0: the phase code
 // (a larger code samples later) moves down. S, the word's vote sum, is -24..24; only words whose
-// error bits were decided at Lk itself (rx_levels' tag) vote.
+// error bits were decided at Lk itself (rx_levels' tag) vote, and each such word's sum is
+// taken less bias_i (rx_train's centring): the loop then locks where the detector's mean is
+// bias_i a voting word instead of zero, a few steps from the Mueller-Muller point.
 // Filter, per word, in Q8.8 steps of 1/64 UI, with I = integ / 16 (Q8.8):
 //   phase <- phase + clamp(Kp * S, +-PropMax) + I,  PropMax = Slew - IntegMax / 16, so that a
 //                                                   word's step stays within Slew (R3)
@@ -25,6 +27,8 @@
 // each window of 2^FreqWordsSh words (a frequency estimate, SJ included) is compared over
 // GearWindows windows; a swing of at least GearSwing (SJ that the loop follows; 100 ppm alone
 // is constant) selects the high gear for the next decision, else the low one.
+// hold_int_i holds the integral path (rx_train: the boost and gain searches, whose eyes change
+// under the loop and whose votes would wind the integrator away from the frequency offset).
 // Acquisition aid: after the loop is enabled, and after a runaway, the integral path waits
 // IntHoldWords words while the proportional path alone pulls the phase in.
 // Runaway: with the integral path able to carry more than the proportional path can correct,
@@ -32,8 +36,15 @@
 // and they push the integrator on (met on the model: design failures, "The model bench with
 // rx_logic"). The phase's advance over RunWindows windows (1024 words) is at most 0.37 steps
 // a word under the mask's SJ and 100 ppm (the SJ's slope averaged over that time); an advance
-// of RunSteps (0.5 steps a word) or more clears the integrator, and the loop acquires again.
-// phase_o is the phase's whole steps.
+// of RunSteps (0.5 steps a word) or more returns the integrator to its value at the last quiet
+// check (the frequency offset), and the loop acquires again.
+// Eye probes (probe_i, rx_train's boost search): the phase code moves ProbeSteps later or
+// earlier than the loop's phase, at half a step a word, and back; meanwhile the loop holds its
+// votes, and its phase follows the integral path (the frequency) alone.
+// A kick (kick_i, rx_train's check of the eye at the lock point) moves the loop's phase half
+// a UI later at 0.75 steps a word, the votes held, so that a loop held at a stable point of the
+// detector in the closed part between two eyes acquires again from the other side.
+// phase_o is the whole steps of the phase plus the probe's offset.
 // Timing: S is an adder tree over the eight terms of rx_deser's registered word, and the phase
 // takes it through one add of three operands in the same wclk cycle (the clamp is chosen from S
 // and the gear beside that add); the integrator, the lock count and the gear take S and the
@@ -54,6 +65,10 @@ module rx_cdr (
   input  logic         rst_ni,         // wclk-domain reset (the phase register ignores it)
   input  logic         en_i,           // the loop moves the phase
   input  logic         acq_i,          // acquisition gains
+  input  logic [1:0]   probe_i,        // rx_train's eye probe: 0 none, 1 late, 2 early
+  input  logic         hold_int_i,     // the integral path holds the frequency acquired
+  input  logic         kick_i,         // pulse: move the phase half a UI later (a false lock)
+  input  logic signed [1:0] bias_i,    // rx_train: the lock point's bias, -1, 0 or 1 a voting word
   input  logic [63:0]  lvl_i,          // rx_deser: levels 0..3, symbol j at [2j+1:2j]
   input  logic [1:0]   lvl_prev_i,     // rx_deser: the previous word's symbol 31
   input  logic [7:0]   err_i,          // rx_deser: error slicer on symbols 0, 4, ..., 28
@@ -90,6 +105,10 @@ module rx_cdr (
   // word from 640 kHz to 9.6 MHz) plus 100 ppm (0.205) with 15% to spare
   localparam int unsigned IntW = 13;                 // +-IntegMax and the sign
   localparam logic signed [IntW:0] IntegMax = 14'sd4608;
+  // in acquisition (and the boost and gain searches) 0.406 steps a word: 100 ppm and the
+  // mask's SJ at 160 kHz (0.205 + 0.19), and less than the proportional path's pull at about
+  // 1.9 votes a word (0.47 steps), so that a loop that slips cannot rotate on
+  localparam logic signed [IntW:0] IntegMaxAcq = 14'sd1664;
   // slew: 2 steps a word, at least the 1.2 that tracking needs (architecture rx_cdr)
   localparam logic signed [PhW-1:0] Slew = 16'sd512;
   // the proportional path's share of the slew: Slew less the integral path's most (4608 / 16 =
@@ -102,16 +121,31 @@ module rx_cdr (
   localparam logic signed [VoteW-1:0] LowLin = 6'sd22;
   // the gear: the phase's advance over windows of 256 words, its swing over 8 windows (2048
   // words, two thirds of the 160 kHz period). On the model (7 dB, tt) the low gear's swing is
-  // 24 to 38 steps under the mask's SJ at 160 kHz (it lags the SJ) and at most 15 without SJ
-  // or with SJ that no loop follows (100 MHz): GearSwing is 20 steps
+  // 21 to 38 steps under the mask's SJ at 160 kHz (it lags the SJ), and up to 20 without SJ
+  // (a training's last moves in the first decision) or with SJ that no loop follows
+  // (100 MHz): GearSwing is 28 steps, for a loss row's sake rather than the 160 kHz point's
   localparam int unsigned FreqWordsSh = 8;
   localparam int unsigned FAccW = 20;                // Q12.8: +-2048 steps
   localparam logic [2:0] GearWindows = 3'd7;
-  localparam logic signed [FAccW-1:0] GearSwing = 20'sd5120;    // 20 steps
+  localparam logic signed [FAccW-1:0] GearSwing = 20'sd7168;    // 28 steps
   // runaway: 4 windows (1024 words), 512 steps (whole steps, 12 bits with the sign)
   localparam int unsigned RunW = 12;
   localparam logic [1:0] RunWindows = 2'd3;
   localparam logic signed [RunW-1:0] RunSteps = 12'sd512;
+  // a quiet check (an advance under 0.29 steps a word: the frequency offset with little SJ)
+  // keeps the integrator's value, to which a runaway returns it
+  localparam logic signed [RunW-1:0] RunGood = 12'sd300;
+  // eye probes: the phase code offset by ProbeSteps later or earlier, moved at ProbeRate a
+  // word (the loop's phase then moves by its integral path alone, at most 1.125 steps a word,
+  // so the code moves by at most Slew); the votes are ignored from the probe's start until
+  // ProbePost words (the decisions in flight) after the offset is back at zero
+  localparam logic signed [PhW-1:0] ProbeSteps = 16'sd2560;   // 10 steps, Q8.8
+  localparam logic signed [PhW-1:0] ProbeRate = 16'sd128;     // half a step
+  localparam logic [2:0] ProbePost = 3'd5;
+  // a kick (rx_train, a lock point where the eye is closed): the phase moves KickWords *
+  // KickRate = 32.25 steps (half a UI) later, the votes held as for a probe
+  localparam logic [5:0] KickWords = 6'd43;
+  localparam logic signed [PhW-1:0] KickRate = 16'sd192;      // 0.75 steps, Q8.8
   localparam logic [PhW-1:0] PhaseHome = '0;
   localparam logic [6:0] LockWords = 7'd127;        // 128 words a lock window
   localparam logic [11:0] LockMinAbs = 12'd64;      // at least half a vote unit a word
@@ -141,21 +175,28 @@ module rx_cdr (
     end
     for (int p = 0; p < 4; p++) pair[p] = VoteW'(term[2*p]) + VoteW'(term[2*p+1]);
     for (int q = 0; q < 2; q++) quad[q] = pair[2*q] + pair[2*q+1];
-    vote = quad[0] + quad[1];
+    // the lock point's bias: a voting word's sum less bias_i, so that the loop locks where
+    // the detector's mean is bias_i a voting word (about bias_i / 2 a symbol at Lk)
+    vote = quad[0] + quad[1] - (tag_at_lvl_i ? VoteW'(bias_i) : VoteW'(0));
   end
 
   // ---- filter --------------------------------------------------------------------------------
   logic [PhW-1:0] phase_q, phase_d;
   logic [2:0] fill_q;
   logic signed [VoteW-1:0] vote_q;
-  logic signed [IntW:0] integ_q, integ_d, integ_next, integ_step;
+  logic signed [IntW:0] integ_q, integ_d, integ_next, integ_step, imax;
   logic signed [PhW-1:0] integ_s, vote_s, prop, to_target;
   logic [PhW-1:0] phase_loop, phase_ovr;
   logic high_q, high_d;          // the high gear in tracking
   logic high;                    // the high gear in use (tracking)
   logic [8:0] hold_q, hold_d;    // words since the loop was enabled or ran away
   logic int_on;                  // the integral path runs
-  logic runaway_q, runaway_d;    // the phase ran away: the integrator clears
+  logic signed [PhW-1:0] off_q, off_d, off_tgt;   // the probe's offset, Q8.8
+  logic [2:0] post_q, post_d;
+  logic [5:0] kick_q, kick_d;
+  logic probing;                 // the votes are ignored
+  logic runaway_q, runaway_d;    // the phase ran away: the integrator returns to good_q
+  logic signed [IntW:0] good_q, good_d;   // the integrator at the last quiet runaway check
 
   always_comb begin
     high = !acq_i && high_q;
@@ -176,6 +217,22 @@ module rx_cdr (
       else if (vote < -LowLin) prop = -PropMax;
       else prop = (vote_s <<< KpLowSh1) + (vote_s <<< KpLowSh2);
     end
+    // the probe's offset, and the votes held off while it is away from zero
+    unique case (probe_i)
+      2'd1: off_tgt = ProbeSteps;
+      2'd2: off_tgt = -ProbeSteps;
+      default: off_tgt = '0;
+    endcase
+    off_d = off_q;
+    if (off_q < off_tgt) off_d = off_q + ProbeRate;
+    else if (off_q > off_tgt) off_d = off_q - ProbeRate;
+    post_d = (post_q != 3'd0) ? post_q - 3'd1 : 3'd0;
+    if ((off_q != '0) || (kick_q != 6'd0)) post_d = ProbePost;
+    kick_d = (kick_q != 6'd0) ? kick_q - 6'd1 : 6'd0;
+    if (kick_i) kick_d = KickWords;
+    probing = (probe_i != 2'd0) || (off_q != '0) || (post_q != 3'd0) || (kick_q != 6'd0);
+    if (probing) prop = '0;
+    if (kick_q != 6'd0) prop = KickRate;
     phase_loop = phase_q + integ_s + prop;
     // the override: the shorter way round to its target, at most Slew a word
     to_target = $signed({ovr_phase_i, {FracW{1'b0}}} - phase_q);
@@ -192,11 +249,12 @@ module rx_cdr (
     else if (high) integ_step = (IntW+1)'(vote_q) <<< KiHighSh;
     else integ_step = (IntW+1)'(vote_q) <<< KiLowSh;
     integ_next = integ_q + integ_step;
-    if (integ_next > IntegMax) integ_next = IntegMax;
-    if (integ_next < -IntegMax) integ_next = -IntegMax;
+    imax = acq_i ? IntegMaxAcq : IntegMax;
+    if (integ_next > imax) integ_next = imax;
+    if (integ_next < -imax) integ_next = -imax;
     integ_d = integ_q;
-    if (!ovr_en_i && en_i && int_on) integ_d = integ_next;
-    if (runaway_q) integ_d = '0;
+    if (!ovr_en_i && en_i && int_on && !probing && !hold_int_i) integ_d = integ_next;
+    if (runaway_q) integ_d = good_q;
     // the acquisition aid's count
     hold_d = int_on ? hold_q : hold_q + 9'd1;
     if (!en_i || ovr_en_i || runaway_q) hold_d = 9'd0;
@@ -238,6 +296,9 @@ module rx_cdr (
       vote_q <= '0;
       integ_q <= '0;
       hold_q <= 9'd0;
+      off_q <= '0;
+      post_q <= 3'd0;
+      kick_q <= 6'd0;
       win_q <= 7'd0;
       net_q <= 12'sd0;
       abs_q <= 12'd0;
@@ -246,6 +307,9 @@ module rx_cdr (
       vote_q <= vote;
       integ_q <= integ_d;
       hold_q <= hold_d;
+      off_q <= off_d;
+      post_q <= post_d;
+      kick_q <= kick_d;
       win_q <= win_d;
       net_q <= net_d;
       abs_q <= abs_d;
@@ -269,6 +333,7 @@ module rx_cdr (
     acc_d = acc_q + FAccW'(step);
     run_d = run_q;
     runaway_d = 1'b0;
+    good_d = good_q;
     run_abs = '0;
     fmax_d = fmax_q;
     fmin_d = fmin_q;
@@ -280,6 +345,7 @@ module rx_cdr (
       run_abs = run_d[RunW-1] ? -run_d : run_d;
       if (gw_q[1:0] == RunWindows) begin
         runaway_d = (run_abs >= RunSteps) && en_i && !ovr_en_i;
+        if ((run_abs < RunGood) && en_i && !ovr_en_i && int_on) good_d = integ_q;
         run_d = '0;
       end
       if (first_q || (acc_q > fmax_q)) fmax_d = acc_q;
@@ -308,6 +374,7 @@ module rx_cdr (
       high_q <= 1'b0;
       run_q <= '0;
       runaway_q <= 1'b0;
+      good_q <= '0;
     end else begin
       fw_q <= fw_q + 1'b1;
       if (&fw_q) gw_q <= gw_q + 3'd1;
@@ -318,10 +385,16 @@ module rx_cdr (
       high_q <= high_d;
       run_q <= run_d;
       runaway_q <= runaway_d;
+      good_q <= good_d;
     end
   end
 
-  assign phase_o = phase_q[PhW-1:FracW];
+  // (the fraction of the sum is not sent: the code is whole steps)
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [PhW-1:0] phase_out;
+  /* verilator lint_on UNUSEDSIGNAL */
+  assign phase_out = phase_q + off_q;
+  assign phase_o = phase_out[PhW-1:FracW];
   assign lock_o = lock_q;
   assign vote_o = vote;
 

@@ -30,7 +30,8 @@
 // stage). Latency from the error slicer's code to its decisions: TagLat words, the code's own
 // stage, rx_deser's word and its output register counted.
 // Codes saturate at +-CodeMax. s = 1 for a negative threshold, m its magnitude (interfaces).
-// Score, for the boost search: margin = (L3 - L0) / 2^ScoreShift (3/16 of a level spacing);
+// Score, for the boost search: margin = (L3 - L0) / 2^ScoreShift (3/8 of a level spacing: a
+// symbol outside the band leaves less than a quarter of the spacing to the next threshold);
 // in the slot at Lk - margin, a symbol decided k with e = 0 lies outside the band, and in
 // the slot at Lk + margin one with e = 1 does: sc_out_o counts them, sc_tot_o all symbols
 // decided k in those slots, for the word. Fewer outside means tighter clusters: a more open
@@ -81,7 +82,7 @@ module rx_levels (
   localparam logic [4:0] GuardWords = 5'd2;         // latency uncertainty either side
   localparam int unsigned TagLat = 4;               // words from the tag to the word it decides
   localparam logic [3:0] LastData = 4'd11;           // the last data slicer
-  localparam int unsigned ScoreShift = 4;           // margin = (L3 - L0) / 16
+  localparam int unsigned ScoreShift = 3;           // margin = (L3 - L0) / 8
   localparam logic signed [AccW-1:0] MinGap = 16'sd512;        // 2 steps between levels
 
   // ---- slots ---------------------------------------------------------------------------------

@@ -176,6 +176,9 @@ module rx_logic (
 
   // ---- rx_cdr --------------------------------------------------------------------------------
   logic              cdr_en, cdr_acq, cdr_lock;
+  logic [1:0]        cdr_probe;
+  logic              cdr_hold_int, cdr_kick;
+  logic signed [1:0] cdr_bias;
   logic signed [5:0] cdr_vote;
 
   rx_cdr u_cdr (
@@ -183,6 +186,10 @@ module rx_logic (
     .rst_ni       (wrst_n),
     .en_i         (cdr_en),
     .acq_i        (cdr_acq),
+    .probe_i      (cdr_probe),
+    .hold_int_i   (cdr_hold_int),
+    .kick_i       (cdr_kick),
+    .bias_i       (cdr_bias),
     .lvl_i        (lvl),
     .lvl_prev_i   (lvl_prev),
     .err_i        (err),
@@ -213,6 +220,10 @@ module rx_logic (
     .trim_fail_i   (trim_fail),
     .cdr_en_o      (cdr_en),
     .cdr_acq_o     (cdr_acq),
+    .cdr_probe_o   (cdr_probe),
+    .cdr_hold_int_o(cdr_hold_int),
+    .cdr_kick_o    (cdr_kick),
+    .cdr_bias_o    (cdr_bias),
     .cdr_lock_i    (cdr_lock),
     .lev_mode_o    (lev_mode),
     .lev_seed_o    (lev_seed),

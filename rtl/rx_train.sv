@@ -13,17 +13,30 @@
 //           AcqBoost + 1 up to 15; each walk stops after WorseMax codes in a row no better
 //           than the best so far; unscored steps, one code each MoveWords, take the code back
 //           to AcqBoost + 1 for the walk up and at the end to the best code.
-//           With CDR (high gear, integral path running, so that it follows the point's SJ)
-//           and levels running: settle
-//           BoostSettleWords, then the error slicer's score over ScoreSamples symbols (fewest
-//           outside the band is best, rx_levels); the boost is the best-scored code. One code
-//           a step keeps the CDR inside the eye from one code to the next: a jump of several
-//           codes can move the Mueller-Muller lock point by half a UI, into the closed part
-//           between two eyes, where the votes cancel and the loop stays (design failures, "The model
+//           With CDR (acquisition gains, the integral path holding the frequency acquired)
+//           and levels running: settle BoostSettleWords; then two eye probes, the
+//           phase code ProbeSteps (rx_cdr) later and then earlier than the loop's lock point,
+//           the levels held: each counts the error slicer's symbols outside the band over
+//           ProbeSamples symbols (rx_levels); the code's score is the worse probe's count,
+//           so the boost is the code whose eye is widest about the Mueller-Muller lock point
+//           (of several codes with the best score, the middle one).
+//           One code a step keeps the CDR inside the eye from one code to the next: a jump of
+//           several codes can move the lock point by half a UI, into the closed part between
+//           two eyes, where the votes cancel and the loop stays (design failures, "The model
 //           bench with rx_logic")
 //   Gain    (full training) steps the gain toward SpanTarget (L3 - L0) after GainSettleWords
 //           a step, and keeps the code nearer the target of the two about the crossing
-//   Settle  levels and CDR re-settle; ends on lock after SettleMinWords
+//   Centre  the CDR (acquisition gains) settles with no bias, then two eye probes as in Boost;
+//           the lock point's bias (rx_cdr) moves the lock point a few steps away from the side
+//           that counts clearly more symbols outside the band; the bias is then tried (settle
+//           and probes again) and kept only if its worse probe counts no more than before (Mueller-Muller locks where the
+//           cursors before and after balance, which on this channel is 10 to 15 steps from one
+//           edge of the eye; design failures, "The model bench with rx_logic")
+//   Settle  levels and CDR re-settle; on lock after SettleMinWords, a check of the eye at the
+//           lock point (the score slots' count outside the band, the levels held): open, it
+//           ends; closed (a stable point of the detector between two eyes), the CDR is kicked
+//           half a UI and the training goes back to Centre (acquisition gains); at the
+//           KickMax + 1st closed check it fails
 //   Track   CDR and levels at tracking gains; status trained
 // Leaving idle (wake_i, case 3): WakeBias (the bias lines, BiasWords), WakeCdr (CDR at
 // acquisition gains, the levels held at their kept values, until lock), WakeLev (the levels
@@ -53,7 +66,11 @@ module rx_train (
   input  logic        trim_fail_i,
   // rx_cdr
   output logic        cdr_en_o,
-  output logic        cdr_acq_o,     // the CDR's high gear
+  output logic        cdr_acq_o,     // the CDR's acquisition gains
+  output logic [1:0]  cdr_probe_o,   // the CDR's eye probe: 0 none, 1 late, 2 early
+  output logic        cdr_hold_int_o, // the CDR's integrator holds the frequency acquired
+  output logic        cdr_kick_o,    // pulse: the CDR's phase half a UI later
+  output logic signed [1:0] cdr_bias_o, // the CDR's lock-point bias
   input  logic        cdr_lock_i,
   // rx_levels
   output logic [1:0]  lev_mode_o,    // 0 hold, 1 acquisition, 2 settle, 3 tracking
@@ -82,7 +99,8 @@ module rx_train (
     StTrack    = 4'd7,
     StWakeBias = 4'd8,
     StWakeCdr  = 4'd9,
-    StWakeLev  = 4'd10
+    StWakeLev  = 4'd10,
+    StCentre   = 4'd11
   } state_e;
 
   // word counts (one word 2 ns)
@@ -110,7 +128,39 @@ module rx_train (
   // of words (high gear)
   localparam logic [15:0] MoveWords = 16'd64;
   localparam logic [15:0] BoostSettleWords = 16'd192;
-  localparam logic [15:0] ScoreSamples = 16'd256;
+  // each code is scored by two eye probes, the phase code 10 steps (0.16 UI: the mask's 0.1 UI
+  // of SJ and 4.75 sigma of the 0.01 UI RJ) after and before the loop's lock point (rx_cdr):
+  // the worse probe's count outside the band. A probe moves at half a step a word (20 words)
+  // and its decisions reach the score 4 words later; after the late probe the loop takes
+  // ProbeBackWords to come back and settle; each probe counts ProbeSamples symbols (about 128
+  // words)
+  localparam logic [2:0]  SphSettle = 3'd0;
+  localparam logic [2:0]  SphGoLate = 3'd1;
+  localparam logic [2:0]  SphLate = 3'd2;
+  localparam logic [2:0]  SphBack = 3'd3;
+  localparam logic [2:0]  SphGoEarly = 3'd4;
+  localparam logic [2:0]  SphEarly = 3'd5;
+  localparam logic [2:0]  SphEye = 3'd6;
+  // Settle ends with a check of the eye at the lock point: at most EyeMaxOut of ProbeSamples
+  // symbols outside the band (a quarter; an open eye's lock point gives a few, a lock point in
+  // the closed part between two eyes, where the detector also has stable points, most);
+  // otherwise the CDR is kicked half a UI and acquires again from Centre, at most KickMax + 1
+  // times
+  localparam logic [15:0] EyeMaxOut = 16'd32;
+  localparam logic [1:0]  KickMax = 2'd3;
+  // Centre: the loop settles CentreSettleWords at bias 0, then the two eye probes; a side whose
+  // count exceeds the other's by more than CentreMargin moves the lock point away from it by
+  // one bias unit (about half a vote a symbol: 2 to 4 steps on the model at 7 dB, but ten or
+  // more where the detector's mean is flat). CentreMargin is an eighth of the probe's
+  // samples: with 3 the bias, tried and kept, broke the 2 and 5 dB rows on the model at tt
+  // (design failures, "The model bench with rx_logic"); with 16 it acts only on a clear
+  // imbalance, which the model's rows at tt do not show
+  localparam logic [15:0] CentreSettleWords = 16'd256;
+  localparam logic [15:0] CentreMargin = 16'd16;
+  localparam logic [15:0] CentreTimeout = 16'd2048;
+  localparam logic [15:0] ProbeWaitWords = 16'd26;
+  localparam logic [15:0] ProbeBackWords = 16'd64;
+  localparam logic [15:0] ProbeSamples = 16'd128;
   localparam logic [15:0] BoostCodeTimeout = 16'd2048;   // a code's settle and score
   // a gain code moves the outer levels by about 5 steps: 512 words at the settle step let
   // each level follow (about 1.5 steps a visit, a visit every 64 words)
@@ -138,7 +188,14 @@ module rx_train (
   logic kept_q, kept_d;                 // a training has ended: codes worth keeping
   logic [3:0] b_q, b_d, g_q, g_d;
   logic started_q, started_d;           // trim started in this Trim state
-  logic scoring_q, scoring_d;           // boost: scoring (else settling)
+  logic [2:0] sph_q, sph_d;             // boost: settle, or a step of the two eye probes
+  logic [15:0] late_q, late_d;          // boost: the late probe's count outside the band
+  logic [15:0] score_v;                 // boost: the code's score, the worse probe's
+  logic [1:0] kicks_q, kicks_d;         // settle: kicks so far
+  logic signed [1:0] bias_q, bias_d;    // the CDR's lock-point bias (Centre)
+  logic trial_q, trial_d;               // Centre: the bias is on trial
+  logic [15:0] ref_q, ref_d;            // Centre: the worse probe's count at bias 0
+  logic [3:0] best_lo_q, best_lo_d, best_hi_q, best_hi_d;   // boost: codes with the best score
   logic [15:0] sc_out_q, sc_out_d, sc_tot_q, sc_tot_d;
   logic [15:0] best_q, best_d;          // the best score so far
   logic [3:0] best_code_q, best_code_d;  // the best-scored boost code so far
@@ -166,7 +223,16 @@ module rx_train (
     b_d = b_q;
     g_d = g_q;
     started_d = started_q;
-    scoring_d = scoring_q;
+    sph_d = sph_q;
+    late_d = late_q;
+    kicks_d = kicks_q;
+    bias_d = bias_q;
+    trial_d = trial_q;
+    ref_d = ref_q;
+    cdr_kick_o = 1'b0;
+    best_lo_d = best_lo_q;
+    best_hi_d = best_hi_q;
+    score_v = (late_q > sc_out_q) ? late_q : sc_out_q;
     sc_out_d = sc_out_q;
     sc_tot_d = sc_tot_q;
     best_d = best_q;
@@ -217,7 +283,7 @@ module rx_train (
             timer_d = 16'd0;
             if (search_q && !ovr_b_en_i) begin
               state_d = StBoost;
-              scoring_d = 1'b0;
+              sph_d = SphSettle;
               best_d = 16'hffff;
               best_code_d = b_q;
               worse_d = 2'd0;
@@ -227,7 +293,7 @@ module rx_train (
               state_d = StGain;
               gain_first_d = 1'b1;
             end else begin
-              state_d = StSettle;
+              state_d = StCentre;
             end
           end else if (timer_q >= AcqTimeout) begin
             fail_d = 1'b1;
@@ -245,33 +311,56 @@ module rx_train (
               end else begin
                 moving_d = 1'b0;
                 if (pass_q == PassDone) begin
-                  if (ovr_g_en_i) state_d = StSettle;
+                  if (ovr_g_en_i) state_d = StCentre;
                   else state_d = StGain;
                   gain_first_d = 1'b1;
                 end
               end
             end
-          end else if (!scoring_q) begin
+          end else if (sph_q == SphSettle) begin
             if (timer_q >= BoostSettleWords) begin
-              scoring_d = 1'b1;
+              sph_d = SphGoLate;
+              timer_d = 16'd0;
+            end
+          end else if ((sph_q == SphGoLate) || (sph_q == SphGoEarly)) begin
+            if (timer_q >= ProbeWaitWords) begin
+              sph_d = sph_q + 3'd1;
               sc_out_d = 16'd0;
               sc_tot_d = 16'd0;
             end
+          end else if (sph_q == SphBack) begin
+            if (timer_q >= ProbeBackWords) begin
+              sph_d = SphGoEarly;
+              timer_d = 16'd0;
+            end
           end else begin
+            // SphLate or SphEarly: the error slicer's counts at the probe
             if (sc_valid_i) begin
               sc_out_d = sc_out_q + {12'd0, sc_out_i};
               sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
             end
-            if (sc_tot_q >= ScoreSamples) begin
-              // the code's score: fewer outside the band is better; a tie keeps the first
-              if (sc_out_q < best_q) begin
-                best_d = sc_out_q;
-                best_code_d = b_q;
+            if ((sc_tot_q >= ProbeSamples) && (sph_q == SphLate)) begin
+              late_d = sc_out_q;
+              sph_d = SphBack;
+              timer_d = 16'd0;
+            end else if (sc_tot_q >= ProbeSamples) begin
+              // the code's score: fewer outside the band at the worse probe is better; a tie
+              // keeps the first
+              if (score_v < best_q) begin
+                best_d = score_v;
+                best_lo_d = b_q;
+                best_hi_d = b_q;
                 worse_d = 2'd0;
               end else begin
+                if (score_v == best_q) begin
+                  if (b_q < best_lo_q) best_lo_d = b_q;
+                  if (b_q > best_hi_q) best_hi_d = b_q;
+                end
                 worse_d = worse_q + 2'd1;
               end
-              scoring_d = 1'b0;
+              // the best code: the middle of the codes that share the best score
+              best_code_d = 4'(({1'b0, best_lo_d} + {1'b0, best_hi_d}) >> 1);
+              sph_d = SphSettle;
               timer_d = 16'd0;
               // the next code: one step down; then a walk back to AcqBoost + 1 and steps up;
               // at the end a walk to the best code
@@ -311,14 +400,14 @@ module rx_train (
               gain_dir_d = (lev_span_i < SpanTarget);
               if ((lev_span_i < SpanTarget) && (g_q != LastCode)) g_d = g_q + 4'd1;
               else if ((lev_span_i > SpanTarget) && (g_q != 4'd0)) g_d = g_q - 4'd1;
-              else state_d = StSettle;
+              else state_d = StCentre;
             end else if (gain_dir_q && (lev_span_i < SpanTarget) && (g_q != LastCode)) begin
               g_d = g_q + 4'd1;
             end else if (!gain_dir_q && (lev_span_i > SpanTarget) && (g_q != 4'd0)) begin
               g_d = g_q - 4'd1;
             end else begin
               // crossed the target (or reached the end): keep the nearer of the last two
-              state_d = StSettle;
+              state_d = StCentre;
               if ((lev_span_i != SpanTarget) &&
                   (span_dist(prev_span_q, SpanTarget) < span_dist(lev_span_i, SpanTarget))) begin
                 g_d = gain_dir_q ? (g_q - 4'd1) : (g_q + 4'd1);
@@ -328,14 +417,87 @@ module rx_train (
             fail_d = 1'b1;
           end
         end
-        StSettle: begin
-          if ((timer_q >= SettleMinWords) && locked) begin
-            state_d = StTrack;
-            timer_d = 16'd0;
-            kept_d = 1'b1;
-          end else if (timer_q >= SettleTimeout) begin
-            fail_d = 1'b1;
+        StCentre: begin
+          // the lock point's bias from two eye probes at bias 0: toward the side whose probe
+          // counts fewer symbols outside the band
+          if (sph_q == SphSettle) begin
+            if (!trial_q) bias_d = 2'sd0;
+            if (timer_q >= CentreSettleWords) begin
+              sph_d = SphGoLate;
+              timer_d = 16'd0;
+            end
+          end else if ((sph_q == SphGoLate) || (sph_q == SphGoEarly)) begin
+            if (timer_q >= ProbeWaitWords) begin
+              sph_d = sph_q + 3'd1;
+              sc_out_d = 16'd0;
+              sc_tot_d = 16'd0;
+            end
+          end else if (sph_q == SphBack) begin
+            if (timer_q >= ProbeBackWords) begin
+              sph_d = SphGoEarly;
+              timer_d = 16'd0;
+            end
+          end else begin
+            if (sc_valid_i) begin
+              sc_out_d = sc_out_q + {12'd0, sc_out_i};
+              sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
+            end
+            if ((sc_tot_q >= ProbeSamples) && (sph_q == SphLate)) begin
+              late_d = sc_out_q;
+              sph_d = SphBack;
+              timer_d = 16'd0;
+            end else if (sc_tot_q >= ProbeSamples) begin
+              sph_d = SphSettle;
+              timer_d = 16'd0;
+              state_d = StSettle;
+              if (!trial_q) begin
+                // late side worse: lock earlier (a positive bias); early side worse: later;
+                // a bias is tried, and kept only if its worse probe is no worse
+                ref_d = (late_q > sc_out_q) ? late_q : sc_out_q;
+                if (late_q > sc_out_q + CentreMargin) bias_d = 2'sd1;
+                else if (sc_out_q > late_q + CentreMargin) bias_d = -2'sd1;
+                if (bias_d != 2'sd0) begin
+                  trial_d = 1'b1;
+                  state_d = StCentre;
+                end
+              end else begin
+                trial_d = 1'b0;
+                if (score_v > ref_q) bias_d = 2'sd0;
+              end
+            end
           end
+          if (timer_q >= CentreTimeout) fail_d = 1'b1;
+        end
+        StSettle: begin
+          if (sph_q == SphSettle) begin
+            if ((timer_q >= SettleMinWords) && locked) begin
+              // the eye at the lock point: the error slicer's score slots
+              sph_d = SphEye;
+              sc_out_d = 16'd0;
+              sc_tot_d = 16'd0;
+            end
+          end else begin
+            if (sc_valid_i) begin
+              sc_out_d = sc_out_q + {12'd0, sc_out_i};
+              sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
+            end
+            if (sc_tot_q >= ProbeSamples) begin
+              sph_d = SphSettle;
+              if (sc_out_q <= EyeMaxOut) begin
+                state_d = StTrack;
+                timer_d = 16'd0;
+                kept_d = 1'b1;
+              end else begin
+                // closed at the lock point: a kick, and the loop acquires again through Centre
+                cdr_kick_o = 1'b1;
+                kicks_d = kicks_q + 2'd1;
+                state_d = StCentre;
+                timer_d = 16'd0;
+                if (kicks_q == KickMax) fail_d = 1'b1;
+              end
+            end
+          end
+          if (timer_q >= SettleTimeout) fail_d = 1'b1;
         end
         StTrack: begin
           // stays; requests below
@@ -372,6 +534,9 @@ module rx_train (
     // requests: a training request restarts at Trim (the bias is up)
     if (full_i || train_i) begin
       search_d = full_i;
+      sph_d = SphSettle;
+      kicks_d = 2'd0;
+      trial_d = 1'b0;
       if (state_q != StIdle && state_q != StBias && state_q != StWakeBias) begin
         state_d = StTrim;
         timer_d = 16'd0;
@@ -402,7 +567,14 @@ module rx_train (
       b_q <= AcqBoost;
       g_q <= AcqGain;
       started_q <= 1'b0;
-      scoring_q <= 1'b0;
+      sph_q <= SphSettle;
+      late_q <= 16'd0;
+      kicks_q <= 2'd0;
+      bias_q <= 2'sd0;
+      trial_q <= 1'b0;
+      ref_q <= 16'd0;
+      best_lo_q <= 4'd0;
+      best_hi_q <= 4'd0;
       sc_out_q <= 16'd0;
       sc_tot_q <= 16'd0;
       best_q <= 16'hffff;
@@ -423,7 +595,14 @@ module rx_train (
       b_q <= b_d;
       g_q <= g_d;
       started_q <= started_d;
-      scoring_q <= scoring_d;
+      sph_q <= sph_d;
+      late_q <= late_d;
+      kicks_q <= kicks_d;
+      bias_q <= bias_d;
+      trial_q <= trial_d;
+      ref_q <= ref_d;
+      best_lo_q <= best_lo_d;
+      best_hi_q <= best_hi_d;
       sc_out_q <= sc_out_d;
       sc_tot_q <= sc_tot_d;
       best_q <= best_d;
@@ -443,6 +622,8 @@ module rx_train (
     zero_o = 1'b0;
     cdr_en_o = 1'b0;
     cdr_acq_o = 1'b1;
+    cdr_probe_o = 2'd0;
+    cdr_hold_int_o = 1'b0;
     lev_mode_o = 2'd0;
     score_o = 1'b0;
     if (!fail_q) begin
@@ -452,18 +633,39 @@ module rx_train (
           cdr_en_o = 1'b1;
           lev_mode_o = (timer_q < AcqQuantWords) ? 2'd1 : 2'd2;
         end
-        // the boost search and the gain steps keep the CDR in its high gear with the integral
-        // path running, so that it follows the point's SJ (design review R2)
+        // the boost search and the gain steps hold the CDR's integrator at the frequency
+        // acquired (their eyes change under the loop, and the votes would wind it); the
+        // proportional path at acquisition gains follows the point's SJ at 160 kHz (0.19
+        // steps a word) on its own
+        // while the CDR probes the eye the levels hold, and the error slicer visits the
+        // score slots
         StBoost: begin
           cdr_en_o = 1'b1;
-          lev_mode_o = 2'd2;
-          score_o = scoring_q;
+          cdr_hold_int_o = 1'b1;
+          lev_mode_o = (sph_q == SphSettle) ? 2'd2 : 2'd0;
+          score_o = (sph_q != SphSettle);
+          if ((sph_q == SphGoLate) || (sph_q == SphLate)) cdr_probe_o = 2'd1;
+          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) cdr_probe_o = 2'd2;
         end
         StGain: begin
           cdr_en_o = 1'b1;
+          cdr_hold_int_o = 1'b1;
           lev_mode_o = 2'd2;
         end
-        StSettle, StWakeLev: begin
+        StCentre: begin
+          cdr_en_o = 1'b1;
+          lev_mode_o = (sph_q == SphSettle) ? 2'd2 : 2'd0;
+          score_o = (sph_q != SphSettle);
+          if ((sph_q == SphGoLate) || (sph_q == SphLate)) cdr_probe_o = 2'd1;
+          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) cdr_probe_o = 2'd2;
+        end
+        StSettle: begin
+          cdr_en_o = 1'b1;
+          cdr_acq_o = 1'b0;
+          lev_mode_o = (sph_q == SphSettle) ? 2'd2 : 2'd0;
+          score_o = (sph_q != SphSettle);
+        end
+        StWakeLev: begin
           cdr_en_o = 1'b1;
           cdr_acq_o = 1'b0;
           lev_mode_o = 2'd2;
@@ -478,6 +680,7 @@ module rx_train (
         end
       endcase
     end
+    cdr_bias_o = bias_q;
     b_o = ovr_b_en_i ? ovr_b_i : b_q;
     g_o = ovr_g_en_i ? ovr_g_i : g_q;
     status_o = {fail_q, (state_q == StTrack) && !fail_q, 2'b00, state_q};

@@ -92,7 +92,7 @@ module tb_rx_cdr;
   );
 
   rx_cdr cdr (
-    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .lvl_i(lvl),
+    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .probe_i(2'd0), .hold_int_i(1'b0), .kick_i(1'b0), .bias_i(2'sd0), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(tag_lvl), .tag_at_lvl_i(tag_at_lvl),
     .ovr_en_i(ovr_en), .ovr_phase_i(ovr_phase), .phase_o(phase), .lock_o(lock), .vote_o(vote)
   );

@@ -102,6 +102,9 @@ module tb_rx_train;
   logic lev_seed, score, tag_at_lvl, sc_valid, ordered, cdr_en, cdr_acq, lock, zero;
   logic [1:0] tag_lvl;
   logic [3:0] sc_out, sc_tot, b, g;
+  logic [1:0] cdr_probe;
+  logic cdr_hold, cdr_kick;
+  logic signed [1:0] cdr_bias;
   logic [63:0] lev;
   logic [8:0] span;
   logic [12:0] s;
@@ -122,7 +125,7 @@ module tb_rx_train;
     .sc_tot_o(sc_tot), .lev_o(lev), .span_o(span), .ordered_o(ordered)
   );
   rx_cdr u_cdr (
-    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .lvl_i(lvl),
+    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .probe_i(cdr_probe), .hold_int_i(cdr_hold), .kick_i(cdr_kick), .bias_i(cdr_bias), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(tag_lvl), .tag_at_lvl_i(tag_at_lvl),
     .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .lock_o(lock), .vote_o(vote)
   );
