@@ -213,6 +213,41 @@ blocks last.
   are one breakpoint: 1.08 against 1.77 CPU s a bit on the same 4 ns run, waveforms equal within
   0.5 mV. (ngspice's `minbreak` option did not merge them.)
 
+## The lane bench with the logic's codes and the draw (bench/lane.py)
+
+Runs: `python3 bench/lane.py --standalone CORNER` on clean clones (the commit named), on a
+machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high.
+
+- **70 errors in 512 symbols at tt with every pooled eye open at the sampled instant**
+  (3b8a2d9, rtl/ before 2f0353a: eyes 51.4, 53.9 and 50.6 mV at the clk pin's 50% point plus
+  t_ap). Causes: rx_logic locked 18 steps (0.28 UI) before the eye's centre on the model and
+  on the transistors alike (model_centre_offset_steps 18), where the eye's slopes are steep;
+  and the slicers decide about 4 steps before that instant on the data's large swings (their
+  decisions split the samples by one threshold each with 9 exceptions 4 steps earlier, 78 at
+  the instant; t_ap is a 20 mV step's, 3.1 ps, while the fit's 300 mV steps centre at -1.0 ps).
+  The outer levels after the opposite outer level read one level inward (0->3: 21, 3->0: 25).
+  Fixed by the CDR's change (2f0353a): at 468f3d3 no error at tt. The model's instant for
+  large inputs stays the model's to take up (reviews L3, L5).
+- **The eye width at tt fell to 0.25 UI** (same run): at boost 6, gain 9 the high eye nearly
+  closed 12 to 22 steps after the instant (-3 mV at its lowest), so its span about the
+  instant was -4..+12 steps. Boost and gain came from the training on the model, which followed
+  its lock point; at 468f3d3 (boost 2, gain 13) 0.719 UI.
+- **The error slicer's threshold was bracketed only within 37 mV at the clock edge plus t_ap**
+  (same run: its decisions overlapped from -84.9 to -48.2 mV). Cause: as above, the slicers
+  decide earlier than that instant. Fix: the bracket is read where the thirteen slicers'
+  decisions split their samples best: 1.9 mV wide there (-4 steps), and 1.5 and 2.3 mV at
+  468f3d3 at tt and ss_0v665_m40c.
+- **13 errors in 512 at ss_0v665_m40c, all of slicer 0 reading a level-0 symbol high**
+  (468f3d3). Cause: after a low decision the slicers' q does not hold low through the clock's
+  low half: q0 rose to 0.27-0.30 V 200 ps after its edge, q3 to 0.27 V (a 10.9 ns rerun of run
+  A's deck saving q0, q3 and the latch's xs, ys: ys had pulled q low and let go in precharge),
+  and the demux read q0 high there. The SR latch holds q high through a 1-fin pmos but holds it
+  low through nothing once ys falls. Not fixed: the slicer's (architecture: "q holds a whole
+  250 ps cycle").
+- **Kickback over 2 mV under the draw with the logic's codes**: 2.18 mV at tt (boost 2, gain 13)
+  and 2.99 mV at ss_0v665_m40c (boost 2, gain 6), 468f3d3, against 0.81 and 1.19 with no draw
+  at the old method's codes (README). Not fixed (review R8: the slicers' and the VGA's).
+
 ## Logic: rx_deser, rx_prbs, rx_regs
 
 - **The unit benches' X checks failed on outputs that were known.** Cause: Icarus 13's
