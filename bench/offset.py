@@ -51,17 +51,19 @@ one ngspice each, one thread):
 3. Codes, each a deck of the thirteen slicers (K trials, resolution +-h * 2^-K):
    - raw offset t(0,0): s=0, m=0, over +-24 mV, K=5 (+-0.75 mV);
    - t(0,32) about t(0,0) + 32 * 1.01 * vdd/240 (the threshold is the DAC's output, whose
-     step is vdd/240), +-6 mV, K=4 (+-0.38 mV); its slope from t(0,0) predicts the next codes;
+     step is vdd/240), +-4 mV, K=3 (+-0.5 mV); its slope from t(0,0) predicts the next codes;
+     each centre here also carries the offset's growth with the threshold (GROW);
    - t(0,31) about t(0,32) - slope, +-2 mV, K=3 (+-0.25 mV); t(0,64) about the line through
-     t(0,0) and t(0,32), +-6 mV, K=4 (+-0.38 mV); t(0,63) about t(0,64) less the slope from
-     m=32 to 64, +-2 mV, K=3 (+-0.25 mV): each carry step within +-0.63 mV;
+     t(0,0) and t(0,32), +-4 mV, K=3 (+-0.5 mV); t(0,63) about t(0,64) less the slope from
+     m=32 to 64, +-2 mV, K=3 (+-0.25 mV): each carry step within +-0.75 mV;
    - the trim code, round(-offset / slope) with its sign, and the operating codes for
      +-100 mV (the outer data thresholds of the margin plan, review R7), round(|+-100 mV -
      offset| / slope) with their signs; the trim and +100 mV codes about the parabola
      through t(0,0), t(0,32) and t(0,64) (the input-referred offset grows with the
      threshold), +-3 mV, K=2 (+-0.75 mV); the -100 mV codes, on the s=1 side, about the line
      through t(0,0) and t(0,32), +-6 mV, K=3 (+-0.75 mV).
-   Per draw: 8 decks and 26 trials of 13 slicers, and the widenings (commit 2238059: 30
+   A span's centre sets only the cost: a result near its edge is measured again.
+   Per draw: 8 decks and 24 trials of 13 slicers, and the widenings (commit 2238059: 30
    trials of twice the length).
 4. The draw's agreement (P1): slicer xs3 alone with rx_bias's lines, under draw alder, at
    s=0 m=0 with the same span and trials as step 3's raw offset; its threshold against the
@@ -72,12 +74,12 @@ Figures (worst over 13 slicers x 4 draws):
   trimmed_mv     |threshold| at the trim code, +-0.75 mV
   step_mv        the largest of the LSB and the 31->32 and 63->64 steps (s=0): every step of
                  the code is the LSB but at its carries, and a binary-weighted DAC's largest
-                 steps are its major carries; +-0.63 mV
+                 steps are its major carries; +-0.75 mV
   steps_down     how many of the 31->32 and 63->64 steps fall (a threshold that does not rise
                  with the code), printed
   lsb_match_pct  largest |LSB / the draw's mean LSB - 1| (review R6's 2%), where a slicer's
                  LSB is its mean step from the -100 mV operating code to s=0, m=64:
-                 (t(0,64) - t(dn)) / (64 + m_dn) for dn = (1, m_dn); within +-0.4%
+                 (t(0,64) - t(dn)) / (64 + m_dn) for dn = (1, m_dn); within +-0.45%
   lsb_match_sym_pct  the same with each LSB the step between the -100 and +100 mV operating
                  codes, (t(up) - t(dn)) / (m_up + m_dn): an offset that grows alike on both
                  sides of zero leaves it unmoved; within +-0.75%; printed, no row
@@ -128,15 +130,20 @@ LSB_PRED = 1.01        # the threshold's step over the DAC's vdd/240, for the sp
 # half spans and trials of the bisections (the resolution is the half span * 2^-K); a result
 # in the outer 1.5 bins of its span is measured again (sar), so a span only sets the cost
 SPAN_RAW, K_RAW = 24e-3, 5        # m=0: +-0.75 mV; offsets beyond 23 mV are measured again
-SPAN_32, K_32 = 6e-3, 4           # m=32 about t(0,0) + 32 * LSB_PRED * vdd/240: +-0.38 mV
+SPAN_32, K_32 = 4e-3, 3           # m=32 about t(0,0) + 32 * LSB_PRED * vdd/240: +-0.5 mV
 SPAN_31, K_31 = 2e-3, 3           # m=31 about t(0,32) - slope: +-0.25 mV
-SPAN_64, K_64 = 6e-3, 4           # m=64 about the line through m=0 and m=32: +-0.38 mV
+SPAN_64, K_64 = 4e-3, 3           # m=64 about the line through m=0 and m=32: +-0.5 mV
 SPAN_63, K_63 = 2e-3, 3           # m=63 about t(0,64) - the slope from m=32 to 64: +-0.25 mV
 SPAN_OP, K_OP = 3e-3, 2           # trim and +100 mV codes about the parabola through the
                                   # m = 0, 32, 64 thresholds: +-0.75 mV
 SPAN_DN, K_DN = 6e-3, 3           # -100 mV codes (s=1) about the line through m = 0 and 32:
                                   # +-0.75 mV (the s=0 parabola, extrapolated to the s=1 side,
                                   # missed by up to 10 mV at ss_0v665_m40c, the line by up to 5)
+# how much more of a slicer's offset its threshold carries at a code than at m=0, beyond the
+# line through m=0 and 32 (the input-referred offset grows with |threshold|): least-squares over
+# the 52 slicers at tt (commit 217fba6's bench with the side pair's gates on 250 fF); for the
+# spans' centres only
+GROW = {32: 0.08, 64: 0.15, "dn": 0.17}
 AGREE_SLICER = 3       # P1's example, xs3
 OP_LIMIT = 30          # CPU s for a draw's operating point from nothing (tt: 1 to 17 s;
                        # ss_0v665_125c: 3 to 26 s; ss_0v665_m40c: 1 s, but dogwood's finds none
@@ -512,12 +519,12 @@ def one_draw(run, cells, name, vdd, response):
 
     off = measure("m0", [(i, 0, 0, 0.0, SPAN_RAW) for i in sl], K_RAW)
     lsb_pred = LSB_PRED * vdd / 240
-    t = {32: measure("p32", [(i, 0, 32, off[i] + 32 * lsb_pred, SPAN_32) for i in sl], K_32)}
+    t = {32: measure("p32", [(i, 0, 32, off[i] * (1 + GROW[32]) + 32 * lsb_pred, SPAN_32) for i in sl], K_32)}
     lsb0 = {i: (t[32][i] - off[i]) / 32 for i in sl}
     if any(v <= 0 for v in lsb0.values()):
         raise BenchError(f"draw {name}: a slicer's threshold does not rise from m=0 to m=32: {lsb0}")
     t[31] = measure("p31", [(i, 0, 31, t[32][i] - lsb0[i], SPAN_31) for i in sl], K_31)
-    t[64] = measure("p64", [(i, 0, 64, off[i] + 64 * lsb0[i], SPAN_64) for i in sl], K_64)
+    t[64] = measure("p64", [(i, 0, 64, off[i] * (1 + GROW[64]) + 64 * lsb0[i], SPAN_64) for i in sl], K_64)
     t[63] = measure("p63", [(i, 0, 63, t[64][i] - (t[64][i] - t[32][i]) / 32, SPAN_63) for i in sl], K_63)
 
     def pred(i, code):
@@ -531,8 +538,8 @@ def one_draw(run, cells, name, vdd, response):
     for tag, target in (("trim", 0.0), ("up", 0.1), ("dn", -0.1)):
         codes[tag] = {i: code_for(target, off[i], lsb0[i], name, i) for i in sl}
         if tag == "dn":
-            t[tag] = measure(tag, [(i, *codes[tag][i], off[i] + signed(codes[tag][i]) * lsb0[i], SPAN_DN)
-                                   for i in sl], K_DN)
+            t[tag] = measure(tag, [(i, *codes[tag][i], off[i] * (1 + GROW["dn"]) + signed(codes[tag][i]) * lsb0[i],
+                                    SPAN_DN) for i in sl], K_DN)
         else:
             t[tag] = measure(tag, [(i, *codes[tag][i], pred(i, codes[tag][i]), SPAN_OP) for i in sl], K_OP)
     # LSB: the mean step from the -100 mV operating code to s=0, m=64
