@@ -47,3 +47,27 @@ one temperature only. The latch nmos carry the largest part of the offset but mo
 
 No change, as the table above shows: 4.69 mV from 25 to 125 C. Misses: it does not touch the
 latch or the precharge.
+
+## Attempt 2: larger latch pmos and precharge devices (by the sensitivity run)
+
+N5/N6 at 16 fins (5.3 mV sigma) and the four precharge devices at 8 fins (7.5 mV), on the
+cell of attempt 1; weights at m=0, tt, 25 and 125 C (exp_sens.py):
+
+| Device | 25 C | 125 C | drift a sigma, this attempt | attempt 1 |
+|---|---|---|---|---|
+| N3 latch nmos | -2.14 | -2.25 | 0.41 mV | 0.60 mV |
+| N5 latch pmos | +0.58 | +0.75 | 0.90 mV | 1.13 mV |
+| Npx output precharge | -0.11 | -0.02 | 0.70 mV | 0.59 mV |
+| Npp internal precharge | -0.02 | +0.04 | 0.42 mV | 0.40 mV |
+
+The drift a sigma of a slicer, over the pairs of these devices, falls from about 2.1 to 1.8 mV
+(13%). The worst of 52 slicers sits near 2.5 sigma, so 1.25 mV needs about 0.5 mV a sigma:
+four times less. Misses: a larger device's weight grows as its sigma falls, and the
+precharge devices' weight changes sign with temperature. Not taken to the offset bench.
+
+## What would mend it
+
+A trim that follows temperature (the architecture's trims are frozen after training, and the
+background tracking of the levels does not see a data slicer's own offset), or a latch whose
+offset reaches the input through a gain that does not move with temperature (a preamplifier
+ahead of the StrongARM, as for offset_lsb_match). Both are new topology, not sizes.
