@@ -24,7 +24,9 @@ the largest offset (xs9, -40 mV, moves -2.4 mV).
 
 One slicer of 3508558 at tt, a 10 mV threshold shift on one device at a time, its threshold at
 m=0 found to +-0.09 mV, at 25 and at 125 C (exp_sens.py): mV of threshold per mV of device
-threshold.
+threshold. At 25 C, N1, Nsp, N3 and N5 are 3508558's; N2, Nsn, N4, N6 and the precharge
+devices are from the same run on 217fba6's cell (where both cells were run, their weights at
+25 C differ by 5% or less).
 
 | Device (fins, sigma) | 25 C | 125 C |
 |---|---|---|
