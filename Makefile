@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/komrix.toml
 CORNER ?= tt_0v70_25c
 
-.PHONY: all lane test unit logic lint signoff pending behavioural plots crossed clean
+.PHONY: all lane test unit logic lint signoff pending behavioural plots crossed model-bin clean
 
 all: lane
 
@@ -51,14 +51,20 @@ logic: lint
 	  echo "logic (Verilator): $$(grep PASS $(LOGIC_BUILD)/$$tb.log | tail -n 1)"; \
 	done
 
-signoff:
+# The model bench's Verilator harness (tb/tb_model.sv with rx_logic and the model), built once
+# before the sign-off; bench/model_run.py's harness() takes build/model/tb_model while its stamp
+# equals the hash of its sources, and builds its own otherwise
+model-bin:
+	$(PYTHON) bench/model_run.py --make-bin
+
+signoff: model-bin
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: unit
+test: unit model-bin
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; $(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -74,4 +80,4 @@ plots:
 	$(PYTHON) bench/plot_eye.py build/signoff/komrix.sim.lane/spec/lane/$(CORNER)
 
 clean:
-	rm -rf build/signoff build/lane build/lane_behavioural build/logic build/crossed
+	rm -rf build/signoff build/lane build/lane_behavioural build/logic build/crossed build/model
