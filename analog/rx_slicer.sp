@@ -35,8 +35,8 @@
 * charge from them. The input pair's gates hold it on their 250 fF coupling capacitors; gp and
 * gn hold 250 fF each to vss, so both pairs' gates dip alike and sit alike at the decision
 * (with 20 fF they dipped ten times deeper, clocking raised their common mode at the decision
-* by about 30 mV, and the threshold's step rose 9% within 40 decisions above the one a single
-* decision from rest shows).
+* by about 30 mV, and the threshold's step rose 7% within 40 decisions of zero-mean data above
+* the one a single decision from rest shows).
 * Code changes (second review, case 1): those capacitors give the DAC's output a time constant
 * of 33 ns, differential and common mode alike (24 ns at rspread = cspread = 0.85), so 200 ps
 * of a wrong code 64 LSB away moves the threshold by less than 0.6 LSB. No flip-flops, no
