@@ -35,8 +35,8 @@
 //   Settle  levels and CDR re-settle; on lock after SettleMinWords, a check of the eye at the
 //           lock point (the score slots' count outside the band, the levels held): open, it
 //           ends; closed (a stable point of the detector between two eyes), the CDR is kicked
-//           half a UI and the training goes back to Centre (acquisition gains); at the
-//           KickMax + 1st closed check it fails
+//           half a UI and the training goes back to Centre (acquisition gains); a closed
+//           check after KickMax kicks fails Settle
 //   Track   CDR and levels at tracking gains; status trained
 // Leaving idle (wake_i, case 3): WakeBias (the bias lines, BiasWords), WakeCdr (CDR at
 // acquisition gains, the levels held at their kept values, until lock), WakeLev (the levels
@@ -144,7 +144,7 @@ module rx_train (
   // Settle ends with a check of the eye at the lock point: at most EyeMaxOut of ProbeSamples
   // symbols outside the band (a quarter; an open eye's lock point gives a few, a lock point in
   // the closed part between two eyes, where the detector also has stable points, most);
-  // otherwise the CDR is kicked half a UI and acquires again from Centre, at most KickMax + 1
+  // otherwise the CDR is kicked half a UI and acquires again from Centre, at most KickMax
   // times
   localparam logic [15:0] EyeMaxOut = 16'd32;
   localparam logic [1:0]  KickMax = 2'd3;
@@ -488,12 +488,16 @@ module rx_train (
                 timer_d = 16'd0;
                 kept_d = 1'b1;
               end else begin
-                // closed at the lock point: a kick, and the loop acquires again through Centre
-                cdr_kick_o = 1'b1;
-                kicks_d = kicks_q + 2'd1;
-                state_d = StCentre;
-                timer_d = 16'd0;
-                if (kicks_q == KickMax) fail_d = 1'b1;
+                // closed at the lock point: a kick, and the loop acquires again through Centre;
+                // after KickMax kicks, Settle fails
+                if (kicks_q == KickMax) begin
+                  fail_d = 1'b1;
+                end else begin
+                  cdr_kick_o = 1'b1;
+                  kicks_d = kicks_q + 2'd1;
+                  state_d = StCentre;
+                  timer_d = 16'd0;
+                end
               end
             end
           end
