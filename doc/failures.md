@@ -28,6 +28,19 @@ blocks last.
 - **The vcm ladder took 1.1 us to settle.** Cause: a 2 uA ladder is a 70 kohm source behind
   rx_term's 4 pF. Fix: 6.25 uA (23 kohm), with a 48-fin PMOS switch so the vcm error stays under
   1.2 mV.
+- **+3.1% unit current at ff, 0.665 V, 125 C (crossed corners).** Cause: the nb loops' OTA
+  mirrors, single devices with the line (0.32 V) and the diodes (0.25 V) at different drains,
+  gave 7 mV of offset at 125 C, and the replica's drain fell to 0.14 V. Fix: each mirror a
+  stack of two devices on one gate (self-cascode): 1.5%.
+- **That stack's inner nodes, left without wire load, aborted tb_bias's transient at the cold
+  corners** ("Timestep too small" at the enable step). Fix: {cwire} on every new node, as on
+  every local net.
+- **The nb_ctle unit widened to 48 fins (rx_ctle's tails) read +3.4% at ff, 0.665 V, 125 C,
+  and 1.26 uA with en=0 there (limit 1 uA).** Cause: a unit in weak inversion moves more with
+  its drain, and the 96-fin replica leaked 0.44 uA. A PMOS header on the replica's resistor
+  left 1.23 uA (both devices at zero gate drive, so no stack effect) and aborted the transient
+  at ss -40 C. Fix: an NMOS switch on en in the replica's drain and Rb from 1.1k to 0.5k: -2.0
+  to +1.6%, 0.86 uA.
 
 ## rx_ctle
 
@@ -43,6 +56,24 @@ blocks last.
 - **Operating point failed at ss -40 C with 16 instances.** Cause: BSIM-CMG thermal nodes
   (shmod=0) flagged singular, and the placeholder bias's steep loop. Fix: `.options pivtol=1e-20
   pivrel=1e-5` in the bench.
+- **Boost 7.6 dB at ss, 0.665 V, 125 C with R and C at -15% (9 dB; crossed corners).** Cause:
+  each tail (40 units of 4 fins, 0.95 mA at a 0.18 V drain there) had 0.7 kohm of output
+  resistance, in parallel with Rs/2 = 340 ohm: the degeneration, and with it the boost, fell
+  most where R is low. Fix: 48-fin tail units (weak inversion; 8 fins gave 8.3 dB, 16 gave
+  9.4) and an lvt pair of higher gm/I: 12.1 dB.
+- **Compression 7.0% at ff, 0.665 V, 125 C with R +15% (5%).** Cause: the slvt pair went into
+  triode at the +125 mV peak (0.08 V of drain, its gate 0.2 V above it, its threshold low at
+  125 C). Fix: an lvt pair, Rs 900 (less output swing) and RL 228 (a higher output common
+  mode): 4.5%.
+- **The lvt pair expanded the gain 8.5-11% at ss -40 C (320 fins).** Cause: its larger Vgs put
+  the sources low and the tails into triode at the -125 mV peak. Fix: 560 fins and the wide tail
+  units: 3.0% (R +15%), 4.6% (R -15%); 480 fins read 5.9% there, 640 read 4.8% at ff 125 C.
+- **With 64-fin tail units code 0 did not fall 3 dB below its DC gain by 80 GHz**, so tb_ctle
+  printed no bandwidth (the tails' drain capacitance lifts code 0). Fix: 48 fins and the ac
+  sweep to 300 GHz (55-108 GHz).
+- **tb_ctle aborted at tt, 0.665 V, -40 C (compression ramp's first point, -0.3 V) and at ss,
+  0.735 V, -40 C, R 1.0 (first operating point)**: "Timestep too small", node ibias. Fix: .nodeset
+  guesses on the bias lines, and the ramp from zero outward in two halves.
 
 ## rx_slicer
 
@@ -150,6 +181,12 @@ blocks last.
 - **tb_vga printed no bandwidth at ff_0v735_m40c**: codes 0-2 had not fallen 3 dB by the
   sweep's end, 100 GHz (code 0: -2.3 dB there; the shunts lower its DC gain, not its
   high-frequency gain). Fix: the ac sweep runs to 300 GHz (code 0: 114 GHz).
+- **Output common mode 22-35 mV off at 125 C with tt and ff devices (20; crossed corners).**
+  Cause: there the main tails carry nearly the loads' current and the loop's gate ca must fall
+  to 0.3 V, but the OTA's lvt pair held its tail node near 0.22 V, so its output device went
+  into triode and the loop's gain collapsed. A stacked PMOS mirror alone: 33.2 to 31.6 mV. Fix:
+  an rvt pair (its tail node lower) with the stacked mirror: 18.1 mV at tt, 0.735 V, 125 C,
+  R +15%.
 
 ## rx_demux
 
@@ -212,6 +249,41 @@ blocks last.
   at each such pair, twice an edge. Fix: the clock sources are written to 13 digits, so the two
   are one breakpoint: 1.08 against 1.77 CPU s a bit on the same 4 ns run, waveforms equal within
   0.5 mV. (ngspice's `minbreak` option did not merge them.)
+
+## The lane bench with the logic's codes and the draw (bench/lane.py)
+
+Runs: `python3 bench/lane.py --standalone CORNER` on clean clones (the commit named), on a
+machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high.
+
+- **70 errors in 512 symbols at tt with every pooled eye open at the sampled instant**
+  (3b8a2d9, rtl/ before 2f0353a: eyes 51.4, 53.9 and 50.6 mV at the clk pin's 50% point plus
+  t_ap). Causes: rx_logic locked 18 steps (0.28 UI) before the eye's centre on the model and
+  on the transistors alike (model_centre_offset_steps 18), where the eye's slopes are steep;
+  and the slicers decide about 4 steps before that instant on the data's large swings (their
+  decisions split the samples by one threshold each with 9 exceptions 4 steps earlier, 78 at
+  the instant; t_ap is a 20 mV step's, 3.1 ps, while the fit's 300 mV steps centre at -1.0 ps).
+  The outer levels after the opposite outer level read one level inward (0->3: 21, 3->0: 25).
+  Fixed by the CDR's change (2f0353a): at 468f3d3 no error at tt. The model's instant for
+  large inputs stays the model's to take up (reviews L3, L5).
+- **The eye width at tt fell to 0.25 UI** (same run): at boost 6, gain 9 the high eye nearly
+  closed 12 to 22 steps after the instant (-3 mV at its lowest), so its span about the
+  instant was -4..+12 steps. Boost and gain came from the training on the model, which followed
+  its lock point; at 468f3d3 (boost 2, gain 13) 0.719 UI.
+- **The error slicer's threshold was bracketed only within 37 mV at the clock edge plus t_ap**
+  (same run: its decisions overlapped from -84.9 to -48.2 mV). Cause: as above, the slicers
+  decide earlier than that instant. Fix: the bracket is read where the thirteen slicers'
+  decisions split their samples best: 1.9 mV wide there (-4 steps), and 1.5 and 2.3 mV at
+  468f3d3 at tt and ss_0v665_m40c.
+- **13 errors in 512 at ss_0v665_m40c, all of slicer 0 reading a level-0 symbol high**
+  (468f3d3). Cause: after a low decision the slicers' q does not hold low through the clock's
+  low half: q0 rose to 0.27-0.30 V 200 ps after its edge, q3 to 0.27 V (a 10.9 ns rerun of run
+  A's deck saving q0, q3 and the latch's xs, ys: ys had pulled q low and let go in precharge),
+  and the demux read q0 high there. The SR latch holds q high through a 1-fin pmos but holds it
+  low through nothing once ys falls. Not fixed: the slicer's (architecture: "q holds a whole
+  250 ps cycle").
+- **Kickback over 2 mV under the draw with the logic's codes**: 2.18 mV at tt (boost 2, gain 13)
+  and 2.99 mV at ss_0v665_m40c (boost 2, gain 6), 468f3d3, against 0.81 and 1.19 with no draw
+  at the old method's codes (README). Not fixed (review R8: the slicers' and the VGA's).
 
 ## Logic: rx_deser, rx_prbs, rx_regs
 
@@ -518,6 +590,47 @@ all` on the tree of commit 47b64b3, the harness built with `+define+TB_MODEL_RX_
   errors); every jitter point fails (8,331 to 179,195). Acquisition at gain 6 instead of 8
   trained 1 dB there (3,964 errors) but cost 6 dB at tt (744,246 errors) and the drift row at
   ss (59,296): not kept. Not fixed.
+- **rx_logic slipped or locked at an edge of the eye at most rows** (rtl at 9631848, fit
+  file of the tt point from `python3 model/fit.py --standalone tt_0v70_25c --points all` at
+  13:49 UTC, `python3 bench/model_run.py --vdd 0.70`: 3 to 715,977 errors at 1 to 7 dB, 5 dB
+  timed out in Settle, 89,209 to 126,234 errors from 0.16 to 4 MHz, 778 at 100 MHz). Causes,
+  each seen on the model: (1) sign-sign Mueller-Muller locks where the vertical opening peaks,
+  10 to 15 steps from one edge of the eye on this channel, either edge depending on loss and
+  boost; away from that point the detector's mean saturates at about one vote a symbol, so a
+  vote bias cannot move the lock point far where the mean is flat; (2) over a UI the votes
+  do not average to zero, so a loop that slips with an integral path larger than its
+  proportional pull rotates on, its integrator wound to the clamp; (3) at boost 8, the old
+  acquisition code, the eye at 1 dB is 19 mV; (4) the boost search jumped three codes at a
+  time, and a jump moved the lock point half a UI into the closed part between two eyes,
+  where the loop stayed (scores of closed eyes); (5) the tracking loop's integral path (1/4096
+  step a word a vote, clamp 0.31) could not follow the mask's SJ at 0.64 MHz. Fix (rtl at
+  3349df9): acquisition at boost 3 (open at every loss at tt); the boost search a walk of one
+  code a step down from 3 and up from 4, each code scored by two eye probes (the phase code
+  10 steps after and before the lock point, the loop's votes held, levels held, the count of
+  the error slicer's symbols outside +-3/8 of a level spacing, the worse probe's), the middle
+  of equally scored codes; the integrator held in the searches; a check of the eye at the
+  lock point after Settle with a half-UI kick on a closed eye; in rx_cdr a runaway check
+  (0.5 steps a word over 1024 words) that returns the integrator to its last quiet value, a
+  first-order pull-in for 512 words after enable or a runaway, the integral range 0.41 steps
+  a word in acquisition and 1.125 in tracking, and two tracking gears chosen by the
+  frequency's swing over 256-word windows. Result (same fit and command, rtl at 3349df9):
+  0 errors in 10^6 symbols at every loss from 1 to 7 dB, at 9.6 MHz and in the drift run;
+  unmet: 9,816 errors at 0.16 MHz (the low gear slips before the first gear decision), slips
+  at 0.64, 1.6 and 4 MHz (740,962, 120,560, 66,970 errors: the one error slicer gives about
+  1.5 votes a word, and a loop that follows 1.5 UI at 640 kHz wanders 0.2 to 0.3 UI p-p in
+  tb_rx_cdr's stand-in), 27,854 at 24 MHz and 2,107 at 100 MHz (boost 2 and 4 trained, the
+  lock point 10 and 11 steps from the eye's centre, which leaves less than the SJ's 6.4 steps
+  plus RJ on the near side).
+- **A lock-point bias learned from the probes broke two loss rows** (rtl at 3349df9 with
+  rx_train's CentreMargin 3 instead of 16, same fit and command): the bias, tried and kept
+  when its worse probe was no worse, cut the 24 and 100 MHz errors to 17 and 0 but gave
+  67,553 errors at 2 dB and 137,693 at 5 dB, where the detector's mean is flat on one side and
+  one bias unit moved the lock point 10 or more steps. Not fixed: the bias acts only on an
+  imbalance of more than 16 of 128 probe samples, which no row at tt shows.
+- **The CDR's wander on the model is above R1's 0.06 UI p-p** at tt without SJ (rtl at
+  3349df9, same fit and command): 0.066 to 0.14 UI p-p at 1, 3, 4, 6 and 7 dB, 0.24 and 0.47
+  at 5 and 2 dB (a few large moves after training), against 0.046 to 0.053 in tb_rx_cdr's
+  stand-in. Not fixed.
 
 ## The logic's size and its word-clock timing (rtl/)
 
@@ -669,14 +782,16 @@ jobs (load 5 to 8 on 8 cores), so CPU seconds read high.
 Runs: one slicer with the lane's input network at tt_0v70_25c, the threshold of the 41st
 decision after 40 of a pattern against a first decision from rest (build/work/slicer2/mem/).
 
-- **The threshold's step rose 9.3% within 40 decisions** (m=32: 97.6 mV from rest, 106.7 mV
-  after 40 alternating decisions; the DAC's output 92.4 mV). Cause: at each evaluation the
+- **The threshold's step rose 7.4% within 40 decisions** (m=32: 97.6 mV from rest, 104.9 mV
+  after 40 decisions alternating about zero; the DAC's output 92.4 mV). Cause: at each evaluation the
   channel forming under the side pair's gates drew charge from gp and gn, which held 20 fF
   each behind the DAC's 133 kohm, against the input pair's 250 fF coupling capacitors: gp and
   gn dipped 65 mV, the input pair's gates 5 mV, and clocking raised gp/gn's common mode at the
   decision by about 2.4 mV a cycle to about +30 mV, so the side pair took more of the tail.
-  The offset bench and tb_slicer read one decision from rest and so a step 9% below the
+  The offset bench and tb_slicer read one decision from rest and so a step 7% below the
   lane's. Fix: 250 fF from each of gp and gn to vss (94 fF between them removed): 92.49 mV
-  from rest, 93.49 after 40 decisions; the threshold is the DAC's output within 0.1%.
+  from rest and after 40 decisions; the threshold is the DAC's output within 0.1%.
 - **Not fixed: the inputs' coupling droops with the data's mean.** 40 decisions of one level
-  (10 ns at 50 mV) moved the m=0 threshold by +0.9 and -1.0 mV (250 fF, 2 Mohm: 0.5 us).
+  (10 ns at 50 mV) moved the m=0 threshold by +0.9 and -1.0 mV (250 fF, 2 Mohm: 0.5 us); data
+  alternating about a +94 mV threshold (mean +94 mV) moved it by 1.9 mV in 10 ns and 9 mV in
+  50 ns.
