@@ -590,47 +590,6 @@ all` on the tree of commit 47b64b3, the harness built with `+define+TB_MODEL_RX_
   errors); every jitter point fails (8,331 to 179,195). Acquisition at gain 6 instead of 8
   trained 1 dB there (3,964 errors) but cost 6 dB at tt (744,246 errors) and the drift row at
   ss (59,296): not kept. Not fixed.
-- **rx_logic slipped or locked at an edge of the eye at most rows** (rtl at 9631848, fit
-  file of the tt point from `python3 model/fit.py --standalone tt_0v70_25c --points all` at
-  13:49 UTC, `python3 bench/model_run.py --vdd 0.70`: 3 to 715,977 errors at 1 to 7 dB, 5 dB
-  timed out in Settle, 89,209 to 126,234 errors from 0.16 to 4 MHz, 778 at 100 MHz). Causes,
-  each seen on the model: (1) sign-sign Mueller-Muller locks where the vertical opening peaks,
-  10 to 15 steps from one edge of the eye on this channel, either edge depending on loss and
-  boost; away from that point the detector's mean saturates at about one vote a symbol, so a
-  vote bias cannot move the lock point far where the mean is flat; (2) over a UI the votes
-  do not average to zero, so a loop that slips with an integral path larger than its
-  proportional pull rotates on, its integrator wound to the clamp; (3) at boost 8, the old
-  acquisition code, the eye at 1 dB is 19 mV; (4) the boost search jumped three codes at a
-  time, and a jump moved the lock point half a UI into the closed part between two eyes,
-  where the loop stayed (scores of closed eyes); (5) the tracking loop's integral path (1/4096
-  step a word a vote, clamp 0.31) could not follow the mask's SJ at 0.64 MHz. Fix (rtl at
-  3349df9): acquisition at boost 3 (open at every loss at tt); the boost search a walk of one
-  code a step down from 3 and up from 4, each code scored by two eye probes (the phase code
-  10 steps after and before the lock point, the loop's votes held, levels held, the count of
-  the error slicer's symbols outside +-3/8 of a level spacing, the worse probe's), the middle
-  of equally scored codes; the integrator held in the searches; a check of the eye at the
-  lock point after Settle with a half-UI kick on a closed eye; in rx_cdr a runaway check
-  (0.5 steps a word over 1024 words) that returns the integrator to its last quiet value, a
-  first-order pull-in for 512 words after enable or a runaway, the integral range 0.41 steps
-  a word in acquisition and 1.125 in tracking, and two tracking gears chosen by the
-  frequency's swing over 256-word windows. Result (same fit and command, rtl at 3349df9):
-  0 errors in 10^6 symbols at every loss from 1 to 7 dB, at 9.6 MHz and in the drift run;
-  unmet: 9,816 errors at 0.16 MHz (the low gear slips before the first gear decision), slips
-  at 0.64, 1.6 and 4 MHz (740,962, 120,560, 66,970 errors: the one error slicer gives about
-  1.5 votes a word, and a loop that follows 1.5 UI at 640 kHz wanders 0.2 to 0.3 UI p-p in
-  tb_rx_cdr's stand-in), 27,854 at 24 MHz and 2,107 at 100 MHz (boost 2 and 4 trained, the
-  lock point 10 and 11 steps from the eye's centre, which leaves less than the SJ's 6.4 steps
-  plus RJ on the near side).
-- **A lock-point bias learned from the probes broke two loss rows** (rtl at 3349df9 with
-  rx_train's CentreMargin 3 instead of 16, same fit and command): the bias, tried and kept
-  when its worse probe was no worse, cut the 24 and 100 MHz errors to 17 and 0 but gave
-  67,553 errors at 2 dB and 137,693 at 5 dB, where the detector's mean is flat on one side and
-  one bias unit moved the lock point 10 or more steps. Not fixed: the bias acts only on an
-  imbalance of more than 16 of 128 probe samples, which no row at tt shows.
-- **The CDR's wander on the model is above R1's 0.06 UI p-p** at tt without SJ (rtl at
-  3349df9, same fit and command): 0.066 to 0.14 UI p-p at 1, 3, 4, 6 and 7 dB, 0.24 and 0.47
-  at 5 and 2 dB (a few large moves after training), against 0.046 to 0.053 in tb_rx_cdr's
-  stand-in. Not fixed.
 
 ## The logic's size and its word-clock timing (rtl/)
 
