@@ -23,10 +23,11 @@
 * high-impedance node, the line, which may then sit anywhere from 0.1 V to vdd - 0.1 V): a
 * simple five-transistor OTA left its output PMOS 0.08 V of drain at ss 125 C and missed by
 * 5%. Each of its mirrors is a stack of two devices on one gate (a self-cascode), so that
-* the line's 0.3-0.37 V and the diodes' 0.25-0.3 V no longer meet the mirrors' drains: with
-* single devices, their drain-induced mismatch at 125 C was a 7 mV offset and +3.1% on a unit
-* (ff, 0.665 V, 125 C). The vr line sits lower, so vr uses the five-transistor OTA. Each line's decap is its
-* loop's dominant pole (the compensation) and holds the line against kickback.
+* the line (0.18-0.26 V for nb_ctle's wide units, 0.32-0.37 V for nb_vga) and the diodes
+* (0.25-0.3 V) no longer set the mirrors' ratios: with single devices, their drain-induced
+* mismatch at 125 C was a 7 mV offset and +3.1% on a unit (ff, 0.665 V, 125 C). The vr line
+* sits lower, so vr uses the five-transistor OTA. Each line's decap is its loop's dominant
+* pole (the compensation) and holds the line against kickback.
 * Reference: the bench sinks 100 uA out of ibias through the diode N3; PMOS mirrors at the
 * same 5 uA a fin take 10 uA for each OTA tail.
 * en=0: pg is cut from ibias and pulled to vdd (OTA tails off), the lines are pulled to vss

@@ -11,14 +11,15 @@
 * peak and stay saturated (an slvt pair went into triode there: 7% compression at ff, 0.665 V,
 * 125 C, R +15%).
 * Boost: bit i puts Cip - switch - Cin between the sources (Ci = 2^i * 40 fF per side, b0 the
-* LSB), which pulls the zero 1/(pi*Rs*C) down to 0.7 GHz at code 15 and raises the 8 GHz gain over DC;
-* the DC gain does not move with the code. Peaking at 8 GHz: about 0 dB at code 0, 12 to 15 dB
-* at code 15 over the corners and the crossings. Linear steps of C give steps in dB that shrink with the code
-* (about 2 dB from code 0 to 1, 0.1 dB from 14 to 15): monotonic, finest at high boost.
+* LSB), which pulls the zero 1/(pi*Rs*C) down to 0.6 GHz at code 15 and raises the 8 GHz gain
+* over DC; the DC gain does not move with the code. Peaking at 8 GHz: about 0 dB at code 0, 12
+* to 15 dB at code 15 over the corners and the crossings. Linear steps of C give steps in dB
+* that shrink with the code (about 2 dB from code 0 to 1, 0.1 dB from 14 to 15): monotonic,
+* finest at high boost.
 * Output common mode: RL carries 40 units, so RL = R_u/40 would drop exactly vdd - vcm if each
 * tail unit carried I_u. The units here sit at a 0.16 to 0.25 V drain, not the 0.15 V of the
 * reference, and carry more, so RL is 9% below R_u/40: the output common mode then sits from
-* about 13 mV above vcm (ss, -40 C) to 5 mV below (ff, 125 C) over corners and rspread
+* about 16 mV above vcm (ss, -40 C, R -15%) to 8 mV below over corners, crossings and rspread
 * (review R11); a higher output common mode also gives the pair its drain at 125 C.
 * en=0 opens the bias transmission gate and pulls the tail gates to vss: leakage only (40 nA at tt).
 .include komrix_common.inc
@@ -30,20 +31,20 @@ RLn vdd outn {228*rspread}
 * --- input pair: lvt, 560 fins (1.5 uA a fin at tt, weak inversion: gm/I about 20 /V); its
 * threshold keeps it saturated with the gate 0.2 V above the drain at 125 C, and its width
 * puts the sources at 0.16 V (ss, -40 C, R -15%) to 0.25 V (ff, 125 C), the window between the
-* tails' floor at the -125 mV input peak and the pair's at the +125 mV peak (480 fins: 5.9%
-* compression at ss -40 C, R -15%; 640: 4.8% at ff 125 C, R +15%)
+* tails' floor at the -125 mV input peak and the pair's at the +125 mV peak (with 32-fin units:
+* 480 fins read 6.9% compression at ss -40 C, R -15%; 640 read 4.8% at ff 125 C, R +15%)
 N1 outn inp sp vss nmos_lvt l=20n nfin=560 delvtrand={dvt(560)}
 N2 outp inn sn vss nmos_lvt l=20n nfin=560 delvtrand={dvt(560)}
 * --- tails: 40 contract units (nfin=48 each) per side: 0.85 mA a side at tt (40 x 21 uA); at
 * 4 fins a unit their output resistance (0.7 kohm at ss 125 C, R -15%) halved the
 * degeneration and the boost read 7.6 dB; 48 fins hold it to a 0.07 V drain at the input peak
-* (16 fins: 6.9% compression at ss -40 C, R -15%). Their drain capacitance at the sources
+* (32 fins: 5.4% compression at ss -40 C, R -15%). Their drain capacitance at the sources
 * adds a little peaking at code 0 (bandwidth above 50 GHz)
 N3 sp nbl vss vss nmos_lvt l=20n nfin=1920 delvtrand={dvt(1920)}
 N4 sn nbl vss vss nmos_lvt l=20n nfin=1920 delvtrand={dvt(1920)}
-* --- degeneration: DC gain about -5 dB; 900 rather than 800 takes 0.1 V off the output swing at
-* 0.5 Vppd in, which the pair needs at 125 C (6.1% compression at ff 125 C, R +15%, with 800),
-* and more swings the sources further onto the tails (5.9% at ss -40 C, R -15%, with 950)
+* --- degeneration: DC gain -4.8 to -5.8 dB; more Rs takes output swing off the pair's drain at
+* 0.5 Vppd in, which it needs at 125 C (with 32-fin units and 480 fins, 800 read 6.1% at ff
+* 125 C, R +15%), and swings the sources further onto the tails (950: 5.9% at ss -40 C, R -15%)
 Rs sp sn {900*rspread}
 * --- boost: per side Ci = 2^i * 40 fF; each switch sized with its Ci (about 5.2k/fin on at
 * Vgs = vdd, so R_sw*Ci is the same for every bit, its pole near 60 GHz); 100k to vss holds
