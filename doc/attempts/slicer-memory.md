@@ -8,14 +8,15 @@ mode rises about 0.85 mV a decision.
 Runs: one slicer of analog/rx_slicer.sp (commit 217fba6) with the lane's input network (150 ohm
 and 22 fF a side, common mode 5/7 vdd), the clock at 4 GHz, tt_0v70_25c. A probe deck reads the
 nodes before each rising edge; a second deck finds the threshold (seven trials, +-0.06 mV) at
-the 41st decision after 40 decisions of a pattern, each pattern level 50 mV either side of the
-threshold, against the threshold of a first decision from rest. Decks and drivers:
-build/work/slicer2/mem/ (not committed).
+the 41st decision after 40 decisions of a pattern, against the threshold of a first decision
+from rest. Patterns: "alternating about the threshold" (levels 50 mV either side of it),
+"alternating about zero" (levels +-(|threshold| + 50 mV), the data's mean at zero as in the
+lane), 40 ones, 40 zeros. Decks and drivers: build/work/slicer2/mem/ (not committed).
 
-| Code | From rest | After 40 alternating | After 40 ones | After 40 zeros |
-|---|---|---|---|---|
-| s=0, m=0 | 0.332 mV | 0.332 mV | 1.207 mV | -0.668 mV |
-| s=0, m=32 | 97.62 mV | 106.74 mV | | |
+| Code | From rest | Alternating about zero | Alternating about the threshold | 40 ones | 40 zeros |
+|---|---|---|---|---|---|
+| s=0, m=0 | 0.332 mV | | 0.332 mV | 1.207 mV | -0.668 mV |
+| s=0, m=32 | 97.62 mV | 104.87 mV (+7.4%) | 106.74 mV | | |
 
 Two mechanisms, told apart by those runs:
 
@@ -25,36 +26,40 @@ Two mechanisms, told apart by those runs:
    behind the DAC's 133 kohm. They dipped about 65 mV during each evaluation, the input pair's
    gates (250 fF to their driven inputs) about 5 mV. Clocking from rest raised the gates'
    common mode at the decision by about 2.4 mV a cycle (time constant 2.7 ns) towards about
-   +30 mV, the same for every pattern (0.46675 V after alternating data, ones or zeros). The
-   side pair then took more of the shared tail at the decision, and the threshold's step rose
-   with it: +9.3% at m=32 within 40 decisions, so a bench that reads one decision from rest
-   (the offset bench, tb_slicer) reads a step 9% below the one the lane runs with. Against the
-   DAC's own output (92.4 mV at m=32) the threshold read 5.6% high from rest and 15.5% high
-   after clocking, where the design (review L1) makes it equal.
-2. **The input coupling's droop.** The slicer's inputs are AC-coupled (250 fF, 2 Mohm: 0.5 us);
-   40 decisions of one level (10 ns at +50 mV) move the pair's gates by 50 mV x 10 ns / 0.5 us
-   = 1 mV, as read (+0.88 mV after ones, -1.00 mV after zeros). This follows the data's mean,
-   not the decisions; PRBS7Q's mean over its 127 symbols is zero.
+   +30 mV, the same for every pattern. The side pair then took more of the shared tail at the
+   decision, and the threshold's step rose with it: +7.4% at m=32 within 40 decisions of
+   zero-mean data, so a bench that reads one decision from rest (the offset bench, tb_slicer)
+   reads a step 7% below the one the lane runs with. Against the DAC's own output (92.4 mV at
+   m=32) the threshold read 5.6% high from rest and 13% high after clocking, where the design
+   (review L1) makes it equal.
+2. **The input coupling's droop.** The slicer's inputs are AC-coupled (250 fF, 2 Mohm: 0.5 us):
+   they pass the data's changes and lose its mean. 40 decisions of one level (10 ns at +50 mV)
+   move the pair's gates by 50 mV x 10 ns / 0.5 us = 1 mV, as read (+0.88 mV after ones, -1.00
+   mV after zeros); a pattern alternating about a +94 mV threshold has a +94 mV mean and adds
+   1.9 mV in 10 ns (the last column's difference from the one before). In the lane the data's
+   mean is zero over PRBS7Q's 127 symbols; patterns with long runs move it.
 
 ## Attempt 1: the side pair's gates on the input pair's capacitance
 
-Change: Cgp and Cgn 20 fF -> 250 fF to vss, equal to the input pair's coupling capacitors; Cgd
-(94 fF between gp and gn) removed. The DAC's output then has a time constant of 33 ns,
-differential and common mode alike.
+Change (commit 3508558): Cgp and Cgn 20 fF -> 250 fF to vss, equal to the input pair's coupling
+capacitors; Cgd (94 fF between gp and gn) removed. The DAC's output then has a time constant of
+33 ns, differential and common mode alike.
 
-| Code s=0, m=32, tt | From rest | After 40 alternating |
-|---|---|---|
-| before | 97.62 mV | 106.74 mV (+9.3%) |
-| attempt 1 | 92.49 mV | 93.49 mV (+1.1%) |
+| s=0, m=32, tt | From rest | 40 decisions about zero | 200 decisions about zero |
+|---|---|---|---|
+| before (217fba6) | 97.62 mV | 104.87 mV (+7.4%) | |
+| attempt 1 (3508558) | 92.49 mV | 92.49 mV (0.0%) | 92.56 mV (+0.07%, six trials: +-0.13 mV) |
 
-The threshold now equals the DAC's output (92.52 mV) from rest, and moves by 1.1% after 40
-decisions (the gates' dip is a tenth of what it was, 6.4 mV). The droop of the input coupling
-(mechanism 2) is the coupling's, not the DAC's, and stays. Block rows with this change, each
-bench at each corner: see the report of the issue "Logic, model and corners" (parts 1 and 4)
-and the datasheet's slicer section; the offset bench under the four draws at ss_0v665_m40c:
-trimmed 2.08 mV, step 3.55 mV, threshold error at +-100 mV 5.7 mV (9.0 before), LSB match
-3.79% (4.22 before).
+The threshold now equals the DAC's output (92.52 mV) from rest and after 40 and 200 decisions
+(50 ns, one and a half of the DAC's time constants); the gates' common mode at the decision
+rose 0.9 mV in 40 decisions and 2.7 mV in 200 (against about 30 mV before). The droop of the input coupling (mechanism 2) is the coupling's, not the
+DAC's, and stays.
 
-Status: mechanism 1 mended by a factor of eight. What is left is the input coupling's droop,
-1 mV after 10 ns of one level; a pattern with long runs (PRBS13Q, the stress pattern) moves
-the thresholds by that much and more, which only the coupling's time constant changes.
+Block rows with this change, each bench at each corner (`signoff sim signoff/komrix.toml BENCH
+--corner C`, BENCH tb_slicer, tb_slicer_code, offset; build/work/slicer2/ver_*): every row met
+that was met before; slicer_lsb 2.76-2.91 mV (2.88-3.25 before), slicer_range 351-362 mV,
+slicer_code_stray 0.17-0.36 LSB, slicer_lsb_drift 5.2-9.4% (5.2-11.2 before; unmet, pending);
+offset under the four draws: trimmed 1.9-3.4 mV, trim_step 3.4-3.9 mV, LSB match 3.5-4.5%
+(unmet, pending), threshold error at +-100 mV 6.1-11.9 mV.
+
+Status: mechanism 1 mended. What is left is the input coupling's droop with the data's mean.
