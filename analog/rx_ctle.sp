@@ -21,14 +21,17 @@
 * reference, and carry more, so RL is 9% below R_u/40: the output common mode then sits from
 * about 16 mV above vcm (ss, -40 C, R -15%) to 8 mV below over corners, crossings and rspread
 * (review R11); a higher output common mode also gives the pair its drain at 125 C.
-* en=0 opens the bias transmission gate and pulls the tail gates to vss: leakage only (40 nA at tt).
+* en=0 opens the bias transmission gate and pulls the tail gates to vss: leakage only (0.43 uA
+* at tt, 17 uA at ff, 0.665 V, 125 C, R -15%: the wide tails).
+* Input: 12 fF a side at code 0, 33 fF at code 15 (8 GHz, tt; the lvt pair's gate, whose
+* source the boost holds still at code 15), on the pad's 150 fF.
 .include komrix_common.inc
 .subckt rx_ctle inp inn outp outn b0 b1 b2 b3 nb en vdd vss
 * --- loads: R_u/40 = 250 ohm less 9% for the tails' drain-voltage excess and to lift the
 * pair's drain at 125 C (at 240 the output sat 14 mV below vcm at ff 125 C, R +15%)
 RLp vdd outp {228*rspread}
 RLn vdd outn {228*rspread}
-* --- input pair: lvt, 560 fins (1.5 uA a fin at tt, weak inversion: gm/I about 20 /V); its
+* --- input pair: lvt, 560 fins (1.5 uA a fin at tt, weak inversion: gm/I about 24 /V); its
 * threshold keeps it saturated with the gate 0.2 V above the drain at 125 C, and its width
 * puts the sources at 0.16 V (ss, -40 C, R -15%) to 0.25 V (ff, 125 C), the window between the
 * tails' floor at the -125 mV input peak and the pair's at the +125 mV peak (with 32-fin units:
