@@ -25,7 +25,9 @@
 *   which carry the last 20 units or so a side. The loads then carry 1.2 (vdd - vcm)/RL at
 *   every code, corner and rspread; the swing still scales as V/R. The loop's residue is the
 *   OTA's systematic offset (2-7 mV) and, with zero=1, the tails' excess current at their
-*   higher drain, which the loop can only take back to zero extra units.
+*   higher drain, which the loop can only take back to zero extra units; at 125 C with tt or ff
+*   devices, where ca must fall to 0.3 V, the OTA's finite gain adds to it (worst 18 mV of the
+*   20, tt, 0.735 V, 125 C, R +15%).
 * - Gain: four differential shunts between outp and outn, each two resistors with a PMOS switch
 *   at its middle (a virtual ground for the signal, at the output common mode, so the switch
 *   sees Vsg near 0.46 V and its capacitance stays behind its resistors). Bit gK = 0 closes
@@ -45,9 +47,9 @@
 * - en=0: every tail gate to vss (pair, common-mode tails, OTA; the OTA's mirror held off),
 *   the divider opened: no current but leakage; the outputs rise to vdd.
 * Measured (bench/tb_vga.sp, `signoff sim signoff/komrix.toml tb_vga --corner tt_0v70_25c`):
-* gain -1.26 to +5.82 dB, steps <= 0.70 dB, bandwidth >= 23.7 GHz, peaking 0.75 dB, compression
-* 2.2% at code 15, output common mode 456 mV (vcm - 43 mV), 2.75 mW, input 27.4 fF a side;
-* 27 transistors.
+* gain -1.28 to +5.81 dB, steps <= 0.70 dB, bandwidth >= 23.8 GHz, peaking 0.76 dB, compression
+* 2.2% at code 15, output common mode 457 mV (vcm - 42 mV), 2.74 mW, input 27.4 fF a side;
+* 29 transistors.
 .include komrix_common.inc
 .subckt rx_vga inp inn outp outn g0 g1 g2 g3 zero nb en vdd vss
 * ---- loads: 96 units a side drop 1.2 (vdd - vcm): 125 ohm = 1.2 x 10k / 96; with the 68 fF of
