@@ -5,9 +5,17 @@
 * vss (the VGA's output network). The slicer's inputs are AC-coupled (its pairs sit at its
 * own 5/7 vdd whatever the inputs' common mode), so the bench drives its common mode from an
 * ideal source rather than from the 38 transistors of rx_bias, which would add near as many
-* devices as the slicer's own 45 to every step; lsb_cm60_pct shows the common mode's reach.
-* q/qb carry 1.5 fF (demux input and route). The slicer has its own supply source (Vsl), so
-* the energy figure is the slicer's alone. No mismatch (the offset bench draws it).
+* devices as the slicer's own to every step; lsb_cm60_pct shows the common mode's reach.
+* q and qb carry what the lane gives them (analog/rx_lane.sp, analog/rx_demux.sp): qb its wire
+* load {cwire}; q its wire load and the demux's input as a phase-0 slicer sees it, two 1-fin
+* transmission gates (the demux's E and L stages), each opened in alternate cycles from 125
+* to 187.5 ps after the slicer's clock edge plus 40 ps of pulse path (the demux's 20 to 45 ps
+* over the corners), onto a node that holds the output latch's 1/1-fin data pair and {cwire}.
+* Each node holds the decision of two cycles earlier, so when the data change the opening
+* gate shares the opposite level's charge with q: a grounded 1.5 fF on q hid that, and q
+* then held low on its own node only (the lane at ss_0v665_m40c: q rose to 0.27-0.30 V).
+* The slicer has its own supply source (Vsl), so the energy figure is the slicer's, the
+* demux input's charge included. No mismatch (the offset bench draws it).
 *
 * Figures (each printed once; a group whose search or measure failed prints nothing, and the
 * deck then ends with "tb_slicer: FAILED", which the sign-off reads as a missing figure).
@@ -40,7 +48,8 @@
 *   energy_fj        slicer supply energy a decision, m=33, s=0, data toggling at 4 GHz
 *   hold_ok          1 when q/qb stay within 10% of their rails through every whole cycle
 *                    of a 1,0,1,0,1,1,0,0 run (toggling and repeated data), read from 100 ps
-*                    after each edge
+*                    after each edge to 10 ps past the next; the demux's gates open on nodes
+*                    of the opposite level in the last three cycles (a 1 after 0, 0 after 1)
 *   aperture_ps      instant after the clk 50% point at which a 10 mV step about the m=32
 *                    threshold flips the decision: the small-signal sampling instant, the
 *                    model's t_ap (L5). The aperture searches drive the inputs stiffly (1 ohm,
@@ -120,9 +129,35 @@ Bm6 m6 0 V = v(vdd)*v(m601)
 
 * vr: unused by this slicer (its DAC takes vdd by resistor ratios); tied to vcm
 Xdut inp inn clk vcm s m0 m1 m2 m3 m4 m5 m6 q qb vdds 0 rx_slicer
-Cq q 0 1.5f
-Cqb qb 0 1.5f
-.ic v(q)=0
+Cwq q 0 {cwire}
+Cwqb qb 0 {cwire}
+* the demux's input on q: pulse lines from the clock's first 50% point (27.5 ps), E open
+* 192.5 to 255 ps, L 250 ps later, each every 500 ps (10 ps edges, scaled by the supply)
+Vpe pe01 0 PULSE(0 1 187.5p 10p 10p 52.5p 500p)
+Vpl pl01 0 PULSE(0 1 437.5p 10p 10p 52.5p 500p)
+Bpe cke 0 V = v(vdd)*v(pe01)
+Bpeb cbe 0 V = v(vdd)*(1 - v(pe01))
+Bpl ckl 0 V = v(vdd)*v(pl01)
+Bplb cbl 0 V = v(vdd)*(1 - v(pl01))
+Nte1 e cke q 0 nmos_lvt l=20n nfin=1
+Nte2 e cbe q vdd pmos_lvt l=20n nfin=1
+Nea ea e vdd vdd pmos_lvt l=20n nfin=1
+Neb eb e 0 0 nmos_lvt l=20n nfin=1
+Ntl1 l ckl q 0 nmos_lvt l=20n nfin=1
+Ntl2 l cbl q vdd pmos_lvt l=20n nfin=1
+Nla la l vdd vdd pmos_lvt l=20n nfin=1
+Nlb lb l 0 0 nmos_lvt l=20n nfin=1
+Cwe e 0 {cwire}
+Cwea ea 0 {cwire}
+Cweb eb 0 {cwire}
+Cwl l 0 {cwire}
+Cwla la 0 {cwire}
+Cwlb lb 0 {cwire}
+* e and l have no DC path while their gates are shut: 1 Gohm each for the operating point
+* (0.3 us with their ~0.3 fF, nothing within a run); the transients start them and q low
+Rle e 0 1G
+Rll l 0 1G
+.ic v(q)=0 v(e)=0 v(l)=0
 
 .control
 set num_threads=1
