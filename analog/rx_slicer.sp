@@ -2,8 +2,9 @@
 * (KOMRIX lane).
 *
 * Decision: q = 1 when v(inp) - v(inn) > (-1)^s * m * LSB + offset, m = m6..m0 (m0 LSB).
-* Precharge while clk is low, evaluate on clk's rising edge; the latch holds q/qb for the
-* whole 250 ps cycle.
+* Precharge while clk is low, evaluate on clk's rising edge; the latch, static in both
+* states, holds q/qb for the whole 250 ps cycle against the demux's input (charge shared
+* through its transmission gates, tb_slicer's hold_ok).
 *
 * Threshold (architecture, "Leaf blocks", rx_slicer; review L1): a side pair equal to the
 * input pair shares its tail. The input pair puts inp's current on dp and inn's on dn; the
@@ -46,7 +47,7 @@
 * Benches: a level reaches the pair as a step from the operating point (the coupling blocks
 * DC); a deck that starts with uic sets gp, gn (the DAC's values) and ap, an (vb) by .ic.
 *
-* Devices: 45 transistors (StrongARM 13, output inverters 4, latch 4, DAC inverters 14,
+* Devices: 47 transistors (StrongARM 13, output inverters 4, latch 6, DAC inverters 14,
 * sign 8 + its inverter 2). The clock pin drives the tail and the four precharge devices.
 .include komrix_common.inc
 .subckt rx_slicer inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdd vss
@@ -85,12 +86,16 @@ Nxin xs xo vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
 Nyip ys yo vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
 Nyin ys yo vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
 
-* ---- SR latch: xs pulls qb low (q=1), ys pulls q low (q=0); cross-coupled pmos restore
-* the other output and hold the high one; the low one holds on its own node for the cycle
-Nrq q ys vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}         $ reset: overpowers the 1-fin pmos
-Nsq qb xs vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}        $ set
-Nhq q qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}         $ hold q high while qb is low
-Nhb qb q vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+* ---- SR latch: xs pulls qb low (q=1), ys pulls q low (q=0); two cross-coupled inverters
+* hold both states for the whole cycle once xs and ys fall in precharge. q drives the demux's
+* 1-fin transmission gates, which open 125 ps after the edge onto latch nodes that may hold
+* the opposite level: q shares charge with them, and each keeper restores it within a few ps
+Nrq q ys vss vss nmos_lvt l=20n nfin=6 delvtrand={dvt(6)}         $ reset: 6 fins overpower the 4-fin keeper pmos (q falls within ~30 ps at 50 mV, ss)
+Nsq qb xs vss vss nmos_lvt l=20n nfin=6 delvtrand={dvt(6)}        $ set, as the reset
+Nhq q qb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}         $ keeper pmos: 4 fins hold q high within 10% of vdd while a gate opens on a low node (1 fin: 0.58 V of 0.665)
+Nhb qb q vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+Nkq q qb vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}         $ keeper nmos: holds q low (without it q rose to 0.27 V at ss_0v665_m40c); 4 fins: dip within 10% of vdd
+Nkb qb q vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 
 * ---- DAC: local inverters of the code lines drive the N ladder's legs
 Ni0p n0 m0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}       $ 1-fin switches: a few kohm against a 1 Mohm leg
