@@ -284,6 +284,10 @@ machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high
 - **Kickback over 2 mV under the draw with the logic's codes**: 2.18 mV at tt (boost 2, gain 13)
   and 2.99 mV at ss_0v665_m40c (boost 2, gain 6), 468f3d3, against 0.81 and 1.19 with no draw
   at the old method's codes (README). Not fixed (review R8: the slicers' and the VGA's).
+- **Both counted runs at ff_0v735_m40c stopped at 1.80 ns with "Timestep too small" (trouble
+  with node vcmb, the driver's buffered vcm)** under the draw, at steps of 2 ps (468f3d3; the
+  same deck without the draw ran at the old method's codes). The bench's retry at 1 ps ran them
+  through, so the corner's counted runs cost 1.78 CPU s a bit against about 1.1. Not fixed.
 
 ## Logic: rx_deser, rx_prbs, rx_regs
 
