@@ -79,7 +79,7 @@
 * and every measure starts from a sentinel, so a failed one is seen and never reused.
 * Cost, by count: 37 searches, about 190 transients of 100 ps at 1 ps steps; 6 of 500 ps
 * (resolve), 3 of 345 ps (kickback), one of 2 ns (energy and hold), 45 of 100 ps at 0.5 ps
-* (aperture), two ac points.
+* (aperture), two ac points; 47 slicer devices and 8 of the demux's input in every run.
 
 .include ../analog/rx_slicer.sp
 

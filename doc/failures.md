@@ -758,3 +758,39 @@ decision after 40 of a pattern against a first decision from rest (build/work/sl
   (10 ns at 50 mV) moved the m=0 threshold by +0.9 and -1.0 mV (250 fF, 2 Mohm: 0.5 us); data
   alternating about a +94 mV threshold (mean +94 mV) moved it by 1.9 mV in 10 ns and 9 mV in
   50 ns.
+
+## rx_slicer: q held low through the cycle, and the lane's kickback
+
+Runs: `signoff sim signoff/komrix.toml tb_slicer --corner C` (and tb_slicer_code, offset) at
+f906f58 (bench changed, slicer not) and a164dcf (slicer mended); one slicer with the demux's
+input at the four corners, and one and thirteen slicers on the VGA's 150 ohm / 22 fF network at
+tt_0v70_25c, clocks running against clocks held low (build/work/slicer3/).
+
+- **q rose to 0.31 V after a low decision, and tb_slicer's hold_ok still read 1.** Cause: the SR
+  latch held q high through a 1-fin pmos and low through nothing once ys fell in precharge; the
+  demux's 1-fin transmission gates open about 165 ps after the edge onto latch nodes that hold
+  the decision of two cycles earlier, and shared that node's charge with q (q low rose to
+  0.28-0.31 V and q high fell 8-20% below its rail, at all four corners; the lane at
+  ss_0v665_m40c read 0.27-0.30 V and 13 errors). The bench loaded q with a grounded 1.5 fF, which holds its charge
+  and shares none. Fix: the bench gives q the lane's load (the demux's E and L gates onto
+  nodes with the output latch's data pair, and {cwire}; hold_ok = 0 at ss_0v665_m40c on the
+  unchanged slicer, f906f58), and the latch became static: nmos keepers, 4-fin keepers on both
+  sides, 6-fin set and reset (1-fin keepers: q low peaked at 0.118 V; 2-fin: 0.069 V against the
+  10% line at 0.0665 V; 3-fin: q high fell to 0.600 V at ss_0v665_125c against 0.5985 V).
+  hold_ok = 1 at all four corners; worst q within 0.042 V of its rail low and 0.615 V high
+  (ss_0v665_125c). Resolve 37 ps at ss_0v665_m40c (60 with the 1.5 fF load, 34 with the
+  lane's load and the old latch).
+- **Not fixed: the lane's kickback_mv reads the clock edges that coincide with the next
+  phase's sampling instant, not one phase's decisions.** With four phases at 50% duty, p_(k+1)
+  rises as p_(k-1) falls, so at p_k's edge plus 62.5 ps plus t_ap (the lane's instant) the
+  inputs carry (a) the next phase's own turn-on, 0.3-0.65 mV a slicer at +3.2 ps, following its
+  input (-2.1 mV for phase 0's four slicers at +150 mV), (b) the precharge of the phase two
+  before, 0.62-0.71 mV a slicer with the sign of its decision, peaking 1.25 mV at +10 ps after
+  the falling edge, and (c) the residual of phase k's decisions, 0.015-0.03 mV a slicer (the
+  row R8 asks for). Under four mismatch draws (one slicer, tt) (c) stayed 0.02-0.10 mV, so the
+  draw does not unbalance the input pair's charge. Thirteen slicers at +150 mV, no draw: -0.49
+  to -1.01 mV at the lane's instants. Tried on one slicer: 2 fF neutralising capacitors (dp to
+  an, dn to ap) halved (b) and deepened the turn-on dip at +10 ps from 0.15 to 3.0 mV (50 mV
+  input); 2-fin output precharge devices cut (b) at +3.2 ps from 0.62 to 0.24 mV by moving
+  its peak 10 ps later; 8-fin internal precharge devices, 0.43 mV. None taken: each needs the rows at four corners and the offset
+  bench again.
