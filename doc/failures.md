@@ -792,5 +792,11 @@ tt_0v70_25c, clocks running against clocks held low (build/work/slicer3/).
   to -1.01 mV at the lane's instants. Tried on one slicer: 2 fF neutralising capacitors (dp to
   an, dn to ap) halved (b) and deepened the turn-on dip at +10 ps from 0.15 to 3.0 mV (50 mV
   input); 2-fin output precharge devices cut (b) at +3.2 ps from 0.62 to 0.24 mV by moving
-  its peak 10 ps later; 8-fin internal precharge devices, 0.43 mV. None taken: each needs the rows at four corners and the offset
-  bench again.
+  its peak 10 ps later; 8-fin internal precharge devices, 0.43 mV. None taken: each needs the
+  rows at four corners and the offset bench again.
+  Thirteen slicers, all clocks running, +150 mV: about p_(k+1)'s edge the inputs read -0.41,
+  -0.30, -0.01, -0.79, -4.57, -3.93, +0.50 mV at -6 to +12 ps in 3 ps steps (mostly (a), the
+  sampling phase's own turn-on), so the lane's figure moves about 1.3 mV a ps with where its
+  instant falls against the next phase's edge: a draw's clock skews of a few ps move it by
+  more than the slicers' own kick. With the 2-fin output precharge the thirteen read -1.04 to
+  -1.50 mV at the lane's instants (-0.49 to -1.01 before): (a) and (b) had partly cancelled.
