@@ -17,7 +17,12 @@
 //                                                   from its own register stage)
 //   phase wraps over 256 steps: 250 ps, one quarter-rate period.
 // Gains (Kp, Ki), with about 1.5 sign votes a word:
-//   acquisition  1/4 step and 1/256 step a word per vote unit;
+//   acquisition  1/4 step and 1/1024 step a word per vote unit: the votes come in bursts (a
+//                word at the level under test gives up to 7, most give none), and at 1/256 a
+//                burst of about 20 after an eye probe moved the integrator by 0.08 steps a
+//                word, more than the low gear's proportional path can hold, so the loop
+//                slipped a UI after training (design failures, "The model bench with
+//                rx_logic");
 //   low gear     5/128 step and 1/4096 step a word: the wander stays within 0.06 UI p-p (R1);
 //   high gear    1/8 step and 1/128 step a word: the integral path can follow the mask's SJ
 //                down to 160 kHz and up to 640 kHz (3.9e-4 and 6.2e-3 steps a word per word),
@@ -85,7 +90,7 @@ module rx_cdr (
   localparam int unsigned PhW = 16;                  // 8 bits of steps + 8 of fraction
   localparam int unsigned VoteW = 6;                 // S: -24..24
   // gains (Kp steps per vote unit, Q8.8; Ki steps a word per vote unit, Q.12), as shifts:
-  //   acquisition  Kp 1/4 = 2^6, Ki 1/256 = 2^4
+  //   acquisition  Kp 1/4 = 2^6, Ki 1/1024 = 2^2
   //   high gear    Kp 1/8 = 2^5, Ki 1/128 = 2^5
   //   low gear     Kp 5/128 = 2^3 + 2^1, Ki 1/4096 = 2^0
   localparam int unsigned KpAcqSh = 6;
@@ -93,7 +98,7 @@ module rx_cdr (
   localparam int unsigned KpLowSh1 = 3;
   localparam int unsigned KpLowSh2 = 1;
   localparam int unsigned IntFracW = 12;
-  localparam int unsigned KiAcqSh = 4;
+  localparam int unsigned KiAcqSh = 2;
   localparam int unsigned KiHighSh = 5;
   localparam int unsigned KiLowSh = 0;
   // acquisition aid: after the loop is enabled, and after a runaway, the integral path waits
