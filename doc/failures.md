@@ -279,11 +279,14 @@ machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high
   low half: q0 rose to 0.27-0.30 V 200 ps after its edge, q3 to 0.27 V (a 10.9 ns rerun of run
   A's deck saving q0, q3 and the latch's xs, ys: ys had pulled q low and let go in precharge),
   and the demux read q0 high there. The SR latch holds q high through a 1-fin pmos but holds it
-  low through nothing once ys falls. Not fixed: the slicer's (architecture: "q holds a whole
-  250 ps cycle").
+  low through nothing once ys falls. The slicer's a164dcf makes the latch static; the lane at
+  65d98fd did not show it at this corner, since its training locked 27 steps before the eye's
+  centre, where the model's eye and the lane's are closed (243 errors).
 - **Kickback over 2 mV under the draw with the logic's codes**: 2.18 mV at tt (boost 2, gain 13)
   and 2.99 mV at ss_0v665_m40c (boost 2, gain 6), 468f3d3, against 0.81 and 1.19 with no draw
-  at the old method's codes (README). Not fixed (review R8: the slicers' and the VGA's).
+  at the old method's codes (README); with the static latch (65d98fd) 2.73 mV at tt
+  (`signoff sim signoff/komrix.toml lane --corner tt_0v70_25c`) and 5.09 mV at ss_0v665_m40c.
+  Not fixed (review R8: the slicers' and the VGA's).
 - **Both counted runs at ff_0v735_m40c stopped at 1.80 ns with "Timestep too small" (trouble
   with node vcmb, the driver's buffered vcm)** under the draw, at steps of 2 ps (468f3d3; the
   same deck without the draw ran at the old method's codes). The bench's retry at 1 ps ran them
