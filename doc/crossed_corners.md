@@ -182,3 +182,34 @@ ngspice at once on a shared 8-core machine:
 
 The diagnostics added five ngspice runs (four of the CTLE's deck, one of the VGA's), about one
 CPU minute.
+
+## After the mends: the whole sweep again
+
+The blocks were mended for the five failures above (rx_ctle: lvt pair, 48-fin tail units, Rs
+900, loads 228; rx_bias: stacked mirrors in the nb loops' OTAs, an enable switch and Rb 0.5k in
+the nb_ctle replica; rx_vga: an rvt common-mode OTA with a stacked mirror; tb_ctle: .nodeset on
+the bias lines and the compression sweep from zero in two halves; doc/failures.md, rx_bias,
+rx_ctle, rx_vga), and the slicer's latch was made static (a164dcf). Then:
+
+- `python3 bench/crossed.py --out ../sweep --jobs 2`, from a clean export (`git archive`) of
+  commit f1165c1 (front end mended; the slicer as of 3508558): every bench at every crossing
+  it covers;
+- `python3 bench/crossed.py --out ../sweep --jobs 2 --benches tb_slicer_code`, from a clean
+  export of 8f0ee5e (the static latch): the slicer's code bench at the eleven crossings.
+
+| Bench | ss_0v735_m40c | ff_0v665_125c | tt_0v665_m40c | tt_0v665_125c | tt_0v735_m40c | tt_0v735_125c | ss_0v665_125c_rc085 | ss_0v665_m40c_rc085 | ff_0v735_m40c_rc115 | tt_0v70_25c_rc115 | tt_0v70_25c_rc085 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tb_term | met | met | met | met | met | met | met | met | met | met | met |
+| tb_ctle | met | met | met | met | met | met | met | met | met | met | met |
+| tb_slicer_code (8f0ee5e) | met | met | met | met | met | met | met | met | met | met | met |
+| tb_bias | met | met | met | met | met | met | met | met | met | met | met |
+| tb_vga | met (vga_power 3.517 mW printed at R 0.85, a tt-only row) | met | met | met | met (3.537 mW printed at R 0.85) | met (3.624 mW printed at R 0.85) | met | met | met (3.553 mW printed at R 0.85) | met | met |
+| tb_demux | met | met | met | met | met | met | - | - | - | - | - |
+| tb_clkbuf | met | met | met | met | met | met | - | - | - | - | - |
+| channel | - | - | - | - | - | - | - | - | - | met | met |
+
+Every row of every bench run holds at every crossing; tb_ctle runs at the two cold crossings
+where it had aborted. vga_power is the architecture's budget at tt; at tt_0v70_25c_rc085 it is
+met. Cost: 2,835 CPU s for the first run (47 CPU minutes, 8 benches), 186 CPU s for the second.
+What was not run stays as listed under "Not run, and why" (tb_slicer's resolve and aperture at
+the crossings among it).
