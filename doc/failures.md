@@ -803,3 +803,29 @@ tt_0v70_25c, clocks running against clocks held low (build/work/slicer3/).
   instant falls against the next phase's edge: a draw's clock skews of a few ps move it by
   more than the slicers' own kick. With the 2-fin output precharge the thirteen read -1.04 to
   -1.50 mV at the lane's instants (-0.49 to -1.01 before): (a) and (b) had partly cancelled.
+
+## Planted faults (tests/faults/; [[fault]] entries in signoff/blocks/)
+
+Each patch's first lines say it is a deliberate test bug. Design runs on patched copies (a
+`git archive` of the commit named, the patch applied), one bench at one corner:
+
+- **demux_d23_wrong_pulse** (rx_demux: d23's output latch on line f1 in place of f3), aimed at
+  tb_demux's word map: at 2150498, `signoff sim signoff/komrix.toml tb_demux --corner
+  ff_0v735_m40c` gave map_errors = 4 (row demux_map missed). A first choice, d19 on line fl,
+  was not caught (map_errors 0 at ss_0v665_125c): slicer 9's q changes 20 ps after its edge in
+  tb_demux, so the fl pulse still takes the right decision there; the slip kept is the one the
+  bench's latest q (130 ps, slicer 11) exposes.
+- **ctle_boost_msb_half** (rx_ctle: C3p/C3n at 160 fF in place of 320 fF), aimed at tb_ctle: at
+  8205ca8, `signoff sim ... tb_ctle --corner tt_0v70_25c -j 2` gave ctle_monotonic = 0 (peak at
+  code 15 13.5 dB, still above its 9 dB row). It moves the model's rows: `python3 bench/lane.py
+  --bench model --standalone tt_0v70_25c` on copies of 8205ca8 with and without the patch gave
+  loss_errors 1..7 dB of 0 / 0 / 1 / 0 / 72,674 / 0 / 0 with it against 0 / 430,183 / 298,270 /
+  632,067 / 275 / 31,269 / 122,600 without, drift_errors 158 against 12,010, and other boost
+  and gain codes at every loss. The rows move both ways because rx_logic's training at that
+  commit lands on a different lock point for a small change of the fitted responses (the CDR's
+  lock point, above): the slip is caught by the block's own row, and the model's figures are
+  not a measure of the slip's harm.
+- **train_trim_done_ignored** (rx_train leaves Trim when rx_trim is not busy, without its done
+  flag), aimed at the logic bench's trim failure case: at 7d15aa0, `python3 bench/logic.py` on a
+  patched copy gave trim_fail_clean = 0 (status 04 at 10.43 us, states 01 02 03 04 entered,
+  never 82) and failures = 5.
