@@ -57,6 +57,8 @@ The lane bench, in the order it runs:
    symbols), settles on 256..279 and counts 280..535. The 512 counted symbols (four PRBS7Q
    periods, review R9) are consecutive, so each phase sees 128 consecutive symbols and all 127
    positions of the pattern; the bench prints the positions each phase saw and fails below 127.
+   A lane transient that fails with Gear is run again with the trapezoidal rule at the same
+   steps, then with Gear at half the steps; every attempt's CPU time counts (lane_tran).
 Figures, from the two runs pooled:
 - eye_height_mv: v(vop,von) at each slicer's instant (its clk pin's rising 50% crossing plus
   t_ap), the four phases pooled per eye; per eye the lowest sample of the upper level less the
@@ -146,6 +148,16 @@ OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
 # Gear integration: a 7.75 ns lane run with the trapezoidal rule once collapsed its step at a
 # clock edge (3.68 ns, tt) where a 4 ns run of the same deck did not; Gear ran it through.
 OPTIONS_TRAN = OPTIONS + " method=gear"
+# The second attempt of a lane transient whose first (Gear) collapsed its step: the same deck
+# and steps with the trapezoidal rule. At ff_0v735_m40c under the draw both counted runs with
+# Gear stop at 1.79832 ns (30 ps after phase 0's clock edge) whatever drives the channel: the
+# driver's common mode from an ideal buffer of vcm (ngspice names node vcmb), from a buffer
+# behind a 1 ns RC (names vcmf), from a fixed source (names pin); with pivrel 1e-3, with itl4
+# 40, and with rx_clkbuf's dummy gates as capacitors, all at that instant. The node named is
+# only the first in ngspice's order to fail the convergence test at a 2.5e-24 s step, so the
+# driver is not the cause. The trapezoidal rule ran that deck through (to 2.1 ns, 61 CPU s,
+# where Gear spent 66-85 s to stop); the third attempt is Gear at half the steps.
+OPTIONS_TRAN_TRAP = OPTIONS + " method=trap"
 
 
 def cpu_total():
@@ -506,15 +518,27 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
         f"tran 1p {tstop:.6e} 0 2p uic",
         f"wrdata {name}.w.dat {vecs}",
         ".endc", ".end", ""])
-    try:
-        text = run_ngspice(run, name, deck)
-        cpu = CPU[name]
-    except BenchError as first:
-        # one retry with the largest step halved, written to the log; a second failure stands
-        print(f"# {name}: {first}; retried with a 1 ps largest step", file=sys.stderr)
-        cpu_first = CPU.get(name, 0.0)
-        text = run_ngspice(run, name, deck.replace(f"tran 1p {tstop:.6e} 0 2p uic", f"tran 0.5p {tstop:.6e} 0 1p uic"))
-        cpu = CPU[name] + cpu_first
+    # Gear at a 2 ps largest step; on a failure the trapezoidal rule at the same steps
+    # (OPTIONS_TRAN_TRAP), then Gear at a 1 ps largest step. Each retry is written to stderr
+    # and every attempt's CPU time is counted; a failure of the third stands.
+    tran = f"tran 1p {tstop:.6e} 0 2p uic"
+    attempts = [("", deck),
+                ("the trapezoidal rule", deck.replace(OPTIONS_TRAN + "\n", OPTIONS_TRAN_TRAP + "\n")),
+                ("Gear at a 1 ps largest step", deck.replace(tran, f"tran 0.5p {tstop:.6e} 0 1p uic"))]
+    if attempts[1][1] == deck or attempts[2][1] == deck:
+        raise BenchError(f"{name}: the retries' decks could not be written")
+    cpu = 0.0
+    for n, (_, text_deck) in enumerate(attempts):
+        CPU.pop(name, None)
+        try:
+            text = run_ngspice(run, name, text_deck)
+            cpu += CPU[name]
+            break
+        except BenchError as err:
+            cpu += CPU.get(name, 0.0)
+            if n == len(attempts) - 1:
+                raise
+            print(f"# {name}: {err}; retried with {attempts[n + 1][0]}", file=sys.stderr)
     read_back(text, want, name)
     t, cols = read_table(run / f"{name}.w.dat", save + ["ivdd"])
     return t, cols, cpu
