@@ -598,6 +598,50 @@ all` on the tree of commit 47b64b3, the harness built with `+define+TB_MODEL_RX_
   trained 1 dB there (3,964 errors) but cost 6 dB at tt (744,246 errors) and the drift row at
   ss (59,296): not kept. Not fixed.
 
+Runs below, second round: the fit files of the four corners from `python3 model/fit.py
+--standalone CORNER --points all` on the tree after 430422f, the harness built by
+bench/model_run.py's build() in a run folder (rtl as named), rows by `python3
+bench/model_run.py --fit FIT --dir DIR --vdd V --bin BIN`; boost sweeps: the same harness
+with `+ovr_boost=B` (gain searched), 2x10^5 symbols, loss 1-7 dB x boost 0-4, seed
+komrix-loss-N; the logic bench by `python3 bench/logic.py`.
+
+- **On these fits 7a18fe4 missed most rows**: tt 390,519, 20,451, 232 and 164,010 errors at
+  2, 3, 5 and 6 dB, 104,962 to 731,660 at every jitter point; 9 of 18 logic-bench cases
+  failed. Counts of 10^5 are one slip of a UI after training: the count then compares each
+  symbol with its neighbour's. Seen in a debug copy of rx_cdr (a print every 64 words): an
+  eye probe in Centre was followed by a burst of votes (+5, +7, +4 in three words: most
+  words give none), which at the acquisition's integral gain of 1/256 step a word moved the
+  integrator by 0.08 steps a word, past the 0.05 that the low gear's proportional path can
+  hold; tracking then slipped a UI. Fix (7d15aa0): acquisition's integral gain 1/1024.
+  Boost sweep at tt: 7 of 35 cases error-free (2 before); rows with 0 errors, loss and drift
+  (8 a corner): tt 4 (4 before), ss_0v665_m40c 2 (1), ff_0v735_m40c 4 (3),
+  ss_0v665_125c 5 (2); logic bench 4 failures (9). Jitter rows still fail at every corner.
+- **Mueller-Muller has no zero inside the eye on this model** (not fixed). Measured in a
+  debug copy of rx_cdr: in Track the loop's proportional path off and the phase swept at
+  0.05 steps a word against the data, the votes binned by the instant's place from the
+  pulse's peak (tt, 3 dB boost 2 and 4 dB boost 1): the post-cursor's share, sign(e) times
+  the symbol before, is -2 to -2.4 a voting word across the whole eye (the equalised pulse's
+  first post-cursor is negative there), the pre-cursor's -0.2 to +0.3. So the detector's mean
+  is negative over most of the UI, its one stable zero lies at the eye's early edge (0.1 to
+  0.2 UI before the pulse's peak, 14 to 28 steps before the eye's centre), and the positive
+  lobe before it is 0.1 UI wide and at 3 dB as weak as +0.08 of the votes. A loop that
+  crosses the lobe is pushed on round the UI (a slip); one that holds samples at the edge
+  of the eye (a few to a few thousand errors at lock offsets of -17 to -28 steps). Tried,
+  none kept (each made some rows better and others worse; the counts move between rows from
+  one change to the next): the low gear's proportional gain at 1/8 and 1/4 step a vote
+  unit, tracking always in the high gear, eye probes at 16 and at 4 steps, acquisition at
+  boost 1, the boost walk stopped at code 5, the centring bias at a margin of 3. Needed: a
+  detector with a zero near the eye's centre, for example the pre-cursor's share against a
+  trained target (it rises through the eye's late half) or errors taken against levels
+  conditioned on the symbol before; a change to the architecture's rx_cdr.
+- **The wander at tt without SJ was a beat of PRBS7Q with the level slots**: 0.21 UI p-p on
+  the nominal fit at 7 dB (`tb_model +loss=7 +ppm=100`, 10^6 symbols), nearly all at 0.24 MHz
+  (2048 words): four 16-word slots are 2048 symbols, 16 more than 16 periods of PRBS7Q, so
+  each slot's usable words see a subset of the pattern that steps round, and the votes carry
+  a bias with that period. With PRBS13Q the same run gives 0.09 UI p-p, and with ppm 0
+  0.17. A slot length drawn from an LFSR (15 to 18 words) removed the tone (rms 0.040 to
+  0.019 UI, p-p 0.16) but 9 logic-bench cases then failed (trainings slipped): not kept.
+
 ## The logic's size and its word-clock timing (rtl/)
 
 Figures: Yosys `read_slang rtl/*.sv --top M; synth -top M; stat` per module (generic cells);
