@@ -63,7 +63,12 @@ the other points and the draw, one task each.
      of its own: printed per slicer (draw_slc_off), the figure the lane deck must reproduce.
      The no-draw reference: the same decks, two slicers, no draw.
    - vop/von: rx_ctle -> rx_vga at boost 8, gain 8 on rx_bias, inputs at vcm, all three under
-     the draw: v(vop) - v(von) at the operating point (draw_vos).
+     the draw: v(vop) - v(von) at the operating point (draw_vos; the model does not add it, the
+     slicers' inputs being AC-coupled), and the chain's ac response over the same deck's with
+     no draw, a ratio that every front-end record (fe_b*_c*) takes at every point; Y_sat is
+     not scaled. (On komrix-lane at 468f3d3's cells the draw cut the chain's dc gain by 13% at
+     ss_0v665_m40c in this deck, and the lane's own front end under the draw by 9% at tt and
+     11% at ss_0v665_m40c in ac; at 8f0ee5e's cells this deck reads 2.2% at ss_0v665_m40c.)
    - clocks: step 5's deck with rx_clkbuf under the draw: t_clk,k less the own point's
      (draw_skew).
    With no draw its records are zero offsets and skews and unit LSB factors.
@@ -406,11 +411,14 @@ def fit_fe_point(run, base, nets, temp, vdd, tag):
     return {"h8": r["k_"], "ysat8": tanh_fit(r["x"], r["sw_k_"], r["k_"][0].real, tag)}
 
 
-def fe_records(own, pt):
-    """Impulse responses at a point: H_b(point) = H_b(own) * H_8,8(point) / H_8,8(own)."""
+def fe_records(own, pt, ratio=None):
+    """Impulse responses at a point: H_b(point) = H_b(own) * H_8,8(point) / H_8,8(own), times
+    the draw's ratio (fit step 6) when there is one."""
     f = own["f"]
     n = 32 * 64
     scale = pt["h8"] / own["h"][8] if pt is not None else np.ones_like(f)
+    if ratio is not None:
+        scale = scale * ratio
     imp = {}
     for b in range(16):
         # the band-limited response rings before its start too: that part wraps to the window's
@@ -712,12 +720,20 @@ def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
     except draw.DrawError as e:
         raise BenchError(f"draw {name}: {e}")
     chk, want = draw.check_lines(rows)
-    vos = {}
+    vos, hk = {}, {}
     for tag, alters in (("none", []), ("draw", draw.alter_lines(rows) + chk)):
-        deck = [f"* KOMRIX model fit: the front end's output offset, draw {tag}", includes(hdr, nets), *BIAS,
-                "Vd vd 0 0", "Eip fip vcm vd 0 0.5", "Ein fin vcm vd 0 -0.5", *chain("k_", "fip", "fin", 8, 8),
-                lane.OPTIONS, ".control", *alters, "op", "print v(k_op) v(k_on)", ".endc", ".end", ""]
+        deck = [f"* KOMRIX model fit: the front end's output offset and response, draw {tag}", includes(hdr, nets),
+                *BIAS, "Vd vd 0 DC 0 AC 1", "Eip fip vcm vd 0 0.5", "Ein fin vcm vd 0 -0.5",
+                *chain("k_", "fip", "fin", 8, 8), lane.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+                "option numdgt=7", *alters, "op", "print v(k_op) v(k_on)",
+                f"ac lin {FE_NF + 1} 0 {FE_NF * FE_DF:.6e}", "let re_k = real(v(k_op) - v(k_on))",
+                "let im_k = imag(v(k_op) - v(k_on))", f"wrdata fit_draw_vos_{tag}.h.dat re_k im_k",
+                ".endc", ".end", ""]
         text = ngspice(run, f"fit_draw_vos_{tag}", "\n".join(deck))
+        fk, ck = read_table(run / f"fit_draw_vos_{tag}.h.dat", ["re_k", "im_k"])
+        if len(fk) != FE_NF + 1 or fk[0] != 0.0:
+            raise BenchError(f"fit_draw_vos_{tag}: {len(fk)} ac points, expected DC and {FE_NF}")
+        hk[tag] = ck["re_k"] + 1j * ck["im_k"]
         if tag == "draw":
             try:
                 draw.verify(text, want)
@@ -733,6 +749,16 @@ def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
     out["vos"] = vos["draw"] - vos["none"]
     print(f"# draw {name}: vop - von at zero input, boost 8, gain 8: {vos['draw'] * 1e3:.3f} mV "
           f"(no draw {vos['none'] * 1e3:.3f} mV)")
+    # the chain's response under the draw over its response with none (boost 8, gain 8): the
+    # draw moves the chain's gain, which the lane deck carries (step 6 in the header); every
+    # front-end record takes this ratio
+    if np.any(np.abs(hk["none"]) == 0.0):
+        raise BenchError(f"draw {name}: the no-draw chain's response is zero at some frequency")
+    out["fe_ratio"] = hk["draw"] / hk["none"]
+    fr = FE_DF * np.arange(FE_NF + 1)
+    i8 = int(np.argmin(np.abs(fr - 8e9)))
+    print(f"# draw {name}: the chain's response (boost 8, gain 8) under the draw over none: "
+          f"{abs(out['fe_ratio'][0]):.4f} at dc, {abs(out['fe_ratio'][i8]):.4f} at 8 GHz")
     # --- clocks: rx_clkbuf under the draw
     try:
         rows = draw.table(name, [("xclk", "xk", "rx_clkbuf")], text_net, src_dir)
@@ -838,14 +864,15 @@ def main():
         res = {i: f.result() for i, f in futs.items()}
         drw = f_draw.result() if f_draw else None
     fe, slc, clk = [], [], []
+    ratio = drw["fe_ratio"] if drw else None
     for i in range(len(points)):
         if i == own_c:
-            fe.append(fe_records(own, None))
+            fe.append(fe_records(own, None, ratio))
             slc.append(own_slc)
             clk.append(own_clk[0])
         else:
             pt, sl, ck = res[i]
-            fe.append(fe_records(own, pt))
+            fe.append(fe_records(own, pt, ratio))
             slc.append((sl[0], sl[1], sl[2], own_slc[3]))
             clk.append(ck)
     # self-check: the composite pulse (channel * front end, as the model forms it) against the
@@ -853,7 +880,8 @@ def main():
     f7, c7 = read_table(run / "ch7.h.dat", ["hre", "him"])
     worst = 0.0
     for b in (0, 8, 15):
-        hf = np.interp(f7, own["f"], own["h"][b].real) + 1j * np.interp(f7, own["f"], own["h"][b].imag)
+        hb = own["h"][b] * (ratio if ratio is not None else 1.0)
+        hf = np.interp(f7, own["f"], hb.real) + 1j * np.interp(f7, own["f"], hb.imag)
         h = (c7["hre"] + 1j * c7["him"]) * hf * taper(f7)
         _, pd = lane.pulse_from_h(f7[1:], h[1:], float(h[0].real))
         pm = np.convolve(pulses[7], fe[own_c][0][b])
@@ -884,7 +912,8 @@ def main():
     for db in sorted(pulses):
         rec(out, f"chan{db}", pulses[db])
     out.append("# front end: impulse response of rx_ctle -> rx_vga on the UI/64 grid from fe_t0, boost b at gain 8,")
-    out.append("# at fit point c (bench: fit steps 1 and 3, ac); Y_sat per gain code")
+    out.append("# at fit point c (bench: fit steps 1 and 3, ac), times the draw's ratio (step 6) under a draw;")
+    out.append("# Y_sat per gain code")
     out.append("# (dc sweep, +-0.3 V in); fe_ymax: |y| at vop that the compression fit spans (linear, +-0.3 V in);")
     out.append("# fe_xmax: |x| at the chain's input that the dc sweep spans (the model's range assertion)")
     rec(out, "fe_n", [FE_KEEP])

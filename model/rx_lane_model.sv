@@ -15,10 +15,12 @@
 //   The demux's timing: a frame is two 4 GHz cycles from a p0 edge on which clk2g rises; its
 //   26 bits reach d at clk2g's next falling edge. clk2g stops while en = 0; zero = 1 makes y 0.
 //   The mismatch draw (model/fit.py --draw, step 6; review L6, P1): per-slicer offsets
-//   draw_off_i and LSB factors draw_lsb_i, per-phase clock skews draw_skew_k (added to t_clk,k)
-//   and a vop/von offset draw_vos (added to y while zero = 0), each measured at the corner's
-//   own point against the same decks with no draw and applied at every point; a fit with no
-//   draw gives zero offsets and skews and unit factors.
+//   draw_off_i and LSB factors draw_lsb_i and per-phase clock skews draw_skew_k (added to
+//   t_clk,k), each measured at the corner's own point against the same decks with no draw and
+//   applied at every point; a fit with no draw gives zero offsets and skews and unit factors.
+//   The fit's vop/von offset draw_vos is read but not applied: the slicers' inputs are
+//   AC-coupled in the lane (250 fF, 2 Mohm, 0.5 us), so a dc offset at vop/von never reaches
+//   them; only the slicers' own offsets do.
 //   The pulse is composed (channel (*) front end (*) gain) only at the fit points that weigh
 //   in the conditions now, when a code changes or the conditions move to other points.
 // Assertions ($fatal): codes known, the chain's input inside the compression fit's span (the
@@ -736,11 +738,9 @@ module rx_lane_model (
         // y_n = y_w(t) + v_n, v_n Gaussian at the slicer inputs (architecture, "Model")
         // (a statement, not an expression: Verilator then inlines y_window's loop with its
         // accumulators as plain locals, which the compiler keeps in registers)
+        // (no draw_vos: the slicers' inputs are AC-coupled, a dc offset at vop/von stops there)
         if (zero_i) y = 0.0;
-        else begin
-          y = y_window(tk);
-          y += draw_vos;
-        end
+        else y = y_window(tk);
         if (noise_v > 0.0) y += noise_v * gauss();
         // q_i = 1 when the input is above slicer i's threshold: the phase's three data
         // slicers, and on phase 0 the error slicer
@@ -802,7 +802,6 @@ module rx_lane_model (
           // y_w = sum_q w_q Y_sat tanh(y_lin,q / Y_sat)
           y += wq[q] * ys_now * $tanh(yl / ys_now);
         end
-        y = y + draw_vos;
         lv = scan_level(n + curs);
         if (y < lo[lv]) lo[lv] = y;
         if (y > hi[lv]) hi[lv] = y;
