@@ -630,7 +630,9 @@ komrix-loss-N; the logic bench by `python3 bench/logic.py`.
   none kept (each made some rows better and others worse; the counts move between rows from
   one change to the next): the low gear's proportional gain at 1/8 and 1/4 step a vote
   unit, tracking always in the high gear, eye probes at 16 and at 4 steps, acquisition at
-  boost 1, the boost walk stopped at code 5, the centring bias at a margin of 3. Needed: a
+  boost 1, the boost walk stopped at code 5, the centring bias at a margin of 3, and the
+  pre-cursor's share alone in Track at the low gear's gains (every loss row at tt then
+  slipped: 136,767 to 612,696 errors). Needed: a
   detector with a zero near the eye's centre, for example the pre-cursor's share against a
   trained target (it rises through the eye's late half) or errors taken against levels
   conditioned on the symbol before; a change to the architecture's rx_cdr.
