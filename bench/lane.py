@@ -538,7 +538,12 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
             cpu += CPU.get(name, 0.0)
             if n == len(attempts) - 1:
                 raise
-            print(f"# {name}: {err}; retried with {attempts[n + 1][0]}", file=sys.stderr)
+            # the failed attempt's log is kept beside the next one's
+            kept = run / f"{name}.failed{n + 1}.log"
+            if (run / f"{name}.log").is_file():
+                (run / f"{name}.log").replace(kept)
+            print(f"# {name}: {err}; log kept as {kept.name}; retried with {attempts[n + 1][0]}",
+                  file=sys.stderr)
     read_back(text, want, name)
     t, cols = read_table(run / f"{name}.w.dat", save + ["ivdd"])
     return t, cols, cpu
