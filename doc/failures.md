@@ -714,6 +714,28 @@ machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high
   ss_0v665_m40c, holds 64 mV with no error in 200,000 symbols. Not fixed here: the training's
   boost search and lock point (rx_train, rx_cdr).
 
+- **The model's eye read 13 to 78% above the transistor lane's pooled eye** (model_agreement;
+  `python3 bench/lane.py --standalone CORNER` on a clean clone of 468f3d3: tt 75.8 against 66.9
+  mV, ss_0v665_125c 75.9 against 54.2, ss_0v665_m40c 77.2 against 43.5, ff_0v735_m40c 98.6
+  against 78.4). Found from those runs' counted waveforms: the lane's pulse at vop/von by least
+  squares over the sent PRBS7Q symbols (40 taps on the UI/64 grid, 464 symbols) leaves 1.3 mV
+  rms of 94 mV at ss_0v665_m40c and departs from linear by 1.3 mV at 0.15 V, so vop/von does
+  not compress; against the model's composite pulse at the same codes its shape agrees within
+  0.4 to 0.7% of the peak (rms) and 1 to 2 steps of delay, but its size is 0.900 (tt), 0.874
+  (ss_0v665_125c), 0.878 (ss_0v665_m40c) and 0.911 (ff_0v735_m40c) of the model's. Cause: the
+  draw cuts the front end's gain, and the fit measured the front end without it (the lane's
+  own front end in ac, under the draw over none, 0.907 at tt and 0.888 at ss_0v665_m40c at 100
+  MHz; the fit's chain deck 0.870 at ss_0v665_m40c). Fix (3b16d2f): the fit's draw step
+  measures the chain's ac response under the draw over none, and every front-end record takes
+  that ratio (on 8f0ee5e's cells it reads 0.978 at dc at ss_0v665_m40c). The model also added
+  the draw's vop/von offset to the slicers' input, which the lane's AC coupling stops: removed
+  in the same commit. Not fixed: the instant. At ss_0v665_m40c the lane's worst eye is highest
+  6 steps before the bench's instant (64.0 mV there, 43.5 at the instant), where its slicers'
+  decisions also split best; the eye from the fitted pulse peaks sharply (71 mV at 3 UI + 36
+  steps, 48 at + 42 where the lane sampled) while the model's peaks at + 40 (77 mV) and stays
+  within 16 mV of that over + 38 to + 62, so a lock point late on the model's broad eye lands
+  on the lane's falling slope (reviews L3, L5).
+
 ## The slicer's benches within the CI budget (bench/offset.py, bench/tb_slicer.sp)
 
 Runs: `signoff sim signoff/komrix.toml BENCH --corner C --out DIR` and the offset bench's own
