@@ -735,6 +735,14 @@ machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high
   steps, 48 at + 42 where the lane sampled) while the model's peaks at + 40 (77 mV) and stays
   within 16 mV of that over + 38 to + 62, so a lock point late on the model's broad eye lands
   on the lane's falling slope (reviews L3, L5).
+  After the fix, on 8f0ee5e's tree with 3b16d2f's model and fit (`python3 bench/lane.py
+  --standalone ss_0v665_m40c`, the only corner rerun): the lane's pulse at vop/von is 1.011 of
+  the model's (0.5% rms, 1 step), both fitted pulses give a 62.7 mV eye at best; no error in
+  512; model 60.0 against the lane's 44.6 mV (model_error_pct 34.7). The rest is the bench's
+  settling: the fit over the sent symbols leaves 14.6, 9.2 and 5.1 mV rms in symbols 48-63,
+  64-79 and 80-95 of each run, 1.9 to 3.4 after (1.1 mV throughout at 468f3d3), and the count
+  starts at symbol 24; the same run's pooled eye from symbol 96 on reads 55.0 mV at the
+  instant (9% under the model's). Not fixed here (bench/lane.py's settling, the lane's start).
 
 ## The slicer's benches within the CI budget (bench/offset.py, bench/tb_slicer.sp)
 
