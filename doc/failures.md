@@ -291,6 +291,19 @@ machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high
   with node vcmb, the driver's buffered vcm)** under the draw, at steps of 2 ps (468f3d3; the
   same deck without the draw ran at the old method's codes). The bench's retry at 1 ps ran them
   through, so the corner's counted runs cost 1.78 CPU s a bit against about 1.1. Not fixed.
+- **That collapse is not the driver's.** Run A's deck of 468f3d3 stops at 1.79832 ns with Gear
+  however the channel is driven (build/work/lane3/, 2.1-2.4 ns runs): vcm through an ideal
+  buffer (ngspice names vcmb), through a buffer behind 1 kohm and 1 pF (names vcmf), a fixed
+  source at the operating point's vcm (names pin); and with pivrel 1e-3, with itl4 40, and with
+  rx_clkbuf's six dummy gates as 2.6 fF capacitors, all at that instant, 30 ps after phase 0's
+  clock edge. The node named is the first in ngspice's order to fail the convergence test at a
+  2.5e-24 s step. The trapezoidal rule ran the deck to 2.1 ns (61 CPU s). The bench now runs a
+  transient that fails with Gear again with the trapezoidal rule at the same steps, before Gear
+  at 1 ps, and keeps the failed log (8db516c, 802a017). At 8db516c (`python3 bench/lane.py
+  --standalone ff_0v735_m40c`, clean clone) both counted runs failed with Gear (run B early,
+  run A after 4.9 ns) and ran through with the trapezoidal rule: 0 errors in 512, eye 51.6 mV
+  and 0.734 UI, kickback 2.30 mV, 1.81 CPU s a bit (2306 CPU s for the bench): no cheaper,
+  since the failed attempts count. Gear's collapse at this corner is not explained.
 
 ## Logic: rx_deser, rx_prbs, rx_regs
 
