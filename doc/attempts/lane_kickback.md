@@ -16,6 +16,7 @@ disturbance the next phase's slicers see when they sample.
 | 468f3d3 | ss_0v665_m40c | 2, 6 | 2.99 | `python3 bench/lane.py --standalone ss_0v665_m40c` on a clean clone |
 | 65d98fd (static SR latch) | tt_0v70_25c | trained | 2.73 | `signoff sim signoff/komrix.toml lane --corner tt_0v70_25c` |
 | 8db516c | ff_0v735_m40c | 2, 13 | 2.30 | `python3 bench/lane.py --standalone ff_0v735_m40c` on a clean clone (build/work/lane3/ff) |
+| 4f3e0b5 | tt_0v70_25c | 1, 14 | 3.22 | `python3 bench/lane.py --standalone tt_0v70_25c --symbols 64` on a clean clone (build/work/lane3/tt; the kickback runs are the full bench's) |
 | 65d98fd (static SR latch) | ss_0v665_m40c | trained | 5.09 | `python3 bench/lane.py --standalone ss_0v665_m40c` on a clean clone (build/work/lane2/run_ssm40c) |
 
 ## The cause, found in the circuit first
