@@ -756,6 +756,9 @@ machine loaded by other jobs (load 7 to 10 on 8 cores), so CPU seconds read high
   64-79 and 80-95 of each run, 1.9 to 3.4 after (1.1 mV throughout at 468f3d3), and the count
   starts at symbol 24; the same run's pooled eye from symbol 96 on reads 55.0 mV at the
   instant (9% under the model's). Not fixed here (bench/lane.py's settling, the lane's start).
+  The same tree at tt_0v70_25c: the lane's pulse 0.992 of the model's (0.6% rms, 1 step), the
+  draw's ratio 0.988 at dc; model 41.0 against 36.5 mV (12.4%), no error, both locks 14 and 15
+  steps before the eyes' centres.
 
 ## The slicer's benches within the CI budget (bench/offset.py, bench/tb_slicer.sp)
 
