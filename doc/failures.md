@@ -657,6 +657,28 @@ komrix-loss-N; the logic bench by `python3 bench/logic.py`.
   0.17. A slot length drawn from an LFSR (15 to 18 words) removed the tone (rms 0.040 to
   0.019 UI, p-p 0.16) but 9 logic-bench cases then failed (trainings slipped): not kept.
 
+- **No baud-rate detector from the data instant finds the eye's centre on this lane** (third
+  round, on the branch cdr-detector; measured with the loop open in Track, the phase swept at
+  0.05 steps a word, votes binned against the model's instant from the noiseless eye's centre;
+  debug copy of rx_cdr at 821d819, fits of the second round). Sign-sign Mueller-Muller's stable
+  zero falls from -27 to +16 steps from the centre with loss and corner (tt 2 dB -27, 3 dB -15,
+  4 dB -3, 6 and 7 dB +16; ss_0v665_m40c 7 dB -20; ff_0v735_m40c 7 dB +16). Cause: the
+  post-cursor share saturates at +-1.4 to 1.7 across the whole eye with the sign of the
+  equalisation, the pre-cursor share is flat near zero from the early edge to 8-12 steps past
+  the centre (a causal pulse), and every other share tried (conditioned on inner neighbours,
+  h(2), h(-2), the error slicer 6 steps either side) has a slope at the centre whose sign
+  changes with loss, boost and corner, and is flat within +-10 steps at ss_0v665_m40c 7 dB.
+  Tried: the pre-cursor share against fixed targets 1/4 and 1/2 (Settle and Track, then Track
+  only): locks 9-17 steps late and slips past the late edge; not kept. Needed: timing
+  information away from the data instant (an error slicer with a phase offset of its own, as
+  Centre's probes use, or an edge sampler): a change of the architecture's rx_cdr line and of
+  the lane's slicers or clocks, not of the loop's gains.
+- **The wander's PRBS7Q beat** (0.209 UI p-p in the logic bench at 7d15aa0) is removed by
+  making every eighth level slot one word shorter, so eight slots are 32 PRBS7Q periods (branch
+  cdr-detector, 02d65e3: 0.085 UI p-p, and 0.049-0.059 UI on the model's loss rows at tt). The
+  rows moved with it (tt zero-error loss rows 4 to 1), since the lock sits at an eye's edge, so
+  it stays on the branch until the detector is changed.
+
 ## The logic's size and its word-clock timing (rtl/)
 
 Figures: Yosys `read_slang rtl/*.sv --top M; synth -top M; stat` per module (generic cells);
