@@ -5,15 +5,20 @@ rx_clkbuf bench: four 4 GHz phases into the lane's slicer, demux and route loads
 *   edge_ps        worst 10-90% rise or fall time of p0..p3
 *   ins_ps         insertion delay, ck_k 50% rise to p_k 50% rise, mean of the four phases,
 *                  at the corner; ins_ps_m40/_25/_125 at -40/25/125 C and ins_ps_vlo/_vhi
-*                  at vdd -5%/+5% (corner temperature), all at the corner's process
+*                  at the specification's supply span, 0.665 and 0.735 V (corner
+*                  temperature), all at the corner's process. (The supply points were -5%/+5%
+*                  of the corner's own supply, which reach 0.632 and 0.772 V at the slow and
+*                  fast corners, outside the specification; at 0.632 V and -40 C the operating
+*                  point with the slicer's static latch did not converge.)
 *   power_mw       average supply power over two periods, with the loads, en=1
 *   en_off_ok      1 when every p_k stays below 5% of vdd with en=0
 .include ../analog/rx_clkbuf.sp
 .include ../analog/rx_slicer.sp
 
-* supply scale: alterparam vs moves the supply and the clock swing together
-.param vs=1
-.param vsup={vdd*vs}
+* supply: alterparam vfix sets the supply and the clock swing together to an absolute value
+* (the span's ends); vfix=0 keeps the corner's own supply
+.param vfix=0
+.param vsup={vfix > 0 ? vfix : vdd}
 Vdd vdd 0 {vsup}
 * en: high for the timing window, low from 2.0 ns on for the en_off check
 Ven en 0 pwl(0 {vsup} 2.0n {vsup} 2.015n 0)
@@ -186,8 +191,8 @@ if ok_p
   let en_off = vecmax(pm) lt voff
   echo "en_off_ok = $&en_off"
 end
-* ---------- insertion delay at vdd -5%, corner temperature ----------
-alterparam vs=0.95
+* ---------- insertion delay at 0.665 V, corner temperature ----------
+alterparam vfix=0.665
 reset
 tran 0.2p 1.0n
 let vm_vlo = v(vdd)[0]/2
@@ -211,8 +216,8 @@ if (r0_vlo gt 0) and (r1_vlo gt 0) and (r2_vlo gt 0) and (r3_vlo gt 0) and (c0_v
   let ins_vlo = 1e12*((r0_vlo - c0_vlo) + (r1_vlo - c1_vlo) + (r2_vlo - c2_vlo) + (r3_vlo - c3_vlo))/4
   echo "ins_ps_vlo = $&ins_vlo"
 end
-* ---------- insertion delay at vdd +5%, corner temperature ----------
-alterparam vs=1.05
+* ---------- insertion delay at 0.735 V, corner temperature ----------
+alterparam vfix=0.735
 reset
 tran 0.2p 1.0n
 let vm_vhi = v(vdd)[0]/2
@@ -237,7 +242,7 @@ if (r0_vhi gt 0) and (r1_vhi gt 0) and (r2_vhi gt 0) and (r3_vhi gt 0) and (c0_v
   echo "ins_ps_vhi = $&ins_vhi"
 end
 * ---------- insertion delay at -40 C, corner supply ----------
-alterparam vs=1
+alterparam vfix=0
 reset
 set temp=-40
 tran 0.2p 1.0n
