@@ -16,9 +16,10 @@ rx_clkbuf bench: four 4 GHz phases into the lane's slicer, demux and route loads
 .include ../analog/rx_slicer.sp
 
 * supply: alterparam vfix sets the supply and the clock swing together to an absolute value
-* (the span's ends); vfix=0 keeps the corner's own supply
+* (the span's ends); vfix=0 keeps the corner's own supply, vcorner
+.param vcorner={vdd}
 .param vfix=0
-.param vsup={vfix > 0 ? vfix : vdd}
+.param vsup={vfix > 0 ? vfix : vcorner}
 Vdd vdd 0 {vsup}
 * en: high for the timing window, low from 2.0 ns on for the en_off check
 Ven en 0 pwl(0 {vsup} 2.0n {vsup} 2.015n 0)

@@ -10,10 +10,14 @@ pre-layout design on predictive models: circuits are hand-written SPICE for ngsp
 file in `analog/`; the logic is synthesisable SystemVerilog in `rtl/`; a real-number model of the
 lane is in `model/`.
 
-The transistor lane carries PRBS7Q through the 7 dB channel without error at all four corners of
-the lock, with codes and phase chosen by the lane bench's own method. The logic's training on the
-model, the model's rows, the logic bench, the logic's flow and the planted faults are not finished;
-everything not met or not built is on `signoff/pending`, and the design is **not** signed off.
+The lane is trained by its own logic: rx_logic trains on the real-number model fitted at each
+corner under the named mismatch draw komrix-lane, and the transistor lane then runs with those
+codes and that phase, the same draw on every transistor. It carries PRBS7Q through the 7 dB
+channel without error at all four corners of the lock (results below). The model's rows (loss,
+drift, jitter tolerance) are not met: the CDR's sign-sign Mueller-Muller detector, working from
+the data instant alone, locks near an edge of the eye on this lane and slips under the jitter
+mask (doc/failures.md, "The model bench with rx_logic"). Everything not met or not built is on
+`signoff/pending`, and the design is **not** signed off.
 
 ## Block diagram
 
@@ -42,69 +46,105 @@ everything not met or not built is on `signoff/pending`, and the design is **not
 
 ## Results
 
-From one run of `bash .ci/run` (that is, `make test`: the unit checks, then `signoff run
-signoff/komrix.toml`) on a clean clone of commit 2238059, on 8 cores, at the four corners of the
-lock. Its verdict: SIGNOFF OPEN, every failing item on `signoff/pending`, so the design is not
-signed off. (An earlier run of the same circuits and benches, commit 631509d, gave the same
-figures, but for cpu_s_per_bit 1.11-1.17, and failed only on a stale pending row, since removed.)
+From the runs of `bash .ci/run` (that is, `make test`: the unit checks, the model's harness,
+then `signoff run signoff/komrix.toml`) on clean clones, 8 cores, the four corners of the lock.
+The run of 14cb1cd gave the figures below; it ended SIGNOFF FAIL on items not yet on the pending
+list (tb_clkbuf at ss_0v665_m40c, whose supply point at 0.632 V did not converge, and the ff
+lane rows). The run of 9428c71 (tb_clkbuf's supply points at the span's ends, the pending list
+completed) gave the same figures and ended **SIGNOFF FAIL** on tb_clkbuf's five rows alone: the
+deck no longer wrote `{vdd}` literally, which the sign-off requires. The deck is mended in the
+commit after it (vcorner = {vdd}; `signoff sim ... tb_clkbuf --corner ss_0v665_m40c` gives the
+same figures) but no whole CI run of that commit was made in this session. Either way the
+design is not signed off.
 
-The transistor lane (bench/lane.py: 512 counted PRBS7Q symbols in two runs of 256 side by side,
-each after 24 settling symbols; codes and phase by the method in the script's header):
+The transistor lane (bench/lane.py): rx_logic trained on the model fitted at the corner's own
+point under the draw komrix-lane; the whole transistor deck (1,101 transistors) with the same
+draw on every device, those codes and that phase; 512 counted PRBS7Q symbols in two runs side by
+side:
 
-| Corner | eye_height_mv | eye_width_ui | errors | symbols | energy_pj_per_bit | kickback_mv | cpu_s_per_bit | devices |
-|---|---|---|---|---|---|---|---|---|
-| tt_0v70_25c | 73.4 | 0.719 | 0 | 512 | 0.149 | 0.81 | 1.02 | 1060 |
-| ss_0v665_125c | 67.4 | 0.719 | 0 | 512 | 0.120 | 0.69 | 1.01 | 1060 |
-| ss_0v665_m40c | 58.1 | 0.750 | 0 | 512 | 0.115 | 1.19 | 1.08 | 1060 |
-| ff_0v735_m40c | 75.0 | 0.750 | 0 | 512 | 0.192 | 0.58 | 1.07 | 1060 |
+| Corner | boost/gain/phase | eye_height_mv | eye_width_ui | errors / symbols | model eye, model_error_pct | eye_centre_offset_steps | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0v70_25c | 1/14/123 | **36.5** | 0.625 | 0 / 512 | 41.0 mV, 12.4 | -15 | 0.150 | **3.22** | 1.17 |
+| ss_0v665_125c | 1/13/30 | 64.6 | 0.656 | 0 / 512 | 71.1 mV, 10.1 | -6.5 | 0.121 | **2.45** | 1.14 |
+| ss_0v665_m40c | 1/5/151 | 44.6 | 0.688 | 0 / 512 | 60.0 mV, **34.7** | -4 | 0.116 | **5.11** | 1.20 |
+| ff_0v735_m40c | 2/13/217 | (51.0) | (0.734) | (0 / 512) | (51.4 mV, 0.8) | (-18) | (0.193) | (**2.36**) | 1.79 |
 
-Limits: eye height >= 40 mV and eye width >= 0.30 UI (held at every corner, stricter than the
-specification's slow corner), zero errors in >= 508 symbols, energy <= 0.5 pJ/bit at tt
-(specification); kickback <= 2 mV (review R8); the issue's cost bound 1.5 CPU s a simulated bit.
-Every phase saw all 127 PRBS7Q positions at every corner. The lane's eye at ss_0v665_m40c is
-widest 23-24 steps of UI/64 before the instant the bench chose (its phase comes from a linear
-model of the front end, which the logic on the model is to replace; signoff/pending,
-lane-eye-centre-offset).
+Bold: unmet (eye height >= 40 mV, model agreement within 20%, kickback <= 2 mV, review R8).
+At ff_0v735_m40c (figures in
+brackets) both counted runs' first attempt with Gear stops at 1.80 ns and the bench's retry with
+the trapezoidal rule runs through; the sign-off voids that corner's run on the first attempt's
+ngspice error, so its rows read no figure (signoff/pending). eye_centre_offset_steps is where the
+transistor eye's widest span is centred against the instant the logic chose: the lock lands 15
+steps late at tt, where the eye is 63.4 mV at its best (the CDR, below). Every phase saw all 127
+PRBS7Q positions at every corner.
 
-The offset bench (bench/offset.py, thirteen slicers under four named draws a corner, each draw a
-table of device offsets), same run:
+The model bench (`bench/lane.py --bench model`: the fit over -40/25/125 C and 0.665/0.700/0.735 V
+under the draw, then rx_logic on the model): errors in 10^6 symbols after training.
+
+| Corner | loss 1..7 dB | jitter tolerance 0.16 / 0.64 / 1.6 / 4 / 9.6 / 24 / 100 MHz | drift errors, code steps | train_us |
+|---|---|---|---|---|
+| tt_0v70_25c | 251,308 / 366,107 / 1,045 / 0 / 3 / 0 / 98 | all points fail (58,878 to 163,458) | 475, 1 | 30.8 |
+| ss_0v665_125c | 125,841 / 42 / 3 / 313 / 0 / 0 / 0 | all but 100 MHz (93) fail | 0, 1 | 23.3 |
+| ss_0v665_m40c | 743,570 / no training / 37,773 / no training / 0 / 0 / 0 | all points fail | 0, 1 (its bench stops on the failed trainings) | 25.9 |
+| ff_0v735_m40c | 367,582 / 613,857 / 0 / 7 / 0 / 0 / 0 | all points fail | 0, **2** | 29.7 |
+
+The model's rows miss because rx_cdr's sign-sign Mueller-Muller detector, which sees the data
+instant only, has its stable zero near an edge of the eye on this lane (from 27 steps before to
+16 after the centre, with loss and corner): the loop locks there and slips a whole UI under the
+jitter mask (doc/failures.md, "The model bench with rx_logic"); the next step is timing
+information away from the data instant (an architecture decision). The model runs 0.79-0.82
+million symbols a CPU second with rx_logic (the architecture asks for one million).
+
+The logic bench (`bench/logic.py`, rx_logic around the nominal model, 18 cases): 4 failures
+(logic_failures, signoff/pending): one of the eight starting phases and two of the reset cases
+count errors after training (the lock point), and the CDR's wander without SJ is 0.209 UI p-p
+against 0.06 (a beat of PRBS7Q with the level slots); latency 2.75 words (<= 3); training 23.3 us
+at most; trim_fail_clean = 1. Training trace: doc/training_trace.png.
+
+The offset bench (thirteen slicers under four named draws a corner):
 
 | Corner | raw_mv | trimmed_mv | step_mv | lsb_match_pct | thr_err_mv |
 |---|---|---|---|---|---|
-| tt_0v70_25c | 37.5 | 2.33 | 3.35 | 3.57 | 7.49 |
-| ss_0v665_125c | 40.5 | 4.38 | 3.14 | 4.01 | 10.01 |
-| ss_0v665_m40c | 31.5 | 2.14 | 3.65 | 4.31 | 10.95 |
-| ff_0v735_m40c | 37.5 | 2.50 | 4.72 | 4.71 | 9.39 |
+| tt_0v70_25c | 40.5 | 3.42 | 3.53 | **3.47** | 10.1 |
+| ss_0v665_125c | 43.5 | 2.16 | 3.19 | **3.20** | 8.0 |
+| ss_0v665_m40c | 34.5 | 1.92 | 3.42 | **3.31** | 6.3 |
+| ff_0v735_m40c | 40.5 | 1.50 | 4.33 | **4.59** | 11.3 |
 
-Limits: trimmed <= 12 mV, step <= 6 mV (specification); LSB match <= 2% (review R6: unmet,
-signoff/pending). The channel: 7.00 dB at 8 GHz, pulse against the FFT of S21 within 0.012%.
-Every block budget row of `signoff/blocks/` is met at every corner but slicer_lsb_drift (5.2-11.2%
-against 3%, signoff/pending); the whole table is the run's `build/signoff/komrix/spec/table.md`,
-and doc/datasheet.md gives each block's figures.
+Limits: trimmed <= 12 mV, step <= 6 mV (specification); LSB match <= 2% (review R6, unmet).
+The channel: 7.00 dB at 8 GHz. Every block budget row of `signoff/blocks/` is met at every corner
+but slicer_lsb_drift (5.1-9.4% against 3%); the whole table is the run's
+`build/signoff/komrix/spec/table.md`. The three planted faults (tests/faults/: a demux latch on
+the wrong pulse line, the CTLE's boost MSB at half size, rx_train leaving Trim without the
+trim's done flag) were each caught (demux_map, ctle_monotonic, trim_fail_clean). Not in this
+run: the logic's flow (its issue) and the wire-load doubling (signoff/pending).
 
-Not in this run (on `signoff/pending`): the model's rows (loss, drift, jitter tolerance, training
-time), model_agreement, the logic bench's rows, the flow's rows, and the four planted faults. The
-logic's unit benches ran in the same CI (`make unit`) and passed.
+Crossed corners (`make crossed`, outside CI): every block's shortest bench at eleven crossings
+of supply, temperature and passive spread; after the front end was mended for the five misses
+it found, every row held at every crossing run (doc/crossed_corners.md).
 
-Cost of that run: 1,532 s of wall time for the whole CI (26 minutes, against the aim of 30 and the
-ceiling of 60), 180 CPU minutes in all (user 10,703 s, system 75 s; the budget is 200, so there is
-little room for the model and logic benches still to come). Wall time of each bench a corner, all
-side by side on 8 cores (read from the earlier run's folders, 631509d; the same benches): lane 24
-minutes (its two counted runs 16 of them), offset 9-11, tb_slicer 6-7, tb_clkbuf 2, tb_demux 1.5,
-tb_vga 1 for each rspread, tb_bias 1, tb_ctle under 1, channel 2; the logic's unit benches 2
-minutes before the sign-off.
+Cost of the run of 14cb1cd: 34 minutes of wall time for the whole CI (against the aim of 30
+and the ceiling of 60), 191 CPU minutes in all (user 11,350 s, system 85 s, by `/usr/bin/time`;
+the budget is 200). The lane is most of it: 24-26 CPU minutes a corner and 37 at ff_0v735_m40c,
+where Gear's failed first attempts are counted (cpu_s_per_bit 1.79 there against 1.14-1.20).
+Wall time of each bench a corner, all side by side on 8 cores: lane 21-22 minutes (27.5 at
+ff_0v735_m40c), offset 4-5, model 3-3.5, logic 3 (one run, no corners), tb_clkbuf 2-2.5,
+tb_demux 2, tb_slicer 1.6-1.8, channel 1.4, tb_vga about 1 for each rspread, tb_bias 1, tb_ctle
+under 0.5 for each rspread; the fault check 2.7 minutes after the benches; the unit checks and
+the harness build about 4 minutes before the sign-off. The run of 9428c71: 30.5 minutes of wall
+time, 175 CPU minutes (user 10,402 s, system 78 s).
 
-Plots: doc/channel_loss.png (`python3 bench/plot_channel.py`, the channel deck at tt),
-doc/eye_tt.png (`python3 bench/plot_eye.py` on the tt lane folder of the run of 631509d, whose
-lane figures are those above).
+Plots: doc/channel_loss.png (the channel deck at tt), doc/training_trace.png (the logic bench's
+gain_kept case on the nominal model), doc/eye_tt.png (`python3 bench/plot_eye.py` on the tt lane
+folder of the earlier run of 631509d, before the logic's codes: not yet redrawn).
 
 ## The two commands
 
 - `make` runs the main job: the lane bench at the typical corner
   (`signoff sim signoff/komrix.toml lane --corner tt_0v70_25c`), then prints its table.
 - `make test` passes the tests: the unit checks (the logic's lint and unit benches, `make logic`;
-  pytest: the PRBS generator, the mismatch draws, the lane bench's guards), then the whole
-  sign-off, `signoff run signoff/komrix.toml`, then the pending list. `.ci/run` installs what the
+  pytest: the PRBS generator, the mismatch draws, the lane bench's guards), the model's Verilator
+  harness (`make model-bin`), then the whole sign-off, `signoff run signoff/komrix.toml`, then the
+  pending list. `.ci/run` installs what the
   project uses and calls `make test`.
 
 ## Tools the project needs
@@ -113,8 +153,8 @@ lane figures are those above).
   last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on
   `signoff/pending`: the design is not signed off.
 - ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI).
-- Icarus Verilog and Verilator for the logic's benches; Yosys (read_slang) and OpenROAD-flow-scripts
-  for the logic's flow (`flow/`, not in the sign-off yet).
+- Icarus Verilog and Verilator for the logic's benches and the model's harness; Yosys (read_slang)
+  and OpenROAD-flow-scripts for the logic's flow (`flow/`, not in the sign-off yet).
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`; `.ci/run` puts them in
   a venv under `build/`).
 
@@ -125,17 +165,22 @@ lane figures are those above).
   them. `analog/behavioural/` holds each block's behavioural view, on which the lane was first
   closed; they are not cells.
 - `bench/`: the channel (`channel.sp`), the driver's pattern source (`prbs.py`), one deck a block
-  (`tb_*.sp`), the lane bench (`lane.py`), the offset bench (`offset.py`), the draw tables
-  (`draw.py`), the model's row runner (`model_run.py`) and the plot scripts.
-- `rtl/`: the logic, one module a file; `tb/`: its unit benches and the model's Verilator harness;
-  `model/`: the real-number model and its fit script; `flow/`: the logic's OpenROAD flow and its
-  bench script.
+  (`tb_*.sp`), the lane and model benches (`lane.py`; `lane.py --bench model` runs the model's
+  rows through `model_run.py`), the offset bench (`offset.py`), the draw tables (`draw.py`), the
+  logic bench (`logic.py`), the crossed-corner sweep (`crossed.py`, `make crossed`) and the plot
+  scripts.
+- `rtl/`: the logic, one module a file; `tb/`: its unit benches, the model's Verilator harness
+  (`tb_model.sv`) and the logic bench's (`tb_logic.sv`); `model/`: the real-number model and its
+  fit script; `flow/`: the logic's OpenROAD flow and its bench script (not in the sign-off yet).
 - `signoff/`: `komrix.toml` (the configuration), `komrix.limits.toml` (the locked copy of the
   specification's limits, never edited here), `blocks/` (each block's bench and budget rows), and
   `pending` (every unmet figure and everything not built yet).
 - `doc/`: `datasheet.md`, `review.md` (the reviews' findings and the runs that show them),
   `design_review.rst` (the second review's cases), `failures.md` (design failures, cause and fix),
-  and the plots; `doc/attempts/` will hold the recorded attempts at a row out of reach (none yet).
-- `tests/`: the unit checks; `tests/cases/` for inputs the project writes (the PRBS symbol files
-  the logic's benches compare against, with their generator). Files from elsewhere will go in
-  `tests/fixtures/` and planted bugs in `tests/faults/`; there are none yet.
+  `crossed_corners.md` (the crossed-corner sweep), `attempts/` (the recorded attempts at rows not
+  yet met), and the plots.
+- `tests/`: the unit checks; `tests/cases/` holds inputs the project writes (the PRBS symbol
+  files the logic's benches compare against, and the logic bench's nominal model fit, each with
+  its generator named in its first line); `tests/faults/` the planted bugs that the sign-off's
+  fault check applies to a copy (each patch's first lines say it is a deliberate test bug). No
+  file from elsewhere is used, so there is no `tests/fixtures/`.
