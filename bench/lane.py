@@ -36,10 +36,14 @@ The lane bench, in the order it runs:
    netlist is read, as the offset bench applies it; three devices are read back from each
    deck's log.
 3. Operating point. The front end (rx_term, rx_bias, rx_ctle, rx_vga) and the thirteen slicers
-   at the codes, clocks low, under the draw: .ic cards for every lane transient (the whole
-   lane's operating point is not found reliably; the clock buffers and the demux start from
-   zero and settle within the settling symbols). Its v(vop,von) is the front end's
-   differential offset under the draw, which the slicers' AC-coupled inputs do not pass.
+   at the codes, clocks low, under the draw: .ic cards for every lane transient, with 0 V for
+   every other node of the lane (the clock buffers, the latches, the demux; lane_nodes). The
+   transients run without `uic`: ngspice solves each deck's operating point with all those
+   nodes held, so every transistor's charge starts consistent with its nodes (under `uic` the
+   BSIM-CMG devices started their charges at zero bias, and the lane took 4 to 8 ns to settle;
+   the whole lane's operating point is not found without the cards: latches, dividers). The
+   clock buffers and the demux settle within the settling symbols. Its v(vop,von) is the front
+   end's differential offset under the draw, which the slicers' AC-coupled inputs do not pass.
 4. Clock and kickback. Two 2 ns runs side by side, the driver held at the top level: clocks
    running from phase code 0, and clocks held low. The first gives t_clk0, the clock buffers'
    delay of phase 0 under the draw (ck0's 50% rising point to p0's, mean over its last
@@ -423,6 +427,8 @@ def frontend_op(run, inc, codes):
                 name = b + name[len(a):]
                 break
         name = rename.get(name, name)
+        if name in ("dp", "dn"):
+            continue    # the driver's nodes: its sources set them (symbol 0's level at t=0)
         if name in ("vcm", "xl.vop", "xl.von"):
             LINES[name] = val
         cards.append(f"v({name})={val:.6g}")
@@ -437,6 +443,79 @@ def frontend_op(run, inc, codes):
     for i in range(0, len(cards), 8):
         out.append(".ic " + " ".join(cards[i:i + 8]))
     return "\n".join(out)
+
+
+def lane_nodes(paths, top="rx_lane", inst="xl"):
+    """Every node of the lane's hierarchy as ngspice names it (xl.p0, xl.xdmx.m,
+    xl.xdmx.xo0.n), expanded from `top` through the subcircuits of `paths`: each subcircuit's
+    own nets that are not its ports. Element lines: R, C (two nodes), N or M (four), X (all
+    but the last name, the subcircuit). Any other element in the lane raises, so that a new
+    kind of element is not left out silently."""
+    subs, cur = {}, None
+    for path in paths:
+        joined = []
+        for raw in pathlib.Path(path).read_text(errors="replace").splitlines():
+            line = raw.split("$")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            tok = line.split()
+            if tok[0] == ".subckt":
+                cur = subs.setdefault(tok[1], {"ports": [t for t in tok[2:] if "=" not in t],
+                                               "nets": [], "inst": []})
+            elif tok[0] == ".ends":
+                cur = None
+            elif cur is None or tok[0].startswith("."):
+                continue
+            elif tok[0][0] in "rc":
+                cur["nets"] += tok[1:3]
+            elif tok[0][0] in "nm":
+                cur["nets"] += tok[1:5]
+            elif tok[0][0] == "x":
+                names = [t for t in tok[1:] if "=" not in t]
+                cur["nets"] += names[:-1]
+                cur["inst"].append((tok[0], names[-1]))
+            else:
+                raise BenchError(f"lane nodes: element {tok[0]} of a kind the start does not know")
+    if top not in subs:
+        raise BenchError(f"lane nodes: no subcircuit {top}")
+    out = []
+
+    def walk(name, prefix, depth):
+        sub = subs.get(name)
+        if sub is None or depth > 20:
+            raise BenchError(f"lane nodes: no subcircuit {name}")
+        own = []
+        for n in sub["nets"]:
+            if n not in sub["ports"] and n != "0" and n not in own:
+                own.append(n)
+        out.extend(f"{prefix}.{n}" for n in own)
+        for iname, child in sub["inst"]:
+            walk(child, f"{prefix}.{iname}", depth + 1)
+    walk(top, inst, 0)
+    return out
+
+
+def start_cards(op_cards, nodes):
+    """.ic cards for the lane transients: the front end's and the slicers' operating point, and
+    0 V for every other node of the lane (the clock buffers, the slicers' latch outputs, the
+    demux and its outputs; clocks are low at t = 0). The transients run without `uic`: ngspice
+    finds the whole deck's operating point with every one of these nodes held at its card's
+    value, so that every transistor's charge starts consistent with its nodes' voltages.
+    (Under `uic` the BSIM-CMG devices, through OSDI, started their charges from zero bias, not
+    from the cards: at t = 0 the slicers' precharged nodes fell from vdd to 0 and the CTLE's
+    sources by 0.14 V, the CTLE's outputs sat near 0.15 V and the VGA's at vdd for about 0.8 ns,
+    and the lane's common mode took 4 to 8 ns to settle: doc/failures.md.)"""
+    have = set(re.findall(r"v\(([^)]+)\)=", op_cards))
+    extra = [f"v({n})=0" for n in nodes if n not in have]
+    lines = [op_cards] if op_cards else []
+    for i in range(0, len(extra), 8):
+        lines.append(".ic " + " ".join(extra[i:i + 8]))
+    return "\n".join(lines)
 
 
 def pulse_from_h(f, h, h_dc):
@@ -503,10 +582,13 @@ SAVE = ["xl.vop", "xl.von", "xl.p0", "xl.p1", "xl.p2", "xl.p3", "clk2g"] + [f"d{
 def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, save=SAVE):
     dp, dn = drive
     vecs = " ".join(f"v({n})" for n in save) + " i(vdd)"
-    # The whole lane's operating point is not found reliably (latches, dividers), so the
-    # transient starts (uic) from the front end's operating point at the chosen codes (IC,
-    # from frontend_op): its bias lines sit on large decoupling capacitors and would otherwise
-    # take hundreds of ns; the rest starts from zero and settles within the settling symbols.
+    # The whole lane's operating point is not found on its own (latches, dividers), so every
+    # node of the lane is held by an .ic card (IC, start_cards): the front end and slicers at
+    # their operating point at the chosen codes (frontend_op), the rest at 0 V; ngspice then
+    # solves the deck's operating point with those nodes held (no `uic`), so every device's
+    # charge starts consistent, and releases them at t = 0. The bias lines sit on large
+    # decoupling capacitors and would otherwise take hundreds of ns; the clock buffers and the
+    # demux settle within the settling symbols.
     ic = IC[0]
     ctl, want = draw_control(DRAW["lane"])
     deck = "\n".join([
@@ -515,16 +597,16 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
         ic, OPTIONS_TRAN,
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *ctl,
         f"save {vecs}",
-        f"tran 1p {tstop:.6e} 0 2p uic",
+        f"tran 1p {tstop:.6e} 0 2p",
         f"wrdata {name}.w.dat {vecs}",
         ".endc", ".end", ""])
     # Gear at a 2 ps largest step; on a failure the trapezoidal rule at the same steps
     # (OPTIONS_TRAN_TRAP), then Gear at a 1 ps largest step. Each retry is written to stderr
     # and every attempt's CPU time is counted; a failure of the third stands.
-    tran = f"tran 1p {tstop:.6e} 0 2p uic"
+    tran = f"tran 1p {tstop:.6e} 0 2p"
     attempts = [("", deck),
                 ("the trapezoidal rule", deck.replace(OPTIONS_TRAN + "\n", OPTIONS_TRAN_TRAP + "\n")),
-                ("Gear at a 1 ps largest step", deck.replace(tran, f"tran 0.5p {tstop:.6e} 0 1p uic"))]
+                ("Gear at a 1 ps largest step", deck.replace(tran, f"tran 0.5p {tstop:.6e} 0 1p"))]
     if attempts[1][1] == deck or attempts[2][1] == deck:
         raise BenchError(f"{name}: the retries' decks could not be written")
     cpu = 0.0
@@ -880,7 +962,9 @@ def bench_lane(args, model_run):
         print("# no draw: behavioural views")
 
     # 3: the operating point; 4: clock delay and kickback runs
-    IC[0] = frontend_op(run, inc, codes)
+    IC[0] = start_cards(frontend_op(run, inc, codes),
+                        lane_nodes([*nets, ROOT / "analog" / "rx_lane.sp"])
+                        + [f"d{i}" for i in range(26)] + ["clk2g"])
     c4 = cpu_total()
     t_clk, (tk, ck_on), (tq, ck_off) = kick_runs(run, inc, codes, vdd)
     c5 = cpu_total()
