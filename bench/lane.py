@@ -448,9 +448,10 @@ def frontend_op(run, inc, codes):
 def lane_nodes(paths, top="rx_lane", inst="xl"):
     """Every node of the lane's hierarchy as ngspice names it (xl.p0, xl.xdmx.m,
     xl.xdmx.xo0.n), expanded from `top` through the subcircuits of `paths`: each subcircuit's
-    own nets that are not its ports. Element lines: R, C (two nodes), N or M (four), X (all
-    but the last name, the subcircuit). Any other element in the lane raises, so that a new
-    kind of element is not left out silently."""
+    own nets that are not its ports. Element lines: R, C, L, B, V, I (two nodes), N, M, S, E,
+    G (four; the behavioural views' B sources and switches included), X (all but the last
+    name, the subcircuit). Any other element in the lane raises, so that a new kind of element
+    is not left out silently."""
     subs, cur = {}, None
     for path in paths:
         joined = []
@@ -471,9 +472,9 @@ def lane_nodes(paths, top="rx_lane", inst="xl"):
                 cur = None
             elif cur is None or tok[0].startswith("."):
                 continue
-            elif tok[0][0] in "rc":
+            elif tok[0][0] in "rclbvi":
                 cur["nets"] += tok[1:3]
-            elif tok[0][0] in "nm":
+            elif tok[0][0] in "nmseg":
                 cur["nets"] += tok[1:5]
             elif tok[0][0] == "x":
                 names = [t for t in tok[1:] if "=" not in t]
