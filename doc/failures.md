@@ -943,3 +943,60 @@ Each patch's first lines say it is a deliberate test bug. Design runs on patched
   flag), aimed at the logic bench's trim failure case: at 7d15aa0, `python3 bench/logic.py` on a
   patched copy gave trim_fail_clean = 0 (status 04 at 10.43 us, states 01 02 03 04 entered,
   never 82) and failures = 5.
+
+## The lane bench's start and its integration method (bench/lane.py)
+
+Runs: `python3 bench/lane.py --standalone CORNER --dir DIR` on `git archive` copies of the
+commit named (one bench at a time, on a machine shared with other jobs); short decks cut from
+the CI decks of 14cb1cd (`/work/ci_run3`, ff_0v735_m40c, identical to main's lane at af15473).
+
+- **The lane started unsettled at every corner** (14cb1cd and before). Every lane transient ran
+  from `uic` with the front end's and the slicers' operating point as .ic cards, but the
+  BSIM-CMG devices (OSDI) took their charges from zero bias, not from the cards: in the first
+  0.1 fs the slicers' precharged nodes fell from vdd to -0.03 V and the CTLE's sources from 0.177
+  to 0.046 V (1 A from the supply), the CTLE's outputs then sat near 0.15 V and the VGA's at vdd
+  for about 0.8 ns, and vop/von's common mode undershot and settled only after 4 ns (tt) to 8 ns
+  (ss_0v665_m40c: 397 mV at symbols 48-63, 435 mV from symbol 140). At ss_0v665_m40c the
+  count, from symbol 24, took in that settling: a fit of the lane's pulse over the sent symbols
+  left 23.5 mV rms in symbols 24-39 and 11 mV in 72-87 (0.9 to 1.2 mV once settled), and the
+  eye read 44.6 mV against the model's 60.0 (model_agreement 34.7%). .ic cards on the code and
+  enable lines changed nothing (a 4 ns deck of run A's). Fix (da71f91): the transients run
+  without `uic`, every node of the lane held by an .ic card (the front end and slicers at their
+  operating point, the clock buffers, latches and demux at 0 V), so ngspice solves the deck's
+  operating point with those nodes held and every charge starts consistent; a 4 ns deck then
+  holds the common mode at 443 mV from the first 250 ps, for the same CPU (104 against 106 s).
+  Without the cards on the demux's and clock buffers' nodes the operating point went to gmin
+  stepping and a singular BSIM-CMG thermal node (n.xl.xs2.npx#t) and did not finish.
+  After (7ff9e5c's lane): the residual is 0.9-1.2 mV rms from symbol 24 at ss_0v665_m40c and
+  the eye 55.0 mV (model_agreement 9.2%); at tt 36.4 mV (the eye there is set by the lock point,
+  below), kickback 2.15 and 2.67 mV (3.22 and 5.11 before: the kickback runs' 1.1-2 ns window
+  had been inside the settling).
+- **Gear's collapse at ff_0v735_m40c is not the start's.** On 14cb1cd's decks (uic) both counted
+  runs stop at 8.446 ns (run A) and 12.321 ns (run B); from the held operating point run A runs
+  through 9 ns and run B stops at 1.321 ns. Each stop is 30.0 ps after a bench clock source
+  starts to rise (ck90 at 8.416, ck270 at 12.291 and 1.291 ns), on the 2 ps step grid that
+  follows the edge's breakpoint, about 3 ps after that phase's p_k crosses 50%: the phase's
+  three slicers start to evaluate (tail nodes tl falling 0.49 to 0.16 V in 4 ps; dp, dn, xo, yo
+  coming down from 20-30 mV above vdd, where the clock's rising edge had pushed them through the
+  precharge devices) and the demux's pin inverters switch. Newton fails there down to a
+  2.5e-24 s step, with the first failing node vcmb (the driver's), as before whatever drives the
+  channel; vntol 1e-5 and rshunt 1e12 (every node to ground) stop at the same instant (itl4 40
+  and pivrel 1e-3 did not move the earlier stop at 1.798 ns either).
+  Ten times the wire load on the slicers' tl, or on s1-s4, or on dp/dn (each alone), or on the
+  clock buffers' nets runs the 1.6 ns deck through; ten times on the demux's nets stops at the
+  same instant. So the collapse needs that exact state of a phase's evaluation onset; not
+  explained further. Gear at a 1 ps largest step runs the deck through at 1.9 times the CPU
+  (78 against 41 CPU s for 1.6 ns), over the lane's 1.5 CPU s a bit. The whole bench at 7ff9e5c
+  (`python3 bench/lane.py --standalone ff_0v735_m40c`): run B's first attempt stops at 1.321 ns
+  and run A's at 17.321 ns, again 30.0 ps after ck270 starts to rise (every stop seen is on
+  phase 1 or 3); the trapezoidal retries run through: 0 errors in 512, eye 51.0 mV and 0.734
+  UI, model_error 0.75%, kickback 1.59 mV, 1.74 CPU s a bit with the failed attempts counted.
+  Not fixed: the sign-off still voids that corner.
+- **The trapezoidal rule does not give Gear's figures** (measured before choosing the lane's
+  method): at tt_0v70_25c, the same codes and phase from the same fit (the model fit's own decks
+  kept on Gear), trapezoidal against Gear: eye 41.85 against 36.43 mV, the error slicer's
+  threshold in the lane 17.8 mV from its own deck's against 0.4 mV (offset_draw_lane_mv -17.78
+  against -0.40), kickback 1.54 against 2.15 mV, for the same CPU (1034 against 1032 CPU s for the
+  counted runs). Gear stays the lane's method; the trapezoidal rule stays the retry. (With the
+  model fit's decks on the trapezoidal rule too, t_clk moved by 0.14 ps and the training on the
+  model locked at phase code 188 in place of 123, a model eye of 15.9 mV against 41.0.)
