@@ -14,6 +14,12 @@
 //       y > (-1)^s m LSB draw_lsb_i + V_os + draw_off_i.
 //   The demux's timing: a frame is two 4 GHz cycles from a p0 edge on which clk2g rises; its
 //   26 bits reach d at clk2g's next falling edge. clk2g stops while en = 0; zero = 1 makes y 0.
+//   The error slicer (slicer 12) has its own clock: phase 0's, delayed by eoff (the pin
+//   eoff_i, signed two's complement, 1/64 UI a step, through the same interpolator as the
+//   phase code): it decides phase-0 symbol 4n at t_0 + eoff UI/64 + (skew_e - skew_0), t_0
+//   phase 0's instant (RJ included: the bench clock's jitter is common to both), with
+//   skew_e its buffer's skew under the draw (record draw_skew_e; phase 0's when the fit file
+//   has none: a buffer like phase 0's, t_clk,0 its insertion delay).
 //   The mismatch draw (model/fit.py --draw, step 6; review L6, P1): per-slicer offsets
 //   draw_off_i and LSB factors draw_lsb_i and per-phase clock skews draw_skew_k (added to
 //   t_clk,k), each measured at the corner's own point against the same decks with no draw and
@@ -59,6 +65,7 @@ module rx_lane_model (
   input  logic [12:0] s_i,
   input  logic [90:0] m_i,
   input  logic [7:0]  phase_i,
+  input  logic [7:0]  eoff_i,
   output logic        clk2g_o,
   output logic [25:0] d_o
 );
@@ -104,6 +111,8 @@ module rx_lane_model (
   real slc_off[NPTS], slc_lsb[NPTS], slc_tap[NPTS], slc_sigma[NPTS];
   real clk_t[NPTS][4];
   real draw_off[13], draw_lsb[13], draw_skew[4], draw_vos;
+  real draw_skew_e;                // the error slicer's clock skew under the draw
+  bit  has_skew_e;
   /* verilator lint_off UNUSEDSIGNAL */
   real draw_slc_off[13];           // each slicer's offset under the draw, own deck (the benches)
   /* verilator lint_on UNUSEDSIGNAL */
@@ -242,6 +251,7 @@ module rx_lane_model (
     real buf_v[];
     got_end = 0;
     has_own = 1'b0;
+    has_skew_e = 1'b0;
     n_t = 0;
     n_v = 0;
     fd = $fopen(fit_path, "r");
@@ -308,6 +318,10 @@ module rx_lane_model (
       else if (key == "draw_off")  for (int i = 0; i < 13; i++) draw_off[i] = buf_v[i];
       else if (key == "draw_lsb")  for (int i = 0; i < 13; i++) draw_lsb[i] = buf_v[i];
       else if (key == "draw_skew") for (int i = 0; i < 4; i++) draw_skew[i] = buf_v[i];
+      else if (key == "draw_skew_e") begin
+        draw_skew_e = buf_v[0];
+        has_skew_e = 1'b1;
+      end
       else if (key == "draw_vos")  draw_vos = buf_v[0];
       else if (key == "draw_slc_off") for (int i = 0; i < 13; i++) draw_slc_off[i] = buf_v[i];
       else if (key == "end") got_end = 1;
@@ -342,6 +356,7 @@ module rx_lane_model (
     if (got_end == 0) fit_fail("no end record (truncated)");
     if (n_t < 1 || n_v < 1 || ui <= 0.0 || dt <= 0.0) fit_fail("grid or fit points missing");
     if (fe_xmax <= 0.0) fit_fail("no fe_xmax record (the compression fit's input span)");
+    if (!has_skew_e) draw_skew_e = draw_skew[0];
   endtask
 
   // ------------------------------------------------------------------------------------
@@ -706,12 +721,14 @@ module rx_lane_model (
   real inst_u;   // the last frame's first instant from its cursor's peak, symbols (bench)
   /* verilator lint_on UNUSEDSIGNAL */
 
+  real t_last_e;   // the error slicer's last instant (assertion: in order)
+
   task automatic decide_frame(input real base, output logic [25:0] word, output longint first);
-    real tk, y;
+    real tk, y, te, ye;
     int m;
     // assertion: codes in range (every code a known value: boost and gain index the fit's
-    // 16 codes, m[6:0] the slicers' 0..127, phase 0..255)
-    if ($isunknown({b_i, g_i, zero_i, s_i, m_i, phase_i}))
+    // 16 codes, m[6:0] the slicers' 0..127, phase and eoff 0..255)
+    if ($isunknown({b_i, g_i, zero_i, s_i, m_i, phase_i, eoff_i}))
       $fatal(1, "rx_lane_model: a code to the lane is unknown at %t", $realtime);
     for (int i = 0; i < 13; i++) begin
       m = int'(m_i[7 * i +: 7]);
@@ -745,7 +762,24 @@ module rx_lane_model (
         // q_i = 1 when the input is above slicer i's threshold: the phase's three data
         // slicers, and on phase 0 the error slicer
         for (int r = 0; r < 3; r++) word[2 * (3 * k + r) + c] = (y > thr_now[3 * k + r]);
-        if (k == 0) word[2 * 12 + c] = (y > thr_now[12]);
+        // the error slicer: phase 0's instant plus eoff UI/64 and its own skew's difference
+        //   t_e = t_0 + eoff UI/64 + skew_e - skew_0,  y_e = y_w(t_e) + v_e
+        if (k == 0) begin
+          te = tk + real'($signed(eoff_i)) * ui / 64.0 + draw_skew_e - draw_skew[0];
+          // assertion: the error slicer's instants in order
+          if (te <= t_last_e)
+            $fatal(1, "rx_lane_model: error slicer instant %e s not after its last %e s", te, t_last_e);
+          t_last_e = te;
+          // (at phase 0's own instant it takes phase 0's input, noise included; elsewhere its
+          // own, with its own noise)
+          if (eoff_i == 8'd0 && draw_skew_e == draw_skew[0]) ye = y;
+          else begin
+            if (zero_i) ye = 0.0;
+            else ye = y_window(te);
+            if (noise_v > 0.0) ye += noise_v * gauss();
+          end
+          word[2 * 12 + c] = (ye > thr_now[12]);
+        end
       end
     end
   endtask
@@ -910,6 +944,7 @@ module rx_lane_model (
     uphase = 0.0;
     phase_last = 0;
     t_last = -1.0;
+    t_last_e = -1.0;
     frames = 0;
     word_first = 0;
     ready = 1'b1;

@@ -2,14 +2,25 @@
 //
 // Architecture, "Logic" (rx_cdr), "Margin plan" (phase code) and design review R1, R3.
 // Detector, on phase-0 symbols only (the error slicer's): for symbol n = 4m decided at the level
-// under test k, with e_n the error slicer's decision against Lk (1: above),
+// under test k, with e_n the error slicer's decision against LE_k (1: above),
 //   z_n = sign(e_n) * (d_(n-1) - d_(n+1))
-// with d the neighbours' levels 0..3 (d_(-1) is the previous word's symbol 31). A late sample
-// sees the symbol before (d_(n-1)) more and the symbol after less, so z < 0: the phase code
-// (a larger code samples later) moves down. S, the word's vote sum, is -24..24; only words whose
-// error bits were decided at Lk itself (rx_levels' tag) vote, and each such word's sum is
-// taken less bias_i (rx_train's centring): the loop then locks where the detector's mean is
-// bias_i a voting word instead of zero, a few steps from the Mueller-Muller point.
+// with d the neighbours' levels 0..3 from the data slicers at the data instant (d_(-1) is the
+// previous word's symbol 31). A late sample sees the symbol before (d_(n-1)) more and the
+// symbol after less, so z < 0: the phase code (a larger code samples later) moves down. S, the
+// word's vote sum, is -24..24; only words of rx_levels' timing slots vote (its tag), whose
+// error bits the error slicer decided at its own instant, the data instant plus eoff_o.
+// The error slicer's instant, not the data instant, is what the loop holds on Mueller-Muller's
+// zero; the data instant lies eoff_o before it. On this lane Mueller-Muller's zero lies from
+// 27 steps before to 16 after the data eye's centre, with loss, boost and corner (design
+// failures, "The model bench with rx_logic"): rx_train's Centre measures the eye's centre
+// from the lock point and sets eoff_tgt_i to the distance, so the data instant sits on the
+// centre.
+// eoff: eoff_o moves toward eoff_tgt_i one step a word while the phase moves one step the
+// other way, so that the error slicer's instant stays where the loop holds it and only the
+// data instant moves; meanwhile the votes and the integral path hold. Moves run at
+// acquisition gains only (rx_train's Centre), where the integral path carries at most 0.41
+// steps a word, so a word's step stays within Slew (R3). With the loop off (or the phase
+// overridden) eoff_o takes eoff_tgt_i at once.
 // Filter, per word, in Q8.8 steps of 1/64 UI, with I = integ / 16 (Q8.8):
 //   phase <- phase + clamp(Kp * S, +-PropMax) + I,  PropMax = Slew - IntegMax / 16, so that a
 //                                                   word's step stays within Slew (R3)
@@ -43,13 +54,12 @@
 // a word under the mask's SJ and 100 ppm (the SJ's slope averaged over that time); an advance
 // of RunSteps (0.5 steps a word) or more returns the integrator to its value at the last quiet
 // check (the frequency offset), and the loop acquires again.
-// Eye probes (probe_i, rx_train's boost search): the phase code moves ProbeSteps later or
-// earlier than the loop's phase, at half a step a word, and back; meanwhile the loop holds its
-// votes, and its phase follows the integral path (the frequency) alone.
+// Eye probes are the error slicer's (rx_levels' score slots, at rx_train's probe offset from
+// the data instant): the phase code does not move for them, and the loop keeps voting.
 // A kick (kick_i, rx_train's check of the eye at the lock point) moves the loop's phase half
 // a UI later at 0.75 steps a word, the votes held, so that a loop held at a stable point of the
 // detector in the closed part between two eyes acquires again from the other side.
-// phase_o is the whole steps of the phase plus the probe's offset.
+// phase_o is the whole steps of the phase.
 // Timing: S is an adder tree over the eight terms of rx_deser's registered word, and the phase
 // takes it through one add of three operands in the same wclk cycle (the clamp is chosen from S
 // and the gear beside that add); the integrator, the lock count and the gear take S and the
@@ -70,18 +80,18 @@ module rx_cdr (
   input  logic         rst_ni,         // wclk-domain reset (the phase register ignores it)
   input  logic         en_i,           // the loop moves the phase
   input  logic         acq_i,          // acquisition gains
-  input  logic [1:0]   probe_i,        // rx_train's eye probe: 0 none, 1 late, 2 early
   input  logic         hold_int_i,     // the integral path holds the frequency acquired
   input  logic         kick_i,         // pulse: move the phase half a UI later (a false lock)
-  input  logic signed [1:0] bias_i,    // rx_train: the lock point's bias, -1, 0 or 1 a voting word
+  input  logic [7:0]   eoff_tgt_i,     // rx_train: the error slicer's offset, signed 1/64 UI
   input  logic [63:0]  lvl_i,          // rx_deser: levels 0..3, symbol j at [2j+1:2j]
   input  logic [1:0]   lvl_prev_i,     // rx_deser: the previous word's symbol 31
   input  logic [7:0]   err_i,          // rx_deser: error slicer on symbols 0, 4, ..., 28
   input  logic [1:0]   tag_lvl_i,      // rx_levels: the level under test of these error bits
-  input  logic         tag_at_lvl_i,   // rx_levels: these error bits were decided at Lk
+  input  logic         tag_at_lvl_i,   // rx_levels: these error bits are a timing slot's
   input  logic         ovr_en_i,       // rx_regs: slew the phase to ovr_phase_i
   input  logic [7:0]   ovr_phase_i,
   output logic [7:0]   phase_o,        // to the bench: 1/64 UI a step
+  output logic [7:0]   eoff_o,         // the error slicer's offset in the timing slots, signed
   output logic         lock_o,
   output logic signed [5:0] vote_o     // S of this word, for benches
 );
@@ -140,20 +150,17 @@ module rx_cdr (
   // a quiet check (an advance under 0.29 steps a word: the frequency offset with little SJ)
   // keeps the integrator's value, to which a runaway returns it
   localparam logic signed [RunW-1:0] RunGood = 12'sd300;
-  // eye probes: the phase code offset by ProbeSteps later or earlier, moved at ProbeRate a
-  // word (the loop's phase then moves by its integral path alone, at most 1.125 steps a word,
-  // so the code moves by at most Slew); the votes are ignored from the probe's start until
-  // ProbePost words (the decisions in flight) after the offset is back at zero
-  localparam logic signed [PhW-1:0] ProbeSteps = 16'sd2560;   // 10 steps, Q8.8
-  localparam logic signed [PhW-1:0] ProbeRate = 16'sd128;     // half a step
+  // the votes are ignored for ProbePost words (the decisions in flight) after a kick or a
+  // step of eoff
   localparam logic [2:0] ProbePost = 3'd5;
+  localparam logic signed [PhW-1:0] EoffStep = 16'sd256;      // one step, Q8.8
   // a kick (rx_train, a lock point where the eye is closed): the phase moves KickWords *
   // KickRate = 32.25 steps (half a UI) later, the votes held as for a probe
   localparam logic [5:0] KickWords = 6'd43;
   localparam logic signed [PhW-1:0] KickRate = 16'sd192;      // 0.75 steps, Q8.8
   localparam logic [PhW-1:0] PhaseHome = '0;
   localparam logic [6:0] LockWords = 7'd127;        // 128 words a lock window
-  localparam logic [11:0] LockMinAbs = 12'd64;      // at least half a vote unit a word
+  localparam logic [11:0] LockMinAbs = 12'd32;      // at least a quarter vote unit a word (the timing slots are half the slots once untied)
   localparam int unsigned LockRatioSh = 1;          // net vote under half (2^-1) of all votes
 
   // ---- detector ------------------------------------------------------------------------------
@@ -180,9 +187,7 @@ module rx_cdr (
     end
     for (int p = 0; p < 4; p++) pair[p] = VoteW'(term[2*p]) + VoteW'(term[2*p+1]);
     for (int q = 0; q < 2; q++) quad[q] = pair[2*q] + pair[2*q+1];
-    // the lock point's bias: a voting word's sum less bias_i, so that the loop locks where
-    // the detector's mean is bias_i a voting word (about bias_i / 2 a symbol at Lk)
-    vote = quad[0] + quad[1] - (tag_at_lvl_i ? VoteW'(bias_i) : VoteW'(0));
+    vote = quad[0] + quad[1];
   end
 
   // ---- filter --------------------------------------------------------------------------------
@@ -196,7 +201,9 @@ module rx_cdr (
   logic high;                    // the high gear in use (tracking)
   logic [8:0] hold_q, hold_d;    // words since the loop was enabled or ran away
   logic int_on;                  // the integral path runs
-  logic signed [PhW-1:0] off_q, off_d, off_tgt;   // the probe's offset, Q8.8
+  logic [7:0] eoff_q, eoff_d;    // the error slicer's offset, signed steps
+  logic eoff_mv;                 // eoff steps this word (the phase the other way)
+  logic eoff_up;
   logic [2:0] post_q, post_d;
   logic [5:0] kick_q, kick_d;
   logic probing;                 // the votes are ignored
@@ -222,22 +229,22 @@ module rx_cdr (
       else if (vote < -LowLin) prop = -PropMax;
       else prop = (vote_s <<< KpLowSh1) + (vote_s <<< KpLowSh2);
     end
-    // the probe's offset, and the votes held off while it is away from zero
-    unique case (probe_i)
-      2'd1: off_tgt = ProbeSteps;
-      2'd2: off_tgt = -ProbeSteps;
-      default: off_tgt = '0;
-    endcase
-    off_d = off_q;
-    if (off_q < off_tgt) off_d = off_q + ProbeRate;
-    else if (off_q > off_tgt) off_d = off_q - ProbeRate;
+    // eoff toward its target, one step a word, the phase the other way (at acquisition
+    // gains); at once while the loop is off
+    eoff_up = ($signed(eoff_tgt_i) > $signed(eoff_q));
+    eoff_mv = en_i && !ovr_en_i && acq_i && (eoff_q != eoff_tgt_i);
+    eoff_d = eoff_q;
+    if (!en_i || ovr_en_i) eoff_d = eoff_tgt_i;
+    else if (eoff_mv) eoff_d = eoff_up ? eoff_q + 8'd1 : eoff_q - 8'd1;
+    // the votes held off during a kick or a step of eoff, and the decisions in flight after
     post_d = (post_q != 3'd0) ? post_q - 3'd1 : 3'd0;
-    if ((off_q != '0) || (kick_q != 6'd0)) post_d = ProbePost;
+    if (eoff_mv || (kick_q != 6'd0)) post_d = ProbePost;
     kick_d = (kick_q != 6'd0) ? kick_q - 6'd1 : 6'd0;
     if (kick_i) kick_d = KickWords;
-    probing = (probe_i != 2'd0) || (off_q != '0) || (post_q != 3'd0) || (kick_q != 6'd0);
+    probing = eoff_mv || (post_q != 3'd0) || (kick_q != 6'd0);
     if (probing) prop = '0;
     if (kick_q != 6'd0) prop = KickRate;
+    if (eoff_mv) prop = eoff_up ? -EoffStep : EoffStep;
     phase_loop = phase_q + integ_s + prop;
     // the override: the shorter way round to its target, at most Slew a word
     to_target = $signed({ovr_phase_i, {FracW{1'b0}}} - phase_q);
@@ -301,7 +308,7 @@ module rx_cdr (
       vote_q <= '0;
       integ_q <= '0;
       hold_q <= 9'd0;
-      off_q <= '0;
+      eoff_q <= 8'd0;
       post_q <= 3'd0;
       kick_q <= 6'd0;
       win_q <= 7'd0;
@@ -312,7 +319,7 @@ module rx_cdr (
       vote_q <= vote;
       integ_q <= integ_d;
       hold_q <= hold_d;
-      off_q <= off_d;
+      eoff_q <= eoff_d;
       post_q <= post_d;
       kick_q <= kick_d;
       win_q <= win_d;
@@ -394,12 +401,9 @@ module rx_cdr (
     end
   end
 
-  // (the fraction of the sum is not sent: the code is whole steps)
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [PhW-1:0] phase_out;
-  /* verilator lint_on UNUSEDSIGNAL */
-  assign phase_out = phase_q + off_q;
-  assign phase_o = phase_out[PhW-1:FracW];
+  // (the fraction of the phase is not sent: the code is whole steps)
+  assign phase_o = phase_q[PhW-1:FracW];
+  assign eoff_o = eoff_q;
   assign lock_o = lock_q;
   assign vote_o = vote;
 

@@ -8,7 +8,10 @@
 // wclk-domain reset, rx_regs its own).
 // Codes to the lane: b_o, g_o and zero_o from rx_train, s_o and m_o from rx_levels (rx_trim's
 // codes while it runs, the register block's on override), phase_o from rx_cdr, en_o from
-// rx_regs. status_o is the training status as rx_regs holds it on refclk (8'h00 in idle and
+// rx_regs. eoff_o, from rx_levels, is the error slicer's (slicer 12's) own instant: the lane
+// clocks it with phase 0's clock delayed by eoff_o (signed, two's complement, 1/64 UI a step,
+// -128..127; the interpolator of the phase code), so it samples phase-0 symbol 4n at the
+// data instant plus eoff_o UI/64. It changes with slicer 12's code, on rx_levels' slots. status_o is the training status as rx_regs holds it on refclk (8'h00 in idle and
 // until the lane reports after leaving idle); the same byte is readable through the port.
 
 module rx_logic (
@@ -29,6 +32,7 @@ module rx_logic (
   output logic         en_o,
   output logic [12:0]  s_o,
   output logic [90:0]  m_o,
+  output logic [7:0]   eoff_o,        // slicer 12's instant from phase 0's, signed 1/64 UI
   // to the bench
   output logic [7:0]   phase_o,
   output logic         wclk_o,
@@ -141,7 +145,8 @@ module rx_logic (
 
   // ---- rx_levels -----------------------------------------------------------------------------
   logic [1:0]  lev_mode;
-  logic        lev_seed, score;
+  logic        lev_seed, score, lev_tie;
+  logic [7:0]  probe, eoff_tgt, eoff_cdr;
   logic [1:0]  tag_lvl;
   logic        tag_at_lvl, sc_valid, lev_ordered;
   logic [3:0]  sc_out, sc_tot;
@@ -154,6 +159,9 @@ module rx_logic (
     .mode_i       (lev_mode),
     .seed_i       (lev_seed),
     .score_i      (score),
+    .tie_i        (lev_tie),
+    .eoff_i       (eoff_cdr),
+    .probe_i      (probe),
     .trim_busy_i  (trim_busy),
     .trim_code_i  (trim_code),
     .trim_i       (trim),
@@ -164,6 +172,7 @@ module rx_logic (
     .err_i        (err),
     .s_o          (s_o),
     .m_o          (m_o),
+    .eoff_o       (eoff_o),
     .tag_lvl_o    (tag_lvl),
     .tag_at_lvl_o (tag_at_lvl),
     .sc_valid_o   (sc_valid),
@@ -176,9 +185,7 @@ module rx_logic (
 
   // ---- rx_cdr --------------------------------------------------------------------------------
   logic              cdr_en, cdr_acq, cdr_lock;
-  logic [1:0]        cdr_probe;
   logic              cdr_hold_int, cdr_kick;
-  logic signed [1:0] cdr_bias;
   logic signed [5:0] cdr_vote;
 
   rx_cdr u_cdr (
@@ -186,10 +193,9 @@ module rx_logic (
     .rst_ni       (wrst_n),
     .en_i         (cdr_en),
     .acq_i        (cdr_acq),
-    .probe_i      (cdr_probe),
     .hold_int_i   (cdr_hold_int),
     .kick_i       (cdr_kick),
-    .bias_i       (cdr_bias),
+    .eoff_tgt_i   (eoff_tgt),
     .lvl_i        (lvl),
     .lvl_prev_i   (lvl_prev),
     .err_i        (err),
@@ -198,6 +204,7 @@ module rx_logic (
     .ovr_en_i     (ovr_phase_en_w),
     .ovr_phase_i  (ovr_phase_w),
     .phase_o      (phase_o),
+    .eoff_o       (eoff_cdr),
     .lock_o       (cdr_lock),
     .vote_o       (cdr_vote)
   );
@@ -220,14 +227,15 @@ module rx_logic (
     .trim_fail_i   (trim_fail),
     .cdr_en_o      (cdr_en),
     .cdr_acq_o     (cdr_acq),
-    .cdr_probe_o   (cdr_probe),
     .cdr_hold_int_o(cdr_hold_int),
     .cdr_kick_o    (cdr_kick),
-    .cdr_bias_o    (cdr_bias),
+    .eoff_o        (eoff_tgt),
     .cdr_lock_i    (cdr_lock),
     .lev_mode_o    (lev_mode),
     .lev_seed_o    (lev_seed),
     .score_o       (score),
+    .probe_o       (probe),
+    .tie_o         (lev_tie),
     .lev_ordered_i (lev_ordered),
     .lev_span_i    (lev_span),
     .sc_valid_i    (sc_valid),

@@ -14,24 +14,31 @@
 //           than the best so far; unscored steps, one code each MoveWords, take the code back
 //           to AcqBoost + 1 for the walk up and at the end to the best code.
 //           With CDR (acquisition gains, the integral path holding the frequency acquired)
-//           and levels running: settle BoostSettleWords; then two eye probes, the
-//           phase code ProbeSteps (rx_cdr) later and then earlier than the loop's lock point,
-//           the levels held: each counts the error slicer's symbols outside the band over
-//           ProbeSamples symbols (rx_levels); the code's score is the worse probe's count,
-//           so the boost is the code whose eye is widest about the Mueller-Muller lock point
-//           (of several codes with the best score, the middle one).
+//           and levels running: settle BoostSettleWords; then two eye probes, the error
+//           slicer's instant ProbeSteps later and then earlier than the data instant (its
+//           score slots; the phase code stays and the loop keeps running), the levels held:
+//           each counts the error slicer's symbols outside the band over ProbeSamples symbols
+//           (rx_levels); the code's score is the worse probe's count, so the boost is the
+//           code whose eye is widest about the data instant (of several codes with the best
+//           score, the middle one).
 //           One code a step keeps the CDR inside the eye from one code to the next: a jump of
 //           several codes can move the lock point by half a UI, into the closed part between
 //           two eyes, where the votes cancel and the loop stays (design failures, "The model
 //           bench with rx_logic")
 //   Gain    (full training) steps the gain toward SpanTarget (L3 - L0) after GainSettleWords
 //           a step, and keeps the code nearer the target of the two about the crossing
-//   Centre  the CDR (acquisition gains) settles with no bias, then two eye probes as in Boost;
-//           the lock point's bias (rx_cdr) moves the lock point a few steps away from the side
-//           that counts clearly more symbols outside the band; the bias is then tried (settle
-//           and probes again) and kept only if its worse probe counts no more than before (Mueller-Muller locks where the
-//           cursors before and after balance, which on this channel is 10 to 15 steps from one
-//           edge of the eye; design failures, "The model bench with rx_logic")
+//   Centre  the error slicer's offset (rx_cdr's eoff) back to zero, so that the data instant
+//           is the error slicer's, and the CDR (acquisition gains) settles on Mueller-Muller's
+//           zero, CentreSettleWords; then the data eye's edges from that instant: the probe
+//           (the error slicer's instant in the score slots) steps ScanStep at a time later, and
+//           then earlier, until ScanSamples symbols count more than EdgeOut outside the band
+//           (or ScanMax); the eye's centre c is the mean of the two edges, and the error
+//           slicer's offset becomes -c: rx_cdr moves the phase by c and the offset by -c, one
+//           step a word, so the loop holds the error slicer on Mueller-Muller's zero and the
+//           data instant lands on the centre (Mueller-Muller's zero lies 27 steps before to 16
+//           after the centre on this lane, moving with loss, boost and corner; design
+//           failures, "The model bench with rx_logic"). From then on rx_levels gives the
+//           levels slots of their own at the data instant (untied)
 //   Settle  levels and CDR re-settle; on lock after SettleMinWords, a check of the eye at the
 //           lock point (the score slots' count outside the band, the levels held): open, it
 //           ends; closed (a stable point of the detector between two eyes), the CDR is kicked
@@ -41,7 +48,7 @@
 // Leaving idle (wake_i, case 3): WakeBias (the bias lines, BiasWords), WakeCdr (CDR at
 // acquisition gains, the levels held at their kept values, until lock), WakeLev (the levels
 // settle from the kept values, until lock), then Track and only then the trained status.
-// Boost, gain, trims and levels are kept through idle. A wake before any training has ended
+// Boost, gain, trims, levels and the error slicer's offset are kept through idle. A wake before any training has ended
 // restarts the full training. While idle_i the sequencer holds (clocks stop soon after).
 // Every state with an exit condition has a time-out (R2); a time-out or a trim failure stops
 // the sequencer in that state with the fail bit set, loops held, until a request.
@@ -67,15 +74,16 @@ module rx_train (
   // rx_cdr
   output logic        cdr_en_o,
   output logic        cdr_acq_o,     // the CDR's acquisition gains
-  output logic [1:0]  cdr_probe_o,   // the CDR's eye probe: 0 none, 1 late, 2 early
   output logic        cdr_hold_int_o, // the CDR's integrator holds the frequency acquired
   output logic        cdr_kick_o,    // pulse: the CDR's phase half a UI later
-  output logic signed [1:0] cdr_bias_o, // the CDR's lock-point bias
+  output logic [7:0]  eoff_o,        // the error slicer's offset for rx_cdr, signed 1/64 UI
   input  logic        cdr_lock_i,
   // rx_levels
   output logic [1:0]  lev_mode_o,    // 0 hold, 1 acquisition, 2 settle, 3 tracking
   output logic        lev_seed_o,
   output logic        score_o,
+  output logic [7:0]  probe_o,       // the score slots' instant from the data instant, signed
+  output logic        tie_o,         // no offset trained: rx_levels' instants are one
   input  logic        lev_ordered_i,
   input  logic [8:0]  lev_span_i,    // L3 - L0 in code steps
   input  logic        sc_valid_i,
@@ -128,19 +136,19 @@ module rx_train (
   // of words (high gear)
   localparam logic [15:0] MoveWords = 16'd64;
   localparam logic [15:0] BoostSettleWords = 16'd192;
-  // each code is scored by two eye probes, the phase code 10 steps (0.16 UI: the mask's 0.1 UI
-  // of SJ and 4.75 sigma of the 0.01 UI RJ) after and before the loop's lock point (rx_cdr):
-  // the worse probe's count outside the band. A probe moves at half a step a word (20 words)
-  // and its decisions reach the score 4 words later; after the late probe the loop takes
-  // ProbeBackWords to come back and settle; each probe counts ProbeSamples symbols (about 128
-  // words)
+  // each code is scored by two eye probes, the error slicer 10 steps (0.16 UI: the mask's 0.1
+  // UI of SJ and 4.75 sigma of the 0.01 UI RJ) after and before the data instant: the worse
+  // probe's count outside the band. A probe's instant reaches the lane two words after it is
+  // set and its decisions the score TagLat (4) words later: ProbeWaitWords; each probe counts
+  // ProbeSamples symbols (about 128 words)
   localparam logic [2:0]  SphSettle = 3'd0;
   localparam logic [2:0]  SphGoLate = 3'd1;
   localparam logic [2:0]  SphLate = 3'd2;
-  localparam logic [2:0]  SphBack = 3'd3;
+  // (3'd3 is not used)
   localparam logic [2:0]  SphGoEarly = 3'd4;
   localparam logic [2:0]  SphEarly = 3'd5;
   localparam logic [2:0]  SphEye = 3'd6;
+  localparam logic [2:0]  SphMove = 3'd7;
   // Settle ends with a check of the eye at the lock point: at most EyeMaxOut of ProbeSamples
   // symbols outside the band (a quarter; an open eye's lock point gives a few, a lock point in
   // the closed part between two eyes, where the detector also has stable points, most);
@@ -148,20 +156,22 @@ module rx_train (
   // times
   localparam logic [15:0] EyeMaxOut = 16'd32;
   localparam logic [1:0]  KickMax = 2'd3;
-  // Centre: the loop settles CentreSettleWords at bias 0, then the two eye probes; a side whose
-  // count exceeds the other's by more than CentreMargin moves the lock point away from it by
-  // one bias unit (about half a vote a symbol: 2 to 4 steps on the model at 7 dB, but ten or
-  // more where the detector's mean is flat). CentreMargin is an eighth of the probe's
-  // samples: with 3 the bias, tried and kept, broke the 2 and 5 dB rows on the model at tt
-  // (design failures, "The model bench with rx_logic"); with 16 it acts only on a clear
-  // imbalance, which the model's rows at tt do not show
+  // Centre: the loop settles CentreSettleWords with the offset at zero (its return takes at
+  // most 64 words), then the scan: steps of ScanStep (1/16 UI: the centre within a step or
+  // two, the edges counted alike on both sides), ScanSamples symbols a step (about 64 words),
+  // an edge where more than EdgeOut of them (an eighth) lie outside the band, at most ScanMax
+  // (0.75 UI) from the lock point; then EoffMoveWords for rx_cdr's move (at most 48 steps)
   localparam logic [15:0] CentreSettleWords = 16'd256;
-  localparam logic [15:0] CentreMargin = 16'd16;
-  localparam logic [15:0] CentreTimeout = 16'd2048;
-  localparam logic [15:0] ProbeWaitWords = 16'd26;
-  localparam logic [15:0] ProbeBackWords = 16'd64;
+  localparam logic [7:0]  ScanStep = 8'd4;
+  localparam logic [7:0]  ScanMax = 8'd48;
+  localparam logic [3:0]  ScanSlots = 4'd8;
+  localparam logic [7:0]  BoostStep = 8'd8;
+  localparam logic [4:0]  BoostPoints = 5'd13;      // steps of a boost scan: 2 ScanMax / BoostStep + 1
+  localparam logic [15:0] EoffMoveWords = 16'd72;
+  localparam logic [15:0] CentreTimeout = 16'd8192;
+  localparam logic [3:0]  ProbeWaitWords = 4'd8;
   localparam logic [15:0] ProbeSamples = 16'd128;
-  localparam logic [15:0] BoostCodeTimeout = 16'd2048;   // a code's settle and score
+  localparam logic [15:0] BoostCodeTimeout = 16'd4096;   // a code's settle and scan
   // a gain code moves the outer levels by about 5 steps: 512 words at the settle step let
   // each level follow (about 1.5 steps a visit, a visit every 64 words)
   localparam logic [15:0] GainSettleWords = 16'd512;
@@ -192,9 +202,21 @@ module rx_train (
   logic [15:0] late_q, late_d;          // boost: the late probe's count outside the band
   logic [15:0] score_v;                 // boost: the code's score, the worse probe's
   logic [1:0] kicks_q, kicks_d;         // settle: kicks so far
-  logic signed [1:0] bias_q, bias_d;    // the CDR's lock-point bias (Centre)
-  logic trial_q, trial_d;               // Centre: the bias is on trial
-  logic [15:0] ref_q, ref_d;            // Centre: the worse probe's count at bias 0
+  logic [7:0] scan_q, scan_d;           // the scan: the probe from the data instant, signed
+  logic [3:0] wait_q, wait_d;           // the scan: words since the probe moved
+  logic scan_end;                       // the scan's last step ended this word
+  logic [7:0] run_q, run_d;             // the scan: the open run's first step, signed
+  logic [4:0] rlen_q, rlen_d;           // ... its steps so far
+  logic [7:0] bst_q, bst_d;             // the longest open run's first step, signed
+  logic [4:0] blen_q, blen_d;           // ... its steps
+
+  logic [3:0] nsl_q, nsl_d;             // the scan: score slots begun in this step
+  logic scv_q;                          // sc_valid_i a word ago
+  logic fine_q;                         // the scan's step: ScanStep (Centre), else BoostStep
+  logic [7:0] step;
+  logic centred_q, centred_d;           // the error slicer's offset is trained
+  logic [7:0] eoff_q, eoff_d;           // the error slicer's offset, signed steps
+  logic [8:0] mid;                      // the longest open run's centre, signed
   logic [3:0] best_lo_q, best_lo_d, best_hi_q, best_hi_d;   // boost: codes with the best score
   logic [15:0] sc_out_q, sc_out_d, sc_tot_q, sc_tot_d;
   logic [15:0] best_q, best_d;          // the best score so far
@@ -226,13 +248,12 @@ module rx_train (
     sph_d = sph_q;
     late_d = late_q;
     kicks_d = kicks_q;
-    bias_d = bias_q;
-    trial_d = trial_q;
-    ref_d = ref_q;
+    scan_d = scan_q;
+    centred_d = centred_q;
+    eoff_d = eoff_q;
     cdr_kick_o = 1'b0;
     best_lo_d = best_lo_q;
     best_hi_d = best_hi_q;
-    score_v = (late_q > sc_out_q) ? late_q : sc_out_q;
     sc_out_d = sc_out_q;
     sc_tot_d = sc_tot_q;
     best_d = best_q;
@@ -248,6 +269,64 @@ module rx_train (
     lev_seed_o = 1'b0;
 
     if (timer_q == 16'hffff) timer_d = timer_q;   // saturates (Track, Idle, a failure)
+
+    // the eye scan (Boost's score and Centre): the probe steps ScanStep at a time from
+    // ScanMax before the data instant to ScanMax after it, each step waiting ProbeWaitWords
+    // and counting ScanSamples symbols; a step is open when at most EdgeOut of them lie
+    // outside the band. The eye is the longest run of open steps (bst_q, blen_q), at scan_end
+    scan_end = 1'b0;
+    wait_d = wait_q;
+    nsl_d = nsl_q;
+    step = fine_q ? ScanStep : BoostStep;
+    run_d = run_q;
+    rlen_d = rlen_q;
+    bst_d = bst_q;
+    blen_d = blen_q;
+    if (!fail_q && (((state_q == StBoost) && !moving_q) || (state_q == StCentre))) begin
+      if (sph_q == SphGoLate) begin
+        wait_d = wait_q + 4'd1;
+        if (wait_q >= ProbeWaitWords) begin
+          sph_d = SphLate;
+          sc_out_d = 16'd0;
+          sc_tot_d = 16'd0;
+          wait_d = 4'd0;
+          nsl_d = 4'd0;
+        end
+      end else if (sph_q == SphLate) begin
+        // one round of the score slots (ScanSlots, every level's two once), from a slot's
+        // start: each step weighs the four levels alike
+        if (sc_valid_i && !scv_q) nsl_d = nsl_q + 4'd1;
+        if (sc_valid_i && (nsl_d != 4'd0) && (nsl_d != ScanSlots + 4'd1)) begin
+          sc_out_d = sc_out_q + {12'd0, sc_out_i};
+          sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
+        end
+        if (nsl_d == ScanSlots + 4'd1) begin
+          nsl_d = 4'd0;
+          sph_d = SphGoLate;
+          scan_d = scan_q + step;
+          if ({sc_out_q[12:0], 3'b000} <= sc_tot_q) begin
+            // open: the run goes on (or starts here)
+            if (rlen_q == 5'd0) run_d = scan_q;
+            rlen_d = rlen_q + 5'd1;
+            if (rlen_d > blen_q) begin
+              bst_d = run_d;
+              blen_d = rlen_d;
+            end
+          end else begin
+            rlen_d = 5'd0;
+          end
+          if (scan_q == ScanMax) scan_end = 1'b1;   // the state takes it from here
+        end
+      end
+    end
+    // the eye's width in steps, and its centre from the data instant
+    // (this word's step included)
+    mid = {bst_d[7], bst_d} + (fine_q ? {3'd0, blen_d - 5'd1, 1'b0} : {2'd0, blen_d - 5'd1, 2'b00});
+                                                   // bst + (blen - 1) * step / 2
+    // Boost's score (fewer is better): the open width lost against the scan's span, in
+    // BoostStep steps (the symbols outside the band over the whole scan as a tie-break was
+    // tried and not kept: design failures, "rx_cdr with the error slicer's own instant")
+    score_v = {12'd0, 4'(BoostPoints - blen_d)};
 
     if (!fail_q) begin
       unique case (state_q)
@@ -318,34 +397,19 @@ module rx_train (
               end
             end
           end else if (sph_q == SphSettle) begin
+            scan_d = -ScanMax;
+            rlen_d = 5'd0;
+            blen_d = 5'd0;
             if (timer_q >= BoostSettleWords) begin
               sph_d = SphGoLate;
               timer_d = 16'd0;
             end
-          end else if ((sph_q == SphGoLate) || (sph_q == SphGoEarly)) begin
-            if (timer_q >= ProbeWaitWords) begin
-              sph_d = sph_q + 3'd1;
-              sc_out_d = 16'd0;
-              sc_tot_d = 16'd0;
-            end
-          end else if (sph_q == SphBack) begin
-            if (timer_q >= ProbeBackWords) begin
-              sph_d = SphGoEarly;
-              timer_d = 16'd0;
-            end
+          end else if (!scan_end) begin
+            // the eye's edges (the scan, below)
           end else begin
-            // SphLate or SphEarly: the error slicer's counts at the probe
-            if (sc_valid_i) begin
-              sc_out_d = sc_out_q + {12'd0, sc_out_i};
-              sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
-            end
-            if ((sc_tot_q >= ProbeSamples) && (sph_q == SphLate)) begin
-              late_d = sc_out_q;
-              sph_d = SphBack;
-              timer_d = 16'd0;
-            end else if (sc_tot_q >= ProbeSamples) begin
-              // the code's score: fewer outside the band at the worse probe is better; a tie
-              // keeps the first
+            begin
+              // the code's score: the eye's width lost against twice ScanMax (fewer is
+              // better); a tie keeps the first
               if (score_v < best_q) begin
                 best_d = score_v;
                 best_lo_d = b_q;
@@ -362,6 +426,8 @@ module rx_train (
               best_code_d = 4'(({1'b0, best_lo_d} + {1'b0, best_hi_d}) >> 1);
               sph_d = SphSettle;
               timer_d = 16'd0;
+              sc_out_d = 16'd0;
+              sc_tot_d = 16'd0;
               // the next code: one step down; then a walk back to AcqBoost + 1 and steps up;
               // at the end a walk to the best code
               unique case (pass_q)
@@ -418,53 +484,30 @@ module rx_train (
           end
         end
         StCentre: begin
-          // the lock point's bias from two eye probes at bias 0: toward the side whose probe
-          // counts fewer symbols outside the band
+          // Mueller-Muller's lock point, then the data eye's edges from it (see the header)
           if (sph_q == SphSettle) begin
-            if (!trial_q) bias_d = 2'sd0;
+            centred_d = 1'b0;
+            eoff_d = 8'd0;
+            scan_d = -ScanMax;
+            rlen_d = 5'd0;
+            blen_d = 5'd0;
             if (timer_q >= CentreSettleWords) begin
               sph_d = SphGoLate;
               timer_d = 16'd0;
             end
-          end else if ((sph_q == SphGoLate) || (sph_q == SphGoEarly)) begin
-            if (timer_q >= ProbeWaitWords) begin
-              sph_d = sph_q + 3'd1;
-              sc_out_d = 16'd0;
-              sc_tot_d = 16'd0;
-            end
-          end else if (sph_q == SphBack) begin
-            if (timer_q >= ProbeBackWords) begin
-              sph_d = SphGoEarly;
-              timer_d = 16'd0;
-            end
-          end else begin
-            if (sc_valid_i) begin
-              sc_out_d = sc_out_q + {12'd0, sc_out_i};
-              sc_tot_d = sc_tot_q + {12'd0, sc_tot_i};
-            end
-            if ((sc_tot_q >= ProbeSamples) && (sph_q == SphLate)) begin
-              late_d = sc_out_q;
-              sph_d = SphBack;
-              timer_d = 16'd0;
-            end else if (sc_tot_q >= ProbeSamples) begin
+          end else if (sph_q == SphMove) begin
+            if (timer_q >= EoffMoveWords) begin
               sph_d = SphSettle;
-              timer_d = 16'd0;
               state_d = StSettle;
-              if (!trial_q) begin
-                // late side worse: lock earlier (a positive bias); early side worse: later;
-                // a bias is tried, and kept only if its worse probe is no worse
-                ref_d = (late_q > sc_out_q) ? late_q : sc_out_q;
-                if (late_q > sc_out_q + CentreMargin) bias_d = 2'sd1;
-                else if (sc_out_q > late_q + CentreMargin) bias_d = -2'sd1;
-                if (bias_d != 2'sd0) begin
-                  trial_d = 1'b1;
-                  state_d = StCentre;
-                end
-              end else begin
-                trial_d = 1'b0;
-                if (score_v > ref_q) bias_d = 2'sd0;
-              end
+              timer_d = 16'd0;
             end
+          end else if (scan_end) begin
+            // the offset -c, c the eye's centre from the lock point (none open: zero, and
+            // Settle's check of the eye finds it closed)
+            eoff_d = (blen_d == 5'd0) ? 8'd0 : 8'(-$signed(mid));
+            centred_d = 1'b1;
+            sph_d = SphMove;
+            timer_d = 16'd0;
           end
           if (timer_q >= CentreTimeout) fail_d = 1'b1;
         end
@@ -540,7 +583,8 @@ module rx_train (
       search_d = full_i;
       sph_d = SphSettle;
       kicks_d = 2'd0;
-      trial_d = 1'b0;
+      centred_d = 1'b0;
+      eoff_d = 8'd0;
       if (state_q != StIdle && state_q != StBias && state_q != StWakeBias) begin
         state_d = StTrim;
         timer_d = 16'd0;
@@ -574,9 +618,17 @@ module rx_train (
       sph_q <= SphSettle;
       late_q <= 16'd0;
       kicks_q <= 2'd0;
-      bias_q <= 2'sd0;
-      trial_q <= 1'b0;
-      ref_q <= 16'd0;
+      scan_q <= ScanStep;
+      wait_q <= 4'd0;
+      nsl_q <= 4'd0;
+      scv_q <= 1'b0;
+      fine_q <= 1'b0;
+      run_q <= 8'd0;
+      rlen_q <= 5'd0;
+      bst_q <= 8'd0;
+      blen_q <= 5'd0;
+      centred_q <= 1'b0;
+      eoff_q <= 8'd0;
       best_lo_q <= 4'd0;
       best_hi_q <= 4'd0;
       sc_out_q <= 16'd0;
@@ -602,9 +654,17 @@ module rx_train (
       sph_q <= sph_d;
       late_q <= late_d;
       kicks_q <= kicks_d;
-      bias_q <= bias_d;
-      trial_q <= trial_d;
-      ref_q <= ref_d;
+      scan_q <= scan_d;
+      wait_q <= wait_d;
+      nsl_q <= nsl_d;
+      scv_q <= sc_valid_i;
+      fine_q <= (state_q == StCentre);
+      run_q <= run_d;
+      rlen_q <= rlen_d;
+      bst_q <= bst_d;
+      blen_q <= blen_d;
+      centred_q <= centred_d;
+      eoff_q <= eoff_d;
       best_lo_q <= best_lo_d;
       best_hi_q <= best_hi_d;
       sc_out_q <= sc_out_d;
@@ -626,7 +686,7 @@ module rx_train (
     zero_o = 1'b0;
     cdr_en_o = 1'b0;
     cdr_acq_o = 1'b1;
-    cdr_probe_o = 2'd0;
+    probe_o = 8'd0;
     cdr_hold_int_o = 1'b0;
     lev_mode_o = 2'd0;
     score_o = 1'b0;
@@ -648,8 +708,8 @@ module rx_train (
           cdr_hold_int_o = 1'b1;
           lev_mode_o = (sph_q == SphSettle) ? 2'd2 : 2'd0;
           score_o = (sph_q != SphSettle);
-          if ((sph_q == SphGoLate) || (sph_q == SphLate)) cdr_probe_o = 2'd1;
-          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) cdr_probe_o = 2'd2;
+          if ((sph_q == SphGoLate) || (sph_q == SphLate)) probe_o = scan_q;
+          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) probe_o = -scan_q;
         end
         StGain: begin
           cdr_en_o = 1'b1;
@@ -658,10 +718,10 @@ module rx_train (
         end
         StCentre: begin
           cdr_en_o = 1'b1;
-          lev_mode_o = (sph_q == SphSettle) ? 2'd2 : 2'd0;
-          score_o = (sph_q != SphSettle);
-          if ((sph_q == SphGoLate) || (sph_q == SphLate)) cdr_probe_o = 2'd1;
-          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) cdr_probe_o = 2'd2;
+          lev_mode_o = ((sph_q == SphSettle) || (sph_q == SphMove)) ? 2'd2 : 2'd0;
+          score_o = (sph_q != SphSettle) && (sph_q != SphMove);
+          if ((sph_q == SphGoLate) || (sph_q == SphLate)) probe_o = scan_q;
+          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) probe_o = -scan_q;
         end
         StSettle: begin
           cdr_en_o = 1'b1;
@@ -684,7 +744,8 @@ module rx_train (
         end
       endcase
     end
-    cdr_bias_o = bias_q;
+    eoff_o = eoff_q;
+    tie_o = !centred_q;
     b_o = ovr_b_en_i ? ovr_b_i : b_q;
     g_o = ovr_g_en_i ? ovr_g_i : g_q;
     status_o = {fail_q, (state_q == StTrack) && !fail_q, 2'b00, state_q};

@@ -23,6 +23,7 @@ module model_logic_standin (
   output logic        en_o,
   output logic [12:0] s_o,
   output logic [90:0] m_o,
+  output logic [7:0]  eoff_o,       // the error slicer at phase 0's instant
   output logic [7:0]  phase_o,
   output logic        wclk_o,
   output logic [7:0]  status_o
@@ -74,6 +75,7 @@ module model_logic_standin (
       m_o[7 * i +: 7] = slicer_q[i][6:0];
     end
     phase_o  = phase_q;
+    eoff_o   = 8'd0;
     status_o = status_q;
   end
 

@@ -135,12 +135,12 @@ module tb_logic;
   logic        zero, en;
   logic [12:0] s;
   logic [90:0] m;
-  logic [7:0]  phase, status;
+  logic [7:0]  phase, status, eoff;
   logic        clk2g, wclk;
   logic [25:0] d;
 
   rx_lane_model u_lane (
-    .b_i(b), .g_i(g), .zero_i(zero), .en_i(en), .s_i(s), .m_i(m), .phase_i(phase),
+    .b_i(b), .g_i(g), .zero_i(zero), .en_i(en), .s_i(s), .m_i(m), .phase_i(phase), .eoff_i(eoff),
     .clk2g_o(clk2g), .d_o(d)
   );
 
@@ -148,7 +148,7 @@ module tb_logic;
     .clk2g_i(clk2g), .d_i(d), .refclk_i(refclk), .rst_ni(rst_n),
     .reg_we_i(reg_we), .reg_re_i(reg_re), .reg_addr_i(reg_addr), .reg_wdata_i(reg_wdata),
     .reg_rdata_o(reg_rdata),
-    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .phase_o(phase),
+    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .eoff_o(eoff), .phase_o(phase),
     .wclk_o(wclk), .status_o(status)
   );
 
@@ -355,7 +355,7 @@ module tb_logic;
   // lines: "c T V D" a clk2g edge (time ps, level; at a rising edge d in hex, as rx_deser
   // takes it); "r T R W E A D" rst_ni and the port after this harness drove them at refclk's
   // falling edge; "o T ..." the outputs at each falling edge of refclk (mid-cycle): b g zero
-  // en s m phase status rdata
+  // en s m eoff phase status rdata
   /* verilator lint_off BLKSEQ */
   logic       rst_last, we_last, re_last;
   logic [7:0] addr_last;
@@ -365,8 +365,8 @@ module tb_logic;
   end
   always @(negedge refclk) begin
     if (rec_fd != 0)
-      $fdisplay(rec_fd, "o %.3f %h %h %h %h %h %h %h %h %h", $realtime, b, g, zero, en, s, m,
-                phase, status, reg_rdata);
+      $fdisplay(rec_fd, "o %.3f %h %h %h %h %h %h %h %h %h %h", $realtime, b, g, zero, en, s, m,
+                eoff, phase, status, reg_rdata);
     // after the tasks above drove this edge's values
     #1;
     if (rec_fd != 0 && (rst_n != rst_last || reg_we != we_last || reg_re != re_last ||
@@ -849,13 +849,13 @@ module tb_logic;
   logic        zero, en, wclk;
   logic [12:0] s;
   logic [90:0] m;
-  logic [7:0]  phase, status;
+  logic [7:0]  phase, status, eoff;
 
   rx_logic u_logic (
     .clk2g_i(clk2g), .d_i(d), .refclk_i(refclk), .rst_ni(rst_n),
     .reg_we_i(reg_we), .reg_re_i(reg_re), .reg_addr_i(reg_addr), .reg_wdata_i(reg_wdata),
     .reg_rdata_o(reg_rdata),
-    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .phase_o(phase),
+    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .eoff_o(eoff), .phase_o(phase),
     .wclk_o(wclk), .status_o(status)
   );
 
@@ -868,12 +868,12 @@ module tb_logic;
   bit     done;
 
   // the outputs, as one vector
-  function automatic logic [159:0] outs();
-    return {b, g, zero, en, s, m, phase, status, reg_rdata};
+  function automatic logic [167:0] outs();
+    return {b, g, zero, en, s, m, eoff, phase, status, reg_rdata};
   endfunction
 
   // the record's "o" lines, in order, read as the falling edges come
-  logic [159:0] rec_o;
+  logic [167:0] rec_o;
   real rec_o_t;
   bit  have_o;
 
@@ -889,7 +889,7 @@ module tb_logic;
     logic oz, oe;
     logic [12:0] os;
     logic [90:0] om;
-    logic [7:0] op, ost;
+    logic [7:0] oeo, op, ost;
     logic [31:0] ord;
     real us;
     if (!$value$plusargs("record=%s", path)) $fatal(1, "tb_logic replay: no +record=FILE");
@@ -934,12 +934,12 @@ module tb_logic;
         reg_addr = a;
         reg_wdata = wd;
       end else if (kind == "o") begin
-        n = $fscanf(fd, "%h %h %h %h %h %h %h %h %h", ob, og, oz, oe, os, om, op, ost, ord);
-        if (n != 9) $fatal(1, "tb_logic replay: bad output line at %.3f ps", t);
+        n = $fscanf(fd, "%h %h %h %h %h %h %h %h %h %h", ob, og, oz, oe, os, om, oeo, op, ost, ord);
+        if (n != 10) $fatal(1, "tb_logic replay: bad output line at %.3f ps", t);
         // compared at that falling edge of refclk (below)
         dly = t - $realtime;
         if (dly > 0.0) #(dly);
-        rec_o = {ob, og, oz, oe, os, om, op, ost, ord};
+        rec_o = {ob, og, oz, oe, os, om, oeo, op, ost, ord};
         rec_o_t = t;
         have_o = 1'b1;
         #1;

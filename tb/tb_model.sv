@@ -46,7 +46,7 @@
 // codes, and cpu_s. +log_errors=N prints the first N errors (time, word, phase, transmitted
 // and received levels, the instant against the data, the SJ at that instant); +trace=FILE
 // writes every 16th frame from reset: time (us), status, boost, gain, unwrapped phase code,
-// u, errors so far. For diagnosis, +ovr_boost=N and +ovr_gain=N write rx_regs' overrides
+// u, errors so far, the error slicer's offset eoff (signed steps, as the lane gets it). For diagnosis, +ovr_boost=N and +ovr_gain=N write rx_regs' overrides
 // (OVR_BG, OVR_EN) right after reset, so that training keeps those codes. +retrain_end (the
 // drift row) retrains at the end (CTRL.TRAIN, boost and gain kept) and prints
 // drift_code_steps, the largest change of the twelve data slicers' codes, and the boost and
@@ -88,12 +88,12 @@ module tb_model;
   logic        zero, en;
   logic [12:0] s;
   logic [90:0] m;
-  logic [7:0]  phase, status;
+  logic [7:0]  phase, status, eoff;
   logic        clk2g, wclk;
   logic [25:0] d;
 
   rx_lane_model u_lane (
-    .b_i(b), .g_i(g), .zero_i(zero), .en_i(en), .s_i(s), .m_i(m), .phase_i(phase),
+    .b_i(b), .g_i(g), .zero_i(zero), .en_i(en), .s_i(s), .m_i(m), .phase_i(phase), .eoff_i(eoff),
     .clk2g_o(clk2g), .d_o(d)
   );
 
@@ -105,7 +105,7 @@ module tb_model;
     .clk2g_i(clk2g), .d_i(d), .refclk_i(refclk), .rst_ni(rst_n),
     .reg_we_i(reg_we), .reg_re_i(reg_re), .reg_addr_i(reg_addr), .reg_wdata_i(reg_wdata),
     .reg_rdata_o(reg_rdata),
-    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .phase_o(phase),
+    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .eoff_o(eoff), .phase_o(phase),
     .wclk_o(wclk), .status_o(status)
   );
 
@@ -189,7 +189,7 @@ module tb_model;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_fd = $fopen(trace_path, "w");
       if (trace_fd == 0) $fatal(1, "tb_model: cannot write %s", trace_path);
-      $fdisplay(trace_fd, "# t_us status boost gain phase_unwrapped u_symbols errors");
+      $fdisplay(trace_fd, "# t_us status boost gain phase_unwrapped u_symbols errors eoff");
     end
     logged = 0;
     frames_all = 0;
@@ -348,8 +348,8 @@ module tb_model;
   always @(posedge clk2g) begin
     frames_all++;
     if (trace_fd != 0 && frames_all % longint'(TraceEvery) == 0)
-      $fdisplay(trace_fd, "%.4f %0d %0d %0d %.2f %.4f %0d", ($realtime - t_rst) * 1.0e-6, status,
-                b, g, u_lane.uphase, u_lane.inst_u, errors);
+      $fdisplay(trace_fd, "%.4f %0d %0d %0d %.2f %.4f %0d %0d", ($realtime - t_rst) * 1.0e-6, status,
+                b, g, u_lane.uphase, u_lane.inst_u, errors, $signed(eoff));
     if (settling) begin
       for (int sh = -2; sh <= 2; sh++)
         for (int half = 0; half < 2; half++)

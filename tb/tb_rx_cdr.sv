@@ -85,6 +85,7 @@ module tb_rx_cdr;
 
   rx_levels levels (
     .clk_i(clk), .rst_ni(rst_n), .mode_i(lev_mode), .seed_i(seed_lev), .score_i(1'b0),
+    .tie_i(1'b1), .eoff_i(8'd0), .probe_i(8'd0), .eoff_o(),
     .trim_busy_i(1'b0), .trim_code_i('0), .trim_i('0), .ovr_i(1'b0), .ovr_s_i('0),
     .ovr_m_i('0), .lvl_i(lvl), .err_i(err), .s_o(s), .m_o(m), .tag_lvl_o(tag_lvl),
     .tag_at_lvl_o(tag_at_lvl), .sc_valid_o(sc_valid), .sc_out_o(sc_out), .sc_tot_o(sc_tot),
@@ -92,9 +93,9 @@ module tb_rx_cdr;
   );
 
   rx_cdr cdr (
-    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .probe_i(2'd0), .hold_int_i(1'b0), .kick_i(1'b0), .bias_i(2'sd0), .lvl_i(lvl),
+    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .hold_int_i(1'b0), .kick_i(1'b0), .eoff_tgt_i(8'd0), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(tag_lvl), .tag_at_lvl_i(tag_at_lvl),
-    .ovr_en_i(ovr_en), .ovr_phase_i(ovr_phase), .phase_o(phase), .lock_o(lock), .vote_o(vote)
+    .ovr_en_i(ovr_en), .ovr_phase_i(ovr_phase), .phase_o(phase), .eoff_o(), .lock_o(lock), .vote_o(vote)
   );
 
   // ---- the lane --------------------------------------------------------------------------------

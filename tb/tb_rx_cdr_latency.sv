@@ -51,9 +51,9 @@ module tb_rx_cdr_latency;
   );
 
   rx_cdr u_cdr (
-    .clk_i(wclk), .rst_ni(wrst_n), .en_i(1'b1), .acq_i(1'b1), .probe_i(2'd0), .hold_int_i(1'b0), .kick_i(1'b0), .bias_i(2'sd0), .lvl_i(lvl),
+    .clk_i(wclk), .rst_ni(wrst_n), .en_i(1'b1), .acq_i(1'b1), .hold_int_i(1'b0), .kick_i(1'b0), .eoff_tgt_i(8'd0), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(2'd3), .tag_at_lvl_i(1'b1),
-    .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .lock_o(lock), .vote_o(vote)
+    .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .eoff_o(), .lock_o(lock), .vote_o(vote)
   );
 
   // the vote's decisions, in one clk2g cycle (the k-th after the word clock's rise): symbols 0..7

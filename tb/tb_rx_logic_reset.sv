@@ -42,13 +42,13 @@ module tb_rx_logic_reset;
   logic zero, en, wclk;
   logic [12:0] s;
   logic [90:0] m;
-  logic [7:0] phase, status;
+  logic [7:0] phase, status, eoff;
 
   rx_logic dut (
     .clk2g_i(clk2g), .d_i(d), .refclk_i(refclk), .rst_ni(rst_n),
     .reg_we_i(we), .reg_re_i(re), .reg_addr_i(addr), .reg_wdata_i(wdata),
     .reg_rdata_o(rdata), .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m),
-    .phase_o(phase), .wclk_o(wclk), .status_o(status)
+    .eoff_o(eoff), .phase_o(phase), .wclk_o(wclk), .status_o(status)
   );
 
   always #HalfRef refclk = ~refclk;

@@ -102,9 +102,9 @@ module tb_rx_train;
   logic lev_seed, score, tag_at_lvl, sc_valid, ordered, cdr_en, cdr_acq, lock, zero;
   logic [1:0] tag_lvl;
   logic [3:0] sc_out, sc_tot, b, g;
-  logic [1:0] cdr_probe;
+  logic [7:0] probe, eoff_tgt, eoff_cdr;
+  logic tie;
   logic cdr_hold, cdr_kick;
-  logic signed [1:0] cdr_bias;
   logic [63:0] lev;
   logic [8:0] span;
   logic [12:0] s;
@@ -119,21 +119,23 @@ module tb_rx_train;
   );
   rx_levels u_levels (
     .clk_i(clk), .rst_ni(rst_n), .mode_i(lev_mode), .seed_i(lev_seed), .score_i(score),
+    .tie_i(tie), .eoff_i(eoff_cdr), .probe_i(probe), .eoff_o(),
     .trim_busy_i(trim_busy), .trim_code_i(trim_code), .trim_i(trim), .ovr_i(1'b0),
     .ovr_s_i('0), .ovr_m_i('0), .lvl_i(lvl), .err_i(err), .s_o(s), .m_o(m),
     .tag_lvl_o(tag_lvl), .tag_at_lvl_o(tag_at_lvl), .sc_valid_o(sc_valid), .sc_out_o(sc_out),
     .sc_tot_o(sc_tot), .lev_o(lev), .span_o(span), .ordered_o(ordered)
   );
   rx_cdr u_cdr (
-    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .probe_i(cdr_probe), .hold_int_i(cdr_hold), .kick_i(cdr_kick), .bias_i(cdr_bias), .lvl_i(lvl),
+    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .hold_int_i(cdr_hold), .kick_i(cdr_kick), .eoff_tgt_i(eoff_tgt), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(tag_lvl), .tag_at_lvl_i(tag_at_lvl),
-    .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .lock_o(lock), .vote_o(vote)
+    .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .eoff_o(eoff_cdr), .lock_o(lock), .vote_o(vote)
   );
   rx_train u_train (
     .clk_i(clk), .rst_ni(rst_n), .idle_i(idle), .wake_i(wake), .train_i(train), .full_i(full),
     .ovr_b_en_i(1'b0), .ovr_b_i(4'd0), .ovr_g_en_i(1'b0), .ovr_g_i(4'd0),
     .trim_start_o(trim_start), .trim_busy_i(trim_busy), .trim_done_i(trim_done),
-    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq),
+    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq), .cdr_hold_int_o(cdr_hold),
+    .cdr_kick_o(cdr_kick), .eoff_o(eoff_tgt), .probe_o(probe), .tie_o(tie),
     .cdr_lock_i(lock),
     .lev_mode_o(lev_mode), .lev_seed_o(lev_seed), .score_o(score), .lev_ordered_i(ordered),
     .lev_span_i(span), .sc_valid_i(sc_valid), .sc_out_i(sc_out), .sc_tot_i(sc_tot),
