@@ -57,9 +57,9 @@ Method, in the order the model bench runs it:
             to 0.1 UI at 9.6 MHz and above) at 0.16, 0.64, 1.6, 4, 9.6, 24 and 100 MHz, 10^6
             symbols, seed komrix-jtol-F -> jtol_errors, jtol_symbols, jtol_wander_ui,
             opening_2d_mv (review R10: the worst eye across +-0.19 UI about the lock point)
-     drift  7 dB, trained at -40 C and the corner's supply; from 30 us a 100 us ramp to
-            125 C; at 80 us the supply steps 35 mV (5%) in 100 ns toward the far end of the
-            span; 2,000,000 symbols counted (125 us, the whole ramp) -> drift_errors,
+     drift  7 dB, trained at -40 C and the corner's supply; from 90 us a 100 us ramp to
+            125 C; at 140 us the supply steps 35 mV (5%) in 100 ns toward the far end of the
+            span; 2,600,000 symbols counted (162.5 us, the whole ramp) -> drift_errors,
             drift_symbols; then ordinary retraining at the end condition in the same run
             (boost and gain kept): drift_code_steps, the largest change of the twelve data
             slicers' signed codes; the boost and gain of the run's own and fresh trainings
@@ -93,9 +93,12 @@ MASK_HIGH_UI = 0.1
 NOISE = ["+noise_mv=2", "+rj_ui=0.01"]          # specification, jitter-tolerance row
 SYMBOLS = 1000000                                # loss and jtol rows: 10^6 a point
 DRIFT_T0, DRIFT_T1 = -40.0, 125.0
-DRIFT_RAMP_AT_US, DRIFT_RAMP_US = 30.0, 100.0
-DRIFT_STEP_AT_US, DRIFT_STEP_NS, DRIFT_STEP_V = 80.0, 100.0, 0.035
-DRIFT_SYMBOLS = 2000000
+# the ramp starts at 90 us, after the training from reset (60 to 75 us on the model since the
+# error slicer's eye scans, rtl/rx_train.sv), and the count covers it from any training end
+# before then: 2,600,000 symbols (162.5 us)
+DRIFT_RAMP_AT_US, DRIFT_RAMP_US = 90.0, 100.0
+DRIFT_STEP_AT_US, DRIFT_STEP_NS, DRIFT_STEP_V = 140.0, 100.0, 0.035
+DRIFT_SYMBOLS = 2600000
 TRAIN_US_MAX = 200.0   # the harness's training time-out, us of simulated time
 PREBUILT = ROOT / "build" / "model" / "tb_model"
 STAMP = ROOT / "build" / "model" / "tb_model.stamp"
@@ -368,7 +371,7 @@ def rows(binary, fit, run_dir, vdd, jobs=2, which=("loss", "jtol", "drift"), sym
             ok = False
             lines.append("# FAILED: drift: no drift_code_steps (retraining at the end did not report)")
         else:
-            lines += ["# drift: -40 to 125 C over 100 us from 30 us; supply step 35 mV in 100 ns at 80 us",
+            lines += [f"# drift: -40 to 125 C over {DRIFT_RAMP_US:g} us from {DRIFT_RAMP_AT_US:g} us; supply step 35 mV in 100 ns at {DRIFT_STEP_AT_US:g} us",
                       f"drift_errors = {f['errors']:.0f}", f"drift_symbols = {f['symbols']:.0f}",
                       f"drift_code_steps = {f['drift_code_steps']:.0f}",
                       f"drift_boost_own = {f.get('boost_code', -1):.0f}", f"drift_gain_own = {f.get('gain_code', -1):.0f}",

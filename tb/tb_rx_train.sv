@@ -57,7 +57,7 @@ module tb_rx_train;
   localparam real NoiseSteps = 0.667;    // 2 mV rms over 3 mV a step
   localparam real OffSigma = 4.0;        // steps
   localparam real Ppm = 100.0e-6;
-  localparam int TrainWordsMax = 15000;  // 30 us
+  localparam int TrainWordsMax = 40000;  // 80 us: a boost code's eye scan is about 2,500 words
   localparam int CountWords = 1000;      // 32000 symbols
   localparam int IdleWords = 2000;       // 4 us of idle
   localparam int TrimFailWordsMax = 512 + 16 + 2048 + 8;
@@ -104,6 +104,7 @@ module tb_rx_train;
   logic [3:0] sc_out, sc_tot, b, g;
   logic [7:0] probe, eoff_tgt, eoff_cdr;
   logic tie;
+  logic [7:0] eoff_lane;                 // the error slicer's instant from phase 0's, signed
   logic cdr_hold, cdr_kick;
   logic [63:0] lev;
   logic [8:0] span;
@@ -119,7 +120,7 @@ module tb_rx_train;
   );
   rx_levels u_levels (
     .clk_i(clk), .rst_ni(rst_n), .mode_i(lev_mode), .seed_i(lev_seed), .score_i(score),
-    .tie_i(tie), .eoff_i(eoff_cdr), .probe_i(probe), .eoff_o(),
+    .tie_i(tie), .eoff_i(eoff_cdr), .probe_i(probe), .eoff_o(eoff_lane),
     .trim_busy_i(trim_busy), .trim_code_i(trim_code), .trim_i(trim), .ovr_i(1'b0),
     .ovr_s_i('0), .ovr_m_i('0), .lvl_i(lvl), .err_i(err), .s_o(s), .m_o(m),
     .tag_lvl_o(tag_lvl), .tag_at_lvl_o(tag_at_lvl), .sc_valid_o(sc_valid), .sc_out_o(sc_out),
@@ -185,7 +186,7 @@ module tb_rx_train;
     logic [1:0] level [32];
     logic [2:0] th [32];
     logic [7:0] e;
-    real t, x, y, amp, post, thr;
+    real t, x, y, amp, post, thr, te, xe, ye;
     longint ic;
     int d;
     d = int'(phase) - int'(last_phase);
@@ -215,7 +216,18 @@ module tb_rx_train;
         if (3 * (j % 4) + k == dead_slicer) th[j][k] = j[2];
       end
       level[j] = 2'(th[j][0]) + 2'(th[j][1]) + 2'(th[j][2]);
-      if (j % 4 == 0) e[j / 4] = (y > code_of(12) + off[12]);
+      // the error slicer at its own instant, eoff_lane / 64 UI from the data instant
+      if (j % 4 == 0) begin
+        te = t + $itor($signed(eoff_lane)) / 64.0;
+        xe = te * (1.0 + Ppm);
+        ye = NoiseSteps * gauss();
+        if (!zero) begin
+          for (longint i = ic - 3; i <= ic + 3; i++)
+            ye = ye + sym[mod_p(i)] * amp * (g_at(xe - $itor(i)) +
+                                             post * (g_at(xe - $itor(i) - 1.0) + g_at(xe - $itor(i) + 1.0)));
+        end
+        e[j / 4] = (ye > code_of(12) + off[12]);
+      end
       // the symbol sent at this instant, for the error count
       if (counting) begin
         counted++;
