@@ -14,13 +14,13 @@
 //           than the best so far; unscored steps, one code each MoveWords, take the code back
 //           to AcqBoost + 1 for the walk up and at the end to the best code.
 //           With CDR (acquisition gains, the integral path holding the frequency acquired)
-//           and levels running: settle BoostSettleWords; then two eye probes, the error
-//           slicer's instant ProbeSteps later and then earlier than the data instant (its
-//           score slots; the phase code stays and the loop keeps running), the levels held:
-//           each counts the error slicer's symbols outside the band over ProbeSamples symbols
-//           (rx_levels); the code's score is the worse probe's count, so the boost is the
-//           code whose eye is widest about the data instant (of several codes with the best
-//           score, the middle one).
+//           and levels running: settle BoostSettleWords; then an eye scan (below) at
+//           BoostStep; the code's score is its eye's width, so the boost is the code whose eye
+//           is widest wherever Mueller-Muller's zero lies in it (of several codes with the
+//           best score, the middle one; when none opened, the lowest). Scoring the eye about
+//           the lock point instead (two probes 10 steps either side) chose codes whose lock
+//           point sat inside a narrow eye (design failures, "rx_cdr with the error slicer's
+//           own instant").
 //           One code a step keeps the CDR inside the eye from one code to the next: a jump of
 //           several codes can move the lock point by half a UI, into the closed part between
 //           two eyes, where the votes cancel and the loop stays (design failures, "The model
@@ -29,10 +29,8 @@
 //           a step, and keeps the code nearer the target of the two about the crossing
 //   Centre  the error slicer's offset (rx_cdr's eoff) back to zero, so that the data instant
 //           is the error slicer's, and the CDR (acquisition gains) settles on Mueller-Muller's
-//           zero, CentreSettleWords; then the data eye's edges from that instant: the probe
-//           (the error slicer's instant in the score slots) steps ScanStep at a time later, and
-//           then earlier, until ScanSamples symbols count more than EdgeOut outside the band
-//           (or ScanMax); the eye's centre c is the mean of the two edges, and the error
+//           zero, CentreSettleWords; then an eye scan at ScanStep; the eye's centre c is the
+//           middle of its longest open run, and the error
 //           slicer's offset becomes -c: rx_cdr moves the phase by c and the offset by -c, one
 //           step a word, so the loop holds the error slicer on Mueller-Muller's zero and the
 //           data instant lands on the centre (Mueller-Muller's zero lies 27 steps before to 16
@@ -45,6 +43,13 @@
 //           half a UI and the training goes back to Centre (acquisition gains); a closed
 //           check after KickMax kicks fails Settle
 //   Track   CDR and levels at tracking gains; status trained
+// Eye scan (Boost, Centre): the probe, the error slicer's instant in rx_levels' score slots,
+// steps from ScanMax before the data instant to ScanMax after it (the phase code stays, and
+// the loop keeps voting in the timing slots); at each step, after ProbeWaitWords, one round
+// of the score slots (ScanSlots: each level's two once, so that the four levels weigh alike:
+// a count of a few slots read one level's cluster, and the outer levels' differ from the
+// inner ones') counts the symbols outside the band; a step is open when at most an eighth of
+// them are; the eye is the longest run of open steps.
 // Leaving idle (wake_i, case 3): WakeBias (the bias lines, BiasWords), WakeCdr (CDR at
 // acquisition gains, the levels held at their kept values, until lock), WakeLev (the levels
 // settle from the kept values, until lock), then Track and only then the trained status.
@@ -136,17 +141,12 @@ module rx_train (
   // of words (high gear)
   localparam logic [15:0] MoveWords = 16'd64;
   localparam logic [15:0] BoostSettleWords = 16'd192;
-  // each code is scored by two eye probes, the error slicer 10 steps (0.16 UI: the mask's 0.1
-  // UI of SJ and 4.75 sigma of the 0.01 UI RJ) after and before the data instant: the worse
-  // probe's count outside the band. A probe's instant reaches the lane two words after it is
-  // set and its decisions the score TagLat (4) words later: ProbeWaitWords; each probe counts
-  // ProbeSamples symbols (about 128 words)
+  // each code is scored by an eye scan (below) at BoostStep, 13 steps of about 200 words. A
+  // probe's instant reaches the lane two words after it is set and its decisions the score
+  // TagLat (4) words later: ProbeWaitWords
   localparam logic [2:0]  SphSettle = 3'd0;
-  localparam logic [2:0]  SphGoLate = 3'd1;
-  localparam logic [2:0]  SphLate = 3'd2;
-  // (3'd3 is not used)
-  localparam logic [2:0]  SphGoEarly = 3'd4;
-  localparam logic [2:0]  SphEarly = 3'd5;
+  localparam logic [2:0]  SphGoProbe = 3'd1;   // the scan: the probe moves to its step
+  localparam logic [2:0]  SphProbe = 3'd2;     // the scan: counting at the step
   localparam logic [2:0]  SphEye = 3'd6;
   localparam logic [2:0]  SphMove = 3'd7;
   // Settle ends with a check of the eye at the lock point: at most EyeMaxOut of ProbeSamples
@@ -157,10 +157,10 @@ module rx_train (
   localparam logic [15:0] EyeMaxOut = 16'd32;
   localparam logic [1:0]  KickMax = 2'd3;
   // Centre: the loop settles CentreSettleWords with the offset at zero (its return takes at
-  // most 64 words), then the scan: steps of ScanStep (1/16 UI: the centre within a step or
-  // two, the edges counted alike on both sides), ScanSamples symbols a step (about 64 words),
-  // an edge where more than EdgeOut of them (an eighth) lie outside the band, at most ScanMax
-  // (0.75 UI) from the lock point; then EoffMoveWords for rx_cdr's move (at most 48 steps)
+  // most 64 words), then the scan: steps of ScanStep (1/16 UI: the centre within two steps),
+  // ScanMax (0.75 UI) either side of the lock point, a round of ScanSlots score slots a step
+  // (about 200 words); then EoffMoveWords for rx_cdr's move (at most 48 steps). The boost
+  // scan steps BoostStep (1/8 UI)
   localparam logic [15:0] CentreSettleWords = 16'd256;
   localparam logic [7:0]  ScanStep = 8'd4;
   localparam logic [7:0]  ScanMax = 8'd48;
@@ -198,9 +198,8 @@ module rx_train (
   logic kept_q, kept_d;                 // a training has ended: codes worth keeping
   logic [3:0] b_q, b_d, g_q, g_d;
   logic started_q, started_d;           // trim started in this Trim state
-  logic [2:0] sph_q, sph_d;             // boost: settle, or a step of the two eye probes
-  logic [15:0] late_q, late_d;          // boost: the late probe's count outside the band
-  logic [15:0] score_v;                 // boost: the code's score, the worse probe's
+  logic [2:0] sph_q, sph_d;             // boost, centre: settle, or a step of the eye scan
+  logic [15:0] score_v;                 // boost: the code's score, the eye's width lost
   logic [1:0] kicks_q, kicks_d;         // settle: kicks so far
   logic [7:0] scan_q, scan_d;           // the scan: the probe from the data instant, signed
   logic [3:0] wait_q, wait_d;           // the scan: words since the probe moved
@@ -246,7 +245,6 @@ module rx_train (
     g_d = g_q;
     started_d = started_q;
     sph_d = sph_q;
-    late_d = late_q;
     kicks_d = kicks_q;
     scan_d = scan_q;
     centred_d = centred_q;
@@ -283,16 +281,16 @@ module rx_train (
     bst_d = bst_q;
     blen_d = blen_q;
     if (!fail_q && (((state_q == StBoost) && !moving_q) || (state_q == StCentre))) begin
-      if (sph_q == SphGoLate) begin
+      if (sph_q == SphGoProbe) begin
         wait_d = wait_q + 4'd1;
         if (wait_q >= ProbeWaitWords) begin
-          sph_d = SphLate;
+          sph_d = SphProbe;
           sc_out_d = 16'd0;
           sc_tot_d = 16'd0;
           wait_d = 4'd0;
           nsl_d = 4'd0;
         end
-      end else if (sph_q == SphLate) begin
+      end else if (sph_q == SphProbe) begin
         // one round of the score slots (ScanSlots, every level's two once), from a slot's
         // start: each step weighs the four levels alike
         if (sc_valid_i && !scv_q) nsl_d = nsl_q + 4'd1;
@@ -302,7 +300,7 @@ module rx_train (
         end
         if (nsl_d == ScanSlots + 4'd1) begin
           nsl_d = 4'd0;
-          sph_d = SphGoLate;
+          sph_d = SphGoProbe;
           scan_d = scan_q + step;
           if ({sc_out_q[12:0], 3'b000} <= sc_tot_q) begin
             // open: the run goes on (or starts here)
@@ -401,7 +399,7 @@ module rx_train (
             rlen_d = 5'd0;
             blen_d = 5'd0;
             if (timer_q >= BoostSettleWords) begin
-              sph_d = SphGoLate;
+              sph_d = SphGoProbe;
               timer_d = 16'd0;
             end
           end else if (!scan_end) begin
@@ -422,8 +420,11 @@ module rx_train (
                 end
                 worse_d = worse_q + 2'd1;
               end
-              // the best code: the middle of the codes that share the best score
+              // the best code: the middle of the codes that share the best score; when no
+              // code's eye opened at all (a gain that compresses the outer levels: 1 and 2 dB
+              // at tt), the lowest of them, whose peaking compresses least
               best_code_d = 4'(({1'b0, best_lo_d} + {1'b0, best_hi_d}) >> 1);
+              if (best_d == {11'd0, BoostPoints}) best_code_d = best_lo_d;
               sph_d = SphSettle;
               timer_d = 16'd0;
               sc_out_d = 16'd0;
@@ -492,7 +493,7 @@ module rx_train (
             rlen_d = 5'd0;
             blen_d = 5'd0;
             if (timer_q >= CentreSettleWords) begin
-              sph_d = SphGoLate;
+              sph_d = SphGoProbe;
               timer_d = 16'd0;
             end
           end else if (sph_q == SphMove) begin
@@ -616,7 +617,6 @@ module rx_train (
       g_q <= AcqGain;
       started_q <= 1'b0;
       sph_q <= SphSettle;
-      late_q <= 16'd0;
       kicks_q <= 2'd0;
       scan_q <= ScanStep;
       wait_q <= 4'd0;
@@ -652,7 +652,6 @@ module rx_train (
       g_q <= g_d;
       started_q <= started_d;
       sph_q <= sph_d;
-      late_q <= late_d;
       kicks_q <= kicks_d;
       scan_q <= scan_d;
       wait_q <= wait_d;
@@ -708,8 +707,7 @@ module rx_train (
           cdr_hold_int_o = 1'b1;
           lev_mode_o = (sph_q == SphSettle) ? 2'd2 : 2'd0;
           score_o = (sph_q != SphSettle);
-          if ((sph_q == SphGoLate) || (sph_q == SphLate)) probe_o = scan_q;
-          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) probe_o = -scan_q;
+          if ((sph_q == SphGoProbe) || (sph_q == SphProbe)) probe_o = scan_q;
         end
         StGain: begin
           cdr_en_o = 1'b1;
@@ -720,8 +718,7 @@ module rx_train (
           cdr_en_o = 1'b1;
           lev_mode_o = ((sph_q == SphSettle) || (sph_q == SphMove)) ? 2'd2 : 2'd0;
           score_o = (sph_q != SphSettle) && (sph_q != SphMove);
-          if ((sph_q == SphGoLate) || (sph_q == SphLate)) probe_o = scan_q;
-          if ((sph_q == SphGoEarly) || (sph_q == SphEarly)) probe_o = -scan_q;
+          if ((sph_q == SphGoProbe) || (sph_q == SphProbe)) probe_o = scan_q;
         end
         StSettle: begin
           cdr_en_o = 1'b1;

@@ -57,7 +57,7 @@ module tb_rx_train;
   localparam real NoiseSteps = 0.667;    // 2 mV rms over 3 mV a step
   localparam real OffSigma = 4.0;        // steps
   localparam real Ppm = 100.0e-6;
-  localparam int TrainWordsMax = 40000;  // 80 us: a boost code's eye scan is about 2,500 words
+  localparam int TrainWordsMax = 60000;  // 120 us: a boost code's eye scan is about 2,500 words
   localparam int CountWords = 1000;      // 32000 symbols
   localparam int IdleWords = 2000;       // 4 us of idle
   localparam int TrimFailWordsMax = 512 + 16 + 2048 + 8;
