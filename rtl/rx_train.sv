@@ -164,6 +164,7 @@ module rx_train (
   localparam logic [15:0] CentreSettleWords = 16'd256;
   localparam logic [7:0]  ScanStep = 8'd4;
   localparam logic [7:0]  ScanMax = 8'd48;
+  localparam logic [7:0]  ScanMax2 = 8'd32;
   localparam logic [3:0]  ScanSlots = 4'd8;
   localparam logic [7:0]  BoostStep = 8'd8;
   localparam logic [4:0]  BoostPoints = 5'd13;      // steps of a boost scan: 2 ScanMax / BoostStep + 1
@@ -212,6 +213,7 @@ module rx_train (
   logic [3:0] nsl_q, nsl_d;             // the scan: score slots begun in this step
   logic scv_q;                          // sc_valid_i a word ago
   logic fine_q;                         // the scan's step: ScanStep (Centre), else BoostStep
+  logic [1:0] cpass_q, cpass_d;         // Centre: first scan, its move, second scan, its move
   logic [7:0] step;
   logic centred_q, centred_d;           // the error slicer's offset is trained
   logic [7:0] eoff_q, eoff_d;           // the error slicer's offset, signed steps
@@ -220,6 +222,7 @@ module rx_train (
   logic [15:0] sc_out_q, sc_out_d, sc_tot_q, sc_tot_d;
   logic [15:0] best_q, best_d;          // the best score so far
   logic [3:0] best_code_q, best_code_d;  // the best-scored boost code so far
+  logic [7:0] best_mid_q, best_mid_d;    // its eye's centre from the data instant, signed
   logic [1:0] worse_q, worse_d;          // codes in a row no better than the best
   logic moving_q, moving_d;              // boost: walking to target_q, one code a step
   logic [3:0] target_q, target_d;
@@ -256,6 +259,7 @@ module rx_train (
     sc_tot_d = sc_tot_q;
     best_d = best_q;
     best_code_d = best_code_q;
+    best_mid_d = best_mid_q;
     worse_d = worse_q;
     moving_d = moving_q;
     target_d = target_q;
@@ -273,6 +277,7 @@ module rx_train (
     // and counting ScanSamples symbols; a step is open when at most EdgeOut of them lie
     // outside the band. The eye is the longest run of open steps (bst_q, blen_q), at scan_end
     scan_end = 1'b0;
+    cpass_d = cpass_q;
     wait_d = wait_q;
     nsl_d = nsl_q;
     step = fine_q ? ScanStep : BoostStep;
@@ -313,7 +318,8 @@ module rx_train (
           end else begin
             rlen_d = 5'd0;
           end
-          if (scan_q == ScanMax) scan_end = 1'b1;   // the state takes it from here
+          if (scan_q == ((cpass_q == 2'd2) ? ScanMax2 : ScanMax)) scan_end = 1'b1;
+                                                    // the state takes it from here
         end
       end
     end
@@ -391,6 +397,13 @@ module rx_train (
                   if (ovr_g_en_i) state_d = StCentre;
                   else state_d = StGain;
                   gain_first_d = 1'b1;
+                  // the data instant to the best scan's eye centre for the gain steps (their
+                  // span read at Mueller-Muller's zero, at the eye's edge, drove the gain to
+                  // its end); Centre measures it again at the gain found
+                  if (best_q != {11'd0, BoostPoints}) begin
+                    eoff_d = 8'(-$signed(best_mid_q));
+                    centred_d = 1'b1;
+                  end
                 end
               end
             end
@@ -412,6 +425,7 @@ module rx_train (
                 best_d = score_v;
                 best_lo_d = b_q;
                 best_hi_d = b_q;
+                best_mid_d = 8'(mid);
                 worse_d = 2'd0;
               end else begin
                 if (score_v == best_q) begin
@@ -489,6 +503,7 @@ module rx_train (
           if (sph_q == SphSettle) begin
             centred_d = 1'b0;
             eoff_d = 8'd0;
+            cpass_d = 2'd0;
             scan_d = -ScanMax;
             rlen_d = 5'd0;
             blen_d = 5'd0;
@@ -497,15 +512,30 @@ module rx_train (
               timer_d = 16'd0;
             end
           end else if (sph_q == SphMove) begin
-            if (timer_q >= EoffMoveWords) begin
+            if ((timer_q >= EoffMoveWords) && (cpass_q == 2'd1)) begin
+              // the second scan, about the new data instant
+              sph_d = SphGoProbe;
+              cpass_d = 2'd2;
+              scan_d = -ScanMax2;
+              rlen_d = 5'd0;
+              blen_d = 5'd0;
+              timer_d = 16'd0;
+            end else if (timer_q >= EoffMoveWords) begin
               sph_d = SphSettle;
               state_d = StSettle;
               timer_d = 16'd0;
             end
           end else if (scan_end) begin
             // the offset -c, c the eye's centre from the lock point (none open: zero, and
-            // Settle's check of the eye finds it closed)
-            eoff_d = (blen_d == 5'd0) ? 8'd0 : 8'(-$signed(mid));
+            // Settle's check of the eye finds it closed); after the second scan the offset
+            // less its c
+            if (cpass_q == 2'd0) begin
+              eoff_d = (blen_d == 5'd0) ? 8'd0 : 8'(-$signed(mid));
+              cpass_d = 2'd1;
+            end else begin
+              if (blen_d != 5'd0) eoff_d = eoff_q - 8'(mid);
+              cpass_d = 2'd3;
+            end
             centred_d = 1'b1;
             sph_d = SphMove;
             timer_d = 16'd0;
@@ -623,6 +653,7 @@ module rx_train (
       nsl_q <= 4'd0;
       scv_q <= 1'b0;
       fine_q <= 1'b0;
+      cpass_q <= 2'd0;
       run_q <= 8'd0;
       rlen_q <= 5'd0;
       bst_q <= 8'd0;
@@ -635,6 +666,7 @@ module rx_train (
       sc_tot_q <= 16'd0;
       best_q <= 16'hffff;
       best_code_q <= 4'd0;
+      best_mid_q <= 8'd0;
       worse_q <= 2'd0;
       moving_q <= 1'b0;
       target_q <= 4'd0;
@@ -658,6 +690,7 @@ module rx_train (
       nsl_q <= nsl_d;
       scv_q <= sc_valid_i;
       fine_q <= (state_q == StCentre);
+      cpass_q <= cpass_d;
       run_q <= run_d;
       rlen_q <= rlen_d;
       bst_q <= bst_d;
@@ -670,6 +703,7 @@ module rx_train (
       sc_tot_q <= sc_tot_d;
       best_q <= best_d;
       best_code_q <= best_code_d;
+      best_mid_q <= best_mid_d;
       worse_q <= worse_d;
       moving_q <= moving_d;
       target_q <= target_d;
@@ -705,14 +739,18 @@ module rx_train (
         StBoost: begin
           cdr_en_o = 1'b1;
           cdr_hold_int_o = 1'b1;
-          lev_mode_o = (sph_q == SphSettle) ? 2'd2 : 2'd0;
+          // the levels settle by quantiles at each code, which need no data threshold: a
+          // decision-directed settle at a code that compresses the outer levels (1 dB, gain 8)
+          // ran away with its own thresholds (the outer levels decided for a fifth of their
+          // symbols)
+          lev_mode_o = (sph_q == SphSettle) ? 2'd1 : 2'd0;
           score_o = (sph_q != SphSettle);
           if ((sph_q == SphGoProbe) || (sph_q == SphProbe)) probe_o = scan_q;
         end
         StGain: begin
           cdr_en_o = 1'b1;
           cdr_hold_int_o = 1'b1;
-          lev_mode_o = 2'd2;
+          lev_mode_o = 2'd1;                 // quantiles, as in Boost
         end
         StCentre: begin
           cdr_en_o = 1'b1;
