@@ -17,8 +17,8 @@
 //   score   (with score_i) eoff_o = probe_i (rx_train's probe, from the data instant),
 //           threshold L_k - margin, then L_k + margin: the eye's score, below.
 // Each level gets a level slot and a timing slot (and the two score slots). With tie_i (no
-// offset trained yet: the two instants are one) there are no level slots, and each timing
-// slot's votes move L_k and LE_k alike, so acquisition runs at the old rate.
+// offset trained yet: the two instants are one) there are no level slots, and L follows LE
+// (each timing slot's votes move both), so acquisition runs at the old rate.
 // A slot's word is used only if its code was set at least GuardWords words after the
 // slot began and GuardWords words before it ends, so a latency of TagLat +- GuardWords words
 // from code to decision (the code's stage, the lane, demux and rx_deser with its output
@@ -210,6 +210,9 @@ module rx_levels (
     end
     if (upd_q) lev_d[upd_k_q] = lev_clamp(lev_next);
     if (upde_q) leve_d[upd_k_q] = lev_clamp(leve_next);
+    // tied, the two instants are one: L is LE (after an offset returns to zero, L kept from
+    // the data instant elsewhere would set the data thresholds wrong there)
+    if (tie_i) for (int l = 0; l < 4; l++) lev_d[l] = leve_d[l];
     if (seed_i) begin
       lev_d[0] = -SeedOuter;
       lev_d[1] = -SeedInner;
@@ -373,8 +376,8 @@ module rx_levels (
       end
       vote_q <= vote;
       upd_k_q <= k;
-      // a level slot moves L; a timing slot moves LE, and L too while tied
-      upd_q <= ok && ((t == KLev) || ((t == KTim) && tie_i)) && (mode_i != 2'd0) && !seed_i;
+      // a level slot moves L; a timing slot moves LE (and L with it while tied)
+      upd_q <= ok && (t == KLev) && (mode_i != 2'd0) && !seed_i;
       upde_q <= ok && (t == KTim) && (mode_i != 2'd0) && !seed_i;
       upd_track_q <= (mode_i == 2'd3);
       rr_j_q <= rr_j_d;
