@@ -34,7 +34,9 @@
 //                word, more than the low gear's proportional path can hold, so the loop
 //                slipped a UI after training (design failures, "The model bench with
 //                rx_logic");
-//   low gear     5/128 step and 1/4096 step a word: the wander stays within 0.06 UI p-p (R1);
+//   low gear     9/256 step and 1/4096 step a word: the wander stays within 0.06 UI p-p (R1;
+//                5/128 read 0.0605 UI p-p in the logic bench once the timing slots were half
+//                the slots, 9/256 0.058);
 //   high gear    1/8 step and 1/128 step a word: the integral path can follow the mask's SJ
 //                down to 160 kHz and up to 640 kHz (3.9e-4 and 6.2e-3 steps a word per word),
 //                with about 1.9 votes a word at most; its wander is about three times the low
@@ -102,11 +104,11 @@ module rx_cdr (
   // gains (Kp steps per vote unit, Q8.8; Ki steps a word per vote unit, Q.12), as shifts:
   //   acquisition  Kp 1/4 = 2^6, Ki 1/1024 = 2^2
   //   high gear    Kp 1/8 = 2^5, Ki 1/128 = 2^5
-  //   low gear     Kp 5/128 = 2^3 + 2^1, Ki 1/4096 = 2^0
+  //   low gear     Kp 9/256 = 2^3 + 2^0, Ki 1/4096 = 2^0
   localparam int unsigned KpAcqSh = 6;
   localparam int unsigned KpHighSh = 5;
   localparam int unsigned KpLowSh1 = 3;
-  localparam int unsigned KpLowSh2 = 1;
+  localparam int unsigned KpLowSh2 = 0;
   localparam int unsigned IntFracW = 12;
   localparam int unsigned KiAcqSh = 2;
   localparam int unsigned KiHighSh = 5;
@@ -130,10 +132,10 @@ module rx_cdr (
   // 288), 0.875 steps
   localparam logic signed [PhW-1:0] PropMax = 16'sd224;
   // Kp * S is linear up to |S| = AcqLin (3 * 64 = 192 <= PropMax < 4 * 64), HighLin (7 * 32)
-  // and LowLin (22 * 10)
+  // and LowLin (24 * 9)
   localparam logic signed [VoteW-1:0] AcqLin = 6'sd3;
   localparam logic signed [VoteW-1:0] HighLin = 6'sd7;
-  localparam logic signed [VoteW-1:0] LowLin = 6'sd22;
+  localparam logic signed [VoteW-1:0] LowLin = 6'sd24;
   // the gear: the phase's advance over windows of 256 words, its swing over 8 windows (2048
   // words, two thirds of the 160 kHz period). On the model (7 dB, tt) the low gear's swing is
   // 21 to 38 steps under the mask's SJ at 160 kHz (it lags the SJ), and up to 20 without SJ
