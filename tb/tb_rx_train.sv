@@ -21,7 +21,13 @@
 //           output register gives).
 // Cases, with the failures counted:
 //   from-reset   full training from reset: trained status (8'h47) within TrainWordsMax words;
-//                boost within one code of BestBoost; L3 - L0 within 10% of 100 steps; each
+//                the boost's eye no narrower than the widest code's less one step of the boost
+//                search's scan (BoostStepUi, rx_train: the search scores a code by the width of
+//                its open eye, and in this stand-in the width peaks above BestBoost, where the
+//                cursors turn negative and narrow the pulse; the eye's width here is the span
+//                of instants at gain 8 over which every noiseless inner eye keeps a quarter of
+//                the level spacing, the band that rx_levels' score counts against, printed for
+//                every code at the start); L3 - L0 within 10% of 100 steps; each
 //                trim within half a step of its slicer's offset; then no symbol error in
 //                CountWords words of tracking (every symbol's decision against the one sent)
 //   retrain      train_i: trained again, boost and gain unchanged (second review, case 2)
@@ -33,7 +39,7 @@
 //                phase code does not move (R3), status returns to 8'h01, and the last
 //                training ends trained
 //   start-phase  full training from reset at eight starting phases 1/8 UI apart (R2): trained,
-//                boost within one code of BestBoost, no symbol error
+//                the boost's eye as from-reset's, no symbol error
 //   trim-fail    a reset with one slicer 45 steps off (the trim range is 40): status 8'h82
 //                (fail, Trim) within the bias wait, ZeroWords and rx_trim's time-out, and it
 //                stays there with the loops held and no X
@@ -53,6 +59,7 @@ module tb_rx_train;
   // above rx_train's acquisition code (3), so that the search walks down, then back and up,
   // and the eye at the acquisition code is open (post-cursors of 0.12 H0), as on the model
   localparam int BestBoost = 6;
+  localparam int BoostStepUi64 = 8;      // rx_train's boost scan steps, 1/64 UI
   localparam real GainDbStep = 0.8;      // dB a gain code (architecture rx_vga: <= 1 dB)
   localparam real NoiseSteps = 0.667;    // 2 mV rms over 3 mV a step
   localparam real OffSigma = 4.0;        // steps
@@ -243,6 +250,47 @@ module tb_rx_train;
     word_n = word_n + 1;
   end
 
+  // ---- the stand-in's eye width per boost code ---------------------------------------------------
+  // at gain 8, noiseless: the instants tau (1/64 UI, -32..31 about the pulse's peak) at which
+  // each of the three eyes, over the pattern's period, keeps a quarter of the level spacing
+  // (2 H0); the width is their count
+  int eye_w [16];
+  int eye_w_max;
+
+  function automatic int eye_width(input int bb);
+    real post_b, x, y, lo[4], hi[4], open;
+    int w, lv;
+    post_b = Post * (BestBoost - $itor(bb)) - g_one;
+    w = 0;
+    for (int tau = -32; tau < 32; tau++) begin
+      for (int l = 0; l < 4; l++) begin
+        lo[l] = 1.0e9;
+        hi[l] = -1.0e9;
+      end
+      for (int n = 0; n < Period; n++) begin
+        y = 0.0;
+        for (int i = n - 3; i <= n + 3; i++) begin
+          x = $itor(n - i) + $itor(tau) / 64.0;
+          y = y + sym[mod_p(i)] * H0 * (g_at(x) + post_b * (g_at(x - 1.0) + g_at(x + 1.0)));
+        end
+        lv = int'((sym[n] + 3.0) / 2.0);
+        if (y < lo[lv]) lo[lv] = y;
+        if (y > hi[lv]) hi[lv] = y;
+      end
+      open = 1.0e9;
+      for (int e = 0; e < 3; e++) if (lo[e + 1] - hi[e] < open) open = lo[e + 1] - hi[e];
+      if (open >= 0.25 * 2.0 * H0) w++;
+    end
+    return w;
+  endfunction
+
+  // the trained boost's eye against the widest code's
+  task automatic check_boost(input string what);
+    check(eye_w[b] >= eye_w_max - BoostStepUi64,
+          $sformatf("%s: boost %0d, its eye %0d/64 UI wide, the widest %0d/64 UI", what, b,
+                    eye_w[b], eye_w_max));
+  endtask
+
   // ---- checks ---------------------------------------------------------------------------------
   task automatic check(input bit cond, input string what);
     if (!cond) begin
@@ -323,6 +371,14 @@ module tb_rx_train;
     for (int k = -TabHalf; k <= TabHalf; k++)
       gtab[k + TabHalf] = $exp(-1.0 * (($itor(k) / TabRes) / PulseW) * (($itor(k) / TabRes) / PulseW));
     g_one = gtab[TabRes + TabHalf];
+    eye_w_max = 0;
+    for (int bb = 0; bb < 16; bb++) begin
+      eye_w[bb] = eye_width(bb);
+      if (eye_w[bb] > eye_w_max) eye_w_max = eye_w[bb];
+    end
+    $display("tb_rx_train: the stand-in's eye width at gain 8 by boost code, 1/64 UI: %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+             eye_w[0], eye_w[1], eye_w[2], eye_w[3], eye_w[4], eye_w[5], eye_w[6], eye_w[7],
+             eye_w[8], eye_w[9], eye_w[10], eye_w[11], eye_w[12], eye_w[13], eye_w[14], eye_w[15]);
     draw_offsets("train-offsets", -1, 0.0);
     seed = seed_of("train-noise");
     #100 rst_n = 1'b0;
@@ -334,8 +390,7 @@ module tb_rx_train;
              words * 0.002, status);
     check(words > 0, $sformatf("from-reset: not trained, status %02h", status));
     report_codes("from-reset");
-    check((int'(b) >= BestBoost - 1) && (int'(b) <= BestBoost + 1),
-          $sformatf("from-reset: boost %0d, best %0d", b, BestBoost));
+    check_boost("from-reset");
     check((span >= 9'd90) && (span <= 9'd110), $sformatf("from-reset: span %0d", span));
     for (int i = 0; i < NSl; i++) begin
       real e;
@@ -431,8 +486,7 @@ module tb_rx_train;
       $display("tb_rx_train: start-phase-%0d: trained after %0d words, boost %0d gain %0d", p,
                words, b, g);
       check(words > 0, $sformatf("start-phase-%0d: not trained, status %02h", p, status));
-      check((int'(b) >= BestBoost - 1) && (int'(b) <= BestBoost + 1),
-            $sformatf("start-phase-%0d: boost %0d", p, b));
+      check_boost($sformatf("start-phase-%0d", p));
       count_errors($sformatf("start-phase-%0d", p));
     end
 
