@@ -222,7 +222,7 @@ module rx_train (
   logic [15:0] sc_out_q, sc_out_d, sc_tot_q, sc_tot_d;
   logic [15:0] best_q, best_d;          // the best score so far
   logic [3:0] best_code_q, best_code_d;  // the best-scored boost code so far
-  logic [7:0] best_mid_q, best_mid_d;    // its eye's centre from the data instant, signed
+  logic final_q, final_d;                // Boost: the scan at the best code, after the walk
   logic [1:0] worse_q, worse_d;          // codes in a row no better than the best
   logic moving_q, moving_d;              // boost: walking to target_q, one code a step
   logic [3:0] target_q, target_d;
@@ -259,7 +259,7 @@ module rx_train (
     sc_tot_d = sc_tot_q;
     best_d = best_q;
     best_code_d = best_code_q;
-    best_mid_d = best_mid_q;
+    final_d = final_q;
     worse_d = worse_q;
     moving_d = moving_q;
     target_d = target_q;
@@ -371,6 +371,7 @@ module rx_train (
               best_code_d = b_q;
               worse_d = 2'd0;
               moving_d = 1'b0;
+              final_d = 1'b0;
               pass_d = PassDown;
             end else if (search_q && !ovr_g_en_i) begin
               state_d = StGain;
@@ -393,18 +394,8 @@ module rx_train (
                 b_d = b_q - 4'd1;
               end else begin
                 moving_d = 1'b0;
-                if (pass_q == PassDone) begin
-                  if (ovr_g_en_i) state_d = StCentre;
-                  else state_d = StGain;
-                  gain_first_d = 1'b1;
-                  // the data instant to the best scan's eye centre for the gain steps (their
-                  // span read at Mueller-Muller's zero, at the eye's edge, drove the gain to
-                  // its end); Centre measures it again at the gain found
-                  if (best_q != {11'd0, BoostPoints}) begin
-                    eoff_d = 8'(-$signed(best_mid_q));
-                    centred_d = 1'b1;
-                  end
-                end
+                // at the best code, one more scan: its eye's centre for the gain steps
+                if (pass_q == PassDone) final_d = 1'b1;
               end
             end
           end else if (sph_q == SphSettle) begin
@@ -417,6 +408,21 @@ module rx_train (
             end
           end else if (!scan_end) begin
             // the eye's edges (the scan, below)
+          end else if (final_q) begin
+            // the best code's scan: the data instant to its eye's centre for the gain steps
+            // (their span read at Mueller-Muller's zero, at the eye's edge, drove the gain to
+            // its end; the centre kept from the code that first scored best was another
+            // code's when several tied); Centre measures it again at the gain found
+            final_d = 1'b0;
+            if (ovr_g_en_i) state_d = StCentre;
+            else state_d = StGain;
+            gain_first_d = 1'b1;
+            timer_d = 16'd0;
+            sph_d = SphSettle;
+            if (blen_d != 5'd0) begin
+              eoff_d = 8'(-$signed(mid));
+              centred_d = 1'b1;
+            end
           end else begin
             begin
               // the code's score: the eye's width lost against twice ScanMax (fewer is
@@ -425,7 +431,6 @@ module rx_train (
                 best_d = score_v;
                 best_lo_d = b_q;
                 best_hi_d = b_q;
-                best_mid_d = 8'(mid);
                 worse_d = 2'd0;
               end else begin
                 if (score_v == best_q) begin
@@ -614,6 +619,7 @@ module rx_train (
       search_d = full_i;
       sph_d = SphSettle;
       kicks_d = 2'd0;
+      final_d = 1'b0;
       centred_d = 1'b0;
       eoff_d = 8'd0;
       if (state_q != StIdle && state_q != StBias && state_q != StWakeBias) begin
@@ -666,7 +672,7 @@ module rx_train (
       sc_tot_q <= 16'd0;
       best_q <= 16'hffff;
       best_code_q <= 4'd0;
-      best_mid_q <= 8'd0;
+      final_q <= 1'b0;
       worse_q <= 2'd0;
       moving_q <= 1'b0;
       target_q <= 4'd0;
@@ -703,7 +709,7 @@ module rx_train (
       sc_tot_q <= sc_tot_d;
       best_q <= best_d;
       best_code_q <= best_code_d;
-      best_mid_q <= best_mid_d;
+      final_q <= final_d;
       worse_q <= worse_d;
       moving_q <= moving_d;
       target_q <= target_d;
