@@ -35,7 +35,8 @@ Method, in the order the model bench runs it:
    fit's own point, through loss_db of channel, under ppm, 2 mV rms noise and 0.01 UI rms RJ
    (the rows' conditions), then the model's noiseless pooled eye scanned at the trained codes
    (phase codes at 1/64 UI over one UI, four PRBS7Q periods). Returned: boost, gain,
-   phase_code (rx_logic's phase[7:0] in the last frame), s and m (13 each, lane order),
+   phase_code (rx_logic's phase[7:0] in the last frame), eoff_code (rx_logic's eoff[7:0] in its
+   timing slots, signed: the error slicer's trained offset), s and m (13 each, lane order),
    eye_height_mv and eye_width_ui (the pooled eye at those codes and that phase), centre_code
    (the centre of the widest span of codes over which all three eyes are open, as a phase
    code within 32 steps of phase_code), t_ref_ps, train_us, cpu_s; and t_clk0_ps, t_ap_ps,
@@ -295,7 +296,8 @@ def train(binary, fit, run_dir, loss_db=7, seed="komrix-lane-train", ppm=100):
             "eye_height_mv": f["eye_height_mv"], "eye_width_ui": f["eye_width_ui"],
             "centre_code": int(f["centre_code"]), "train_us": f["train_us"], "cpu_s": r["cpu"],
             "t_ref_ps": f["t_ref_ps"], "t_clk0_ps": f.get("t_clk0_ps"), "t_ap_ps": f.get("t_ap_ps"),
-            "centre_offset_steps": int(f.get("centre_offset_steps", 0)), "log": r["log"]}
+            "centre_offset_steps": int(f.get("centre_offset_steps", 0)),
+            "eoff_code": int(f.get("eoff_code", 0)), "log": r["log"]}
 
 
 # ----------------------------------------------------------------------------------------

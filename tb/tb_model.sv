@@ -52,7 +52,8 @@
 // drift_code_steps, the largest change of the twelve data slicers' codes, and the boost and
 // gain after it (boost_fresh, gain_fresh).
 // +train_only (bench/model_run.py's train(), for the lane bench): after training, no count;
-// the codes (slicer_s_i, slicer_m_i, lane order), the phase code of the last frame, t_ref_ps
+// the codes (slicer_s_i, slicer_m_i, lane order), the phase code of the last frame, eoff_code
+// (rx_logic's eoff in its timing slots: the error slicer's trained offset), t_ref_ps
 // (report_train, below: phase 0's instant at code 0 after the start of a symbol 4n), the
 // noiseless pooled eye at the trained codes and phase (eye_height_mv, eye_width_ui) and
 // centre_code, the centre of the widest span of codes over which all three eyes are open.
@@ -473,6 +474,9 @@ module tb_model;
     $display("boost_code = %0d", b);
     $display("gain_code = %0d", g);
     $display("phase_code = %0d", phase);
+`ifdef TB_MODEL_RX_LOGIC
+    $display("eoff_code = %0d", $signed(u_logic.eoff_cdr));
+`endif
     $display("jtol_instant_pp_ui = %.4f", dmax - dmin);
     $display("jtol_sj_left_ui = %.4f", $sqrt(a * a + bq * bq));
     $display("jtol_wander_ui = %.4f", rmax - rmin);
@@ -572,6 +576,10 @@ module tb_model;
     $display("boost_code = %0d", b);
     $display("gain_code = %0d", g);
     $display("phase_code = %0d", pc);
+`ifdef TB_MODEL_RX_LOGIC
+    // the error slicer's trained offset from phase 0's instant (its timing slots), signed steps
+    $display("eoff_code = %0d", $signed(u_logic.eoff_cdr));
+`endif
     for (int i = 0; i < 13; i++) begin
       $display("slicer_s_%0d = %0d", i, s[i]);
       $display("slicer_m_%0d = %0d", i, m[7 * i +: 7]);
