@@ -46,13 +46,14 @@
 // codes, and cpu_s. +log_errors=N prints the first N errors (time, word, phase, transmitted
 // and received levels, the instant against the data, the SJ at that instant); +trace=FILE
 // writes every 16th frame from reset: time (us), status, boost, gain, unwrapped phase code,
-// u, errors so far. For diagnosis, +ovr_boost=N and +ovr_gain=N write rx_regs' overrides
+// u, errors so far, the error slicer's offset eoff (signed steps, as the lane gets it). For diagnosis, +ovr_boost=N and +ovr_gain=N write rx_regs' overrides
 // (OVR_BG, OVR_EN) right after reset, so that training keeps those codes. +retrain_end (the
 // drift row) retrains at the end (CTRL.TRAIN, boost and gain kept) and prints
 // drift_code_steps, the largest change of the twelve data slicers' codes, and the boost and
 // gain after it (boost_fresh, gain_fresh).
 // +train_only (bench/model_run.py's train(), for the lane bench): after training, no count;
-// the codes (slicer_s_i, slicer_m_i, lane order), the phase code of the last frame, t_ref_ps
+// the codes (slicer_s_i, slicer_m_i, lane order), the phase code of the last frame, eoff_code
+// (rx_logic's eoff in its timing slots: the error slicer's trained offset), t_ref_ps
 // (report_train, below: phase 0's instant at code 0 after the start of a symbol 4n), the
 // noiseless pooled eye at the trained codes and phase (eye_height_mv, eye_width_ui) and
 // centre_code, the centre of the widest span of codes over which all three eyes are open.
@@ -88,12 +89,12 @@ module tb_model;
   logic        zero, en;
   logic [12:0] s;
   logic [90:0] m;
-  logic [7:0]  phase, status;
+  logic [7:0]  phase, status, eoff;
   logic        clk2g, wclk;
   logic [25:0] d;
 
   rx_lane_model u_lane (
-    .b_i(b), .g_i(g), .zero_i(zero), .en_i(en), .s_i(s), .m_i(m), .phase_i(phase),
+    .b_i(b), .g_i(g), .zero_i(zero), .en_i(en), .s_i(s), .m_i(m), .phase_i(phase), .eoff_i(eoff),
     .clk2g_o(clk2g), .d_o(d)
   );
 
@@ -105,7 +106,7 @@ module tb_model;
     .clk2g_i(clk2g), .d_i(d), .refclk_i(refclk), .rst_ni(rst_n),
     .reg_we_i(reg_we), .reg_re_i(reg_re), .reg_addr_i(reg_addr), .reg_wdata_i(reg_wdata),
     .reg_rdata_o(reg_rdata),
-    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .phase_o(phase),
+    .b_o(b), .g_o(g), .zero_o(zero), .en_o(en), .s_o(s), .m_o(m), .eoff_o(eoff), .phase_o(phase),
     .wclk_o(wclk), .status_o(status)
   );
 
@@ -189,7 +190,7 @@ module tb_model;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_fd = $fopen(trace_path, "w");
       if (trace_fd == 0) $fatal(1, "tb_model: cannot write %s", trace_path);
-      $fdisplay(trace_fd, "# t_us status boost gain phase_unwrapped u_symbols errors");
+      $fdisplay(trace_fd, "# t_us status boost gain phase_unwrapped u_symbols errors eoff");
     end
     logged = 0;
     frames_all = 0;
@@ -348,8 +349,8 @@ module tb_model;
   always @(posedge clk2g) begin
     frames_all++;
     if (trace_fd != 0 && frames_all % longint'(TraceEvery) == 0)
-      $fdisplay(trace_fd, "%.4f %0d %0d %0d %.2f %.4f %0d", ($realtime - t_rst) * 1.0e-6, status,
-                b, g, u_lane.uphase, u_lane.inst_u, errors);
+      $fdisplay(trace_fd, "%.4f %0d %0d %0d %.2f %.4f %0d %0d", ($realtime - t_rst) * 1.0e-6, status,
+                b, g, u_lane.uphase, u_lane.inst_u, errors, $signed(eoff));
     if (settling) begin
       for (int sh = -2; sh <= 2; sh++)
         for (int half = 0; half < 2; half++)
@@ -473,6 +474,9 @@ module tb_model;
     $display("boost_code = %0d", b);
     $display("gain_code = %0d", g);
     $display("phase_code = %0d", phase);
+`ifdef TB_MODEL_RX_LOGIC
+    $display("eoff_code = %0d", $signed(u_logic.eoff_cdr));
+`endif
     $display("jtol_instant_pp_ui = %.4f", dmax - dmin);
     $display("jtol_sj_left_ui = %.4f", $sqrt(a * a + bq * bq));
     $display("jtol_wander_ui = %.4f", rmax - rmin);
@@ -572,6 +576,10 @@ module tb_model;
     $display("boost_code = %0d", b);
     $display("gain_code = %0d", g);
     $display("phase_code = %0d", pc);
+`ifdef TB_MODEL_RX_LOGIC
+    // the error slicer's trained offset from phase 0's instant (its timing slots), signed steps
+    $display("eoff_code = %0d", $signed(u_logic.eoff_cdr));
+`endif
     for (int i = 0; i < 13; i++) begin
       $display("slicer_s_%0d = %0d", i, s[i]);
       $display("slicer_m_%0d = %0d", i, m[7 * i +: 7]);

@@ -21,7 +21,13 @@
 //           output register gives).
 // Cases, with the failures counted:
 //   from-reset   full training from reset: trained status (8'h47) within TrainWordsMax words;
-//                boost within one code of BestBoost; L3 - L0 within 10% of 100 steps; each
+//                the boost's eye no narrower than the widest code's less one step of the boost
+//                search's scan (BoostStepUi, rx_train: the search scores a code by the width of
+//                its open eye, and in this stand-in the width peaks above BestBoost, where the
+//                cursors turn negative and narrow the pulse; the eye's width here is the span
+//                of instants at gain 8 over which every noiseless inner eye keeps a quarter of
+//                the level spacing, the band that rx_levels' score counts against, printed for
+//                every code at the start); L3 - L0 within 10% of 100 steps; each
 //                trim within half a step of its slicer's offset; then no symbol error in
 //                CountWords words of tracking (every symbol's decision against the one sent)
 //   retrain      train_i: trained again, boost and gain unchanged (second review, case 2)
@@ -33,7 +39,7 @@
 //                phase code does not move (R3), status returns to 8'h01, and the last
 //                training ends trained
 //   start-phase  full training from reset at eight starting phases 1/8 UI apart (R2): trained,
-//                boost within one code of BestBoost, no symbol error
+//                the boost's eye as from-reset's, no symbol error
 //   trim-fail    a reset with one slicer 45 steps off (the trim range is 40): status 8'h82
 //                (fail, Trim) within the bias wait, ZeroWords and rx_trim's time-out, and it
 //                stays there with the loops held and no X
@@ -53,11 +59,12 @@ module tb_rx_train;
   // above rx_train's acquisition code (3), so that the search walks down, then back and up,
   // and the eye at the acquisition code is open (post-cursors of 0.12 H0), as on the model
   localparam int BestBoost = 6;
+  localparam int BoostStepUi64 = 8;      // rx_train's boost scan steps, 1/64 UI
   localparam real GainDbStep = 0.8;      // dB a gain code (architecture rx_vga: <= 1 dB)
   localparam real NoiseSteps = 0.667;    // 2 mV rms over 3 mV a step
   localparam real OffSigma = 4.0;        // steps
   localparam real Ppm = 100.0e-6;
-  localparam int TrainWordsMax = 15000;  // 30 us
+  localparam int TrainWordsMax = 60000;  // 120 us: a boost code's eye scan is about 2,500 words
   localparam int CountWords = 1000;      // 32000 symbols
   localparam int IdleWords = 2000;       // 4 us of idle
   localparam int TrimFailWordsMax = 512 + 16 + 2048 + 8;
@@ -102,9 +109,10 @@ module tb_rx_train;
   logic lev_seed, score, tag_at_lvl, sc_valid, ordered, cdr_en, cdr_acq, lock, zero;
   logic [1:0] tag_lvl;
   logic [3:0] sc_out, sc_tot, b, g;
-  logic [1:0] cdr_probe;
+  logic [7:0] probe, eoff_tgt, eoff_cdr;
+  logic tie;
+  logic [7:0] eoff_lane;                 // the error slicer's instant from phase 0's, signed
   logic cdr_hold, cdr_kick;
-  logic signed [1:0] cdr_bias;
   logic [63:0] lev;
   logic [8:0] span;
   logic [12:0] s;
@@ -119,21 +127,23 @@ module tb_rx_train;
   );
   rx_levels u_levels (
     .clk_i(clk), .rst_ni(rst_n), .mode_i(lev_mode), .seed_i(lev_seed), .score_i(score),
+    .tie_i(tie), .eoff_i(eoff_cdr), .probe_i(probe), .eoff_o(eoff_lane),
     .trim_busy_i(trim_busy), .trim_code_i(trim_code), .trim_i(trim), .ovr_i(1'b0),
     .ovr_s_i('0), .ovr_m_i('0), .lvl_i(lvl), .err_i(err), .s_o(s), .m_o(m),
     .tag_lvl_o(tag_lvl), .tag_at_lvl_o(tag_at_lvl), .sc_valid_o(sc_valid), .sc_out_o(sc_out),
     .sc_tot_o(sc_tot), .lev_o(lev), .span_o(span), .ordered_o(ordered)
   );
   rx_cdr u_cdr (
-    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .probe_i(cdr_probe), .hold_int_i(cdr_hold), .kick_i(cdr_kick), .bias_i(cdr_bias), .lvl_i(lvl),
+    .clk_i(clk), .rst_ni(rst_n), .en_i(cdr_en), .acq_i(cdr_acq), .hold_int_i(cdr_hold), .kick_i(cdr_kick), .eoff_tgt_i(eoff_tgt), .lvl_i(lvl),
     .lvl_prev_i(lvl_prev), .err_i(err), .tag_lvl_i(tag_lvl), .tag_at_lvl_i(tag_at_lvl),
-    .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .lock_o(lock), .vote_o(vote)
+    .ovr_en_i(1'b0), .ovr_phase_i(8'd0), .phase_o(phase), .eoff_o(eoff_cdr), .lock_o(lock), .vote_o(vote)
   );
   rx_train u_train (
     .clk_i(clk), .rst_ni(rst_n), .idle_i(idle), .wake_i(wake), .train_i(train), .full_i(full),
     .ovr_b_en_i(1'b0), .ovr_b_i(4'd0), .ovr_g_en_i(1'b0), .ovr_g_i(4'd0),
     .trim_start_o(trim_start), .trim_busy_i(trim_busy), .trim_done_i(trim_done),
-    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq),
+    .trim_fail_i(trim_fail), .cdr_en_o(cdr_en), .cdr_acq_o(cdr_acq), .cdr_hold_int_o(cdr_hold),
+    .cdr_kick_o(cdr_kick), .eoff_o(eoff_tgt), .probe_o(probe), .tie_o(tie),
     .cdr_lock_i(lock),
     .lev_mode_o(lev_mode), .lev_seed_o(lev_seed), .score_o(score), .lev_ordered_i(ordered),
     .lev_span_i(span), .sc_valid_i(sc_valid), .sc_out_i(sc_out), .sc_tot_i(sc_tot),
@@ -183,7 +193,7 @@ module tb_rx_train;
     logic [1:0] level [32];
     logic [2:0] th [32];
     logic [7:0] e;
-    real t, x, y, amp, post, thr;
+    real t, x, y, amp, post, thr, te, xe, ye;
     longint ic;
     int d;
     d = int'(phase) - int'(last_phase);
@@ -213,7 +223,18 @@ module tb_rx_train;
         if (3 * (j % 4) + k == dead_slicer) th[j][k] = j[2];
       end
       level[j] = 2'(th[j][0]) + 2'(th[j][1]) + 2'(th[j][2]);
-      if (j % 4 == 0) e[j / 4] = (y > code_of(12) + off[12]);
+      // the error slicer at its own instant, eoff_lane / 64 UI from the data instant
+      if (j % 4 == 0) begin
+        te = t + $itor($signed(eoff_lane)) / 64.0;
+        xe = te * (1.0 + Ppm);
+        ye = NoiseSteps * gauss();
+        if (!zero) begin
+          for (longint i = ic - 3; i <= ic + 3; i++)
+            ye = ye + sym[mod_p(i)] * amp * (g_at(xe - $itor(i)) +
+                                             post * (g_at(xe - $itor(i) - 1.0) + g_at(xe - $itor(i) + 1.0)));
+        end
+        e[j / 4] = (ye > code_of(12) + off[12]);
+      end
       // the symbol sent at this instant, for the error count
       if (counting) begin
         counted++;
@@ -228,6 +249,47 @@ module tb_rx_train;
     err_lane <= e;
     word_n = word_n + 1;
   end
+
+  // ---- the stand-in's eye width per boost code ---------------------------------------------------
+  // at gain 8, noiseless: the instants tau (1/64 UI, -32..31 about the pulse's peak) at which
+  // each of the three eyes, over the pattern's period, keeps a quarter of the level spacing
+  // (2 H0); the width is their count
+  int eye_w [16];
+  int eye_w_max;
+
+  function automatic int eye_width(input int bb);
+    real post_b, x, y, lo[4], hi[4], open;
+    int w, lv;
+    post_b = Post * (BestBoost - $itor(bb)) - g_one;
+    w = 0;
+    for (int tau = -32; tau < 32; tau++) begin
+      for (int l = 0; l < 4; l++) begin
+        lo[l] = 1.0e9;
+        hi[l] = -1.0e9;
+      end
+      for (int n = 0; n < Period; n++) begin
+        y = 0.0;
+        for (int i = n - 3; i <= n + 3; i++) begin
+          x = $itor(n - i) + $itor(tau) / 64.0;
+          y = y + sym[mod_p(i)] * H0 * (g_at(x) + post_b * (g_at(x - 1.0) + g_at(x + 1.0)));
+        end
+        lv = int'((sym[n] + 3.0) / 2.0);
+        if (y < lo[lv]) lo[lv] = y;
+        if (y > hi[lv]) hi[lv] = y;
+      end
+      open = 1.0e9;
+      for (int e = 0; e < 3; e++) if (lo[e + 1] - hi[e] < open) open = lo[e + 1] - hi[e];
+      if (open >= 0.25 * 2.0 * H0) w++;
+    end
+    return w;
+  endfunction
+
+  // the trained boost's eye against the widest code's
+  task automatic check_boost(input string what);
+    check(eye_w[b] >= eye_w_max - BoostStepUi64,
+          $sformatf("%s: boost %0d, its eye %0d/64 UI wide, the widest %0d/64 UI", what, b,
+                    eye_w[b], eye_w_max));
+  endtask
 
   // ---- checks ---------------------------------------------------------------------------------
   task automatic check(input bit cond, input string what);
@@ -309,6 +371,14 @@ module tb_rx_train;
     for (int k = -TabHalf; k <= TabHalf; k++)
       gtab[k + TabHalf] = $exp(-1.0 * (($itor(k) / TabRes) / PulseW) * (($itor(k) / TabRes) / PulseW));
     g_one = gtab[TabRes + TabHalf];
+    eye_w_max = 0;
+    for (int bb = 0; bb < 16; bb++) begin
+      eye_w[bb] = eye_width(bb);
+      if (eye_w[bb] > eye_w_max) eye_w_max = eye_w[bb];
+    end
+    $display("tb_rx_train: the stand-in's eye width at gain 8 by boost code, 1/64 UI: %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+             eye_w[0], eye_w[1], eye_w[2], eye_w[3], eye_w[4], eye_w[5], eye_w[6], eye_w[7],
+             eye_w[8], eye_w[9], eye_w[10], eye_w[11], eye_w[12], eye_w[13], eye_w[14], eye_w[15]);
     draw_offsets("train-offsets", -1, 0.0);
     seed = seed_of("train-noise");
     #100 rst_n = 1'b0;
@@ -320,8 +390,7 @@ module tb_rx_train;
              words * 0.002, status);
     check(words > 0, $sformatf("from-reset: not trained, status %02h", status));
     report_codes("from-reset");
-    check((int'(b) >= BestBoost - 1) && (int'(b) <= BestBoost + 1),
-          $sformatf("from-reset: boost %0d, best %0d", b, BestBoost));
+    check_boost("from-reset");
     check((span >= 9'd90) && (span <= 9'd110), $sformatf("from-reset: span %0d", span));
     for (int i = 0; i < NSl; i++) begin
       real e;
@@ -417,8 +486,7 @@ module tb_rx_train;
       $display("tb_rx_train: start-phase-%0d: trained after %0d words, boost %0d gain %0d", p,
                words, b, g);
       check(words > 0, $sformatf("start-phase-%0d: not trained, status %02h", p, status));
-      check((int'(b) >= BestBoost - 1) && (int'(b) <= BestBoost + 1),
-            $sformatf("start-phase-%0d: boost %0d", p, b));
+      check_boost($sformatf("start-phase-%0d", p));
       count_errors($sformatf("start-phase-%0d", p));
     end
 
