@@ -18,7 +18,7 @@
 + s8 m8_0 m8_1 m8_2 m8_3 m8_4 m8_5 m8_6 s9 m9_0 m9_1 m9_2 m9_3 m9_4 m9_5 m9_6
 + s10 m10_0 m10_1 m10_2 m10_3 m10_4 m10_5 m10_6 s11 m11_0 m11_1 m11_2 m11_3 m11_4 m11_5 m11_6
 + s12 m12_0 m12_1 m12_2 m12_3 m12_4 m12_5 m12_6
-+ ck0 ck90 ck180 ck270
++ ck0 ck90 ck180 ck270 cke
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
 + d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 clk2g vdd vss
 
@@ -26,7 +26,7 @@ Xterm inp inn vcm vss rx_term
 Xbias ibias en vcm nb_ctle nb_vga vr vdd vss rx_bias
 Xctle inp inn cp cn b0 b1 b2 b3 nb_ctle en vdd vss rx_ctle
 Xvga cp cn vop von g0 g1 g2 g3 zero nb_vga en vdd vss rx_vga
-Xclk ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd vss rx_clkbuf
+Xclk ck0 ck90 ck180 ck270 cke en p0 p1 p2 p3 pe vdd vss rx_clkbuf
 Xs0 vop von p0 vr s0 m0_0 m0_1 m0_2 m0_3 m0_4 m0_5 m0_6 q0 qb0 vdd vss rx_slicer $ phase 0, low
 Xs1 vop von p0 vr s1 m1_0 m1_1 m1_2 m1_3 m1_4 m1_5 m1_6 q1 qb1 vdd vss rx_slicer $ phase 0, mid
 Xs2 vop von p0 vr s2 m2_0 m2_1 m2_2 m2_3 m2_4 m2_5 m2_6 q2 qb2 vdd vss rx_slicer $ phase 0, high
@@ -39,7 +39,7 @@ Xs8 vop von p2 vr s8 m8_0 m8_1 m8_2 m8_3 m8_4 m8_5 m8_6 q8 qb8 vdd vss rx_slicer
 Xs9 vop von p3 vr s9 m9_0 m9_1 m9_2 m9_3 m9_4 m9_5 m9_6 q9 qb9 vdd vss rx_slicer $ phase 3, low
 Xs10 vop von p3 vr s10 m10_0 m10_1 m10_2 m10_3 m10_4 m10_5 m10_6 q10 qb10 vdd vss rx_slicer $ phase 3, mid
 Xs11 vop von p3 vr s11 m11_0 m11_1 m11_2 m11_3 m11_4 m11_5 m11_6 q11 qb11 vdd vss rx_slicer $ phase 3, high
-Xs12 vop von p0 vr s12 m12_0 m12_1 m12_2 m12_3 m12_4 m12_5 m12_6 q12 qb12 vdd vss rx_slicer $ phase 0, error
+Xs12 vop von pe vr s12 m12_0 m12_1 m12_2 m12_3 m12_4 m12_5 m12_6 q12 qb12 vdd vss rx_slicer $ phase 0, error: on pe, its own clock (cke)
 Xdmx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 p0 p1 p2 p3 en
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 clk2g vdd vss rx_demux
 
@@ -93,4 +93,6 @@ Cw_p2 p2 vss {cwire}
 Cr_p2 p2 vss {cwire*2e-15/0.15e-15}
 Cw_p3 p3 vss {cwire}
 Cr_p3 p3 vss {cwire*2e-15/0.15e-15}
+Cw_pe pe vss {cwire}
+Cr_pe pe vss {cwire*2e-15/0.15e-15}
 .ends rx_lane

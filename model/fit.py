@@ -47,9 +47,13 @@ the other points and the draw, one task each.
    Gaussian through them gives sigma (10-90% width 2.563 sigma), used at every point. At the
    other points the searches start in a narrow bracket about the own point's figures and widen
    when it does not hold.
-5. clock buffers: a slicer's clk pin as a capacitance (the charge of one rising edge over
-   vdd); rx_clkbuf into 4 (p0) or 3 pins, the demux's pin (0.3 fF), wire and route; t_clk,k
-   is the delay from ck_k's 50% rising point to p_k's, the mean over the last 0.5 ns.
+5. clock buffers: a slicer's clk pin as a capacitance of equal delay (the capacitance that
+   moves a clock buffer's rising 50% point as one real slicer's pin does, between two
+   reference capacitors); rx_clkbuf into 3 pins and the demux's pin (0.3 fF) on each of p0..p3, and slicer 12's
+   one pin on pe (the error clock, its input cke a copy of ck0), wire and route on all five;
+   t_clk,k is the delay from ck_k's 50% rising point to p_k's, t_clk,e from cke's to pe's,
+   each the mean over the last 0.5 ns. The model places the error slicer's instant at phase
+   0's plus eoff UI/64 plus (t_clk,e - t_clk,0).
 6. the mismatch draw (--draw NAME: komrix-lane; review L6, P1), at the own point only, applied
    by the model at every point. A draw is a table (bench/draw.py): each transistor's offset
    follows from the draw's name and its hierarchical name in the lane (xs3.n1, xbias.n32), and
@@ -70,7 +74,7 @@ the other points and the draw, one task each.
      ss_0v665_m40c in this deck, and the lane's own front end under the draw by 9% at tt and
      11% at ss_0v665_m40c in ac; at 8f0ee5e's cells this deck reads 2.2% at ss_0v665_m40c.)
    - clocks: step 5's deck with rx_clkbuf under the draw: t_clk,k less the own point's
-     (draw_skew).
+     (draw_skew), and t_clk,e less the own point's (draw_skew_e).
    With no draw its records are zero offsets and skews and unit LSB factors.
 
 Cost: the script prints fit_cpu_s (ngspice CPU seconds, all runs) and the count of runs.
@@ -561,27 +565,53 @@ def fit_slicer(run, base, nets, temp, vdd, tag, lines, window, guess=None):
 # 5. clock buffers
 # ----------------------------------------------------------------------------------------
 
+PIN_REF = (1.0e-15, 4.0e-15)    # the two reference capacitors that bracket a slicer's clk pin
+
+
 def slicer_pin(run, hdr, nets, lines, vdd, tag):
-    """One slicer's clk pin as a capacitance: the charge its rising edge draws from an ideal
-    clock (inputs 50 mV apart, so that it decides at once), over vdd."""
-    body = "\n".join(["Vsp inp vcm PWL(0 0 2p 0.025)", "Vsn inn vcm PWL(0 0 2p -0.025)", ".control", "tran 0.5p 240p 0 1p",
-                      "let ick = -i(Vck)", "meas tran qck integ ick from=95p to=150p",
-                      "echo \"pin_q $&qck\"", ".endc"])
-    text = ngspice(run, f"fit_pin_{tag}", slicer_deck(lines, nets, hdr, "slicer clk pin", 0, 0, body))
-    mt = re.search(r"pin_q\s+(\S+)", text)
-    if not mt:
-        raise BenchError(f"clock {tag}: the slicer's pin charge not measured")
-    c = float(mt.group(1)) / vdd
+    """One slicer's clk pin as the capacitance that delays a clock buffer's rising 50% point as
+    the pin does: rx_clkbuf with its five inputs on one clock, each output with the demux's
+    pin (0.3 fF), wire and route; p0 carries one slicer (inputs 50 mV apart, so that it
+    decides every cycle), p1 and p2 the two reference capacitors. The pin is the capacitance
+    at which p1's and p2's rising 50% points, interpolated, meet p0's. (The charge of a rising
+    edge over vdd reads 2.6 fF at tt, but a slicer pin draws more of its charge after the
+    edge's 50% point than a capacitor does, and the buffers' delays are taken at that point.)"""
+    c1, c2 = PIN_REF
+    deck = [f"* KOMRIX model fit: slicer clk pin, by delay", includes(hdr, nets),
+            "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
+            f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})",
+            "Xk ck ck ck ck ck en p0 p1 p2 p3 pe vdd 0 rx_clkbuf",
+            "Xs inp inn p0 vr s " + " ".join(f"m{j}" for j in range(7)) + " q qb vdd 0 rx_slicer",
+            "Vs s 0 0", *[f"Vm{j} m{j} 0 0" for j in range(7)],
+            "Vsp inp vcm PWL(0 0 2p 0.025)", "Vsn inn vcm PWL(0 0 2p -0.025)", "Cq q 0 1.5f", "Cqb qb 0 1.5f",
+            f"Cr1 p1 0 {c1:.4g}", f"Cr2 p2 0 {c2:.4g}"]
+    for n in ("p0", "p1", "p2", "p3", "pe"):
+        deck += [f"Cd_{n} {n} 0 0.3f", f"Cw_{n} {n} 0 {{cwire}}", f"Cr_{n} {n} 0 {{cwire*2e-15/0.15e-15}}"]
+    deck += [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "tran 0.5p 1.1n 0 1p", f"wrdata pin_{tag}.dat v(p0) v(p1) v(p2)", ".endc", ".end", ""]
+    ngspice(run, f"fit_pin_{tag}", "\n".join(deck))
+    t, cols = read_table(run / f"pin_{tag}.dat", ["p0", "p1", "p2"])
+    mean = {}
+    for n in ("p0", "p1", "p2"):
+        e = lane.rising_crossings(t, cols[n], vdd / 2)
+        e = e[e > t[-1] - 0.5e-9]
+        if len(e) == 0:
+            raise BenchError(f"clock {tag}: no rising edge on {n} in the pin's deck")
+        mean[n] = float(np.mean(e))
+    if not mean["p2"] > mean["p1"]:
+        raise BenchError(f"clock {tag}: the reference capacitors do not order the delays")
+    c = c1 + (c2 - c1) * (mean["p0"] - mean["p1"]) / (mean["p2"] - mean["p1"])
     if not (0.1e-15 < c < 20e-15):
         raise BenchError(f"clock {tag}: the slicer's clk pin reads {c * 1e15:.2f} fF")
     return c
 
 
 def fit_clock(run, base, nets, temp, vdd, tag, lines, rows=None, cpin=None):
-    """rx_clkbuf into its loads: on p_k, its slicers' clk pins (4 on p0, 3 on p1..p3) as the
-    capacitance measured above, the demux's pin inverter (0.3 fF), wire and route. rows: a
+    """rx_clkbuf into its loads: on each p_k, its three slicers' clk pins as the capacitance
+    measured above and the demux's pin inverter (0.3 fF); on pe, slicer 12's pin; wire and
+    route on all five. cke is driven as ck0 (eoff = 0), so t_clk,e is pe's own delay. rows: a
     draw's table for the buffers (instance xk), applied by alter; cpin: the pin, if measured.
-    Returns (t_clk,k for k = 0..3, the pin's capacitance)."""
+    Returns ([t_clk,k for k = 0..3, then t_clk,e], the pin's capacitance)."""
     hdr = header_at(run, base, temp, vdd)
     if cpin is None:
         cpin = slicer_pin(run, hdr, nets, lines, vdd, tag)
@@ -591,28 +621,39 @@ def fit_clock(run, base, nets, temp, vdd, tag, lines, rows=None, cpin=None):
         alters = draw.alter_lines(rows) + chk
     deck = [f"* KOMRIX model fit: clock buffers, {temp:g} C {vdd:g} V", includes(hdr, nets),
             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-            "Xk ck0 ck90 ck180 ck270 en p0 p1 p2 p3 vdd 0 rx_clkbuf"]
-    for k, n in enumerate((4, 3, 3, 3)):
-        deck += [f"Cs_p{k} p{k} 0 {n * cpin:.5g}", f"Cd_p{k} p{k} 0 0.3f", f"Cw_p{k} p{k} 0 {{cwire}}",
+            "Xk ck0 ck90 ck180 ck270 cke en p0 p1 p2 p3 pe vdd 0 rx_clkbuf"]
+    for k in range(4):
+        deck += [f"Cs_p{k} p{k} 0 {3 * cpin:.5g}", f"Cd_p{k} p{k} 0 0.3f", f"Cw_p{k} p{k} 0 {{cwire}}",
                  f"Cr_p{k} p{k} 0 {{cwire*2e-15/0.15e-15}}"]
-    deck += [lane.clock_sources(0.0), lane.OPTIONS_TRAN,
+    deck += [f"Cs_pe pe 0 {cpin:.5g}", "Cw_pe pe 0 {cwire}", "Cr_pe pe 0 {cwire*2e-15/0.15e-15}"]
+    # cke: ck0's source as the lane bench writes it, under its own name (eoff = 0), unless the
+    # lane bench writes cke itself
+    src = lane.clock_sources(0.0)
+    if not any(ln.startswith("Vcke ") for ln in src.splitlines()):
+        ck0 = [ln for ln in src.splitlines() if ln.startswith("Vck0 ck0 ")]
+        if len(ck0) != 1:
+            raise BenchError("clock sources: no ck0 source to copy for cke")
+        src += "\nVcke cke " + ck0[0][len("Vck0 ck0 "):]
+    deck += [src, lane.OPTIONS_TRAN,
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *alters,
-             "tran 1p 1.0n 0 2p", "wrdata clk_%s.dat v(p0) v(p1) v(p2) v(p3)" % tag, ".endc", ".end", ""]
+             "tran 1p 1.0n 0 2p", "wrdata clk_%s.dat v(p0) v(p1) v(p2) v(p3) v(pe)" % tag, ".endc", ".end", ""]
     text = ngspice(run, f"fit_clk_{tag}", "\n".join(deck))
     if want:
         try:
             draw.verify(text, want)
         except draw.DrawError as e:
             raise BenchError(f"clock {tag}: {e}")
-    t, cols = read_table(run / f"clk_{tag}.dat", ["p0", "p1", "p2", "p3"])
+    t, cols = read_table(run / f"clk_{tag}.dat", ["p0", "p1", "p2", "p3", "pe"])
     out = []
-    for k in range(4):
-        e = lane.rising_crossings(t, cols[f"p{k}"], vdd / 2)
+    # pe's input cke is ck0's copy: its delay counts from phase 0's edge
+    for k, name in ((0, "p0"), (1, "p1"), (2, "p2"), (3, "p3"), (0, "pe")):
+        e = lane.rising_crossings(t, cols[name], vdd / 2)
         e = e[e > t[-1] - 0.5e-9]
         if len(e) == 0:
-            raise BenchError(f"clock {tag}: no rising edge on p{k}")
+            raise BenchError(f"clock {tag}: no rising edge on {name}")
         out.append(float(np.mean((e - (k * UI + EDGE / 2)) % TCK)))
-    print(f"# clock {tag}: slicer clk pin {cpin * 1e15:.2f} fF, t_clk {', '.join(f'{d * 1e12:.3f}' for d in out)} ps")
+    print(f"# clock {tag}: slicer clk pin {cpin * 1e15:.2f} fF, t_clk {', '.join(f'{d * 1e12:.3f}' for d in out[:4])} ps, "
+          f"t_clk,e {out[4] * 1e12:.3f} ps")
     return out, cpin
 
 
@@ -767,7 +808,9 @@ def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
     k0, cpin = clk_own
     kd, _ = fit_clock(run, base, nets, temp, vdd, own_tag + "_draw", None, rows=rows, cpin=cpin)
     out["skew"] = [kd[k] - k0[k] for k in range(4)]
-    print(f"# draw {name}: clock skews " + ", ".join(f"{x * 1e12:.3f}" for x in out["skew"]) + " ps")
+    out["skew_e"] = kd[4] - k0[4]
+    print(f"# draw {name}: clock skews " + ", ".join(f"{x * 1e12:.3f}" for x in out["skew"]) + " ps, "
+          f"error clock {out['skew_e'] * 1e12:.3f} ps")
     return out
 
 
@@ -938,27 +981,32 @@ def main():
     rec(out, "slc_lsb", [s[1] for s in slc])
     rec(out, "slc_tap", [s[2] for s in slc])
     rec(out, "slc_sigma", [s[3] for s in slc])
-    out.append("# clock buffers (bench: fit step 5): ck_k 50% rising to p_k 50% rising")
+    out.append("# clock buffers (bench: fit step 5): ck_k 50% rising to p_k 50% rising; clk_te: the error")
+    out.append("# clock's, cke (a copy of ck0, eoff = 0) 50% rising to pe 50% rising")
     for k in range(4):
         rec(out, f"clk_t{k}", [c[k] for c in clk])
+    rec(out, "clk_te", [c[4] for c in clk])
     if drw is None:
         out.append("# the mismatch draw: none (no --draw): zero offsets and skews, unit LSB factors;")
         out.append("# draw_slc_off: the own point's no-draw slicer offset for every slicer")
         rec(out, "draw_off", [0.0] * 13)
         rec(out, "draw_lsb", [1.0] * 13)
         rec(out, "draw_skew", [0.0] * 4)
+        rec(out, "draw_skew_e", [0.0])
         rec(out, "draw_vos", [0.0])
         rec(out, "draw_slc_off", [own_slc[0]] * 13)
     else:
         out.append(f"# the mismatch draw {args.draw} (bench: fit step 6, at the own point, applied at every point):")
         out.append("# draw_off, draw_lsb: each slicer's offset less, and LSB over, the same decks' with no draw;")
-        out.append("# draw_skew: t_clk,k less the no-draw deck's; draw_vos: vop - von at zero input (boost 8,")
+        out.append("# draw_skew: t_clk,k less the no-draw deck's (draw_skew_e: t_clk,e's); draw_vos: vop - von")
+        out.append("# at zero input (boost 8,")
         out.append("# gain 8) less the no-draw chain's; draw_slc_off: each slicer's offset under the draw, as")
         out.append("# measured in its own deck (the figure the lane deck must reproduce, review L6)")
         out.append(f"# draw_slc_off (mV): " + " ".join(f"{x * 1e3:.3f}" for x in drw["slc_off"]))
         rec(out, "draw_off", drw["off"])
         rec(out, "draw_lsb", drw["lsb"])
         rec(out, "draw_skew", drw["skew"])
+        rec(out, "draw_skew_e", [drw["skew_e"]])
         rec(out, "draw_vos", [drw["vos"]])
         rec(out, "draw_slc_off", drw["slc_off"])
     rec(out, "end", [0])

@@ -112,6 +112,28 @@ blocks last.
   gates from 14 to 28 fins (0.13 to 0.18 ps). The dummy is equal in charge; 24 fins would give
   the least phase error at tt (0.08 ps), since part of the slicer pin's charge (its evaluation)
   is drawn after the clock edge's midpoint.
+- **The error clock pe's dummy sized by charge set pe 0.34 ps late** (branch eclk-analog: slicer
+  12 on a fifth chain, pe, whose dummy stands for the two slicer pins and the demux's pin that
+  p0 carries more). Cause: the dummy, an nmos and a pmos of 60 fins, drew the same charge as
+  those pins (5.62 against 5.56 fF at tt), but a slicer pin draws more of its charge after the
+  edge's 50% point than a gate pair does; in tb_clkbuf with two real slicers on p0, pe's rising
+  50% point came 0.34 ps (tt) to 0.42 ps (ss 125 C) after p0's, and p1..p3, loaded with pin
+  equals of 28 fins by charge, 0.3 ps late likewise. Fix: sized by delay, in sweeps of the
+  pair on p1..p3 against the real pins on p0 (tt, both ss corners, ff -40 C).
+- **Equal pairs matched on the rising edge left the falling edge 0.24 ps apart.** Cause: a gate
+  pair's pmos half (inverted while its gate is low) moves mostly the rising 50% point and its
+  nmos half the falling one; equal n/p fins (40/40 for two pins, 43/43 for pe's dummy) matched
+  the rising edges within 0.01 ps, but p0's two real slicers (a 32-fin nmos tail, 16 fins of
+  pmos precharge each) delayed its falling edge 0.24 ps (tt) to 0.26 ps (ss -40 C) more, and
+  the phase error rose to 0.24-0.27 ps. Fix: the split solved from the sweeps: a pin's equal
+  32/14 fins (n/p), pe's dummy 67/30; phase error and pe's skew within 0.01 ps at tt.
+- **The bench's operating point did not converge at ss -40 C** with a .nodeset on the demux pin
+  inverters' outputs (timestep too small at xdut.g0). Fix: no .nodeset on those outputs.
+- **The fit's slicer pin, taken as its charge over vdd (2.67 fF at tt), made the model's pe
+  0.38 ps early against p0** (model/fit.py step 5: three pins of charge on p0 against one and
+  the real dummy on pe), where the lane has them equal. Fix: the pin is the capacitance of equal
+  delay, interpolated between two reference capacitors on the same buffers (1.95 fF at tt):
+  t_clk,e less t_clk,0 reads -0.04 ps at tt.
 
 ## The lane bench and the behavioural views
 
