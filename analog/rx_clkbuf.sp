@@ -21,7 +21,7 @@
 * rising 50% point, its nmos half the falling one, so the split follows the slicer pin's own
 * gates (a 32-fin nmos tail, 16 fins of pmos precharge): by delay a pin is 32/14 fins, the
 * demux's pin about 3/2. Sized by charge alone (60/60 fins, 0.094 fF a fin pair at tt) the
-* dummy set pe 0.34 ps late on the rising edge (doc/failures.md). Gates follow the slicers'
+* dummy set pe 0.34 ps late on the rising edge (failure notes, "rx_clkbuf"). Gates follow the slicers'
 * gates over process and temperature (an ideal capacitor would not).
 * Sizes (nfin n/p): NAND 4/4, INV1 10/16, INV2 24/30, INV3 44/56. P/N ratios set so that
 * rise and fall delays match within 1 ps at all four corners (duty about 50%).
