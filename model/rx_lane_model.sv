@@ -110,6 +110,8 @@ module rx_lane_model (
   real fe_t0;                      // time of fe[..][0] after the front end's input instant
   real slc_off[NPTS], slc_lsb[NPTS], slc_tap[NPTS], slc_sigma[NPTS];
   real clk_t[NPTS][4];
+  real clk_te[NPTS];               // the error slicer's clock buffer (pe), fit step 5
+  bit  has_te;
   real draw_off[13], draw_lsb[13], draw_skew[4], draw_vos;
   real draw_skew_e;                // the error slicer's clock skew under the draw
   bit  has_skew_e;
@@ -144,7 +146,7 @@ module rx_lane_model (
   real p_t0;                       // time of p[0] after the symbol start
   real ys_now;                     // Y_sat at the current codes and conditions
   real inv_ys;                     // 1 / ys_now
-  real off_now, lsb_now, tap_now, sig_now, tclk_now[4];
+  real off_now, lsb_now, tap_now, sig_now, tclk_now[4], tclk_e_now;
   int  b_done, g_done;             // codes the pulse was built for (-1: none)
   int  qb_done[NPTS], pg_done[NPTS];   // the boost of qc[c], the gain of pc[c] (-1: none)
   real t_done, v_done;             // conditions the pulse was built for
@@ -252,6 +254,7 @@ module rx_lane_model (
     got_end = 0;
     has_own = 1'b0;
     has_skew_e = 1'b0;
+    has_te = 1'b0;
     n_t = 0;
     n_v = 0;
     fd = $fopen(fit_path, "r");
@@ -323,6 +326,10 @@ module rx_lane_model (
         has_skew_e = 1'b1;
       end
       else if (key == "draw_vos")  draw_vos = buf_v[0];
+      else if (key == "clk_te") begin
+        for (int i = 0; i < n && i < NPTS; i++) clk_te[i] = buf_v[i];
+        has_te = 1'b1;
+      end
       else if (key == "draw_slc_off") for (int i = 0; i < 13; i++) draw_slc_off[i] = buf_v[i];
       else if (key == "end") got_end = 1;
       else begin
@@ -357,6 +364,7 @@ module rx_lane_model (
     if (n_t < 1 || n_v < 1 || ui <= 0.0 || dt <= 0.0) fit_fail("grid or fit points missing");
     if (fe_xmax <= 0.0) fit_fail("no fe_xmax record (the compression fit's input span)");
     if (!has_skew_e) draw_skew_e = draw_skew[0];
+    if (!has_te) fit_fail("no clk_te record (the error slicer's clock buffer, fit step 5)");
   endtask
 
   // ------------------------------------------------------------------------------------
@@ -480,6 +488,7 @@ module rx_lane_model (
     tap_now = 0.0;
     sig_now = 0.0;
     for (int k = 0; k < 4; k++) tclk_now[k] = 0.0;
+    tclk_e_now = 0.0;
     for (int c = 0; c < n_t * n_v; c++) begin
       ys_now  += w[c] * ysat[c][g];
       off_now += w[c] * slc_off[c];
@@ -487,6 +496,7 @@ module rx_lane_model (
       tap_now += w[c] * slc_tap[c];
       sig_now += w[c] * slc_sigma[c];
       for (int k = 0; k < 4; k++) tclk_now[k] += w[c] * clk_t[c][k];
+      tclk_e_now += w[c] * clk_te[c];
     end
     inv_ys = 1.0 / ys_now;
     pk = 0.0;
@@ -765,14 +775,14 @@ module rx_lane_model (
         // the error slicer: phase 0's instant plus eoff UI/64 and its own skew's difference
         //   t_e = t_0 + eoff UI/64 + skew_e - skew_0,  y_e = y_w(t_e) + v_e
         if (k == 0) begin
-          te = tk + real'($signed(eoff_i)) * ui / 64.0 + draw_skew_e - draw_skew[0];
+          te = tk + real'($signed(eoff_i)) * ui / 64.0 + (tclk_e_now - tclk_now[0]) + draw_skew_e - draw_skew[0];
           // assertion: the error slicer's instants in order
           if (te <= t_last_e)
             $fatal(1, "rx_lane_model: error slicer instant %e s not after its last %e s", te, t_last_e);
           t_last_e = te;
           // (at phase 0's own instant it takes phase 0's input, noise included; elsewhere its
           // own, with its own noise)
-          if (eoff_i == 8'd0 && draw_skew_e == draw_skew[0]) ye = y;
+          if (eoff_i == 8'd0 && draw_skew_e == draw_skew[0] && tclk_e_now == tclk_now[0]) ye = y;
           else begin
             if (zero_i) ye = 0.0;
             else ye = y_window(te);
