@@ -701,6 +701,60 @@ komrix-loss-N; the logic bench by `python3 bench/logic.py`.
   rows moved with it (tt zero-error loss rows 4 to 1), since the lock sits at an eye's edge, so
   it stays on the branch until the detector is changed.
 
+- **No boost code gives Mueller-Muller a zero at the eye's centre** (branch cdr-boost, fourth
+  round: loop-open sweeps at every boost code, tt 1-7 dB and ss_0v665_m40c 2, 4, 7 dB, fits of
+  af15473 under the draw komrix-lane, debug copy of rx_cdr on 534b004; the model's pulse from
+  the same fits). Cause: every code that opens the eye leaves h(1) nearly flat across the eye
+  (the CTLE's shelf one UI after the peak), with a valley near the centre, and h(-1) near zero
+  until 8-12 steps past it; one code moves h(1) at the centre by 13-25 mV; where h(1) crosses
+  zero inside the eye the crossing is an unstable zero. Fix: timing away from the data instant
+  (the next section).
+- **The sampling instant slid against the data after training** (tt 2 dB on af15473, 12 to 27
+  UI per 5 us; tt 1-4 dB on 534b004). Cause: a false frequency lock: the integrator took the
+  plateau's one-sign votes in acquisition (+0.06 steps a word against the true -0.20) and the
+  low gear's pull, about 0.06 steps a word, could not hold it. Clamping the low gear's
+  integrator near the acquired value did not help (the acquired value was wrong). Removed with
+  the detector's zero inside the eye (next section).
+- **tb_model's noiseless scan assigns each instant to the cursor nearest the pulse's peak**
+  (found on the same runs): where an over-equalised pulse peaks near one edge of the eye, the
+  half-UI boundary cuts through the eye (4 dB, boost 3: +46 to -310 mV between codes 15 and 16),
+  and centre_code picks a fragment. Not fixed: the scan's figures (lock_offset_steps,
+  eye_height_mv, eye_width_ui, opening_2d_mv) are unreliable at such codes (signoff/pending).
+
+## rx_cdr with the error slicer's own instant (rtl/rx_cdr.sv, rx_levels.sv, rx_train.sv)
+
+Runs: fits of af15473 under the draw komrix-lane (build/work/fits4), rows by `python3
+bench/model_run.py --fit FIT --vdd V --rows loss,jtol,drift --jobs 2` on the branch cdr-eclk,
+tt unless named.
+
+- **The boost scored about Mueller-Muller's lock point chose narrow eyes** (4265fe8: 7 dB chose
+  boost 6 with a 0.11 UI eye, 137 errors in 200,000; 3 dB boost 3 slipped). Fix: each code
+  scored by its eye's open width across +-0.75 UI, scanned by the error slicer's probe.
+- **Eye-scan steps read one level each**: 32 samples a step came from one level's score slots,
+  out-of-band rates 9% for level 0 and 32-50% for level 3, so steps read open and closed in
+  turn. Fix: one round of score slots (all four levels) a step.
+- **Decision-directed level settling at 1 dB, gain 8, ran away on its own thresholds** (outer
+  levels decided for 10-20 of about 190 symbols a round; no scan step opened). Fix: the levels
+  settle by quantiles in Boost and Gain.
+- **Gain steps at Mueller-Muller's zero, the eye's edge, drove the gain to 15** (3 dB, 576,177
+  errors). Fix: the data instant moves to the boost scan's centre before the gain steps; first
+  taken from the code that first scored best (48 steps off for the chosen code at ff 4 and
+  5 dB: 209,744 and 657,531 errors), then from one more scan at the final code.
+- **Back to tied, the levels kept from Centre set wrong data thresholds at the lock instant**
+  and the loop rotated through Centre (drift 179,373 errors). Fix: L follows LE while tied.
+- **The logic bench's wander 0.0605 UI p-p** with half the slots timing slots. Fix: the low
+  gear's proportional gain 9/256 step a vote unit (0.0582).
+- **tb_rx_train's stand-in peaks its eye width above its BestBoost** (21, 23, 21, 19, 19 /64 UI
+  at codes 4-8), so the width-scored search chose 4-8. Fix (the bench): the check compares the
+  trained code's eye width with the widest code's.
+- **Not fixed**: training from reset 77-88 us (eight boost scans of about 3 us and two centring
+  scans, against the 20 us stretch row); the jitter points at 0.16-4 MHz (the loop's slew, about
+  0.75 votes a word); the drift row at both ss corners (the loop runs off in Settle at
+  ss_0v665_m40c, 0.035 steps a word for about 27 us); ss_0v665_125c 2 dB (boost 3 chosen, the eye
+  closed at the lock). The drift row's ramp starts at 90 us (was 30 us) and its supply step at
+  140 us (was 80 us, still 50 us into the ramp), so that the training ends before it; the count
+  covers the whole ramp (2,600,000 symbols).
+
 ## The logic's size and its word-clock timing (rtl/)
 
 Figures: Yosys `read_slang rtl/*.sv --top M; synth -top M; stat` per module (generic cells);
