@@ -143,7 +143,7 @@ class BenchError(Exception):
 LAST_CPU = [0.0]   # CPU seconds of the last ngspice run (user + system, from rusage)
 CPU = {}           # CPU seconds of each ngspice run, by its name
 LINES = {}         # the front end's operating point: vcm, and vfe = v(vop) - v(von)
-IC = [""]          # .ic cards of the front end's operating point at the chosen codes
+IC = [""]          # .ic cards of every lane node: the front end and slicers at their operating point, the rest 0 V
 DRAW = {"lane": [], "op": []}   # the draw's table for the lane decks and the operating point
 # BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances. (KLU
 # solves the lane's transient about 11% faster than Sparse 1.3, but its operating points fail
@@ -153,14 +153,13 @@ OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
 # clock edge (3.68 ns, tt) where a 4 ns run of the same deck did not; Gear ran it through.
 OPTIONS_TRAN = OPTIONS + " method=gear"
 # The second attempt of a lane transient whose first (Gear) collapsed its step: the same deck
-# and steps with the trapezoidal rule. At ff_0v735_m40c under the draw both counted runs with
-# Gear stop at 1.79832 ns (30 ps after phase 0's clock edge) whatever drives the channel: the
-# driver's common mode from an ideal buffer of vcm (ngspice names node vcmb), from a buffer
-# behind a 1 ns RC (names vcmf), from a fixed source (names pin); with pivrel 1e-3, with itl4
-# 40, and with rx_clkbuf's dummy gates as capacitors, all at that instant. The node named is
-# only the first in ngspice's order to fail the convergence test at a 2.5e-24 s step, so the
-# driver is not the cause. The trapezoidal rule ran that deck through (to 2.1 ns, 61 CPU s,
-# where Gear spent 66-85 s to stop); the third attempt is Gear at half the steps.
+# and steps with the trapezoidal rule (a retry, not the lane's method: at tt_0v70_25c it read
+# the eye 5.4 mV higher and the error slicer's threshold 17 mV off its own deck's, for the same
+# CPU). At ff_0v735_m40c under the draw Gear's first attempt of the counted runs stops at a
+# phase's evaluation onset, 30.0 ps after ck90 or ck270 starts to rise (run B at 1.32 ns, run
+# A at 17.32 ns from the held operating point), Newton failing there down to a 2.5e-24 s step
+# whatever drives the channel; the trapezoidal rule runs those decks through (doc/failures.md,
+# the lane bench's start and integration method). The third attempt is Gear at half the steps.
 OPTIONS_TRAN_TRAP = OPTIONS + " method=trap"
 
 
