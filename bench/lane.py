@@ -154,12 +154,13 @@ OPTIONS = ".options pivtol=1e-20 pivrel=1e-5"
 OPTIONS_TRAN = OPTIONS + " method=gear"
 # The second attempt of a lane transient whose first (Gear) collapsed its step: the same deck
 # and steps with the trapezoidal rule (a retry, not the lane's method: at tt_0v70_25c it read
-# the eye 5.4 mV higher and the error slicer's threshold 17 mV off its own deck's, for the same
-# CPU). At ff_0v735_m40c under the draw Gear's first attempt of the counted runs stops at a
-# phase's evaluation onset, 30.0 ps after ck90 or ck270 starts to rise (run B at 1.32 ns, run
-# A at 17.32 ns from the held operating point), Newton failing there down to a 2.5e-24 s step
-# whatever drives the channel; the trapezoidal rule runs those decks through (doc/failures.md,
-# the lane bench's start and integration method). The third attempt is Gear at half the steps.
+# the eye 5.4 mV higher, the kickback 0.6 mV lower and the demux's latency one symbol apart,
+# for the same CPU). At ff_0v735_m40c under the draw Gear's first attempt of the counted runs
+# stops at a phase's evaluation onset, 30.0 ps after ck90 or ck270 starts to rise (run B at
+# 1.32 ns, run A at 17.32 ns from the held operating point), Newton failing there down to a
+# 2.5e-24 s step whatever drives the channel; the trapezoidal rule runs those decks through
+# (doc/failures.md, the lane bench's start and integration method). The third attempt is Gear
+# at half the steps.
 OPTIONS_TRAN_TRAP = OPTIONS + " method=trap"
 
 

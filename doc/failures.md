@@ -994,9 +994,11 @@ the CI decks of 14cb1cd (`/work/ci_run3`, ff_0v735_m40c, identical to main's lan
   Not fixed: the sign-off still voids that corner.
 - **The trapezoidal rule does not give Gear's figures** (measured before choosing the lane's
   method): at tt_0v70_25c, the same codes and phase from the same fit (the model fit's own decks
-  kept on Gear), trapezoidal against Gear: eye 41.85 against 36.43 mV, the error slicer's
-  threshold in the lane 17.8 mV from its own deck's against 0.4 mV (offset_draw_lane_mv -17.78
-  against -0.40), kickback 1.54 against 2.15 mV, for the same CPU (1034 against 1032 CPU s for the
-  counted runs). Gear stays the lane's method; the trapezoidal rule stays the retry. (With the
+  kept on Gear), trapezoidal against Gear: eye 41.85 against 36.43 mV (the instant sits on the
+  worst eye's slope, 16 steps before its centre, where 5 mV is about 3 ps), kickback 1.54
+  against 2.15 mV, the demux's latency found one symbol apart (14 against 15), for the same CPU
+  (1034 against 1032 CPU s for the counted runs). (offset_draw_lane_mv, -17.78 against -0.40, was
+  read 31 against 18 steps before the instant, so it does not compare.) Gear stays the lane's
+  method; the trapezoidal rule stays the retry. The ss_0v665_m40c pair was not run. (With the
   model fit's decks on the trapezoidal rule too, t_clk moved by 0.14 ps and the training on the
   model locked at phase code 188 in place of 123, a model eye of 15.9 mV against 41.0.)
