@@ -143,7 +143,7 @@ class BenchError(Exception):
 LAST_CPU = [0.0]   # CPU seconds of the last ngspice run (user + system, from rusage)
 CPU = {}           # CPU seconds of each ngspice run, by its name
 LINES = {}         # the front end's operating point: vcm, and vfe = v(vop) - v(von)
-IC = [""]          # .ic cards of every lane node: the front end and slicers at their operating point, the rest 0 V
+IC = [""]          # .ic cards of every lane node (the front end and slicers at their op, the rest 0 V)
 DRAW = {"lane": [], "op": []}   # the draw's table for the lane decks and the operating point
 # BSIM-CMG's thermal nodes (shmod=0) look singular to the default pivot tolerances. (KLU
 # solves the lane's transient about 11% faster than Sparse 1.3, but its operating points fail

@@ -969,8 +969,9 @@ the CI decks of 14cb1cd (`/work/ci_run3`, ff_0v735_m40c, identical to main's lan
   stepping and a singular BSIM-CMG thermal node (n.xl.xs2.npx#t) and did not finish.
   After (7ff9e5c's lane): the residual is 0.9-1.2 mV rms from symbol 24 at ss_0v665_m40c and
   the eye 55.0 mV (model_agreement 9.2%); at tt 36.4 mV (the eye there is set by the lock point,
-  below), kickback 2.15 and 2.67 mV (3.22 and 5.11 before: the kickback runs' 1.1-2 ns window
-  had been inside the settling).
+  below); at ss_0v665_125c 68.5 mV (64.6 before, model_agreement 3.8%); kickback 2.15, 2.67 and
+  1.89 mV (3.22, 5.11 and 2.45 before: the kickback runs' 1.1-2 ns window had been inside the
+  settling); 0.92 to 1.05 CPU s a bit.
 - **Gear's collapse at ff_0v735_m40c is not the start's.** On 14cb1cd's decks (uic) both counted
   runs stop at 8.446 ns (run A) and 12.321 ns (run B); from the held operating point run A runs
   through 9 ns and run B stops at 1.321 ns. Each stop is 30.0 ps after a bench clock source
