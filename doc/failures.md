@@ -985,8 +985,9 @@ the CI decks of 14cb1cd (`/work/ci_run3`, ff_0v735_m40c, identical to main's lan
   and pivrel 1e-3 did not move the earlier stop at 1.798 ns either).
   Ten times the wire load on the slicers' tl, or on s1-s4, or on dp/dn (each alone), or on the
   clock buffers' nets runs the 1.6 ns deck through; ten times on the demux's nets stops at the
-  same instant. So the collapse needs that exact state of a phase's evaluation onset; not
-  explained further. Gear at a 1 ps largest step runs the deck through at 1.9 times the CPU
+  same instant. On the whole 19 ns deck of run A, though, tl's tenfold load stops at 11.26 ns,
+  30.3 ps after ck180 starts to rise: a change of the slicers moves the collapse, it does not
+  remove it. It comes at a phase's evaluation onset; not explained further. Gear at a 1 ps largest step runs the deck through at 1.9 times the CPU
   (78 against 41 CPU s for 1.6 ns), over the lane's 1.5 CPU s a bit. The whole bench at 7ff9e5c
   (`python3 bench/lane.py --standalone ff_0v735_m40c`): run B's first attempt stops at 1.321 ns
   and run A's at 17.321 ns, again 30.0 ps after ck270 starts to rise (every stop seen is on
