@@ -948,7 +948,7 @@ Each patch's first lines say it is a deliberate test bug. Design runs on patched
 
 Runs: `python3 bench/lane.py --standalone CORNER --dir DIR` on `git archive` copies of the
 commit named (one bench at a time, on a machine shared with other jobs); short decks cut from
-the CI decks of 14cb1cd (`/work/ci_run3`, ff_0v735_m40c, identical to main's lane at af15473).
+the counted decks of the CI run of 14cb1cd at ff_0v735_m40c (main's lane is the same at af15473).
 
 - **The lane started unsettled at every corner** (14cb1cd and before). Every lane transient ran
   from `uic` with the front end's and the slicers' operating point as .ic cards, but the
@@ -967,7 +967,7 @@ the CI decks of 14cb1cd (`/work/ci_run3`, ff_0v735_m40c, identical to main's lan
   holds the common mode at 443 mV from the first 250 ps, for the same CPU (104 against 106 s).
   Without the cards on the demux's and clock buffers' nodes the operating point went to gmin
   stepping and a singular BSIM-CMG thermal node (n.xl.xs2.npx#t) and did not finish.
-  After (7ff9e5c's lane): the residual is 0.9-1.2 mV rms from symbol 24 at ss_0v665_m40c and
+  After (da71f91 and 7ff9e5c): the residual is 0.9-1.2 mV rms from symbol 24 at ss_0v665_m40c and
   the eye 55.0 mV (model_agreement 9.2%); at tt 36.4 mV (the eye there is set by the lock point,
   below); at ss_0v665_125c 68.5 mV (64.6 before, model_agreement 3.8%); kickback 2.15, 2.67 and
   1.89 mV (3.22, 5.11 and 2.45 before: the kickback runs' 1.1-2 ns window had been inside the
@@ -987,11 +987,12 @@ the CI decks of 14cb1cd (`/work/ci_run3`, ff_0v735_m40c, identical to main's lan
   clock buffers' nets runs the 1.6 ns deck through; ten times on the demux's nets stops at the
   same instant. On the whole 19 ns deck of run A, though, tl's tenfold load stops at 11.26 ns,
   30.3 ps after ck180 starts to rise: a change of the slicers moves the collapse, it does not
-  remove it. It comes at a phase's evaluation onset; not explained further. Gear at a 1 ps largest step runs the deck through at 1.9 times the CPU
-  (78 against 41 CPU s for 1.6 ns), over the lane's 1.5 CPU s a bit. The whole bench at 7ff9e5c
+  remove it. It comes at a phase's evaluation onset; not explained further. Gear at a 1 ps
+  largest step runs the 1.6 ns deck through at 1.9 times the CPU (78 against 41 CPU s), over
+  the lane's 1.5 CPU s a bit. The whole bench at 7ff9e5c
   (`python3 bench/lane.py --standalone ff_0v735_m40c`): run B's first attempt stops at 1.321 ns
-  and run A's at 17.321 ns, again 30.0 ps after ck270 starts to rise (every stop seen is on
-  phase 1 or 3); the trapezoidal retries run through: 0 errors in 512, eye 51.0 mV and 0.734
+  and run A's at 17.321 ns, again 30.0 ps after ck270 starts to rise (every stop of the
+  unchanged decks is on phase 1 or 3); the trapezoidal retries run through: 0 errors in 512, eye 51.0 mV and 0.734
   UI, model_error 0.75%, kickback 1.59 mV, 1.74 CPU s a bit with the failed attempts counted.
   Not fixed: the sign-off still voids that corner.
 - **The trapezoidal rule does not give Gear's figures** (measured before choosing the lane's
