@@ -989,12 +989,12 @@ the counted decks of the CI run of 14cb1cd at ff_0v735_m40c (main's lane is the 
   30.3 ps after ck180 starts to rise: a change of the slicers moves the collapse, it does not
   remove it. It comes at a phase's evaluation onset; not explained further. Gear at a 1 ps
   largest step runs the 1.6 ns deck through at 1.9 times the CPU (78 against 41 CPU s), over
-  the lane's 1.5 CPU s a bit. The whole bench at 7ff9e5c
-  (`python3 bench/lane.py --standalone ff_0v735_m40c`): run B's first attempt stops at 1.321 ns
-  and run A's at 17.321 ns, again 30.0 ps after ck270 starts to rise (every stop of the
-  unchanged decks is on phase 1 or 3); the trapezoidal retries run through: 0 errors in 512, eye 51.0 mV and 0.734
-  UI, model_error 0.75%, kickback 1.59 mV, 1.74 CPU s a bit with the failed attempts counted.
-  Not fixed: the sign-off still voids that corner.
+  the lane's 1.5 CPU s a bit. The whole bench at 7ff9e5c (`python3 bench/lane.py --standalone
+  ff_0v735_m40c`): run B's first attempt stops at 1.321 ns and run A's at 17.321 ns, again
+  30.0 ps after ck270 starts to rise (every stop of the unchanged decks is on phase 1 or 3);
+  the trapezoidal retries run through: 0 errors in 512, eye 51.0 mV and 0.734 UI, model_error
+  0.75%, kickback 1.59 mV, 1.74 CPU s a bit with the failed attempts counted. Not fixed: the
+  sign-off still voids that corner.
 - **The trapezoidal rule does not give Gear's figures** (measured before choosing the lane's
   method): at tt_0v70_25c, the same codes and phase from the same fit (the model fit's own decks
   kept on Gear), trapezoidal against Gear: eye 41.85 against 36.43 mV (the instant sits on the
