@@ -52,7 +52,11 @@ The lane bench, in the order it runs:
    so that the lane's phase 0 samples (p0's 50% rising point plus t_ap) where the model's
    phase code samples; t_ap is the slicer's aperture delay for a small input near its
    threshold, from the fit at this point (review L5). model_delay_error_ps is the model's
-   clock delay of phase 0 (fit, draw skew included) less the lane's t_clk0 (review R5).
+   clock delay of phase 0 (fit, draw skew included) less the lane's t_clk0 (review R5). The
+   same run gives t_clk,e, the error slicer's clock (cke, a copy of ck0 there, to pe), and
+   model_delay_error_e_ps. In the counted runs cke is ck0 delayed by the trained eoff UI/64
+   (rx_logic's error-slicer offset, the phase code's interpolator), and slicer 12's samples
+   are read eoff steps after phase 0's instant.
    kickback_mv: the largest difference of v(vop,von) between the two runs at the next phase's
    sampling instants (62.5 ps after each p_k edge, plus t_ap), over the last 0.9 ns.
 5. The counted runs (review P2): PRBS7Q from the named seed komrix-lane as two transient runs
@@ -162,6 +166,12 @@ OPTIONS_TRAN = OPTIONS + " method=gear"
 # (doc/failures.md, the lane bench's start and integration method). The third attempt is Gear
 # at half the steps.
 OPTIONS_TRAN_TRAP = OPTIONS + " method=trap"
+# The largest time step of a lane transient's first attempt: 2 ps, and 1 ps at ff_0v735_m40c,
+# where Gear at 2 ps stops at a phase's evaluation onset in the counted runs (above) and Gear at
+# 1 ps runs the same decks through (doc/failures.md, the lane bench's start and integration
+# method); the corner's edges are also its fastest (tb_clkbuf: 4.3 ps against 5.5-7.8 ps).
+STEP_MAX = {"ff_0v735_m40c": 1.0e-12}
+STEP = [2.0e-12]                  # this run's, set from the corner by bench_lane
 
 
 def cpu_total():
@@ -296,7 +306,7 @@ def lane_instance(codes):
         for j, v in enumerate(bits(m, 7)):
             ports.append(f"m{i}_{j}")
             src.append(f"Vm{i}_{j} m{i}_{j} 0 {{{v}*vdd}}")
-    ports += ["ck0", "ck90", "ck180", "ck270"]
+    ports += ["ck0", "ck90", "ck180", "ck270", "cke"]
     ports += [f"d{i}" for i in range(26)] + ["clk2g", "vsup", "0"]
     lines = ["Xl"]
     for i in range(0, len(ports), 16):
@@ -306,11 +316,13 @@ def lane_instance(codes):
     return "\n".join(lines) + "\n" + "\n".join(src) + "\n" + "\n".join(loads)
 
 
-def clock_sources(delay, running=True):
+def clock_sources(delay, running=True, eoff=0):
+    """The bench's clocks: ck0..ck270 from `delay`, 62.5 ps apart, and cke, the error slicer's
+    clock: ck0 delayed by eoff UI/64 (rx_logic's eoff, signed, the phase code's interpolator)."""
     out = []
-    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270", "cke"]):
         if running:
-            d = delay + k * UI
+            d = delay + (k * UI if k < 4 else eoff * UI / 64)
             # times in full: one phase's falling edge starts where the next-but-one's rises
             # (d + 125 ps); written to 7 digits the two instants differed by 1e-17 s, and ngspice
             # spent about 25 steps on each such pair of breakpoints (twice the run's cost)
@@ -384,8 +396,8 @@ def lane_slicers(codes):
     lines = [ln.split("$")[0].split() for ln in text.splitlines() if re.match(r"^Xs\d+\s", ln)]
     if len(lines) != 13:
         raise BenchError(f"analog/rx_lane.sp: expected 13 slicer instances, found {len(lines)}")
-    sub = {"vdd": "vsup", "vss": "0", "p0": "opk0", "p1": "opk1", "p2": "opk2", "p3": "opk3"}
-    out = [f"Vopk{k} opk{k} 0 0" for k in range(4)]
+    sub = {"vdd": "vsup", "vss": "0", "p0": "opk0", "p1": "opk1", "p2": "opk2", "p3": "opk3", "pe": "opke"}
+    out = [f"Vopk{k} opk{k} 0 0" for k in range(4)] + ["Vopke opke 0 0"]
     for tok in lines:
         out.append(" ".join([tok[0]] + [sub.get(t, "o" + t if re.match(r"^qb?\d+$", t) else t)
                                          for t in tok[1:]]))
@@ -577,10 +589,10 @@ def read_back(text, want, what):
 # transient runs of the whole lane
 # ----------------------------------------------------------------------------------------
 
-SAVE = ["xl.vop", "xl.von", "xl.p0", "xl.p1", "xl.p2", "xl.p3", "clk2g"] + [f"d{i}" for i in range(26)]
+SAVE = ["xl.vop", "xl.von", "xl.p0", "xl.p1", "xl.p2", "xl.p3", "xl.pe", "clk2g"] + [f"d{i}" for i in range(26)]
 
 
-def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, save=SAVE):
+def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, save=SAVE, eoff=0):
     dp, dn = drive
     vecs = " ".join(f"v({n})" for n in save) + " i(vdd)"
     # The whole lane's operating point is not found on its own (latches, dividers), so every
@@ -594,20 +606,21 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
     ctl, want = draw_control(DRAW["lane"])
     deck = "\n".join([
         f"* KOMRIX lane transient {name}", inc,
-        front(dp, dn), lane_instance(codes), clock_sources(phase_delay, running=clocks),
+        front(dp, dn), lane_instance(codes), clock_sources(phase_delay, running=clocks, eoff=eoff),
         ic, OPTIONS_TRAN,
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *ctl,
         f"save {vecs}",
-        f"tran 1p {tstop:.6e} 0 2p",
+        f"tran {STEP[0] / 2:.3e} {tstop:.6e} 0 {STEP[0]:.3e}",
         f"wrdata {name}.w.dat {vecs}",
         ".endc", ".end", ""])
-    # Gear at a 2 ps largest step; on a failure the trapezoidal rule at the same steps
-    # (OPTIONS_TRAN_TRAP), then Gear at a 1 ps largest step. Each retry is written to stderr
+    # Gear at the corner's largest step (STEP); on a failure the trapezoidal rule at the same
+    # steps (OPTIONS_TRAN_TRAP), then Gear at half the steps. Each retry is written to stderr
     # and every attempt's CPU time is counted; a failure of the third stands.
-    tran = f"tran 1p {tstop:.6e} 0 2p"
+    tran = f"tran {STEP[0] / 2:.3e} {tstop:.6e} 0 {STEP[0]:.3e}"
     attempts = [("", deck),
                 ("the trapezoidal rule", deck.replace(OPTIONS_TRAN + "\n", OPTIONS_TRAN_TRAP + "\n")),
-                ("Gear at a 1 ps largest step", deck.replace(tran, f"tran 0.5p {tstop:.6e} 0 1p"))]
+                (f"Gear at a {STEP[0] / 2 * 1e12:g} ps largest step",
+                 deck.replace(tran, f"tran {STEP[0] / 4:.3e} {tstop:.6e} 0 {STEP[0] / 2:.3e}"))]
     if attempts[1][1] == deck or attempts[2][1] == deck:
         raise BenchError(f"{name}: the retries' decks could not be written")
     cpu = 0.0
@@ -659,6 +672,12 @@ def kick_runs(run, inc, codes, vdd):
             raise BenchError(f"no rising edge on p{k} in the kickback run")
         ck = k * UI + EDGE / 2
         delays.append(float(np.mean((edges - ck) % TCK)))
+    # t_clk,e: cke (ck0's copy in these runs, eoff = 0) 50% rising to pe's
+    edges = rising_crossings(t, cols["xl.pe"], vdd / 2)
+    edges = edges[edges > KICK_STOP - 1.0e-9]
+    if len(edges) == 0:
+        raise BenchError("no rising edge on pe in the kickback run")
+    delays.append(float(np.mean((edges - EDGE / 2) % TCK)))
     return delays, (t, cols), off[:2]
 
 
@@ -744,7 +763,13 @@ def codes_from_training(tr):
     if not (0 <= b < 16 and 0 <= g < 16 and 0 <= ph < 256 and len(s) == 13 and len(m) == 13
             and all(x in (0, 1) for x in s) and all(0 <= x < 128 for x in m)):
         raise BenchError(f"train() returned codes out of range: boost {b}, gain {g}, phase {ph}, s {s}, m {m}")
-    return {"boost": b, "gain": g, "slicers": list(zip(s, m))}, ph
+    try:
+        eoff = int(tr["eoff_code"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"train() returned no usable eoff_code ({e})")
+    if not -128 <= eoff < 128:
+        raise BenchError(f"train() returned eoff {eoff} out of range")
+    return {"boost": b, "gain": g, "slicers": list(zip(s, m)), "eoff": eoff}, ph
 
 
 def fit_threshold(rec, i, s, m):
@@ -933,6 +958,7 @@ def bench_lane(args, model_run):
     devices = count_devices([*nets, ROOT / "analog" / "rx_lane.sp"])
     step = UI / 64
     cpu = {}
+    STEP[0] = STEP_MAX.get(corner["name"], STEP[0])
 
     # 1: the logic's codes and phase, trained on the model fitted at this point under the draw
     draw_name = None if args.behavioural else SEED
@@ -951,7 +977,8 @@ def bench_lane(args, model_run):
     t_ap = rec["slc_tap"][0]
     t_ref = float(tr["t_ref_ps"]) * 1e-12
     print(f"# trained on the model: boost {codes['boost']}, gain {codes['gain']}, phase code {phase_code}, "
-          f"centre code {int(tr['centre_code'])}, slicers (s, m) {codes['slicers']}, t_ref {t_ref * 1e12:.2f} ps, "
+          f"error slicer's offset eoff {codes['eoff']} steps, centre code {int(tr['centre_code'])}, "
+          f"slicers (s, m) {codes['slicers']}, t_ref {t_ref * 1e12:.2f} ps, "
           f"train_us {float(tr.get('train_us', float('nan'))):.3f}")
 
     # 2: the draw, on every transistor of the lane decks
@@ -972,6 +999,8 @@ def bench_lane(args, model_run):
     cpu.update(op=c4 - c3, kick=c5 - c4)
     delay = (phase_code * step + t_ref - EDGE / 2 - t_clk[0] - t_ap) % TCK
     model_delay_error = rec["clk_t0"][0] + rec["draw_skew"][0] - t_clk[0]
+    # the error clock: the model's t_clk,e (fit step 5, its draw skew included) less the lane's
+    model_delay_error_e = rec["clk_te"][0] + rec.get("draw_skew_e", [0.0])[0] - t_clk[4]
     tau = (phase_code * step + t_ref) % UI
 
     # 5: the two counted runs, side by side (P2)
@@ -985,7 +1014,7 @@ def bench_lane(args, model_run):
         w = sent[starts[name]:starts[name] + n_run]
         pts = prbs.pwl(w, UI, EDGE, AMP, 0.0)
         return lane_tran(run, inc, name, codes, delay,
-                         (pwl_text(pts), pwl_text([(t, -v) for t, v in pts])), tstop)
+                         (pwl_text(pts), pwl_text([(t, -v) for t, v in pts])), tstop, eoff=codes["eoff"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futs = {name: pool.submit(one, name) for name in starts}
         results = {name: f.result() for name, f in futs.items()}
@@ -1062,9 +1091,15 @@ def bench_lane(args, model_run):
 
     # where the slicers decide (reviews L3, L5): the grid offsets at which all thirteen
     # slicers' decisions split their samples by one threshold each with the fewest exceptions
+    # slicer 12 decides eoff steps after phase 0's instant (its own clock, pe): its samples are
+    # read eoff grid steps later than the phase-0 instant's
+    e12 = codes["eoff"]
     per_slicer = [slicer_samples(runs, i) for i in range(13)]
-    scan = np.array([sum(disagreements(v[:, j], q) for v, q in per_slicer) for j in range(2 * GRID + 1)])
-    best_at = np.nonzero(scan == scan.min())[0] - GRID
+    shift = [0] * 12 + [e12]
+    js = range(max(-GRID, -GRID - e12), min(GRID, GRID - e12) + 1)
+    scan = np.array([sum(disagreements(v[:, GRID + j + d], q) for (v, q), d in zip(per_slicer, shift))
+                     for j in js])
+    best_at = np.nonzero(scan == scan.min())[0] + js[0]
     # P1: the error slicer's threshold in the lane deck from its decisions on the counted
     # phase-0 symbols against v(vop,von) where the slicers decide (of those offsets, the one
     # that brackets it narrowest), against its own deck's (the fit's)
@@ -1073,7 +1108,7 @@ def bench_lane(args, model_run):
     v12, q12 = per_slicer[12]
     br, at12 = None, None
     for j in best_at:
-        b = threshold_bracket(v12[:, GRID + j], q12) if len(q12) else None
+        b = threshold_bracket(v12[:, GRID + j + e12], q12) if len(q12) else None
         if b is not None and (br is None or b[1] - b[0] < br[1] - br[0]):
             br, at12 = b, int(j)
 
@@ -1121,7 +1156,7 @@ def bench_lane(args, model_run):
     else:
         lo, hi, overlap = br
         d = (lo + hi) / 2 - LINES["vfe"] - thr12_fit
-        print(f"# error slicer (code s={s12} m={m12}), its samples {at12} steps from the instant: threshold at "
+        print(f"# error slicer (code s={s12} m={m12}), its samples {at12} steps from its own instant (phase 0's plus eoff {e12}): threshold at "
               f"vop/von between {lo * 1e3:.2f} and "
               f"{hi * 1e3:.2f} mV in the lane deck ({len(v12)} decisions"
               f"{', overlapping there' if overlap else ''}), "
@@ -1146,6 +1181,7 @@ def bench_lane(args, model_run):
     print(f"model_error_pct = {abs(signed):.2f}")
     print(f"model_error_signed_pct = {signed:.2f}")
     print(f"model_delay_error_ps = {model_delay_error * 1e12:.2f}")
+    print(f"model_delay_error_e_ps = {model_delay_error_e * 1e12:.2f}")
     print(f"errors = {errors}")
     print(f"symbols = {symbols}")
     print(f"energy_pj_per_bit = {energy:.4f}")
