@@ -2,11 +2,13 @@
 * "Data path"). Not a cell: the lane bench includes it after the cells' netlist.
 *
 * pad inp/inn -> rx_term -> rx_ctle -> cp/cn -> rx_vga -> vop/von -> 13 x rx_slicer
-* -> q0..q12 -> rx_demux -> d0..d25 at clk2g. ck0..ck270 -> rx_clkbuf -> p0..p3.
+* -> q0..q12 -> rx_demux -> d0..d25 at clk2g. ck0..ck270 -> rx_clkbuf -> p0..p3, and
+* cke -> rx_clkbuf -> pe: the error slicer's own clock, the bench's ck0 delayed by
+* rx_logic's eoff (1/64 UI a step), so that it samples phase-0 symbols at its own instant.
 * Slicers of phase k = 0..3 are 3k (low), 3k+1 (mid), 3k+2 (high); slicer 12 is the
-* error slicer on p0. Slicer i's codes are s<i> and m<i>_0..m<i>_6 (m<i>_0 the LSB).
+* error slicer on pe. Slicer i's codes are s<i> and m<i>_0..m<i>_6 (m<i>_0 the LSB).
 * Local nets carry {cwire}; nets that cross the slice (vcm, nb_ctle, nb_vga, vr,
-* vop/von, p0..p3) carry {cwire} and the 10 um route estimate {cwire*2e-15/0.15e-15},
+* vop/von, p0..p3, pe) carry {cwire} and the 10 um route estimate {cwire*2e-15/0.15e-15},
 * which doubles with the wire loads. vcm is a port so that the bench driver, modelled
 * AC-coupled and settled, can follow the termination's common mode.
 
