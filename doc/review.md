@@ -67,3 +67,15 @@ Port and contract changes recorded here (architecture, "Leaf blocks": any change
   in differential and common mode (was 28 ns and 2.7 ns); its SR latch is static (nmos and pmos
   keepers), so q holds low as well as high through the cycle against the demux's charge sharing
   (47 devices a slicer).
+- Port change: rx_clkbuf gains the input cke and the output pe (ports `ck0 ck90 ck180 ck270
+  cke en p0 p1 p2 p3 pe vdd vss`), a fifth chain like the phases', so that the error slicer
+  (slicer 12) has its own clock, the bench's ck0 delayed by rx_logic's eoff; p0..p3 now each
+  drive three slicer pins and the demux's pin, so the phase-balance dummies on p1..p3 are gone,
+  and pe carries a dummy equal by delay to what p0 carries more. analog/rx_lane.sp gains the
+  port cke after ck270 and puts slicer 12 on pe. rx_logic gains the output eoff_o[7:0] (1/64 UI
+  a step, signed) and the model the input eoff_i[7:0]. Reason: on this lane no baud-rate
+  statistic taken at the data instant has a zero near the eye's centre (doc/failures.md, "The
+  model bench with rx_logic"; doc/attempts/model_rows.md); Mueller-Muller stays the detector,
+  now on the error slicer's own instant, and the data instant sits eoff from Mueller-Muller's
+  zero, at the eye's centre that rx_train's scans find. New row clkbuf_pe_skew (pe against p0
+  with cke = ck0, within the clocks' 1 ps phase-error budget).
