@@ -23,7 +23,7 @@ PPM = 100.0              # the logic bench's frequency offset (bench/logic.py, C
 BAUD_PER_US = 16000.0    # 16 GBd: symbols a microsecond
 # rx_train's states (rtl/rx_train.sv), by the status's low nibble
 STATES = {0: "idle", 1: "bias", 2: "trim", 3: "acq", 4: "boost", 5: "gain", 6: "settle",
-          7: "track", 8: "w.bias", 9: "w.cdr", 10: "w.lev"}
+          7: "track", 8: "w.bias", 9: "w.cdr", 10: "w.lev", 11: "centre"}
 
 
 def main():
