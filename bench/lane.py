@@ -54,9 +54,10 @@ The lane bench, in the order it runs:
    threshold, from the fit at this point (review L5). model_delay_error_ps is the model's
    clock delay of phase 0 (fit, draw skew included) less the lane's t_clk0 (review R5). The
    same run gives t_clk,e, the error slicer's clock (cke, a copy of ck0 there, to pe), and
-   model_delay_error_e_ps. In the counted runs cke is ck0 delayed by the trained eoff UI/64
-   (rx_logic's error-slicer offset, the phase code's interpolator), and slicer 12's samples
-   are read eoff steps after phase 0's instant.
+   model_delay_error_e_ps. In the counted runs cke is ck0 delayed by eoff UI/64 (rx_logic's
+   error-slicer offset, the phase code's interpolator): eoff 0 in run A, as in rx_levels'
+   level slots, and the trained eoff in run B, as in its timing slots; the error slicer's
+   threshold (P1, below) is bracketed on run A's decisions.
    kickback_mv: the largest difference of v(vop,von) between the two runs at the next phase's
    sampling instants (62.5 ps after each p_k edge, plus t_ap), over the last 0.9 ns.
 5. The counted runs (review P2): PRBS7Q from the named seed komrix-lane as two transient runs
@@ -1009,12 +1010,16 @@ def bench_lane(args, model_run):
     sent = prbs.symbols("prbs7q", 2 * per_run + SETTLE_SYMBOLS + 64, SEED)
     tstop = n_run * UI + 1.5e-9    # the demux's latency (about 24 symbols) past the last symbol
     starts = {"main_a": 0, "main_b": per_run}
+    # the error slicer's clock as rx_levels' slots set it: run A in a level slot (eoff 0: the
+    # error slicer at the data instant, on the levels' clusters, where its threshold is
+    # bracketed for P1), run B in a timing slot (the trained eoff)
+    eoffs = {"main_a": 0, "main_b": codes["eoff"]}
 
     def one(name):
         w = sent[starts[name]:starts[name] + n_run]
         pts = prbs.pwl(w, UI, EDGE, AMP, 0.0)
         return lane_tran(run, inc, name, codes, delay,
-                         (pwl_text(pts), pwl_text([(t, -v) for t, v in pts])), tstop, eoff=codes["eoff"])
+                         (pwl_text(pts), pwl_text([(t, -v) for t, v in pts])), tstop, eoff=eoffs[name])
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futs = {name: pool.submit(one, name) for name in starts}
         results = {name: f.result() for name, f in futs.items()}
@@ -1091,24 +1096,19 @@ def bench_lane(args, model_run):
 
     # where the slicers decide (reviews L3, L5): the grid offsets at which all thirteen
     # slicers' decisions split their samples by one threshold each with the fewest exceptions
-    # slicer 12 decides eoff steps after phase 0's instant (its own clock, pe): its samples are
-    # read eoff grid steps later than the phase-0 instant's
-    e12 = codes["eoff"]
-    per_slicer = [slicer_samples(runs, i) for i in range(13)]
-    shift = [0] * 12 + [e12]
-    js = range(max(-GRID, -GRID - e12), min(GRID, GRID - e12) + 1)
-    scan = np.array([sum(disagreements(v[:, GRID + j + d], q) for (v, q), d in zip(per_slicer, shift))
-                     for j in js])
-    best_at = np.nonzero(scan == scan.min())[0] + js[0]
+    # (the twelve data slicers; slicer 12 decides at its own instant, phase 0's plus eoff)
+    per_slicer = [slicer_samples(runs, i) for i in range(12)]
+    scan = np.array([sum(disagreements(v[:, j], q) for v, q in per_slicer) for j in range(2 * GRID + 1)])
+    best_at = np.nonzero(scan == scan.min())[0] - GRID
     # P1: the error slicer's threshold in the lane deck from its decisions on the counted
     # phase-0 symbols against v(vop,von) where the slicers decide (of those offsets, the one
     # that brackets it narrowest), against its own deck's (the fit's)
     s12, m12 = codes["slicers"][12]
     thr12_fit = fit_threshold(rec, 12, s12, m12)
-    v12, q12 = per_slicer[12]
+    v12, q12 = slicer_samples({"main_a": runs["main_a"]}, 12)    # run A: eoff 0
     br, at12 = None, None
     for j in best_at:
-        b = threshold_bracket(v12[:, GRID + j + e12], q12) if len(q12) else None
+        b = threshold_bracket(v12[:, GRID + j], q12) if len(q12) else None
         if b is not None and (br is None or b[1] - b[0] < br[1] - br[0]):
             br, at12 = b, int(j)
 
@@ -1156,7 +1156,7 @@ def bench_lane(args, model_run):
     else:
         lo, hi, overlap = br
         d = (lo + hi) / 2 - LINES["vfe"] - thr12_fit
-        print(f"# error slicer (code s={s12} m={m12}), its samples {at12} steps from its own instant (phase 0's plus eoff {e12}): threshold at "
+        print(f"# error slicer (code s={s12} m={m12}), its samples in run A (eoff 0) {at12} steps from the instant: threshold at "
               f"vop/von between {lo * 1e3:.2f} and "
               f"{hi * 1e3:.2f} mV in the lane deck ({len(v12)} decisions"
               f"{', overlapping there' if overlap else ''}), "
