@@ -1081,3 +1081,26 @@ the counted decks of the CI run of 14cb1cd at ff_0v735_m40c (main's lane is the 
   method; the trapezoidal rule stays the retry. The ss_0v665_m40c pair was not run. (With the
   model fit's decks on the trapezoidal rule too, t_clk moved by 0.14 ps and the training on the
   model locked at phase code 188 in place of 123, a model eye of 15.9 mV against 41.0.)
+
+## rx_slicer and rx_bias: the DAC on a reference from vr (branch slicer-vr, not merged)
+
+Runs: `signoff sim signoff/komrix.toml BENCH --corner C` on the branch slicer-vr (cf7ba45), at the
+four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
+
+- **The DAC on vr under the side pair**: the threshold's ratio to the DAC's step moved 3-6%
+  from -40 to 125 C and 0.93-1.04 over the corners. Cause: at evaluation the side pair's gates
+  (250 fF to vss) dipped 8 mV and the input pair's (through the coupling capacitor and the
+  source's network) 23 mV. Fix tried: the DAC on the input pair's own gates, the side pair
+  removed; it meets slicer_lsb_drift (0.7-1.4%) and offset_lsb_match (0.4-1.3%) but departs
+  from the specification's side pair and raised the lane's kickback to 5.08 mV (tt) and 8.78 mV
+  (ss_0v665_m40c): not merged.
+- **The first vr loop (a five-transistor OTA driving the sink)**: V_I 2-38% off. Cause: the
+  sink's gate could not fall below the OTA's tail node, and the OTA's gain and offset were
+  multiplied by 3.62. Fix (branch): a ratio of 2, a two-stage loop, stacked devices.
+- **A small vr OTA**: V_I moved 5.7% a sigma under mismatch. Fix (branch): a 256-fin pair and a
+  degenerated 64-fin mirror (0.6%).
+- **slvt mirrors and an unstacked sink**: 1.95 uA off current at ss_0v665_125c against 1 uA.
+  Fix (branch): lvt mirrors and an enable switch under the sink.
+- **1-fin DAC drivers between vdd and vr**: trimmed offsets up to 4.5 mV (the drivers' mismatch
+  set the two ladders' m = 0 outputs 2 mV apart, an offset that flips with s). Fix (branch):
+  every driver at 4 fins.
