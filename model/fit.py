@@ -587,8 +587,12 @@ def slicer_pin(run, hdr, nets, lines, vdd, tag):
             f"Cr1 p1 0 {c1:.4g}", f"Cr2 p2 0 {c2:.4g}"]
     for n in ("p0", "p1", "p2", "p3", "pe"):
         deck += [f"Cd_{n} {n} 0 0.3f", f"Cw_{n} {n} 0 {{cwire}}", f"Cr_{n} {n} 0 {{cwire*2e-15/0.15e-15}}"]
-    deck += [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             "tran 0.5p 1.1n 0 1p", f"wrdata pin_{tag}.dat v(p0) v(p1) v(p2)", ".endc", ".end", ""]
+    # rshunt: 1e12 ohm from every node to ground (under 1 pA at vdd), without which the
+    # transient's initial point did not converge at ss, -40 C, 0.735 V (node xk.g0, with the
+    # slicer on p0; doc/failures.md, rx_clkbuf)
+    deck += [lane.OPTIONS_TRAN, ".options rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=7", "tran 0.5p 1.1n 0 1p", f"wrdata pin_{tag}.dat v(p0) v(p1) v(p2)", ".endc",
+             ".end", ""]
     ngspice(run, f"fit_pin_{tag}", "\n".join(deck))
     t, cols = read_table(run / f"pin_{tag}.dat", ["p0", "p1", "p2"])
     mean = {}
