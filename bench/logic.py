@@ -177,6 +177,11 @@ def run_case(binary, vvp, fit, work, label, kind, args, replay, missing):
     rargv = ["vvp", "-n", str(vvp), f"+record={rec}"]
     if kind == "reset":
         if until is None:
+            if not res["ok"]:
+                # the case ran and failed before its reset (its training never reached the
+                # state to reset in): a failed case, with nothing to replay
+                res["line"] += "; the four-state replay not run: the case's reset was never applied"
+                return res
             res["error"] = f"no reset_release_us in {log}"
             return res
         rargv.append(f"+until_us={until + REPLAY_AFTER_US:.3f}")

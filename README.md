@@ -12,12 +12,12 @@ lane is in `model/`.
 
 The lane is trained by its own logic: rx_logic trains on the real-number model fitted at each
 corner under the named mismatch draw komrix-lane, and the transistor lane then runs with those
-codes and that phase, the same draw on every transistor. It carries PRBS7Q through the 7 dB
-channel without error at all four corners of the lock (results below). The model's rows (loss,
-drift, jitter tolerance) are not met: the CDR's sign-sign Mueller-Muller detector, working from
-the data instant alone, locks near an edge of the eye on this lane and slips under the jitter
-mask (doc/failures.md, "The model bench with rx_logic"). Everything not met or not built is on
-`signoff/pending`, and the design is **not** signed off.
+codes and that phase, the same draw on every transistor. The CDR is baud-rate Mueller-Muller
+with the error slicer on a clock of its own (phase 0's delayed by rx_logic's eoff): the loop
+holds the error slicer on Mueller-Muller's zero and the data instant sits eoff from it, at the
+eye's centre that rx_train's eye scans find (doc/attempts/model_rows.md: from the data instant
+alone no detector centred the lock on this lane). Results and what is still unmet are below;
+everything not met or not built is on `signoff/pending`, and the design is **not** signed off.
 
 ## Block diagram
 
@@ -32,74 +32,80 @@ mask (doc/failures.md, "The model bench with rx_logic"). Everything not met or n
    +--------------------------------------------------------------------------------------+
    v
  13 x rx_slicer: AC-coupled StrongARM, side pair on an R-2R DAC (s, m[6:0]), latch
-   |                          phase k: slicers 3k (low), 3k+1 (mid), 3k+2 (high); slicer 12: error, p0
+   |                          phase k: slicers 3k (low), 3k+1 (mid), 3k+2 (high); slicer 12: error, pe
    v
  rx_demux (1:2, retimed) -> d[25:0] at clk2g (2 GHz)
    |
    v
  rtl/rx_logic: rx_deser (4:1, wclk = clk2g/4) -> rx_prbs, rx_trim, rx_levels, rx_cdr, rx_train;
-               rx_regs on refclk -> codes b, g, zero, en, s, m to the lane; phase code to the bench
+               rx_regs on refclk -> codes b, g, zero, en, s, m to the lane; phase code and
+               the error slicer's offset eoff to the bench
 
  bench ck0/90/180/270 (4 GHz, phase code) -> rx_clkbuf -> p0..p3 -> slicers and demux
+ bench cke (ck0 delayed by eoff)          -> rx_clkbuf -> pe -> the error slicer
  bench ibias (100 uA) -> rx_bias -> vcm, nb_ctle, nb_vga (, vr)
 ```
 
 ## Results
 
-From the runs of `bash .ci/run` (that is, `make test`: the unit checks, the model's harness,
-then `signoff run signoff/komrix.toml`) on clean clones, 8 cores, the four corners of the lock.
-The run of 14cb1cd gave the figures below; it ended SIGNOFF FAIL on items not yet on the pending
-list (tb_clkbuf at ss_0v665_m40c, whose supply point at 0.632 V did not converge, and the ff
-lane rows). The run of 9428c71 (tb_clkbuf's supply points at the span's ends, the pending list
-completed) gave the same figures and ended **SIGNOFF FAIL** on tb_clkbuf's five rows alone: the
-deck no longer wrote `{vdd}` literally, which the sign-off requires. The deck is mended in the
-commit after it (vcorner = {vdd}; `signoff sim ... tb_clkbuf --corner ss_0v665_m40c` gives the
-same figures) but no whole CI run of that commit was made in this session. Either way the
-design is not signed off.
+From the run of `bash .ci/run` (that is, `make test`: the unit checks, the model's harness, then
+`signoff run signoff/komrix.toml`) on a clean clone of ab5a535, 8 cores, the four corners of the
+lock. It ended **SIGNOFF FAIL**: signoff/pending at that commit still held the rows of the run
+before, and the logic bench stopped on its reset_track case, whose training never reached the
+state to reset in and which the bench read as a run that could not run (so logic_failures and
+trim_fail_clean had no figure and the trim fault was not caught). The commit after it counts
+that case as a failure and writes the pending list from this run's report; it was checked by
+`python3 bench/logic.py` and by the trim fault's patch on a copy (figures below), not by a
+whole CI run in this session. The design is not signed off.
 
 The transistor lane (bench/lane.py): rx_logic trained on the model fitted at the corner's own
-point under the draw komrix-lane; the whole transistor deck (1,101 transistors) with the same
+point under the draw komrix-lane; the whole transistor deck (1,107 transistors) with the same
 draw on every device, those codes and that phase; 512 counted PRBS7Q symbols in two runs side by
-side:
+side (run A with the error slicer's clock at eoff 0, as in a level slot; run B at the trained
+eoff, as in a timing slot):
 
-| Corner | boost/gain/phase | eye_height_mv | eye_width_ui | errors / symbols | model eye, model_error_pct | eye_centre_offset_steps | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
+| Corner | boost/gain/phase, eoff | eye_height_mv | eye_width_ui | errors / symbols | model eye, model_error_pct | eye_centre_offset_steps | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0v70_25c | 1/14/123 | **36.5** | 0.625 | 0 / 512 | 41.0 mV, 12.4 | -15 | 0.150 | **3.22** | 1.17 |
-| ss_0v665_125c | 1/13/30 | 64.6 | 0.656 | 0 / 512 | 71.1 mV, 10.1 | -6.5 | 0.121 | **2.45** | 1.14 |
-| ss_0v665_m40c | 1/5/151 | 44.6 | 0.688 | 0 / 512 | 60.0 mV, **34.7** | -4 | 0.116 | **5.11** | 1.20 |
-| ff_0v735_m40c | 2/13/217 | (51.0) | (0.734) | (0 / 512) | (51.4 mV, 0.8) | (-18) | (0.193) | (**2.36**) | 1.79 |
+| tt_0v70_25c | 1/13/24, 14 | 53.9 | 0.672 | 0 / 512 | 55.7 mV, 3.4 | -4.5 | 0.148 | **2.85** | 1.43 |
+| ss_0v665_125c | 1/12/43, 14 | 66.0 | 0.688 | 0 / 512 | 66.8 mV, 1.3 | -1.5 | 0.119 | 1.79 | 1.44 |
+| ss_0v665_m40c | 1/8/153, 12 | 63.8 | 0.719 | 0 / 512 | 69.4 mV, 8.7 | 0 | 0.114 | **3.98** | 1.43 |
+| ff_0v735_m40c | 3/10/171, -20 | 54.1 | 0.813 | 0 / 512 | 62.9 mV, 16.4 | 0 | 0.191 | 0.49 | **2.37** |
 
-Bold: unmet (eye height >= 40 mV, model agreement within 20%, kickback <= 2 mV, review R8).
-At ff_0v735_m40c (figures in
-brackets) both counted runs' first attempt with Gear stops at 1.80 ns and the bench's retry with
-the trapezoidal rule runs through; the sign-off voids that corner's run on the first attempt's
-ngspice error, so its rows read no figure (signoff/pending). eye_centre_offset_steps is where the
-transistor eye's widest span is centred against the instant the logic chose: the lock lands 15
-steps late at tt, where the eye is 63.4 mV at its best (the CDR, below). Every phase saw all 127
-PRBS7Q positions at every corner.
+Bold: unmet (kickback <= 2 mV, review R8; at most 1.5 CPU s a simulated bit, review L4 and the
+architecture's budget). Every phase saw all 127 PRBS7Q positions at every
+corner. eye_centre_offset_steps is where the transistor eye's widest span is centred against the
+instant the logic chose. cpu_s_per_bit was read on a machine running the four corners side by
+side with the other benches (about 1.0 at tt in a run of its own); at ff_0v735_m40c the first
+attempt's largest time step is 1 ps, where Gear at 2 ps collapsed at a phase's evaluation onset
+(doc/failures.md, the lane bench's start and integration method).
 
 The model bench (`bench/lane.py --bench model`: the fit over -40/25/125 C and 0.665/0.700/0.735 V
 under the draw, then rx_logic on the model): errors in 10^6 symbols after training.
 
 | Corner | loss 1..7 dB | jitter tolerance 0.16 / 0.64 / 1.6 / 4 / 9.6 / 24 / 100 MHz | drift errors, code steps | train_us |
 |---|---|---|---|---|
-| tt_0v70_25c | 251,308 / 366,107 / 1,045 / 0 / 3 / 0 / 98 | all points fail (58,878 to 163,458) | 475, 1 | 30.8 |
-| ss_0v665_125c | 125,841 / 42 / 3 / 313 / 0 / 0 / 0 | all but 100 MHz (93) fail | 0, 1 | 23.3 |
-| ss_0v665_m40c | 743,570 / no training / 37,773 / no training / 0 / 0 / 0 | all points fail | 0, 1 (its bench stops on the failed trainings) | 25.9 |
-| ff_0v735_m40c | 367,582 / 613,857 / 0 / 7 / 0 / 0 / 0 | all points fail | 0, **2** | 29.7 |
+| tt_0v70_25c | **287,317** / 0 / **44,963** / 0 / 0 / 0 / 0 | **107,190 / 246,914 / 135,310 / 128,088** / 0 / 0 / 0 | 0, 1 | **101.8** |
+| ss_0v665_125c | 0 / 0 / 0 / **8** / 0 / 0 / 0 | **18,892 / 134,175 / 135,848 / 59,776** / 0 / 0 / 0 | **1,106, 2** | **84.9** |
+| ss_0v665_m40c | 0 / 0 / 0 / 0 / 0 / **12** / **51,491** | **120,745 / 705,907 / 110,985 / 123,276 / 106,117 / 123,283** / 0 | 0, 1 | **82.9** |
+| ff_0v735_m40c | 0 at every loss | **45,247 / 155,419 / 120,010 / 669,841 / 148,588 / 150,008** / 0 | 0, 1 | **83.9** |
 
-The model's rows miss because rx_cdr's sign-sign Mueller-Muller detector, which sees the data
-instant only, has its stable zero near an edge of the eye on this lane (from 27 steps before to
-16 after the centre, with loss and corner): the loop locks there and slips a whole UI under the
-jitter mask (doc/failures.md, "The model bench with rx_logic"); the next step is timing
-information away from the data instant (an architecture decision). The model runs 0.79-0.82
-million symbols a CPU second with rx_logic (the architecture asks for one million).
+Bold: unmet. The CDR is Mueller-Muller on the error slicer at its own instant (eoff): where the
+loop holds, it holds the data instant within a few steps of the eye's centre (jitter points at
+tt: lock -1 to +4 steps, opening_2d_mv 37-62 mV at 9.6-100 MHz), and the loss rows are met at
+ff_0v735_m40c and at most losses elsewhere. At the mask's large low-frequency SJ the loop slips
+a whole UI at every corner: its slew, with about 0.75 timing votes a word, is short of the
+mask's 6.0e6 UI/s. Training from reset takes 83-102 us against the 20 us stretch row (the
+boost and centring scans). Attempts and their figures: doc/attempts/model_rows.md.
 
-The logic bench (`bench/logic.py`, rx_logic around the nominal model, 18 cases): 4 failures
-(logic_failures, signoff/pending): one of the eight starting phases and two of the reset cases
-count errors after training (the lock point), and the CDR's wander without SJ is 0.209 UI p-p
-against 0.06 (a beat of PRBS7Q with the level slots); latency 2.75 words (<= 3); training 23.3 us
-at most; trim_fail_clean = 1. Training trace: doc/training_trace.png.
+The logic bench (`bench/logic.py`, rx_logic around the nominal model, 18 cases): 2 failures
+(logic_failures, signoff/pending): the CDR's wander without SJ, 0.066 UI p-p against 0.06
+(review R1), and the reset in Track, which the case does not reach with boost and gain overridden
+to 8 (the training turns between Centre and Settle); the eight starting phases, the other resets,
+idle/PAM4/retrain and the kept gain pass; latency 2.75 words (<= 3); trim_fail_clean = 1. These
+figures are `python3 bench/logic.py` at the commit after ab5a535 (the CI's run stopped on the
+reset_track case, above); with tests/faults/train_trim_done_ignored.patch on a copy the same
+bench gives trim_fail_clean = 0 (the fault caught).
+Training trace: doc/training_trace.png.
 
 The offset bench (thirteen slicers under four named draws a corner):
 
@@ -120,22 +126,23 @@ run: the logic's flow (its issue) and the wire-load doubling (signoff/pending).
 
 Crossed corners (`make crossed`, outside CI): every block's shortest bench at eleven crossings
 of supply, temperature and passive spread; after the front end was mended for the five misses
-it found, every row held at every crossing run (doc/crossed_corners.md).
+it found, every row held at every crossing run (doc/crossed_corners.md, run before this
+landing's fifth clock chain).
 
-Cost of the run of 14cb1cd: 34 minutes of wall time for the whole CI (against the aim of 30
-and the ceiling of 60), 191 CPU minutes in all (user 11,350 s, system 85 s, by `/usr/bin/time`;
-the budget is 200). The lane is most of it: 24-26 CPU minutes a corner and 37 at ff_0v735_m40c,
-where Gear's failed first attempts are counted (cpu_s_per_bit 1.79 there against 1.14-1.20).
-Wall time of each bench a corner, all side by side on 8 cores: lane 21-22 minutes (27.5 at
-ff_0v735_m40c), offset 4-5, model 3-3.5, logic 3 (one run, no corners), tb_clkbuf 2-2.5,
-tb_demux 2, tb_slicer 1.6-1.8, channel 1.4, tb_vga about 1 for each rspread, tb_bias 1, tb_ctle
-under 0.5 for each rspread; the fault check 2.7 minutes after the benches; the unit checks and
-the harness build about 4 minutes before the sign-off. The run of 9428c71: 30.5 minutes of wall
-time, 175 CPU minutes (user 10,402 s, system 78 s).
+Cost of the run of ab5a535: 46.7 minutes of wall time for the whole CI (the aim is 30, the
+ceiling 60) and **248 CPU minutes** in all (user 14,780 s, system 109 s, by `/usr/bin/time`):
+over the budget of 200 (ci-cpu-budget on signoff/pending). The lane is most of it: 141 CPU
+minutes over the four corners, 30.5 a corner and 49.6 at ff_0v735_m40c (its 1 ps steps); then
+the offset bench 22, the model bench 19 (its nine-point fit about 3.5 and its rows about 1 a
+corner), the logic bench 4.3, the block benches, the fault reruns, the unit checks and the
+harness build the rest. The lane read 1.43 CPU s a bit with every corner's benches side by side
+on 8 cores, against 1.0 at tt in a run of its own (build/work runs of this session), so a
+machine with fewer cores reads less; the count is the budget, not the seconds.
 
 Plots: doc/channel_loss.png (the channel deck at tt), doc/training_trace.png (the logic bench's
-gain_kept case on the nominal model), doc/eye_tt.png (`python3 bench/plot_eye.py` on the tt lane
-folder of the earlier run of 631509d, before the logic's codes: not yet redrawn).
+gain_kept case on the nominal model, rtl of 40c88e8), doc/eye_tt.png (`python3
+bench/plot_eye.py` on the tt lane folder of the earlier run of 631509d, before the logic's
+codes: not yet redrawn).
 
 ## The two commands
 

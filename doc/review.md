@@ -9,16 +9,16 @@ the part that holds it is not built yet.
 
 | | Finding, in short | Test or run that shows it | State |
 |---|---|---|---|
-| R1 | CDR latency times slew makes a limit cycle as wide as the eye | logic bench: latency and wander at tt without SJ; model: jtol_wander_ui at each point | part: the logic bench (bench `logic`, rx_logic on the nominal model) measures latency 2.75 words (limit 3) and wander 0.209 UI p-p without SJ (limit 0.06: unmet, a beat of PRBS7Q with the level slots; logic_failures on signoff/pending); the model bench prints jtol_wander_ui at each point (1.0-1.16 UI where the loop slips). `make unit` keeps tb_rx_cdr_latency and tb_rx_cdr on a behavioural lane (wander 0.042-0.057 UI) |
-| R2 | Boost and gain searched before the CDR or the levels ran | logic bench from eight named starting phases with 100 ppm; model rows | part: the logic bench trains from eight named starting phases (data delays 0 to 3.75 UI) under 100 ppm on the nominal model; one of the eight (3.75 UI) counts 14,181 errors after training at 7d15aa0 (the lock point at the eye's edge); every model row trains under 100 ppm with its SJ (signoff/pending) |
-| R3 | Control logic on the clock that idle stops and the CDR moves | logic bench: idle, then PAM4, then retrain; reset in each training state | shown on the model: the logic bench resets rx_logic in each training state (trim, CDR acquisition, boost, gain, settle, tracking), replays those runs four-state in Icarus for unknown outputs (none), and runs idle, then PAM4, then retrain (idle_pam4_retrain passes); two of the reset cases count errors after retraining at 7d15aa0 (the lock point, R2) |
+| R1 | CDR latency times slew makes a limit cycle as wide as the eye | logic bench: latency and wander at tt without SJ; model: jtol_wander_ui at each point | part: the logic bench (bench `logic`, rx_logic on the nominal model) measures latency 2.75 words (limit 3) and wander 0.066 UI p-p without SJ (limit 0.06: unmet, logic_failures on signoff/pending), the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone); the model bench prints jtol_wander_ui at each point: 0.10-0.24 UI at 9.6-100 MHz at tt, about 1 UI where the loop slips below 9.6 MHz (jtol rows, signoff/pending). `make unit` keeps tb_rx_cdr_latency and tb_rx_cdr on a behavioural lane |
+| R2 | Boost and gain searched before the CDR or the levels ran | logic bench from eight named starting phases with 100 ppm; model rows | shown on the model: rx_train trims, acquires the CDR and the levels at mid codes, then scores each boost code by the eye its error-slicer scans find with both loops running, then gain, then centres the data instant; the logic bench trains from eight named starting phases under 100 ppm without error (the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone)); every model row trains under 100 ppm with its SJ |
+| R3 | Control logic on the clock that idle stops and the CDR moves | logic bench: idle, then PAM4, then retrain; reset in each training state | shown on the model: the logic bench resets rx_logic in each training state and replays those runs four-state in Icarus (no unknown output), and runs idle, then PAM4, then retrain (passes), the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone); the reset in Track is not reached with boost and gain overridden to 8 (the training turns between Centre and Settle; logic_failures on signoff/pending) |
 | R4 | The slow corner was only hot | every lane, offset and block row runs at ss_0v665_m40c (a corner of the lock) | shown: `signoff run signoff/komrix.toml` runs every row without a corner list at all four corners, ss_0v665_m40c included |
-| R5 | Model instant lacked clock-buffer and aperture delays | lane: eye_centre_offset_steps and model_agreement | part: the model's instant is code * UI/64 + t_clk,k + t_ap with the fitted clock buffers and the small-input aperture, the draw's clock skews in it; the lane places its bench clock by the model's t_ref and prints eye_centre_offset_steps (transistor eye centre against the logic's instant) and model_centre_offset_steps: they agreed within one step at every corner in bench/lane.py's runs of 468f3d3 (doc/failures.md); model_agreement misses at the slow corners (signoff/pending) |
+| R5 | Model instant lacked clock-buffer and aperture delays | lane: eye_centre_offset_steps and model_agreement | shown: the model's instant is code * UI/64 + t_clk,k + t_ap with the fitted clock buffers (pe's too) and the small-input aperture, the draw's clock skews in it; the lane places its bench clock by the model's t_ref and prints eye_centre_offset_steps, model_delay_error_ps and model_delay_error_e_ps (README's table, the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone)) |
 | R6 | A code's millivolts differed between slicers and drifted | slicer bench: LSB drift; offset bench: LSB matching; the drift row | part shown: tb_slicer's lsb_drift_pct and offset's lsb_match_pct rows run at every corner (state in the results table and signoff/pending); the drift row waits for the model |
 | R7 | Six magnitude bits could not give both range and resolution | offset bench: step_mv, range, each slicer's threshold error at its operating codes | run: rx_slicer has seven magnitude bits; tb_slicer prints lsb_mv and range_mv, offset prints step_mv and thr_err_mv at every corner (state in the results table and signoff/pending) |
 | R8 | Kickback budgeted for one slicer while three or four fire | lane: kickback_mv (<= 2 mV, row lane_kickback); tb_slicer: kickback_mv (<= 0.5 mV a slicer) | run at every corner (state in the results table) |
 | R9 | Two PRBS7Q periods show each phase only half the pattern | lane: symbols >= 508 and the pooled eye | shown: the lane counts 512 consecutive symbols in two runs (P2), prints the positions each phase saw (127 of 127 at every corner) and pools the four phases per eye, each at its own slicer's instant (bench/lane.py) |
-| R10 | Height and width budgets spent the same eye | model: the opening at the worst instant for each jitter point | part: the model bench prints opening_2d_mv at each jitter point at every corner (row model_opening_2d, printed); negative where the CDR slips (signoff/pending, jtol rows) |
+| R10 | Height and width budgets spent the same eye | model: the opening at the worst instant for each jitter point | part: the model bench prints opening_2d_mv at each jitter point at every corner (37-62 mV at tt where the loop holds, the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone)); negative where the loop slips (jtol rows, signoff/pending) |
 | R11 | A fixed bias current with a 15% resistor spread moves every output common mode | CTLE and VGA benches print the output common mode at every corner and at rspread 0.85 and 1.15 | shown: rows ctle_outcm and vga_outcm carry `at = {rspread = [0.85, 1.0, 1.15]}` and run at all four corners; rx_bias's tails scale as V/R through a replica resistor |
 | Case 1 | Threshold codes change bit by bit under live data | a transistor bench steps the code 31->32 and 63->64, bits up to 200 ps apart in the worst order, clocks running | shown: the slicer's DAC output is filtered (28 ns differential, no flip-flops, no strobe); tb_slicer_code prints code_stray_lsb 0.20-0.43 LSB at the four corners (row slicer_code_stray, <= 1) |
 | Case 2 | Gain searched in training, frozen in tracking | logic bench: a gain kept through retraining; drift row | shown on the model: the logic bench's gain_kept case: an ordinary retraining (CTRL.TRAIN) keeps boost and gain at every refclk cycle, a full one (CTRL.FULL) searches them; the drift row prints both trainings' boost and gain |
@@ -26,16 +26,16 @@ the part that holds it is not built yet.
 | L1 | The slicer's threshold was a clocked current into integrating nodes, its weights fin ratios | tb_slicer: slicer_lsb, slicer_range, slicer_lsb_drift at four corners; offset: trim_step, offset_lsb_match, offset_trimmed under the four draws | part: rx_slicer rebuilt: a side pair equal to the input pair on its tail, its gates on two complementary R-2R ladders (vdd/240 a step, a ratio of ideal resistors); LSB, range and steps met (README's table); slicer_lsb_drift counts the LSB's move in mV, which follows vdd - vcm by design and misses 3% (signoff/pending) |
 | L2 | The slicer regenerated too slowly | tb_slicer: slicer_resolve, slicer_hold at four corners; the lane's figures at ss_0v665_m40c | shown: no integration capacitors; resolve 37-66 ps over the four corners (59 ps at ss_0v665_m40c, the goal 60), q held; the lane bench prints its figures at ss_0v665_m40c |
 | L3 | The slicer's decision spanned 0.7 UI of its input | lane: lane_errors 0 at every corner with the error table; tb_slicer: aperture width | shown: aperture width 0.14-0.24 UI (row slicer_aperture_width, <= 0.3) at four corners; the lane prints its wrong decisions by slicer and by the symbol before |
-| L4 | The lane was too costly to simulate | lane: cpu_s_per_bit at every corner; README: each bench's and CI's wall time | shown: rx_demux hand-written, 351 transistors; the lane deck 1,101 transistors (from 2,154; 1,060 before the slicer's static latch) at about 1.1 CPU s a bit; the offset bench about 6 CPU minutes a corner (from 40); wall times in the README |
+| L4 | The lane was too costly to simulate | lane: cpu_s_per_bit at every corner; README: each bench's and CI's wall time | shown: rx_demux hand-written, 351 transistors; the lane deck 1,107 transistors (the error slicer's clock chain included) at about 1.0-1.2 CPU s a bit at three corners; at ff_0v735_m40c the first attempt's largest step is 1 ps (Gear at 2 ps collapsed there), about 2 CPU s a bit (lane-cpu-ff on signoff/pending); the offset bench about 5 CPU minutes a corner; wall times in the README |
 | L5 | The lane sampled 0.2 UI after the centre of its own eye | lane: eye_centre_offset_steps, model_error_pct | part: the model's t_ap is a 20 mV step's near the threshold and its window the fitted impulse sensitivity; the lane prints eye_centre_offset_steps against the logic's instant (row lane_eye_centre_offset, printed) and model_error_pct (row model_agreement, unmet at the slow corners: signoff/pending) |
 | L6 | The lane ran with no mismatch draw | lane: errors and eye rows with komrix-lane on, at every corner | shown: the lane runs with the draw komrix-lane on every transistor of its decks (1,101), keyed by the device's name in the lane (bench/draw.py), trained by rx_logic on the model fitted under the same draw; rows as in the README's table |
 | L7 | The VGA could not swing 0.4 Vppd linearly at ss hot, nor hold its common mode | tb_vga: vga_compression, vga_outcm at four corners | shown: output common mode held at 23/35 vdd by a loop, twice the current at 125 ohm loads into the real slicer load; compression 1.5-3.9%, common-mode error <= 15.5 mV (README's table) |
 | L8 | The pending list lacked parts not yet built | reading signoff/pending against the specification | shown: signoff/pending lists what is not met and what is not built (the layout fault, the wire-load doubling), read against the specification and architecture for this landing |
-| L9 | Scripts wrote circuits; notes addressed a person; the clock dummy was 2 fF | reading; tb_clkbuf phase error with the real pin load | shown: generators deleted (rx_demux and tb_demux hand-written); rx_clkbuf's dummy is a 28-fin gate pair equal to the slicer's measured clock pin (2.6 fF at tt), phase error 0.14-0.18 ps at four corners |
+| L9 | Scripts wrote circuits; notes addressed a person; the clock dummy was 2 fF | reading; tb_clkbuf phase error with the real pin load | shown: generators deleted (rx_demux and tb_demux hand-written); rx_clkbuf's p0..p3 each drive three slicer pins since the error slicer moved to its own chain pe, whose dummy is sized by delay against two real slicer pins and the demux's pin; tb_clkbuf loads the chains with real slicers: phase error 0.006-0.012 ps and pe's skew within 0.007 ps at four corners (tb_clkbuf, branch eclk-analog's runs, doc/failures.md) |
 | P1 | A named draw gave the model and the lane different dice | one slicer's offset in its own deck and in the lane's deck within one step | shown: the offset bench's offset_draw_agree (one slicer alone and among thirteen, 0 mV) and the lane's offset_draw_lane_mv (the error slicer's threshold in the lane deck against the fit's own deck: 0.46-0.87 of a step at three corners in bench/lane.py's runs of 468f3d3; at ss_0v665_125c the error slicer sat at the top level and was not bracketed) |
 | P2 | Two side-by-side lane runs from one seed repeated half the pattern | lane: positions each phase saw, 127 each | shown: the second run continues the pattern at symbol 256 with its own settling; the bench prints 127 positions a phase and fails below |
 | P3 | The lane's cost was budgeted below its devices | lane: cpu_s_per_bit and the deck's device count | shown: no flip-flops in the code path (the slicer's DAC filter holds a code's effect); the lane prints `devices` (1,101) and cpu_s_per_bit |
-| P4 | The drift run's supply step left the fitted span | model: drift rows with figures at every corner | shown: the model bench fits each corner at -40, 25, 125 C and 0.665, 0.700, 0.735 V under the draw and runs the drift row at every corner: 0 errors and 1 code step at tt, ss_0v665_m40c and ff_0v735_m40c, 239,626 errors at ss_0v665_125c (rtl 7d15aa0; the CDR, signoff/pending) |
+| P4 | The drift run's supply step left the fitted span | model: drift rows with figures at every corner | shown: the model bench fits each corner at -40, 25, 125 C and 0.665, 0.700, 0.735 V under the draw and runs the drift row at every corner: 0 errors and 1 code step at tt, ss_0v665_m40c and ff_0v735_m40c, 1,106 errors and 2 steps at ss_0v665_125c (the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone); signoff/pending) |
 | P5 | Integer trims and dithered midpoints spent the one-step limit twice | model: drift_code_steps, both trainings' codes | part: rx_trim ends on the mean of its applied codes as a fraction, rx_levels adds fractional midpoint and trim and rounds once; drift_code_steps 1 at every corner where the model bench ran. A trimmed offset drifts 4.7 mV (25 to 125 C) under the draw alder against 1.25 (signoff/pending, slicer-offset-drift-draws) |
 
 Port and contract changes recorded here (architecture, "Leaf blocks": any change of a port):
