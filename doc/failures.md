@@ -1104,3 +1104,20 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
 - **1-fin DAC drivers between vdd and vr**: trimmed offsets up to 4.5 mV (the drivers' mismatch
   set the two ladders' m = 0 outputs 2 mV apart, an offset that flips with s). Fix (branch):
   every driver at 4 fins.
+
+## The CI run of ab5a535 (the error slicer's own clock)
+
+- **The model bench's nine-point fit stopped at both ss corners** (`bash .ci/run` on a clean clone
+  of ab5a535's parent, killed once seen): the slicer pin's deck of model/fit.py (rx_clkbuf with
+  one slicer on p0, the pin measured by delay) did not find its transient's initial point at ss,
+  -40 C, 0.735 V (Timestep too small at the initial timepoint, node xk.g0); the helper's runs of
+  that deck had covered the corners' own points only. Fix (ab5a535): rshunt 1e12 ohm in that
+  deck (under 1 pA at vdd); `python3 model/fit.py --standalone C --points all --draw komrix-lane`
+  then ran at ss_0v665_m40c and ss_0v665_125c, and the CI's model bench at all four corners.
+- **The logic bench stopped on its reset_track case** (CI of ab5a535): with boost and gain
+  overridden to 8 the training never reached Track, so the harness failed the case before any
+  reset, and bench/logic.py, finding no reset instant to replay to, read it as a run that could
+  not run and exited non-zero; logic_failures and trim_fail_clean then had no figure and the
+  trim fault was not caught. Fix (de84b94): a reset case that fails before its reset is a failed
+  case with nothing to replay (`python3 bench/logic.py`: failures 2, trim_fail_clean 1; with the
+  trim fault's patch on a copy: trim_fail_clean 0).
