@@ -1108,7 +1108,7 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
 ## The CI run of ab5a535 (the error slicer's own clock)
 
 - **The model bench's nine-point fit stopped at both ss corners** (`bash .ci/run` on a clean clone
-  of ab5a535's parent, killed once seen): the slicer pin's deck of model/fit.py (rx_clkbuf with
+  of ab0f17e, stopped once seen): the slicer pin's deck of model/fit.py (rx_clkbuf with
   one slicer on p0, the pin measured by delay) did not find its transient's initial point at ss,
   -40 C, 0.735 V (Timestep too small at the initial timepoint, node xk.g0); the helper's runs of
   that deck had covered the corners' own points only. Fix (ab5a535): rshunt 1e12 ohm in that
