@@ -136,8 +136,15 @@ minutes over the four corners, 30.5 a corner and 49.6 at ff_0v735_m40c (its 1 ps
 the offset bench 22, the model bench 19 (its nine-point fit about 3.5 and its rows about 1 a
 corner), the logic bench 4.3, the block benches, the fault reruns, the unit checks and the
 harness build the rest. The lane read 1.43 CPU s a bit with every corner's benches side by side
-on 8 cores, against 1.0 at tt in a run of its own (build/work runs of this session), so a
-machine with fewer cores reads less; the count is the budget, not the seconds.
+on 8 cores, against 1.0 at tt in a run of its own (`python3 bench/lane.py --standalone tt_0v70_25c` at
+ab0f17e, with one other lane run beside it), so a
+machine with fewer cores reads less; the count is the budget, not the seconds. Wall time of each
+bench a corner in that run, all side by side on 8 cores (read as the span from the first to the
+last file written in each run folder of build/signoff/komrix/spec/): lane 26.7-26.9 minutes
+(36.8 at ff_0v735_m40c), offset 4.5-5.3, model 4.4-5.1, logic 4.8 (one run, no corners),
+tb_clkbuf 4.5-5.2, channel 2.2, tb_demux 2.2-2.3, tb_slicer 2.0-2.2, tb_bias and tb_vga about 1
+(each rspread), tb_slicer_code 0.4-0.6, tb_ctle 0.2-0.3 (each rspread); the fault checks, the
+unit checks and the harness build the rest of the 46.7 minutes.
 
 Plots: doc/channel_loss.png (the channel deck at tt), doc/training_trace.png (the logic bench's
 gain_kept case on the nominal model, rtl of 40c88e8), doc/eye_tt.png (`python3
