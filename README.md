@@ -75,7 +75,7 @@ Bold: unmet (kickback <= 2 mV, review R8; at most 1.5 CPU s a simulated bit, rev
 architecture's budget). Every phase saw all 127 PRBS7Q positions at every
 corner. eye_centre_offset_steps is where the transistor eye's widest span is centred against the
 instant the logic chose. cpu_s_per_bit was read on a machine running the four corners side by
-side with the other benches (about 1.0 at tt in a run of its own); at ff_0v735_m40c the first
+side with the other benches (about 1.0 at tt in a run of its own, below); at ff_0v735_m40c the first
 attempt's largest time step is 1 ps, where Gear at 2 ps collapsed at a phase's evaluation onset
 (doc/failures.md, the lane bench's start and integration method).
 
