@@ -41,7 +41,7 @@ Xs8 vop von p2 vr s8 m8_0 m8_1 m8_2 m8_3 m8_4 m8_5 m8_6 q8 qb8 vdd vss rx_slicer
 Xs9 vop von p3 vr s9 m9_0 m9_1 m9_2 m9_3 m9_4 m9_5 m9_6 q9 qb9 vdd vss rx_slicer $ phase 3, low
 Xs10 vop von p3 vr s10 m10_0 m10_1 m10_2 m10_3 m10_4 m10_5 m10_6 q10 qb10 vdd vss rx_slicer $ phase 3, mid
 Xs11 vop von p3 vr s11 m11_0 m11_1 m11_2 m11_3 m11_4 m11_5 m11_6 q11 qb11 vdd vss rx_slicer $ phase 3, high
-Xs12 vop von pe vr s12 m12_0 m12_1 m12_2 m12_3 m12_4 m12_5 m12_6 q12 qb12 vdd vss rx_slicer $ phase 0, error: on pe, its own clock (cke)
+Xs12 vop von pe vr s12 m12_0 m12_1 m12_2 m12_3 m12_4 m12_5 m12_6 q12 qb12 vdd vss rx_slicer ladder_scale=0.0095 $ phase 0, error: on pe, its own clock (cke); its low ladder follows its slots
 Xdmx q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 p0 p1 p2 p3 en
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 clk2g vdd vss rx_demux
 

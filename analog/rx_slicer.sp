@@ -20,8 +20,8 @@
 *   common mode by a few mV, and the law's curvature turned that into a +-6% LSB spread;
 *   the resistors straighten the law (+-0.6%). They lower the pairs' gm/I, so the latch's
 *   offset counts more (raw offset sigma about 14 mV at tt, from draws).
-* DAC: two R-2R ladders of 7 bits, 2R = 1 Mohm. The P ladder's legs hang on the code lines
-* m_i themselves (rail levels), the N ladder's legs on local inverters of m_i, so the two
+* DAC: two R-2R ladders of 7 bits, 2R = 1 Mohm times ladder_scale. Two local inverters a code
+* line drive the legs: n_i = not m_i the N ladder's, p_i = m_i the P ladder's, so the two
 * ladders are complementary: P_raw = vdd * m/128, N_raw = vdd * (127 - m)/128. Each ladder's
 * output (Thevenin R = 500 kohm) is pulled by resistors so that
 *   uP = (4/15) P_raw + (5/7) vdd              (186.7k to vdd, 7M to vss)
@@ -29,8 +29,13 @@
 *   uP - uN = (4/15) vdd * m/64,  (uP + uN)/2 = 5/7 vdd = vb
 * so the DAC's step is vdd/240 (2.92 mV at 0.70 V, range +-370 mV), a ratio of ideal
 * resistors (no mismatch; their 15% spread cancels) times vdd, which the signal swing follows
-* as vdd - vcm = (2/7) vdd does (R6). The code lines' drivers and the 1-fin inverters add a
-* few kohm to 1 Mohm legs (the 63/64 step reads 2.56 against 2.92 mV).
+* as vdd - vcm = (2/7) vdd does (R6). The drivers' 150 ohm is counted as 170 ohm in every
+* other resistor of the ladders; what is left of it (the drivers' spread over the corners)
+* moves the error slicer's 63/64 step by up to a quarter step and the data slicers' by none.
+* ladder_scale: 1 for the data slicers; the error slicer (Xs12) sets 0.0095, so that its
+* threshold follows its slots. At 0.0095 the ladders draw 0.20 to 0.32 mW from vdd, and the
+* latch's kick on gp/gn, which the 133 kohm ladder never sees, leaves 0.07 to 0.35 step of
+* memory in the error slicer's threshold against its own last decisions.
 * Sign: four transmission gates connect (uP, uN) to (gp, gn) for s=0 and crossed for s=1.
 * The side pair's gates: at each evaluation a channel forms under both pairs' gates and draws
 * charge from them. The input pair's gates hold it on their 250 fF coupling capacitors; gp and
@@ -39,18 +44,20 @@
 * by about 30 mV, and the threshold's step rose 7% within 40 decisions of zero-mean data above
 * the one a single decision from rest shows).
 * Code changes (second review, case 1): those capacitors give the DAC's output a time constant
-* of 33 ns, differential and common mode alike (24 ns at rspread = cspread = 0.85), so 200 ps
-* of a wrong code 64 LSB away moves the threshold by less than 0.6 LSB. No flip-flops, no
-* strobe.
+* of 33 ns at ladder_scale 1, differential and common mode alike (24 ns at rspread = cspread =
+* 0.85), so 200 ps of a wrong code 64 LSB away moves a data slicer's threshold by less than
+* 0.6 LSB. No flip-flops, no strobe. The error slicer's 0.29 to 0.56 ns settles its largest
+* level step, L0 -> L3 (104 steps), to half a step within rx_levels' two guard words, and its
+* carry glitch within them too.
 * vr: not used by this slicer (the DAC takes its reference from vdd through resistor ratios);
 * the port stays for the lane's wiring.
 * Benches: a level reaches the pair as a step from the operating point (the coupling blocks
 * DC); a deck that starts with uic sets gp, gn (the DAC's values) and ap, an (vb) by .ic.
 *
-* Devices: 47 transistors (StrongARM 13, output inverters 4, latch 6, DAC inverters 14,
+* Devices: 61 transistors (StrongARM 13, output inverters 4, latch 6, DAC inverters 28,
 * sign 8 + its inverter 2). The clock pin drives the tail and the four precharge devices.
 .include komrix_common.inc
-.subckt rx_slicer inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdd vss
+.subckt rx_slicer inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdd vss ladder_scale=1
 
 * ---- StrongARM (xo falls when the input wins against the threshold)
 Ntl tl clk vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}     $ tail switch: the pin's main load; pairs' sources near vss
@@ -97,70 +104,85 @@ Nhb qb q vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 Nkq q qb vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}         $ keeper nmos: holds q low (without it q rose to 0.27 V at ss_0v665_m40c); 4 fins: dip within 10% of vdd
 Nkb qb q vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 
-* ---- DAC: local inverters of the code lines drive the N ladder's legs
-Ni0p n0 m0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}       $ 1-fin switches: a few kohm against a 1 Mohm leg
-Ni0n n0 m0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni1p n1 m1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni1n n1 m1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni2p n2 m2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni2n n2 m2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni3p n3 m3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni3n n3 m3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni4p n4 m4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni4n n4 m4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni5p n5 m5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni5n n5 m5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni6p n6 m6 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ni6n n6 m6 vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
+* ---- DAC: two inverters a code line drive the ladders' legs (n_i the N ladder, p_i the P)
+Ni0p n0 m0 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}     $ about 150 ohm at tt: the legs' 170 ohm allowance
+Ni0n n0 m0 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ni1p n1 m1 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Ni1n n1 m1 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ni2p n2 m2 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Ni2n n2 m2 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ni3p n3 m3 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Ni3n n3 m3 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ni4p n4 m4 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Ni4n n4 m4 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ni5p n5 m5 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Ni5n n5 m5 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ni6p n6 m6 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Ni6n n6 m6 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Nj0p p0 n0 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}     $ equal to the N ladder's drivers, so both ladders err alike
+Nj0n p0 n0 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Nj1p p1 n1 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Nj1n p1 n1 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Nj2p p2 n2 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Nj2n p2 n2 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Nj3p p3 n3 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Nj3n p3 n3 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Nj4p p4 n4 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Nj4n p4 n4 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Nj5p p5 n5 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Nj5n p5 n5 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Nj6p p6 n6 vdd vdd pmos_lvt l=20n nfin=48 delvtrand={dvt(48)}
+Nj6n p6 n6 vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
 
-* P ladder (legs on m_i): node pa6 is uP
-Rpl0 m0 pa0 {1000k*rspread}
-Rpl1 m1 pa1 {1000k*rspread}
-Rpl2 m2 pa2 {1000k*rspread}
-Rpl3 m3 pa3 {1000k*rspread}
-Rpl4 m4 pa4 {1000k*rspread}
-Rpl5 m5 pa5 {1000k*rspread}
-Rpl6 m6 pa6 {1000k*rspread}
-Rpt pa0 vss {1000k*rspread}                                        $ termination 2R
-Rps0 pa0 pa1 {500k*rspread}
-Rps1 pa1 pa2 {500k*rspread}
-Rps2 pa2 pa3 {500k*rspread}
-Rps3 pa3 pa4 {500k*rspread}
-Rps4 pa4 pa5 {500k*rspread}
-Rps5 pa5 pa6 {500k*rspread}
-Rpu pa6 vdd {186.667k*rspread}                                     $ uP = (4/15) P_raw + (5/7) vdd
-Rpd pa6 vss {7000k*rspread}
-* N ladder (legs on the inverted code): node na6 is uN
-Rnl0 n0 na0 {1000k*rspread}
-Rnl1 n1 na1 {1000k*rspread}
-Rnl2 n2 na2 {1000k*rspread}
-Rnl3 n3 na3 {1000k*rspread}
-Rnl4 n4 na4 {1000k*rspread}
-Rnl5 n5 na5 {1000k*rspread}
-Rnl6 n6 na6 {1000k*rspread}
-Rnt na0 vss {1000k*rspread}
-Rns0 na0 na1 {500k*rspread}
-Rns1 na1 na2 {500k*rspread}
-Rns2 na2 na3 {500k*rspread}
-Rns3 na3 na4 {500k*rspread}
-Rns4 na4 na5 {500k*rspread}
-Rns5 na5 na6 {500k*rspread}
-Rnu na6 vdd {296.487k*rspread}                                     $ uN = (4/15) N_raw + 0.4497 vdd: common mode 5/7 vdd
-Rnd na6 vss {470.107k*rspread}                                     $ and the m=0 threshold at zero
+* P ladder (legs on p_i): node pa6 is uP. Every resistor but the legs carries the drivers'
+* 170 ohm (170e-6 of a 1 Mohm leg), so that leg plus driver stays exactly 2R'
+Rpl0 p0 pa0 {1000k*rspread*ladder_scale}                           $ 2R = 1 Mohm; 9.5 kohm on the error slicer
+Rpl1 p1 pa1 {1000k*rspread*ladder_scale}
+Rpl2 p2 pa2 {1000k*rspread*ladder_scale}
+Rpl3 p3 pa3 {1000k*rspread*ladder_scale}
+Rpl4 p4 pa4 {1000k*rspread*ladder_scale}
+Rpl5 p5 pa5 {1000k*rspread*ladder_scale}
+Rpl6 p6 pa6 {1000k*rspread*ladder_scale}
+Rpt pa0 vss {1000k*(rspread*ladder_scale + 170e-6)}                $ termination 2R'
+Rps0 pa0 pa1 {500k*(rspread*ladder_scale + 170e-6)}
+Rps1 pa1 pa2 {500k*(rspread*ladder_scale + 170e-6)}
+Rps2 pa2 pa3 {500k*(rspread*ladder_scale + 170e-6)}
+Rps3 pa3 pa4 {500k*(rspread*ladder_scale + 170e-6)}
+Rps4 pa4 pa5 {500k*(rspread*ladder_scale + 170e-6)}
+Rps5 pa5 pa6 {500k*(rspread*ladder_scale + 170e-6)}
+Rpu pa6 vdd {186.667k*(rspread*ladder_scale + 170e-6)}             $ uP = (4/15) P_raw + (5/7) vdd
+Rpd pa6 vss {7000k*(rspread*ladder_scale + 170e-6)}
+* N ladder (legs on n_i): node na6 is uN
+Rnl0 n0 na0 {1000k*rspread*ladder_scale}
+Rnl1 n1 na1 {1000k*rspread*ladder_scale}
+Rnl2 n2 na2 {1000k*rspread*ladder_scale}
+Rnl3 n3 na3 {1000k*rspread*ladder_scale}
+Rnl4 n4 na4 {1000k*rspread*ladder_scale}
+Rnl5 n5 na5 {1000k*rspread*ladder_scale}
+Rnl6 n6 na6 {1000k*rspread*ladder_scale}
+Rnt na0 vss {1000k*(rspread*ladder_scale + 170e-6)}
+Rns0 na0 na1 {500k*(rspread*ladder_scale + 170e-6)}
+Rns1 na1 na2 {500k*(rspread*ladder_scale + 170e-6)}
+Rns2 na2 na3 {500k*(rspread*ladder_scale + 170e-6)}
+Rns3 na3 na4 {500k*(rspread*ladder_scale + 170e-6)}
+Rns4 na4 na5 {500k*(rspread*ladder_scale + 170e-6)}
+Rns5 na5 na6 {500k*(rspread*ladder_scale + 170e-6)}
+Rnu na6 vdd {296.487k*(rspread*ladder_scale + 170e-6)}             $ uN = (4/15) N_raw + 0.4497 vdd: common mode 5/7 vdd
+Rnd na6 vss {470.107k*(rspread*ladder_scale + 170e-6)}             $ and the m=0 threshold at zero
 
 * ---- sign: s=0 connects uP to gp and uN to gn; s=1 crosses them
-Nsbp sb s vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Nsbn sb s vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Nta1 pa6 sb gp vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}       $ transmission gates: no DC current, 1 fin each
-Nta2 pa6 s gp vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ntb1 na6 sb gn vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ntb2 na6 s gn vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ntc1 pa6 s gn vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ntc2 pa6 sb gn vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ntd1 na6 s gp vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Ntd2 na6 sb gp vdd pmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Cgp gp vss {250f*cspread}                                          $ equal to the input pair's coupling capacitor (memory); tau 33 ns
-Cgn gn vss {250f*cspread}                                          $ with the DAC's 133 kohm: the code filter (case 1)
+Nsbp sb s vdd vdd pmos_lvt l=20n nfin=12 delvtrand={dvt(12)}     $ 12/8 fins for the four gates' 96 fins
+Nsbn sb s vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+Nta1 pa6 sb gp vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}     $ transmission gates, no DC current: 16/32 fins keep them
+Nta2 pa6 s gp vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32)}     $ small beside the error slicer's 1.3 kohm ladder
+Ntb1 na6 sb gn vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
+Ntb2 na6 s gn vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ntc1 pa6 s gn vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
+Ntc2 pa6 sb gn vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Ntd1 na6 s gp vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
+Ntd2 na6 sb gp vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32)}
+Cgp gp vss {250f*cspread}                                          $ equal to the input pair's coupling capacitor (memory); with the
+Cgn gn vss {250f*cspread}                                          $ ladder's 133 kohm the code filter, tau 33 ns (0.41 ns at 0.0095)
 
 * ---- wire loads of the local nets
 Cw_tl tl vss {cwire}
@@ -187,6 +209,13 @@ Cw_n3 n3 vss {cwire}
 Cw_n4 n4 vss {cwire}
 Cw_n5 n5 vss {cwire}
 Cw_n6 n6 vss {cwire}
+Cw_p0 p0 vss {cwire}
+Cw_p1 p1 vss {cwire}
+Cw_p2 p2 vss {cwire}
+Cw_p3 p3 vss {cwire}
+Cw_p4 p4 vss {cwire}
+Cw_p5 p5 vss {cwire}
+Cw_p6 p6 vss {cwire}
 Cw_pa0 pa0 vss {cwire}
 Cw_pa1 pa1 vss {cwire}
 Cw_pa2 pa2 vss {cwire}
