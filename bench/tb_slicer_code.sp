@@ -483,6 +483,9 @@ while j lt 2
     end
     let tk1 = tau[i]*1e9
     let ts1 = settle[i]*1e9
+    if settle[i] lt 0
+      let ts1 = -1
+    end
     echo "levels: slicer $&j (0 data, 1 error), direction $&w : tau $&tk1 ns over $&n edges, settled in $&ts1 ns (-1: not within the window)"
     let w = w + 1
   end

@@ -1121,3 +1121,36 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
   trim fault was not caught. Fix (de84b94): a reset case that fails before its reset is a failed
   case with nothing to replay (`python3 bench/logic.py`: failures 2, trim_fail_clean 1; with the
   trim fault's patch on a copy: trim_fail_clean 0).
+
+## rx_slicer: the error slicer's threshold after a level change (review T1)
+
+Runs: one rx_slicer at a time in decks of build/settle/ (ngspice, the corner's models, the code
+stepped s=1 m=52 -> s=0 m=52 with the clock running and a live input), then
+`signoff sim signoff/komrix.toml tb_slicer_code --corner C` at the four corners.
+
+- **The error slicer's threshold lagged its slots**: tau 33-45 ns (the 250 fF filter behind the
+  ladder's 133 kohm), so a level step kept 41% after 32 ns at tt. The bound: a 104-step change
+  settles to half a step in 4 ns (two guard words) only with tau <= 4 ns / ln(208) = 0.75 ns,
+  about 0.55 ns at tt once rspread = cspread = 1.15 and slow devices are allowed for. Fix: a
+  parameter ladder_scale, 0.0095 on Xs12 only (ladder 1.3 kohm, tau 0.29-0.56 ns over the
+  corners, settled in 1.71-3.21 ns).
+- **A 27 kohm ladder on the old drivers was not monotonic** (ladder_scale 0.027, tt: the 63/64
+  step read -8.1 mV, the m = 0 threshold 8.9 mV). Cause: the N ladder's legs were on 1-fin
+  inverters (5-7 kohm) and the P ladder's on the code lines, so the two ladders' legs differed by
+  a quarter of their value. Fix: both ladders on local inverters of 48/32 fins (about 150 ohm),
+  and every other ladder resistor carries a 170 ohm allowance so that leg plus driver is 2R'. At
+  0.0095 the 63/64 step then reads within a quarter step of the LSB over the corners (the
+  drivers' spread); the data slicers' 63/64 step came from 2.57 to 2.92 mV at tt.
+- **The 1-fin transmission gates held the time constant up**: tau 0.76 ns at ss_0v665_125c with a
+  3 kohm ladder and 125 fF (settled in 3.96 ns). Cause: the gates pass 5/7 vdd, where the nmos
+  barely conducts, and their resistance adds to the ladder's. Fix: 16/32 fins.
+- **A smaller filter capacitor left a decision-dependent threshold**: with 100 fF and a 3 kohm
+  ladder (tau 0.36 ns at tt) the clocked threshold at L3 sat 0.56 step from its operating point,
+  so the half-step criterion was never met. Cause: the latch's differential kick on gp/gn after
+  each decision partly drains through a ladder whose time constant is near the evaluation's, and
+  returns in precharge as an offset whose sign follows the decisions; it falls as the filter
+  capacitor grows at a given tau. Fix: 250 fF kept and the ladder lowered instead; the offset
+  (err_memory_lsb) is 0.07-0.35 step, largest at ff_0v735_m40c where tau is shortest.
+- **The levels run aborted at ff_0v735_m40c** with a 4 ps maximum step (Timestep too small at
+  30 ps, node dinp; ngspice exited 0 and the deck's own end-time check failed the run). Fix: a
+  2 ps maximum step, as tt had shown to give the same figures within 0.1%.
