@@ -1150,7 +1150,11 @@ stepped s=1 m=52 -> s=0 m=52 with the clock running and a live input), then
   each decision partly drains through a ladder whose time constant is near the evaluation's, and
   returns in precharge as an offset whose sign follows the decisions; it falls as the filter
   capacitor grows at a given tau. Fix: 250 fF kept and the ladder lowered instead; the offset
-  (err_memory_lsb) is 0.07-0.35 step, largest at ff_0v735_m40c where tau is shortest.
+  (err_memory_lsb) is 0.07-0.35 step, largest at ff_0v735_m40c where tau is shortest. Found by
+  decisions at tt (s=0 m=32, eight-step bisection, build/settle/mem/), the threshold after 40
+  decisions alternating about zero moved from its value at rest by -1.41 mV on the error slicer
+  and -2.22 mV on a data slicer; the pattern's last transition moves both, and the ladder's own
+  part is the difference, 0.8 mV (0.28 step).
 - **The levels run aborted at ff_0v735_m40c** with a 4 ps maximum step (Timestep too small at
   30 ps, node dinp; ngspice exited 0 and the deck's own end-time check failed the run). Fix: a
   2 ps maximum step, as tt had shown to give the same figures within 0.1%.
