@@ -6,9 +6,11 @@
 // steps); the lane gets the accumulator rounded, as its sign and magnitude (code_o).
 // One adder for all thirteen: the slicers are visited in turn, one a word (a round is 13
 // words); at its visit a slicer's accumulator adds mu times the sign-sign vote of that word's
-// eight decisions (ones minus zeros). Trim is slow and one-off, and the code reaches the slicer
-// (about four words, architecture R1 and rx_deser's register) long before the slicer's next
-// visit, so the loop sees no latency. Three phases, counted in rounds:
+// eight decisions (ones minus zeros). A code reaches its slicer about four words late
+// (architecture R1 and rx_deser's register) and then through the DAC's code filter (tau 24 to
+// 48 ns over the corners), so the threshold trails the code by one to three rounds. The fine
+// step keeps the loop linear under that lag; the coarse step overshoots by up to about 7
+// steps, which the fine phase walks back. Three phases, counted in rounds:
 //   coarse  CoarseRounds rounds at MuCoarse, to reach any offset inside the trim range;
 //   fine    MuFine, until every slicer's vote has changed sign CrossMin times (it dithers
 //           about its 50% point), at least FineMin rounds;
@@ -17,9 +19,9 @@
 //           fraction so that rx_levels rounds each threshold once (P5).
 // Failure, both clean (the state stops, the codes hold, done_o stays low, fail_o rises, the
 // trims read zero):
-//   a slicer held at +-TrimMax with its vote still pushing outward at SatVisits visits in a
-//   row (the offset lies past the trim range); or TimeoutWords words pass before the average
-//   ends.
+//   a slicer held at +-TrimMax with its vote still pushing outward at two visits in a row,
+//   from the fine phase's round FineMin on (the offset lies past the trim range, +-39.5
+//   steps); or TimeoutWords words pass before the average ends.
 // Decisions from rx_deser's word: slicer 3k+t (phase k; t = 0 low, 1 mid, 2 high) decides
 // symbols 4n+k, bit t of therm_i's symbol; slicer 12 is err_i.
 
@@ -54,7 +56,9 @@ module rx_trim (
   // fine step 1/32 step a decision: a visit moves the code by at most 1/4 step
   localparam int unsigned MuFineSh = 0;                      // 2^0 / 32
   localparam logic [4:0]  CoarseRounds = 5'd24;   // 40 steps plus the dither of the last
-  localparam logic [4:0]  FineMin = 5'd8;         // at least 2 steps of fine walking
+  // at least 2 steps of fine walking, and 4.3 tau at 48 ns for the coarse lag to decay before
+  // the saturation test is armed
+  localparam logic [4:0]  FineMin = 5'd8;
   localparam logic [2:0]  CrossMin = 3'd4;        // four reversals: the code dithers
   localparam logic [4:0]  AvgRounds = 5'd31;      // the last of 32 rounds: 256 decisions a
                                                   // slicer in the mean
@@ -62,8 +66,8 @@ module rx_trim (
   localparam int unsigned TrimFracW = 8;          // trim_o: Q8.8 code steps
   // the sum of 32 codes of +-41: twelve bits and the sign
   localparam int unsigned SumW = 13;
-  // the whole trim normally takes about 24 + 10 + 32 rounds (860 words); 2048 words (4.1 us)
-  // is the time-out past which the trim stops with a failure
+  // the whole trim normally takes 64 to 100 rounds (830 to 1,300 words with the code
+  // filter's lag); 2048 words (4.1 us) is the time-out past which the trim stops with a failure
   localparam logic [10:0] TimeoutLast = 11'd2047;
 
   typedef enum logic [1:0] {
@@ -174,7 +178,11 @@ module rx_trim (
     visit = 1'b0;
     clear_sum = 1'b0;
     clear_all = 1'b0;
-    sat_fail = satlast_v && satlast_new;
+    // Arm the saturation test only from the fine phase's round FineMin on. A coarse code
+    // reaches the clamp up to 5.4 steps ahead of its filtered threshold, which then votes
+    // outward for up to five visits although the offset lies inside the range.
+    sat_fail = satlast_v && satlast_new &&
+               ((state_q == TrimAvg) || ((state_q == TrimFine) && (rounds_q >= FineMin)));
 
     if (state_q != TrimIdle) begin
       visit = 1'b1;
