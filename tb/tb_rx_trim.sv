@@ -1,6 +1,6 @@
 // tb_rx_trim: rx_trim against thirteen behavioural slicers.
 // Run: iverilog -g2012 -I tb -o build/tb_rx_trim.vvp tb/tb_rx_trim.sv rtl/rx_trim.sv &&
-//      vvp -n build/tb_rx_trim.vvp
+//      vvp -n build/tb_rx_trim.vvp   (about 40 CPU s)
 //
 // Stand-in for the lane with zero=1: slicer i decides 1 when its input, noise alone, lies
 // above its threshold in code steps, th_i + off_i. The code reaches the slicer's DAC CODE_LAT
@@ -8,13 +8,13 @@
 // that code through the DAC's first-order code filter, updated once a word:
 //   th_i += (code_i - th_i) * (1 - exp(-2 ns / tau_i))
 // The data slicers run at one tau a case (24 and 48 ns, the range of the corners), the error
-// slicer at ErrTau (its faster DAC) or at the data slicers' tau. Offsets are hidden from
+// slicer at ERR_TAU_NS (its faster DAC) or at the data slicers' tau. Offsets are hidden from
 // rx_trim; noise is Gaussian, 2 mV rms over a 3 mV LSB. The trim range is +-TRIM_RANGE steps.
 // Cases:
 //   converge   offsets across the trim range, two slicers at its ends: done, every
 //              |trim + offset| <= TOL_STEPS, each slicer's trim printed against its offset
 //   noiseless  the same with no noise: every |trim + offset| <= 0.5 + TOL_STEPS
-//   past_range one slicer 45 steps off (the range is 40): fail, that slicer flagged, within
+//   past_range one slicer 45 steps off (TrimMax is 40): fail, that slicer flagged, within
 //              the time-out, codes held afterwards, no X
 //   dead       one slicer's decisions alternate within each word, so its vote is always
 //              zero: fail by the time-out (2048 words), not earlier, and stop

@@ -1121,3 +1121,59 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
   trim fault was not caught. Fix (de84b94): a reset case that fails before its reset is a failed
   case with nothing to replay (`python3 bench/logic.py`: failures 2, trim_fail_clean 1; with the
   trim fault's patch on a copy: trim_fail_clean 0).
+
+## rx_trim under the slicers' code filter (rtl/rx_trim.sv, tb/tb_rx_trim.sv)
+
+Every slicer's threshold is its code through the DAC's first-order code filter, with tau from 24
+to 48 ns over the corners (the error slicer's own DAC may be near 1 ns). The loop's bound uses
+the visit period T of 13 words (26 ns), a delay D of about 4 words (8 ns) from the code to the
+DAC, and the code's largest move a visit, s = 8 mu (2 steps coarse, 1/4 step fine).
+
+- Lead. A code that ramps at s a visit runs ahead of its threshold by
+  G = s (tau + D + T/2) / T, which is 5.3 steps coarse and 0.66 step fine at 48 ns, and 3.5 and
+  0.43 step at 24 ns.
+- Dither. In the fine phase the 2 mV noise (sigma = 0.67 step) makes the vote linear in the
+  threshold's error e within one sigma. Its mean is 8 (1 - 2 Phi(e / sigma)), about -9.6 e, so
+  the accumulator corrects g = 9.6 mu = 0.30 of the error a visit. At the crossover g / T
+  (11.5 Mrad/s) the filter takes 29 degrees at 48 ns and the delay D + T/2 takes 14, which
+  leaves 47 degrees of phase margin (61 at 24 ns). The fine loop is therefore linear and stable,
+  and its dither is the noise's rather than a limit cycle. The coarse phase (and a noiseless
+  slicer) is a relay loop whose code swings up to G + s past the offset, 7.3 steps at 48 ns,
+  which the fine phase walks back at 1/4 step a visit.
+- Bias. The filter's DC gain is one, so over the average's 32 rounds (W = 832 ns) the mean
+  threshold differs from the mean applied code by (tau + D) times the code's change across the
+  window, divided by W. That is 0.07 step for a whole step and about 0.02 step for the fine
+  dither, so the trim's error is that of the mean itself.
+- Saturation. A code clamped at TrimMax in the coarse phase leads its threshold by up to
+  G = 5.3 steps. A slicer whose offset lies m steps inside the clamp then votes outward for
+  D + tau ln(G / m), which at m = 0.5 step is 121 ns (4.7 visits) at 48 ns and 54 ns (2.1
+  visits) at 24 ns, against a test of two outward visits in a row. After FineMin = 8 fine rounds
+  (208 ns, 4.3 tau at 48 ns) the coarse lead has fallen to 0.07 step, and the fine lead of 0.66
+  step gives way within a visit (22 ns).
+
+- **rx_trim failed slicers inside its range once tb_rx_trim filtered the codes.** With offsets
+  at +-39.5 steps every case at 48 ns stopped at 277 to 279 words with an edge slicer flagged
+  (the past-range case flagged it instead of its own), and at 24 ns two draws of three did the
+  same. The same offsets with no filter converged. Cause: the
+  saturation bound above, because the threshold's outward votes outlast the two-visit test.
+  Fix: the saturation test is armed from the fine phase's round FineMin on, and nothing else
+  changed, since the mean already lands within a quarter step. A slicer past the range now
+  fails after 422 to 429 words instead of 279 to 286, and the time-out stays at 2,048 words.
+
+The figures of tb_rx_trim after the fix (`make logic`, commit 85e1d78) are listed below, with the
+error slicer at 1 ns unless given.
+
+| Case                  | tau      | Words | Worst abs(trim + offset) |
+|-----------------------|----------|-------|--------------------------|
+| converge              | 24 ns    | 1,027 | 0.156 step               |
+| converge              | 48 ns    | 1,131 | 0.133 step               |
+| converge, all at 48   | 48 ns    | 1,014 | 0.150 step               |
+| noiseless             | 48 ns    | 1,118 | 0.075 step (limit 0.75)  |
+| converge again        | 24 ns    | 1,066 | 0.137 step               |
+
+Over 42 further draws of the same bench (24 at 48 ns, 12 at 24 ns, 6 noiseless at 48 ns with
+the error slicer at 48 ns, run from a copy of the bench and not kept) the worst error was 0.156
+step at 48 ns and 0.126 step at 24 ns, with 0.060 and 0.050 step rms over all slicers. A trim
+took 962 to 1,261 words (1.9 to 2.5 us) under the filter, against 871 to 1,027 words (1.7 to
+2.1 us) with no filter before the fix. rx_logic counts 14,884 cells after the fix and 14,937
+before (Yosys, `synth -flatten`).
