@@ -179,7 +179,7 @@ module rx_trim (
     clear_sum = 1'b0;
     clear_all = 1'b0;
     // Arm the saturation test only from the fine phase's round FineMin on. A coarse code
-    // reaches the clamp up to 5.4 steps ahead of its filtered threshold, which then votes
+    // reaches the clamp up to 5.3 steps ahead of its filtered threshold, which then votes
     // outward for up to five visits although the offset lies inside the range.
     sat_fail = satlast_v && satlast_new &&
                ((state_q == TrimAvg) || ((state_q == TrimFine) && (rounds_q >= FineMin)));
