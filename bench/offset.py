@@ -247,6 +247,17 @@ def bits(value, n):
 
 # ----------------------------------------------------------------------------------------
 # the cells' ports and the draw
+def lane_params(i):
+    """The instance parameters of slicer i as analog/rx_lane.sp writes them (the error slicer's
+    ladder_scale), so that a deck's xs<i> is the lane's xs<i>."""
+    path = ROOT / "analog" / "rx_lane.sp"
+    for line in path.read_text().splitlines():
+        w = line.split("$")[0].split()
+        if w and w[0].lower() == f"xs{i}":
+            return [t for t in w[1:] if "=" in t]
+    raise BenchError(f"{path} has no instance Xs{i}")
+
+
 # ----------------------------------------------------------------------------------------
 
 class Cells:
@@ -348,7 +359,8 @@ def sar_deck(cells, name, title, probes, lines, vdd, k_cycles, nodes=None, draw_
                  f"Bin{i} in{i} 0 V = v(vcm) - ({c:.9g} + {h:.9g} * v(a{i})) * v(cs) / 2",
                  f"Vs{i} s{i} 0 {s * vdd:.4g}",
                  *[f"Vm{i}_{j} m{i}_{j} 0 {b * vdd:.4g}" for j, b in enumerate(bits(m, 7))],
-                 f"Xs{i} " + " ".join(port.get(p, p) for p in cells.slicer_ports) + " rx_slicer",
+                 f"Xs{i} " + " ".join(port.get(p, p) for p in cells.slicer_ports) + " rx_slicer"
+                 + "".join(f" {kv}" for kv in lane_params(i)),
                  f"Cq{i} q{i} 0 1f", f"Cqb{i} qb{i} 0 1f"]
     if k_cycles == 0:   # the operating point alone, every node written out
         body += [".control", *ctl[:len(ctl) - len(want)], "op", *ctl[len(ctl) - len(want):],
