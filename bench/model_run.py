@@ -23,9 +23,13 @@ Method, in the order the model bench runs it:
 1. fit_corner: model/fit.py in run_dir (ngspice, two at once, one thread each) on the corner's
    header and cells at the nine points -40/25/125 C x 0.665/0.700/0.735 V ("all", the model
    bench) or at the corner's own point ("own", the lane bench), and with a named draw the
-   draw's per-slicer offsets and LSBs, the front end's vop/von offset and the clock buffers'
-   per-phase skews at the own point (fit step 6). Its figures and per-slicer draw offsets
-   are printed as comment lines.
+   draw's per-slicer offsets and LSBs (at the own point and, for "all", at the cross points:
+   the three temperatures at the corner's supply and the supply ends at its temperature), the
+   front end's vop/von offset and the clock buffers' per-phase skews at the own point (fit
+   step 6), and the slicers' code filter tau (fit step 7). Its per-slicer lines are printed as
+   comments; for "all" fit_cpu_s, tau_data_ns, tau_error_ns and the trimmed offsets' worst
+   moves (draw_trim_move_hot_mv from 25 to 125 C, draw_trim_move_span_mv from -40 to 125 C)
+   are printed as figures.
 2. harness: tb/tb_model.sv with model/rx_lane_model.sv and rtl/*.sv, built by Verilator (one
    job). `make model-bin` (this script's --make-bin) builds build/model/tb_model and writes
    build/model/tb_model.stamp, the SHA-256 of the sources, the build command and Verilator's
@@ -106,6 +110,9 @@ STAMP = ROOT / "build" / "model" / "tb_model.stamp"
 VERILATOR_FLAGS = ["--binary", "-j", "1", "--timing", "-O3", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1",
                    "+define+TB_MODEL_RX_LOGIC", "--top-module", "tb_model"]
 
+# the fit's figures that the model bench prints as its own (review T1, T2)
+FIT_FIGURES = ("fit_cpu_s", "tau_data_ns", "tau_error_ns", "draw_trim_move_hot_mv", "draw_trim_move_span_mv")
+
 # CPU seconds of this process's parts (fit, harness, train, rows): rows() prints their sum
 CPU = {"fit": 0.0, "harness": 0.0, "train": 0.0, "rows": 0.0}
 _LOCK = threading.Lock()
@@ -153,7 +160,11 @@ def fit_corner(run_dir, corner, header, nets, points, draw):
         CPU["fit"] += float(figs["fit_cpu_s"])
     _say(f"# model fit ({points} points, draw {draw or 'none'}): {' '.join(cmd[1:])}")
     for line in proc.stdout.splitlines():
-        _say(line if line.startswith("#") else "# fit: " + line)
+        name = line.split(" = ")[0]
+        if points == "all" and name in FIT_FIGURES:
+            _say(line)
+        else:
+            _say(line if line.startswith("#") else "# fit: " + line)
     return out
 
 

@@ -54,8 +54,8 @@ the other points and the draw, one task each.
    t_clk,k is the delay from ck_k's 50% rising point to p_k's, t_clk,e from cke's to pe's,
    each the mean over the last 0.5 ns. The model places the error slicer's instant at phase
    0's plus eoff UI/64 plus (t_clk,e - t_clk,0).
-6. the mismatch draw (--draw NAME: komrix-lane; review L6, P1), at the own point only, applied
-   by the model at every point. A draw is a table (bench/draw.py): each transistor's offset
+6. the mismatch draw (--draw NAME: komrix-lane; review L6, P1, T2). A draw is a table
+   (bench/draw.py): each transistor's offset
    follows from the draw's name and its hierarchical name in the lane (xs3.n1, xbias.n32), and
    each deck here sets it by `alter` after reading the netlist. Each figure is the same deck's
    with the draw less its figure with no draw, so the model adds what the draw moves:
@@ -75,7 +75,24 @@ the other points and the draw, one task each.
      11% at ss_0v665_m40c in ac; at 8f0ee5e's cells this deck reads 2.2% at ss_0v665_m40c.)
    - clocks: step 5's deck with rx_clkbuf under the draw: t_clk,k less the own point's
      (draw_skew), and t_clk,e less the own point's (draw_skew_e).
+   The slicers' figures are measured again at the cross points (below): the thresholds at
+   (0, 40) and (1, 40) over +-6 mV in 4 trials (0.375 mV, as at the own point) about the own
+   point's under the draw, the LSB scaled by the supply, and the no-draw reference in the same
+   decks; the front end's and the clocks' draw figures stay the own point's. The script prints
+   each slicer's offset at the three temperatures and its trimmed offset's move (trimmed at
+   25 C and the corner's supply, the offset bench's condition) from 25 to 125 C and from -40
+   to 125 C.
    With no draw its records are zero offsets and skews and unit LSB factors.
+7. code filter (review T1): one deck of two rx_slicer, one with the instance parameters of
+   analog/rx_lane.sp's Xs0 line (a data slicer), one with Xs12's (the error slicer), clock
+   running at 4 GHz, inputs at vcm; the code steps from m = 16 to 48 (s = 0) 1 ns in, and
+   v(gp) - v(gn), the DAC's output, is read 2 ps before each rising clock edge for 12 ns. The
+   fit x_k = A + B exp(-t_k / tau) by least squares (tau on a log grid, A and B linear) gives
+   each slicer's tau; the evaluations' charge drawn from gp and gn is in it.
+Cross points: the corner's own point, the other two temperatures at the corner's supply, and
+the supply ends at the corner's temperature (--points all; the own point alone for --points
+own). Steps 6 and 7 are measured there, and the model takes a number f at (T, V) as
+f_T(T) + f_V(V) - f_V(V_own), each piecewise linear along its line of points.
 
 Cost: the script prints fit_cpu_s (ngspice CPU seconds, all runs) and the count of runs.
 It exits non-zero on a missing file, an ngspice error or abort (read from the log, since
@@ -669,6 +686,7 @@ DRAW_SPAN, DRAW_K = 48e-3, 7    # thresholds under the draw: +-48 mV (3 sigma of
                                 # of 16 mV) about the no-draw threshold, 0.375 mV resolution
 REF_SPAN, REF_K = 12e-3, 7      # the same with no draw, about the fit's own figures: 0.09 mV
 DRAW_CODE = 40                  # thresholds at (0, 40) and (1, 40), as the fit's step 4
+CROSS_SPAN, CROSS_K = 6e-3, 4   # at the cross points, about the own point's: 0.375 mV resolution
 
 
 def draw_sar(run, cells, name, tag, probes, lines, vdd, k, start, draw_on):
@@ -702,6 +720,69 @@ def draw_sar(run, cells, name, tag, probes, lines, vdd, k, start, draw_on):
     raise BenchError(f"draw {name}, {tag}: slicers {[p[0] for p in todo]} not bracketed after four widenings")
 
 
+def draw_slicers(run, base, nets, temp, vdd, tag, name, src_dir, lines_0, own_slc, own=None):
+    """The thirteen slicers under the draw at a point, against the same decks with no draw.
+    own: the own point's result, whose thresholds centre the narrow spans here (cross points)."""
+    hdr = header_at(run, base, temp, vdd)
+    cells = offset.Cells(hdr, nets, src_dir)
+    folder = run / f"draw_{tag}"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((run / ".spiceinit").read_text())
+    out = {}
+
+    # rx_bias's lines under the draw, and the slicers' operating point
+    lines_d = offset.bias_lines(folder, cells, name)
+    lines_0 = {k: lines_d[k] if k not in lines_0 else lines_0[k] for k in lines_d}
+    if own is None:
+        delta, nominal = offset.code_response(folder, cells, lines_0, vdd)
+    else:
+        delta, nominal = own["delta"], own["nominal"]
+    sl = range(13)
+    try:
+        op = offset.op_nodes(folder, cells, name, lines_d, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl],
+                             limit=offset.OP_LIMIT)
+    except offset.BenchError as e:
+        if "Timestep too small" not in str(e) and "operating point too slow" not in str(e):
+            raise
+        op = offset.op_nodes(folder, cells, name, lines_d, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], start=nominal)
+
+    # thresholds at (0, 40) and (1, 40), the no-draw reference first
+    scale = 1.0 if own is None else vdd / own["vdd"]
+    if own is None:
+        off0, lsb0 = own_slc[0], own_slc[1]
+        ref_c = {0: off0 + DRAW_CODE * lsb0, 1: off0 - DRAW_CODE * lsb0}
+        thr_c = {sgn: {i: ref_c[sgn] for i in sl} for sgn in (0, 1)}
+        span, k = DRAW_SPAN, DRAW_K
+    else:
+        ref_c = {sgn: own["ref"][sgn] * scale for sgn in (0, 1)}
+        thr_c = {sgn: {i: own["slc_off"][i] + (1 - 2 * sgn) * DRAW_CODE * own["slc_lsb"][i] * scale
+                       for i in sl} for sgn in (0, 1)}
+        span, k = CROSS_SPAN, CROSS_K
+    ref = draw_sar(folder, cells, name, f"{tag}_ref",
+                   [(0, 0, DRAW_CODE, ref_c[0], REF_SPAN), (1, 1, DRAW_CODE, ref_c[1], REF_SPAN)],
+                   lines_0, vdd, REF_K, (nominal, delta), draw_on=False)
+    r_off, r_lsb = (ref[0] + ref[1]) / 2, (ref[0] - ref[1]) / (2 * DRAW_CODE)
+    t = {}
+    for sgn in (0, 1):
+        t[sgn] = draw_sar(folder, cells, name, f"{tag}_s{sgn}", [(i, sgn, DRAW_CODE, thr_c[sgn][i], span) for i in sl],
+                          lines_d, vdd, k, (op, delta), draw_on=True)
+    d_off = [(t[0][i] + t[1][i]) / 2 for i in sl]
+    d_lsb = [(t[0][i] - t[1][i]) / (2 * DRAW_CODE) for i in sl]
+    if min(d_lsb) <= 0:
+        raise BenchError(f"draw {name}, {tag}: a slicer's LSB is not positive: {d_lsb}")
+    out.update({"slc_off": d_off, "slc_lsb": d_lsb, "off": [o - r_off for o in d_off],
+                "lsb": [x / r_lsb for x in d_lsb], "ref": ref, "delta": delta, "nominal": nominal,
+                "vdd": vdd, "temp": temp, "r_off": r_off, "r_lsb": r_lsb})
+    print(f"# draw {name}, {tag}: no-draw reference in the same decks: offset {r_off * 1e3:.3f} mV, LSB "
+          f"{r_lsb * 1e3:.4f} mV" + ("" if own else f" (the fit's step 4: {own_slc[0] * 1e3:.3f} mV, "
+                                                    f"{own_slc[1] * 1e3:.4f} mV)"))
+    print(f"# draw {name}, {tag}: rx_bias lines " + ", ".join(f"{k} {v:.4f} V" for k, v in lines_d.items()))
+    for i in sl:
+        print(f"# draw {name}, {tag}: slicer {i} (xs{i}), in a deck of its own: offset {d_off[i] * 1e3:.3f} mV, "
+              f"LSB {d_lsb[i] * 1e3:.4f} mV (x {out['lsb'][i]:.4f} of the no-draw LSB)")
+    return out
+
+
 def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
     """The draw's records at the corner's own point, each against the same measurement with no
     draw, so that the model adds only what the draw moves:
@@ -719,44 +800,8 @@ def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
       clocks   rx_clkbuf under the draw (step 5's deck): t_clk,k less the no-draw deck's."""
     temp, vdd = corner["temp"], corner["vdd"]
     hdr = header_at(run, base, temp, vdd)
-    cells = offset.Cells(hdr, nets, src_dir)
-    out = {}
-    # --- slicers: rx_bias's lines under the draw, the code response and the draw's operating point
-    lines_d = offset.bias_lines(run, cells, name)
     lines_0 = bias_lines(run, base, nets, temp, vdd, own_tag)
-    lines_0 = {k: lines_d[k] if k not in lines_0 else lines_0[k] for k in lines_d}
-    delta, nominal = offset.code_response(run, cells, lines_0, vdd)
-    sl = range(13)
-    try:
-        op = offset.op_nodes(run, cells, name, lines_d, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl],
-                             limit=offset.OP_LIMIT)
-    except offset.BenchError as e:
-        if "Timestep too small" not in str(e) and "operating point too slow" not in str(e):
-            raise
-        op = offset.op_nodes(run, cells, name, lines_d, vdd, [(i, 0, 0, 0.0, 0.0) for i in sl], start=nominal)
-    off0, lsb0 = own_slc[0], own_slc[1]
-    thr0 = {0: off0 + DRAW_CODE * lsb0, 1: off0 - DRAW_CODE * lsb0}
-    # the same decks with no draw: two slicers (0, 40) and (1, 40), the lines with no draw
-    ref = draw_sar(run, cells, name, "ref", [(0, 0, DRAW_CODE, thr0[0], REF_SPAN), (1, 1, DRAW_CODE, thr0[1], REF_SPAN)],
-                   lines_0, vdd, REF_K, (nominal, delta), draw_on=False)
-    r_off, r_lsb = (ref[0] + ref[1]) / 2, (ref[0] - ref[1]) / (2 * DRAW_CODE)
-    t = {}
-    for sgn in (0, 1):
-        t[sgn] = draw_sar(run, cells, name, f"s{sgn}", [(i, sgn, DRAW_CODE, thr0[sgn], DRAW_SPAN) for i in sl],
-                          lines_d, vdd, DRAW_K, (op, delta), draw_on=True)
-    d_off = [(t[0][i] + t[1][i]) / 2 for i in sl]
-    d_lsb = [(t[0][i] - t[1][i]) / (2 * DRAW_CODE) for i in sl]
-    if min(d_lsb) <= 0:
-        raise BenchError(f"draw {name}: a slicer's LSB is not positive: {d_lsb}")
-    out["slc_off"] = d_off
-    out["off"] = [o - r_off for o in d_off]
-    out["lsb"] = [x / r_lsb for x in d_lsb]
-    print(f"# draw {name}: no-draw reference in the same decks: offset {r_off * 1e3:.3f} mV, LSB "
-          f"{r_lsb * 1e3:.4f} mV (the fit's step 4: {off0 * 1e3:.3f} mV, {lsb0 * 1e3:.4f} mV)")
-    print(f"# draw {name}: rx_bias lines " + ", ".join(f"{k} {v:.4f} V" for k, v in lines_d.items()))
-    for i in sl:
-        print(f"# draw {name}: slicer {i} (xs{i}), in a deck of its own: offset {d_off[i] * 1e3:.3f} mV, "
-              f"LSB {d_lsb[i] * 1e3:.4f} mV (x {out['lsb'][i]:.4f} of the no-draw LSB)")
+    out = draw_slicers(run, base, nets, temp, vdd, own_tag, name, src_dir, lines_0, own_slc)
     # --- vop/von: the chain under the draw
     text_net = "\n".join(pathlib.Path(n).read_text() for n in nets)
     try:
@@ -819,8 +864,163 @@ def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
 
 
 # ----------------------------------------------------------------------------------------
+# 7. the slicers' code filter (review T1)
+# ----------------------------------------------------------------------------------------
+
+TAU_CODES = (16, 48)     # review T1's step: 32 LSB
+TAU_STEP = 1e-9          # the code's step starts here
+TAU_SPAN = 12e-9         # the DAC's output read this long after it
+TAU_READ = 2e-12         # before each rising clock edge
+TAU_GRID = np.geomspace(20e-12, 2e-6, 2000)
+
+
+def lane_slicer_params(src_dir=None):
+    """The instance parameters on analog/rx_lane.sp's Xs0 and Xs12 lines (name=value words after
+    the cell), as written: a data slicer's and the error slicer's."""
+    path = pathlib.Path(src_dir or ROOT / "analog") / "rx_lane.sp"
+    if not path.is_file():
+        path = ROOT / "analog" / "rx_lane.sp"
+    subs = draw.subckts(path.read_text())
+    if "rx_lane" not in subs:
+        raise BenchError(f"{path}: no subcircuit rx_lane")
+    out = {}
+    for card in subs["rx_lane"][1]:
+        w = card.split()
+        if w[0] in ("xs0", "xs12"):
+            if "rx_slicer" not in w:
+                raise BenchError(f"{path}: {w[0]} is not an rx_slicer")
+            out[w[0]] = " ".join(x for x in w[w.index("rx_slicer") + 1:] if "=" in x)
+    if set(out) != {"xs0", "xs12"}:
+        raise BenchError(f"{path}: no Xs0 or Xs12 line")
+    return out["xs0"], out["xs12"]
+
+
+def exp_fit(t, x):
+    """tau of x = A + B exp(-t / tau), least squares: A and B linear, tau on TAU_GRID and then
+    refined between the grid's neighbours of the best."""
+    def resid(tau):
+        m = np.c_[np.ones_like(t), np.exp(-t / tau)]
+        c, *_ = np.linalg.lstsq(m, x, rcond=None)
+        return float(np.sum((m @ c - x) ** 2)), c
+
+    k = int(np.argmin([resid(tau)[0] for tau in TAU_GRID]))
+    tau = float(TAU_GRID[k])
+    if 0 < k < len(TAU_GRID) - 1:
+        # golden section in log tau, 40 steps: 1e-8 of the bracket
+        a, b = np.log(TAU_GRID[k - 1]), np.log(TAU_GRID[k + 1])
+        g = (5 ** 0.5 - 1) / 2
+        for _ in range(40):
+            u, w = b - g * (b - a), a + g * (b - a)
+            if resid(np.exp(u))[0] < resid(np.exp(w))[0]:
+                b = w
+            else:
+                a = u
+        tau = float(np.exp((a + b) / 2))
+    r, c = resid(tau)
+    return tau, c, (r / len(t)) ** 0.5
+
+
+def fit_tau(run, base, nets, temp, vdd, tag, lines, params):
+    """tau of a data slicer's and the error slicer's code filter at a point (clock running)."""
+    hdr = header_at(run, base, temp, vdd)
+    lo, hi = TAU_CODES
+    deck = [f"* KOMRIX model fit: the slicers' code filter, {tag}",
+            includes(hdr, [n for n in nets if "rx_slicer" in n.name] if len(nets) > 1 else nets),
+            "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
+            f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})", "Vs s 0 0"]
+    for j, (a, b) in enumerate(zip(bits(lo, 7), bits(hi, 7))):
+        if a == b:
+            deck.append(f"Vm{j} m{j} 0 {a * vdd:.6g}")
+        else:
+            deck.append(f"Vm{j} m{j} 0 PWL(0 {a * vdd:.6g} {TAU_STEP:.4g} {a * vdd:.6g} "
+                        f"{TAU_STEP + EDGE:.4g} {b * vdd:.6g})")
+    for name, par in (("xd", params[0]), ("xe", params[1])):
+        deck += [f"{name} vcm vcm ck vr s " + " ".join(f"m{j}" for j in range(7))
+                 + f" q_{name} qb_{name} vdd 0 rx_slicer {par}".rstrip(),
+                 f"Cq_{name} q_{name} 0 1.5f", f"Cqb_{name} qb_{name} 0 1.5f"]
+    stop = TAU_STEP + EDGE + TAU_SPAN + TCK
+    # steps of 2 ps at most on a second attempt: at -40 C (tt) the first evaluation stopped
+    # Newton with the step left to ngspice (xd.tl, timestep too small at 118 ps)
+    for attempt, tran in enumerate((f"tran 5p {stop:.4g}", f"tran 2p {stop:.4g} 0 2p")):
+        text = "\n".join(deck + [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames",
+                                 "option numdgt=7", tran,
+                                 f"wrdata tau_{tag}.dat v(xd.gp)-v(xd.gn) v(xe.gp)-v(xe.gn)", ".endc", ".end", ""])
+        name = f"fit_tau_{tag}_{attempt}"
+        try:
+            ngspice(run, name, text)
+            break
+        except BenchError as e:
+            with LOCK:
+                RUNS["count"] += 1
+                RUNS["cpu"] += lane.CPU.get(name, 0.0)
+            if attempt == 1 or "Timestep too small" not in str(e):
+                raise
+            print(f"# code filter {tag}: the first attempt stopped ({e}); again with steps of 2 ps at most")
+    t, cols = read_table(run / f"tau_{tag}.dat", ["d", "e"])
+    edges = 100e-12 + TCK * np.arange(int(stop / TCK) + 1) - TAU_READ
+    pick = edges[(edges > TAU_STEP + EDGE) & (edges < TAU_STEP + EDGE + TAU_SPAN)]
+    out = []
+    for col, who in (("d", "data slicer"), ("e", "error slicer")):
+        x = np.interp(pick, t, cols[col])
+        out.append(code_tau(pick - pick[0], x, (hi - lo) * vdd / 240, f"code filter {tag}, {who}"))
+    return out
+
+
+def code_tau(t, x, step, what):
+    """tau of the DAC's output x(t) after a rising code step of about `step` volts; raises
+    unless x is a first-order response of that step within 2% of it, rms."""
+    if len(t) < 8 or len(t) != len(x) or not np.all(np.isfinite(x)):
+        raise BenchError(f"{what}: {len(x)} samples, not a settling record")
+    tau, (a, b), rms = exp_fit(t, x)
+    if not (TAU_GRID[1] < tau < TAU_GRID[-2]) or not 0.5 < -b / step < 2.0 or rms > 0.02 * step:
+        raise BenchError(f"{what}: no first-order fit (tau {tau * 1e9:.3f} ns, step {-b * 1e3:.2f} mV "
+                         f"against {step * 1e3:.2f}, residual {rms * 1e6:.1f} uV)")
+    print(f"# {what}: tau {tau * 1e9:.3f} ns (step {-b * 1e3:.2f} mV to {a * 1e3:.2f} mV, "
+          f"residual {rms * 1e6:.1f} uV rms, {len(t)} edges)")
+    return tau
+
+
+# ----------------------------------------------------------------------------------------
 # the fit file
 # ----------------------------------------------------------------------------------------
+
+def print_tau(taus, cross_t, cross_v, own_tv):
+    """The code filter's tau over the cross points, and how far it moves from the own point's."""
+    for j, who in ((0, "data slicer"), (1, "error slicer")):
+        t_row = " ".join(f"{taus[(t, own_tv[1])][j] * 1e9:.3f}" for t in cross_t)
+        v_row = " ".join(f"{taus[(own_tv[0], v)][j] * 1e9:.3f}" for v in cross_v)
+        move = max(abs(x[j] / taus[own_tv][j] - 1) for x in taus.values())
+        print(f"# code filter, {who}: tau {t_row} ns at {', '.join(f'{t:g}' for t in cross_t)} C; "
+              f"{v_row} ns at {', '.join(f'{v:g}' for v in cross_v)} V; at most {move * 100:.1f}% from the own point's")
+    print(f"tau_data_ns = {taus[own_tv][0] * 1e9:.3f}")
+    print(f"tau_error_ns = {taus[own_tv][1] * 1e9:.3f}")
+
+
+def print_drift(name, cdraw, cross_t, own_tv):
+    """Each slicer's offset under the draw at the three temperatures (the corner's supply), and
+    its trimmed offset's move: trimmed at 25 C to the code nearest its offset, as the offset
+    bench trims, then read at 125 C and at -40 C with the same code."""
+    keys = [(t, own_tv[1]) for t in cross_t]
+    if len(keys) < 3 or 25.0 not in cross_t:
+        return
+    warm = cdraw[(25.0, own_tv[1])]
+    hot_worst = span_worst = 0.0
+    print(f"# draw {name}: offsets at {', '.join(f'{t:g}' for t in cross_t)} C ({own_tv[1]:g} V), and the "
+          f"trimmed offset's move (trim code at 25 C)")
+    for i in range(13):
+        off25, lsb25 = warm["slc_off"][i], warm["slc_lsb"][i]
+        m = int(round(abs(off25) / lsb25))
+        sign = -1.0 if off25 > 0 else 1.0
+        trimmed = {t: cdraw[tv]["slc_off"][i] + sign * m * cdraw[tv]["slc_lsb"][i] for t, tv in zip(cross_t, keys)}
+        hot = trimmed[125.0] - trimmed[25.0]
+        span = trimmed[125.0] - trimmed[-40.0]
+        hot_worst, span_worst = max(hot_worst, abs(hot)), max(span_worst, abs(span))
+        print(f"# draw {name}: slicer {i:2d}: offset " + " ".join(f"{cdraw[tv]['slc_off'][i] * 1e3:8.3f}" for tv in keys)
+              + f" mV; trim code {'-' if sign < 0 else '+'}{m}, trimmed " + " ".join(f"{trimmed[t] * 1e3:7.3f}" for t in cross_t)
+              + f" mV; move 25 to 125 C {hot * 1e3:+.3f} mV, -40 to 125 C {span * 1e3:+.3f} mV")
+    print(f"draw_trim_move_hot_mv = {hot_worst * 1e3:.3f}")
+    print(f"draw_trim_move_span_mv = {span_worst * 1e3:.3f}")
+
 
 def source_commit():
     """The commit of the tree, and the fit's own sources that differ from it."""
@@ -882,15 +1082,40 @@ def main():
         o = fit_fe_own(run, base, nets, corner["temp"], corner["vdd"], own_tag)
         return o, fit_channel(run, base, corner, o["cin"])
 
+    params = lane_slicer_params(src_dir)
+    print(f"# code filter: instance parameters of Xs0 '{params[0]}', of Xs12 '{params[1]}' (analog/rx_lane.sp)")
+
     def own_blocks():
         ln = bias_lines(run, base, nets, corner["temp"], corner["vdd"], own_tag)
         sl = fit_slicer(run, base, nets, corner["temp"], corner["vdd"], own_tag, ln, window=True)
-        return ln, sl, fit_clock(run, base, nets, corner["temp"], corner["vdd"], own_tag, ln)
+        ck = fit_clock(run, base, nets, corner["temp"], corner["vdd"], own_tag, ln)
+        return ln, sl, ck, fit_tau(run, base, nets, corner["temp"], corner["vdd"], own_tag, ln, params)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as ex:
         f_fe, f_bl = ex.submit(own_fe), ex.submit(own_blocks)
         own, (pulses, starts) = f_fe.result()
-        own_lines, own_slc, own_clk = f_bl.result()
+        own_lines, own_slc, own_clk, own_tau = f_bl.result()
+
+    # the cross points: the temperatures at the corner's supply, the supplies at its temperature
+    if args.points == "own":
+        cross_t, cross_v = [corner["temp"]], [corner["vdd"]]
+    else:
+        cross_t = list(TEMPS)
+        cross_v = sorted({VDDS[0], VDDS[-1], corner["vdd"]})
+    cross = [(t, corner["vdd"]) for t in cross_t] + [(corner["temp"], v) for v in cross_v]
+    cross = [tv for j, tv in enumerate(cross) if tv not in cross[:j]
+             and (abs(tv[0] - corner["temp"]) > 1e-9 or abs(tv[1] - corner["vdd"]) > 1e-9)]
+
+    def cross_tau(tv):
+        t, v = tv
+        tag = tag_of(t, v) + "_x"
+        return fit_tau(run, base, nets, t, v, tag, bias_lines(run, base, nets, t, v, tag), params)
+
+    def cross_draw(tv, own_draw):
+        t, v = tv
+        tag = tag_of(t, v)
+        ln = bias_lines(run, base, nets, t, v, tag + "_d")
+        return draw_slicers(run, base, nets, t, v, tag, args.draw, src_dir, ln, own_slc, own=own_draw)
 
     def other_point(tv):
         t, v = tv
@@ -908,8 +1133,16 @@ def main():
         f_draw = (ex.submit(fit_draw, run, base, nets, corner, args.draw, own_slc, own_tag, src_dir, own_clk)
                   if args.draw else None)
         futs = {i: ex.submit(other_point, tv) for i, tv in enumerate(points) if i != own_c}
-        res = {i: f.result() for i, f in futs.items()}
+        f_tau = {tv: ex.submit(cross_tau, tv) for tv in cross}
         drw = f_draw.result() if f_draw else None
+        f_cd = {tv: ex.submit(cross_draw, tv, drw) for tv in cross} if drw else {}
+        res = {i: f.result() for i, f in futs.items()}
+        taus = {tv: f.result() for tv, f in f_tau.items()}
+        cdraw = {tv: f.result() for tv, f in f_cd.items()}
+    own_tv = (corner["temp"], corner["vdd"])
+    taus[own_tv] = own_tau
+    if drw:
+        cdraw[own_tv] = drw
     fe, slc, clk = [], [], []
     ratio = drw["fe_ratio"] if drw else None
     for i in range(len(points)):
@@ -940,6 +1173,9 @@ def main():
     print(f"# the composite pulse against the frequency-domain product (7 dB, boost 0, 8, 15): "
           f"largest difference {worst * 100:.2f}% of the peak")
     print(f"fit_pulse_error_pct = {worst * 100:.3f}")
+    print_tau(taus, cross_t, cross_v, own_tv)
+    if drw:
+        print_drift(args.draw, cdraw, cross_t, own_tv)
     out = [f"# written by: python3 model/fit.py {' '.join(sys.argv[1:])} at commit {source_commit()}",
            "# KOMRIX model fit file, written by model/fit.py; read by model/rx_lane_model.sv.",
            f"# corner {corner['name']} (process {corner['process']}), {RUNS['count']} ngspice runs.",
@@ -1013,6 +1249,23 @@ def main():
         rec(out, "draw_skew_e", [drw["skew_e"]])
         rec(out, "draw_vos", [drw["vos"]])
         rec(out, "draw_slc_off", drw["slc_off"])
+    own_t, own_v = own_tv
+    out.append("# cross points (bench: fit steps 6 and 7): the temperatures at the corner's supply and the")
+    out.append("# supplies at its temperature; the model takes f(T, V) = f_T(T) + f_V(V) - f_V(V_own)")
+    rec(out, "cross_temps", cross_t)
+    rec(out, "cross_vdds", cross_v)
+    out.append("# code filter (bench: fit step 7): tau of a data slicer (Xs0's parameters) and of the error")
+    out.append("# slicer (Xs12's), at the cross temperatures (_t) and supplies (_v)")
+    for j, who in ((0, "data"), (1, "error")):
+        rec(out, f"tau_{who}_t", [taus[(t, own_v)][j] for t in cross_t])
+        rec(out, f"tau_{who}_v", [taus[(own_t, v)][j] for v in cross_v])
+    out.append("# the draw at the cross points (bench: fit step 6): draw_off_t<j>, draw_lsb_t<j> at temperature j,")
+    out.append("# draw_off_v<j>, draw_lsb_v<j> at supply j, as draw_off and draw_lsb" +
+               (f" ({args.draw})" if drw else " (no draw: zero offsets, unit factors)"))
+    for axis, keys in (("t", [(t, own_v) for t in cross_t]), ("v", [(own_t, v) for v in cross_v])):
+        for j, tv in enumerate(keys):
+            rec(out, f"draw_off_{axis}{j}", cdraw[tv]["off"] if drw else [0.0] * 13)
+            rec(out, f"draw_lsb_{axis}{j}", cdraw[tv]["lsb"] if drw else [1.0] * 13)
     rec(out, "end", [0])
     pathlib.Path(args.output).write_text("\n".join(out) + "\n")
     cpu = RUNS["cpu"] + offset.CPU["s"]

@@ -11,7 +11,8 @@
 //   y = Y_sat(g) tanh(y_lin / Y_sat(g)), taken through the slicer's window (a Gaussian of the
 //       measured sigma, three Gauss-Hermite points) at t = phase UI/64 + edge/2 + t_clk,k +
 //       t_ap (+ RJ; SJ moves the data), plus v_n; slicer i decides
-//       y > (-1)^s m LSB draw_lsb_i + V_os + draw_off_i.
+//       y > th_i, th_i the target (-1)^s m LSB_i(T,V) + V_os,i(T,V) through a first-order filter
+//       of the slicer's fitted code time constant (tau_data for slicers 0..11, tau_error for 12).
 //   The demux's timing: a frame is two 4 GHz cycles from a p0 edge on which clk2g rises; its
 //   26 bits reach d at clk2g's next falling edge. clk2g stops while en = 0; zero = 1 makes y 0.
 //   The error slicer (slicer 12) has its own clock: phase 0's, delayed by eoff (the pin
@@ -20,10 +21,12 @@
 //   phase 0's instant (RJ included: the bench clock's jitter is common to both), with
 //   skew_e its buffer's skew under the draw (record draw_skew_e; phase 0's when the fit file
 //   has none: a buffer like phase 0's, t_clk,0 its insertion delay).
-//   The mismatch draw (model/fit.py --draw, step 6; review L6, P1): per-slicer offsets
-//   draw_off_i and LSB factors draw_lsb_i and per-phase clock skews draw_skew_k (added to
-//   t_clk,k), each measured at the corner's own point against the same decks with no draw and
-//   applied at every point; a fit with no draw gives zero offsets and skews and unit factors.
+//   The mismatch draw (model/fit.py --draw, step 6; review L6, P1, T2): per-slicer offsets
+//   and LSB factors at the cross points (the fit's three temperatures at the corner's supply,
+//   its supplies at the corner's temperature), taken at (T, V) as f_T(T) + f_V(V) - f_V(V_own),
+//   so V_os,i = V_os + draw_off_i(T,V) and LSB_i = LSB draw_lsb_i(T,V); per-phase clock skews
+//   draw_skew_k (added to t_clk,k) at the own point; a fit with no draw gives zero offsets and
+//   skews and unit factors. The code filter's tau is taken over the cross points alike.
 //   The fit's vop/von offset draw_vos is read but not applied: the slicers' inputs are
 //   AC-coupled in the lane (250 fF, 2 Mohm, 0.5 us), so a dc offset at vop/von never reaches
 //   them; only the slicers' own offsets do.
@@ -118,6 +121,12 @@ module rx_lane_model (
   /* verilator lint_off UNUSEDSIGNAL */
   real draw_slc_off[13];           // each slicer's offset under the draw, own deck (the benches)
   /* verilator lint_on UNUSEDSIGNAL */
+  real cross_temps[3], cross_vdds[3];   // the cross points (fit steps 6 and 7)
+  int  n_ct, n_cv;
+  real tau_data_t[3], tau_data_v[3];    // code filter, data slicers, s
+  real tau_error_t[3], tau_error_v[3];  // code filter, error slicer, s
+  real draw_off_t[3][13], draw_off_v[3][13], draw_lsb_t[3][13], draw_lsb_v[3][13];
+  int  got_cross;                  // cross records read, one bit each
 
   // ---- conditions (plusargs)
   string fit_path, seed_name, pattern;
@@ -147,6 +156,8 @@ module rx_lane_model (
   real ys_now;                     // Y_sat at the current codes and conditions
   real inv_ys;                     // 1 / ys_now
   real off_now, lsb_now, tap_now, sig_now, tclk_now[4], tclk_e_now;
+  real vos_now[13], lsb_i_now[13]; // each slicer's V_os,i and LSB_i at the conditions now
+  real tau_now[2];                 // code filter tau: data slicers, error slicer
   int  b_done, g_done;             // codes the pulse was built for (-1: none)
   int  qb_done[NPTS], pg_done[NPTS];   // the boost of qc[c], the gain of pc[c] (-1: none)
   real t_done, v_done;             // conditions the pulse was built for
@@ -257,6 +268,9 @@ module rx_lane_model (
     has_te = 1'b0;
     n_t = 0;
     n_v = 0;
+    n_ct = 0;
+    n_cv = 0;
+    got_cross = 0;
     fd = $fopen(fit_path, "r");
     if (fd == 0) fit_fail("cannot be opened");
     while (!$feof(fd) && got_end == 0) begin
@@ -331,6 +345,31 @@ module rx_lane_model (
         has_te = 1'b1;
       end
       else if (key == "draw_slc_off") for (int i = 0; i < 13; i++) draw_slc_off[i] = buf_v[i];
+      else if (key == "cross_temps" || key == "cross_vdds") begin
+        if (n > 3) fit_fail({"more than 3 values in ", key});
+        for (int i = 0; i < n; i++) begin
+          if (key == "cross_temps") cross_temps[i] = buf_v[i];
+          else cross_vdds[i] = buf_v[i];
+        end
+        if (key == "cross_temps") begin
+          n_ct = n;
+          got_cross |= 1;
+        end else begin
+          n_cv = n;
+          got_cross |= 2;
+        end
+      end
+      else if (key == "tau_data_t" || key == "tau_data_v" || key == "tau_error_t" || key == "tau_error_v") begin
+        if (n > 3) fit_fail({"more than 3 values in ", key});
+        for (int i = 0; i < n; i++) begin
+          if (!(buf_v[i] > 0.0)) fit_fail({"a code filter's tau is not positive in ", key});
+          if (key == "tau_data_t") tau_data_t[i] = buf_v[i];
+          else if (key == "tau_data_v") tau_data_v[i] = buf_v[i];
+          else if (key == "tau_error_t") tau_error_t[i] = buf_v[i];
+          else tau_error_v[i] = buf_v[i];
+        end
+        got_cross |= (key == "tau_data_t") ? 4 : (key == "tau_data_v") ? 8 : (key == "tau_error_t") ? 16 : 32;
+      end
       else if (key == "end") got_end = 1;
       else begin
         c = -1;
@@ -350,6 +389,17 @@ module rx_lane_model (
           c = digits_at(key, 6);
           if (c < 0 || c >= NPTS || n != 16) fit_fail({"bad record ", key});
           for (int i = 0; i < 16; i++) ysat[c][i] = buf_v[i];
+        end else if (key.len() == 11 && (key.substr(0, 7) == "draw_off" || key.substr(0, 7) == "draw_lsb")
+                     && key.getc(8) == "_" && (key.getc(9) == "t" || key.getc(9) == "v")) begin
+          c = digits_at(key, 10);
+          if (c < 0 || c > 2 || n != 13) fit_fail({"bad record ", key});
+          for (int i = 0; i < 13; i++) begin
+            if (key.substr(5, 7) == "off" && key.getc(9) == "t") draw_off_t[c][i] = buf_v[i];
+            else if (key.substr(5, 7) == "off") draw_off_v[c][i] = buf_v[i];
+            else if (key.getc(9) == "t") draw_lsb_t[c][i] = buf_v[i];
+            else draw_lsb_v[c][i] = buf_v[i];
+          end
+          got_cross |= 1 << (6 + 3 * ((key.substr(5, 7) == "off" ? 0 : 2) + (key.getc(9) == "t" ? 0 : 1)) + c);
         end else if (key.substr(0, 4) == "clk_t") begin
           b = digits_at(key, 5);
           if (b < 0 || b > 3) fit_fail({"bad record ", key});
@@ -365,6 +415,14 @@ module rx_lane_model (
     if (fe_xmax <= 0.0) fit_fail("no fe_xmax record (the compression fit's input span)");
     if (!has_skew_e) draw_skew_e = draw_skew[0];
     if (!has_te) fit_fail("no clk_te record (the error slicer's clock buffer, fit step 5)");
+    if ((got_cross & 3) != 3) fit_fail("no cross_temps or cross_vdds record (fit steps 6 and 7)");
+    if ((got_cross & 60) != 60) fit_fail("no tau_data_t, tau_data_v, tau_error_t or tau_error_v record (fit step 7)");
+    for (int g = 0; g < 4; g++)
+      for (int c = 0; c < (((g & 1) == 0) ? n_ct : n_cv); c++)
+        if (((got_cross >> (6 + 3 * g + c)) & 1) == 0)
+          fit_fail($sformatf("no draw_%s_%s%0d record (fit step 6 at the cross points)",
+                             (g < 2) ? "off" : "lsb", ((g & 1) == 0) ? "t" : "v", c));
+    if (!has_own) fit_fail("no own_point record (the cross points' centre)");
   endtask
 
   // ------------------------------------------------------------------------------------
@@ -405,6 +463,64 @@ module rx_lane_model (
     if (n_t > 1) w[(it + 1) * n_v + iv] += ft * (1.0 - fv);
     if (n_t > 1 && n_v > 1) w[(it + 1) * n_v + iv + 1] += ft * fv;
   endfunction
+
+  // weights along one line of cross points: piecewise linear in x, the span asserted
+  function automatic void line_weights(input real x, input real pts[3], input int n, input string what,
+                                       output real w[3]);
+    int i;
+    real f;
+    real tol = 1.0e-6;
+    for (int k = 0; k < 3; k++) w[k] = 0.0;
+    // assertion: the conditions inside the cross points' span
+    if (x < pts[0] - tol || x > pts[n - 1] + tol)
+      $fatal(1, "rx_lane_model: %s %f outside the cross points' span %f..%f", what, x, pts[0], pts[n - 1]);
+    if (n == 1) begin
+      w[0] = 1.0;
+      return;
+    end
+    i = (n > 2 && x > pts[1]) ? 1 : 0;
+    f = (x - pts[i]) / (pts[i + 1] - pts[i]);
+    if (f < 0.0) f = 0.0;
+    if (f > 1.0) f = 1.0;
+    w[i] = 1.0 - f;
+    w[i + 1] = f;
+  endfunction
+
+  // f(T, V) = f_T(T) + f_V(V) - f_V(V_own), from the weights along both lines
+  function automatic real cross_value(input real wt[3], input real wv[3], input real wo[3],
+                                      input real ft[3], input real fv[3]);
+    real acc = 0.0;
+    for (int k = 0; k < 3; k++) acc += wt[k] * ft[k] + (wv[k] - wo[k]) * fv[k];
+    return acc;
+  endfunction
+
+  // every slicer's V_os,i(T,V), LSB_i(T,V) and code filter tau at (T, V)
+  task automatic update_slicers(input real t, input real v);
+    real wt[3], wv[3], wo[3], ft[3], fv[3];
+    line_weights(t, cross_temps, n_ct, "temperature", wt);
+    line_weights(v, cross_vdds, n_cv, "supply", wv);
+    line_weights(own_v, cross_vdds, n_cv, "the own supply", wo);
+    for (int i = 0; i < 13; i++) begin
+      for (int k = 0; k < 3; k++) begin
+        ft[k] = draw_off_t[k][i];
+        fv[k] = draw_off_v[k][i];
+      end
+      // V_os,i(T,V) = V_os(T,V) + draw_off_i(T,V)
+      vos_now[i] = off_now + cross_value(wt, wv, wo, ft, fv);
+      for (int k = 0; k < 3; k++) begin
+        ft[k] = draw_lsb_t[k][i];
+        fv[k] = draw_lsb_v[k][i];
+      end
+      // LSB_i(T,V) = LSB(T,V) draw_lsb_i(T,V)
+      lsb_i_now[i] = lsb_now * cross_value(wt, wv, wo, ft, fv);
+    end
+    tau_now[0] = cross_value(wt, wv, wo, tau_data_t, tau_data_v);
+    tau_now[1] = cross_value(wt, wv, wo, tau_error_t, tau_error_v);
+    if (!(tau_now[0] > 0.0) || !(tau_now[1] > 0.0))
+      $fatal(1, "rx_lane_model: a code filter's tau is not positive at %f C, %f V", t, v);
+    step_dt[0] = -1.0;
+    step_dt[1] = -1.0;
+  endtask
 
   // ------------------------------------------------------------------------------------
   // the pulse: p = channel(loss) * CTLE(b) * VGA(g), each keeping its delay
@@ -499,6 +615,7 @@ module rx_lane_model (
       tclk_e_now += w[c] * clk_te[c];
     end
     inv_ys = 1.0 / ys_now;
+    update_slicers(t, v);
     pk = 0.0;
     for (int i = 0; i < NP; i++) begin
       real acc = 0.0;
@@ -723,7 +840,6 @@ module rx_lane_model (
     end
   endtask
 
-  real thr_now[13];
   /* verilator lint_off UNUSEDSIGNAL */
   real chain_x_max;   // the worst-case |x| at the chain's input (bench)
   /* verilator lint_on UNUSEDSIGNAL */
@@ -733,20 +849,96 @@ module rx_lane_model (
 
   real t_last_e;   // the error slicer's last instant (assertion: in order)
 
+  // ------------------------------------------------------------------------------------
+  // the thresholds: each slicer's code through its DAC's first-order filter (review T1)
+  // ------------------------------------------------------------------------------------
+  // target_i = (-1)^s_i m_i LSB_i(T,V) + V_os,i(T,V); th_i follows it with tau_i, and the
+  // filter is advanced exactly to each of the slicer's instants:
+  //   th_i(t) = target_i + (th_i(t_f) - target_i) exp(-(t - t_f) / tau_i)
+  real th_f[13];                 // th_i at t_f[i]
+  real t_f[13];
+  real target[13];
+  logic [7:0] code_last[13];     // {s, m} as last seen, and when it changed
+  real code_t[13];
+  logic [7:0] code_used[13];     // {s, m} that target[i] was formed from
+  bit  th_ready;
+  real step_dt[2], step_a[2];    // the last interval and its coefficient, per tau
+
+  always @(s_i or m_i) begin
+    for (int i = 0; i < 13; i++)
+      if ({s_i[i], m_i[7 * i +: 7]} != code_last[i]) begin
+        code_last[i] = {s_i[i], m_i[7 * i +: 7]};
+        code_t[i] = $realtime * PS;
+      end
+  end
+
+  // exp(-dt / tau) for slicer class c (0 data, 1 error); the interval repeats from one cycle
+  // to the next, so its coefficient is kept
+  function automatic real decay(input int c, input real dt_s);
+    if (dt_s != step_dt[c]) begin
+      step_dt[c] = dt_s;
+      step_a[c] = $exp(-dt_s / tau_now[c]);
+    end
+    return step_a[c];
+  endfunction
+
+  // a new target from time tc on: the filter is advanced to tc first, or, when it already
+  // stands past tc (a frame's instants run ahead of the simulator by up to a frame), the
+  // change's share since tc is added, which is exact for a first-order filter
+  task automatic retarget(input int i, input real value, input real tc);
+    int c = (i == 12) ? 1 : 0;
+    if (tc >= t_f[i]) begin
+      th_f[i] = target[i] + (th_f[i] - target[i]) * $exp(-(tc - t_f[i]) / tau_now[c]);
+      t_f[i] = tc;
+    end else begin
+      th_f[i] += (value - target[i]) * (1.0 - $exp(-(t_f[i] - tc) / tau_now[c]));
+    end
+    target[i] = value;
+  endtask
+
+  // th_i at instant t (t not before the last)
+  function automatic real threshold_at(input int i, input real t);
+    int c = (i == 12) ? 1 : 0;
+    real d = th_f[i] - target[i];
+    if (t > t_f[i]) begin
+      if (d > 1.0e-12 || d < -1.0e-12) th_f[i] = target[i] + d * decay(c, t - t_f[i]);
+      else th_f[i] = target[i];
+      t_f[i] = t;
+    end
+    return th_f[i];
+  endfunction
+
   task automatic decide_frame(input real base, output logic [25:0] word, output longint first);
-    real tk, y, te, ye;
+    real tk, tk_grid, y, te, ye, now, value;
     int m;
+    logic [7:0] code;
     // assertion: codes in range (every code a known value: boost and gain index the fit's
     // 16 codes, m[6:0] the slicers' 0..127, phase and eoff 0..255)
     if ($isunknown({b_i, g_i, zero_i, s_i, m_i, phase_i, eoff_i}))
       $fatal(1, "rx_lane_model: a code to the lane is unknown at %t", $realtime);
+    now = $realtime * PS;
     for (int i = 0; i < 13; i++) begin
       m = int'(m_i[7 * i +: 7]);
-      // threshold_i = (-1)^s_i m_i LSB_i(T,V) + V_os,i(T,V)
-      thr_now[i] = (s_i[i] ? -1.0 : 1.0) * real'(m) * lsb_now * draw_lsb[i] + off_now + draw_off[i];
+      code = {s_i[i], m_i[7 * i +: 7]};
+      // target_i = (-1)^s_i m_i LSB_i(T,V) + V_os,i(T,V)
+      value = (s_i[i] ? -1.0 : 1.0) * real'(m) * lsb_i_now[i] + vos_now[i];
+      // a condition of the logic bench: one slicer's offset moved by +extra_offset_mv
+      if (i == extra_slicer) value += extra_off;
+      if (!th_ready) begin
+        // the codes at time zero have settled
+        th_f[i] = value;
+        t_f[i] = now;
+        target[i] = value;
+        code_used[i] = code;
+        code_last[i] = code;
+        code_t[i] = now;
+      end else if (value != target[i]) begin
+        // a code change dates from its own instant, a move of the conditions from now
+        retarget(i, value, (code != code_used[i] && code == code_last[i]) ? code_t[i] : now);
+        code_used[i] = code;
+      end
     end
-    // a condition of the logic bench: one slicer's offset moved by +extra_offset_mv
-    thr_now[extra_slicer] += extra_off;
+    th_ready = 1'b1;
     for (int c = 0; c < 2; c++) begin
       for (int k = 0; k < 4; k++) begin
         // t = code UI/64 + edge/2 + t_clk,k(T,V) + skew_k + t_ap(T,V) + RJ   (review R5)
@@ -757,6 +949,7 @@ module rx_lane_model (
           first = cursor_of(tk, peak_t);
           inst_u = (t_data(tk) - p_t0 - peak_t) * inv_uitx;
         end
+        tk_grid = tk;
         if (rj_ui > 0.0) tk += rj_ui * ui * gauss();
         // assertion: sampling instants in order
         if (tk <= t_last)
@@ -771,7 +964,8 @@ module rx_lane_model (
         if (noise_v > 0.0) y += noise_v * gauss();
         // q_i = 1 when the input is above slicer i's threshold: the phase's three data
         // slicers, and on phase 0 the error slicer
-        for (int r = 0; r < 3; r++) word[2 * (3 * k + r) + c] = (y > thr_now[3 * k + r]);
+        // (each threshold at the instant before RJ: the filter runs on the clock's grid)
+        for (int r = 0; r < 3; r++) word[2 * (3 * k + r) + c] = (y > threshold_at(3 * k + r, tk_grid));
         // the error slicer: phase 0's instant plus eoff UI/64 and its own skew's difference
         //   t_e = t_0 + eoff UI/64 + skew_e - skew_0,  y_e = y_w(t_e) + v_e
         if (k == 0) begin
@@ -788,7 +982,7 @@ module rx_lane_model (
             else ye = y_window(te);
             if (noise_v > 0.0) ye += noise_v * gauss();
           end
-          word[2 * 12 + c] = (ye > thr_now[12]);
+          word[2 * 12 + c] = (ye > threshold_at(12, tk_grid + te - tk));
         end
       end
     end
@@ -955,6 +1149,9 @@ module rx_lane_model (
     phase_last = 0;
     t_last = -1.0;
     t_last_e = -1.0;
+    th_ready = 1'b0;
+    step_dt[0] = -1.0;
+    step_dt[1] = -1.0;
     frames = 0;
     word_first = 0;
     ready = 1'b1;

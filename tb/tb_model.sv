@@ -125,13 +125,13 @@ module tb_model;
   endtask
 
 `ifndef TB_MODEL_RX_LOGIC
-  // slicer i's code for threshold thr: m = round(|thr - V_os,i| / LSB_i), with the fitted
-  // offset and LSB at time zero and the draw's share of slicer i (its offset and LSB factor)
+  // slicer i's code for threshold thr: m = round(|thr - V_os,i| / LSB_i), with slicer i's
+  // fitted offset and LSB at time zero, the draw's share included
   function automatic logic [7:0] slicer_code(input real thr, input logic [3:0] i);
     int mm;
     real dv, lsb;
-    dv = thr - u_lane.off_now - u_lane.draw_off[i];
-    lsb = u_lane.lsb_now * u_lane.draw_lsb[i];
+    dv = thr - u_lane.vos_now[i];
+    lsb = u_lane.lsb_i_now[i];
     mm = int'($floor(((dv < 0.0) ? -dv : dv) / lsb + 0.5));
     if (mm > 127) $fatal(1, "tb_model: threshold %f V needs code %0d > 127", thr, mm);
     return {(dv < 0.0) ? 1'b1 : 1'b0, 7'(mm)};
