@@ -1121,3 +1121,33 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
   trim fault was not caught. Fix (de84b94): a reset case that fails before its reset is a failed
   case with nothing to replay (`python3 bench/logic.py`: failures 2, trim_fail_clean 1; with the
   trim fault's patch on a copy: trim_fail_clean 0).
+
+## The model with the slicers' code filter and drift (model/fit.py, model/rx_lane_model.sv)
+
+Runs: `signoff sim signoff/komrix.toml model --corner tt_0v70_25c` at 02b4cf2 unless named;
+side runs by `python3 bench/model_run.py --fit FIT --dir DIR --vdd 0.7` on copies of that run's
+fit file with the tau records edited, which are not the lane as drawn.
+
+- **The code filter's deck stopped at -40 C** (tt, its first evaluation: Timestep too small at
+  118 ps, node xd.tl) with the step left to ngspice, and the trapezoidal rule stopped there too.
+  Fix: a second attempt with steps of 2 ps at most, which runs through (22 against 11 CPU s).
+  A third setting, a 5 ps step ceiling, ran to the end with no step in v(gp) - v(gn) and no
+  message; the fit now fails a record whose step is not within a factor of 2 of the code's.
+- **Every training on the model fails once the thresholds carry their DAC's 36.5 ns filter**
+  (both slicers plain rx_slicer on rx_lane.sp): all fifteen row runs end in Settle (status 86),
+  Boost (83) or a time-out (06), and the logic bench on the regenerated nominal fit fails 17 of
+  18 cases (trim_fail_clean passes). Cause: rx_levels moves the error slicer between levels
+  every 16 words (32 ns) with 2 guard words, so its votes are taken against a threshold that
+  has covered under 60% of its step (review T1). The model now shows what the review measured.
+  Fix: outside this block (the error slicer's own faster DAC, branch slicer-settle, whose
+  Xs12 parameters the fit takes from rx_lane.sp). Side run with tau_error set to 1 ns, the
+  data slicers' 36.5 ns kept: every row trains again (loss 629,687 / 0 / 0 / 0 / 23,791 / 0 /
+  0; drift 108 errors, 4 steps).
+- **drift_code_steps reads 4 at tt with the draw's offsets drifting** (side run with both taus
+  at 1 ps, which reproduces the CI's loss and jitter figures of ab5a535 exactly: 287,317 / 0 /
+  44,963 / 0 / 0 / 0 / 0 and 107,190 / 246,914 / 135,310 / 128,088 / 0 / 0 / 0). Drift errors
+  0; slicers 8 and 11 move 3 and 4 steps (22 to 19, 23 to 19). Cause: their trimmed offsets
+  move +7.0 and +6.0 mV from -40 to 125 C under komrix-lane, and the supply step adds its
+  share; background tracking follows the levels through the error slicer and never re-trims a
+  data slicer (review T2). Not fixed here: the slicer's drift (branch slicer-drift) or a
+  background offset loop in the logic.
