@@ -957,6 +957,8 @@ def fit_tau(run, base, nets, temp, vdd, tag, lines, params):
                 raise
             print(f"# code filter {tag}: the first attempt stopped ({e}); again with steps of 2 ps at most")
     t, cols = read_table(run / f"tau_{tag}.dat", ["d", "e"])
+    if t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"code filter {tag}: the transient ended at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
     edges = 100e-12 + TCK * np.arange(int(stop / TCK) + 1) - TAU_READ
     pick = edges[(edges > TAU_STEP + EDGE) & (edges < TAU_STEP + EDGE + TAU_SPAN)]
     out = []

@@ -1131,8 +1131,9 @@ fit file with the tau records edited, which are not the lane as drawn.
 - **The code filter's deck stopped at -40 C** (tt, its first evaluation: Timestep too small at
   118 ps, node xd.tl) with the step left to ngspice, and the trapezoidal rule stopped there too.
   Fix: a second attempt with steps of 2 ps at most, which runs through (22 against 11 CPU s).
-  A third setting, a 5 ps step ceiling, ran to the end with no step in v(gp) - v(gn) and no
-  message; the fit now fails a record whose step is not within a factor of 2 of the code's.
+  A third setting, a 5 ps step ceiling, stopped at the same instant with no message in its log
+  and exit 0. The fit now fails a record that ends before its stop time, or whose step is not
+  within a factor of 2 of the code's.
 - **Every training on the model fails once the thresholds carry their DAC's 36.5 ns filter**
   (both slicers plain rx_slicer on rx_lane.sp): all fifteen row runs end in Settle (status 86),
   Boost (83) or a time-out (06), and the logic bench on the regenerated nominal fit fails 17 of
