@@ -83,12 +83,13 @@ the other points and the draw, one task each.
    25 C and the corner's supply, the offset bench's condition) from 25 to 125 C and from -40
    to 125 C.
    With no draw its records are zero offsets and skews and unit LSB factors.
-7. code filter (review T1): one deck of two rx_slicer, one with the instance parameters of
-   analog/rx_lane.sp's Xs0 line (a data slicer), one with Xs12's (the error slicer), clock
-   running at 4 GHz, inputs at vcm; the code steps from m = 16 to 48 (s = 0) 1 ns in, and
-   v(gp) - v(gn), the DAC's output, is read 2 ps before each rising clock edge for 12 ns. The
-   fit x_k = A + B exp(-t_k / tau) by least squares (tau on a log grid, A and B linear) gives
-   each slicer's tau; the evaluations' charge drawn from gp and gn is in it.
+7. code filter (review T1): a deck of one rx_slicer with the instance parameters of
+   analog/rx_lane.sp's Xs0 line (a data slicer) and one with Xs12's (the error slicer; one
+   deck serves both while the two lines carry the same), clock running at 4 GHz, inputs at
+   vcm; the code steps from m = 16 to 48 (s = 0) 1 ns in, and v(gp) - v(gn), the DAC's output,
+   is read 2 ps before each rising clock edge for 12 ns. The fit x_k = A + B exp(-t_k / tau)
+   by least squares (tau on a log grid and refined, A and B linear) gives each slicer's tau;
+   the evaluations' charge drawn from gp and gn is in it.
 Cross points: the corner's own point, the other two temperatures at the corner's supply, and
 the supply ends at the corner's temperature (--points all; the own point alone for --points
 own). Steps 6 and 7 are measured there, and the model takes a number f at (T, V) as
@@ -921,10 +922,21 @@ def exp_fit(t, x):
 
 
 def fit_tau(run, base, nets, temp, vdd, tag, lines, params):
-    """tau of a data slicer's and the error slicer's code filter at a point (clock running)."""
+    """tau of a data slicer's and the error slicer's code filter at a point (clock running):
+    a deck of one rx_slicer each, one deck for both while their parameters are the same."""
+    out = {}
+    for par in dict.fromkeys(params):
+        who = "data and error slicer" if params[0] == params[1] else \
+            ("data slicer" if par == params[0] else "error slicer")
+        sub = tag if params[0] == params[1] else f"{tag}_{'d' if par == params[0] else 'e'}"
+        out[par] = tau_deck(run, base, nets, temp, vdd, sub, lines, par, who)
+    return [out[params[0]], out[params[1]]]
+
+
+def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who):
     hdr = header_at(run, base, temp, vdd)
     lo, hi = TAU_CODES
-    deck = [f"* KOMRIX model fit: the slicers' code filter, {tag}",
+    deck = [f"* KOMRIX model fit: a slicer's code filter, {tag}",
             includes(hdr, [n for n in nets if "rx_slicer" in n.name] if len(nets) > 1 else nets),
             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
             f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})", "Vs s 0 0"]
@@ -934,17 +946,15 @@ def fit_tau(run, base, nets, temp, vdd, tag, lines, params):
         else:
             deck.append(f"Vm{j} m{j} 0 PWL(0 {a * vdd:.6g} {TAU_STEP:.4g} {a * vdd:.6g} "
                         f"{TAU_STEP + EDGE:.4g} {b * vdd:.6g})")
-    for name, par in (("xd", params[0]), ("xe", params[1])):
-        deck += [f"{name} vcm vcm ck vr s " + " ".join(f"m{j}" for j in range(7))
-                 + f" q_{name} qb_{name} vdd 0 rx_slicer {par}".rstrip(),
-                 f"Cq_{name} q_{name} 0 1.5f", f"Cqb_{name} qb_{name} 0 1.5f"]
-    stop = TAU_STEP + EDGE + TAU_SPAN + TCK
+    deck += [f"Xs vcm vcm ck vr s {' '.join(f'm{j}' for j in range(7))} q qb vdd 0 rx_slicer {par}".rstrip(),
+             "Cq q 0 1.5f", "Cqb qb 0 1.5f"]
+    stop = float(f"{TAU_STEP + EDGE + TAU_SPAN + TCK:.6g}")
     # steps of 2 ps at most on a second attempt: at -40 C (tt) the first evaluation stopped
-    # Newton with the step left to ngspice (xd.tl, timestep too small at 118 ps)
-    for attempt, tran in enumerate((f"tran 5p {stop:.4g}", f"tran 2p {stop:.4g} 0 2p")):
+    # Newton with the step left to ngspice (xs.tl, timestep too small at 118 ps)
+    for attempt, tran in enumerate((f"tran 5p {stop:.6g}", f"tran 2p {stop:.6g} 0 2p")):
         text = "\n".join(deck + [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames",
-                                 "option numdgt=7", tran,
-                                 f"wrdata tau_{tag}.dat v(xd.gp)-v(xd.gn) v(xe.gp)-v(xe.gn)", ".endc", ".end", ""])
+                                 "option numdgt=7", tran, f"wrdata tau_{tag}.dat v(xs.gp)-v(xs.gn)",
+                                 ".endc", ".end", ""])
         name = f"fit_tau_{tag}_{attempt}"
         try:
             ngspice(run, name, text)
@@ -956,16 +966,13 @@ def fit_tau(run, base, nets, temp, vdd, tag, lines, params):
             if attempt == 1 or "Timestep too small" not in str(e):
                 raise
             print(f"# code filter {tag}: the first attempt stopped ({e}); again with steps of 2 ps at most")
-    t, cols = read_table(run / f"tau_{tag}.dat", ["d", "e"])
+    t, cols = read_table(run / f"tau_{tag}.dat", ["g"])
     if t[-1] < stop * (1 - 1e-6):
         raise BenchError(f"code filter {tag}: the transient ended at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
     edges = 100e-12 + TCK * np.arange(int(stop / TCK) + 1) - TAU_READ
     pick = edges[(edges > TAU_STEP + EDGE) & (edges < TAU_STEP + EDGE + TAU_SPAN)]
-    out = []
-    for col, who in (("d", "data slicer"), ("e", "error slicer")):
-        x = np.interp(pick, t, cols[col])
-        out.append(code_tau(pick - pick[0], x, (hi - lo) * vdd / 240, f"code filter {tag}, {who}"))
-    return out
+    x = np.interp(pick, t, cols["g"])
+    return code_tau(pick - pick[0], x, (hi - lo) * vdd / 240, f"code filter {tag}, {who}")
 
 
 def code_tau(t, x, step, what):
