@@ -1140,10 +1140,13 @@ fit file with the tau records edited, which are not the lane as drawn.
   18 cases (trim_fail_clean passes). Cause: rx_levels moves the error slicer between levels
   every 16 words (32 ns) with 2 guard words, so its votes are taken against a threshold that
   has covered under 60% of its step (review T1). The model now shows what the review measured.
-  Fix: outside this block (the error slicer's own faster DAC, branch slicer-settle, whose
-  Xs12 parameters the fit takes from rx_lane.sp). Side run with tau_error set to 1 ns, the
-  data slicers' 36.5 ns kept: every row trains again (loss 629,687 / 0 / 0 / 0 / 23,791 / 0 /
-  0; drift 108 errors, 4 steps).
+  Bound: settling to half an LSB (1.46 mV) after a 100 mV step takes tau ln(100 / 1.46) = 4.2
+  tau, so the 2 guard words (4 ns) need tau <= 0.95 ns; the fit reads 36.5 ns at tt and 49.3
+  ns at ss_0v665_125c. Fix: outside this block (the error slicer's own faster DAC, branch
+  slicer-settle, whose Xs12 parameters the fit takes from rx_lane.sp). Side runs with
+  tau_error set to 1 ns, the data slicers' fitted tau kept: every row trains again (tt: loss
+  629,687 / 0 / 0 / 0 / 23,791 / 0 / 0, drift 108 errors and 4 steps), and the logic bench
+  fails only reset_track.
 - **drift_code_steps reads 4 at tt with the draw's offsets drifting** (side run with both taus
   at 1 ps, which reproduces the CI's loss and jitter figures of ab5a535 exactly: 287,317 / 0 /
   44,963 / 0 / 0 / 0 / 0 and 107,190 / 246,914 / 135,310 / 128,088 / 0 / 0 / 0). Drift errors
