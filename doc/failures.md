@@ -1153,5 +1153,9 @@ fit file with the tau records edited, which are not the lane as drawn.
   0; slicers 8 and 11 move 3 and 4 steps (22 to 19, 23 to 19). Cause: their trimmed offsets
   move +7.0 and +6.0 mV from -40 to 125 C under komrix-lane, and the supply step adds its
   share; background tracking follows the levels through the error slicer and never re-trims a
-  data slicer (review T2). Not fixed here: the slicer's drift (branch slicer-drift) or a
-  background offset loop in the logic.
+  data slicer (review T2). At ss_0v665_125c the same side run (which again reproduces the CI's
+  loss and jitter figures) reads 23,290 drift errors and 5 steps, against 1,106 and 2 in the
+  CI of ab5a535; its trimmed offsets move up to +8.1 mV from -40 to 125 C (slicer 8). With
+  tau_error at 1 ns there, the drift run's loop slips a whole UI (1,921,179 errors, 2 steps).
+  Not fixed here: the slicer's drift (branch slicer-drift) or a background offset loop in the
+  logic.
