@@ -1214,3 +1214,41 @@ step at 48 ns and 0.126 step at 24 ns, with 0.060 and 0.050 step rms over all sl
 took 962 to 1,261 words (1.9 to 2.5 us) under the filter, against 871 to 1,027 words (1.7 to
 2.1 us) with no filter before the fix. rx_logic counts 14,884 cells after the fix and 14,937
 before (Yosys, `synth -flatten`).
+
+## The model with the slicers' code filter and drift (model/fit.py, model/rx_lane_model.sv)
+
+Runs: `signoff sim signoff/komrix.toml model --corner tt_0v70_25c` at 02b4cf2 unless named;
+side runs by `python3 bench/model_run.py --fit FIT --dir DIR --vdd 0.7` on copies of that run's
+fit file with the tau records edited, which are not the lane as drawn.
+
+- **The code filter's deck stopped at -40 C** (tt, its first evaluation: Timestep too small at
+  118 ps, node xd.tl) with the step left to ngspice, and the trapezoidal rule stopped there too.
+  Fix: a second attempt with steps of 2 ps at most, which runs through (22 against 11 CPU s).
+  A third setting, a 5 ps step ceiling, stopped at the same instant with no message in its log
+  and exit 0. The fit now fails a record that ends before its stop time, or whose step is not
+  within a factor of 2 of the code's.
+- **Every training on the model fails once the thresholds carry their DAC's 36.5 ns filter**
+  (both slicers plain rx_slicer on rx_lane.sp): all fifteen row runs end in Settle (status 86),
+  Boost (83) or a time-out (06), and the logic bench on the regenerated nominal fit fails 17 of
+  18 cases (trim_fail_clean passes). Cause: rx_levels moves the error slicer between levels
+  every 16 words (32 ns) with 2 guard words, so its votes are taken against a threshold that
+  has covered under 60% of its step (review T1). The model now shows what the review measured.
+  Bound: settling to half an LSB (1.46 mV) after a 100 mV step takes tau ln(100 / 1.46) = 4.2
+  tau, so the 2 guard words (4 ns) need tau <= 0.95 ns; the fit reads 36.5 ns at tt and 49.3
+  ns at ss_0v665_125c. Fix: outside this block (the error slicer's own faster DAC, branch
+  slicer-settle, whose Xs12 parameters the fit takes from rx_lane.sp). Side runs with
+  tau_error set to 1 ns, the data slicers' fitted tau kept: every row trains again (tt: loss
+  629,687 / 0 / 0 / 0 / 23,791 / 0 / 0, drift 108 errors and 4 steps), and the logic bench
+  fails only reset_track.
+- **drift_code_steps reads 4 at tt with the draw's offsets drifting** (side run with both taus
+  at 1 ps, which reproduces the CI's loss and jitter figures of ab5a535 exactly: 287,317 / 0 /
+  44,963 / 0 / 0 / 0 / 0 and 107,190 / 246,914 / 135,310 / 128,088 / 0 / 0 / 0). Drift errors
+  0; slicers 8 and 11 move 3 and 4 steps (22 to 19, 23 to 19). Cause: their trimmed offsets
+  move +7.0 and +6.0 mV from -40 to 125 C under komrix-lane, and the supply step adds its
+  share; background tracking follows the levels through the error slicer and never re-trims a
+  data slicer (review T2). At ss_0v665_125c the same side run (which again reproduces the CI's
+  loss and jitter figures) reads 23,290 drift errors and 5 steps, against 1,106 and 2 in the
+  CI of ab5a535; its trimmed offsets move up to +8.1 mV from -40 to 125 C (slicer 8). With
+  tau_error at 1 ns there, the drift run's loop slips a whole UI (1,921,179 errors, 2 steps).
+  Not fixed here: the slicer's drift (branch slicer-drift) or a background offset loop in the
+  logic.
