@@ -949,23 +949,12 @@ def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who):
     deck += [f"Xs vcm vcm ck vr s {' '.join(f'm{j}' for j in range(7))} q qb vdd 0 rx_slicer {par}".rstrip(),
              "Cq q 0 1.5f", "Cqb qb 0 1.5f"]
     stop = float(f"{TAU_STEP + EDGE + TAU_SPAN + TCK:.6g}")
-    # steps of 2 ps at most on a second attempt: at -40 C (tt) the first evaluation stopped
-    # Newton with the step left to ngspice (xs.tl, timestep too small at 118 ps)
-    for attempt, tran in enumerate((f"tran 5p {stop:.6g}", f"tran 2p {stop:.6g} 0 2p")):
-        text = "\n".join(deck + [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames",
-                                 "option numdgt=7", tran, f"wrdata tau_{tag}.dat v(xs.gp)-v(xs.gn)",
-                                 ".endc", ".end", ""])
-        name = f"fit_tau_{tag}_{attempt}"
-        try:
-            ngspice(run, name, text)
-            break
-        except BenchError as e:
-            with LOCK:
-                RUNS["count"] += 1
-                RUNS["cpu"] += lane.CPU.get(name, 0.0)
-            if attempt == 1 or "Timestep too small" not in str(e):
-                raise
-            print(f"# code filter {tag}: the first attempt stopped ({e}); again with steps of 2 ps at most")
+    # steps of 2 ps at most: at -40 C (tt) an evaluation stopped Newton with the step left to
+    # ngspice (xs.tl, timestep too small at 118 ps), and a failed first attempt voids the bench
+    text = "\n".join(deck + [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames",
+                             "option numdgt=7", f"tran 2p {stop:.6g} 0 2p",
+                             f"wrdata tau_{tag}.dat v(xs.gp)-v(xs.gn)", ".endc", ".end", ""])
+    ngspice(run, f"fit_tau_{tag}", text)
     t, cols = read_table(run / f"tau_{tag}.dat", ["g"])
     if t[-1] < stop * (1 - 1e-6):
         raise BenchError(f"code filter {tag}: the transient ended at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
