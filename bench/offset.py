@@ -85,6 +85,10 @@ Figures (worst over 13 slicers x 4 draws):
                  sides of zero leaves it unmoved; within +-0.75%; printed, no row
   thr_err_mv     |threshold - (+-100 mV)| at the operating codes (review R7), +-0.75 mV
   draw_agree_mv  |xs3's offset alone - its offset among the thirteen| (P1)
+  trimmed_drift_mv  the largest move of a trimmed offset over -40, 25 and 125 C (P5): draw
+                 alder's thirteen slicers at their trim codes, each threshold found again at
+                 the three temperatures at the corner's process and supply (six trials over
+                 +-6 mV about the trimmed threshold: +-0.19 mV each); printed, no row
   cpu_s, cpu_min CPU seconds and minutes of every ngspice run of the bench, added (each deck's
                  CPU seconds go to offset_cpu.txt in the run folder)
 and, as comment lines, each draw's bias lines and, per slicer, offsets, LSBs, steps, trimmed
@@ -145,6 +149,9 @@ SPAN_DN, K_DN = 6e-3, 3           # -100 mV codes (s=1) about the line through m
 # spans' centres only
 GROW = {32: 0.08, 64: 0.15, "dn": 0.17}
 AGREE_SLICER = 3       # P1's example, xs3
+DRIFT_DRAW = "alder"   # the trimmed offset's drift (P5): one draw, its trim codes found at the
+DRIFT_TEMPS = (-40, 25, 125)      # corner, the thresholds there found again at each temperature
+SPAN_DRIFT, K_DRIFT = 6e-3, 6     # about the trimmed threshold: +-0.19 mV
 OP_LIMIT = 30          # CPU s for a draw's operating point from nothing (tt: 1 to 17 s;
                        # ss_0v665_125c: 3 to 26 s; ss_0v665_m40c: 1 s, but dogwood's finds none
                        # in 22 s and takes 1 s from the values with no draw). CPU time, so that
@@ -551,6 +558,35 @@ def one_draw(run, cells, name, vdd, response):
     return dict(off=off, lsb=lsb, t=t, codes=codes, agree=agree, lines=lines)
 
 
+# ----------------------------------------------------------------------------------------
+# the trimmed offset over temperature
+# ----------------------------------------------------------------------------------------
+
+def header_at(folder, header, temp):
+    """A copy of the corner's header at another temperature."""
+    text, n = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp}", pathlib.Path(header).read_text())
+    if n != 1:
+        raise BenchError(f"the header {header} holds {n} .temp cards, not one")
+    path = folder / f"header_{temp}.spice"
+    path.write_text(text)
+    return path
+
+
+def trimmed_drift(run, header, nets, src, vdd, r):
+    """Each slicer's threshold at its trim code (found at the corner) at -40, 25 and 125 C,
+    the corner's process and supply, draw DRIFT_DRAW; {temp: {slicer: threshold}}."""
+    out = {}
+    for temp in DRIFT_TEMPS:
+        folder = run / f"drift_{temp}"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text((run / ".spiceinit").read_text())
+        cells = Cells(header_at(folder, header, temp), nets, src)
+        lines = bias_lines(folder, cells, DRIFT_DRAW)
+        probes = [(i, *r["codes"]["trim"][i], r["t"]["trim"][i], SPAN_DRIFT) for i in range(N)]
+        out[temp] = sar(folder, cells, DRIFT_DRAW, "drift", probes, lines, vdd, K_DRIFT)
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standalone", metavar="CORNER")
@@ -617,6 +653,12 @@ def main():
     print(f"steps_down = {down}")
     if "alder" in res:
         print(f"draw_agree_mv = {res['alder']['agree'] * 1e3:.3f}")
+    if DRIFT_DRAW in res:
+        drift = trimmed_drift(run, header, nets, src, vdd, res[DRIFT_DRAW])
+        thr = np.array([[drift[temp][i] for i in range(N)] for temp in DRIFT_TEMPS]) * 1e3
+        for temp, row in zip(DRIFT_TEMPS, thr):
+            print(f"# draw {DRIFT_DRAW}, at the trim codes, {temp} C, mV: " + " ".join(f"{x:.3f}" for x in row))
+        print(f"trimmed_drift_mv = {np.max(thr.max(axis=0) - thr.min(axis=0)):.3f}")
     print(f"cpu_s = {CPU['s']:.1f}")
     print(f"cpu_min = {CPU['s'] / 60:.2f}")
     return 0
