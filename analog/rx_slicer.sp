@@ -16,19 +16,17 @@
 * - the inputs are AC-coupled (250 fF, 2 Mohm to vb = 5/7 vdd, tau 0.5 us), so both pairs
 *   sit at 5/7 vdd by resistor ratios whatever common mode the VGA drives: DC-coupled, 60 mV
 *   less at the inputs moved the LSB by +53%;
-* - each branch has 600 ohm of degeneration: the draws' threshold offsets move a pair's
+* - each branch has 1200 ohm of degeneration: the draws' threshold offsets move a pair's
 *   common mode by a few mV, and the law's curvature turned that into a +-6% LSB spread;
-*   the resistors straighten the law (+-0.6%). They lower the pairs' gm/I (3.3/V at tt with
+*   the resistors straighten the law. They lower the pairs' gm/I (3.3/V at tt with 600 ohm and
 *   the tail fully on), which bounds the first stage's gain.
 * Comparator: the pairs form a dynamic first stage that integrates on dp/dn alone, its
 * precharge devices off, and a second stage decides on dp/dn (double tail). The release pair
-* Nrx/Nry holds xo/yo low until dp/dn fall near its threshold, about 0.3 V below vdd, so the
-* first stage's gain at the decision is its gm/I times that fall, about 2 (the release pair's
-* weight 0.50 at 25 C). The second stage's devices reach the input through that gain: a 32-fin
-* rvt release pair and 16-fin latch pmos leave a raw offset sigma of about 6 mV, and their
-* weights move 25-40% from 25 to 125 C, about 1.3 mV a sigma of trimmed-offset drift (a
-* single StrongARM: 2.1). A StrongARM's own precharge devices load its integrating nodes while
-* it decides; here nothing but the pairs drives dp/dn during the integration.
+* Nrx/Nry (sram, the highest threshold) holds xo/yo low until dp/dn have fallen, and lets them
+* go while the pairs are still saturated: the weights through which the second stage's devices
+* reach the input (release pair 1.17, latch pmos 1.31 at 25 C, tt) move by 5% from 25 to 125 C,
+* where a StrongARM's latch pmos moved 27%. A release pair of lower threshold lets go later,
+* with the pairs in triode, and its weight moved 40-80%.
 * DAC: two R-2R ladders of 7 bits, 2R = 1 Mohm. The P ladder's legs hang on the code lines
 * m_i themselves (rail levels), the N ladder's legs on local inverters of m_i, so the two
 * ladders are complementary: P_raw = vdd * m/128, N_raw = vdd * (127 - m)/128. Each ladder's
@@ -64,15 +62,15 @@
 
 * ---- first stage: integrates the pairs' current difference on dp/dn (dp falls faster when the
 * input wins against the threshold); its precharge devices are off while it integrates
-Ntl tl clk vss vss nmos_lvt l=20n nfin=6 delvtrand={dvt(6)}       $ tail: 6 fins limit the current, so the pairs integrate longer at a higher gm/I; 32 fins: gain under 1; 4 fins: aperture 0.31 UI at ss hot
+Ntl tl clk vss vss nmos_lvt l=20n nfin=12 delvtrand={dvt(12)}      $ tail: 12 fins at 1200 ohm integrate for ~10 ps (6 fins: aperture 0.34 UI at ss; 32 fins at 600 ohm: gain under 1)
 N1 dp ap s1 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}       $ input pair: slvt for speed at ss cold; 64 fins: pair sigma 3.8 mV
 N2 dn an s2 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}
 Nsp dn gp s3 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}      $ side pair: equal to the input pair (L1), same tail, drains crossed
 Nsn dp gn s4 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}
-Rs1 s1 tl {600*rspread}                                            $ degeneration, equal in all four branches: a pair's threshold offsets
-Rs2 s2 tl {600*rspread}                                            $ shift its common mode, which moves the LSB by the law's curvature;
-Rs3 s3 tl {600*rspread}                                            $ 600 ohm at 64 fins straightens it (LSB under draws +-6% -> +-0.6%)
-Rs4 s4 tl {600*rspread}
+Rs1 s1 tl {1200*rspread}                                           $ degeneration, equal in all four branches: a pair's threshold offsets
+Rs2 s2 tl {1200*rspread}                                           $ shift its common mode, which moves the LSB by the law's curvature;
+Rs3 s3 tl {1200*rspread}                                           $ at the first stage's current 600 ohm left a 4.5% LSB spread under
+Rs4 s4 tl {1200*rspread}                                           $ draw alder, 1200 ohm 2.0% (2400: 1.3%, at a third more drift)
 Npp dp clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ precharge of dp/dn to vdd: off while the stage integrates
 Npn dn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 
@@ -80,11 +78,11 @@ Npn dn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
 Ncbp cb clk vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}      $ inverted clock: 8 fins turn the latch's tail on before dp/dn have fallen
 Ncbn cb clk vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
 Nt2 tp cb vdd vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32)}      $ latch tail: off in precharge, so the reset draws no current
-Nrx xo dn vss vss nmos_rvt l=20n nfin=32 delvtrand={dvt(32)}      $ release pair: rvt releases dp/dn before the pairs reach triode (lvt and slvt weigh 0.67 and 0.97 against 0.42); 32 fins: 3.75 mV
-Nry yo dp vss vss nmos_rvt l=20n nfin=32 delvtrand={dvt(32)}
-N3 xo yo vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}         $ latch nmos: in parallel with the release pair, weight under 0.05
-N4 yo xo vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
-N5 xo yo tp vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16)}        $ latch pmos: weight near the release pair's; 16 fins: 5.3 mV
+Nrx xo dn vss vss nmos_sram l=20n nfin=32 delvtrand={dvt(32)}      $ release pair: sram releases dp/dn early, while the pairs are saturated, so its weight holds over temperature; 32 fins: 3.75 mV
+Nry yo dp vss vss nmos_sram l=20n nfin=32 delvtrand={dvt(32)}
+N3 xo yo vss vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}        $ latch nmos: in parallel with the release pair (weight 0.1-0.2)
+N4 yo xo vss vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
+N5 xo yo tp vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16)}         $ latch pmos: weight near the release pair's; 16 fins: 5.3 mV
 N6 yo xo tp vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
 
 * ---- input coupling: the pair's gates sit at vb = 5/7 vdd, the side pair's common mode

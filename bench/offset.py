@@ -584,6 +584,8 @@ def trimmed_drift(run, header, nets, src, vdd, r):
         lines = bias_lines(folder, cells, DRIFT_DRAW)
         probes = [(i, *r["codes"]["trim"][i], r["t"]["trim"][i], SPAN_DRIFT) for i in range(N)]
         out[temp] = sar(folder, cells, DRIFT_DRAW, "drift", probes, lines, vdd, K_DRIFT)
+        with open(run / "offset_cpu.txt", "a") as f:
+            f.write((folder / "offset_cpu.txt").read_text())
     return out
 
 

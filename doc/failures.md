@@ -1121,3 +1121,31 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
   trim fault was not caught. Fix (de84b94): a reset case that fails before its reset is a failed
   case with nothing to replay (`python3 bench/logic.py`: failures 2, trim_fail_clean 1; with the
   trim fault's patch on a copy: trim_fail_clean 0).
+
+## rx_slicer: the double-tail comparator (slicer-offset-drift-draws, attempt 3)
+
+Runs: thirteen slicers at tt with a 10 mV threshold shift on one device a slicer, at 25 and 125 C
+(build/drift/var.py), one slicer's waveforms (build/drift/wave/), and `signoff sim
+signoff/komrix.toml tb_slicer --corner C`.
+
+- **The first stage's gain was under 1** (the release pair's weight 1.13 at 25 C, 1.88 at
+  125 C; raw offsets up to 56 mV under draw alder). Cause: with the StrongARM's 32-fin tail dp/dn
+  fell from 0.70 to 0.29 V in 4 ps, before the latch's tail (on the inverted clock) turned on,
+  and the decision came with dp/dn near 0.1 V, where the pairs are in triode and their
+  difference collapses. Fix: a 6-fin tail, so the pairs integrate for about 15 ps, and an rvt
+  release pair, which releases xo/yo before dp/dn reach the pairs' triode (an slvt pair released
+  later and weighed 0.97 against lvt's 0.67 with an 8-fin tail).
+- **Aperture width 0.3075 UI at ss_0v665_125c with a 4-fin tail.** Cause: the integration time
+  C(dp/dn) * dV / I grows as the tail's current falls. Fix: 6 fins (0.270 UI there), at a drift
+  a sigma about 10% higher.
+- **Kickback 0.60 mV and aperture width 0.315 UI at tt with a 64-fin release pair and 32-fin
+  latch pmos.** Cause: the release pair's gates double the capacitance of dp/dn, and yo's rise
+  couples back to dp through the release pair's gate-drain capacitance. Not taken: 32 and 16 fins.
+- **LSB match 7.38% at tt with the 6-fin tail and 600 ohm** (offset bench, commit 3c2db36;
+  3.6% with the StrongARM). Cause: the first stage runs at a fraction of the StrongARM's current,
+  where 600 ohm no longer straightens the pairs' law, so the pairs' threshold offsets move each
+  slicer's step. Fix: 1200 ohm with a 12-fin tail for the aperture (3.46%).
+- **tb_slicer at ss_0v665_m40c found no transient operating point** (singular matrix at q and
+  the SR latch's keeper) with an sram release pair and an 8-fin tail at 1200 ohm; that cell's
+  aperture was also 0.3225 UI at ss_0v665_125c. Cause not found; the deck ran at every corner
+  with the 12-fin tail that the aperture needed.

@@ -71,6 +71,22 @@ the row would read about 2.6-3.3%. Misses: 2% needs the latch's input-referred o
 by less than about half of what it does, and degeneration trades that growth against the raw
 offset. Not taken to the offset bench at four corners.
 
+## Attempt 4: a double-tail comparator (slicer-offset-drift-draws, attempt 3)
+
+The StrongARM was replaced by a dynamic first stage (the same pairs, tail and crossed drains)
+and a latch released by its outputs. Its gain is 1 to 2, bounded by the degenerated pairs' gm/I
+(3.3/V at tt) and by their triode below about 0.3 V (doc/attempts/slicer-offset-drift-draws.md).
+The first stage runs at a fraction of the StrongARM's current, to integrate for 10-15 ps, and
+at that current 600 ohm no longer straightens the pairs' law: the offset bench at tt (`signoff
+sim signoff/komrix.toml offset --corner tt_0v70_25c`) read lsb_match_pct 7.38% and
+lsb_match_sym_pct 6.98% on commit 3c2db36 (6-fin tail, 600 ohm). On draw alder the step between
+the +-34 codes (build/drift/drift.py lsbcheck) spread 4.5% with 600 ohm, 2.5% with 1200 and
+1.3% with 2400 at the 6-fin tail. The cell taken (12-fin tail, 1200 ohm, sram release pair)
+reads lsb_match_pct 3.46% and lsb_match_sym_pct 2.81% at tt, threshold error 5.22 mV, raw offset
+rms 12.8 mV over the 52 slicers (15-16 before). Misses: the first stage's gain is too small to
+hide the latch's offset, and the degeneration that straightens the law also lowers that gain.
+Not run at the other three corners.
+
 ## What would mend it
 
 The latch's offset has to reach the input through a gain that does not fall with the
