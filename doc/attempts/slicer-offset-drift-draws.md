@@ -159,7 +159,7 @@ it, below 1 at the taken sizes, so the second stage's devices reach the input th
 near 1 and the raw offset rises. The first stage's current sets the aperture, and with it the
 degeneration that the LSB match needs: the step between the +-34 codes of draw alder's
 thirteen slicers (build/drift/drift.py lsbcheck, +-0.13%) spread 4.5% with 600 ohm at the 6-fin
-tail, 2.5% with 1200 ohm, 1.3% with 2400 ohm (a third more drift), 1.7% with 1200 ohm at 10 fins,
+tail, 2.5% with 1200 ohm, 1.3% with 2400 ohm (about a third more drift), 1.7% with 1200 ohm at 10 fins,
 and 2.0% on the cell taken.
 
 With the cell taken, the weights at -40 / 25 / 125 C are these (the pairs read -1.00 / +1.03
@@ -219,25 +219,27 @@ datasheet (commit 4881b04) where it gives them:
 | clk_pin (fF) | 1.98 | 1.75 | 1.69 | 2.34 | 2.6 / 2.3 / 2.2 / 3.1 |
 | cin (fF) | 3.82 | 3.16 | 3.34 | 4.76 | 4.0 (tt), 3.3-5.0 |
 
-The offset bench at tt (`signoff sim signoff/komrix.toml offset --corner tt_0v70_25c`, four
-draws), on the cell taken and on commit 3c2db36, against the CI run of ab5a535 (the StrongARM):
+The offset bench (`signoff sim signoff/komrix.toml offset --corner C`, four draws a corner) on
+the cell taken, and at tt on commit 3c2db36, beside the StrongARM's figures as signoff/pending
+and doc/attempts/offset_lsb_match.md record them:
 
-| Figure | taken | 3c2db36 | StrongARM |
-|---|---|---|---|
-| offset_raw (mV, largest of 52) | 37.5 | 20.25 | 43.5 (a164dcf) |
-| raw offset rms over the 52 slicers (mV) | 12.8 | | 15-16 |
-| offset_trimmed (mV, row <= 12) | 2.64 | 1.92 | |
-| trim_step (mV, row <= 6) | 3.34 | 3.85 | |
-| offset_lsb_match (%, row <= 2) | 3.46 | 7.38 | 3.57-3.65 |
-| offset_lsb_match_sym (%) | 2.81 | 6.98 | |
-| offset_threshold_error (mV) | 5.22 | 6.48 | 5.8-11.9 after trim |
-| offset_draw_agree (mV) | 0 | 0 | |
-| trimmed_drift_mv (draw alder, -40/25/125 C) | 2.06 | 1.31 | 7.1 |
-| cpu_min (the drift's three decks included) | 6.88 | 9.42 | |
+| Figure | tt | ss_0v665_125c | ss_0v665_m40c | ff_0v735_m40c | 3c2db36, tt | StrongARM |
+|---|---|---|---|---|---|---|
+| offset_raw (mV, largest of 52) | 37.5 | 40.5 | 40.5 | 37.5 | 20.25 | up to 43.5 (a164dcf) |
+| raw offset rms over the 52 slicers (mV) | 12.8 | 13.3 | | 12.6 | | 15-16 |
+| offset_trimmed (mV, row <= 12) | 2.64 | 2.65 | 2.74 | 2.43 | 1.92 | |
+| trim_step (mV, row <= 6) | 3.34 | 3.27 | 3.51 | 3.91 | 3.85 | |
+| offset_lsb_match (%, row <= 2) | 3.46 | 3.70 | 4.59 | 2.64 | 7.38 | 3.57-3.65 / 3.20-3.63 / 3.72 / 4.59-4.77 |
+| offset_lsb_match_sym (%) | 2.81 | 3.58 | 4.07 | 2.53 | 6.98 | 0.8-2.9 |
+| offset_threshold_error (mV) | 5.22 | 3.85 | 10.57 | 3.99 | 6.48 | 5.8-11.9 |
+| offset_draw_agree (mV) | 0 | 0 | 0 | 0 | 0 | |
+| trimmed_drift_mv (draw alder, -40/25/125 C) | 2.06 | 3.19 | 3.00 | 1.31 | 1.31 | 7.1 (tt) |
+| cpu_min (the drift's three decks included) | 6.88 | 7.72 | 6.75 | 6.69 | 9.42 | |
 
 The trimmed offset's drift, now a printed figure of the bench (bench/offset.py,
-trimmed_drift), reads what build/drift/drift.py read (2.06 and 1.31 mV) and costs 101 CPU
-seconds at tt.
+trimmed_drift), reads at tt what build/drift/drift.py read (2.06 and 1.31 mV) and costs 90-101
+CPU seconds a corner. The LSB match is better than the StrongARM's at tt and ff_0v735_m40c and
+worse at ss_0v665_m40c, where the first stage's current is lowest and its law least straight.
 
 ### Outcome
 
@@ -245,8 +247,9 @@ Every tb_slicer row holds at the four corners but slicer_lsb_drift, unmet before
 cause (the DAC's step is vdd/240 and follows the supply; slicer_lsb_drift_swing reads
 0.4-1.1%). The aperture width at both ss corners (0.2925 and 0.285 UI) is the row with the
 least margin. The trimmed offset's drift falls from 4.69 to 1.13 mV (25 to 125 C) and from
-7.12 to 2.06 mV (-40 to 125 C) under draw alder, about 1 mV a sigma against the 0.5 that 52
-slicers need: the row is not met. Misses: the first stage's gain is bounded near 2 by the
+7.12 to 2.06 mV (-40 to 125 C) under draw alder at tt, about 1 mV a sigma against the 0.5 that
+52 slicers need, and reads 3.00 mV at ss_0v665_m40c and 1.31 mV at ff_0v735_m40c: the row is not
+met. Misses: the first stage's gain is bounded near 2 by the
 degenerated pairs' gm/I and the triode below 0.3 V; a release pair that gives that gain lets go
 at a level that moves with temperature, and one that lets go early (sram) has no gain left,
 so the latch's own moves, now between -40 and 25 C, reach the input at full weight. Larger
