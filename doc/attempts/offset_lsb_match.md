@@ -86,8 +86,8 @@ reads lsb_match_pct 3.46% at tt, 3.70% at ss_0v665_125c, 4.59% at ss_0v665_m40c 
 ff_0v735_m40c (lsb_match_sym_pct 2.81, 3.58, 4.07 and 2.53%; threshold error 5.22, 3.85,
 10.57 and 3.99 mV), with a raw offset rms of 12.8 mV over the 52 slicers at tt (15-16 before).
 Misses: the first stage's gain is too small to hide the latch's offset, and the degeneration
-that straightens the law also lowers that gain; at ss_0v665_m40c the row is worse than the
-StrongARM's 3.72%.
+that straightens the law also lowers that gain; at both ss corners the row is worse than the
+StrongARM's (3.20-3.63% and 3.72%).
 
 ## What would mend it
 

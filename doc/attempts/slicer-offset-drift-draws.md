@@ -239,7 +239,8 @@ and doc/attempts/offset_lsb_match.md record them:
 The trimmed offset's drift, now a printed figure of the bench (bench/offset.py,
 trimmed_drift), reads at tt what build/drift/drift.py read (2.06 and 1.31 mV) and costs 90-101
 CPU seconds a corner. The LSB match is better than the StrongARM's at tt and ff_0v735_m40c and
-worse at ss_0v665_m40c, where the first stage's current is lowest and its law least straight.
+worse at both ss corners (3.70 against 3.20-3.63%, 4.59 against 3.72%), where the first
+stage's current is lowest and its law least straight.
 
 ### Outcome
 
@@ -248,8 +249,8 @@ cause (the DAC's step is vdd/240 and follows the supply; slicer_lsb_drift_swing 
 0.4-1.1%). The aperture width at both ss corners (0.2925 and 0.285 UI) is the row with the
 least margin. The trimmed offset's drift falls from 4.69 to 1.13 mV (25 to 125 C) and from
 7.12 to 2.06 mV (-40 to 125 C) under draw alder at tt, about 1 mV a sigma against the 0.5 that
-52 slicers need, and reads 3.00 mV at ss_0v665_m40c and 1.31 mV at ff_0v735_m40c: the row is not
-met. Misses: the first stage's gain is bounded near 2 by the
+52 slicers need, and reads 3.19 mV at ss_0v665_125c, 3.00 mV at ss_0v665_m40c and 1.31 mV at
+ff_0v735_m40c (the StrongARM's was measured at tt only): the row is not met. Misses: the first stage's gain is bounded near 2 by the
 degenerated pairs' gm/I and the triode below 0.3 V; a release pair that gives that gain lets go
 at a level that moves with temperature, and one that lets go early (sram) has no gain left,
 so the latch's own moves, now between -40 and 25 C, reach the input at full weight. Larger
