@@ -871,6 +871,7 @@ def fit_draw(run, base, nets, corner, name, own_slc, own_tag, src_dir, clk_own):
 TAU_CODES = (16, 48)     # review T1's step: 32 LSB
 TAU_STEP = 1e-9          # the code's step starts here
 TAU_SPAN = 12e-9         # the DAC's output read this long after it
+TAU_SPAN_FAST = 4e-9     # ... for the error slicer's ladder (tau 0.3-0.6 ns): seven time constants
 TAU_READ = 2e-12         # before each rising clock edge
 TAU_GRID = np.geomspace(20e-12, 2e-6, 2000)
 
@@ -929,11 +930,12 @@ def fit_tau(run, base, nets, temp, vdd, tag, lines, params):
         who = "data and error slicer" if params[0] == params[1] else \
             ("data slicer" if par == params[0] else "error slicer")
         sub = tag if params[0] == params[1] else f"{tag}_{'d' if par == params[0] else 'e'}"
-        out[par] = tau_deck(run, base, nets, temp, vdd, sub, lines, par, who)
+        span = TAU_SPAN_FAST if params[0] != params[1] and par == params[1] else TAU_SPAN
+        out[par] = tau_deck(run, base, nets, temp, vdd, sub, lines, par, who, span)
     return [out[params[0]], out[params[1]]]
 
 
-def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who):
+def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who, span):
     hdr = header_at(run, base, temp, vdd)
     lo, hi = TAU_CODES
     deck = [f"* KOMRIX model fit: a slicer's code filter, {tag}",
@@ -948,7 +950,7 @@ def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who):
                         f"{TAU_STEP + EDGE:.4g} {b * vdd:.6g})")
     deck += [f"Xs vcm vcm ck vr s {' '.join(f'm{j}' for j in range(7))} q qb vdd 0 rx_slicer {par}".rstrip(),
              "Cq q 0 1.5f", "Cqb qb 0 1.5f"]
-    stop = float(f"{TAU_STEP + EDGE + TAU_SPAN + TCK:.6g}")
+    stop = float(f"{TAU_STEP + EDGE + span + TCK:.6g}")
     # steps of 2 ps at most: at -40 C (tt) an evaluation stopped Newton with the step left to
     # ngspice (xs.tl, timestep too small at 118 ps), and a failed first attempt voids the bench
     text = "\n".join(deck + [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames",
@@ -959,7 +961,7 @@ def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who):
     if t[-1] < stop * (1 - 1e-6):
         raise BenchError(f"code filter {tag}: the transient ended at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f}")
     edges = 100e-12 + TCK * np.arange(int(stop / TCK) + 1) - TAU_READ
-    pick = edges[(edges > TAU_STEP + EDGE) & (edges < TAU_STEP + EDGE + TAU_SPAN)]
+    pick = edges[(edges > TAU_STEP + EDGE) & (edges < TAU_STEP + EDGE + span)]
     x = np.interp(pick, t, cols["g"])
     return code_tau(pick - pick[0], x, (hi - lo) * vdd / 240, f"code filter {tag}, {who}")
 
