@@ -68,6 +68,11 @@ The lane bench, in the order it runs:
    positions of the pattern; the bench prints the positions each phase saw and fails below 127.
    A lane transient that fails with Gear is run again with the trapezoidal rule at the same
    steps, then with Gear at half the steps; every attempt's CPU time counts (lane_tran).
+   In these two runs the driver's levels and the bench clocks are behavioural sources of time
+   with the same waveforms as PWL and PULSE sources, because ngspice stops at every corner of a
+   PWL or PULSE source and restarts there in first order at a tenth of the step: 16 to 20
+   corners a clock period made 30% of a run's time points at tt. The clock and kickback runs
+   keep PULSE sources, so t_clk and the kickback are read as before.
 Figures, from the two runs pooled:
 - eye_height_mv: v(vop,von) at each slicer's instant (its clk pin's rising 50% crossing plus
   t_ap), the four phases pooled per eye; per eye the lowest sample of the upper level less the
@@ -160,17 +165,15 @@ OPTIONS_TRAN = OPTIONS + " method=gear"
 # The second attempt of a lane transient whose first (Gear) collapsed its step: the same deck
 # and steps with the trapezoidal rule (a retry, not the lane's method: at tt_0v70_25c it read
 # the eye 5.4 mV higher, the kickback 0.6 mV lower and the demux's latency one symbol apart,
-# for the same CPU). At ff_0v735_m40c under the draw Gear's first attempt of the counted runs
-# stops at a phase's evaluation onset, 30.0 ps after ck90 or ck270 starts to rise (run B at
-# 1.32 ns, run A at 17.32 ns from the held operating point), Newton failing there down to a
-# 2.5e-24 s step whatever drives the channel; the trapezoidal rule runs those decks through
-# (doc/failures.md, the lane bench's start and integration method). The third attempt is Gear
-# at half the steps.
+# for the same CPU). The third attempt is Gear at half the steps.
 OPTIONS_TRAN_TRAP = OPTIONS + " method=trap"
-# The largest time step of a lane transient's first attempt: 2 ps, and 1 ps at ff_0v735_m40c,
-# where Gear at 2 ps stops at a phase's evaluation onset in the counted runs (above) and Gear at
-# 1 ps runs the same decks through (doc/failures.md, the lane bench's start and integration
-# method); the corner's edges are also its fastest (tb_clkbuf: 4.3 ps against 5.5-7.8 ps).
+# The largest time step of a lane transient's first attempt: 2 ps, and 1 ps at ff_0v735_m40c.
+# The step must stay below the slicers' regeneration time constant tau, which is 1.8 to 2.0 ps
+# at ff_0v735_m40c: the implicit step's matrix of a growing mode is singular where the step is
+# tau (first order, taken after every breakpoint and rejected step) or 1.5 tau (Gear), and
+# Newton fails there, then at every shorter retry. Gear at 2.5 ps stopped in the first
+# regeneration at ff, at 3 ps within 0.4 ns at tt, and at 2 ps about once in 10 ns at ff
+# (doc/failures.md, the lane bench's cost and Gear's collapse at ff_0v735_m40c).
 STEP_MAX = {"ff_0v735_m40c": 1.0e-12}
 STEP = [2.0e-12]                  # this run's, set from the corner by bench_lane
 
@@ -317,30 +320,49 @@ def lane_instance(codes):
     return "\n".join(lines) + "\n" + "\n".join(src) + "\n" + "\n".join(loads)
 
 
-def clock_sources(delay, running=True, eoff=0):
+def clock_sources(delay, running=True, eoff=0, corners=True):
     """The bench's clocks: ck0..ck270 from `delay`, 62.5 ps apart, and cke, the error slicer's
-    clock: ck0 delayed by eoff UI/64 (rx_logic's eoff, signed, the phase code's interpolator)."""
+    clock: ck0 delayed by eoff UI/64 (rx_logic's eoff, signed, the phase code's interpolator).
+    corners=False writes each as a behavioural source of time with the same trapezoid, which
+    sets no breakpoints."""
     out = []
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270", "cke"]):
-        if running:
-            d = delay + (k * UI if k < 4 else eoff * UI / 64)
-            # times in full: one phase's falling edge starts where the next-but-one's rises
-            # (d + 125 ps); written to 7 digits the two instants differed by 1e-17 s, and ngspice
-            # spent about 25 steps on each such pair of breakpoints (twice the run's cost)
-            out.append(f"V{name} {name} 0 PULSE(0 {{vdd}} {d:.12e} {EDGE:.12e} {EDGE:.12e} "
-                       f"{TCK / 2 - EDGE:.12e} {TCK:.12e})")
-        else:
+        if not running:
             out.append(f"V{name} {name} 0 0")
+            continue
+        d = delay + (k * UI if k < 4 else eoff * UI / 64)
+        if not corners:
+            out.append(f"B{name} {name} 0 V={{vdd}}*{trapezoid(d)}")
+            continue
+        # times in full: one phase's falling edge starts where the next-but-one's rises
+        # (d + 125 ps); written to 7 digits the two instants differed by 1e-17 s, and ngspice
+        # spent about 25 steps on each such pair of breakpoints (twice the run's cost)
+        out.append(f"V{name} {name} 0 PULSE(0 {{vdd}} {d:.12e} {EDGE:.12e} {EDGE:.12e} "
+                   f"{TCK / 2 - EDGE:.12e} {TCK:.12e})")
     return "\n".join(out)
 
 
+def trapezoid(delay):
+    """PULSE(0 1 delay EDGE EDGE TCK/2-EDGE TCK) as an expression of time (0 before delay)."""
+    phase = f"((time-{delay:.12e})-{TCK:.12e}*floor((time-{delay:.12e})/{TCK:.12e}))"
+    return (f"(time<{delay:.12e}?0:max(0,min(1,min({phase}/{EDGE:.12e},"
+            f"({TCK / 2 + EDGE:.12e}-{phase})/{EDGE:.12e}))))")
+
+
 def front(drive_p, drive_n):
-    """Supply, driver (following vcm through an ideal buffer), channel and pad load."""
+    """Supply, driver (following vcm through an ideal buffer), channel and pad load. A drive is
+    a DC level or a list of (t, v) points, which goes in as a behavioural source of time (no
+    breakpoints at its corners)."""
+    def leg(name, node, drive):
+        if isinstance(drive, (int, float)):
+            return f"V{name} {node} vcmb DC {drive:.6e}"
+        return wrap(f"B{name} {node} vcmb V=pwl(time, "
+                    + ", ".join(f"{t:.6e}, {v:.6e}" for t, v in drive) + ")")
     return "\n".join([
         "Vdd vsup 0 {vdd}",
         "Evcmb vcmb 0 vcm 0 1",
-        f"Vdp dp vcmb {drive_p}",
-        f"Vdn dn vcmb {drive_n}",
+        leg("dp", "dp", drive_p),
+        leg("dn", "dn", drive_n),
         "Rsp dp cip 50",
         "Rsn dn cin 50",
         f"Xch cip cin pin nin 0 channel len=1 vic={LINES.get('vcm', 0.0):.6f}",
@@ -348,15 +370,15 @@ def front(drive_p, drive_n):
     ])
 
 
-def pwl_text(points):
-    body = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-    out, line = [], "PWL("
-    for tok in body.split(" "):
-        if len(line) > 200:
-            out.append(line)
-            line = "+ "
-        line += tok + " "
-    out.append(line + ")")
+def wrap(line):
+    """One long element line as continuation lines of about 200 characters."""
+    out, cur = [], ""
+    for tok in line.split(" "):
+        if len(cur) > 200:
+            out.append(cur.rstrip())
+            cur = "+ "
+        cur += tok + " "
+    out.append(cur.rstrip())
     return "\n".join(out)
 
 
@@ -421,7 +443,7 @@ def frontend_op(run, inc, codes):
     start from zero and settle within the settling symbols."""
     ctl, want = draw_control(DRAW["op"])
     deck = "\n".join([
-        "* KOMRIX front-end and slicer operating point", inc, front("DC 0", "DC 0"), frontend(codes),
+        "* KOMRIX front-end and slicer operating point", inc, front(0.0, 0.0), frontend(codes),
         lane_slicers(codes), OPTIONS, ".control", *ctl, "op", "print all", ".endc", ".end", ""])
     text = run_ngspice(run, "frontend_op", deck)
     read_back(text, want, "front-end operating point")
@@ -593,7 +615,7 @@ def read_back(text, want, what):
 SAVE = ["xl.vop", "xl.von", "xl.p0", "xl.p1", "xl.p2", "xl.p3", "xl.pe", "clk2g"] + [f"d{i}" for i in range(26)]
 
 
-def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, save=SAVE, eoff=0):
+def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, save=SAVE, eoff=0, corners=True):
     dp, dn = drive
     vecs = " ".join(f"v({n})" for n in save) + " i(vdd)"
     # The whole lane's operating point is not found on its own (latches, dividers), so every
@@ -607,7 +629,7 @@ def lane_tran(run, inc, name, codes, phase_delay, drive, tstop, clocks=True, sav
     ctl, want = draw_control(DRAW["lane"])
     deck = "\n".join([
         f"* KOMRIX lane transient {name}", inc,
-        front(dp, dn), lane_instance(codes), clock_sources(phase_delay, running=clocks, eoff=eoff),
+        front(dp, dn), lane_instance(codes), clock_sources(phase_delay, running=clocks, eoff=eoff, corners=corners),
         ic, OPTIONS_TRAN,
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *ctl,
         f"save {vecs}",
@@ -659,7 +681,7 @@ def kick_runs(run, inc, codes, vdd):
     """The top level held, clocks running from phase code 0 and clocks held low, side by side:
     the clock buffers' delay of each phase (ck_k 50% to p_k 50%, rising, mean over the last
     nanosecond) and the two waveforms that the kickback is measured on."""
-    drive = (f"DC {AMP}", f"DC {-AMP}")
+    drive = (AMP, -AMP)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         f_on = pool.submit(lane_tran, run, inc, "kick_on", codes, 0.0, drive, KICK_STOP)
         f_off = pool.submit(lane_tran, run, inc, "kick_off", codes, 0.0, drive, KICK_STOP, clocks=False)
@@ -1019,7 +1041,7 @@ def bench_lane(args, model_run):
         w = sent[starts[name]:starts[name] + n_run]
         pts = prbs.pwl(w, UI, EDGE, AMP, 0.0)
         return lane_tran(run, inc, name, codes, delay,
-                         (pwl_text(pts), pwl_text([(t, -v) for t, v in pts])), tstop, eoff=eoffs[name])
+                         (pts, [(t, -v) for t, v in pts]), tstop, eoff=eoffs[name], corners=False)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futs = {name: pool.submit(one, name) for name in starts}
         results = {name: f.result() for name, f in futs.items()}

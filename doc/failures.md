@@ -1121,3 +1121,29 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
   trim fault was not caught. Fix (de84b94): a reset case that fails before its reset is a failed
   case with nothing to replay (`python3 bench/logic.py`: failures 2, trim_fail_clean 1; with the
   trim fault's patch on a copy: trim_fail_clean 0).
+
+## The lane bench's cost and Gear's collapse at ff_0v735_m40c (bench/lane.py)
+
+Runs: `signoff sim signoff/komrix.toml lane --corner C` (one corner at a time, on a machine shared
+with four other helpers' runs); short decks cut from the lane bench's own decks (run B, symbols
+256 to 287, 2 ns, the same draw, codes and phase), run with `rusage all`.
+
+- **Gear collapsed at ff_0v735_m40c at a 2 ps largest step.** Cause: the slicers' latches
+  regenerate faster than the step. On run B's deck at ff (codes 3/10/171, eoff -20) every stop
+  falls in a regeneration: p0 crosses 50% at 235.5 ps, and Gear stops at 236.5 ps with a 4 ps
+  largest step, at 240.9 ps with 3 ps, at 237.4 ps with 2.5 ps; the trapezoidal rule at 4 ps at
+  237.7 ps. Removing phase 0's three slicers (and the demux) ran the deck through; removing the
+  demux alone did not; removing slicer 0 or 2 alone moved the stop to the error slicer's
+  evaluation (215.7 ps). At a 0.2 ps step |xo - yo| of slicers 0-2 grows from 5 to 200 mV in
+  6.2 to 7.2 ps, a time constant tau of 1.8 to 2.0 ps. For a growing mode, the implicit step's
+  matrix is singular where the step is tau (first order, which ngspice takes after every
+  breakpoint and rejected step), 1.5 tau (Gear's second order) or 2 tau (trapezoidal): 1.8 to
+  4 ps here, which every failing step met. The trouble node ngspice names (vcmb, the driver's)
+  is only the first node of the deck; every shorter retry failed too, down to 5e-24 s, for a
+  reason not found. Options that did not help on the 4 ps deck: itl4=200, gmin=1e-9, pivtol
+  and pivrel at their defaults, the driver's E source replaced by a DC source; trtol 1 to 3
+  delayed the stop (0.43 ns at trtol=3 against 0.24 ns). At tt_0v70_25c, Gear at 3 ps stopped
+  at 0.375 ns. Fix: none in the circuit on this branch; the largest step stays 1 ps at
+  ff_0v735_m40c, below tau at every order (2 ps sits inside the band there: in the CI's decks
+  it stopped about once in 10 ns). Raising tau at ff by more capacitance on xo and yo would
+  allow 2 ps, at the cost of the slicer's resolve time; rx_slicer.sp is not this branch's.
