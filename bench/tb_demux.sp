@@ -35,10 +35,15 @@
 .include ../analog/rx_demux.sp
 
 Vdd vdd 0 {vdd}
-Vp0 p0 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
-Vp1 p1 0 pulse(0 {vdd} 162.5p 15p 15p 110p 250p)
-Vp2 p2 0 pulse(0 {vdd} 225p 15p 15p 110p 250p)
-Vp3 p3 0 pulse(0 {vdd} 287.5p 15p 15p 110p 250p)
+* p0..p3 as pulse(0 {vdd} td 15p 15p 110p 250p), written as behavioural sources of time: a
+* pulse source sets a breakpoint at each corner, where ngspice restarts at a tenth of the step
+* (the run took 82 against 70 CPU s at tt, with equal figures)
+.func tb_demux_ph(t, td) {(t - td) - 250p*floor((t - td)/250p)}
+.func tb_demux_clk(t, td) {t < td ? 0 : max(0, min(1, min(tb_demux_ph(t, td)/15p, (140p - tb_demux_ph(t, td))/15p)))}
+Bp0 p0 0 V = v(vdd)*tb_demux_clk(time, 100p)
+Bp1 p1 0 V = v(vdd)*tb_demux_clk(time, 162.5p)
+Bp2 p2 0 V = v(vdd)*tb_demux_clk(time, 225p)
+Bp3 p3 0 V = v(vdd)*tb_demux_clk(time, 287.5p)
 Ven en 0 pwl(0 0 292.5p 0 307.5p {vdd} 4322.5p {vdd} 4337.5p 0 4970p 0 4985p {vdd}
 + 7532.5p {vdd} 7547.5p 0 8095p 0 8110p {vdd})
 

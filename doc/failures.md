@@ -1147,3 +1147,28 @@ with four other helpers' runs); short decks cut from the lane bench's own decks 
   ff_0v735_m40c, below tau at every order (2 ps sits inside the band there: in the CI's decks
   it stopped about once in 10 ns). Raising tau at ff by more capacitance on xo and yo would
   allow 2 ps, at the cost of the slicer's resolve time; rx_slicer.sp is not this branch's.
+- **The lane bench took 141 of the 248 CPU minutes of the CI of ab5a535** (30.5 a corner,
+  49.6 at ff_0v735_m40c), where the budget leaves it about 22 a corner. Profile of `signoff sim signoff/komrix.toml lane --corner
+  tt_0v70_25c` at 999c73d: 1,983 CPU s, of which the two counted runs 1,753, the clock and
+  kickback runs 124, the fit at the own point 93, the operating point 10 and the training 2.
+  Cause of most of the counted runs' cost: the bench's PWL and PULSE sources set a breakpoint at
+  every corner, 16 to 20 a clock period, and ngspice restarts at each in first order at a tenth
+  of the step. On run B's 2 ns deck at tt, 530 of the 541 steps under 1.5 ps came within 4 ps
+  after a breakpoint (1,460 time points against the 1,000 that the 2 ps step needs). Fix: the
+  counted runs' driver levels and clocks are behavioural sources of time with the same
+  waveforms (equal within 1e-13 V at 0.1 ps steps, for positive and negative delays); the clock
+  and kickback runs keep PULSE sources. On that deck: 1,029 time points and 78 CPU s against
+  1,460 and 102 at tt (2 ps), 2,011 points and 137 CPU s against 2,418 and 152 at ff (1 ps).
+  Against a 1 ps run with breakpoints, v(vop,von) at the instants moved by up to 2.0 mV at tt
+  (1.1 mV with breakpoints at 2 ps) and 0.15 mV at ff (1 ps). The whole bench after the change:
+  at tt 9,553 and 9,554 time points a counted run against 13,779 before, 1,192 CPU s (counted
+  1,024, kick 83, fit 75, op 8, train 2) on a less loaded machine; eye 53.507 mV against
+  53.918, width 0.6562 UI against 0.6719 (one 1/64 UI step), 0 errors in 512 both, kickback
+  2.848 mV both, model_error_pct 4.15 against 3.36, energy 0.1484 pJ/bit both. At ff_0v735_m40c,
+  2,236 CPU s (counted 1,879, kick 230, fit 114, op 11, train 2; 49.6 CPU minutes in the CI of
+  ab5a535); eye 53.985 mV against 54.1, width 0.7969 UI against 0.813, 0 errors in 512,
+  kickback 0.491 mV against 0.49, model_error_pct 16.6 against 16.4. Not cut: a larger step
+  (Gear stops at 3 ps at tt, above), a looser reltol (2e-3: 11% less CPU on a 1 ns deck at
+  ff, and a Newton tolerance twice as wide), abstol 1e-9 or vntol 1e-4 (3% or less), and the
+  counted runs' 1.5 ns tail (the demux's last needed word comes 0.71 ns after the last symbol
+  at tt, and it has not been read at the ss corners).
