@@ -1124,9 +1124,9 @@ four corners; doc/attempts/slicer-lsb-drift.md holds the figures.
 
 ## The lane bench's cost and Gear's collapse at ff_0v735_m40c (bench/lane.py)
 
-Runs: `signoff sim signoff/komrix.toml lane --corner C` (one corner at a time, on a machine shared
-with four other helpers' runs); short decks cut from the lane bench's own decks (run B, symbols
-256 to 287, 2 ns, the same draw, codes and phase), run with `rusage all`.
+Runs: `signoff sim signoff/komrix.toml lane --corner C` (one corner at a time, on a machine
+shared with other runs), and 2 ns decks cut from the bench's own run B (symbols 256 to 287, the
+same draw, codes and phase), run with `rusage all`.
 
 - **Gear collapsed at ff_0v735_m40c at a 2 ps largest step.** Cause: the slicers' latches
   regenerate faster than the step. On run B's deck at ff (codes 3/10/171, eoff -20) every stop
@@ -1134,41 +1134,47 @@ with four other helpers' runs); short decks cut from the lane bench's own decks 
   largest step, at 240.9 ps with 3 ps, at 237.4 ps with 2.5 ps; the trapezoidal rule at 4 ps at
   237.7 ps. Removing phase 0's three slicers (and the demux) ran the deck through; removing the
   demux alone did not; removing slicer 0 or 2 alone moved the stop to the error slicer's
-  evaluation (215.7 ps). At a 0.2 ps step |xo - yo| of slicers 0-2 grows from 5 to 200 mV in
-  6.2 to 7.2 ps, a time constant tau of 1.8 to 2.0 ps. For a growing mode, the implicit step's
-  matrix is singular where the step is tau (first order, which ngspice takes after every
-  breakpoint and rejected step), 1.5 tau (Gear's second order) or 2 tau (trapezoidal): 1.8 to
-  4 ps here, which every failing step met. The trouble node ngspice names (vcmb, the driver's)
-  is only the first node of the deck; every shorter retry failed too, down to 5e-24 s, for a
-  reason not found. Options that did not help on the 4 ps deck: itl4=200, gmin=1e-9, pivtol
-  and pivrel at their defaults, the driver's E source replaced by a DC source; trtol 1 to 3
-  delayed the stop (0.43 ns at trtol=3 against 0.24 ns). At tt_0v70_25c, Gear at 3 ps stopped
-  at 0.375 ns. Fix: none in the circuit on this branch; the largest step stays 1 ps at
-  ff_0v735_m40c, below tau at every order (2 ps sits inside the band there: in the CI's decks
-  it stopped about once in 10 ns). Raising tau at ff by more capacitance on xo and yo would
-  allow 2 ps, at the cost of the slicer's resolve time; rx_slicer.sp is not this branch's.
-- **The lane bench took 141 of the 248 CPU minutes of the CI of ab5a535** (30.5 a corner,
-  49.6 at ff_0v735_m40c), where the budget leaves it about 22 a corner. Profile of `signoff sim signoff/komrix.toml lane --corner
-  tt_0v70_25c` at 999c73d: 1,983 CPU s, of which the two counted runs 1,753, the clock and
-  kickback runs 124, the fit at the own point 93, the operating point 10 and the training 2.
-  Cause of most of the counted runs' cost: the bench's PWL and PULSE sources set a breakpoint at
-  every corner, 16 to 20 a clock period, and ngspice restarts at each in first order at a tenth
-  of the step. On run B's 2 ns deck at tt, 530 of the 541 steps under 1.5 ps came within 4 ps
-  after a breakpoint (1,460 time points against the 1,000 that the 2 ps step needs). Fix: the
-  counted runs' driver levels and clocks are behavioural sources of time with the same
+  evaluation (215.7 ps). At a 0.2 ps step |xo - yo| of slicers 0-2 grows from 5 to 200 mV in 6.2
+  to 7.2 ps, a time constant tau of 1.8 to 2.0 ps. For a growing mode, the implicit step's matrix
+  is singular where the step is tau (first order, which ngspice takes after every breakpoint and
+  rejected step), 1.5 tau (Gear's second order) or 2 tau (trapezoidal): 1.8 to 4.0 ps here, where
+  every failing step (2 to 4 ps) lies. The trouble node ngspice names (vcmb, the driver's) is only
+  the first node of the deck; every shorter retry failed too, down to 5e-24 s, for a reason not
+  found. Options that did not help on the 4 ps deck: itl4=200, gmin=1e-9, pivtol and pivrel at
+  their defaults, the driver's E source replaced by a DC source; trtol 1 to 3 delayed the stop
+  (0.43 ns at trtol=3 against 0.24 ns). At tt_0v70_25c, Gear at 3 ps stopped at 0.375 ns. Fix:
+  none in the circuit on this branch; the largest step stays 1 ps at ff_0v735_m40c, below tau at
+  every order (2 ps sits inside the band there: in the CI's decks it stopped about once in 10 ns).
+  Raising tau at ff by more capacitance on xo and yo would allow 2 ps, at the cost of the slicer's
+  resolve time; rx_slicer.sp is not this branch's.
+- **The lane bench took 141 of the 248 CPU minutes of the CI of ab5a535** (30.5 a corner, 49.6 at
+  ff_0v735_m40c), where the budget leaves it about 22 a corner. Profile of `signoff sim
+  signoff/komrix.toml lane --corner tt_0v70_25c` at 999c73d: 1,983 CPU s, of which the two counted
+  runs 1,753, the clock and kickback runs 124, the fit at the own point 93, the operating point 10
+  and the training 2. Cause of most of the counted runs' cost: the bench's PWL and PULSE sources
+  set a breakpoint at every corner, 16 to 20 a clock period, and ngspice restarts at each in first
+  order at a tenth of the step. On run B's 2 ns deck at tt, 530 of the 541 steps under 1.5 ps came
+  within 4 ps after a breakpoint (1,460 time points against the 1,000 that the 2 ps step needs).
+  Fix: the counted runs' driver levels and clocks are behavioural sources of time with the same
   waveforms (equal within 1e-13 V at 0.1 ps steps, for positive and negative delays); the clock
-  and kickback runs keep PULSE sources. On that deck: 1,029 time points and 78 CPU s against
-  1,460 and 102 at tt (2 ps), 2,011 points and 137 CPU s against 2,418 and 152 at ff (1 ps).
-  Against a 1 ps run with breakpoints, v(vop,von) at the instants moved by up to 2.0 mV at tt
-  (1.1 mV with breakpoints at 2 ps) and 0.15 mV at ff (1 ps). The whole bench after the change:
-  at tt 9,553 and 9,554 time points a counted run against 13,779 before, 1,192 CPU s (counted
-  1,024, kick 83, fit 75, op 8, train 2) on a less loaded machine; eye 53.507 mV against
-  53.918, width 0.6562 UI against 0.6719 (one 1/64 UI step), 0 errors in 512 both, kickback
-  2.848 mV both, model_error_pct 4.15 against 3.36, energy 0.1484 pJ/bit both. At ff_0v735_m40c,
-  2,236 CPU s (counted 1,879, kick 230, fit 114, op 11, train 2; 49.6 CPU minutes in the CI of
-  ab5a535); eye 53.985 mV against 54.1, width 0.7969 UI against 0.813, 0 errors in 512,
-  kickback 0.491 mV against 0.49, model_error_pct 16.6 against 16.4. Not cut: a larger step
-  (Gear stops at 3 ps at tt, above), a looser reltol (2e-3: 11% less CPU on a 1 ns deck at
-  ff, and a Newton tolerance twice as wide), abstol 1e-9 or vntol 1e-4 (3% or less), and the
-  counted runs' 1.5 ns tail (the demux's last needed word comes 0.71 ns after the last symbol
-  at tt, and it has not been read at the ss corners).
+  and kickback runs keep PULSE sources. On that deck: 1,029 time points and 78 CPU s against 1,460
+  and 102 at tt (2 ps), 2,011 points and 137 CPU s against 2,418 and 152 at ff (1 ps). Against a 1
+  ps run with breakpoints, v(vop,von) at the instants moved by up to 2.0 mV at tt (1.1 mV with
+  breakpoints at 2 ps) and 0.15 mV at ff (1 ps). The whole bench after the change: at tt 9,553 and
+  9,554 time points a counted run against 13,779 before, 1,192 CPU s (counted 1,024, kick 83, fit
+  75, op 8, train 2) on a less loaded machine; eye 53.507 mV against 53.918, width 0.6562 UI
+  against 0.6719 (one 1/64 UI step), 0 errors in 512 both, kickback 2.848 mV both, model_error_pct
+  4.15 against 3.36, energy 0.1484 pJ/bit both. At ff_0v735_m40c, 2,236 CPU s (counted 1,879, kick
+  230, fit 114, op 11, train 2; 49.6 CPU minutes in the CI of ab5a535); eye 53.985 mV against
+  54.1, width 0.7969 UI against 0.813, 0 errors in 512, kickback 0.491 mV against 0.49,
+  model_error_pct 16.6 against 16.4. Not cut: a larger step (Gear stops at 3 ps at tt, above), a
+  looser reltol (2e-3: 11% less CPU on a 1 ns deck at ff, and a Newton tolerance twice as wide),
+  abstol 1e-9 or vntol 1e-4 (3% or less), and the counted runs' 1.5 ns tail (the demux's last
+  needed word comes 0.71 ns after the last symbol at tt, and it has not been read at the ss
+  corners).
+- **tb_clkbuf ran at 0.2 ps steps throughout.** Cause: its tran lines gave no largest step, so
+  ngspice took tstep's 0.2 ps. Fix: 0.5 ps; `signoff sim signoff/komrix.toml tb_clkbuf --corner
+  tt_0v70_25c` took 86 against 132 CPU s, with every delay, edge and duty figure within 0.02 ps
+  or 0.003% of the 0.2 ps run's (1 ps moved the edge by 0.14 ps). tb_demux's pulse clocks cost
+  it their breakpoints as the lane's did; as behavioural sources of time its figures are equal
+  and it took 77 against 99 CPU s at tt. Both decks ran at all three other corners after.
