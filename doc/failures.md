@@ -1144,7 +1144,9 @@ same draw, codes and phase), run with `rusage all`.
   their defaults, the driver's E source replaced by a DC source; trtol 1 to 3 delayed the stop
   (0.43 ns at trtol=3 against 0.24 ns). At tt_0v70_25c, Gear at 3 ps stopped at 0.375 ns. Fix:
   none in the circuit on this branch; the largest step stays 1 ps at ff_0v735_m40c, below tau at
-  every order (2 ps sits inside the band there: in the CI's decks it stopped about once in 10 ns).
+  every order (2 ps sits inside the band there: in the CI's decks it stopped about once in 10 ns; with the
+  edge-free sources below the 2 ns deck ran through at 2 ps, but v(vop,von) at the instants moved
+  by up to 3.7 mV against the 1 ps run).
   Raising tau at ff by more capacitance on xo and yo would allow 2 ps, at the cost of the slicer's
   resolve time; rx_slicer.sp is not this branch's.
 - **The lane bench took 141 of the 248 CPU minutes of the CI of ab5a535** (30.5 a corner, 49.6 at
@@ -1167,7 +1169,10 @@ same draw, codes and phase), run with `rusage all`.
   4.15 against 3.36, energy 0.1484 pJ/bit both. At ff_0v735_m40c, 2,236 CPU s (counted 1,879, kick
   230, fit 114, op 11, train 2; 49.6 CPU minutes in the CI of ab5a535); eye 53.985 mV against
   54.1, width 0.7969 UI against 0.813, 0 errors in 512, kickback 0.491 mV against 0.49,
-  model_error_pct 16.6 against 16.4. Not cut: a larger step (Gear stops at 3 ps at tt, above), a
+  model_error_pct 16.6 against 16.4. At ss_0v665_m40c, 1,474 CPU s (counted 1,236, kick 119,
+  fit 106), 9,552 time points a counted run; eye 63.419 mV against 63.8 in the CI, width 0.7031 UI
+  against 0.719, 0 errors in 512, kickback 3.976 mV against 3.98, model_error_pct 9.39 against
+  8.7. ss_0v665_125c was not run. Not cut: a larger step (Gear stops at 3 ps at tt, above), a
   looser reltol (2e-3: 11% less CPU on a 1 ns deck at ff, and a Newton tolerance twice as wide),
   abstol 1e-9 or vntol 1e-4 (3% or less), and the counted runs' 1.5 ns tail (the demux's last
   needed word comes 0.71 ns after the last symbol at tt, and it has not been read at the ss
