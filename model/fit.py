@@ -941,7 +941,7 @@ def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who, span):
     deck = [f"* KOMRIX model fit: a slicer's code filter, {tag}",
             includes(hdr, [n for n in nets if "rx_slicer" in n.name] if len(nets) > 1 else nets),
             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {lines['vcm']:.6f}", f"Vr vr 0 {lines['vr']:.6f}",
-            f"Vck ck 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {TCK / 2 - EDGE} {TCK})", "Vs s 0 0"]
+            f"Bck ck 0 V={{vdd}}*{lane.trapezoid(100e-12)}", "Vs s 0 0"]
     for j, (a, b) in enumerate(zip(bits(lo, 7), bits(hi, 7))):
         if a == b:
             deck.append(f"Vm{j} m{j} 0 {a * vdd:.6g}")
@@ -952,7 +952,8 @@ def tau_deck(run, base, nets, temp, vdd, tag, lines, par, who, span):
              "Cq q 0 1.5f", "Cqb qb 0 1.5f"]
     stop = float(f"{TAU_STEP + EDGE + span + TCK:.6g}")
     # steps of 2 ps at most: at -40 C (tt) an evaluation stopped Newton with the step left to
-    # ngspice (xs.tl, timestep too small at 118 ps), and a failed first attempt voids the bench
+    # ngspice (xs.tl, timestep too small at 118 ps), and a failed first attempt voids the bench.
+    # The clock is an expression of time, not a PULSE: no breakpoint restarts at its corners
     text = "\n".join(deck + [lane.OPTIONS_TRAN, ".control", "set wr_singlescale", "set wr_vecnames",
                              "option numdgt=7", f"tran 2p {stop:.6g} 0 2p",
                              f"wrdata tau_{tag}.dat v(xs.gp)-v(xs.gn)", ".endc", ".end", ""])
