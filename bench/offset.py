@@ -88,7 +88,7 @@ Figures (worst over 13 slicers x 4 draws):
   trimmed_drift_mv  the largest move of a trimmed offset over -40, 25 and 125 C (P5): draw
                  alder's thirteen slicers at their trim codes, each threshold found again at
                  the three temperatures at the corner's process and supply (six trials over
-                 +-6 mV about the trimmed threshold: +-0.19 mV each); printed, no row
+                 +-6 mV about the trimmed threshold: +-0.19 mV each); row offset_trimmed_drift
   cpu_s, cpu_min CPU seconds and minutes of every ngspice run of the bench, added (each deck's
                  CPU seconds go to offset_cpu.txt in the run folder)
 and, as comment lines, each draw's bias lines and, per slicer, offsets, LSBs, steps, trimmed
