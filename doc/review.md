@@ -2,8 +2,8 @@
 
 The findings of the project's reviews, each with the test or run that shows it fixed and its
 state: R1 to R11 (design review of the plan), the cases 1 to 3 of the second review (details in
-doc/design_review.rst), L1 to L9 (review of the first landing) and P1 to P5 (review of the
-revised plan). "Shown" means the named run was made and its figure is in the README's table, the
+doc/design_review.rst), L1 to L9 (review of the first landing), P1 to P5 (review of the
+revised plan) and T1 to T10 (review of the third landing). "Shown" means the named run was made and its figure is in the README's table, the
 datasheet or on signoff/pending; "part" says which part is shown and which is not; "waits" means
 the part that holds it is not built yet.
 
@@ -20,7 +20,7 @@ the part that holds it is not built yet.
 | R9 | Two PRBS7Q periods show each phase only half the pattern | lane: symbols >= 508 and the pooled eye | shown: the lane counts 512 consecutive symbols in two runs (P2), prints the positions each phase saw (127 of 127 at every corner) and pools the four phases per eye, each at its own slicer's instant (bench/lane.py) |
 | R10 | Height and width budgets spent the same eye | model: the opening at the worst instant for each jitter point | part: the model bench prints opening_2d_mv at each jitter point at every corner (37-62 mV at tt where the loop holds, the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone)); negative where the loop slips (jtol rows, signoff/pending) |
 | R11 | A fixed bias current with a 15% resistor spread moves every output common mode | CTLE and VGA benches print the output common mode at every corner and at rspread 0.85 and 1.15 | shown: rows ctle_outcm and vga_outcm carry `at = {rspread = [0.85, 1.0, 1.15]}` and run at all four corners; rx_bias's tails scale as V/R through a replica resistor |
-| Case 1 | Threshold codes change bit by bit under live data | a transistor bench steps the code 31->32 and 63->64, bits up to 200 ps apart in the worst order, clocks running | shown: the slicer's DAC output is filtered (28 ns differential, no flip-flops, no strobe); tb_slicer_code prints code_stray_lsb 0.20-0.43 LSB at the four corners (row slicer_code_stray, <= 1) |
+| Case 1 | Threshold codes change bit by bit under live data | a transistor bench steps the code 31->32 and 63->64, bits up to 200 ps apart in the worst order, clocks running | shown for the data slicers: the DAC's output is filtered (34-45 ns at the four corners, no flip-flops, no strobe); tb_slicer_code prints code_stray_lsb 0.16-0.36 LSB at the four corners (row slicer_code_stray, <= 1; `signoff sim signoff/komrix.toml tb_slicer_code --corner C` on branch slicer-settle, 07fe813) and at the eleven crossings (doc/crossed_corners.md). The error slicer's fast ladder follows a wrong code for its 200 ps (its stray 20-25 LSB, printed): rx_levels discards the words in which it decays (T1) |
 | Case 2 | Gain searched in training, frozen in tracking | logic bench: a gain kept through retraining; drift row | shown on the model: the logic bench's gain_kept case: an ordinary retraining (CTRL.TRAIN) keeps boost and gain at every refclk cycle, a full one (CTRL.FULL) searches them; the drift row prints both trainings' boost and gain |
 | Case 3 | Leaving idle is undefined | logic bench: idle, then PAM4, then retrain | shown on the model: the logic bench's idle_pam4_retrain case: idle by register write stops clk2g (en low), the PAM4 write lands, the lane wakes through WakeBias, WakeCdr, WakeLev to tracking with the kept codes (each data slicer within its dither step), then retrains |
 | L1 | The slicer's threshold was a clocked current into integrating nodes, its weights fin ratios | tb_slicer: slicer_lsb, slicer_range, slicer_lsb_drift at four corners; offset: trim_step, offset_lsb_match, offset_trimmed under the four draws | part: rx_slicer rebuilt: a side pair equal to the input pair on its tail, its gates on two complementary R-2R ladders (vdd/240 a step, a ratio of ideal resistors); LSB, range and steps met (README's table); slicer_lsb_drift counts the LSB's move in mV, which follows vdd - vcm by design and misses 3% (signoff/pending) |
@@ -36,7 +36,12 @@ the part that holds it is not built yet.
 | P2 | Two side-by-side lane runs from one seed repeated half the pattern | lane: positions each phase saw, 127 each | shown: the second run continues the pattern at symbol 256 with its own settling; the bench prints 127 positions a phase and fails below |
 | P3 | The lane's cost was budgeted below its devices | lane: cpu_s_per_bit and the deck's device count | shown: no flip-flops in the code path (the slicer's DAC filter holds a code's effect); the lane prints `devices` (1,101) and cpu_s_per_bit |
 | P4 | The drift run's supply step left the fitted span | model: drift rows with figures at every corner | shown: the model bench fits each corner at -40, 25, 125 C and 0.665, 0.700, 0.735 V under the draw and runs the drift row at every corner: 0 errors and 1 code step at tt, ss_0v665_m40c and ff_0v735_m40c, 1,106 errors and 2 steps at ss_0v665_125c (the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone); signoff/pending) |
-| P5 | Integer trims and dithered midpoints spent the one-step limit twice | model: drift_code_steps, both trainings' codes | part: rx_trim ends on the mean of its applied codes as a fraction, rx_levels adds fractional midpoint and trim and rounds once; drift_code_steps 1 at every corner where the model bench ran. A trimmed offset drifts 4.7 mV (25 to 125 C) under the draw alder against 1.25 (signoff/pending, slicer-offset-drift-draws) |
+| P5 | Integer trims and dithered midpoints spent the one-step limit twice | model: drift_code_steps, both trainings' codes | part: rx_trim ends on the mean of its applied codes as a fraction, rx_levels adds fractional midpoint and trim and rounds once. A trimmed offset drifts 2.06 mV (tt) to 3.19 mV (ss_0v665_125c) over -40/25/125 C under the draw alder with the double-tail comparator, against 1.25 (row offset_trimmed_drift, `signoff sim signoff/komrix.toml offset --corner C` on branch slicer-drift, 9540dd3; 7.1 mV with the StrongARM): three attempts recorded (doc/attempts/slicer-offset-drift-draws.md), signoff/pending. drift_code_steps reads 3 at tt with either comparator (T2) |
+| T1 | The error slicer's threshold could not follow its slots; the model moved thresholds at once | tb_slicer_code: settling of the largest level step, error and data slicer, at every corner; the fit carries tau; the model's rows with it | shown: the error slicer (Xs12) has a ladder of 0.0095 times the data slicers' impedance on local drivers (rx_slicer's parameter ladder_scale); its threshold settles to half a step after the L0 -> L3 step (104 steps) in 1.71-3.21 ns at the four corners and 1.71-2.96 ns at the eleven crossings, within rx_levels' two guard words (row slicer_error_settle, <= 4 ns; tb_slicer_code on 07fe813 and, at ss_0v665_125c, on bcb4558 with the double-tail comparator); the data slicers keep 34-45 ns (case 1). model/fit.py measures both time constants from a deck of one slicer with the lane's instance parameters (34.5 and 0.41 ns at tt, 45.2 and 0.55 ns at ss_0v665_m40c), and the model passes every threshold through its slicer's filter. rx_trim's saturation test waits for the filter (coarse lead 5.3 steps at 48 ns); tb_rx_trim with the filter at 24 and 48 ns: every trim within 0.156 step of its offset (`make logic`) |
+| T2 | The model's offsets did not drift with temperature | model bench: each slicer's offset at the three temperatures; drift rows at every corner | part: the fit measures the draw's per-slicer offsets and LSBs at -40, 25 and 125 C and at the supply ends, the model interpolates them, and the model bench prints each slicer's offsets and the largest trimmed moves (rows model_trim_move_hot and model_trim_move_span: 1.36 and 2.48 mV at tt under komrix-lane with the double-tail comparator, 4.20 and 7.08 mV with the StrongARM; `signoff sim signoff/komrix.toml model --corner tt_0v70_25c`). drift_code_steps reads 3 at tt with either comparator, so the slicers' drift is not its main part there: the fresh training's thresholds sit 1-3 steps above the tracked ones on nearly every slicer alike (signoff/pending) |
+| T3 to T8 | The CDR's runaway check, held integrator, false lock, slew, lost kick; the training's outcome | logic and model benches (the review's list) | waits: the issue on the CDR and the training |
+| T9 | The word clock fed data, so the flow balanced its tree against clk2g | flow bench | waits: the flow's issue |
+| T10 | The model's agreement shown on the project's channel only | a second channel with a reflection, four corners, recorded | waits: not run |
 
 Port and contract changes recorded here (architecture, "Leaf blocks": any change of a port):
 
@@ -79,3 +84,10 @@ Port and contract changes recorded here (architecture, "Leaf blocks": any change
   now on the error slicer's own instant, and the data instant sits eoff from Mueller-Muller's
   zero, at the eye's centre that rx_train's scans find. New row clkbuf_pe_skew (pe against p0
   with cke = ck0, within the clocks' 1 ps phase-error budget).
+- Contract change (no port): rx_slicer takes the subcircuit parameter ladder_scale (1 by default,
+  the data slicers); analog/rx_lane.sp sets 0.0095 on the error slicer Xs12, whose ladders then
+  draw 0.20-0.32 mW (review T1). Both ladders of every slicer now hang on local drivers, and the
+  comparator is a double-tail stage (review P5): 68 transistors a slicer (was 47), the clock pin
+  1.7-2.3 fF (was 2.2-3.1), the input 3.2-4.8 fF a side, the small-input aperture delay 5-7 ps
+  (was 2-5). Benches that write their own slicer instances (the offset bench, the model fit) take
+  each instance's parameters from analog/rx_lane.sp.
