@@ -1,4 +1,4 @@
-* rx_slicer: two-stage comparator with a side pair on a resistor DAC, and an SR latch
+* rx_slicer: StrongARM comparator with a side pair on a resistor DAC, and an SR latch
 * (KOMRIX lane).
 *
 * Decision: q = 1 when v(inp) - v(inn) > (-1)^s * m * LSB + offset, m = m6..m0 (m0 LSB).
@@ -16,17 +16,10 @@
 * - the inputs are AC-coupled (250 fF, 2 Mohm to vb = 5/7 vdd, tau 0.5 us), so both pairs
 *   sit at 5/7 vdd by resistor ratios whatever common mode the VGA drives: DC-coupled, 60 mV
 *   less at the inputs moved the LSB by +53%;
-* - each branch has 1200 ohm of degeneration: the draws' threshold offsets move a pair's
+* - each branch has 600 ohm of degeneration: the draws' threshold offsets move a pair's
 *   common mode by a few mV, and the law's curvature turned that into a +-6% LSB spread;
-*   the resistors straighten the law. They lower the pairs' gm/I (3.3/V at tt with 600 ohm and
-*   the tail fully on), which bounds the first stage's gain.
-* Comparator: the pairs form a dynamic first stage that integrates on dp/dn alone, its
-* precharge devices off, and a second stage decides on dp/dn (double tail). The release pair
-* Nrx/Nry (sram, the highest threshold) holds xo/yo low until dp/dn have fallen, and lets them
-* go while the pairs are still saturated: the weights through which the second stage's devices
-* reach the input (release pair 1.17, latch pmos 1.31 at 25 C, tt) move by 5% from 25 to 125 C,
-* where a StrongARM's latch pmos moved 27%. A release pair of lower threshold lets go later,
-* with the pairs in triode, and its weight moved 40-80%.
+*   the resistors straighten the law (+-0.6%). They lower the pairs' gm/I, so the latch's
+*   offset counts more (raw offset sigma about 14 mV at tt, from draws).
 * DAC: two R-2R ladders of 7 bits, 2R = 1 Mohm times ladder_scale. Two local inverters a code
 * line drive the legs: n_i = not m_i the N ladder's, p_i = m_i the P ladder's, so the two
 * ladders are complementary: P_raw = vdd * m/128, N_raw = vdd * (127 - m)/128. Each ladder's
@@ -61,36 +54,29 @@
 * Benches: a level reaches the pair as a step from the operating point (the coupling blocks
 * DC); a deck that starts with uic sets gp, gn (the DAC's values) and ap, an (vb) by .ic.
 *
-* Devices: 68 transistors (first stage 7, second stage 9, output buffers 8, latch 6, DAC
-* inverters 28, sign 8 + its inverter 2). The clock pin drives the first stage's tail, its two
-* precharge devices and the second stage's clock inverter.
+* Devices: 61 transistors (StrongARM 13, output inverters 4, latch 6, DAC inverters 28,
+* sign 8 + its inverter 2). The clock pin drives the tail and the four precharge devices.
 .include komrix_common.inc
 .subckt rx_slicer inp inn clk vr s m0 m1 m2 m3 m4 m5 m6 q qb vdd vss ladder_scale=1
 
-* ---- first stage: integrates the pairs' current difference on dp/dn (dp falls faster when the
-* input wins against the threshold); its precharge devices are off while it integrates
-Ntl tl clk vss vss nmos_lvt l=20n nfin=12 delvtrand={dvt(12)}      $ tail: 12 fins at 1200 ohm integrate for ~10 ps (6 fins: aperture 0.34 UI at ss; 32 fins at 600 ohm: gain under 1)
+* ---- StrongARM (xo falls when the input wins against the threshold)
+Ntl tl clk vss vss nmos_lvt l=20n nfin=32 delvtrand={dvt(32)}     $ tail switch: the pin's main load; pairs' sources near vss
 N1 dp ap s1 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}       $ input pair: slvt for speed at ss cold; 64 fins: pair sigma 3.8 mV
 N2 dn an s2 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}
 Nsp dn gp s3 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}      $ side pair: equal to the input pair (L1), same tail, drains crossed
 Nsn dp gn s4 vss nmos_slvt l=20n nfin=64 delvtrand={dvt(64)}
-Rs1 s1 tl {1200*rspread}                                           $ degeneration, equal in all four branches: a pair's threshold offsets
-Rs2 s2 tl {1200*rspread}                                           $ shift its common mode, which moves the LSB by the law's curvature;
-Rs3 s3 tl {1200*rspread}                                           $ at the first stage's current 600 ohm left a 4.5% LSB spread under
-Rs4 s4 tl {1200*rspread}                                           $ draw alder, 1200 ohm 2.0% (2400: 1.3%, at a third more drift)
-Npp dp clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ precharge of dp/dn to vdd: off while the stage integrates
+Rs1 s1 tl {600*rspread}                                            $ degeneration, equal in all four branches: a pair's threshold offsets
+Rs2 s2 tl {600*rspread}                                            $ shift its common mode, which moves the LSB by the law's curvature;
+Rs3 s3 tl {600*rspread}                                            $ 600 ohm at 64 fins straightens it (LSB under draws +-6% -> +-0.6%)
+Rs4 s4 tl {600*rspread}
+N3 xo yo dp vss nmos_slvt l=20n nfin=32 delvtrand={dvt(32)}       $ latch nmos: slvt, 32 fins: lvt or rvt, or 64 fins, raised the offset
+N4 yo xo dn vss nmos_slvt l=20n nfin=32 delvtrand={dvt(32)}
+N5 xo yo vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}       $ latch pmos: restore the losing output
+N6 yo xo vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
+Npx xo clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ precharge of the outputs: 125 ps is ample
+Npy yo clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
+Npp dp clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ precharge of the internal nodes: equal start, no memory
 Npn dn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-
-* ---- second stage: a latch released by dp/dn (yo rises when the input wins)
-Ncbp cb clk vdd vdd pmos_lvt l=20n nfin=8 delvtrand={dvt(8)}      $ inverted clock: 8 fins turn the latch's tail on before dp/dn have fallen
-Ncbn cb clk vss vss nmos_lvt l=20n nfin=8 delvtrand={dvt(8)}
-Nt2 tp cb vdd vdd pmos_lvt l=20n nfin=32 delvtrand={dvt(32)}      $ latch tail: off in precharge, so the reset draws no current
-Nrx xo dn vss vss nmos_sram l=20n nfin=32 delvtrand={dvt(32)}      $ release pair: sram releases dp/dn early, while the pairs are saturated, so its weight holds over temperature; 32 fins: 3.75 mV
-Nry yo dp vss vss nmos_sram l=20n nfin=32 delvtrand={dvt(32)}
-N3 xo yo vss vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}        $ latch nmos: in parallel with the release pair (weight 0.1-0.2)
-N4 yo xo vss vss nmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
-N5 xo yo tp vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16)}         $ latch pmos: weight near the release pair's; 16 fins: 5.3 mV
-N6 yo xo tp vdd pmos_lvt l=20n nfin=16 delvtrand={dvt(16)}
 
 * ---- input coupling: the pair's gates sit at vb = 5/7 vdd, the side pair's common mode
 Cca inp ap {250f*cspread}                                         $ 250 fF against ~5 fF of gate: 2% attenuation
@@ -100,16 +86,12 @@ Rbn an vb {2000k*rspread}
 Rv1 vdd vb {400k*rspread}                                          $ vb = 5/7 vdd; no DC load (gate leakage, pA)
 Rv2 vb vss {1000k*rspread}
 
-* ---- output buffers: two inverters a side, equal loads on xo/yo whatever q holds; the first
-* switches high (weak nmos), so the common-mode rise of both outputs does not reach the latch
-Nyip yi yo vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-Nyin yi yo vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Nxsp xs yi vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}       $ xs rises when the input won
-Nxsn xs yi vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-Nxip xi xo vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
-Nxin xi xo vss vss nmos_lvt l=20n nfin=1 delvtrand={dvt(1)}
-Nysp ys xi vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dvt(4)}
-Nysn ys xi vss vss nmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
+* ---- output inverters: equal loads on xo/yo whatever q holds; switch low (weak pmos),
+* so the common-mode dip of both outputs does not reach the latch
+Nxip xs xo vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}      $ xs rises when the input won
+Nxin xs xo vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
+Nyip ys yo vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dvt(2)}
+Nyin ys yo vss vss nmos_lvt l=20n nfin=3 delvtrand={dvt(3)}
 
 * ---- SR latch: xs pulls qb low (q=1), ys pulls q low (q=0); two cross-coupled inverters
 * hold both states for the whole cycle once xs and ys fall in precharge. q drives the demux's
@@ -216,10 +198,6 @@ Cw_dn dn vss {cwire}
 Cw_xo xo vss {cwire}
 Cw_yo yo vss {cwire}
 Cw_xs xs vss {cwire}
-Cw_xi xi vss {cwire}
-Cw_yi yi vss {cwire}
-Cw_cb cb vss {cwire}
-Cw_tp tp vss {cwire}
 Cw_ys ys vss {cwire}
 Cw_gp gp vss {cwire}
 Cw_gn gn vss {cwire}

@@ -257,6 +257,21 @@ so the latch's own moves, now between -40 and 25 C, reach the input at full weig
 second-stage devices brought the drift a sigma to about 0.7 mV on the rvt cell but broke the
 aperture and kickback rows.
 
+### Attempt 3 in the lane's benches: not kept
+
+Merged for the lane (bcb4558), the double-tail cell failed the model fit at ss_0v665_m40c
+(`signoff sim signoff/komrix.toml model --corner ss_0v665_m40c` at 7a25806): at the fit point
+125 C, 0.665 V (the passives at 1.15, the conditions of ss_0v665_125c) the threshold search of
+s=0, m=40 ran to the top of its span. Its deck makes one decision a transient from the operating
+point (clock edge at 100 ps, read at 320 ps). Run by hand at inputs of -200, 0, +200 and
++260 mV (build/signoff/komrix.sim.model/spec/model/ss_0v665_m40c/fit_all, the deck's copy with
+the input fixed), the first stage's dn fell first every time, so ys fired and q read 0 whatever
+the input: the cell's first decision from rest there is not the input's. tb_slicer, which
+decides on later edges, met its rows at ss_0v665_125c. The cause was not found in the time
+left, and the lane's ss_0v665_125c corner fits at that point, so the cell went back to the
+StrongARM of 07fe813 (with the error slicer's ladder). The branch slicer-drift keeps the
+double-tail cell.
+
 ## What would mend it
 
 A gain ahead of the latch of 4 to 5 that moves less than 10% with temperature, or a second
