@@ -58,8 +58,8 @@ edge. The first two words after en rises carry nothing; d stays low while en = 0
   mode whatever rspread is (review R11). rx_bias also drives vr, which the present slicer does not
   use (signoff/pending, slicer-vr-unused).
 - Loads between blocks, as measured and as each block's bench carries them: a slicer input
-  3.2-4.8 fF a side (3.8 at tt), so 13 slicers load the VGA with up to 65 fF a side plus the
-  route; a VGA input 25-30 fF a side on the CTLE; a slicer clock pin 1.7-2.3 fF.
+  3.3-5.0 fF a side (4.0 at tt), so 13 slicers load the VGA with up to 65 fF a side plus the
+  route; a VGA input 25-30 fF a side on the CTLE; a slicer clock pin 2.2-3.1 fF.
 
 ## Blocks
 
@@ -74,27 +74,27 @@ benches but slicer_lsb_drift (signoff/pending). tt | ss_0v665_125c | ss_0v665_m4
 | rx_bias | vcm ladder (5/7 vdd, 6.25 uA); two replica loops (symmetrical OTAs) for nb_ctle and nb_vga, a 5-transistor OTA loop for vr, 2 pF on each line; 38 transistors | unit-current error -0.7 to +1.3 % over the four corners; vcm error under 0.9 mV; 0.177 mW at tt (tb_bias in the sign-off run of 2238059) |
 | rx_ctle | slvt pair 160 fins a side, two tails of 40 units, Rs 800 ohm, boost caps 40/80/160/320 fF a side with scaled switches, loads 240 ohm; 13 transistors | peaking code 0: -0.53 / -0.66 / -0.73 / -0.37 dB; code 15: 11.2 / 9.6 / 11.5 / 11.7 dB; flat-code bandwidth into the VGA's 30 fF: 21.1 / 18.6 / 18.2 / 24.9 GHz; compression 0.6 / 1.5 / 3.5 / 1.1 %; 1.20 mW at tt; output common mode within 7.4 mV over rspread 0.85-1.15 (tb_ctle in the sign-off run of 2238059, `bash .ci/run`) |
 | rx_vga | degenerated rvt pair (576 fins, 70 ohm with 130 fF), 125 ohm loads, four binary gain shunts on PMOS switches, a common-mode loop to 23/35 vdd; zero ties each output to its source and shorts the pair; 27 transistors | gain -1.26 to +5.82 dB at tt, steps <= 0.74 dB; bandwidth into 13 x 5.03 fF 23.8 / 20.0 / 19.4 / 27.0 GHz; compression at 0.4 Vppd out 2.2 / 3.6 (3.9 at rspread 0.85) / 2.3 / 1.5 %; common-mode error <= 15.5 mV; 2.75 mW at tt; input 27.4 fF a side (29.9 at ff) (commit 39e77db) |
-| rx_slicer | double-tail comparator: a dynamic first stage of the input pair and a side pair equal to it (slvt, 64 fins, 1200 ohm degeneration in each branch, 12-fin tail) integrating on its drains, then a latch released by an sram pair while the first stage is still saturated; the side pair's gates on two complementary 7-bit R-2R ladders on local drivers through a 34-45 ns filter (the error slicer: ladder_scale 0.0095, 0.3-0.6 ns); the sign by four transmission gates; AC-coupled inputs; output buffers and a static SR latch; 68 transistors | LSB 3.03 / 2.92 / 2.89 / 3.16 mV; range 389 / 371 / 371 / 406 mV; resolve (1 mV) 37 / 49 / 43 / 29 ps; aperture width 0.25 / 0.29 / 0.29 / 0.20 UI; small-input aperture 6.0 / 7.0 / 7.0 / 5.1 ps; kickback <= 0.04 mV; 12.5 fJ a decision at tt; clock pin 2.0 / 1.8 / 1.7 / 2.3 fF (tb_slicer on branch slicer-drift, 499ed48, before the error slicer's ladder was merged; at ss_0v665_125c after it, bcb4558: LSB 2.86 mV, range 335 mV, resolve 49 ps, aperture width 0.29 UI). Error slicer after the outer levels' step: half a step within 2.21 / 3.21 / 2.96 / 1.71 ns; its ladders 0.20-0.32 mW (tb_slicer_code, 07fe813) |
+| rx_slicer | StrongARM with a side pair equal to its input pair (slvt, 64 fins, 600 ohm degeneration in each branch), its gates on two complementary 7-bit R-2R ladders on local drivers through a 34-45 ns filter (the error slicer: ladder_scale 0.0095, 0.3-0.6 ns), the sign by four transmission gates; AC-coupled inputs; output inverters and a static SR latch; 61 transistors | LSB 3.06 / 2.93 / 2.88 / 3.25 mV; range 412 / 386 / 390 / 471 mV; resolve (1 mV) 49 / 66 / 59 / 37 ps; aperture width 0.18 / 0.24 / 0.21 / 0.14 UI; small-input aperture 3.0 / 3.4 / 4.7 / 2.2 ps; kickback <= 0.07 mV; 8.6 fJ a decision at tt; clock pin 2.6 / 2.3 / 2.2 / 3.1 fF (commit 4881b04). With the local ladder drivers (07fe813): LSB 2.86 mV at tt and 2.74 mV at ss_0v665_m40c, kickback 0.036 mV, 8.8 fJ a decision at tt (tb_slicer). Error slicer after the outer levels' step: half a step within 2.21 / 3.21 / 2.96 / 1.71 ns; its ladders 0.20-0.32 mW (tb_slicer_code, 07fe813) |
 | rx_clkbuf | four chains: NAND(ck, en), then three inverters; a 28-fin gate pair on p1..p3 equal to the slicer clock pin as measured; 46 transistors | phase error 0.15 / 0.18 / 0.15 / 0.14 ps; duty 49.7-49.9 %; edges 6.6 / 9.8 / 7.4 / 5.0 ps; insertion delay 22.8 / 28.9 / 25.7 / 18.7 ps; 0.25 mW at tt (commit 55b4604) |
 | rx_demux | one file: transmission-gate first-stage latches and C2MOS output latches on gated 62.5 ps phase-overlap pulses from one divider, en taken in while p0 is high; 351 transistors | valid window (all 26 bits together) 364 / 359 / 363 / 367 ps; no mapping error; clk2g stops with en and restarts whole; 0.042 mW at tt (commit d100b3d) |
 
 Insertion delay of the clock buffers at -40 / 25 / 125 C: tt 21.6 / 22.8 / 24.3 ps, ss 25.7 /
 27.3 / 28.9 ps, ff 18.7 / 19.8 / 21.1 ps; at vdd -5% / +5%: tt 24.0 / 21.8 ps (tb_clkbuf, 55b4604).
 
-Slicer mismatch, from the offset bench's four named draws a corner (`signoff sim
-signoff/komrix.toml offset --corner C` on branch slicer-drift, 9540dd3, the double-tail
-comparator): raw offsets 12.6-13.3 mV rms and 37.5-40.5 mV worst (budget 12 mV sigma,
-signoff/pending), trimmed 1.9-2.7 mV worst, steps 3.3-3.9 mV, LSB match 2.6-4.6% (budget 2%,
-signoff/pending). A trimmed offset moves 2.06 mV (tt), 3.19 (ss_0v665_125c), 3.00
-(ss_0v665_m40c) and 1.31 mV (ff_0v735_m40c) over -40, 25 and 125 C under the draw alder, against
-P5's 1.25 mV (7.1 mV at tt with the StrongARM before it; doc/attempts/slicer-offset-drift-draws.md).
+Slicer mismatch: raw offset sigma about 15-16 mV over about 30 draws (budget 12 mV,
+signoff/pending); the offset bench's four named draws at tt (`signoff sim signoff/komrix.toml
+offset --corner tt_0v70_25c` at bd9ff66, with the error slicer's ladder) give raw 40.5 mV worst,
+trimmed 3.5 mV worst, steps <= 4.0 mV and LSB match 3.5% (budget 2%, signoff/pending). A trimmed
+offset moves up to 7.1 mV over -40, 25 and 125 C under the draw alder at tt, against P5's
+1.25 mV; a double-tail comparator brought it to 2.06 mV but was not kept
+(doc/attempts/slicer-offset-drift-draws.md).
 
 ## Energy
 
 The lane's supply charge over whole clock periods, bias and clock buffers included: see the
 README's table (energy_pj_per_bit, the lane bench). Budget split at tt (architecture): term and
 bias 0.3 mW, CTLE 3.5, VGA 3.5, slicers 2.1, clocks 2.5, demux 1.0. Measured by the block benches
-at tt: CTLE 1.20 mW, VGA 2.75, slicers 13 x 12.5 fJ x 4 GHz = 0.65 and the error slicer's ladders 0.25, clocks 0.25, demux 0.04, bias
+at tt: CTLE 1.20 mW, VGA 2.75, slicers 13 x 8.8 fJ x 4 GHz = 0.46 and the error slicer's ladders 0.25, clocks 0.25, demux 0.04, bias
 0.18.
 
 ## Logic (rtl/)

@@ -36,9 +36,9 @@ the part that holds it is not built yet.
 | P2 | Two side-by-side lane runs from one seed repeated half the pattern | lane: positions each phase saw, 127 each | shown: the second run continues the pattern at symbol 256 with its own settling; the bench prints 127 positions a phase and fails below |
 | P3 | The lane's cost was budgeted below its devices | lane: cpu_s_per_bit and the deck's device count | shown: no flip-flops in the code path (the slicer's DAC filter holds a code's effect); the lane prints `devices` (1,101) and cpu_s_per_bit |
 | P4 | The drift run's supply step left the fitted span | model: drift rows with figures at every corner | shown: the model bench fits each corner at -40, 25, 125 C and 0.665, 0.700, 0.735 V under the draw and runs the drift row at every corner: 0 errors and 1 code step at tt, ss_0v665_m40c and ff_0v735_m40c, 1,106 errors and 2 steps at ss_0v665_125c (the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone); signoff/pending) |
-| P5 | Integer trims and dithered midpoints spent the one-step limit twice | model: drift_code_steps, both trainings' codes | part: rx_trim ends on the mean of its applied codes as a fraction, rx_levels adds fractional midpoint and trim and rounds once. A trimmed offset drifts 2.06 mV (tt) to 3.19 mV (ss_0v665_125c) over -40/25/125 C under the draw alder with the double-tail comparator, against 1.25 (row offset_trimmed_drift, `signoff sim signoff/komrix.toml offset --corner C` on branch slicer-drift, 9540dd3; 7.1 mV with the StrongARM): three attempts recorded (doc/attempts/slicer-offset-drift-draws.md), signoff/pending. drift_code_steps reads 3 at tt with either comparator (T2) |
-| T1 | The error slicer's threshold could not follow its slots; the model moved thresholds at once | tb_slicer_code: settling of the largest level step, error and data slicer, at every corner; the fit carries tau; the model's rows with it | shown: the error slicer (Xs12) has a ladder of 0.0095 times the data slicers' impedance on local drivers (rx_slicer's parameter ladder_scale); its threshold settles to half a step after the L0 -> L3 step (104 steps) in 1.71-3.21 ns at the four corners and 1.71-2.96 ns at the eleven crossings, within rx_levels' two guard words (row slicer_error_settle, <= 4 ns; tb_slicer_code on 07fe813 and, at ss_0v665_125c, on bcb4558 with the double-tail comparator); the data slicers keep 34-45 ns (case 1). model/fit.py measures both time constants from a deck of one slicer with the lane's instance parameters (34.5 and 0.41 ns at tt, 45.2 and 0.55 ns at ss_0v665_m40c), and the model passes every threshold through its slicer's filter. rx_trim's saturation test waits for the filter (coarse lead 5.3 steps at 48 ns); tb_rx_trim with the filter at 24 and 48 ns: every trim within 0.156 step of its offset (`make logic`) |
-| T2 | The model's offsets did not drift with temperature | model bench: each slicer's offset at the three temperatures; drift rows at every corner | part: the fit measures the draw's per-slicer offsets and LSBs at -40, 25 and 125 C and at the supply ends, the model interpolates them, and the model bench prints each slicer's offsets and the largest trimmed moves (rows model_trim_move_hot and model_trim_move_span: 1.36 and 2.48 mV at tt under komrix-lane with the double-tail comparator, 4.20 and 7.08 mV with the StrongARM; `signoff sim signoff/komrix.toml model --corner tt_0v70_25c`). drift_code_steps reads 3 at tt with either comparator, so the slicers' drift is not its main part there: the fresh training's thresholds sit 1-3 steps above the tracked ones on nearly every slicer alike (signoff/pending) |
+| P5 | Integer trims and dithered midpoints spent the one-step limit twice | model: drift_code_steps, both trainings' codes | part: rx_trim ends on the mean of its applied codes as a fraction, rx_levels adds fractional midpoint and trim and rounds once. A trimmed offset drifts up to 7.1 mV over -40/25/125 C under the draw alder at tt against 1.25 (row offset_trimmed_drift, signoff/pending). Attempt 3, a double-tail comparator, brought it to 2.06 mV (tt) to 3.19 mV (ss_0v665_125c) (`signoff sim signoff/komrix.toml offset --corner C` on branch slicer-drift, 9540dd3) but its first decision from rest failed the model fit at 125 C, 0.665 V, so it was not kept (doc/attempts/slicer-offset-drift-draws.md). drift_code_steps reads 3 at tt (T2) |
+| T1 | The error slicer's threshold could not follow its slots; the model moved thresholds at once | tb_slicer_code: settling of the largest level step, error and data slicer, at every corner; the fit carries tau; the model's rows with it | shown: the error slicer (Xs12) has a ladder of 0.0095 times the data slicers' impedance on local drivers (rx_slicer's parameter ladder_scale); its threshold settles to half a step after the L0 -> L3 step (104 steps) in 1.71-3.21 ns at the four corners and 1.71-2.96 ns at the eleven crossings, within rx_levels' two guard words (row slicer_error_settle, <= 4 ns; tb_slicer_code on 07fe813; the crossings in doc/crossed_corners.md); the data slicers keep 34-45 ns (case 1). model/fit.py measures both time constants from a deck of one slicer with the lane's instance parameters (34.5 and 0.41 ns at tt, 45.2 and 0.55 ns at ss_0v665_m40c), and the model passes every threshold through its slicer's filter. rx_trim's saturation test waits for the filter (coarse lead 5.3 steps at 48 ns); tb_rx_trim with the filter at 24 and 48 ns: every trim within 0.156 step of its offset (`make logic`) |
+| T2 | The model's offsets did not drift with temperature | model bench: each slicer's offset at the three temperatures; drift rows at every corner | part: the fit measures the draw's per-slicer offsets and LSBs at -40, 25 and 125 C and at the supply ends, the model interpolates them, and the model bench prints each slicer's offsets and the largest trimmed moves (rows model_trim_move_hot and model_trim_move_span: 4.20 and 7.08 mV at tt under komrix-lane, 5.29 and 8.25 mV at ss_0v665_m40c; `signoff sim signoff/komrix.toml model --corner C` at 81a69be; 1.36 and 2.48 mV at tt with the double-tail comparator, not kept). drift_code_steps reads 3 at tt with either comparator, so the slicers' drift is not its main part there: the fresh training's thresholds sit 1-3 steps above the tracked ones on nearly every slicer alike (signoff/pending) |
 | T3 to T8 | The CDR's runaway check, held integrator, false lock, slew, lost kick; the training's outcome | logic and model benches (the review's list) | waits: the issue on the CDR and the training |
 | T9 | The word clock fed data, so the flow balanced its tree against clk2g | flow bench | waits: the flow's issue |
 | T10 | The model's agreement shown on the project's channel only | a second channel with a reflection, four corners, recorded | waits: not run |
@@ -86,8 +86,6 @@ Port and contract changes recorded here (architecture, "Leaf blocks": any change
   with cke = ck0, within the clocks' 1 ps phase-error budget).
 - Contract change (no port): rx_slicer takes the subcircuit parameter ladder_scale (1 by default,
   the data slicers); analog/rx_lane.sp sets 0.0095 on the error slicer Xs12, whose ladders then
-  draw 0.20-0.32 mW (review T1). Both ladders of every slicer now hang on local drivers, and the
-  comparator is a double-tail stage (review P5): 68 transistors a slicer (was 47), the clock pin
-  1.7-2.3 fF (was 2.2-3.1), the input 3.2-4.8 fF a side, the small-input aperture delay 5-7 ps
-  (was 2-5). Benches that write their own slicer instances (the offset bench, the model fit) take
-  each instance's parameters from analog/rx_lane.sp.
+  draw 0.20-0.32 mW (review T1). Both ladders of every slicer now hang on local drivers, 61
+  transistors a slicer (was 47). Benches that write their own slicer instances (the offset
+  bench, the model fit) take each instance's parameters from analog/rx_lane.sp.
