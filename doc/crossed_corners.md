@@ -214,15 +214,15 @@ met. Cost: 2,835 CPU s for the first run (47 CPU minutes, 8 benches), 186 CPU s 
 What was not run stays as listed under "Not run, and why" (tb_slicer's resolve and aperture at
 the crossings among it).
 
-## After the slicer's change for review T1 and P5
+## After the slicer's change for review T1
 
-The slicer changed twice in the issue "The slicers' thresholds in time and temperature": the
-error slicer (Xs12) got a ladder of 1/0.0095 lower impedance with strong local drivers, so that
-its threshold follows rx_levels' slots, and the comparator became a double-tail stage for the
-trimmed offset's drift. tb_slicer_code gained the error slicer beside the data slicer and the
+The error slicer (Xs12) got a ladder of 1/0.0095 lower impedance on strong local drivers, so
+that its threshold follows rx_levels' slots (issue "The slicers' thresholds in time and
+temperature"), and tb_slicer_code gained the error slicer beside the data slicer and the
 settling rows. It was run again at the eleven crossings:
-`python3 bench/crossed.py --out build/crossed --benches tb_slicer_code`, on the working tree of
-commit 71195d8 (both changes merged), 765 CPU s, two ngspice at once.
+`python3 bench/crossed.py --out build/crossed --benches tb_slicer_code` on the working tree of
+commit d6e71a3 (the StrongARM comparator with the new ladders), 477 CPU s, two ngspice at once.
+A run at 71195d8, with a double-tail comparator that was not kept, had met every row as well.
 
 Every row of the bench holds at every crossing. The error slicer's settling to half a step after
 the outer levels' step (row slicer_error_settle, at most 4 ns, rx_levels' two guard words) and
@@ -230,20 +230,18 @@ the data slicer's carry stray (row slicer_code_stray, at most 1 LSB) read as fol
 
 | Crossing | error slicer settling, ns | its tau, ns | data slicer code_stray, LSB |
 |---|---|---|---|
-| ss_0v735_m40c | 2.96 | 0.526 | 0.158 |
+| ss_0v735_m40c | 2.96 | 0.526 | 0.157 |
 | ff_0v665_125c | 1.71 | 0.303 | 0.358 |
-| tt_0v665_m40c | 2.21 | 0.411 | 0.224 |
-| tt_0v665_125c | 2.46 | 0.423 | 0.240 |
+| tt_0v665_m40c | 2.21 | 0.411 | 0.223 |
+| tt_0v665_125c | 2.46 | 0.423 | 0.238 |
 | tt_0v735_m40c | 2.21 | 0.397 | 0.223 |
 | tt_0v735_125c | 2.21 | 0.410 | 0.235 |
-| ss_0v665_125c_rc085 | 1.96 | 0.342 | 0.345 |
-| ss_0v665_m40c_rc085 | 1.96 | 0.328 | 0.331 |
+| ss_0v665_125c_rc085 | 1.96 | 0.342 | 0.344 |
+| ss_0v665_m40c_rc085 | 1.96 | 0.328 | 0.330 |
 | ff_0v735_m40c_rc115 | 2.71 | 0.495 | 0.159 |
-| tt_0v70_25c_rc115 | 2.96 | 0.522 | 0.158 |
-| tt_0v70_25c_rc085 | 1.71 | 0.308 | 0.331 |
+| tt_0v70_25c_rc115 | 2.96 | 0.522 | 0.157 |
+| tt_0v70_25c_rc085 | 1.71 | 0.308 | 0.330 |
 
 The longest settling, 2.96 ns, leaves about 1 ns of the 4 ns guard for the code's path from the
 word clock to the slicer. tb_slicer (resolve, aperture, LSB, kickback) was not run at the
-crossings, as before; the double-tail comparator's aperture width reads 0.29 UI at both slow
-locked corners against 0.3, so slow and cold at 0.735 V and fast and hot at 0.665 V stay open for
-it.
+crossings, as before.
