@@ -21,11 +21,13 @@ the other points and the draw, one task each.
    ideal differential source at vcm. Run A: the 16 boost codes at gain 8, one ac run (DC and
    128 points to 64 GHz); the CTLE's input is a gate, so v(vop,von)/v(in) does not depend on
    the channel in front of it, and a probe on one chain gives the CTLE's input capacitance.
-   Run B: gain codes 0, 4, 8, 12, 15 at boost 8, ac and a dc sweep over +-0.3 V: each code
-   enters as its impulse response relative to gain 8 (inverse transform of H_g / H_8, the CTLE
-   common to both; the model interpolates the codes between), and the compression as
-   y = Y_sat tanh(G x / Y_sat), least squares. (A DC gain ratio alone departs from the measured
-   ratio by up to 24% below 16 GHz on the VGA being redesigned; the fit prints it.)
+   Run B: the 16 gain codes at boost 8, ac and a dc sweep over +-0.3 V: each code enters as
+   its impulse response relative to gain 8 (inverse transform of H_g / H_8, the CTLE common to
+   both), and the compression as y = Y_sat tanh(G x / Y_sat), least squares. Every code the
+   training can choose is measured, since a response interpolated between codes 8 and 12 read
+   gain 10's dc gain 1.4% and its eye 1.8 mV high at tt (doc/failures.md, the model's eye
+   against the lane's). (A DC gain ratio alone departs from the measured ratio by up to 28%
+   below 16 GHz; the fit prints it.)
 2. channel (one ngspice, 7 ac runs, linear): driver (50 ohm a leg), bench/channel.sp at len for
    1..7 dB (its header's table), pad_esd, rx_term's legs and the CTLE's input capacitance.
    H_ch(f) = v(pin,nin) / (open-circuit differential drive), times the spectrum of one 62.5 ps
@@ -316,7 +318,7 @@ def fit_channel(run, base, corner, cin):
 
 FE_NF = 128          # front-end ac: DC and 128 points at 500 MHz to 64 GHz (a 2 ns window)
 FE_DF = 2 * DF
-G_CODES = (0, 4, 8, 12, 15)   # gain chains measured; the codes between are interpolated
+G_CODES = tuple(range(16))    # gain chains measured: every code
 
 
 def taper(f):
@@ -391,7 +393,7 @@ def run_fe(run, name, deck, chains, ac=True, sweep=False, probe=False):
 
 
 def fit_fe_own(run, base, nets, temp, vdd, tag):
-    """The corner's own point: 16 boost chains (ac), 5 gain chains (ac and dc sweep)."""
+    """The corner's own point: 16 boost chains (ac), 16 gain chains (ac and dc sweep)."""
     hdr = header_at(run, base, temp, vdd)
     chains = [(f"b{b}_", b, 8) for b in range(16)]
     a = run_fe(run, f"fit_fe_{tag}", fe_deck(hdr, nets, f"boost chains, {tag}", chains, probe="b8_"),
@@ -407,9 +409,8 @@ def fit_fe_own(run, base, nets, temp, vdd, tag):
               for g in G_CODES)
     gains = [bg[f"g{g}_"][0].real for g in G_CODES]
     ysats = [tanh_fit(bg["x"], bg[f"sw_g{g}_"], bg[f"g{g}_"][0].real, tag) for g in G_CODES]
-    codes = np.arange(16)
-    ratio = np.interp(codes, G_CODES, gains) / gains[G_CODES.index(8)]
-    ysat = np.interp(codes, G_CODES, ysats)
+    ratio = np.array(gains) / gains[G_CODES.index(8)]
+    ysat = np.array(ysats)
     # each measured gain code's response relative to gain 8 (the CTLE and its loads common to
     # both): r_g = inverse transform of H_g / H_8, from VGA_PRE samples before its zero time
     vga_r, vga_lost = {}, 0.0
@@ -1199,8 +1200,8 @@ def main():
     out.append("# fe_xmax: |x| at the chain's input that the dc sweep spans (the model's range assertion)")
     rec(out, "fe_n", [FE_KEEP])
     rec(out, "fe_t0", [-FE_PRE * DT])
-    out.append("# gain codes: the measured codes' impulse responses relative to gain 8 (the chains at")
-    out.append("# boost 8, own point, fit step 1), from vga_t0; the codes between are interpolated")
+    out.append("# gain codes: every code's impulse response relative to gain 8 (the chains at boost 8,")
+    out.append("# own point, fit step 1), from vga_t0")
     rec(out, "vga_n", [VGA_KEEP])
     rec(out, "vga_t0", [-VGA_PRE * DT])
     rec(out, "vga_codes", G_CODES)

@@ -7,7 +7,8 @@
 // What it holds (each from the fit file, per fit point, interpolated in temperature and supply):
 //   p = channel(loss) * CTLE-and-VGA(b) at gain 8 * r(g): the pulse at vop/von from the
 //       driver's symbol start on a UI/64 grid, every part keeping its delay; r(g) is the gain
-//       code's response relative to gain 8 (measured codes 0, 4, 8, 12, 15; interpolated).
+//       code's response relative to gain 8 (every code measured; a fit file of fewer codes
+//       is interpolated between them).
 //   y = Y_sat(g) tanh(y_lin / Y_sat(g)), taken through the slicer's window (a Gaussian of the
 //       measured sigma, three Gauss-Hermite points) at t = phase UI/64 + edge/2 + t_clk,k +
 //       t_ap (+ RJ; SJ moves the data), plus v_n; slicer i decides
@@ -80,7 +81,7 @@ module rx_lane_model (
   localparam int NFE    = 2048;   // front-end impulse samples (32 UI)
   localparam int NQ     = NCH + NFE - 1;   // channel * CTLE-and-VGA at gain 8
   localparam int NR     = 256;    // the gain code's response relative to gain 8 (4 UI)
-  localparam int NG     = 5;      // gain codes measured
+  localparam int NG     = 16;     // gain codes measured, at most
   localparam int NP     = NQ + NR - 1;
   localparam int NSYMB  = 12;     // transmitted symbols kept: a ring of 2^NSYMB
   localparam longint NSYM = 64'd1 << NSYMB;
@@ -104,6 +105,7 @@ module rx_lane_model (
   real fe[NPTS][16][NFE];          // front-end impulse responses, per fit point and boost
   real ysat[NPTS][16];
   int  vga_codes[NG];              // the measured gain codes, rising
+  int  ng;                         // ... how many
   real vga_r[NG][NR];              // their impulse responses relative to gain 8
   real vga_t0;                     // time of vga_r[..][0] after its input instant
   /* verilator lint_off UNUSEDSIGNAL */
@@ -271,6 +273,7 @@ module rx_lane_model (
     n_ct = 0;
     n_cv = 0;
     got_cross = 0;
+    ng = 0;
     fd = $fopen(fit_path, "r");
     if (fd == 0) fit_fail("cannot be opened");
     while (!$feof(fd) && got_end == 0) begin
@@ -324,9 +327,11 @@ module rx_lane_model (
       else if (key == "vga_n") begin
         if (int'(buf_v[0]) != NR) fit_fail("vga_n differs from the model's NR");
       end else if (key == "vga_codes") begin
-        if (n != NG) fit_fail("vga_codes needs 5 codes");
-        for (int i = 0; i < NG; i++) vga_codes[i] = int'(buf_v[i]);
-        if (vga_codes[0] != 0 || vga_codes[NG - 1] != 15) fit_fail("vga_codes must span 0..15");
+        if (n < 2 || n > NG) fit_fail("vga_codes needs 2 to 16 codes");
+        ng = n;
+        for (int i = 0; i < ng; i++) vga_codes[i] = int'(buf_v[i]);
+        if (vga_codes[0] != 0 || vga_codes[ng - 1] != 15) fit_fail("vga_codes must span 0..15");
+        for (int i = 1; i < ng; i++) if (vga_codes[i] <= vga_codes[i - 1]) fit_fail("vga_codes must rise");
       end
       else if (key == "slc_off")   for (int i = 0; i < n && i < NPTS; i++) slc_off[i] = buf_v[i];
       else if (key == "slc_lsb")   for (int i = 0; i < n && i < NPTS; i++) slc_lsb[i] = buf_v[i];
@@ -382,7 +387,7 @@ module rx_lane_model (
         end else if (key.substr(0, 4) == "vga_r") begin
           b = digits_at(key, 5);
           c = -1;
-          for (int i = 0; i < NG; i++) if (vga_codes[i] == b) c = i;
+          for (int i = 0; i < ng; i++) if (vga_codes[i] == b) c = i;
           if (c < 0 || n != NR) fit_fail({"bad record ", key});
           for (int i = 0; i < NR; i++) vga_r[c][i] = buf_v[i];
         end else if (key.substr(0, 5) == "ysat_c") begin
@@ -411,6 +416,7 @@ module rx_lane_model (
     end
     $fclose(fd);
     if (got_end == 0) fit_fail("no end record (truncated)");
+    if (ng < 2) fit_fail("no vga_codes record (fit step 1)");
     if (n_t < 1 || n_v < 1 || ui <= 0.0 || dt <= 0.0) fit_fail("grid or fit points missing");
     if (fe_xmax <= 0.0) fit_fail("no fe_xmax record (the compression fit's input span)");
     if (!has_skew_e) draw_skew_e = draw_skew[0];
@@ -554,13 +560,14 @@ module rx_lane_model (
     pg_done[c] = -1;
   endtask
 
-  // pc_c = q_c (*) r(g), r(g) between the two nearest measured gain codes: when either changes
+  // pc_c = q_c (*) r(g), r(g) the code's own response (between the two nearest measured codes
+  // for a fit file of fewer codes): when either changes
   task automatic compose_gain(input int c, input int g);
     real r[NR];
     int lo;
     real f;
     lo = 0;
-    while (lo < NG - 2 && vga_codes[lo + 1] <= g) lo++;
+    while (lo < ng - 2 && vga_codes[lo + 1] <= g) lo++;
     f = real'(g - vga_codes[lo]) / real'(vga_codes[lo + 1] - vga_codes[lo]);
     // r(g) = (1 - f) r(g_lo) + f r(g_hi)
     for (int k = 0; k < NR; k++) r[k] = (1.0 - f) * vga_r[lo][k] + f * vga_r[lo + 1][k];
