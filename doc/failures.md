@@ -1280,3 +1280,37 @@ signoff/komrix.toml tb_slicer --corner C`.
   the SR latch's keeper) with an sram release pair and an 8-fin tail at 1200 ohm; that cell's
   aperture was also 0.3225 UI at ss_0v665_125c. Cause not found; the deck ran at every corner
   with the 12-fin tail that the aperture needed.
+
+## The model's eye against the lane's (model/fit.py, model/rx_lane_model.sv)
+
+Runs at tt_0v70_25c on bcb4558's cells (the double-tail slicer): `python3 model/fit.py
+--standalone tt_0v70_25c --points own --draw komrix-lane`, and side decks of the lane's front
+end (bench/lane.py's front() and frontend(): driver, channel at 7 dB, pad, rx_term, rx_bias,
+rx_ctle, rx_vga, the slicers as 13 x 4 fF) driven by 280 symbols of PRBS7Q from the seed
+komrix-lane, against the fitted pulse of the same codes convolved with the same symbols and
+taken through the fitted tanh. Both sides were read by the same pooled eye at every 1/64 UI,
+without draw and without the slicer's window.
+
+- **The model read the eye 20.23% over the lane at boost 2, gain 10** (the lane bench on the
+  StrongARM slicer: 59.4 mV against 49.4). Measured at boost 2, gain 10, the front end's
+  waveform at vop/von follows the model's within 1.4 mV rms (4 mV at most), and its best eye
+  reads 71.8 mV against the model's 74.5 mV (3.8% over). The eye at those codes has two crests
+  half a UI apart and a saddle between them, and in the saddle the model reads 4.1 mV over
+  (55.9 against 51.8 mV). The gain code's response, interpolated between the measured codes 8
+  and 12, carries 1.8 mV of that: gain 10's dc gain reads 1.135 of gain 8's against 1.120
+  measured, and the eye of the gain 10 chain as measured reads 54.1 mV there. The remaining
+  2.3 mV (4.4%) is in the pulse's shape at the saddle, and it was not isolated (a
+  small-signal run of the same deck would separate the compression's dynamics from the linear
+  response). The static loads are not the cause. The CTLE's input reads 12 to 30 fF over 1 to
+  16 GHz against the fixed 26.1 fF the channel deck uses, and its pole with the 25 ohm of the
+  termination lies above 200 GHz. Thirteen double-tail slicers in place of the 4 fF loads,
+  clocks held low or running from ideal sources at the instant, move the eye by under 1 mV
+  (75.0 and 74.9 mV against 74.8). Fix: the fit measures all 16 gain codes at boost 8
+  (11.4 CPU s for the gain deck against 4.0), and the model takes each code's own response. A
+  fit file of fewer codes is still interpolated between them.
+- **At boost 1, gain 13, the codes that the double-tail slicer's own-point fit trains**, the
+  front end agrees with the model at the best instant (57.1 against 57.3 mV). The lane bench's
+  run A (`signoff sim signoff/komrix.toml lane --corner tt_0v70_25c` before the fix, stopped
+  at 18.6 ns of run B by a process outside this worktree, with its eye read from run A's 256
+  counted symbols by bench/lane.py's own analyse_run) reads 61.1, 58.6 and 58.6 mV with 0
+  errors, against the model's 54.8 mV (6.5% under).
