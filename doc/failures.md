@@ -1304,8 +1304,8 @@ without draw and without the slicer's window.
   response). The static loads are not the cause. The CTLE's input reads 12 to 30 fF over 1 to
   16 GHz against the fixed 26.1 fF the channel deck uses, and its pole with the 25 ohm of the
   termination lies above 200 GHz. Thirteen double-tail slicers in place of the 4 fF loads,
-  clocks held low or running from ideal sources at the instant, move the eye by under 1 mV
-  (75.0 and 74.9 mV against 74.8). Fix: the fit measures all 16 gain codes at boost 8
+  clocks held low or running from ideal sources at the instant, move the worst eye by under
+  1 mV (73.3 and 73.8 mV against 72.9 mV over the same 96 counted symbols). Fix: the fit measures all 16 gain codes at boost 8
   (11.4 CPU s for the gain deck against 4.0), and the model takes each code's own response. A
   fit file of fewer codes is still interpolated between them.
 - **At boost 1, gain 13, the codes that the double-tail slicer's own-point fit trains**, the
