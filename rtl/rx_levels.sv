@@ -49,9 +49,9 @@
 // (its own register stage). Latency from the error slicer's code to its decisions: TagLat
 // words, the code's own stage, rx_deser's word and its output register counted.
 // Codes saturate at +-CodeMax. s = 1 for a negative threshold, m its magnitude (interfaces).
-// Score, for the boost search and the centring: margin = (L3 - L0) / 2^ScoreShift (3/8 of a
-// level spacing: a symbol outside the band leaves less than a quarter of the spacing to the
-// next threshold); in the slot at Lk - margin, a symbol decided k with e = 0 lies outside the
+// Score, for the boost search and the centring: margin = 3/32 (L3 - L0) (9/32 of a level
+// spacing: a symbol outside the band lies within 7/32 of a spacing of the next threshold);
+// in the slot at Lk - margin, a symbol decided k with e = 0 lies outside the
 // band, and in the slot at Lk + margin one with e = 1 does: sc_out_o counts them, sc_tot_o all
 // symbols decided k in those slots, for the word. Fewer outside means tighter clusters at the
 // probe's instant: a more open eye there, whatever the gain.
@@ -108,7 +108,9 @@ module rx_levels (
   localparam logic [4:0] GuardWords = 5'd2;         // latency uncertainty either side
   localparam int unsigned TagLat = 4;               // words from the tag to the word it decides
   localparam logic [3:0] LastData = 4'd11;           // the last data slicer
-  localparam int unsigned ScoreShift = 3;           // margin = (L3 - L0) / 8
+  // margin = 3/32 (L3 - L0), 9/32 of a level spacing: a step scores open only where the eye
+  // is about 44% of a spacing tall, so a wider but lower eye no longer wins the boost walk
+  localparam int unsigned ScoreShift = 4;
   localparam logic signed [AccW-1:0] MinGap = 16'sd512;        // 2 steps between levels
 
   // ---- slots ---------------------------------------------------------------------------------
@@ -274,7 +276,7 @@ module rx_levels (
     gap = {lev_q[rr_j_q+2'd1][AccW-1], lev_q[rr_j_q+2'd1]} - {lev_q[rr_j_q][AccW-1], lev_q[rr_j_q]};
     gap_ok_d = gap_ok_q;
     gap_ok_d[rr_j_q] = (gap >= (AccW+1)'(MinGap));
-    margin = (lev_q[3] - lev_q[0]) >>> ScoreShift;
+    margin = ((lev_q[3] - lev_q[0]) >>> ScoreShift) + ((lev_q[3] - lev_q[0]) >>> (ScoreShift + 1));
     err_lev = (slot_t_d == KTim) ? leve_q[slot_lvl_d] : lev_q[slot_lvl_d];
     err_thr_d = {{2{err_lev[AccW-1]}}, err_lev} +
                 {{2{trim_i[16*12+15]}}, trim_i[16*12 +: 16]};

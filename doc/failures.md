@@ -1376,3 +1376,24 @@ without draw and without the slicer's window.
   at 18.6 ns of run B by a process outside this worktree, with its eye read from run A's 256
   counted symbols by bench/lane.py's own analyse_run) reads 61.1, 58.6 and 58.6 mV with 0
   errors, against the model's 54.8 mV (6.5% under).
+
+## The lane's eye after the model took the slicers' code filter (rx_levels' score band)
+
+- **The lane's eye at ss_0v665_125c fell to 35.5 mV** (row eye_height, at least 40; model_agreement
+  23.4% there and 23.3% at tt) in the CI run of df19c2c (`bash .ci/run` on a clean clone), once the
+  model carried every slicer's code filter (review T1). Cause: the boost walk's scores of two
+  neighbouring codes are close, and the data slicers' 45 ns filter tipped it from boost 1 to
+  boost 2 (gain 9), a wider eye about half as tall. The lane's own training on that run's fit
+  file (tb_model +train_only, seed komrix-lane-train) chose boost 2, gain 9 (model eye 43.8 mV)
+  with the fitted 45 ns and boost 1, gain 12 (67.3 mV) with the data slicers' tau at 1 ps, 2 ns
+  or 10 ns. The score counted a probe step open when 7/8 of a level's symbols lay within 3/8 of
+  a level spacing of the level, so eyes of about a quarter of a spacing (25 mV) counted as open
+  and width alone decided. Fix: the score band is 9/32 of a spacing (rx_levels' margin, 3/32 of
+  L3 - L0), so a step counts as open only where the eye is about 44% of a spacing tall, near the
+  margin plan's 36 mV at its worst instant. On the same fit files the training then chose boost
+  1, gain 13 / 1, 12 / 1, 9 / 3, 11 at the four corners (model eyes 54.4 / 66.9 / 71.9 / 67.2 mV),
+  the codes of the landing before; with the data slicers' tau set anywhere from 15 to 60 ns the
+  two slow corners kept boost 1 but for ss_0v665_125c at 60 ns, and tt went to boost 2, gain 10.
+  The training's outcome still turns on such small changes (review T8, the issue on the CDR and
+  the training). Logic bench (`signoff sim signoff/komrix.toml logic`): 1 failure (reset_track)
+  against 2 before; `make logic` passes.
