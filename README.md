@@ -16,7 +16,11 @@ codes and that phase, the same draw on every transistor. The CDR is baud-rate Mu
 with the error slicer on a clock of its own (phase 0's delayed by rx_logic's eoff): the loop
 holds the error slicer on Mueller-Muller's zero and the data instant sits eoff from it, at the
 eye's centre that rx_train's eye scans find (doc/attempts/model_rows.md: from the data instant
-alone no detector centred the lock on this lane). Results and what is still unmet are below;
+alone no detector centred the lock on this lane). The model carries each slicer's threshold
+through its DAC's fitted code filter (34-45 ns for a data slicer, 0.3-0.6 ns for the error
+slicer, whose ladder settles within rx_levels' two guard words) and the draw's offsets over
+temperature and supply, so the loops are designed on the transistors' settling and drift.
+Results and what is still unmet are below;
 everything not met or not built is on `signoff/pending`, and the design is **not** signed off.
 
 ## Block diagram
@@ -31,7 +35,8 @@ everything not met or not built is on `signoff/pending`, and the design is **not
                                                                                           |
    +--------------------------------------------------------------------------------------+
    v
- 13 x rx_slicer: AC-coupled StrongARM, side pair on an R-2R DAC (s, m[6:0]), latch
+ 13 x rx_slicer: AC-coupled StrongARM, side pair on an R-2R DAC (s, m[6:0]), latch;
+               the error slicer's DAC on a ladder of lower impedance (ladder_scale)
    |                          phase k: slicers 3k (low), 3k+1 (mid), 3k+2 (high); slicer 12: error, pe
    v
  rx_demux (1:2, retimed) -> d[25:0] at clk2g (2 GHz)

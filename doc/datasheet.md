@@ -133,7 +133,8 @@ into a shared fractional accumulator, ending on the mean of its applied codes; f
 saturates from the fine phase's eighth round on, since a coarse code runs up to 5.3 steps ahead
 of a threshold behind a 48 ns code filter, or after 2,048 words; trims any offset within +-39.5
 steps to within 0.16 step in 1.9-2.5 us, tb_rx_trim with the filter at 24 and 48 ns), 3 Acq (CDR and levels at mid boost and gain, seeded levels;
-time-out 8,192 words), 4 Boost (codes scored by the error slicer with CDR and levels running;
+time-out 8,192 words), 4 Boost (codes scored by the error slicer with CDR and levels running,
+a scan step open where 7/8 of a level's symbols lie within 9/32 of a level spacing of it;
 2,048 words a code at most), 5 Gain, 6 Settle, 7 Track; leaving idle: 8 WakeBias, 9 WakeCdr, 10
 WakeLev, then Track with the kept codes (case 3). Boost and gain are register settings: an
 ordinary retrain keeps them, a full training searches them (case 2). The figures on a behavioural
