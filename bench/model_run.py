@@ -264,10 +264,18 @@ def run(binary, name, args, outdir):
             figs[m.group(1)] = float(m.group(2))
     bad = code != 0 or "%Error" in text or "%Fatal" in text
     err = None
+    untrained = None
     if bad:
         why = [ln for ln in text.splitlines() if "%Error" in ln or "%Fatal" in ln or "fatal" in ln.lower()]
         err = f"{name}: exit {code} ({log}): {why[0].strip() if why else 'no message'}"
-    return {"name": name, "args": args, "figs": figs, "log": str(log), "cpu": cpu, "error": err}
+        # a training that ends failed is the row's result, not a bench that could not run: the
+        # row counts it (train_failures) and prints no errors figure for the point
+        mt = re.search(r"training did not end trained: status 8'h([0-9a-f]{2})", text)
+        other = [ln for ln in why if "training did not end trained" not in ln and "Verilog $stop" not in ln]
+        if mt and not other:
+            untrained, err = f"status 8'h{mt.group(1)}", None
+    return {"name": name, "args": args, "figs": figs, "log": str(log), "cpu": cpu, "error": err,
+            "untrained": untrained}
 
 
 def mask_ui(f_mhz):
@@ -294,9 +302,9 @@ def train(binary, fit, run_dir, loss_db=7, seed="komrix-lane-train", ppm=100):
         CPU["train"] += r["cpu"]
     f = r["figs"]
     _say(f"# train: {r['cpu']:.1f} CPU s: {pathlib.Path(binary).name} {' '.join(args)}")
-    if r["error"]:
+    if r["error"] or r.get("untrained"):
         status = f"status {int(f['train_status']):#04x}, " if "train_status" in f else ""
-        raise ModelError(f"training on the model failed: {status}{r['error']}")
+        raise ModelError(f"training on the model failed: {status}{r['error'] or r['untrained']} ({r['log']})")
     need = ["boost_code", "gain_code", "phase_code", "eye_height_mv", "eye_width_ui", "centre_code",
             "t_ref_ps", "train_us", "cpu_s"] + [f"slicer_{x}_{i}" for i in range(13) for x in "sm"]
     miss = [k for k in need if k not in f]
@@ -352,10 +360,15 @@ def rows(binary, fit, run_dir, vdd, jobs=2, which=("loss", "jtol", "drift"), sym
         if r["error"]:
             ok = False
             lines.append(f"# FAILED: {r['error']}")
+        elif r.get("untrained"):
+            lines.append(f"# {r['name']}: the training ended failed ({r['untrained']}, {r['log']}): no errors "
+                         f"figure for this point; counted in train_failures")
         elif "errors" not in r["figs"] or "symbols" not in r["figs"]:
             ok = False
             lines.append(f"# FAILED: {r['name']}: no errors or symbols figure ({r['log']})")
-    good = {r["name"]: r["figs"] for r in res if not r["error"] and "errors" in r["figs"]}
+    good = {r["name"]: r["figs"] for r in res if not r["error"] and not r.get("untrained") and "errors" in r["figs"]}
+    lines.append("# train_failures: rows' runs whose training from reset ended failed")
+    lines.append(f"train_failures = {sum(1 for r in res if r.get('untrained'))}")
     for n in LOSS_DB:
         f = good.get(f"loss_{n}db")
         if f:

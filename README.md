@@ -54,102 +54,102 @@ everything not met or not built is on `signoff/pending`, and the design is **not
 ## Results
 
 From the run of `bash .ci/run` (that is, `make test`: the unit checks, the model's harness, then
-`signoff run signoff/komrix.toml`) on a clean clone of ab5a535, 8 cores, the four corners of the
-lock. It ended **SIGNOFF FAIL**: signoff/pending at that commit still held the rows of the run
-before, and the logic bench stopped on its reset_track case, whose training never reached the
-state to reset in and which the bench read as a run that could not run (so logic_failures and
-trim_fail_clean had no figure and the trim fault was not caught). The commit after it counts
-that case as a failure and writes the pending list from this run's report; it was checked by
-`python3 bench/logic.py` and by the trim fault's patch on a copy (figures below), not by a
-whole CI run in this session. The design is not signed off.
+`signoff run signoff/komrix.toml`) on a clean clone of be5eb91, 8 cores, the four corners of the
+lock, with an empty HOME. It ended **SIGNOFF FAIL**: at both ss corners one jitter point's
+training from reset ended failed (status 86), so the model bench exited non-zero and every model
+row there read as not measured. The commit after it counts such runs as a row of their own
+(model_train_failures, on signoff/pending) and prints the other points' figures; it was checked
+by `python3 bench/model_run.py --rows jtol` on that run's ss_0v665_125c fit, not by a whole CI
+run in this session. Every other failing item of that run is on signoff/pending. The design is
+not signed off. The run before it, of df19c2c, differed only in rx_levels' score
+band (3/8 of a level spacing, now 9/32) and ended SIGNOFF FAIL on two lane rows that the landing
+before had met (eye_height 35.5 mV at ss_0v665_125c, model_agreement 23.3-23.4% at tt_0v70_25c and
+ss_0v665_125c): the training had taken a wider eye half as tall once the model carried the data
+slicers' code filter (doc/failures.md, "The lane's eye after the model took the slicers' code
+filter").
 
 The transistor lane (bench/lane.py): rx_logic trained on the model fitted at the corner's own
-point under the draw komrix-lane; the whole transistor deck (1,107 transistors) with the same
+point under the draw komrix-lane; the whole transistor deck (1,289 transistors) with the same
 draw on every device, those codes and that phase; 512 counted PRBS7Q symbols in two runs side by
 side (run A with the error slicer's clock at eoff 0, as in a level slot; run B at the trained
 eoff, as in a timing slot):
 
 | Corner | boost/gain/phase, eoff | eye_height_mv | eye_width_ui | errors / symbols | model eye, model_error_pct | eye_centre_offset_steps | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0v70_25c | 1/13/24, 14 | 53.9 | 0.672 | 0 / 512 | 55.7 mV, 3.4 | -4.5 | 0.148 | **2.85** | 1.43 |
-| ss_0v665_125c | 1/12/43, 14 | 66.0 | 0.688 | 0 / 512 | 66.8 mV, 1.3 | -1.5 | 0.119 | 1.79 | 1.44 |
-| ss_0v665_m40c | 1/8/153, 12 | 63.8 | 0.719 | 0 / 512 | 69.4 mV, 8.7 | 0 | 0.114 | **3.98** | 1.43 |
-| ff_0v735_m40c | 3/10/171, -20 | 54.1 | 0.813 | 0 / 512 | 62.9 mV, 16.4 | 0 | 0.191 | 0.49 | **2.37** |
+| tt_0v70_25c | 1/13/185, 16 | 55.1 | 0.656 | 0 / 512 | 54.4 mV, 1.3 | -1.0 | 0.157 | 1.97 | 1.49 |
+| ss_0v665_125c | 1/12/125, 8 | 66.0 | 0.672 | 0 / 512 | 66.9 mV, 1.3 | -1.5 | 0.126 | **2.40** | 1.43 |
+| ss_0v665_m40c | 1/9/205, 12 | 67.9 | 0.703 | 0 / 512 | 71.9 mV, 5.9 | -4.5 | 0.121 | **3.67** | 1.48 |
+| ff_0v735_m40c | 3/11/148, -20 | 60.4 | 0.797 | 0 / 512 | 67.2 mV, 11.2 | -1.5 | 0.202 | 0.52 | **2.46** |
 
 Bold: unmet (kickback <= 2 mV, review R8; at most 1.5 CPU s a simulated bit, review L4 and the
-architecture's budget). Every phase saw all 127 PRBS7Q positions at every
-corner. eye_centre_offset_steps is where the transistor eye's widest span is centred against the
-instant the logic chose. cpu_s_per_bit was read on a machine running the four corners side by
-side with the other benches (about 1.0 at tt in a run of its own, below); at ff_0v735_m40c the first
-attempt's largest time step is 1 ps, where Gear at 2 ps collapsed at a phase's evaluation onset
-(doc/failures.md, the lane bench's start and integration method).
+architecture's budget). Every phase saw all 127 PRBS7Q positions at every corner.
+eye_centre_offset_steps is where the transistor eye's widest span is centred against the instant
+the logic chose. cpu_s_per_bit was read with every corner's benches side by side on 8 cores; at
+ff_0v735_m40c the counted runs' largest step is 1 ps, because the slicers' latches regenerate
+with a 1.8-2.0 ps time constant there and an implicit step near it fails Newton (doc/failures.md,
+the lane bench's cost and Gear's collapse).
 
 The model bench (`bench/lane.py --bench model`: the fit over -40/25/125 C and 0.665/0.700/0.735 V
-under the draw, then rx_logic on the model): errors in 10^6 symbols after training.
+under the draw, every slicer's code filter and the draw's offsets at each temperature and supply
+end, then rx_logic on the model): errors in 10^6 symbols after training.
 
-| Corner | loss 1..7 dB | jitter tolerance 0.16 / 0.64 / 1.6 / 4 / 9.6 / 24 / 100 MHz | drift errors, code steps | train_us |
-|---|---|---|---|---|
-| tt_0v70_25c | **287,317** / 0 / **44,963** / 0 / 0 / 0 / 0 | **107,190 / 246,914 / 135,310 / 128,088** / 0 / 0 / 0 | 0, 1 | **101.8** |
-| ss_0v665_125c | 0 / 0 / 0 / **8** / 0 / 0 / 0 | **18,892 / 134,175 / 135,848 / 59,776** / 0 / 0 / 0 | **1,106, 2** | **84.9** |
-| ss_0v665_m40c | 0 / 0 / 0 / 0 / 0 / **12** / **51,491** | **120,745 / 705,907 / 110,985 / 123,276 / 106,117 / 123,283** / 0 | 0, 1 | **82.9** |
-| ff_0v735_m40c | 0 at every loss | **45,247 / 155,419 / 120,010 / 669,841 / 148,588 / 150,008** / 0 | 0, 1 | **83.9** |
+| Corner | loss 1..7 dB | jitter tolerance 0.16 / 0.64 / 1.6 / 4 / 9.6 / 24 / 100 MHz | drift errors, code steps | train_us | code filter, data / error slicer | trimmed move 25->125 C, -40->125 C |
+|---|---|---|---|---|---|---|
+| tt_0v70_25c | 0 at every loss | **130,684 / 100,941 / 138,927 / 63,278 / 111** / 0 / 0 | **50, 4** | **84.9** | 34.4 / 0.41 ns | 4.2, 7.1 mV |
+| ss_0v665_125c | **228,730** / 0 / **110,662** / 0 / 0 / 0 / 0 | **25,059 / 131,792** / no figure / **127,792** / 0 / 0 / 0 | 0, **3** | **84.9** | 45.1 / 0.57 ns | 4.7, 7.6 mV |
+| ss_0v665_m40c | 0 at every loss | **131,551 / 120,672** / no figure / **106,623** / **124,601** / 0 / 0 | 0, **3** | **83.7** | 45.5 / 0.55 ns | 5.3, 8.3 mV |
+| ff_0v735_m40c | 0 at every loss | **188,272 / 165,046 / 86,544 / 173,060 / 134,469 / 138,534** / 0 | **605, 5** | **85.0** | 25.1 / 0.29 ns | 3.8, 6.9 mV |
 
-Bold: unmet. The CDR is Mueller-Muller on the error slicer at its own instant (eoff): where the
-loop holds, it holds the data instant within a few steps of the eye's centre (jitter points at
-tt: lock -1 to +4 steps, opening_2d_mv 37-62 mV at 9.6-100 MHz), and the loss rows are met at
-ff_0v735_m40c and at most losses elsewhere. At the mask's large low-frequency SJ the loop slips
-a whole UI at every corner: its slew, with about 0.75 timing votes a word, is short of the
-mask's 6.0e6 UI/s. Training from reset takes 83-102 us against the 20 us stretch row (the
-boost and centring scans). Attempts and their figures: doc/attempts/model_rows.md.
+Bold: unmet. "No figure": the training failed in Settle (status 86) under that point's SJ. At the
+mask's large low-frequency SJ the loop slips a whole UI at every corner; its slew is short of the
+mask's 6.0e6 UI/s (review T6). The drift row's code steps are not only the slicers' drift: at tt
+the fresh training's thresholds sit 1-3 steps above the tracked ones on nearly every slicer alike
+(doc/review.md, T2). Both belong to the issue on the CDR and the training, with the training's
+sensitivity to small changes (review T8). Training from reset takes 84-85 us against the 20 us
+stretch row.
 
-The logic bench (`bench/logic.py`, rx_logic around the nominal model, 18 cases): 2 failures
-(logic_failures, signoff/pending): the CDR's wander without SJ, 0.066 UI p-p against 0.06
-(review R1), and the reset in Track, which the case does not reach with boost and gain overridden
-to 8 (the training turns between Centre and Settle); the eight starting phases, the other resets,
-idle/PAM4/retrain and the kept gain pass; latency 2.75 words (<= 3); trim_fail_clean = 1. These
-figures are `python3 bench/logic.py` at the commit after ab5a535 (the CI's run stopped on the
-reset_track case, above); with tests/faults/train_trim_done_ignored.patch on a copy the same
-bench gives trim_fail_clean = 0 (the fault caught).
+The logic bench (`bench/logic.py`, rx_logic around the nominal model, 18 cases): 1 failure
+(logic_failures, signoff/pending): the reset in Track, which the case does not reach with boost
+and gain overridden to 8 (the training turns between Centre and Settle). Latency 2.75 words
+(<= 3), wander without SJ 0.058 UI p-p (<= 0.06, review R1), trim_fail_clean = 1.
 Training trace: doc/training_trace.png.
 
-The offset bench (thirteen slicers under four named draws a corner):
+The offset bench (thirteen slicers under four named draws a corner; the error slicer with its
+own ladder):
 
-| Corner | raw_mv | trimmed_mv | step_mv | lsb_match_pct | thr_err_mv |
-|---|---|---|---|---|---|
-| tt_0v70_25c | 40.5 | 3.42 | 3.53 | **3.47** | 10.1 |
-| ss_0v665_125c | 43.5 | 2.16 | 3.19 | **3.20** | 8.0 |
-| ss_0v665_m40c | 34.5 | 1.92 | 3.42 | **3.31** | 6.3 |
-| ff_0v735_m40c | 40.5 | 1.50 | 4.33 | **4.59** | 11.3 |
+| Corner | raw_mv | trimmed_mv | step_mv | lsb_match_pct | thr_err_mv | trimmed_drift_mv |
+|---|---|---|---|---|---|---|
+| tt_0v70_25c | 40.5 | 3.50 | 3.99 | **3.46** | 10.1 | **7.31** |
+| ss_0v665_125c | 43.5 | 3.08 | 3.70 | **4.26** | 10.4 | **8.53** |
+| ss_0v665_m40c | 34.5 | 3.41 | 4.39 | **3.71** | 11.1 | **8.91** |
+| ff_0v735_m40c | 40.5 | 2.11 | 5.04 | **4.65** | 10.7 | **9.47** |
 
-Limits: trimmed <= 12 mV, step <= 6 mV (specification); LSB match <= 2% (review R6, unmet).
+Limits: trimmed <= 12 mV, step <= 6 mV (specification); LSB match <= 2% (review R6) and the
+trimmed offset's drift over -40/25/125 C under the draw alder <= 1.25 mV (review P5), both unmet.
 The channel: 7.00 dB at 8 GHz. Every block budget row of `signoff/blocks/` is met at every corner
-but slicer_lsb_drift (5.1-9.4% against 3%); the whole table is the run's
-`build/signoff/komrix/spec/table.md`. The three planted faults (tests/faults/: a demux latch on
-the wrong pulse line, the CTLE's boost MSB at half size, rx_train leaving Trim without the
-trim's done flag) were each caught (demux_map, ctle_monotonic, trim_fail_clean). Not in this
-run: the logic's flow (its issue) and the wire-load doubling (signoff/pending).
+but slicer_lsb_drift (5.2-10.0% against 3%), the error slicer's settling among them (1.71-3.21 ns
+against 4 ns); the whole table is the run's `build/signoff/komrix/spec/table.md`. The three
+planted faults (tests/faults/: a demux latch on the wrong pulse line, the CTLE's boost MSB at
+half size, rx_train leaving Trim without the trim's done flag) were each caught (demux_map,
+ctle_monotonic, trim_fail_clean). Not in this run: the logic's flow (its issue) and the
+wire-load doubling (signoff/pending).
 
 Crossed corners (`make crossed`, outside CI): every block's shortest bench at eleven crossings
 of supply, temperature and passive spread; after the front end was mended for the five misses
-it found, every row held at every crossing run (doc/crossed_corners.md, run before this
-landing's fifth clock chain).
+it found, every row held at every crossing run, and the slicer's code bench held again after
+the error slicer's ladder (doc/crossed_corners.md).
 
-Cost of the run of ab5a535: 46.7 minutes of wall time for the whole CI (the aim is 30, the
-ceiling 60) and **248 CPU minutes** in all (user 14,780 s, system 109 s, by `/usr/bin/time`):
-over the budget of 200 (ci-cpu-budget on signoff/pending). The lane is most of it: 141 CPU
-minutes over the four corners, 30.5 a corner and 49.6 at ff_0v735_m40c (its 1 ps steps); then
-the offset bench 22, the model bench 19 (its nine-point fit about 3.5 and its rows about 1 a
-corner), the logic bench 4.3, the block benches, the fault reruns, the unit checks and the
-harness build the rest. The lane read 1.43 CPU s a bit with every corner's benches side by side
-on 8 cores, against 1.0 at tt in a run of its own (`python3 bench/lane.py --standalone tt_0v70_25c` at
-ab0f17e, with one other lane run beside it), so a
-machine with fewer cores reads less; the count is the budget, not the seconds. Wall time of each
-bench a corner in that run, all side by side on 8 cores (read as the span from the first to the
-last file written in each run folder of build/signoff/komrix/spec/): lane 26.7-26.9 minutes
-(36.8 at ff_0v735_m40c), offset 4.5-5.3, model 4.4-5.1, logic 4.8 (one run, no corners),
-tb_clkbuf 4.5-5.2, channel 2.2, tb_demux 2.2-2.3, tb_slicer 2.0-2.2, tb_bias and tb_vga about 1
-(each rspread), tb_slicer_code 0.4-0.6, tb_ctle 0.2-0.3 (each rspread); the fault checks, the
-unit checks and the harness build the rest of the 46.7 minutes.
+Cost of the run of be5eb91: 50.0 minutes of wall time for the whole CI (the aim is 30, the
+ceiling 60) and **296 CPU minutes** in all (user 17,616 s, system 135 s, by `/usr/bin/time`):
+over the budget of 200 (ci-cpu-budget on signoff/pending). The lane is half of it: 150 CPU
+minutes over the four corners, 32-33 a corner and 52.6 at ff_0v735_m40c (its 1 ps steps); then
+the model bench 41 (its nine-point fit with the draw at the cross points and the code filter
+decks about 9 a corner), the offset bench 41, the logic bench 5.5, the block benches, the fault
+reruns, the unit checks and the harness build the rest. The run of df19c2c, one commit before
+with the same benches, took 241 CPU minutes and 43.9 minutes on the same machine: its load
+moves the seconds by a fifth, so the count is the budget, not the seconds. The next cuts by
+count are the lane at ff (a regeneration time constant that allows 2 ps steps) and the model
+fit's slicer decks.
 
 Plots: doc/channel_loss.png (the channel deck at tt), doc/training_trace.png (the logic bench's
 gain_kept case on the nominal model, rtl of 40c88e8), doc/eye_tt.png (`python3

@@ -9,7 +9,7 @@ the part that holds it is not built yet.
 
 | | Finding, in short | Test or run that shows it | State |
 |---|---|---|---|
-| R1 | CDR latency times slew makes a limit cycle as wide as the eye | logic bench: latency and wander at tt without SJ; model: jtol_wander_ui at each point | part: the logic bench (bench `logic`, rx_logic on the nominal model) measures latency 2.75 words (limit 3) and wander 0.066 UI p-p without SJ (limit 0.06: unmet, logic_failures on signoff/pending), the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone); the model bench prints jtol_wander_ui at each point: 0.10-0.24 UI at 9.6-100 MHz at tt, about 1 UI where the loop slips below 9.6 MHz (jtol rows, signoff/pending). `make unit` keeps tb_rx_cdr_latency and tb_rx_cdr on a behavioural lane |
+| R1 | CDR latency times slew makes a limit cycle as wide as the eye | logic bench: latency and wander at tt without SJ; model: jtol_wander_ui at each point | part: the logic bench (bench `logic`, rx_logic on the nominal model) measures latency 2.75 words (limit 3) and wander 0.058 UI p-p without SJ (limit 0.06), the CI run of be5eb91 (`bash .ci/run` on a clean clone); the model bench prints jtol_wander_ui at each point: about 1 UI where the loop slips below 9.6 MHz (jtol rows, signoff/pending). `make unit` keeps tb_rx_cdr_latency and tb_rx_cdr on a behavioural lane |
 | R2 | Boost and gain searched before the CDR or the levels ran | logic bench from eight named starting phases with 100 ppm; model rows | shown on the model: rx_train trims, acquires the CDR and the levels at mid codes, then scores each boost code by the eye its error-slicer scans find with both loops running, then gain, then centres the data instant; the logic bench trains from eight named starting phases under 100 ppm without error (the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone)); every model row trains under 100 ppm with its SJ |
 | R3 | Control logic on the clock that idle stops and the CDR moves | logic bench: idle, then PAM4, then retrain; reset in each training state | shown on the model: the logic bench resets rx_logic in each training state and replays those runs four-state in Icarus (no unknown output), and runs idle, then PAM4, then retrain (passes), the CI run of ab5a535 (`signoff run signoff/komrix.toml` on a clean clone); the reset in Track is not reached with boost and gain overridden to 8 (the training turns between Centre and Settle; logic_failures on signoff/pending) |
 | R4 | The slow corner was only hot | every lane, offset and block row runs at ss_0v665_m40c (a corner of the lock) | shown: `signoff run signoff/komrix.toml` runs every row without a corner list at all four corners, ss_0v665_m40c included |
@@ -26,7 +26,7 @@ the part that holds it is not built yet.
 | L1 | The slicer's threshold was a clocked current into integrating nodes, its weights fin ratios | tb_slicer: slicer_lsb, slicer_range, slicer_lsb_drift at four corners; offset: trim_step, offset_lsb_match, offset_trimmed under the four draws | part: rx_slicer rebuilt: a side pair equal to the input pair on its tail, its gates on two complementary R-2R ladders (vdd/240 a step, a ratio of ideal resistors); LSB, range and steps met (README's table); slicer_lsb_drift counts the LSB's move in mV, which follows vdd - vcm by design and misses 3% (signoff/pending) |
 | L2 | The slicer regenerated too slowly | tb_slicer: slicer_resolve, slicer_hold at four corners; the lane's figures at ss_0v665_m40c | shown: no integration capacitors; resolve 37-66 ps over the four corners (59 ps at ss_0v665_m40c, the goal 60), q held; the lane bench prints its figures at ss_0v665_m40c |
 | L3 | The slicer's decision spanned 0.7 UI of its input | lane: lane_errors 0 at every corner with the error table; tb_slicer: aperture width | shown: aperture width 0.14-0.24 UI (row slicer_aperture_width, <= 0.3) at four corners; the lane prints its wrong decisions by slicer and by the symbol before |
-| L4 | The lane was too costly to simulate | lane: cpu_s_per_bit at every corner; README: each bench's and CI's wall time | shown: rx_demux hand-written, 351 transistors; the lane deck 1,107 transistors (the error slicer's clock chain included) at about 1.0-1.2 CPU s a bit at three corners; at ff_0v735_m40c the first attempt's largest step is 1 ps (Gear at 2 ps collapsed there), about 2 CPU s a bit (lane-cpu-ff on signoff/pending); the offset bench about 5 CPU minutes a corner; wall times in the README |
+| L4 | The lane was too costly to simulate | lane: cpu_s_per_bit at every corner; README: each bench's and CI's wall time | part: rx_demux hand-written, 351 transistors; the lane deck 1,289 transistors (the slicers' ladder drivers included); its counted runs on edge-free bench sources (31% fewer time points); 1.43-1.49 CPU s a bit at three corners with every corner side by side (the CI run of be5eb91); at ff_0v735_m40c the largest step is 1 ps (the latches regenerate with a 1.8-2.0 ps time constant), lane-cpu-ff on signoff/pending; the whole CI over its 200 CPU minutes (ci-cpu-budget) |
 | L5 | The lane sampled 0.2 UI after the centre of its own eye | lane: eye_centre_offset_steps, model_error_pct | part: the model's t_ap is a 20 mV step's near the threshold and its window the fitted impulse sensitivity; the lane prints eye_centre_offset_steps against the logic's instant (row lane_eye_centre_offset, printed) and model_error_pct (row model_agreement, unmet at the slow corners: signoff/pending) |
 | L6 | The lane ran with no mismatch draw | lane: errors and eye rows with komrix-lane on, at every corner | shown: the lane runs with the draw komrix-lane on every transistor of its decks (1,101), keyed by the device's name in the lane (bench/draw.py), trained by rx_logic on the model fitted under the same draw; rows as in the README's table |
 | L7 | The VGA could not swing 0.4 Vppd linearly at ss hot, nor hold its common mode | tb_vga: vga_compression, vga_outcm at four corners | shown: output common mode held at 23/35 vdd by a loop, twice the current at 125 ohm loads into the real slicer load; compression 1.5-3.9%, common-mode error <= 15.5 mV (README's table) |
