@@ -59,8 +59,8 @@ lock, with an empty HOME. It ended **SIGNOFF FAIL**: at both ss corners one jitt
 training from reset ended failed (status 86), so the model bench exited non-zero and every model
 row there read as not measured. The commit after it counts such runs as a row of their own
 (model_train_failures, on signoff/pending) and prints the other points' figures; it was checked
-by `python3 bench/model_run.py --rows jtol` on that run's ss_0v665_125c fit, not by a whole CI
-run in this session. Every other failing item of that run is on signoff/pending. The design is
+by `signoff sim signoff/komrix.toml model --corner ss_0v665_125c,ss_0v665_m40c` (every model
+row measured, the same figures, model_train_failures 1 at each), not by a whole CI run. Every other failing item of that run is on signoff/pending. The design is
 not signed off. The run before it, of df19c2c, differed only in rx_levels' score
 band (3/8 of a level spacing, now 9/32) and ended SIGNOFF FAIL on two lane rows that the landing
 before had met (eye_height 35.5 mV at ss_0v665_125c, model_agreement 23.3-23.4% at tt_0v70_25c and
