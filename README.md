@@ -149,7 +149,13 @@ reruns, the unit checks and the harness build the rest. The run of df19c2c, one 
 with the same benches, took 241 CPU minutes and 43.9 minutes on the same machine: its load
 moves the seconds by a fifth, so the count is the budget, not the seconds. The next cuts by
 count are the lane at ff (a regeneration time constant that allows 2 ps steps) and the model
-fit's slicer decks.
+fit's slicer decks. Wall time of each bench a corner in that run, all side by side on 8 cores (the
+span from the first to the last file written in each run folder of
+build/signoff/komrix/spec/): lane 29.5-30.3 minutes (41.5 at ff_0v735_m40c), offset 9.7-11.7,
+model 10.1-10.9, logic 6.2 (one run, no corners), tb_slicer 2.4-3.4, channel 2.1, tb_clkbuf
+1.8-2.0, tb_demux 1.2-1.5, tb_bias 1.3-1.4, tb_slicer_code 1.1-1.2, tb_vga 1.1-1.3 and tb_ctle
+0.2-0.4 (each rspread); the fault checks, the unit checks and the harness build the rest of the
+50.0 minutes.
 
 Plots: doc/channel_loss.png (the channel deck at tt), doc/training_trace.png (the logic bench's
 gain_kept case on the nominal model, rtl of 40c88e8), doc/eye_tt.png (`python3

@@ -1397,3 +1397,18 @@ without draw and without the slicer's window.
   The training's outcome still turns on such small changes (review T8, the issue on the CDR and
   the training). Logic bench (`signoff sim signoff/komrix.toml logic`): 1 failure (reset_track)
   against 2 before; `make logic` passes.
+
+## The model bench voided by its own retries and failed trainings (model/fit.py, bench/model_run.py)
+
+- **A retried code-filter deck voided every model row.** `signoff sim signoff/komrix.toml model
+  --corner tt_0v70_25c` at d95ea27: the tau deck's first attempt at -40 C stopped (timestep too
+  small at xs.tl), the 2 ps retry ran, and the bench's printed retry message made the sign-off
+  read every row of the corner as not measured. Fix (81a69be): the deck runs at 2 ps steps at
+  most from its first attempt.
+- **One failed training voided a corner.** The CI run of be5eb91: the 1.6 MHz jitter point's
+  training ended failed in Settle (status 86) at both ss corners; tb_model stops there, the bench
+  exited non-zero and all model rows of those corners gave no value. Cause: a failed training was
+  treated as a bench that could not run. Fix (0ad6650): such a run is the row's result, counted
+  in train_failures (row model_train_failures) with no errors figure for the point; any other
+  error still fails the bench (`signoff sim signoff/komrix.toml model --corner
+  ss_0v665_125c,ss_0v665_m40c` at 0ad6650: every row measured, train_failures 1 at each).
