@@ -33,7 +33,8 @@
 * en=0: pg is cut from ibias and pulled to vdd (OTA tails off), the lines are pulled to vss
 * (replicas off, no current in the replica resistors; the wide nb_ctle replica also has its
 * drain opened by a switch, against its leakage), and the ladder's PMOS header opens
-* (vcm falls to vss through the ladder). Static current left: leakage only.
+* (vcm falls to vss through the ladder). Static current left: the reference, while the bench
+* sinks it, and leakage.
 .include komrix_common.inc
 .subckt rx_bias ibias en vcm nb_ctle nb_vga vr vdd vss
 * --- enable: minimum inverter (no DC current)
