@@ -15,7 +15,7 @@ the four corners are in the README's table, from one whole sign-off run.
 | vcm | out | the common mode, 5/7 vdd, decoupled on die (4 pF); the bench driver follows it (AC-coupled link) |
 | ibias | in | the bench sinks 100 uA |
 | en | in | 1 runs the lane; 0 stops clk2g (held low) and cuts the bias, CTLE, VGA and clock buffer currents; the slicers' DAC ladders and input dividers (most of it the error slicer's ladders) and the reference that the bench sinks from ibias still flow |
-| b[3:0] | in | CTLE boost code: peaking at 8 GHz from about 0 dB (code 0) to 10-12 dB (code 15) |
+| b[3:0] | in | CTLE boost code: peaking at 8 GHz from about 0 dB (code 0) to 13.4-15.2 dB (code 15) over the four corners (tb_ctle in the sign-off run of 58fc01c) |
 | g[3:0] | in | VGA gain code: -1.3 to +5.8 dB at tt in 16 steps of at most 0.74 dB |
 | zero | in | 1 shorts the VGA's output (offset trim) |
 | s_i, m_i[6:0], i = 0..12 | in | slicer i's threshold: (-1)^s * m * LSB + offset, LSB = vdd/240 (2.92 mV at 0.70 V; 2.9-3.3 mV measured) |
@@ -63,16 +63,17 @@ edge. The first two words after en rises carry nothing; d stays low while en = 0
 
 ## Blocks
 
-Figures from each block's bench, at the run each row names: the sign-off run of 2238059 (`bash
-.ci/run` on a clean clone, four corners), or `signoff sim signoff/komrix.toml tb_NAME --corner C`
-as the block's designer ran it at the commit named; the sign-off run met every row of these
-benches but slicer_lsb_drift (signoff/pending). tt | ss_0v665_125c | ss_0v665_m40c | ff_0v735_m40c.
+Figures from each block's bench, at the run each row names: the sign-off run of 2238059 or of
+58fc01c (`bash .ci/run` on a clean clone, four corners), or `signoff sim signoff/komrix.toml
+tb_NAME --corner C` as the block's designer ran it at the commit named; each sign-off run met
+every row of these benches but slicer_lsb_drift (signoff/pending). tt | ss_0v665_125c |
+ss_0v665_m40c | ff_0v735_m40c.
 
 | Block | Circuit | Figures (tt / ss hot / ss cold / ff) |
 |---|---|---|
 | rx_term | 2 x 50 ohm {rspread} to vcm, 4 pF on vcm; no transistor | 50 / 57.5 / 57.5 / 42.5 ohm a leg (tb_term in the sign-off run of 2238059) |
 | rx_bias | vcm ladder (5/7 vdd, 6.25 uA); two replica loops (symmetrical OTAs) for nb_ctle and nb_vga, a 5-transistor OTA loop for vr, 2 pF on each line; 38 transistors | unit-current error -0.7 to +1.3 % over the four corners; vcm error under 0.9 mV; 0.177 mW at tt (tb_bias in the sign-off run of 2238059) |
-| rx_ctle | lvt pair 560 fins a side, two tails of 40 units (48 fins each), Rs 900 ohm, boost caps 40/80/160/320 fF a side with scaled switches, loads 228 ohm; 13 transistors | peaking code 0: -0.53 / -0.66 / -0.73 / -0.37 dB; code 15: 11.2 / 9.6 / 11.5 / 11.7 dB; flat-code bandwidth into the VGA's 30 fF: 21.1 / 18.6 / 18.2 / 24.9 GHz; compression 0.6 / 1.5 / 3.5 / 1.1 %; 1.20 mW at tt; output common mode within 7.4 mV over rspread 0.85-1.15 (tb_ctle in the sign-off run of 2238059, `bash .ci/run`) |
+| rx_ctle | lvt pair 560 fins a side, two tails of 40 units (48 fins each), Rs 900 ohm, boost caps 40/80/160/320 fF a side with scaled switches, loads 228 ohm; 13 transistors | peaking code 0: -0.14 / -0.18 / -0.27 / -0.07 dB; code 15: 14.4 / 13.4 / 15.2 / 14.2 dB, monotonic; flat-code bandwidth into the VGA's 30 fF and the 2 fF route: 78.9 / 55.4 / 63.6 / 108.0 GHz; compression 0.07 / 1.0 / 3.0 / 0.13 %; 1.18 mW at tt; output common mode within 16.2 mV of vcm over rspread 0.85-1.15 (tb_ctle in the sign-off run of 58fc01c) |
 | rx_vga | degenerated rvt pair (576 fins, 70 ohm with 130 fF), 125 ohm loads, four binary gain shunts on PMOS switches, a common-mode loop to 23/35 vdd; zero ties each output to its source and shorts the pair; 27 transistors | gain -1.26 to +5.82 dB at tt, steps <= 0.74 dB; bandwidth into 13 x 5.03 fF 23.8 / 20.0 / 19.4 / 27.0 GHz; compression at 0.4 Vppd out 2.2 / 3.6 (3.9 at rspread 0.85) / 2.3 / 1.5 %; common-mode error <= 15.5 mV; 2.75 mW at tt; input 27.4 fF a side (29.9 at ff) (commit 39e77db) |
 | rx_slicer | StrongARM with a side pair equal to its input pair (slvt, 64 fins, 600 ohm degeneration in each branch), its gates on two complementary 7-bit R-2R ladders on local drivers through a 34-45 ns filter (the error slicer: ladder_scale 0.0095, 0.3-0.6 ns), the sign by four transmission gates; AC-coupled inputs; output inverters and a static SR latch; 61 transistors | LSB 3.06 / 2.93 / 2.88 / 3.25 mV; range 412 / 386 / 390 / 471 mV; resolve (1 mV) 49 / 66 / 59 / 37 ps; aperture width 0.18 / 0.24 / 0.21 / 0.14 UI; small-input aperture 3.0 / 3.4 / 4.7 / 2.2 ps; kickback <= 0.07 mV; 8.6 fJ a decision at tt; clock pin 2.6 / 2.3 / 2.2 / 3.1 fF (commit 4881b04). With the local ladder drivers (07fe813): LSB 2.86 mV at tt and 2.74 mV at ss_0v665_m40c, kickback 0.036 mV, 8.8 fJ a decision at tt (tb_slicer). Error slicer after the outer levels' step: half a step within 2.21 / 3.21 / 2.96 / 1.71 ns; its ladders 0.20-0.32 mW (tb_slicer_code, 07fe813) |
 | rx_clkbuf | four chains: NAND(ck, en), then three inverters; a 28-fin gate pair on p1..p3 equal to the slicer clock pin as measured; 46 transistors | phase error 0.15 / 0.18 / 0.15 / 0.14 ps; duty 49.7-49.9 %; edges 6.6 / 9.8 / 7.4 / 5.0 ps; insertion delay 22.8 / 28.9 / 25.7 / 18.7 ps; 0.25 mW at tt (commit 55b4604) |
@@ -94,7 +95,7 @@ offset moves up to 7.1 mV over -40, 25 and 125 C under the draw alder at tt, aga
 The lane's supply charge over whole clock periods, bias and clock buffers included: see the
 README's table (energy_pj_per_bit, the lane bench). Budget split at tt (architecture): term and
 bias 0.3 mW, CTLE 3.5, VGA 3.5, slicers 2.1, clocks 2.5, demux 1.0. Measured by the block benches
-at tt: CTLE 1.20 mW, VGA 2.75, slicers 13 x 8.8 fJ x 4 GHz = 0.46 and the error slicer's ladders 0.25, clocks 0.25, demux 0.04, bias
+at tt: CTLE 1.18 mW, VGA 2.75, slicers 13 x 8.8 fJ x 4 GHz = 0.46 and the error slicer's ladders 0.25, clocks 0.25, demux 0.04, bias
 0.18.
 
 ## Logic (rtl/)
