@@ -53,19 +53,10 @@ everything not met or not built is on `signoff/pending`, and the design is **not
 
 ## Results
 
-The last whole CI run, `bash .ci/run` on a clean clone of 16b01cf (8 cores, empty HOME), ended
-**SIGNOFF FAIL** after 55.0 minutes and 250 CPU minutes. That commit had the new loop and training
-of the branches s17-loop and s17-train merged, and the logic bench's four-state replay of one
-reset case hung in Icarus, so the bench timed out (doc/failures.md, "The loops of s17-loop and
-s17-train on main"). The merges were backed out in a94f31f, which returns the logic to that of the
-CI run of be5eb91. The figures below are from that run of be5eb91 where the benches are
-unchanged since, and from single-bench runs on a94f31f where they changed: the model bench at
-ss_0v665_125c, ss_0v665_m40c and ff_0v735_m40c (`signoff sim signoff/komrix.toml model --corner
-...`; the fit now runs by a smaller count, which moved some draw offsets at 125 C by one 0.375 mV
-bin), the logic bench (`signoff sim signoff/komrix.toml logic`) and the lane at tt_0v70_25c, which
-read the figures of be5eb91 to the last digit in 1,400 CPU s (1,955 in that CI run). No whole CI
-run was made of a94f31f. Every failing item is on signoff/pending. The design is not
-signed off.
+The last whole CI run, `bash .ci/run` on a clean clone of 58fc01c (8 cores, empty HOME), ended
+**SIGNOFF OPEN** with exit 0 after 17.3 minutes and 96.2 CPU minutes. Every figure below is from
+that run unless it names another. Every failing item is on signoff/pending, and the design is
+not signed off.
 
 The transistor lane (bench/lane.py): rx_logic trained on the model fitted at the corner's own
 point under the draw komrix-lane; the whole transistor deck (1,289 transistors) with the same
@@ -75,18 +66,21 @@ eoff, as in a timing slot):
 
 | Corner | boost/gain/phase, eoff | eye_height_mv | eye_width_ui | errors / symbols | model eye, model_error_pct | eye_centre_offset_steps | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0v70_25c | 1/13/185, 16 | 55.1 | 0.656 | 0 / 512 | 54.4 mV, 1.3 | -1.0 | 0.157 | 1.97 | 1.49 |
-| ss_0v665_125c | 1/12/125, 8 | 66.0 | 0.672 | 0 / 512 | 66.9 mV, 1.3 | -1.5 | 0.126 | **2.40** | 1.43 |
-| ss_0v665_m40c | 1/9/205, 12 | 67.9 | 0.703 | 0 / 512 | 71.9 mV, 5.9 | -4.5 | 0.121 | **3.67** | 1.48 |
-| ff_0v735_m40c | 3/11/148, -20 | 60.4 | 0.797 | 0 / 512 | 67.2 mV, 11.2 | -1.5 | 0.202 | 0.52 | **2.46** |
+| tt_0v70_25c | 1/13/185, 16 | 55.1 | 0.656 | 0 / 512 | 54.4 mV, 1.3 | -1.0 | 0.157 | 1.97 | 0.55 |
+| ss_0v665_125c | 1/12/125, 8 | 66.0 | 0.672 | 0 / 512 | 66.9 mV, 1.3 | -1.5 | 0.126 | **2.40** | 0.55 |
+| ss_0v665_m40c | 1/9/205, 12 | 67.9 | 0.703 | 0 / 512 | 71.9 mV, 5.9 | -4.5 | 0.121 | **3.67** | 0.55 |
+| ff_0v735_m40c | 3/11/148, -20 | 60.2 | 0.781 | 0 / 512 | 67.2 mV, 11.6 | -1.5 | 0.202 | 0.52 | 0.68 |
 
-Bold: unmet (kickback <= 2 mV, review R8; at most 1.5 CPU s a simulated bit, review L4 and the
-architecture's budget). Every phase saw all 127 PRBS7Q positions at every corner.
-eye_centre_offset_steps is where the transistor eye's widest span is centred against the instant
-the logic chose. cpu_s_per_bit was read with every corner's benches side by side on 8 cores; at
-ff_0v735_m40c the counted runs' largest step is 1 ps, because the slicers' latches regenerate
-with a 1.8-2.0 ps time constant there and an implicit step near it fails Newton (doc/failures.md,
-the lane bench's cost and Gear's collapse).
+Bold: unmet (kickback <= 2 mV, review R8). Every phase saw all 127 PRBS7Q positions at every
+corner. eye_centre_offset_steps is where the transistor eye's widest span is centred against the
+instant the logic chose. cpu_s_per_bit (at most 1.5, review L4 and the architecture's budget)
+was read with every corner's benches side by side on 8 cores; at ff_0v735_m40c the counted runs'
+largest step is 1.5 ps (2 ps elsewhere), because the slicers' latches regenerate with a 1.8-2.0
+ps time constant there and an implicit step near it fails Newton (doc/failures.md, the lane
+bench's cost and Gear's collapse). The CI run of 16b01cf, with the same lane deck and steps, read
+1.28-1.32 CPU s a bit at three corners and 1.70 at ff_0v735_m40c, 2.3 to 2.5 times as many CPU
+seconds for the same counts (devices, symbols, steps), so the lane's cost is budgeted by those
+counts (doc/attempts/lane_cost.md).
 
 The model bench (`bench/lane.py --bench model`: the fit over -40/25/125 C and 0.665/0.700/0.735 V
 under the draw, every slicer's code filter and the draw's offsets at each temperature and supply
@@ -95,9 +89,9 @@ end, then rx_logic on the model): errors in 10^6 symbols after training.
 | Corner | loss 1..7 dB | jitter tolerance 0.16 / 0.64 / 1.6 / 4 / 9.6 / 24 / 100 MHz | drift errors, code steps | train_us | code filter, data / error slicer | trimmed move 25->125 C, -40->125 C |
 |---|---|---|---|---|---|---|
 | tt_0v70_25c | 0 at every loss | **130,684 / 100,941 / 138,927 / 63,278 / 111** / 0 / 0 | **50, 4** | **84.9** | 34.4 / 0.41 ns | 4.2, 7.1 mV |
-| ss_0v665_125c | **228,730** / 0 / **110,662** / 0 / 0 / 0 / 0 | **25,059 / 131,792** / no figure / **127,792** / 0 / 0 / 0 | **514, 5** | **84.9** | 45.1 / 0.57 ns | 4.7, 7.6 mV |
+| ss_0v665_125c | **228,730** / 0 / **110,662** / 0 / 0 / 0 / 0 | **25,059 / 131,792** / no figure / **127,792** / 0 / 0 / 0 | **514, 5** | **84.9** | 45.1 / 0.57 ns | 5.0, 7.5 mV |
 | ss_0v665_m40c | 0 / 0 / **176,189** / 0 / 0 / 0 / 0 | **131,551 / 120,672** / no figure / **106,623** / **124,601** / 0 / 0 | 0, **3** | **83.7** | 45.5 / 0.55 ns | 5.3, 8.3 mV |
-| ff_0v735_m40c | 0 at every loss | **188,273 / 165,046 / 86,544 / 173,060 / 134,469 / 138,534** / 0 | **567, 5** | **85.0** | 25.1 / 0.29 ns | 3.8, 6.9 mV |
+| ff_0v735_m40c | 0 at every loss | **188,273 / 165,046 / 86,544 / 173,060 / 134,469 / 138,534** / 0 | **567, 5** | **85.0** | 25.1 / 0.29 ns | 3.9, 6.7 mV |
 
 Bold: unmet. "No figure": the training failed in Settle (status 86) under that point's SJ. At the
 mask's large low-frequency SJ the loop slips a whole UI at every corner; its slew is short of the
@@ -121,7 +115,7 @@ own ladder):
 | tt_0v70_25c | 40.5 | 3.50 | 3.99 | **3.46** | 10.1 | **7.31** |
 | ss_0v665_125c | 43.5 | 3.08 | 3.70 | **4.26** | 10.4 | **8.53** |
 | ss_0v665_m40c | 34.5 | 3.41 | 4.39 | **3.71** | 11.1 | **8.91** |
-| ff_0v735_m40c | 40.5 | 2.11 | 5.04 | **4.65** | 10.7 | **9.47** |
+| ff_0v735_m40c | 40.5 | 3.29 | 5.04 | **4.65** | 10.7 | **9.47** |
 
 Limits: trimmed <= 12 mV, step <= 6 mV (specification); LSB match <= 2% (review R6) and the
 trimmed offset's drift over -40/25/125 C under the draw alder <= 1.25 mV (review P5), both unmet.
@@ -144,22 +138,19 @@ doc/sweep_loss.md). `make wires` runs every bench at the four corners with the w
 designed and doubled and writes the margin table doc/wire_loads.md (bench/wires.py); it has not
 been run on the whole design yet (signoff/pending, wire-load-doubling).
 
-Cost of the CI run of 16b01cf: 55.0 minutes of wall time (the aim is 30, the ceiling 60) and **250
-CPU minutes** (user 14,904 s, system 107 s, by `/usr/bin/time`) against 200 (ci-cpu-budget on
-signoff/pending). About 60 of them were the hung replay (two Icarus runs for the logic bench's
-15-minute time-out, twice), which main no longer carries. By bench: the lane 7,051 CPU s
-(1,609-1,659 a corner, 2,129 at ff_0v735_m40c, where the counted runs now step at 1.5 ps), the
-model bench 1,907 (460-502 a corner, its fit cut by count from 517-559 to 311-342 CPU s), the
-offset bench 1,169 (287-300 a corner, from 553-654), and the block benches, the unit checks and
-the harness build the rest. The logic bench on a94f31f took 277 CPU s. The lane's
-counted runs are 85% of its cost and their steps are held by accuracy (doc/attempts/lane_cost.md).
-Wall time of each bench a corner in that run, all side by side on 8 cores (the span from the
-first to the last file written in each run folder of build/signoff/komrix/spec/): lane 28.0 at
-tt_0v70_25c, 27.7 and 28.4 at the ss corners, 33.3 minutes at ff_0v735_m40c; logic 14.9 (its
-time-out, the replay's hang); model 8.3-8.8; offset 4.7-5.0; tb_slicer 4.0-5.9; tb_slicer_code
-1.5-2.4; tb_demux 1.8-2.1; tb_clkbuf 1.5-1.7; tb_vga 0.9-1.3; channel 0.8; tb_bias, tb_ctle and
-tb_term 0.3 or less; the spec group 33.3 minutes in all, and the fault checks 15.1 (two of them
-waiting on the logic bench's hang again) of the CI's 55.0.
+Cost of the CI run of 58fc01c: 17.3 minutes of wall time (the aim is 30, the ceiling 60) and 96.2
+CPU minutes (user 5,707 s, system 64 s, by `/usr/bin/time -v`) against 200. By bench: the lane
+3,015 CPU s (705-719 a corner, 881 at ff_0v735_m40c), the model bench 837 (202-218 a corner, its
+fit 159-172), the offset bench 645 (155-165 a corner), the logic bench 114, and the block
+benches, the unit checks and the harness build the rest. The lane's counted runs are 86% of its
+cost and their steps are held by accuracy (doc/attempts/lane_cost.md). Wall time of each bench a
+corner in that run, all side by side on 8 cores (the span from the first to the last file
+written in each run folder of build/signoff/komrix/spec/): lane 10.6-10.7 minutes at three
+corners and 12.1 at ff_0v735_m40c; model 3.5-3.7; offset 2.4-2.6; logic 2.1; tb_slicer 0.9-1.4;
+tb_demux, tb_clkbuf and tb_slicer_code 0.4-0.6; tb_vga 0.2-0.4; channel 0.3; tb_bias, tb_ctle
+and tb_term 0.1 or less; the spec group 12.1 minutes in all and the fault checks 1.1, of the
+CI's 17.3. The CI run of 16b01cf, with the logic's loops merged and its replay hung, took 55.0
+minutes and 250 CPU minutes (doc/failures.md, "The loops of s17-loop and s17-train on main").
 
 Plots: doc/channel_loss.png (the channel deck at tt), doc/training_trace.png (the logic bench's
 gain_kept case on the nominal model, rtl of 40c88e8), doc/eye_tt.png (`python3

@@ -95,7 +95,7 @@ offset moves up to 7.1 mV over -40, 25 and 125 C under the draw alder at tt, aga
 The lane's supply charge over whole clock periods, bias and clock buffers included: see the
 README's table (energy_pj_per_bit, the lane bench). Budget split at tt (architecture): term and
 bias 0.3 mW, CTLE 3.5, VGA 3.5, slicers 2.1, clocks 2.5, demux 1.0. Measured by the block benches
-at tt: CTLE 1.18 mW, VGA 2.75, slicers 13 x 8.8 fJ x 4 GHz = 0.46 and the error slicer's ladders 0.25, clocks 0.25, demux 0.04, bias
+at tt, in the runs that the Blocks table names: CTLE 1.18 mW, VGA 2.75, slicers 13 x 8.8 fJ x 4 GHz = 0.46 and the error slicer's ladders 0.25, clocks 0.25, demux 0.04, bias
 0.18.
 
 ## Logic (rtl/)

@@ -26,7 +26,7 @@ the part that holds it is not built yet.
 | L1 | The slicer's threshold was a clocked current into integrating nodes, its weights fin ratios | tb_slicer: slicer_lsb, slicer_range, slicer_lsb_drift at four corners; offset: trim_step, offset_lsb_match, offset_trimmed under the four draws | part: rx_slicer rebuilt: a side pair equal to the input pair on its tail, its gates on two complementary R-2R ladders (vdd/240 a step, a ratio of ideal resistors); LSB, range and steps met (README's table); slicer_lsb_drift counts the LSB's move in mV, which follows vdd - vcm by design and misses 3% (signoff/pending) |
 | L2 | The slicer regenerated too slowly | tb_slicer: slicer_resolve, slicer_hold at four corners; the lane's figures at ss_0v665_m40c | shown: no integration capacitors; resolve 37-66 ps over the four corners (59 ps at ss_0v665_m40c, the goal 60), q held; the lane bench prints its figures at ss_0v665_m40c |
 | L3 | The slicer's decision spanned 0.7 UI of its input | lane: lane_errors 0 at every corner with the error table; tb_slicer: aperture width | shown: aperture width 0.14-0.24 UI (row slicer_aperture_width, <= 0.3) at four corners; the lane prints its wrong decisions by slicer and by the symbol before |
-| L4 | The lane was too costly to simulate | lane: cpu_s_per_bit at every corner; README: each bench's and CI's wall time | part: rx_demux hand-written, 351 transistors; the lane deck 1,289 transistors (the slicers' ladder drivers included); its counted runs on edge-free bench sources (31% fewer time points); 1.43-1.49 CPU s a bit at three corners with every corner side by side (the CI run of be5eb91); at ff_0v735_m40c the largest step is 1 ps (the latches regenerate with a 1.8-2.0 ps time constant), lane-cpu-ff on signoff/pending; the whole CI over its 200 CPU minutes (ci-cpu-budget) |
+| L4 | The lane was too costly to simulate | lane: cpu_s_per_bit at every corner; README: each bench's and CI's wall time | shown: rx_demux hand-written, 351 transistors; the lane deck 1,289 transistors (the slicers' ladder drivers included); its counted runs on edge-free bench sources (31% fewer time points); 0.55 CPU s a bit at three corners and 0.68 at ff_0v735_m40c, whose largest step is 1.5 ps (the latches regenerate with a 1.8-2.0 ps time constant), every corner side by side; the whole CI 17.3 minutes and 96.2 CPU minutes (the CI run of 58fc01c, `/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores). The same counts read 2.3 to 2.5 times the CPU seconds in the CI run of 16b01cf |
 | L5 | The lane sampled 0.2 UI after the centre of its own eye | lane: eye_centre_offset_steps, model_error_pct | part: the model's t_ap is a 20 mV step's near the threshold and its window the fitted impulse sensitivity; the lane prints eye_centre_offset_steps against the logic's instant (row lane_eye_centre_offset, printed) and model_error_pct (row model_agreement, unmet at the slow corners: signoff/pending) |
 | L6 | The lane ran with no mismatch draw | lane: errors and eye rows with komrix-lane on, at every corner | shown: the lane runs with the draw komrix-lane on every transistor of its decks (1,101), keyed by the device's name in the lane (bench/draw.py), trained by rx_logic on the model fitted under the same draw; rows as in the README's table |
 | L7 | The VGA could not swing 0.4 Vppd linearly at ss hot, nor hold its common mode | tb_vga: vga_compression, vga_outcm at four corners | shown: output common mode held at 23/35 vdd by a loop, twice the current at 125 ohm loads into the real slicer load; compression 1.5-3.9%, common-mode error <= 15.5 mV (README's table) |
@@ -39,7 +39,12 @@ the part that holds it is not built yet.
 | P5 | Integer trims and dithered midpoints spent the one-step limit twice | model: drift_code_steps, both trainings' codes | part: rx_trim ends on the mean of its applied codes as a fraction, rx_levels adds fractional midpoint and trim and rounds once. A trimmed offset drifts up to 7.1 mV over -40/25/125 C under the draw alder at tt against 1.25 (row offset_trimmed_drift, signoff/pending). Attempt 3, a double-tail comparator, brought it to 2.06 mV (tt) to 3.19 mV (ss_0v665_125c) (`signoff sim signoff/komrix.toml offset --corner C` on branch slicer-drift, 9540dd3) but its first decision from rest failed the model fit at 125 C, 0.665 V, so it was not kept (doc/attempts/slicer-offset-drift-draws.md). drift_code_steps reads 3 at tt (T2) |
 | T1 | The error slicer's threshold could not follow its slots; the model moved thresholds at once | tb_slicer_code: settling of the largest level step, error and data slicer, at every corner; the fit carries tau; the model's rows with it | shown: the error slicer (Xs12) has a ladder of 0.0095 times the data slicers' impedance on local drivers (rx_slicer's parameter ladder_scale); its threshold settles to half a step after the L0 -> L3 step (104 steps) in 1.71-3.21 ns at the four corners and 1.71-2.96 ns at the eleven crossings, within rx_levels' two guard words (row slicer_error_settle, <= 4 ns; tb_slicer_code on 07fe813; the crossings in doc/crossed_corners.md); the data slicers keep 34-45 ns (case 1). model/fit.py measures both time constants from a deck of one slicer with the lane's instance parameters (34.5 and 0.41 ns at tt, 45.2 and 0.55 ns at ss_0v665_m40c), and the model passes every threshold through its slicer's filter. rx_trim's saturation test waits for the filter (coarse lead 5.3 steps at 48 ns); tb_rx_trim with the filter at 24 and 48 ns: every trim within 0.156 step of its offset (`make logic`) |
 | T2 | The model's offsets did not drift with temperature | model bench: each slicer's offset at the three temperatures; drift rows at every corner | part: the fit measures the draw's per-slicer offsets and LSBs at -40, 25 and 125 C and at the supply ends, the model interpolates them, and the model bench prints each slicer's offsets and the largest trimmed moves (rows model_trim_move_hot and model_trim_move_span: 4.20 and 7.08 mV at tt under komrix-lane, 5.29 and 8.25 mV at ss_0v665_m40c; `signoff sim signoff/komrix.toml model --corner C` at 81a69be; 1.36 and 2.48 mV at tt with the double-tail comparator, not kept). drift_code_steps reads 3 at tt with either comparator, so the slicers' drift is not its main part there: the fresh training's thresholds sit 1-3 steps above the tracked ones on nearly every slicer alike (signoff/pending) |
-| T3 to T8 | The CDR's runaway check, held integrator, false lock, slew, lost kick; the training's outcome | logic and model benches (the review's list) | waits: built on the branches s17-loop (rx_cdr: no restored integrator, a frequency check in every state, lock with no slip, the integrator held at a low-pass mean, a kick added to eoff's return, a type-2 high gear, three timing slots in four) and s17-train (rx_train: the integrator held only across a code change, a closed eye in Settle restarts acquisition, codes chosen by measured margins; the logic bench's wrong-sign and false-frequency cases and the slip printed), and `make sweep-loss` with the model bench's per-row codes, eyes and lock distances on main. Merged, they read loss 0 at every loss at tt and ss_0v665_125c and jtol at tt 69,533 / 112,525 / 120,603 / 16,619 / 0 / 0 / 0 (the CI run of 16b01cf), but the logic bench's four-state replay hung, and the merges were backed out (doc/failures.md, "The loops of s17-loop and s17-train on main"). The detector's net vote (0.20-0.42 vote units a word while the loop lags) cannot give 1.2 steps a word by the proportional path within the wander the eye allows: reported against the architecture's rx_cdr line, neither eased (doc/attempts/cdr-jtol-slope.md) |
+| T3 | The runaway check restores a wrong "good" integrator | logic bench: a case started from a wrong-sign integrator; model jtol rows | waits: main's rx_cdr still returns a runaway to good_q. The branch s17-loop restores no value, clears the integrator on a slip and checks its frequency in every state, with the logic bench's wrong_sign_integrator case; backed out of main in a94f31f with its partner branch after the merged loops' four-state replay hung (doc/failures.md, "The loops of s17-loop and s17-train on main"). On main the jtol rows miss at 0.16-4 MHz at every corner (the CI run of 58fc01c; jtol_errors on signoff/pending) |
+| T4 | Boost and Gain hold a stale integrator while the scans starve the proportional path | logic bench: the instant's slip during training, with a limit; model rows | waits: main's rx_train holds the integrator through Boost and Gain. The branch s17-train holds it only across a code change and its settling, at its low-pass mean, with every other slot a timing slot while scoring, and its logic bench fails a case that slips more than 1 UI; backed out of main in a94f31f with its partner branch after the merged loops' four-state replay hung (doc/failures.md, "The loops of s17-loop and s17-train on main"). On main the loss and jtol rows miss at the slow corners (the CI run of 58fc01c; signoff/pending) |
+| T5 | A false frequency lock at the acquisition clamp is never caught, and Settle's retry keeps it | logic bench: reset_track passes; a case with a false frequency planted by the stimulus | waits: on main reset_track fails in Settle (status 86, statuses 0b and 06 alternating) before Track, 1 of the logic bench's 18 cases (the CI run of 58fc01c; logic_failures on signoff/pending). The branches s17-loop and s17-train require no slip for lock_o, restart acquisition from a closed eye in Settle and add the false_frequency case; backed out of main in a94f31f with its partner branch after the merged loops' four-state replay hung (doc/failures.md, "The loops of s17-loop and s17-train on main") |
+| T6 | The loop cannot slew at the mask | tb_rx_cdr: a ramp of 1.2 steps a word and a step's overshoot; model jtol rows, also with the SJ after training | waits: on main the jtol rows read 130,684 / 100,941 / 138,927 / 63,278 / 111 / 0 / 0 at tt and miss at 0.16-4 MHz at every corner (the CI run of 58fc01c). The proportional path's slew is Kp times the detector's net vote, 0.20-0.42 vote units a word while the loop lags, so 1.2 steps a word from it alone needs a gain whose wander the eye cannot hold: reported against the architecture's rx_cdr line, neither eased. The type-2 high gear of the branch s17-loop read 69,533 / 112,525 / 120,603 / 16,619 / 0 / 0 / 0 at tt (the CI run of 16b01cf) and was backed out (doc/attempts/cdr-jtol-slope.md, cdr-jtol-type2.md) |
+| T7 | A kick is lost while eoff returns | unit bench of rx_cdr: a kick with eoff 20 moves the loop half a UI | waits: main's rx_cdr replaces the kick's step while eoff returns. On the branch s17-loop the two add within the slew, and tb_rx_cdr read 31.9 steps for a kick with eoff 20 (32.25 asked, `make logic` on that branch); backed out of main in a94f31f with its partner branch after the merged loops' four-state replay hung (doc/failures.md, "The loops of s17-loop and s17-train on main") |
+| T8 | The training's outcome turns on small changes of the fitted responses | model rows at every corner with the chosen codes, the scanned eye and the lock's distance from its centre; the half-dB sweep | part: every model row prints boost, gain, the eye at the lock and at its centre and the lock's distance (the CI run of 58fc01c), and `make sweep-loss` records the half-dB points (doc/sweep_loss.md: 4 of 39 miss). On main the loss rows read 228,730 and 110,662 errors at 1 and 3 dB at ss_0v665_125c and 176,189 at 3 dB at ss_0v665_m40c (the CI run of 58fc01c). The margin-scored training of the branch s17-train read 0 at every loss at tt and ss_0v665_125c (the CI run of 16b01cf, merged) and was backed out with s17-loop |
 | T9 | The word clock fed data, so the flow balanced its tree against clk2g | flow bench | part: rx_deser's wclk comes from a flip-flop of its own that drives only the clock tree (a redundant reset term keeps synthesis from merging it with the counter's bit, which feeds the count and the part-word select); `flow/run.sh` on the rtl of this change: the tree builder finds wclk's net with 2,096 sinks beside clk2g's 191 and refclk's 640. A copy that toggled on its own output (the flop's output net also fed its XOR) made the clock tree step end on a segmentation fault, twice. The crossing's multicycle paths were already in the SDC; slack, routing and the flow's run time wait for the flow's issue |
 | T10 | The model's agreement shown on the project's channel only | a second channel with a reflection, four corners, recorded | waits: not run |
 

@@ -66,3 +66,14 @@ against about 31 before on the same machine.
 - tb_slicer's count fell by 8% of its time points but not in CPU seconds: a quarter of its
   Newton iterations are operating points found by gmin stepping in every trial, which a
   .nodeset did not avoid beside the deck's .ic on q and the demux's nodes.
+
+## The run of 58fc01c
+
+`/usr/bin/time -v bash .ci/run` on a clean clone of 58fc01c (8 cores, empty HOME, no other runs
+on the machine) took 96.2 CPU minutes (user 5,707 s, system 64 s) and 17.3 minutes of wall time.
+Its benches hold the counts of the CI run of 16b01cf less the logic's merged loops: the lane
+3,015 CPU s (16b01cf: 7,051), the model bench 837 (1,907), the offset bench 645 (1,169). The
+same counts read 2.3 to 2.5 times fewer CPU seconds here, so the row is met in this run and was
+taken off signoff/pending, with lane-cpu-ff (0.68 CPU s a bit at ff_0v735_m40c against 1.5).
+On a machine as slow as the one behind the run of 16b01cf, the same counts would come to about
+225 CPU minutes (an estimate from the ratio); that machine's speed was not recorded.

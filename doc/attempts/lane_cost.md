@@ -53,3 +53,13 @@ in 512, kickback 0.521 mV (equal), model_error_pct 11.60 against 11.20, 0.2020 a
 pJ/bit, for 2,158 CPU s (3,158 in the CI; 1,849 of them the counted runs, which took 1,499 for
 the same counts on a lighter load at 05d3297). Both targets are missed: tt and the ss corners
 by about 290 CPU s, ff by about 560.
+
+## The run of 58fc01c
+
+In the CI run of 58fc01c (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, no other
+runs on the machine) the lane bench took 709.6 / 705.3 / 719.1 / 881.0 CPU s (tt_0v70_25c /
+ss_0v665_125c / ss_0v665_m40c / ff_0v735_m40c), inside the target above, on the deck and steps
+of the CI run of 16b01cf (1,289 transistors; 9,386-9,399 time points in each counted run at
+2 ps, 12,385-12,390 at 1.5 ps at ff_0v735_m40c). At tt run A took 9,396 time points, as at
+7e70768 above, and the two counted runs 617 CPU s against 1,198: each transistor's evaluation
+took about half the CPU on this machine that it took on the shared one.
