@@ -53,9 +53,10 @@ everything not met or not built is on `signoff/pending`, and the design is **not
 
 ## Results
 
-The last whole CI run, `bash .ci/run` on a clean clone of 58fc01c (8 cores, empty HOME), ended
-**SIGNOFF OPEN** with exit 0 after 17.3 minutes and 96.2 CPU minutes. Every figure below is from
-that run unless it names another. Every failing item is on signoff/pending, and the design is
+The last whole CI run, `bash .ci/run` on a clean clone of fc52916 (8 cores, empty HOME), ended
+**SIGNOFF OPEN** with exit 0 after 16.5 minutes and 90.6 CPU minutes. Every figure below is from
+that run unless it names another; the CI run of 58fc01c read every figure alike but the CPU
+seconds. Every failing item is on signoff/pending, and the design is
 not signed off.
 
 The transistor lane (bench/lane.py): rx_logic trained on the model fitted at the corner's own
@@ -66,10 +67,10 @@ eoff, as in a timing slot):
 
 | Corner | boost/gain/phase, eoff | eye_height_mv | eye_width_ui | errors / symbols | model eye, model_error_pct | eye_centre_offset_steps | energy_pj_per_bit | kickback_mv | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0v70_25c | 1/13/185, 16 | 55.1 | 0.656 | 0 / 512 | 54.4 mV, 1.3 | -1.0 | 0.157 | 1.97 | 0.55 |
-| ss_0v665_125c | 1/12/125, 8 | 66.0 | 0.672 | 0 / 512 | 66.9 mV, 1.3 | -1.5 | 0.126 | **2.40** | 0.55 |
-| ss_0v665_m40c | 1/9/205, 12 | 67.9 | 0.703 | 0 / 512 | 71.9 mV, 5.9 | -4.5 | 0.121 | **3.67** | 0.55 |
-| ff_0v735_m40c | 3/11/148, -20 | 60.2 | 0.781 | 0 / 512 | 67.2 mV, 11.6 | -1.5 | 0.202 | 0.52 | 0.68 |
+| tt_0v70_25c | 1/13/185, 16 | 55.1 | 0.656 | 0 / 512 | 54.4 mV, 1.3 | -1.0 | 0.157 | 1.97 | 0.52 |
+| ss_0v665_125c | 1/12/125, 8 | 66.0 | 0.672 | 0 / 512 | 66.9 mV, 1.3 | -1.5 | 0.126 | **2.40** | 0.52 |
+| ss_0v665_m40c | 1/9/205, 12 | 67.9 | 0.703 | 0 / 512 | 71.9 mV, 5.9 | -4.5 | 0.121 | **3.67** | 0.52 |
+| ff_0v735_m40c | 3/11/148, -20 | 60.2 | 0.781 | 0 / 512 | 67.2 mV, 11.6 | -1.5 | 0.202 | 0.52 | 0.64 |
 
 Bold: unmet (kickback <= 2 mV, review R8). Every phase saw all 127 PRBS7Q positions at every
 corner. eye_centre_offset_steps is where the transistor eye's widest span is centred against the
@@ -78,7 +79,7 @@ was read with every corner's benches side by side on 8 cores; at ff_0v735_m40c t
 largest step is 1.5 ps (2 ps elsewhere), because the slicers' latches regenerate with a 1.8-2.0
 ps time constant there and an implicit step near it fails Newton (doc/failures.md, the lane
 bench's cost and Gear's collapse). The CI run of 16b01cf, with the same lane deck and steps, read
-1.28-1.32 CPU s a bit at three corners and 1.70 at ff_0v735_m40c, 2.3 to 2.5 times as many CPU
+1.28-1.32 CPU s a bit at three corners and 1.70 at ff_0v735_m40c, 2.5 to 2.6 times as many CPU
 seconds for the same counts (devices, symbols, steps), so the lane's cost is budgeted by those
 counts (doc/attempts/lane_cost.md).
 
@@ -138,19 +139,20 @@ doc/sweep_loss.md). `make wires` runs every bench at the four corners with the w
 designed and doubled and writes the margin table doc/wire_loads.md (bench/wires.py); it has not
 been run on the whole design yet (signoff/pending, wire-load-doubling).
 
-Cost of the CI run of 58fc01c: 17.3 minutes of wall time (the aim is 30, the ceiling 60) and 96.2
-CPU minutes (user 5,707 s, system 64 s, by `/usr/bin/time -v`) against 200. By bench: the lane
-3,015 CPU s (705-719 a corner, 881 at ff_0v735_m40c), the model bench 837 (202-218 a corner, its
-fit 159-172), the offset bench 645 (155-165 a corner), the logic bench 114, and the block
+Cost of the CI run of fc52916: 16.5 minutes of wall time (the aim is 30, the ceiling 60) and 90.6
+CPU minutes (user 5,380 s, system 58 s, by `/usr/bin/time -v`) against 200. By bench: the lane
+2,859 CPU s (664-681 a corner, 840 at ff_0v735_m40c), the model bench 754 (182-196 a corner, its
+fit 145-159), the offset bench 607 (148-154 a corner), the logic bench 103, and the block
 benches, the unit checks and the harness build the rest. The lane's counted runs are 86% of its
 cost and their steps are held by accuracy (doc/attempts/lane_cost.md). Wall time of each bench a
 corner in that run, all side by side on 8 cores (the span from the first to the last file
-written in each run folder of build/signoff/komrix/spec/): lane 10.6-10.7 minutes at three
-corners and 12.1 at ff_0v735_m40c; model 3.5-3.7; offset 2.4-2.6; logic 2.1; tb_slicer 0.9-1.4;
-tb_demux, tb_clkbuf and tb_slicer_code 0.4-0.6; tb_vga 0.2-0.4; channel 0.3; tb_bias, tb_ctle
-and tb_term 0.1 or less; the spec group 12.1 minutes in all and the fault checks 1.1, of the
-CI's 17.3. The CI run of 16b01cf, with the logic's loops merged and its replay hung, took 55.0
-minutes and 250 CPU minutes (doc/failures.md, "The loops of s17-loop and s17-train on main").
+written in each run folder of build/signoff/komrix/spec/): lane 9.9-10.1 minutes at three
+corners and 11.7 at ff_0v735_m40c; model 3.2-3.3; offset 2.3-2.5; logic 1.9; tb_slicer 0.9-1.5;
+tb_demux, tb_clkbuf and tb_slicer_code 0.4-0.7; tb_vga 0.2-0.4; channel 0.3; tb_bias, tb_ctle
+and tb_term 0.1 or less; the spec group 11.7 minutes in all and the fault checks 1.1, of the
+CI's 16.5. The CI run of 58fc01c took 17.3 minutes and 96.2 CPU minutes. The CI run of
+16b01cf, with the logic's loops merged and its replay hung, took 55.0 minutes and 250 CPU
+minutes (doc/failures.md, "The loops of s17-loop and s17-train on main").
 
 Plots: doc/channel_loss.png (the channel deck at tt), doc/training_trace.png (the logic bench's
 gain_kept case on the nominal model, rtl of 40c88e8), doc/eye_tt.png (`python3
